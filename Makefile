@@ -1,0 +1,67 @@
+# udagecheck: netlists → fresh tables → Liberty → merged library → reports; `make test` signs off.
+# `make` runs long on a clean build (see README): it prints a progress line per finished job part.
+
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+UDG     := $(VENV)/bin/udagecheck
+CONFIG  := signoff/udagecheck.toml
+CORNER  := tt_100C_1v80
+# The cells characterised so far; the other cells of the brief stand on signoff/pending.
+CELLS   := clkinv_8 nor3_4
+FULL    := $(addprefix sky130_fd_sc_hd__,$(CELLS))
+NETLISTS := $(addprefix build/netlists/$(CORNER)/,$(addsuffix .spice,$(FULL)))
+LIBS    := $(addprefix build/liberty/$(CORNER)/,$(addsuffix .lib,$(FULL)))
+
+.PHONY: all venv netlists fresh lib reports test pytest signoff update-liberty bench clean $(addprefix cell-,$(CELLS))
+
+all: lib reports
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -c 'import sys; assert sys.version_info >= (3, 11), "udagecheck needs Python 3.11 or newer"'
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+netlists: $(NETLISTS)
+build/netlists/$(CORNER)/%.spice: $(CONFIG) signoff/udagecheck.limits.toml
+	signoff extract $(CONFIG) $* --to build/netlists/$(CORNER) --out build/signoff/extract
+
+# One characterisation run for all cells, so the pool shares the cores among them.
+fresh: $(LIBS)
+$(LIBS) &: $(NETLISTS) venv
+	$(UDG) characterize --corner $(CORNER) $(FULL)
+
+cell-%: build/netlists/$(CORNER)/sky130_fd_sc_hd__%.spice venv
+	$(UDG) characterize --corner $(CORNER) sky130_fd_sc_hd__$*
+
+lib: build/lib/$(CORNER).lib
+build/lib/$(CORNER).lib: $(LIBS)
+	$(UDG) merge --corner $(CORNER)
+
+# Copy the rebuilt per-cell Liberty into liberty/ (committed; signoff's rebuilt check compares).
+update-liberty: $(LIBS)
+	mkdir -p liberty/$(CORNER)
+	cp $(LIBS) liberty/$(CORNER)/
+
+reports: reports/fresh.md
+reports/fresh.md: build/lib/$(CORNER).lib
+	$(UDG) fresh-report --corner $(CORNER) --out $@ $(FULL)
+
+bench: venv $(NETLISTS)
+	$(PY) -m udagecheck.bench --out reports/bench.md $(FULL)
+
+pytest: venv
+	$(PY) -m pytest -q
+
+signoff: lib
+	signoff run $(CONFIG)
+
+test: lib
+	$(PY) -m pytest -q
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""udagecheck: NBTI ageing of sky130_fd_sc_hd cells, characterised in ngspice."""

@@ -1,0 +1,90 @@
+"""Cache of measured points, keyed by content, never by path.
+
+key = sha256 of: the cell deck with every file path in it replaced by the sha256 of the file's
+content, the point's alter lines, its measure lines, and the ngspice version. A copy of the project
+(signoff's faults check) therefore hits the same entries. An entry is JSON under
+build/cache/ab/abcdef....json, written to a temporary name and moved into place with os.replace,
+so a killed worker leaves no half entry. An entry that does not parse is an error naming the file.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import os
+import tempfile
+from pathlib import Path
+
+
+class CacheError(RuntimeError):
+    pass
+
+
+_file_hashes: dict[str, str] = {}
+
+
+def file_sha256(path: str | Path) -> str:
+    path = str(path)
+    if path not in _file_hashes:
+        try:
+            with open(path, "rb") as f:
+                _file_hashes[path] = hashlib.sha256(f.read()).hexdigest()
+        except OSError as e:
+            raise CacheError(f"cannot hash {path}: {e}") from e
+    return _file_hashes[path]
+
+
+def deck_identity(deck_text: str, files: list[str | Path]) -> str:
+    """The deck text with each named file path replaced by its content's sha256."""
+    text = deck_text
+    for path in sorted({str(p) for p in files}, key=len, reverse=True):
+        text = text.replace(path, "sha256:" + file_sha256(path))
+    return text
+
+
+def key(deck_identity_text: str, alter_lines: list[str], measure_lines: list[str], version: str) -> str:
+    h = hashlib.sha256()
+    for part in (deck_identity_text, "\n".join(alter_lines), "\n".join(measure_lines), version):
+        h.update(part.encode())
+        h.update(b"\0")
+    return h.hexdigest()
+
+
+class Cache:
+    def __init__(self, root: str | Path):
+        self.root = Path(root)
+        self.hits = 0
+        self.misses = 0
+
+    def path(self, k: str) -> Path:
+        return self.root / k[:2] / f"{k}.json"
+
+    def get(self, k: str) -> dict | None:
+        p = self.path(k)
+        if not p.exists():
+            self.misses += 1
+            return None
+        try:
+            value = json.loads(p.read_text())
+        except (OSError, ValueError) as e:
+            raise CacheError(f"cache entry {p} does not parse ({e}); delete it to rerun the point") from e
+        if not isinstance(value, dict):
+            raise CacheError(f"cache entry {p} is not a JSON object; delete it to rerun the point")
+        self.hits += 1
+        return value
+
+    def put(self, k: str, value: dict) -> None:
+        for name, v in value.items():
+            if isinstance(v, float) and not math.isfinite(v):
+                raise CacheError(f"refusing to cache a non-finite {name} for key {k}")
+        p = self.path(k)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        fd, tmp = tempfile.mkstemp(dir=p.parent, prefix=".tmp-", suffix=".json")
+        try:
+            with os.fdopen(fd, "w") as f:
+                json.dump(value, f, sort_keys=True)
+            os.replace(tmp, p)
+        except BaseException:
+            if os.path.exists(tmp):
+                os.unlink(tmp)
+            raise

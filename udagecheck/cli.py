@@ -1,0 +1,54 @@
+"""udagecheck's command line: one sub-command a stage (the Makefile calls these)."""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import flow
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="udagecheck")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("characterize", help="ngspice tables of CELLS at CORNER, then their Liberty")
+    c.add_argument("--corner", required=True, choices=sorted(flow.CORNERS))
+    c.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    c.add_argument("--cache", default=None, help="cache folder (default build/cache)")
+    c.add_argument("--stats", default=None, help="write the run's counts and seconds as JSON here")
+    c.add_argument("--no-liberty", action="store_true", help="tables only (the benchmark)")
+    c.add_argument("cells", nargs="+")
+    m = sub.add_parser("merge", help="merge build/liberty/CORNER/*.lib into build/lib/CORNER.lib")
+    m.add_argument("--corner", required=True, choices=sorted(flow.CORNERS))
+    r = sub.add_parser("fresh-report", help="our fresh tables against the kit's (reports/fresh.md)")
+    r.add_argument("--corner", required=True, choices=sorted(flow.CORNERS))
+    r.add_argument("--out", required=True)
+    r.add_argument("--signoff-report", default="build/signoff/udagecheck/report.json")
+    r.add_argument("cells", nargs="+")
+    a = ap.parse_args(argv)
+    command = "udagecheck " + " ".join(argv if argv is not None else sys.argv[1:])
+    if a.cmd == "characterize":
+        t0 = time.time()
+        stats = flow.characterise(a.corner, a.cells, a.jobs, Path(a.cache) if a.cache else None)
+        stats["seconds"] = time.time() - t0
+        if a.stats:
+            Path(a.stats).write_text(json.dumps(stats))
+        if not a.no_liberty:
+            for p in flow.write_liberty(a.corner, a.cells, command):
+                print(f"wrote {p}", file=sys.stderr)
+        print(f"characterised {len(a.cells)} cells at {a.corner}: {stats['transients']} transients, "
+              f"{stats['loads']} model loads, {stats['hits']} cache hits, {time.time() - t0:.1f} s",
+              file=sys.stderr)
+    elif a.cmd == "fresh-report":
+        from . import report
+        report.fresh_report(a.corner, a.cells, Path(a.out), command, Path(a.signoff_report))
+        print(f"wrote {a.out}", file=sys.stderr)
+    elif a.cmd == "merge":
+        print(f"wrote {flow.merge(a.corner, command)}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
