@@ -13,6 +13,7 @@ FULL    := $(addprefix sky130_fd_sc_hd__,$(CELLS))
 NETLISTS := $(addprefix build/netlists/$(CORNER)/,$(addsuffix .spice,$(FULL)))
 LIBS    := $(addprefix build/liberty/$(CORNER)/,$(addsuffix .lib,$(FULL)))
 
+# Characterisation always runs: the cache makes an unchanged rerun load nothing.
 .PHONY: all venv netlists fresh lib reports test pytest signoff update-liberty bench clean $(addprefix cell-,$(CELLS))
 
 all: lib reports
@@ -31,10 +32,10 @@ build/netlists/$(CORNER)/%.spice: $(CONFIG) signoff/udagecheck.limits.toml
 
 # One characterisation run for all cells, so the pool shares the cores among them.
 fresh: $(LIBS)
-$(LIBS) &: $(NETLISTS) venv
+$(LIBS) &: $(NETLISTS) $(VENV)/.installed FORCE
 	$(UDG) characterize --corner $(CORNER) $(FULL)
 
-cell-%: build/netlists/$(CORNER)/sky130_fd_sc_hd__%.spice venv
+cell-%: build/netlists/$(CORNER)/sky130_fd_sc_hd__%.spice $(VENV)/.installed
 	$(UDG) characterize --corner $(CORNER) sky130_fd_sc_hd__$*
 
 lib: build/lib/$(CORNER).lib
@@ -48,12 +49,13 @@ update-liberty: $(LIBS)
 
 reports: reports/fresh.md
 reports/fresh.md: build/lib/$(CORNER).lib
-	$(UDG) fresh-report --corner $(CORNER) --out $@ $(FULL)
+	signoff run $(CONFIG) --only reference --out build/signoff/reference
+	$(UDG) fresh-report --corner $(CORNER) --out $@ --signoff-report build/signoff/reference/report.json $(FULL)
 
-bench: venv $(NETLISTS)
+bench: $(VENV)/.installed $(NETLISTS)
 	$(PY) -m udagecheck.bench --out reports/bench.md $(FULL)
 
-pytest: venv
+pytest: $(VENV)/.installed
 	$(PY) -m pytest -q
 
 signoff: lib
@@ -65,3 +67,5 @@ test: lib
 
 clean:
 	rm -rf build
+
+FORCE:

@@ -55,8 +55,9 @@ def parse_function(text: str):
         elif t == "(":
             take()
             node = expr_or()
-            if take() != ")":
+            if peek() != ")":
                 raise FunctionError(f"unbalanced parentheses in {text!r}")
+            take()
         elif t in "01":
             take()
             node = lambda v, c=int(t): c

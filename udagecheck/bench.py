@@ -28,6 +28,17 @@ def budget(corner: str, cells: list[str]) -> dict:
             "loads": MAX_LOADS}
 
 
+def over_budget(stats: dict, b: dict, full_cache: bool) -> list[str]:
+    """What a run's counts break: the budget rows, and on a full cache any load or transient."""
+    out = []
+    for what in ("transients", "loads"):
+        if stats[what] > b[what]:
+            out.append(f"{stats[what]} {what}, over the budget of {b[what]}")
+        if full_cache and stats[what]:
+            out.append(f"{stats[what]} {what} on a full cache (must be 0)")
+    return out
+
+
 def run(corner: str, cells: list[str], cache: Path, cpus: str | None, stats: Path) -> dict:
     cmd = [sys.executable, "-m", "udagecheck.cli", "characterize", "--corner", corner,
            "--cache", str(cache), "--stats", str(stats), "--no-liberty", *cells]
@@ -54,11 +65,7 @@ def main(argv: list[str] | None = None) -> int:
         for kind in ("empty cache", "full cache"):
             s = run(a.corner, a.cells, cache, cpus, work / f"stats-{n}-{kind[:4]}.json")
             rows.append((label, kind, s))
-            if s["transients"] > b["transients"] or s["loads"] > b["loads"]:
-                failures.append(f"{label}, {kind}: {s['transients']} transients, {s['loads']} loads "
-                                f"over the budget {b}")
-            if kind == "full cache" and (s["loads"] or s["transients"]):
-                failures.append(f"{label}, full cache: {s['loads']} loads, {s['transients']} transients (must be 0)")
+            failures += [f"{label}, {kind}: {f}" for f in over_budget(s, b, kind == "full cache")]
     run_id = flow.run_identity("make bench")
     lines = [f"# Characterisation benchmark: {', '.join(c.removeprefix('sky130_fd_sc_hd__') for c in a.cells)} "
              f"at {a.corner}", "",

@@ -24,14 +24,17 @@ _file_hashes: dict[str, str] = {}
 
 
 def file_sha256(path: str | Path) -> str:
+    """sha256 of a file's content, remembered per (path, size, mtime) within a process."""
     path = str(path)
-    if path not in _file_hashes:
-        try:
+    try:
+        st = os.stat(path)
+        ident = (path, st.st_size, st.st_mtime_ns)
+        if ident not in _file_hashes:
             with open(path, "rb") as f:
-                _file_hashes[path] = hashlib.sha256(f.read()).hexdigest()
-        except OSError as e:
-            raise CacheError(f"cannot hash {path}: {e}") from e
-    return _file_hashes[path]
+                _file_hashes[ident] = hashlib.sha256(f.read()).hexdigest()
+    except OSError as e:
+        raise CacheError(f"cannot hash {path}: {e}") from e
+    return _file_hashes[ident]
 
 
 def deck_identity(deck_text: str, files: list[str | Path]) -> str:

@@ -45,9 +45,9 @@ _SendInitData = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ct
 _BGThreadRunning = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 # ngspice prints these on stderr for real errors; warnings and notes pass.
-_ERROR = re.compile(r"^(stderr )?(Error|ERROR|.*\berror\b:|.*\bfatal\b)", re.IGNORECASE)
-_HARMLESS = re.compile(r"(Using SPARSE|no error|Note:|Warning:|warning:|fopen:|can't find init file"
-                       r"|Error: unknown subckt: .*\.control|^stderr\s*$)", re.IGNORECASE)
+_ERROR = re.compile(r"^(stderr )?(Error|ERROR|.*\berror\b:|.*\bfatal\b)|line, ignored|not a valid .* line",
+                    re.IGNORECASE)
+_HARMLESS = re.compile(r"(Using SPARSE|no error|Note:|fopen:|can't find init file|^stderr\s*$)", re.IGNORECASE)
 
 _instance: "Ngspice | None" = None
 
@@ -71,6 +71,7 @@ class Ngspice:
         self.deck: Path | None = None
         self.loads = 0
         self.transients = 0
+        os.environ["OMP_NUM_THREADS"] = "1"     # one thread per ngspice run
         self._lib = ctypes.CDLL(library_path())
         self._cb = (_SendChar(self._on_char), _SendStat(self._on_stat), _ControlledExit(self._on_exit),
                     _SendData(0), _SendInitData(0), _BGThreadRunning(0))

@@ -1,0 +1,84 @@
+import dataclasses
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from udagecheck import characterize as ch, flow, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt_100C_1v80"
+CELL = "sky130_fd_sc_hd__clkinv_8"
+
+
+@pytest.fixture
+def kit(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    return flow.kit(CORNER)
+
+
+def netlist_copy(tmp_path, garble=None):
+    src = ROOT / flow.netlist(CORNER, CELL)
+    assert src.is_file(), f"{src.relative_to(ROOT)} is missing: run 'make netlists' first"
+    text = src.read_text()
+    if garble:
+        assert garble[0] in text
+        text = text.replace(*garble, 1)
+    out = tmp_path / f"{CELL}.spice"
+    out.write_text(text)
+    return out
+
+
+def one_point(kit, tmp_path, netlist, variant, **header):
+    """clkinv_8 A->Y at the smallest slew and load, with a cache under tmp_path."""
+    s = dataclasses.replace(flow.setup(CORNER, kit), header=dict(kit["header"], **header),
+                            build=str(tmp_path), cache=str(tmp_path / "cache"))
+    part = ch.cell_parts(CELL, kit["cells"][CELL], str(netlist), variant)[0]
+    arc, i1, i2 = part.arcs[0]
+    part.arcs, part.pincaps = [(arc, i1[:1], i2[:1])], []
+    return s, part
+
+
+def test_deck_error_names_the_deck_and_caches_nothing(kit, tmp_path):
+    nl = netlist_copy(tmp_path, ("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_garbled "))
+    s, part = one_point(kit, tmp_path, nl, "broken")
+    with pytest.raises(ngspice.SpiceError) as e:
+        ch.run_parts(s, [part], workers=1)
+    deck = re.escape(str(tmp_path / "run")) + r"/worker-\d+/" + re.escape(f"{CELL}.broken.sp")
+    assert re.search(r"\(deck " + deck + r"\)", str(e.value))
+    assert not list((tmp_path / "cache").rglob("*.json"))
+
+
+def test_measure_that_never_crosses_names_the_measure_and_caches_nothing(kit, tmp_path):
+    # input threshold 150 % of 1.8 V: delay_1's TRIG v(a) VAL=2.7 RISE=1 never happens.
+    s, part = one_point(kit, tmp_path, netlist_copy(tmp_path), "fresh", input_threshold_pct_rise=150.0)
+    with pytest.raises(ngspice.SpiceError, match="measure 'delay_1' failed"):
+        ch.run_parts(s, [part], workers=1)
+    assert not list((tmp_path / "cache").rglob("*.json"))
+
+
+def test_the_same_point_with_library_thresholds_is_cached(kit, tmp_path):
+    s, part = one_point(kit, tmp_path, netlist_copy(tmp_path), "fresh")
+    ch.run_parts(s, [part], workers=1)
+    assert len(list((tmp_path / "cache").rglob("*.json"))) == 1
+
+
+def test_version(tmp_path):
+    code = "import sys; from udagecheck import ngspice; print(ngspice.get(sys.argv[1]).version)"
+    run = subprocess.run([sys.executable, "-c", code, str(tmp_path)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert re.fullmatch(r"ngspice-\d+\S*", run.stdout.strip())
+
+
+@pytest.mark.parametrize("line", ["M1 in 0", "R1 in"])
+def test_malformed_element_line_names_the_deck(tmp_path, line):
+    deck = tmp_path / "bad.sp"
+    deck.write_text(f"* malformed element line\nV1 in 0 1\n{line}\nR2 in 0 1k\n.end\n")
+    code = ("import sys; from udagecheck import ngspice\n"
+            "try:\n    ngspice.get(sys.argv[1]).load(sys.argv[2])\n"
+            "except ngspice.SpiceError as e:\n    print(e)\n")
+    run = subprocess.run([sys.executable, "-c", code, str(tmp_path), str(deck)], capture_output=True, text=True)
+    assert f"(deck {deck})" in run.stdout, f"no SpiceError for {line!r}:\n{run.stdout}{run.stderr}"

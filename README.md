@@ -1,0 +1,48 @@
+# udagecheck
+
+How far does NBTI age the sky130_fd_sc_hd combinational cells by the end of an automotive mission
+(125 °C junction, 10 years), and which cells and arcs should a sign-off stop trusting? udagecheck
+characterises fresh and aged NLDM tables of the cells in ngspice (through libngspice), writes
+Liberty that OpenSTA and Yosys read, and reports derates. The design is in the architecture
+document the project was planned from; its design-review table is [docs/review.md](docs/review.md).
+
+What is built now: the characterisation engine and fresh Liberty of clkinv_8 and nor3_4 at
+tt_100C_1v80. Everything of the brief not built yet stands by name on
+[signoff/pending](signoff/pending).
+
+## Set-up on a fresh machine
+
+    make          # venv, install, extract netlists, characterise, write Liberty and reports
+    make test     # pytest, then signoff run signoff/udagecheck.toml
+
+`make` prints a progress line for every finished job part (also in build/run.log), so it can be
+started in the background. On a clean build it takes about 24 s on 8 cores and 52 s on 2 cores
+(`taskset -c 0,1`) for the two cells built so far, and 0.2 s on a full cache
+([reports/bench.md](reports/bench.md) names the run). `make test` builds what it needs first.
+
+Needed on the machine: Python 3.11 or newer, GNU make, ngspice 45 with its shared library
+(libngspice), OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and **signoff**, the
+project's sign-off tool (`signoff run signoff/udagecheck.toml`). Only a last line
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item stands on signoff/pending.
+
+## Other targets
+
+    make cell-nor3_4     # one cell (any of the built cells)
+    make update-liberty  # copy the rebuilt per-cell Liberty into liberty/ for committing
+    make bench           # reports/bench.md: clean and full-cache runs on all cores and on 2
+    make reports         # reports/fresh.md: our fresh tables against the kit's
+
+## Layout
+
+    udagecheck/ngspice.py       libngspice through ctypes; one ngspice per worker process
+    udagecheck/cache.py         measured points keyed by content (no paths); atomic writes
+    udagecheck/decks/           cell.sp (circuit), timing.sp and pincap.sp (a point's control lines)
+    udagecheck/characterize.py  side states, input edges, windows, measures; the worker pool
+    udagecheck/arcs.py          Liberty functions and side states
+    udagecheck/liberty/         the kit's Liberty structure (never its figures) and our writer
+    udagecheck/flow.py, cli.py  the stages as files under build/, and the command line
+    liberty/<corner>/           committed per-cell Liberty (generated; the header names the run)
+    reports/                    bench.md, fresh.md
+    signoff/                    udagecheck.toml, the locked limits, pending
+    sta/                        OpenSTA scripts (the max_capacitance / max_transition test)
+    tests/                      pytest
