@@ -82,8 +82,8 @@ def fresh_report(corner: str, cells: list[str], out: Path, command: str, signoff
         f"extracted netlists); kit: sky130_fd_sc_hd__{flow.CORNERS[corner][0]}.lib, same grid.",
         "Error = (ours − kit) / kit on entries with |kit| ≥ 20 ps; entries under 20 ps are given in ps.",
         "",
-        f"signoff's figure kit_median_error_{corner}_extracted_pct = {figure:.2f} % (bar: at most 10 %), "
-        f"from {signoff_report}.",
+        f"signoff's figure kit_median_error_{corner}_extracted_pct = {figure:.2f} % (bar: at most 10 %, "
+        f"margin {10 - figure:.2f} points), from {signoff_report}.",
         f"Over all {len(every_rel)} entries at or above 20 ps here: median |error| "
         f"{100 * statistics.median([abs(x) for x in every_rel]):.2f} %, signed median "
         f"{100 * statistics.median(every_rel):.2f} %.",

@@ -16,7 +16,7 @@ tt_100C_1v80. Everything of the brief not built yet stands by name on
     make test     # pytest, then signoff run signoff/udagecheck.toml
 
 `make` prints a progress line for every finished job part (also in build/run.log), so it can be
-started in the background. On a clean build it takes about 24 s on 8 cores and 52 s on 2 cores
+started in the background. Characterisation on an empty cache takes about 23 s on 8 cores and 49 s on 2 cores
 (`taskset -c 0,1`) for the two cells built so far, and 0.2 s on a full cache
 ([reports/bench.md](reports/bench.md) names the run). `make test` builds what it needs first.
 
