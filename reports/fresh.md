@@ -1,9 +1,9 @@
 # Fresh tables against the kit's at tt_100C_1v80
 
-Run: 2026-12-19 19:09 UTC, commit 69842c019076+changes, 'udagecheck fresh-report --corner tt_100C_1v80 --out reports/fresh.md --signoff-report build/signoff/reference/report.json sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4'. Ours: build/char/tt_100C_1v80/*.json (ngspice on the extracted netlists); kit: sky130_fd_sc_hd__tt_100C_1v80.lib, same grid.
+Run: 2026-12-19 19:09 UTC, commit 4d05419898ff, 'udagecheck fresh-report --corner tt_100C_1v80 --out reports/fresh.md --signoff-report build/signoff/reference/report.json sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4'. Ours: build/char/tt_100C_1v80/*.json (ngspice on the extracted netlists); kit: sky130_fd_sc_hd__tt_100C_1v80.lib, same grid.
 Error = (ours − kit) / kit on entries with |kit| ≥ 20 ps; entries under 20 ps are given in ps.
 
-signoff's figure kit_median_error_tt_100C_1v80_extracted_pct = 9.83 % (bar: at most 10 %), from build/signoff/reference/report.json.
+signoff's figure kit_median_error_tt_100C_1v80_extracted_pct = 9.83 % (bar: at most 10 %, margin 0.17 points), from build/signoff/reference/report.json.
 Over all 748 entries at or above 20 ps here: median |error| 9.82 %, signed median -9.37 %.
 
 | cell | arc | sense | table | entries | signed median % | median abs % | largest % | entries < 20 ps | largest there, ps |
