@@ -122,67 +122,63 @@ def _window(setup: Setup, ramp: float, load_pf: float, cmax_pf: float, scale: fl
     return scale * (ramp + 0.3e-9 + 10e-9 * load_pf / cmax_pf)
 
 
-def timing_point(setup: Setup, part: Part, arc, slew: float, load: float, cmax: float,
-                 scale: float = 1.0) -> tuple[list[str], dict]:
-    """The control lines of one table entry (both edges of one transient) and their timing."""
-    inp, out = arc.related_pin, arc.pin
-    t1 = T_LEAD
-    ramp = driver_times(setup.header, slew)[-1][0]
-    w = _window(setup, ramp, load, cmax, scale)
-    t2 = t1 + ramp + w
-    t_after = t2 + ramp + w
-    tstop = t_after + 0.02 * w
-    pts, _ = pulse(setup.header, setup.vdd, slew, t1, t2)
-    alters = [f"alter @vin_{inp.lower()}[pwl] = {pwl(pts)}"] + _side_alters(setup, part, arc, inp)
-    alters += [f"alter cload_{o.lower()} = {load * 1e-12 if o == out else 1e-15:.6e}" for o in part.outputs]
-    rise_first = arc.timing_sense == "positive_unate"
-    edges = ["RISE", "FALL"] if rise_first else ["FALL", "RISE"]
-    h = setup.header
-    fields = dict(arc=arc.name, slew=slew, load=load, first="up", second="down",
-                  alters="\n".join(alters), inp=inp.lower(), out=out.lower(),
-                  tstep=f"{min(ramp, w) / 200:.4e}", tstop=f"{tstop:.6e}", tmax=f"{_tmax(ramp, w):.4e}",
-                  t_before=f"{t1:.6e}", t_between=f"{t2:.6e}", t_after=f"{t_after:.6e}",
-                  td_1=f"{t1:.6e}", td_2=f"{t2:.6e}",
-                  v_in_1=setup.pct("input_threshold_pct_rise"), v_in_2=setup.pct("input_threshold_pct_fall"),
-                  in_edge_1="RISE", in_edge_2="FALL")
-    for n, e in ((1, edges[0]), (2, edges[1])):
-        sense = e.lower()
-        lo = setup.pct(f"slew_lower_threshold_pct_{sense}")
-        hi = setup.pct(f"slew_upper_threshold_pct_{sense}")
-        fields[f"v_out_{n}"] = setup.pct(f"output_threshold_pct_{sense}")
-        fields[f"out_edge_{n}"] = e
-        fields[f"v_slew_a_{n}"], fields[f"v_slew_b_{n}"] = (lo, hi) if e == "RISE" else (hi, lo)
-    text = (DECKS / "timing.sp").read_text().format(**fields)
-    lines = [l for l in text.splitlines() if l.strip() and not l.startswith("*")]
-    rails = {"v_before": 0 if rise_first else 1, "v_between": 1 if rise_first else 0,
-             "v_after": 0 if rise_first else 1}
-    return lines, {"edges": edges, "rails": rails}
-
-
 def _tmax(ramp: float, window: float) -> float:
     return max(0.2e-12, min(ramp / 20, window / 400))
 
 
-def pincap_point(setup: Setup, part: Part, pin: str, arc, slew: float, load: float,
-                 cmax: float, scale: float = 1.0) -> tuple[list[str], dict]:
+def _stimulus(setup: Setup, part: Part, arc, driven: str, slew: float, load: float, cmax: float,
+              scale: float) -> dict:
+    """The pulse on `driven` (up at t1, down at t2), the side state, the loads, and the times."""
     t1 = T_LEAD
     ramp = driver_times(setup.header, slew)[-1][0]
     w = _window(setup, ramp, load, cmax, scale)
     t2 = t1 + ramp + w
     t_after = t2 + ramp + w
-    tstop = t_after + 0.02 * w
     pts, _ = pulse(setup.header, setup.vdd, slew, t1, t2)
-    alters = [f"alter @vin_{pin.lower()}[pwl] = {pwl(pts)}"] + _side_alters(setup, part, arc, pin)
+    alters = [f"alter @vin_{driven.lower()}[pwl] = {pwl(pts)}"] + _side_alters(setup, part, arc, driven)
     alters += [f"alter cload_{o.lower()} = {load * 1e-12 if o == arc.pin else 1e-15:.6e}" for o in part.outputs]
-    text = (DECKS / "pincap.sp").read_text().format(
-        pin=pin, arc=arc.name, slew=slew, load=load, alters="\n".join(alters),
-        tstep=f"{min(ramp, w) / 200:.4e}", tstop=f"{tstop:.6e}", tmax=f"{_tmax(ramp, w):.4e}",
-        out=arc.pin.lower(), t_between=f"{t2:.6e}", t_after=f"{t_after:.6e}",
-        source=f"vin_{pin.lower()}", q1_from=f"{t1:.6e}", q1_to=f"{t2:.6e}",
-        q2_from=f"{t2:.6e}", q2_to=f"{t_after:.6e}")
-    lines = [l for l in text.splitlines() if l.strip() and not l.startswith("*")]
+    return dict(alters="\n".join(alters), slew=slew, load=load, arc=arc.name, out=arc.pin.lower(),
+                tstep=f"{min(ramp, w) / 200:.4e}", tstop=f"{t_after + 0.02 * w:.6e}",
+                tmax=f"{_tmax(ramp, w):.4e}", t_before=f"{t1:.6e}", t_between=f"{t2:.6e}",
+                t_after=f"{t_after:.6e}")
+
+
+def _control_lines(template: str, fields: dict) -> list[str]:
+    text = (DECKS / template).read_text().format(**fields)
+    return [l for l in text.splitlines() if l.strip() and not l.startswith("*")]
+
+
+def timing_point(setup: Setup, part: Part, arc, slew: float, load: float, cmax: float,
+                 scale: float = 1.0) -> tuple[list[str], dict]:
+    """The control lines of one table entry (both edges of one transient) and their timing."""
+    f = _stimulus(setup, part, arc, arc.related_pin, slew, load, cmax, scale)
     rise_first = arc.timing_sense == "positive_unate"
-    return lines, {"rails": {"v_between": 1 if rise_first else 0, "v_after": 0 if rise_first else 1}}
+    edges = ["RISE", "FALL"] if rise_first else ["FALL", "RISE"]
+    f.update(first="up", second="down", inp=arc.related_pin.lower(),
+             td_1=f["t_before"], td_2=f["t_between"],
+             v_in_1=setup.pct("input_threshold_pct_rise"), v_in_2=setup.pct("input_threshold_pct_fall"),
+             in_edge_1="RISE", in_edge_2="FALL")
+    for n, e in ((1, edges[0]), (2, edges[1])):
+        sense = e.lower()
+        lo = setup.pct(f"slew_lower_threshold_pct_{sense}")
+        hi = setup.pct(f"slew_upper_threshold_pct_{sense}")
+        f[f"v_out_{n}"] = setup.pct(f"output_threshold_pct_{sense}")
+        f[f"out_edge_{n}"] = e
+        f[f"v_slew_a_{n}"], f[f"v_slew_b_{n}"] = (lo, hi) if e == "RISE" else (hi, lo)
+    rails = {"v_before": 0 if rise_first else 1, "v_between": 1 if rise_first else 0,
+             "v_after": 0 if rise_first else 1}
+    return _control_lines("timing.sp", f), {"edges": edges, "rails": rails}
+
+
+def pincap_point(setup: Setup, part: Part, pin: str, arc, slew: float, load: float,
+                 cmax: float, scale: float = 1.0) -> tuple[list[str], dict]:
+    """The control lines of a pin's capacitance: charge over each edge of its source."""
+    f = _stimulus(setup, part, arc, pin, slew, load, cmax, scale)
+    f.update(pin=pin, source=f"vin_{pin.lower()}", q1_from=f["t_before"], q1_to=f["t_between"],
+             q2_from=f["t_between"], q2_to=f["t_after"])
+    rise_first = arc.timing_sense == "positive_unate"
+    return _control_lines("pincap.sp", f), {"rails": {"v_between": 1 if rise_first else 0,
+                                                      "v_after": 0 if rise_first else 1}}
 
 
 # --- running a part ---------------------------------------------------------------------------
@@ -389,7 +385,7 @@ def assemble(kit_cell: dict, parts: list[Part], results: list[dict]) -> dict:
                 measured["side_states"][f"{pin['name']}:{g}:{name}"] = chosen
             groups.append(tables)
         measured["timing"][pin["name"]] = groups
-        i1_last = max(grid[a][0][-1] for a in by_arc if a.pin == pin["name"])
+        i1_last = min(grid[a][0][-1] for a in by_arc if a.pin == pin["name"])
         c_last = min(grid[a][1][-1] for a in by_arc if a.pin == pin["name"])
         measured["pins"][pin["name"]] = {"max_capacitance": c_last, "max_transition": i1_last}
     return measured

@@ -5,15 +5,7 @@ every capacitance, limit and table value comes from `measured`.
 """
 import math
 
-from .kit import TABLES
-
-HEADER_FLOATS = ("nom_process", "nom_temperature", "nom_voltage",
-                 "input_threshold_pct_rise", "input_threshold_pct_fall",
-                 "output_threshold_pct_rise", "output_threshold_pct_fall",
-                 "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-                 "slew_derate_from_library", "default_max_transition")
-PG_PIN_ATTRS = ("pg_type", "voltage_name", "related_bias_pin", "physical_connection")
+from .kit import HEADER_FLOATS, PG_PIN_ATTRS, TABLES
 
 
 def _n(x):
