@@ -69,3 +69,11 @@ def test_pin_limits_are_the_smallest_last_grid_point_in_both_orders(order):
     res = {"timing": {a.name: [[entry] * 2] * 2 for a in arcs}, "pincap": {}}
     m = ch.assemble(_kit_cell(), [part], [res])
     assert m["pins"]["Y"] == {"max_capacitance": 0.5, "max_transition": 1.2}
+
+
+def test_crossings_counts_a_glitch_and_a_missing_edge():
+    t = [0, 1, 2, 3, 4, 5]
+    assert ch.crossings(t, [0, 0, 1, 1, 1, 1], 0, 5, 0.5) == 1
+    assert ch.crossings(t, [0, 1, 0, 1, 1, 1], 0, 5, 0.5) == 3
+    assert ch.crossings(t, [0, 0, 0, 0, 0, 0], 0, 5, 0.5) == 0
+    assert ch.crossings(t, [0, 1, 0, 1, 1, 1], 2, 5, 0.5) == 1     # only inside the window

@@ -167,7 +167,9 @@ def timing_point(setup: Setup, part: Part, arc, slew: float, load: float, cmax: 
         f[f"v_slew_a_{n}"], f[f"v_slew_b_{n}"] = (lo, hi) if e == "RISE" else (hi, lo)
     rails = {"v_before": 0 if rise_first else 1, "v_between": 1 if rise_first else 0,
              "v_after": 0 if rise_first else 1}
-    return _control_lines("timing.sp", f), {"edges": edges, "rails": rails}
+    windows = [(float(f["t_before"]), float(f["t_between"])), (float(f["t_between"]), float(f["t_after"]))]
+    return _control_lines("timing.sp", f), {"edges": edges, "rails": rails,
+                                            "crossings": (arc.pin.lower(), windows, setup.vdd / 2)}
 
 
 def pincap_point(setup: Setup, part: Part, pin: str, arc, slew: float, load: float,
@@ -200,16 +202,36 @@ def _settled(setup: Setup, values: dict, rails: dict) -> bool:
     return all(abs(values[k] - r * setup.vdd) <= RAIL_TOLERANCE * setup.vdd for k, r in rails.items())
 
 
+def crossings(time: list, v: list, t_from: float, t_to: float, level: float) -> int:
+    """How often a waveform crosses a level within a window."""
+    side = [x > level for t, x in zip(time, v) if t_from <= t <= t_to]
+    return sum(a != b for a, b in zip(side, side[1:]))
+
+
 def _measure(setup: Setup, ng_get, deck_path: Path, make_lines, what: str) -> dict:
-    """Run a point, widening its window until the output rests at its rails between edges."""
+    """Run a point, widening its window until the output rests at its rails between edges.
+    Each output edge must cross mid-supply exactly once: a non-monotonic edge fails."""
     for attempt in range(SETTLE_TRIES):
         lines, info = make_lines(2.0 ** attempt)
         ng = ng_get()
         values = _run_lines(ng, lines)
         if _settled(setup, values, info["rails"]):
+            if "crossings" in info:
+                node, windows, level = info["crossings"]
+                t, v = ng.vector("time"), ng.vector(node)
+                for n, (a, b) in enumerate(windows, 1):
+                    if crossings(t, v, a, b, level) != 1:
+                        raise ngspice.SpiceError(f"{what}: output edge {n} crosses {level} V "
+                                                 f"{crossings(t, v, a, b, level)} times", deck_path, ng.log)
             return values
     raise ngspice.SpiceError(f"{what}: the output does not rest at its rail between edges after "
                              f"{SETTLE_TRIES} window doublings (values {values})", deck_path, ng.log)
+
+
+def point_key(identity: str, lines: list[str], version: str) -> str:
+    """Cache key of a point: the cell deck's identity, its alter and tran lines, its measures."""
+    return cache_mod.key(identity, [l for l in lines if not l.startswith("meas ")],
+                         [l for l in lines if l.startswith("meas ")], version)
 
 
 _loaded: tuple | None = None     # (deck path, deck text) this worker's ngspice holds
@@ -222,7 +244,7 @@ def run_part(args: tuple) -> dict:
     run_dir = Path(setup.build) / "run" / f"worker-{os.getpid()}"
     deck_text = cell_deck(setup, part)
     identity = cache_mod.deck_identity(deck_text, [setup.models, part.netlist])
-    state = {"ng": None, "deck": run_dir / f"{part.cell}.{part.variant}.sp", "version": None}
+    state = {"deck": run_dir / f"{part.cell}.{part.variant}.sp"}
 
     def ng_get():
         global _loaded
@@ -245,7 +267,7 @@ def run_part(args: tuple) -> dict:
             row = []
             for load in index_2:
                 make = lambda s, a=arc, sl=slew, ld=load: timing_point(setup, part, a, sl, ld, cmax, s)
-                k = cache_mod.key(identity, make(1.0)[0], [], version)
+                k = point_key(identity, make(1.0)[0], version)
                 v = cache.get(k)
                 if v is None:
                     v = _measure(setup, ng_get, state["deck"], make, f"{part.cell} {arc.name} "
@@ -258,7 +280,7 @@ def run_part(args: tuple) -> dict:
         out["timing"][arc.name] = rows
     for pin, arc, slew, load, cmax in part.pincaps:
         make = lambda s, p=pin, a=arc, sl=slew, ld=load, cm=cmax: pincap_point(setup, part, p, a, sl, ld, cm, s)
-        k = cache_mod.key(identity, make(1.0)[0], [], version)
+        k = point_key(identity, make(1.0)[0], version)
         v = cache.get(k)
         if v is None:
             v = _measure(setup, ng_get, state["deck"], make, f"{part.cell} pin {pin} capacitance")
