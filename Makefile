@@ -2,6 +2,9 @@
 # `make` runs long on a clean build (see README): it prints a progress line per finished job part.
 
 PYTHON  ?= python3
+# The working tree's own package first: a copy of the project (signoff's faults check) runs its
+# own code, not the one the editable install points at.
+export PYTHONPATH := $(CURDIR)
 VENV    := .venv
 PY      := $(VENV)/bin/python
 UDG     := $(VENV)/bin/udagecheck
@@ -14,7 +17,7 @@ NETLISTS := $(addprefix build/netlists/$(CORNER)/,$(addsuffix .spice,$(FULL)))
 LIBS    := $(addprefix build/liberty/$(CORNER)/,$(addsuffix .lib,$(FULL)))
 
 # Characterisation always runs: the cache makes an unchanged rerun load nothing.
-.PHONY: all venv netlists fresh lib reports test pytest signoff update-liberty bench clean $(addprefix cell-,$(CELLS))
+.PHONY: all venv netlists fresh lib reports test pytest signoff update-liberty bench clean sta-limits $(addprefix cell-,$(CELLS))
 
 all: lib reports
 
@@ -69,3 +72,7 @@ clean:
 	rm -rf build
 
 FORCE:
+
+# OpenSTA on the merged library: a load and a slew just past max_capacitance / max_transition.
+sta-limits: lib
+	$(PY) -m pytest -q tests/test_sta_limits.py

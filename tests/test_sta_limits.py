@@ -1,23 +1,24 @@
-"""OpenSTA reports a load and a slew just past the written max_capacitance and max_transition.
+"""OpenSTA reports a load and a slew just past the last characterised load and input transition.
 
-The library is the committed clkinv_8 Liberty; the limits are read from it, so the test follows
-whatever the characterisation wrote (the last load and slew of the grid)."""
+The library is the merged one that signoff judges (make lib). The limits are taken from the
+characterised grid (build/char), not from the Liberty, so a library that lacks max_capacitance or
+max_transition fails here as OpenSTA stays silent (design review S4)."""
+import json
 import os
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-LIB = ROOT / "liberty/tt_100C_1v80/sky130_fd_sc_hd__clkinv_8.lib"
+LIB = ROOT / "build/lib/tt_100C_1v80.lib"
+CHAR = ROOT / "build/char/tt_100C_1v80/sky130_fd_sc_hd__clkinv_8.json"
 
 
-def limits():
-    text = LIB.read_text()
-    cap = float(re.search(r'pin \("Y"\).*?max_capacitance : ([0-9.eE+-]+);', text, re.S).group(1))
-    slew = float(re.search(r'pin \("A"\).*?max_transition : ([0-9.eE+-]+);', text, re.S).group(1))
-    return cap, slew
+def grid_limits():
+    assert LIB.exists() and CHAR.exists(), f"{LIB} or {CHAR} is missing: run 'make lib' first"
+    table = json.loads(CHAR.read_text())["timing"]["Y"][0]["cell_rise"]
+    return table["index_2"][-1], table["index_1"][-1]
 
 
 def sta(load_pf, slew_ns):
@@ -29,15 +30,23 @@ def sta(load_pf, slew_ns):
     return r.stdout
 
 
-def test_limits_are_the_last_grid_point():
-    cap, slew = limits()
-    assert cap == pytest.approx(1.28541) and slew == pytest.approx(1.5)
+def violated(out, check, pin):
+    section = out.split(check)[1].split("\n\n\n")[0] if check in out else ""
+    return pin in section and "VIOLATED" in section
 
 
-@pytest.mark.parametrize("factor, cap_violated, slew_violated",
-                         [(0.99, False, False), (1.01, True, True)])
-def test_sta_reports_just_past_each_limit(factor, cap_violated, slew_violated):
-    cap, slew = limits()
-    out = sta(cap * factor, slew * factor)
-    assert ("u1/Y" in out and "VIOLATED" in out.split("max capacitance")[-1]) == cap_violated, out
-    assert ("max slew" in out and "u1/A" in out) == slew_violated, out
+def test_the_grid_is_the_kits():
+    assert grid_limits() == pytest.approx((1.28541, 1.5))
+
+
+@pytest.mark.parametrize("factor", [0.99, 1.01])
+def test_sta_reports_just_past_each_limit(factor):
+    load, slew = grid_limits()
+    out = sta(load * factor, slew * factor)
+    past = factor > 1
+    assert violated(out, "max capacitance", "u1/Y") == past, \
+        f"no max_capacitance violation reported at {factor} x the last characterised load:\n{out}" \
+        if past else f"a max_capacitance violation under the limit:\n{out}"
+    assert violated(out, "max slew", "u1/A") == past, \
+        f"no max_transition violation reported at {factor} x the last input transition:\n{out}" \
+        if past else f"a max_transition violation under the limit:\n{out}"

@@ -31,6 +31,7 @@ project's sign-off tool (`signoff run signoff/udagecheck.toml`). Only a last lin
     make update-liberty  # copy the rebuilt per-cell Liberty into liberty/ for committing
     make bench           # reports/bench.md: clean and full-cache runs on all cores and on 2
     make reports         # reports/fresh.md: our fresh tables against the kit's
+    make sta-limits      # OpenSTA: a load and a slew past max_capacitance / max_transition are reported
 
 ## Layout
 
@@ -45,4 +46,4 @@ project's sign-off tool (`signoff run signoff/udagecheck.toml`). Only a last lin
     reports/                    bench.md, fresh.md
     signoff/                    udagecheck.toml, the locked limits, pending
     sta/                        OpenSTA scripts (the max_capacitance / max_transition test)
-    tests/                      pytest
+    tests/                      pytest; tests/faults/*.patch, planted faults for signoff's faults check

@@ -32,4 +32,4 @@ it does.
 | S1 | Interface-state recovery that scales the whole accumulated shift, with t_eq recomputed from it, makes each cycle a contraction: at alpha 0.5, P = 1000 s, n = 1/6, m = 0 and 10 % recovered per cycle, peak t_eq settles near 1,067 s, so 3 hours and 10 years give the same shift. | yes: the plan's recovery formula, applied per cycle as written, has that fixed point | Recovery acts only on a bounded recoverable part; the accumulated stress time is kept as state so each stress phase resumes the long-term curve. A proof test: the cyclic log–log slope of the interface term tends to n up to 10 years. Row brief:shift:interface | open (shift model not built) |
 | S2 | The timed-path gates pass when the aged run links the fresh cells (no ageing) or when the ageing is doubled: ±4.8 % is inside 10 %. | yes: gates (a), (b), (c) each compare against one side only | Add a gate on every path: OpenSTA's (b) − (a) against aged − fresh SPICE with the same vector, within 25 % or 2 ps; keep (a), (b), (c). Row brief:sta:paths | open (paths not built) |
 | S3 | The 20 ps floor decides the verdict: two cells that age equally get opposite verdicts when their fresh delays are 21 ps and 19 ps. | yes: the limit is applied to a ratio formed only above the floor | derate_limit applies to (aged − fresh) / (fresh delay + input transition), signed, over every entry with no floor; the raw ratio feeds the derate script only, and the entry that sets it is named. Row brief:findings:limit | open (derate not built) |
-| S4 | The written Liberty had no max_capacitance or max_transition, so OpenSTA could report no overload. | yes: the plan listed neither | Each output pin carries max_capacitance = its last characterised load and max_transition = the last characterised input transition; each input pin carries max_transition = the last characterised input transition. tests/test_sta_limits.py: OpenSTA reports a load and a slew 1 % past each limit and nothing 1 % under it | closed (udagecheck/liberty/writer.py, udagecheck/characterize.assemble) |
+| S4 | The written Liberty had no max_capacitance or max_transition, so OpenSTA could report no overload. | yes: the plan listed neither | Each output pin carries max_capacitance = its last characterised load and max_transition = the last characterised input transition; each input pin carries max_transition = the last characterised input transition. tests/test_sta_limits.py (`make sta-limits`): OpenSTA reports a load and a slew 1 % past the last characterised load and input transition, and nothing 1 % under them; the [[fault]] dropped_max_capacitance in signoff/udagecheck.toml (tests/faults/dropped_max_capacitance.patch) shows that the test fails when the writer drops the limit | closed (udagecheck/liberty/writer.py, udagecheck/characterize.assemble) |
