@@ -20,7 +20,7 @@ class CacheError(RuntimeError):
     pass
 
 
-_file_hashes: dict[str, str] = {}
+_file_hashes: dict[tuple, str] = {}     # (path, size, mtime_ns) → sha256
 
 
 def file_sha256(path: str | Path) -> str:

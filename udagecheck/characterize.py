@@ -244,16 +244,16 @@ def run_part(args: tuple) -> dict:
     run_dir = Path(setup.build) / "run" / f"worker-{os.getpid()}"
     deck_text = cell_deck(setup, part)
     identity = cache_mod.deck_identity(deck_text, [setup.models, part.netlist])
-    state = {"deck": run_dir / f"{part.cell}.{part.variant}.sp"}
+    deck = run_dir / f"{part.cell}.{part.variant}.sp"
 
     def ng_get():
         global _loaded
         ng = ngspice.get(run_dir)
-        if _loaded != (state["deck"], deck_text):
+        if _loaded != (deck, deck_text):
             run_dir.mkdir(parents=True, exist_ok=True)
-            state["deck"].write_text(deck_text)
-            ng.load(state["deck"])
-            _loaded = (state["deck"], deck_text)
+            deck.write_text(deck_text)
+            ng.load(deck)
+            _loaded = (deck, deck_text)
         return ng
 
     version = _ngspice_version(run_dir)
@@ -270,10 +270,10 @@ def run_part(args: tuple) -> dict:
                 k = point_key(identity, make(1.0)[0], version)
                 v = cache.get(k)
                 if v is None:
-                    v = _measure(setup, ng_get, state["deck"], make, f"{part.cell} {arc.name} "
+                    v = _measure(setup, ng_get, deck, make, f"{part.cell} {arc.name} "
                                  f"at {slew} ns, {load} pF")
                     v = {n: v[n] for n in ("delay_1", "slew_1", "delay_2", "slew_2")}
-                    _check_timing(v, state["deck"], arc, slew, load)
+                    _check_timing(v, deck, arc, slew, load)
                     cache.put(k, v)
                 row.append(v)
             rows.append(row)
@@ -283,7 +283,7 @@ def run_part(args: tuple) -> dict:
         k = point_key(identity, make(1.0)[0], version)
         v = cache.get(k)
         if v is None:
-            v = _measure(setup, ng_get, state["deck"], make, f"{part.cell} pin {pin} capacitance")
+            v = _measure(setup, ng_get, deck, make, f"{part.cell} pin {pin} capacitance")
             v = {"q_rise": v["q_rise"], "q_fall": v["q_fall"]}
             cache.put(k, v)
         out["pincap"][pin] = v
