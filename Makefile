@@ -17,7 +17,7 @@ NETLISTS := $(addprefix build/netlists/$(CORNER)/,$(addsuffix .spice,$(FULL)))
 LIBS    := $(addprefix build/liberty/$(CORNER)/,$(addsuffix .lib,$(FULL)))
 
 # Characterisation always runs: the cache makes an unchanged rerun load nothing.
-.PHONY: all venv netlists fresh lib reports test pytest signoff update-liberty bench clean sta-limits $(addprefix cell-,$(CELLS))
+.PHONY: all venv netlists fresh lib reports shift-report test pytest signoff update-liberty bench clean sta-limits $(addprefix cell-,$(CELLS))
 
 all: lib reports
 
@@ -54,6 +54,9 @@ reports: reports/fresh.md
 reports/fresh.md: build/lib/$(CORNER).lib
 	signoff run $(CONFIG) --only reference --out build/signoff/reference
 	$(UDG) fresh-report --corner $(CORNER) --out $@ --signoff-report build/signoff/reference/report.json $(FULL)
+
+shift-report: $(VENV)/.installed
+	$(PY) -m udagecheck.shift.report profiles/automotive_125C_10y.toml --out reports/shift.md
 
 bench: $(VENV)/.installed $(NETLISTS)
 	$(PY) -m udagecheck.bench --out reports/bench.md $(FULL)

@@ -27,8 +27,13 @@ def main(argv: list[str] | None = None) -> int:
     r.add_argument("--out", required=True)
     r.add_argument("--signoff-report", default="build/signoff/udagecheck/report.json")
     r.add_argument("cells", nargs="+")
+    s = sub.add_parser("shift", help="NBTI shift of one pMOS of duty ALPHA under a mission PROFILE")
+    s.add_argument("profile")
+    s.add_argument("--alpha", type=float, required=True, help="stress duty: share of each period under stress")
     a = ap.parse_args(argv)
     command = "udagecheck " + " ".join(argv if argv is not None else sys.argv[1:])
+    if a.cmd == "shift":
+        return shift(a.profile, a.alpha)
     if a.cmd == "characterize":
         t0 = time.time()
         stats = flow.characterise(a.corner, a.cells, a.jobs, Path(a.cache) if a.cache else None)
@@ -47,6 +52,27 @@ def main(argv: list[str] | None = None) -> int:
         print(f"wrote {a.out}", file=sys.stderr)
     elif a.cmd == "merge":
         print(f"wrote {flow.merge(a.corner, command)}", file=sys.stderr)
+    return 0
+
+
+def shift(profile_path: str, alpha: float) -> int:
+    """Print both components and the total at mission age: end of the last stress phase (the
+    shift handed on) and end of the last recovery phase."""
+    from . import profile as profile_mod
+    from . import shift as shift_mod
+    try:
+        prof = profile_mod.load(profile_path)
+        r = shift_mod.mission(shift_mod.from_profile(prof), alpha, prof.period, prof.age)
+    except ValueError as e:              # ProfileError is a ValueError too
+        print(f"udagecheck shift: {e}", file=sys.stderr)
+        return 1
+    print(f"profile {prof.name} (sha256 {prof.sha256[:16]}), alpha {r.alpha:g}, period {r.period:g} s, "
+          f"{r.cycles} cycles, {r.steps} steps")
+    print(f"{'at mission age':<46} {'trapping':>10} {'interface':>10} {'total':>10}")
+    rows = (("end of stress (handed on)", r.t_peak, r.trapping_peak, r.interface_peak, r.peak),
+            ("end of recovery", r.t_end, r.trapping_end, r.interface_end, r.end))
+    for label, t, trap, itf, total in rows:
+        print(f"{label + f', t = {t:.7g} s':<46} {trap * 1e3:>7.3f} mV {itf * 1e3:>7.3f} mV {total * 1e3:>7.3f} mV")
     return 0
 
 

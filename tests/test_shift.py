@@ -1,0 +1,203 @@
+"""The shift model's laws, its limits, the handed-on value (design review R1) and hand values."""
+import dataclasses
+import math
+
+import pytest
+
+from udagecheck import profile
+from udagecheck.cli import main
+from udagecheck.shift import arrhenius, cycles, exponents, interface, law as law_mod, trapping
+
+PROFILE = "profiles/automotive_125C_10y.toml"
+
+
+@pytest.fixture(scope="module")
+def prof():
+    return profile.load(PROFILE)
+
+
+@pytest.fixture(scope="module")
+def law(prof):
+    return law_mod.from_profile(prof)
+
+
+# Hand values of the shipped profile, from its written numbers.
+COX = 8.8541878128e-12 * 3.9 / 4.23e-9                      # F/m²
+V_SAT = 1.602176634e-19 * 5.1e10 * 1e4 / COX                 # V
+A_125 = 0.58e-3 * math.exp(0.1 / 8.617333262e-5 * (1 / 298.15 - 1 / 398.15))  # V at 1 s, 125 °C
+TEN_YEARS = 10 * 365.25 * 86400
+
+
+def test_law_from_the_profile_equals_hand_values(law):
+    assert law.v_sat == pytest.approx(V_SAT, rel=1e-12)
+    assert law.v_sat == pytest.approx(10.01e-3, rel=1e-3)
+    assert law.A == pytest.approx(A_125, rel=1e-12)
+    assert law.n == 1 / 6
+    assert (law.tau_c, law.tau_e, law.R0, law.m, law.tau_rec) == (1.0, 10.0, 0.1, 0.05, 1.0)
+
+
+def test_dc_at_ten_years_equals_hand_value(law):
+    trap, itf = cycles.dc(law, TEN_YEARS)
+    assert trap == pytest.approx(V_SAT, rel=1e-12)           # saturated long before
+    assert itf == pytest.approx(A_125 * TEN_YEARS ** (1 / 6), rel=1e-12)
+    assert itf == pytest.approx(40.2e-3, rel=2e-3)
+
+
+def test_two_cycles_equal_hand_values(law):
+    # Interface at the profile's period, trapping at P = 1 s where it does not saturate.
+    s = cycles.mission(law, 0.5, 1000.0, 2000.0)
+    share1 = 0.1 * 500 ** -0.05 * math.log(1 + 500 / 1)
+    peak1 = A_125 * 500 ** (1 / 6)
+    end1 = peak1 * (1 - share1)
+    t_eq1 = 500 * (1 - share1) ** 6
+    peak2 = A_125 * (t_eq1 + 500) ** (1 / 6)
+    share2 = 0.1 * 1000 ** -0.05 * math.log(1 + 500 / 1)
+    assert s.interface_peak == pytest.approx(peak2, rel=1e-12)
+    assert s.interface_end == pytest.approx(peak2 - (peak2 - end1) * share2, rel=1e-12)
+    assert (s.t_peak, s.t_end) == (1500.0, 2000.0)
+
+    s = cycles.mission(law, 0.5, 1.0, 2.0)
+    p1 = V_SAT * (1 - math.exp(-0.5))
+    e1 = p1 * math.exp(-0.05)
+    p2 = V_SAT + (e1 - V_SAT) * math.exp(-0.5)
+    assert s.trapping_peak == pytest.approx(p2, rel=1e-12)
+    assert s.trapping_end == pytest.approx(p2 * math.exp(-0.05), rel=1e-12)
+
+
+def test_a_shorter_duty_is_less_shift_in_both_orders(law):
+    lo = cycles.mission(law, 0.2, 1000.0, 1e6)
+    hi = cycles.mission(law, 0.8, 1000.0, 1e6)
+    assert lo.peak < hi.peak and lo.interface_end < hi.interface_end
+    assert cycles.mission(law, 0.8, 1000.0, 1e6).peak > cycles.mission(law, 0.2, 1000.0, 1e6).peak
+
+
+def test_r1_handed_on_is_the_last_cycles_maximum(law):
+    """R1: at the profile's period the last recovery lasts 500 s, fifty emission times."""
+    samples = []
+    s = cycles.mission(law, 0.5, 1000.0, TEN_YEARS, samples=samples, per_phase=50)
+    last = [a + b for t, a, b in samples if t > s.t_end - 1000.0]
+    assert len(last) >= 100                                   # 50 points a phase, and the block's end
+    assert s.peak == pytest.approx(max(last), rel=1e-14)
+    # The closed-form trapping peak of the periodic steady state: v_sat·(1 − a_s)/(1 − a_r·a_s).
+    a_s, a_r = math.exp(-500 / 1), math.exp(-500 / 10)
+    trap_peak = V_SAT * (1 - a_s) / (1 - a_r * a_s)
+    assert s.trapping_peak == pytest.approx(trap_peak, rel=1e-12)
+    assert s.trapping_end == pytest.approx(trap_peak * a_r, rel=1e-12)
+    # The handed-on value exceeds the end of recovery by the trapping peak (less its e^-50 left)
+    # and by the interface part recovered in the last phase.
+    assert s.peak - s.end >= (trap_peak - trap_peak * a_r) * (1 - 1e-12)
+    assert s.peak - s.end - (s.trapping_peak - s.trapping_end) == pytest.approx(
+        s.interface_peak - s.interface_end, abs=1e-18)
+    assert s.interface_peak > s.interface_end
+    assert s.peak - s.end > 0.99 * 10.0e-3
+
+
+def test_trapping_peak_at_a_short_period_by_hand(law):
+    s = cycles.mission(law, 0.5, 1.0, TEN_YEARS)
+    a_s, a_r = math.exp(-0.5), math.exp(-0.05)
+    assert s.trapping_peak == pytest.approx(V_SAT * (1 - a_s) / (1 - a_r * a_s), rel=1e-9)
+
+
+# ---------------------------------------------------------------- limits
+
+def test_alpha_limits(law):
+    for alpha in (-0.001, 1.001):
+        with pytest.raises(ValueError, match="alpha"):
+            cycles.mission(law, alpha, 1000.0, 1e5)
+    assert cycles.mission(law, 0.0, 1000.0, 1e5).peak == 0.0
+    dc = sum(cycles.dc(law, 1e5))
+    assert cycles.mission(law, 1.0, 1000.0, 1e5).peak == pytest.approx(dc, rel=1e-12)
+
+
+def test_a_step_count_just_past_the_cap_is_refused(law):
+    need = cycles.mission(law, 0.5, 1000.0, TEN_YEARS).steps
+    assert need > cycles.EXACT_CYCLES
+    assert cycles.mission(law, 0.5, 1000.0, TEN_YEARS, max_steps=need).steps == need
+    with pytest.raises(ValueError, match=rf"{need} steps exceed the cap of {need - 1} "
+                                         r"\(age 315576000.0 s, period 1000.0 s"):
+        cycles.mission(law, 0.5, 1000.0, TEN_YEARS, max_steps=need - 1)
+
+
+def test_a_mission_past_the_default_cap_is_refused(law):
+    strong = dataclasses.replace(law, R0=3.0)      # most of each phase recovers: short blocks
+    with pytest.raises(ValueError, match=r"10001 steps exceed the cap of 10000 \(age .* period 1.0 s"):
+        cycles.mission(strong, 0.1, 1.0, TEN_YEARS)
+
+
+def test_negative_time_or_period_refused(law):
+    for age, period in ((-1.0, 1.0), (1e5, -1.0), (0.0, 1.0), (1e5, 0.0), (math.nan, 1.0)):
+        with pytest.raises(ValueError):
+            cycles.mission(law, 0.5, period, age)
+    with pytest.raises(ValueError, match="negative time"):
+        cycles.dc(law, -1.0)
+    with pytest.raises(ValueError, match="no whole cycle"):
+        cycles.mission(law, 0.5, 1000.0, 999.0)
+
+
+def test_whole_cycles_rounding_just_inside_and_just_past():
+    assert cycles.whole_cycles(3.0 * (1 - 0.5e-9), 1.0) == 3
+    assert cycles.whole_cycles(3.0 * (1 - 2e-9), 1.0) == 2
+    assert cycles.whole_cycles(TEN_YEARS, 1e4) == 31557
+
+
+def test_unknown_exponent_name_refused():
+    with pytest.raises(ValueError, match="unknown exponent name 'h3_diffusion'"):
+        exponents.exponent("h3_diffusion")
+    assert [exponents.exponent(n) for n in ("h_diffusion", "h2_diffusion", "h_drift", "h2_drift")] == \
+        [1 / 4, 1 / 6, 1 / 2, 1 / 3]
+
+
+def test_law_refuses_bad_coefficients(law):
+    for field, value in (("tau_c", 0.0), ("tau_e", -1.0), ("n", 0.0), ("A", -1e-3), ("R0", -0.1)):
+        with pytest.raises(ValueError, match=field):
+            dataclasses.replace(law, **{field: value})
+
+
+def test_arrhenius_refuses_kelvin_at_or_below_zero():
+    with pytest.raises(ValueError):
+        arrhenius.factor(0.1, 0.0, 300.0)
+    with pytest.raises(ValueError):
+        arrhenius.factor(-0.1, 400.0, 300.0)
+    assert arrhenius.factor(0.1, 300.0, 300.0) == 1.0
+
+
+def test_recovered_share_is_floored(law):
+    # R_rec·log(1 + t_r/tau_rec) past 1 gives the whole part back and no more.
+    assert interface.recovered_share(1e9, 1.0, 0.5, 0.0, 1.0) == 1.0
+    assert interface.recover(5e-3, 2e-3, 1e9, 1.0, 0.5, 0.0, 1.0) == pytest.approx(3e-3)
+    just_under = math.expm1(1 / 0.5 * (1 - 1e-9))            # share 1 − 1e-9
+    assert interface.recovered_share(just_under, 1.0, 0.5, 0.0, 1.0) < 1.0
+    assert interface.recovered_share(0.0, 1.0, 0.5, 0.0, 1.0) == 0.0
+
+
+def test_trapping_closed_form_against_stepping(law):
+    v = 0.0
+    for _ in range(7):
+        v = trapping.recover(trapping.stress(v, 0.3, law.v_sat, law.tau_c), 0.7, law.tau_e)
+    assert trapping.after_cycles(0.0, 7, 0.3, 0.7, law.v_sat, law.tau_c, law.tau_e) == pytest.approx(v, rel=1e-13)
+    with pytest.raises(ValueError):
+        trapping.after_cycles(0.0, -1, 0.3, 0.7, law.v_sat, law.tau_c, law.tau_e)
+
+
+# ---------------------------------------------------------------- command line
+
+def test_cli_prints_both_components_and_the_total(law, capsys):
+    assert main(["shift", PROFILE, "--alpha", "0.5"]) == 0
+    out = capsys.readouterr().out
+    s = cycles.mission(law, 0.5, 1000.0, TEN_YEARS)
+    lines = out.splitlines()
+    assert "315576 cycles" in lines[0]
+    stress, recovery = lines[2], lines[3]
+    assert stress.startswith("end of stress (handed on)") and recovery.startswith("end of recovery")
+    for line, values in ((stress, (s.trapping_peak, s.interface_peak, s.peak)),
+                         (recovery, (s.trapping_end, s.interface_end, s.end))):
+        assert [f"{v * 1e3:.3f}" for v in values] == line.split()[-6::2]
+
+
+def test_cli_refuses_bad_input(tmp_path, capsys):
+    assert main(["shift", PROFILE, "--alpha", "1.001"]) == 1
+    assert "alpha" in capsys.readouterr().err
+    assert main(["shift", str(tmp_path / "nokit.toml"), "--alpha", "0.5"]) == 1
+    assert "no such file" in capsys.readouterr().err
+    (tmp_path / "garbled.toml").write_text("[mission\nage = ")
+    assert main(["shift", str(tmp_path / "garbled.toml"), "--alpha", "0.5"]) == 1

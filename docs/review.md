@@ -9,12 +9,12 @@ is open until the part is built and its test or run exists.
 
 | # | finding | test or run that covers it | part that guards it | status |
 |---|---|---|---|---|
-| R1 | The aged netlist took the shift at the end of a recovery phase and lost the trapping component. | planned: shift test that the handed-on dVth is the last cycle's maximum and exceeds the end-of-recovery value by the closed-form trapping peak | udagecheck/shift/ (not built) | open |
+| R1 | The aged netlist took the shift at the end of a recovery phase and lost the trapping component. | tests/test_shift.py::test_r1_handed_on_is_the_last_cycles_maximum: at the profile (alpha 0.5, P = 1000 s, 10 years) the handed-on value equals the largest of the last cycle's 100 samples; its trapping part equals the closed-form periodic peak v_sat·(1 − a_s)/(1 − a_r·a_s) written out in the test, and it exceeds the end-of-recovery value by that peak's recovered part plus the interface part recovered | udagecheck/shift/cycles.py (Shift.peak, the end of the last stress phase; Shift.end beside it) | shift part closed; the aged netlist (brief:aging:netlist, not built) must take Shift.peak |
 | R2 | aged/fresh on negative and near-zero delays gives meaningless or unbounded ratios. | planned: derate test with a negative and a near-zero entry, both orders; nor3_4 C→Y at 1.5 ns | udagecheck/derate.py (not built) | open |
 | R3 | A derate script keyed by output edge slows the wrong edge in OpenSTA. | planned: one-inverter OpenSTA run where only the expected arrival moves | sta/ derate scripts (not built) | open |
 | R4 | Yosys cannot map onto the six cells alone. | planned: Yosys maps sta/design.v onto the merged library, all eight cells present | nand2_1 and buf_1 as helpers; sta/design.v (not built) | open |
 | R5 | P(gate low) overstates the stress of stacked pMOS. | planned: hand values for nor3_4's A, B, C pMOS under both stress conditions | udagecheck/stress.py (not built) | open |
-| R6 | A cycle cap of 10^6 refused the mission at short periods. | planned: block stepping against exact stepping at 10^5 cycles; the period table at P = 1 s | udagecheck/shift/ (not built) | open |
+| R6 | A cycle cap of 10^6 refused the mission at short periods. | tests/test_shift_proofs.py: test_blocks_match_exact_stepping_at_1e5_cycles (alpha 0.1, 0.5, 0.9 at P = 1 s and 1000 s, bar 1e-3) and test_the_period_table_runs_at_one_second (3.2·10^8 cycles within 10^4 steps); tests/test_shift.py: a step count one past the cap refused, and a mission past the default cap refused with count, age and period; reports/shift.md, proof 1 and the period table | udagecheck/shift/cycles.py: 10^3 exact cycles, then trapezoid blocks on t_eq that double while the per-cycle increment at their two ends differs by under 3e-3 (a bound of 1e-4 on the shift's own increment, as first drafted, needs about 10^5 blocks at P = 1 s); the cap is on steps, MAX_STEPS = 10^4 | closed |
 | R7 | signoff's faults check would rebuild the aged library in every copy; path-holding cache keys miss in every copy. | cache part: tests/test_cache.py, key unchanged when the project folder is copied elsewhere, changed when the netlist's content changes. Golden-arc part: planned | udagecheck/cache.py (keys hold file hashes, never paths); golden-arc command (not built) | cache part closed; golden-arc part open |
 | R8 | Grid refinement had no cap and was driven by the gate's own points. | planned: committed grids hold the kit's points; no gate point within a quarter interval of a grid line. signoff's arcs check passed every "between" and "bend" item of clkinv_8 and nor3_4 on the kit's grids (reports/fresh.md names the run), so no grid was added for them | grids/ and `make grids` (not built; not needed yet) | open |
 | R9 | About 155 model loads where about 15 would do; a full-cache rerun still loaded. | reports/bench.md: model loads of a clean run and of a full-cache rerun (0), on all cores and on 2; `make bench` fails when a count passes its budget or a full-cache rerun loads | udagecheck/characterize.py (a job is a cell and netlist variant; the cache is looked up before any load; parts split only to fill idle workers); udagecheck/bench.py | closed |
@@ -29,7 +29,7 @@ it does.
 
 | # | case | held for the plan? | rule the part must meet, and what covers it | status |
 |---|---|---|---|---|
-| S1 | Interface-state recovery that scales the whole accumulated shift, with t_eq recomputed from it, makes each cycle a contraction: at alpha 0.5, P = 1000 s, n = 1/6, m = 0 and 10 % recovered per cycle, peak t_eq settles near 1,067 s, so 3 hours and 10 years give the same shift. | yes: the plan's recovery formula, applied per cycle as written, has that fixed point | Recovery acts only on a bounded recoverable part; the accumulated stress time is kept as state so each stress phase resumes the long-term curve. A proof test: the cyclic log–log slope of the interface term tends to n up to 10 years. Row brief:shift:interface | open (shift model not built) |
+| S1 | Interface-state recovery that scales the whole accumulated shift, with t_eq recomputed from it, makes each cycle a contraction: at alpha 0.5, P = 1000 s, n = 1/6, m = 0 and 10 % recovered per cycle, peak t_eq settles near 1,067 s, so 3 hours and 10 years give the same shift. | yes: the plan's recovery formula, applied per cycle as written, has that fixed point | Built so: the recovery of eq. (10) acts only on the shift generated by the stress phase just ended (the bounded recoverable part), never on the whole accumulated shift; each stress phase resumes the power law at the t_eq of the shift it starts from, and the accumulated stress time sets R_rec. tests/test_shift_proofs.py::test_cyclic_slope_tends_to_n (the slope per decade falls towards n and is within 3 % of n over the last decade to 10 years; within 0.1 % with m = 0) and ::test_s1_case_three_hours_and_ten_years_differ (S1's own case: 10 years over 3 hours is (10 y/3 h)^(1/6) within 2 %); udagecheck/shift/interface.py | closed |
 | S2 | The timed-path gates pass when the aged run links the fresh cells (no ageing) or when the ageing is doubled: ±4.8 % is inside 10 %. | yes: gates (a), (b), (c) each compare against one side only | Add a gate on every path: OpenSTA's (b) − (a) against aged − fresh SPICE with the same vector, within 25 % or 2 ps; keep (a), (b), (c). Row brief:sta:paths | open (paths not built) |
 | S3 | The 20 ps floor decides the verdict: two cells that age equally get opposite verdicts when their fresh delays are 21 ps and 19 ps. | yes: the limit is applied to a ratio formed only above the floor | derate_limit applies to (aged − fresh) / (fresh delay + input transition), signed, over every entry with no floor; the raw ratio feeds the derate script only, and the entry that sets it is named. Row brief:findings:limit | open (derate not built) |
 | S4 | The written Liberty had no max_capacitance or max_transition, so OpenSTA could report no overload. | yes: the plan listed neither | Each output pin carries max_capacitance = its last characterised load and max_transition = the last characterised input transition; each input pin carries max_transition = the last characterised input transition. tests/test_sta_limits.py (`make sta-limits`): OpenSTA reports a load and a slew 1 % past the last characterised load and input transition, and nothing 1 % under them; the [[fault]] dropped_max_capacitance in signoff/udagecheck.toml (tests/faults/dropped_max_capacitance.patch) shows that the test fails when the writer drops the limit | closed (udagecheck/liberty/writer.py, udagecheck/characterize.assemble) |
