@@ -1,4 +1,5 @@
-"""The shift model's laws, its limits, the handed-on value (design review R1) and hand values."""
+"""The shift model's laws, its limits, the handed-on value (design review R1), and its figures
+against closed forms written out in the tests."""
 import dataclasses
 import math
 
@@ -21,14 +22,14 @@ def law(prof):
     return law_mod.from_profile(prof)
 
 
-# Hand values of the shipped profile, from its written numbers.
+# Closed-form values of the shipped profile, from its written numbers.
 COX = 8.8541878128e-12 * 3.9 / 4.23e-9                      # F/m²
 V_SAT = 1.602176634e-19 * 5.1e10 * 1e4 / COX                 # V
 A_125 = 0.58e-3 * math.exp(0.1 / 8.617333262e-5 * (1 / 298.15 - 1 / 398.15))  # V at 1 s, 125 °C
 TEN_YEARS = 10 * 365.25 * 86400
 
 
-def test_law_from_the_profile_equals_hand_values(law):
+def test_law_from_the_profile_equals_the_closed_form(law):
     assert law.v_sat == pytest.approx(V_SAT, rel=1e-12)
     assert law.v_sat == pytest.approx(10.01e-3, rel=1e-3)
     assert law.A == pytest.approx(A_125, rel=1e-12)
@@ -36,14 +37,14 @@ def test_law_from_the_profile_equals_hand_values(law):
     assert (law.tau_c, law.tau_e, law.R0, law.m, law.tau_rec) == (1.0, 10.0, 0.1, 0.05, 1.0)
 
 
-def test_dc_at_ten_years_equals_hand_value(law):
+def test_dc_at_ten_years_equals_the_closed_form(law):
     trap, itf = cycles.dc(law, TEN_YEARS)
     assert trap == pytest.approx(V_SAT, rel=1e-12)           # saturated long before
     assert itf == pytest.approx(A_125 * TEN_YEARS ** (1 / 6), rel=1e-12)
     assert itf == pytest.approx(40.2e-3, rel=2e-3)
 
 
-def test_two_cycles_equal_hand_values(law):
+def test_two_cycles_equal_the_closed_form(law):
     # Interface at the profile's period, trapping at P = 1 s where it does not saturate.
     s = cycles.mission(law, 0.5, 1000.0, 2000.0)
     share1 = 0.1 * 500 ** -0.05 * math.log(1 + 500 / 1)
@@ -92,7 +93,7 @@ def test_r1_handed_on_is_the_last_cycles_maximum(law):
     assert s.peak - s.end > 0.99 * 10.0e-3
 
 
-def test_trapping_peak_at_a_short_period_by_hand(law):
+def test_trapping_peak_at_a_short_period_in_closed_form(law):
     s = cycles.mission(law, 0.5, 1.0, TEN_YEARS)
     a_s, a_r = math.exp(-0.5), math.exp(-0.05)
     assert s.trapping_peak == pytest.approx(V_SAT * (1 - a_s) / (1 - a_r * a_s), rel=1e-9)

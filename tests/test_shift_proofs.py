@@ -38,6 +38,18 @@ def test_blocks_match_exact_stepping_at_1e5_cycles(law, alpha, period):
     assert steps < 100_000 / 10
 
 
+def test_a_strongly_recovering_law_fits_the_cap(law, monkeypatch):
+    """The reason for BLOCK_CHANGE = 3e-3: with most of each phase recovered the per-cycle increment
+    drifts faster; 3e-3 keeps 10 years inside the cap and exact to 1e-3, 1e-4 does not fit."""
+    strong = dataclasses.replace(law, R0=0.3)
+    assert cycles.mission(strong, 0.5, 1000.0, TEN_YEARS).steps <= cycles.MAX_STEPS
+    trap, itf, _ = proofs.blocks_vs_exact(strong, 0.5, 1000.0, 100_000)
+    assert trap < 1e-3 and itf < 1e-3
+    monkeypatch.setattr(cycles, "BLOCK_CHANGE", 1e-4)
+    with pytest.raises(ValueError, match="exceed the cap"):
+        cycles.mission(strong, 0.5, 1000.0, TEN_YEARS)
+
+
 def test_the_period_table_runs_at_one_second(law):
     """R6: 3.2e8 cycles at P = 1 s within the step cap."""
     s = cycles.mission(law, 0.5, 1.0, TEN_YEARS)
@@ -54,7 +66,7 @@ def test_loglog_slope_of_the_dc_interface_term(law, name, n):
     assert abs(proofs.loglog_slope(law.A, name, 1.0, 3e8) - n) < 1e-3
 
 
-def test_arrhenius_ratio_equals_the_hand_value():
+def test_arrhenius_ratio_equals_the_closed_form():
     # Ea = 0.1 eV between 125 °C and 25 °C: exp(0.1/8.617333262e-5·(1/298.15 − 1/398.15)) = 2.6580
     assert proofs.arrhenius_ratio(0.1, 398.15, 298.15) == pytest.approx(2.65796, rel=1e-5)
     assert proofs.arrhenius_ratio(0.1, 298.15, 398.15) == pytest.approx(1 / 2.65796, rel=1e-5)
@@ -125,3 +137,22 @@ def test_bounds_fail_on_no_samples():
         proofs.bounds([], lambda t: (0.0, 1.0), 0.5)
     with pytest.raises(ValueError, match="no sample after"):
         proofs.bounds([(0.5, 0.1, 0.1)], lambda t: (0.0, 1.0), 0.5)
+
+
+def test_integrator_refuses_an_empty_span_and_follows_a_time_varying_rate():
+    from udagecheck.shift.integrate import integrate
+    with pytest.raises(ValueError, match="span"):
+        integrate(lambda t, y: 1.0, (1.0, 1.0), 0.0)
+    with pytest.raises(ValueError, match="inside"):
+        integrate(lambda t, y: 1.0, (0.0, 1.0), 0.0, t_eval=[0.0, 0.5])
+    # dy/dt = cos(t) from 0: y = sin(t), at a point off any step grid and at the span's end.
+    t, y = integrate(lambda t, _y: math.cos(t), (0.0, 3.0), 0.0, atol=1e-14, t_eval=[1.234])
+    assert list(t) == [1.234, 3.0]
+    assert y == pytest.approx([math.sin(1.234), math.sin(3.0)], rel=1e-8)
+
+
+def test_relative_difference_against_zero():
+    assert proofs.relative(1.1, 1.0) == pytest.approx(0.1)
+    assert proofs.relative(0.9, 1.0) == pytest.approx(0.1)
+    assert proofs.relative(0.0, 0.0) == 0.0
+    assert proofs.relative(1e-30, 0.0) == math.inf

@@ -8,12 +8,13 @@ the per-cycle increment of t_eq, taken as the mean of that increment at the bloc
 length; the next block is twice as long while they differ by less than half of it. Every cycle and
 every block tried is a step; more than MAX_STEPS is refused with the count, the age and the period.
 
-Why t_eq and BLOCK_CHANGE = 3e-3 (the architecture's first draft had blocks on the shift itself,
-growing while its per-cycle increment changed by under 1e-4): t_eq grows nearly linearly with the
-cycle count, so its per-cycle increment changes only as R_rec falls, and the trapezoid's error is of
-second order. A growth bound of 1e-4 on the shift's increment needs about 10^5 blocks at P = 1 s
-over 10 years, ten times the step cap; the blocks used here meet exact stepping at 10^5 cycles far
-inside the 1e-3 bar (tests/test_shift_proofs.py, reports/shift.md, proof 1).
+Why t_eq, the trapezoid and BLOCK_CHANGE = 3e-3, where architecture section 4 names 1e-4 on the
+per-cycle increment: t_eq grows nearly linearly with the cycle count, its per-cycle increment
+changing only as R_rec falls, so the trapezoid's error is of second order in that change. First-order
+blocks of the shift itself under a 1e-4 bound would take about (1 − n)·ln(N/10^3)/10^-4 ≈ 10^5
+blocks at P = 1 s over 10 years, ten times the cap; on t_eq a 1e-4 bound still leaves a strongly
+recovering law past the cap, which 3e-3 brings inside it (tests/test_shift_proofs.py). The blocks
+meet exact stepping at 10^5 cycles far inside the 1e-3 bar (reports/shift.md, proof 1).
 
 The shift handed on is the largest of the last cycle, at the end of its stress phase; the value at
 the end of its recovery phase, the mission's age, is reported beside it (design review R1).
@@ -99,7 +100,7 @@ def mission(law: Law, alpha: float, period: float, age: float, max_steps: int = 
         """Cycle k + 1 from t_eq, exactly: (t_eq at its peak, t_eq at its end)."""
         return interface.cycle(t_eq, ts, tr, (k + 1) * ts, law.n, law.R0, law.m, law.tau_rec)
 
-    def sample_cycle(k: int, t_eq: float, t_eq_end: float) -> None:
+    def sample_cycle(k: int, t_eq: float) -> None:
         t0, v_trap = k * period, trap_after(k)
         v0, v_max = interface.shift(t_eq, law.A, law.n), interface.shift(t_eq + ts, law.A, law.n)
         for i in range(1, per_phase + 1):
@@ -129,7 +130,7 @@ def mission(law: Law, alpha: float, period: float, age: float, max_steps: int = 
         count()
         _, end = step(t_eq, k)
         if samples is not None:
-            sample_cycle(k, t_eq, end)
+            sample_cycle(k, t_eq)
         t_eq, k = end, k + 1
     L = 2
     while k < N - 1:
@@ -153,9 +154,9 @@ def mission(law: Law, alpha: float, period: float, age: float, max_steps: int = 
             samples.append((k * period + ts, trapping.stress(v_trap, ts, law.v_sat, law.tau_c),
                             interface.shift(t_eq + ts, law.A, law.n)))
     count()
-    peak, end = step(t_eq, N - 1)
+    peak, _ = step(t_eq, N - 1)
     if samples is not None:
-        sample_cycle(N - 1, t_eq, end)
+        sample_cycle(N - 1, t_eq)
     trap_start = trap_after(N - 1)
     trap_peak = trapping.stress(trap_start, ts, law.v_sat, law.tau_c)
     v_start, v_peak = interface.shift(t_eq, law.A, law.n), interface.shift(peak, law.A, law.n)

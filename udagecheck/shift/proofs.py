@@ -70,7 +70,14 @@ def blocks_vs_exact(law: Law, alpha: float, period: float, count: int = 100_000)
     against cycle-by-cycle stepping after `count` cycles, and the runner's step count."""
     ref_trap, ref_int = cycles.exact(law, alpha, period, count)
     s = cycles.mission(law, alpha, period, count * period)
-    return abs(s.trapping_end - ref_trap) / ref_trap, abs(s.interface_end - ref_int) / ref_int, s.steps
+    return relative(s.trapping_end, ref_trap), relative(s.interface_end, ref_int), s.steps
+
+
+def relative(got: float, want: float) -> float:
+    """|got − want|/|want|; against a zero reference, 0 when equal and infinite otherwise."""
+    if want == 0:
+        return 0.0 if got == 0 else math.inf
+    return abs(got - want) / abs(want)
 
 
 def loglog_slope(A: float, name: str, t0: float = 1.0, t1: float = 3e8, points: int = 60) -> float:

@@ -9,7 +9,7 @@ is open until the part is built and its test or run exists.
 
 | # | finding | test or run that covers it | part that guards it | status |
 |---|---|---|---|---|
-| R1 | The aged netlist took the shift at the end of a recovery phase and lost the trapping component. | tests/test_shift.py::test_r1_handed_on_is_the_last_cycles_maximum: at the profile (alpha 0.5, P = 1000 s, 10 years) the handed-on value equals the largest of the last cycle's 100 samples; its trapping part equals the closed-form periodic peak v_sat·(1 − a_s)/(1 − a_r·a_s) written out in the test, and it exceeds the end-of-recovery value by that peak's recovered part plus the interface part recovered | udagecheck/shift/cycles.py (Shift.peak, the end of the last stress phase; Shift.end beside it) | shift part closed; the aged netlist (brief:aging:netlist, not built) must take Shift.peak |
+| R1 | The aged netlist took the shift at the end of a recovery phase and lost the trapping component. | tests/test_shift.py::test_r1_handed_on_is_the_last_cycles_maximum: at the profile (alpha 0.5, P = 1000 s, 10 years) the handed-on value equals the largest of the last cycle's samples (50 a phase); its trapping part equals the closed-form periodic peak v_sat·(1 − a_s)/(1 − a_r·a_s) written out in the test, and it exceeds the end-of-recovery value by that peak's recovered part plus the interface part recovered | udagecheck/shift/cycles.py (Shift.peak, the end of the last stress phase; Shift.end beside it) | shift part closed; the aged netlist (brief:aging:netlist, not built) must take Shift.peak |
 | R2 | aged/fresh on negative and near-zero delays gives meaningless or unbounded ratios. | planned: derate test with a negative and a near-zero entry, both orders; nor3_4 C→Y at 1.5 ns | udagecheck/derate.py (not built) | open |
 | R3 | A derate script keyed by output edge slows the wrong edge in OpenSTA. | planned: one-inverter OpenSTA run where only the expected arrival moves | sta/ derate scripts (not built) | open |
 | R4 | Yosys cannot map onto the six cells alone. | planned: Yosys maps sta/design.v onto the merged library, all eight cells present | nand2_1 and buf_1 as helpers; sta/design.v (not built) | open |
