@@ -81,6 +81,21 @@ def _footer(fig, run: str) -> None:
     fig.text(0.01, 0.012, f"{GENERATOR}, run: {run}", fontsize=7, color="0.35", ha="left", va="bottom")
 
 
+def _finish(fig, ax, age: float, ylabel: str, title: str, out: Path, run: str) -> None:
+    """Log time axis from 1 s to the age, labels, legend, the run's footer; write and close."""
+    ax.set_xscale("log")
+    ax.set_xlim(1.0, age)
+    ax.set_xlabel("time (s)")
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    ax.grid(True, which="major", alpha=0.3)
+    ax.legend(loc="upper left", fontsize=8)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    _footer(fig, run)
+    fig.savefig(out, dpi=100)
+    plt.close(fig)
+
+
 def plot_time(law, prof, out: Path, run: str) -> None:
     """Total shift against time: DC, a cyclic run's samples at alpha 0.5, and its handed-on peaks."""
     P, age = prof.period, prof.age
@@ -97,17 +112,8 @@ def plot_time(law, prof, out: Path, run: str) -> None:
             label=f"cyclic, alpha = 0.5, P = {P:g} s: stress and recovery samples")
     ax.plot([s.t_peak for s in peaks], [1e3 * s.peak for s in peaks], "o", ms=4, color="tab:red",
             label="cyclic: handed-on peak (end of the last stress phase)")
-    ax.set_xscale("log")
-    ax.set_xlim(1.0, age)
-    ax.set_xlabel("time (s)")
-    ax.set_ylabel("ΔVth, trapping + interface (mV)")
-    ax.set_title(f"NBTI shift at {prof.temperature - 273.15:g} °C, profile {prof.path.name}")
-    ax.grid(True, which="major", alpha=0.3)
-    ax.legend(loc="upper left", fontsize=8)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    _footer(fig, run)
-    fig.savefig(out, dpi=100)
-    plt.close(fig)
+    _finish(fig, ax, age, "ΔVth, trapping + interface (mV)",
+            f"NBTI shift at {prof.temperature - 273.15:g} °C, profile {prof.path.name}", out, run)
 
 
 def plot_loglog(law, prof, out: Path, run: str) -> None:
@@ -126,18 +132,9 @@ def plot_loglog(law, prof, out: Path, run: str) -> None:
     slope = proofs.cyclic_slope(law, 0.5, P, age / 10.0, age)
     ax.plot([s.t_peak for s in peaks], [1e3 * s.interface_peak for s in peaks], "o", ms=4, color="k",
             label=f"cyclic interface peaks, alpha = 0.5, P = {P:g} s: slope {slope:.4f} over the last decade")
-    ax.set_xscale("log")
     ax.set_yscale("log")
-    ax.set_xlim(1.0, age)
-    ax.set_xlabel("time (s)")
-    ax.set_ylabel("ΔVth, interface term (mV)")
-    ax.set_title(f"Interface term A·t$^n$, A = {1e3 * law.A:.4g} mV at 1 s, {prof.temperature - 273.15:g} °C")
-    ax.grid(True, which="major", alpha=0.3)
-    ax.legend(loc="upper left", fontsize=8)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    _footer(fig, run)
-    fig.savefig(out, dpi=100)
-    plt.close(fig)
+    _finish(fig, ax, age, "ΔVth, interface term (mV)",
+            f"Interface term A·t$^n$, A = {1e3 * law.A:.4g} mV at 1 s, {prof.temperature - 273.15:g} °C", out, run)
 
 
 def shift_report(profile_path, out_md, command: str = COMMAND) -> str:
