@@ -44,8 +44,7 @@ def exact_vs_integrator(law: Law, alpha: float, period: float, count: int = 50) 
         v_exact.append(v)
         v = trapping.recover(v, tr, law.tau_e)
         v_exact.append(v)
-    v_int, v_exact = np.array(v_int), np.array(v_exact)
-    trap_err = float(np.max(np.abs(v_int - v_exact) / np.abs(v_exact)))
+    trap_err = max(relative(a, b) for a, b in zip(v_int, v_exact))
 
     t_eq = interface.cycle(0.0, ts, tr, ts, law.n, law.R0, law.m, law.tau_rec)[1]
     y = interface.shift(t_eq, law.A, law.n)
@@ -60,7 +59,7 @@ def exact_vs_integrator(law: Law, alpha: float, period: float, count: int = 50) 
                           (0.0, tr), y_peak)
         y = float(ys[-1])
         for got, want in ((y_peak, interface.shift(peak, law.A, law.n)), (y, interface.shift(end, law.A, law.n))):
-            worst = max(worst, abs(got - want) / want)
+            worst = max(worst, relative(got, want))
         t_eq = end
     return trap_err, worst
 
