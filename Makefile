@@ -10,8 +10,8 @@ PY      := $(VENV)/bin/python
 UDG     := $(VENV)/bin/udagecheck
 CONFIG  := signoff/udagecheck.toml
 CORNER  := tt_100C_1v80
-# The cells characterised so far; the other cells of the brief stand on signoff/pending.
-CELLS   := clkinv_8 nor3_4
+# The eight cells of the library (the brief's six and the mapping helpers nand2_1 and buf_1).
+CELLS   := nor3_4 a22oi_2 mux2i_1 xnor2_1 fa_1 clkinv_8 nand2_1 buf_1
 FULL    := $(addprefix sky130_fd_sc_hd__,$(CELLS))
 NETLISTS := $(addprefix build/netlists/$(CORNER)/,$(addsuffix .spice,$(FULL)))
 LIBS    := $(addprefix build/liberty/$(CORNER)/,$(addsuffix .lib,$(FULL)))
@@ -31,7 +31,7 @@ $(VENV)/.installed: pyproject.toml
 
 netlists: $(NETLISTS)
 build/netlists/$(CORNER)/%.spice: $(CONFIG) signoff/udagecheck.limits.toml
-	signoff extract $(CONFIG) $* --to build/netlists/$(CORNER) --out build/signoff/extract
+	signoff extract $(CONFIG) $* --to build/netlists/$(CORNER) --out build/signoff/extract-$*
 
 # One characterisation run for all cells, so the pool shares the cores among them.
 fresh: $(LIBS)

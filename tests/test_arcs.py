@@ -61,9 +61,9 @@ KIT_CELL = {"pins": [
 I1, I2 = [0.1], [0.01, 0.02]
 
 
-def point(d1, s1, d2, s2):
-    """ns in, seconds out: a negative_unate point's edge 1 is the output fall, edge 2 the rise."""
-    return {"delay_1": d1 * 1e-9, "slew_1": s1 * 1e-9, "delay_2": d2 * 1e-9, "slew_2": s2 * 1e-9}
+def point(d_fall, s_fall, d_rise, s_rise):
+    """One entry as the runner gives it, ns, keyed by output edge."""
+    return {"delay_fall": d_fall, "slew_fall": s_fall, "delay_rise": d_rise, "slew_rise": s_rise}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

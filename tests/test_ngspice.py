@@ -53,9 +53,9 @@ def test_deck_error_names_the_deck_and_caches_nothing(kit, tmp_path):
 
 
 def test_measure_that_never_crosses_names_the_measure_and_caches_nothing(kit, tmp_path):
-    # input threshold 150 % of 1.8 V: delay_1's TRIG v(a) VAL=2.7 RISE=1 never happens.
+    # input threshold 150 % of 1.8 V: the rising edge's TRIG v(a) VAL=2.7 RISE=1 never happens.
     s, part = one_point(kit, tmp_path, netlist_copy(tmp_path), "fresh", input_threshold_pct_rise=150.0)
-    with pytest.raises(ngspice.SpiceError, match="measure 'delay_1' failed"):
+    with pytest.raises(ngspice.SpiceError, match="measure 'delay' failed"):
         ch.run_parts(s, [part], workers=1)
     assert not list((tmp_path / "cache").rglob("*.json"))
 
@@ -63,7 +63,7 @@ def test_measure_that_never_crosses_names_the_measure_and_caches_nothing(kit, tm
 def test_the_same_point_with_library_thresholds_is_cached(kit, tmp_path):
     s, part = one_point(kit, tmp_path, netlist_copy(tmp_path), "fresh")
     ch.run_parts(s, [part], workers=1)
-    assert len(list((tmp_path / "cache").rglob("*.json"))) == 1
+    assert len(list((tmp_path / "cache").rglob("*.json"))) == 2      # one entry per edge
 
 
 def test_version(tmp_path):

@@ -1,14 +1,14 @@
-"""NLDM characterisation in ngspice (architecture section 6).
+"""NLDM characterisation in ngspice (architecture section 6): the runner.
 
 A job is (cell, netlist variant); a large one splits into parts of at most PART_ARCS side-state
-arcs, one model load per part. A worker looks every point of its part up in the cache first and
+arcs, one model load per part. A worker looks every edge of its part up in the cache first and
 starts ngspice only if one is missing; it then loads the models and the cell once and runs each
-missing point by `alter` of the input PWL sources and load capacitors, `tran` and `meas`.
+missing edge by `alter` of the input PWL sources and load capacitors, `tran` and `meas`. The
+measurement procedures lie beside it in udagecheck/procedures/ (edge, timing, pincap).
 """
 from __future__ import annotations
 
 import json
-import math
 import multiprocessing
 import os
 import sys
@@ -19,12 +19,12 @@ from pathlib import Path
 from . import arcs as arcs_mod
 from . import cache as cache_mod
 from . import ngspice
+from .procedures import edge as edge_mod
+from .procedures import pincap as pincap_mod
+from .procedures import timing as timing_mod
 
 DECKS = Path(__file__).parent / "decks"
 PART_ARCS = 3                 # side-state arcs per job part (one model load each)
-SETTLE_TRIES = 4              # window doublings before a point that never settles fails
-RAIL_TOLERANCE = 0.02         # share of the supply: "settled at a rail"
-T_LEAD = 50e-12               # quiet time before the first edge, s
 SUPPLIES = {"VPWR": "VPWR", "VPB": "VPB", "VGND": "VGND", "VNB": "VNB"}
 
 
@@ -54,37 +54,9 @@ class Part:
     inputs: list
     outputs: list
     arcs: list                   # [(Arc, index_1, index_2)]
-    pincaps: list = field(default_factory=list)   # [(pin, Arc, slew, load)]
+    pincaps: list = field(default_factory=list)   # [(pin, Arc, slew, load, cmax)]
     label: str = ""
-
-
-# --- the input edge ---------------------------------------------------------------------------
-
-def driver_times(header: dict, slew_ns: float) -> list[tuple[float, float]]:
-    """(time s, share of swing) of the library's normalized_driver_waveform at an input transition."""
-    w = header["normalized_driver_waveform"]
-    idx = w["index_1"]
-    if not idx[0] <= slew_ns <= idx[-1]:
-        raise ValueError(f"input transition {slew_ns} ns is outside the driver waveform's "
-                         f"index_1 {idx[0]} … {idx[-1]} ns")
-    k = max(i for i in range(len(idx) - 1) if idx[i] <= slew_ns) if slew_ns < idx[-1] else len(idx) - 2
-    f = (slew_ns - idx[k]) / (idx[k + 1] - idx[k])
-    row = [a + f * (b - a) for a, b in zip(w["values"][k], w["values"][k + 1])]
-    return [(t * 1e-9, v) for t, v in zip(row, w["index_2"])]
-
-
-def pwl(points: list[tuple[float, float]]) -> str:
-    return "[ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + " ]"
-
-
-def pulse(header: dict, vdd: float, slew_ns: float, t1: float, t2: float) -> tuple[list, float]:
-    """Up at t1, down at t2, along the driver waveform; returns the PWL points and the ramp length."""
-    wave = driver_times(header, slew_ns)
-    ramp = wave[-1][0]
-    pts = [(0.0, 0.0)]
-    pts += [(t1 + t, v * vdd) for t, v in wave]
-    pts += [(t2 + t, (1 - v) * vdd) for t, v in wave]
-    return pts, ramp
+    cmax: dict = field(default_factory=dict)      # arc name → largest load of its kit grid, pF
 
 
 # --- decks ------------------------------------------------------------------------------------
@@ -106,130 +78,10 @@ def cell_deck(setup: Setup, part: Part) -> str:
         vdd=setup.vdd, input_sources=sources, ports=" ".join(part.ports), load_capacitors=loads)
 
 
-def _side_alters(setup: Setup, part: Part, arc, driven: str) -> list[str]:
-    lines = []
-    side = dict(arc.side)
-    for p in part.inputs:
-        if p == driven:
-            continue
-        v = setup.vdd * side[p]
-        lines.append(f"alter @vin_{p.lower()}[pwl] = [ 0 {v:.6g} 1 {v:.6g} ]")
-    return lines
-
-
-def _window(setup: Setup, ramp: float, load_pf: float, cmax_pf: float, scale: float) -> float:
-    """Quiet time after a ramp ends: grows with the load relative to the arc's largest."""
-    return scale * (ramp + 0.3e-9 + 10e-9 * load_pf / cmax_pf)
-
-
-def _tmax(ramp: float, window: float) -> float:
-    return max(0.2e-12, min(ramp / 20, window / 400))
-
-
-def _stimulus(setup: Setup, part: Part, arc, driven: str, slew: float, load: float, cmax: float,
-              scale: float) -> dict:
-    """The pulse on `driven` (up at t1, down at t2), the side state, the loads, and the times."""
-    t1 = T_LEAD
-    ramp = driver_times(setup.header, slew)[-1][0]
-    w = _window(setup, ramp, load, cmax, scale)
-    t2 = t1 + ramp + w
-    t_after = t2 + ramp + w
-    pts, _ = pulse(setup.header, setup.vdd, slew, t1, t2)
-    alters = [f"alter @vin_{driven.lower()}[pwl] = {pwl(pts)}"] + _side_alters(setup, part, arc, driven)
-    alters += [f"alter cload_{o.lower()} = {load * 1e-12 if o == arc.pin else 1e-15:.6e}" for o in part.outputs]
-    return dict(alters="\n".join(alters), slew=slew, load=load, arc=arc.name, out=arc.pin.lower(),
-                tstep=f"{min(ramp, w) / 200:.4e}", tstop=f"{t_after + 0.02 * w:.6e}",
-                tmax=f"{_tmax(ramp, w):.4e}", t_before=f"{t1:.6e}", t_between=f"{t2:.6e}",
-                t_after=f"{t_after:.6e}")
-
-
-def _control_lines(template: str, fields: dict) -> list[str]:
-    text = (DECKS / template).read_text().format(**fields)
-    return [l for l in text.splitlines() if l.strip() and not l.startswith("*")]
-
-
-def timing_point(setup: Setup, part: Part, arc, slew: float, load: float, cmax: float,
-                 scale: float = 1.0) -> tuple[list[str], dict]:
-    """The control lines of one table entry (both edges of one transient) and their timing."""
-    f = _stimulus(setup, part, arc, arc.related_pin, slew, load, cmax, scale)
-    rise_first = arc.timing_sense == "positive_unate"
-    edges = ["RISE", "FALL"] if rise_first else ["FALL", "RISE"]
-    f.update(first="up", second="down", inp=arc.related_pin.lower(),
-             td_1=f["t_before"], td_2=f["t_between"],
-             v_in_1=setup.pct("input_threshold_pct_rise"), v_in_2=setup.pct("input_threshold_pct_fall"),
-             in_edge_1="RISE", in_edge_2="FALL")
-    for n, e in ((1, edges[0]), (2, edges[1])):
-        sense = e.lower()
-        lo = setup.pct(f"slew_lower_threshold_pct_{sense}")
-        hi = setup.pct(f"slew_upper_threshold_pct_{sense}")
-        f[f"v_out_{n}"] = setup.pct(f"output_threshold_pct_{sense}")
-        f[f"out_edge_{n}"] = e
-        f[f"v_slew_a_{n}"], f[f"v_slew_b_{n}"] = (lo, hi) if e == "RISE" else (hi, lo)
-    rails = {"v_before": 0 if rise_first else 1, "v_between": 1 if rise_first else 0,
-             "v_after": 0 if rise_first else 1}
-    windows = [(float(f["t_before"]), float(f["t_between"])), (float(f["t_between"]), float(f["t_after"]))]
-    return _control_lines("timing.sp", f), {"edges": edges, "rails": rails,
-                                            "crossings": (arc.pin.lower(), windows, setup.vdd / 2)}
-
-
-def pincap_point(setup: Setup, part: Part, pin: str, arc, slew: float, load: float,
-                 cmax: float, scale: float = 1.0) -> tuple[list[str], dict]:
-    """The control lines of a pin's capacitance: charge over each edge of its source."""
-    f = _stimulus(setup, part, arc, pin, slew, load, cmax, scale)
-    f.update(pin=pin, source=f"vin_{pin.lower()}", q1_from=f["t_before"], q1_to=f["t_between"],
-             q2_from=f["t_between"], q2_to=f["t_after"])
-    rise_first = arc.timing_sense == "positive_unate"
-    return _control_lines("pincap.sp", f), {"rails": {"v_between": 1 if rise_first else 0,
-                                                      "v_after": 0 if rise_first else 1}}
-
-
 # --- running a part ---------------------------------------------------------------------------
 
-def _run_lines(ng: ngspice.Ngspice, lines: list[str]) -> dict:
-    values = {}
-    for line in lines:
-        if line.startswith("meas "):
-            values[line.split()[2]] = ng.meas(line)
-        elif line.startswith("tran "):
-            t = line.split()
-            ng.tran(float(t[1]), float(t[2]), float(t[4]))
-        else:
-            ng.command(line)
-    return values
-
-
-def _settled(setup: Setup, values: dict, rails: dict) -> bool:
-    return all(abs(values[k] - r * setup.vdd) <= RAIL_TOLERANCE * setup.vdd for k, r in rails.items())
-
-
-def crossings(time: list, v: list, t_from: float, t_to: float, level: float) -> int:
-    """How often a waveform crosses a level within a window."""
-    side = [x > level for t, x in zip(time, v) if t_from <= t <= t_to]
-    return sum(a != b for a, b in zip(side, side[1:]))
-
-
-def _measure(setup: Setup, ng_get, deck_path: Path, make_lines, what: str) -> dict:
-    """Run a point, widening its window until the output rests at its rails between edges.
-    Each output edge must cross mid-supply exactly once: a non-monotonic edge fails."""
-    for attempt in range(SETTLE_TRIES):
-        lines, info = make_lines(2.0 ** attempt)
-        ng = ng_get()
-        values = _run_lines(ng, lines)
-        if _settled(setup, values, info["rails"]):
-            if "crossings" in info:
-                node, windows, level = info["crossings"]
-                t, v = ng.vector("time"), ng.vector(node)
-                for n, (a, b) in enumerate(windows, 1):
-                    if crossings(t, v, a, b, level) != 1:
-                        raise ngspice.SpiceError(f"{what}: output edge {n} crosses {level} V "
-                                                 f"{crossings(t, v, a, b, level)} times", deck_path, ng.log)
-            return values
-    raise ngspice.SpiceError(f"{what}: the output does not rest at its rail between edges after "
-                             f"{SETTLE_TRIES} window doublings (values {values})", deck_path, ng.log)
-
-
 def point_key(identity: str, lines: list[str], version: str) -> str:
-    """Cache key of a point: the cell deck's identity, its alter and tran lines, its measures."""
+    """Cache key of an edge: the cell deck's identity, its alter and tran lines, its measures."""
     return cache_mod.key(identity, [l for l in lines if not l.startswith("meas ")],
                          [l for l in lines if l.startswith("meas ")], version)
 
@@ -237,68 +89,81 @@ def point_key(identity: str, lines: list[str], version: str) -> str:
 _loaded: tuple | None = None     # (deck path, deck text) this worker's ngspice holds
 
 
-def run_part(args: tuple) -> dict:
-    """Worker: every point of one part, from the cache or from ngspice. Returns measured numbers."""
-    setup, part = args
-    cache = cache_mod.Cache(setup.cache)
-    run_dir = Path(setup.build) / "run" / f"worker-{os.getpid()}"
-    deck_text = cell_deck(setup, part)
-    identity = cache_mod.deck_identity(deck_text, [setup.models, part.netlist])
-    deck = run_dir / f"{part.cell}.{part.variant}.sp"
+class Session:
+    """A worker's view of one part: its cached edges, and its ngspice loaded on first need."""
 
-    def ng_get():
+    def __init__(self, setup: Setup, part: Part):
+        self.setup, self.part = setup, part
+        self.cache = cache_mod.Cache(setup.cache)
+        self.run_dir = Path(setup.build) / "run" / f"worker-{os.getpid()}"
+        self.deck_text = cell_deck(setup, part)
+        self.identity = cache_mod.deck_identity(self.deck_text, [setup.models, part.netlist])
+        self.deck = self.run_dir / f"{part.cell}.{part.variant}.sp"
+        self.version = _ngspice_version(self.run_dir)
+        self.widenings = 0
+
+    def ngspice(self) -> ngspice.Ngspice:
         global _loaded
-        ng = ngspice.get(run_dir)
-        if _loaded != (deck, deck_text):
-            run_dir.mkdir(parents=True, exist_ok=True)
-            deck.write_text(deck_text)
-            ng.load(deck)
-            _loaded = (deck, deck_text)
+        ng = ngspice.get(self.run_dir)
+        if _loaded != (self.deck, self.deck_text):
+            self.run_dir.mkdir(parents=True, exist_ok=True)
+            self.deck.write_text(self.deck_text)
+            ng.load(self.deck)
+            _loaded = (self.deck, self.deck_text)
         return ng
 
-    version = _ngspice_version(run_dir)
+    def edge(self, procedure, arc, edge: edge_mod.Edge, keep: tuple) -> dict:
+        """One edge of a procedure (timing or pincap), from the cache or from ngspice."""
+        s, p = self.setup, self.part
+        make = lambda scale: procedure.lines(s, p.inputs, p.outputs, arc, edge, scale)
+        k = point_key(self.identity, make(1.0)[0], self.version)
+        v = self.cache.get(k)
+        if v is None:
+            what = f"{p.cell} {arc.name}, {edge.pin} {'rise' if edge.rising else 'fall'} at {edge.slew} ns, {edge.load} pF"
+            measured, widened = edge_mod.measure(s, self.ngspice, self.deck, make, edge, what)
+            self.widenings += widened
+            v = {n: measured[n] for n in keep}
+            self.cache.put(k, v)
+        return v
+
+
+def run_part(args: tuple) -> dict:
+    """Worker: every edge of one part, from the cache or from ngspice. Returns measured numbers."""
+    setup, part = args
+    session = Session(setup, part)
+    derate = setup.header.get("slew_derate_from_library", 1.0)
     loads0, trans0 = _counts()
     t0 = time.time()
     out = {"timing": {}, "pincap": {}}
     for arc, index_1, index_2 in part.arcs:
-        cmax = index_2[-1]
+        cmax = part.cmax.get(arc.name, index_2[-1])
         rows = []
         for slew in index_1:
             row = []
             for load in index_2:
-                make = lambda s, a=arc, sl=slew, ld=load: timing_point(setup, part, a, sl, ld, cmax, s)
-                k = point_key(identity, make(1.0)[0], version)
-                v = cache.get(k)
-                if v is None:
-                    v = _measure(setup, ng_get, deck, make, f"{part.cell} {arc.name} "
-                                 f"at {slew} ns, {load} pF")
-                    v = {n: v[n] for n in ("delay_1", "slew_1", "delay_2", "slew_2")}
-                    _check_timing(v, deck, arc, slew, load)
-                    cache.put(k, v)
-                row.append(v)
+                entry = {}
+                for e in timing_mod.edges(arc, slew, load, cmax):
+                    v = session.edge(timing_mod, arc, e, ("delay", "slew"))
+                    if not v["slew"] > 0:
+                        raise ngspice.SpiceError(f"{part.cell} {arc.name} at {slew} ns, {load} pF: "
+                                                 f"non-monotonic output edge (slew {v['slew']})", session.deck)
+                    entry.update(timing_mod.values(e, v, derate))
+                row.append(entry)
             rows.append(row)
         out["timing"][arc.name] = rows
     for pin, arc, slew, load, cmax in part.pincaps:
-        make = lambda s, p=pin, a=arc, sl=slew, ld=load, cm=cmax: pincap_point(setup, part, p, a, sl, ld, cm, s)
-        k = point_key(identity, make(1.0)[0], version)
-        v = cache.get(k)
-        if v is None:
-            v = _measure(setup, ng_get, deck, make, f"{part.cell} pin {pin} capacitance")
-            v = {"q_rise": v["q_rise"], "q_fall": v["q_fall"]}
-            cache.put(k, v)
-        out["pincap"][pin] = v
+        caps = {}
+        for e in pincap_mod.edges(pin, arc, slew, load, cmax):
+            v = session.edge(pincap_mod, arc, e, ("charge",))
+            name = "rise_capacitance" if e.rising else "fall_capacitance"
+            caps[name] = pincap_mod.capacitance(v["charge"], setup.vdd, e.rising)
+        out["pincap"][pin] = caps
     loads1, trans1 = _counts()
-    out["stats"] = {"loads": loads1 - loads0, "transients": trans1 - trans0, "hits": cache.hits,
-                    "misses": cache.misses, "seconds": time.time() - t0, "pid": os.getpid()}
+    out["stats"] = {"loads": loads1 - loads0, "transients": trans1 - trans0, "hits": session.cache.hits,
+                    "misses": session.cache.misses, "widenings": session.widenings,
+                    "seconds": time.time() - t0, "pid": os.getpid()}
     out["label"] = part.label
     return out
-
-
-def _check_timing(v: dict, deck: Path, arc, slew, load) -> None:
-    for n in ("slew_1", "slew_2"):
-        if not v[n] > 0:
-            raise ngspice.SpiceError(f"{arc.name} at {slew} ns, {load} pF: non-monotonic output edge "
-                                     f"({n} = {v[n]})", deck)
 
 
 _version_cache: dict = {}
@@ -356,9 +221,9 @@ def balance(parts: list[Part], workers: int) -> list[Part]:
             break
         half = len(p.arcs) // 2
         a = Part(p.cell, p.variant, p.netlist, p.ports, p.inputs, p.outputs, p.arcs[:half], p.pincaps,
-                 p.label + "a")
+                 p.label + "a", p.cmax)
         b = Part(p.cell, p.variant, p.netlist, p.ports, p.inputs, p.outputs, p.arcs[half:], [],
-                 p.label + "b")
+                 p.label + "b", p.cmax)
         parts[big:big + 1] = [a, b]
     return parts
 
@@ -413,25 +278,21 @@ def assemble(kit_cell: dict, parts: list[Part], results: list[dict]) -> dict:
     return measured
 
 
+_TABLE_KEYS = {"cell_rise": "delay_rise", "cell_fall": "delay_fall",
+               "rise_transition": "slew_rise", "fall_transition": "slew_fall"}
+
+
 def _table_value(arc, v: dict, name: str) -> float:
-    """ns: the edge of this arc's transient that feeds a table."""
-    rise_first = arc.timing_sense == "positive_unate"
-    out_rise_n = 1 if rise_first else 2
-    n = out_rise_n if name in ("cell_rise", "rise_transition") else 3 - out_rise_n
-    key = ("delay_" if name.startswith("cell_") else "slew_") + str(n)
-    return v[key] * 1e9
+    """ns: the value of an entry that feeds a table (keyed by output edge)."""
+    return v[_TABLE_KEYS[name]]
 
 
 def pin_capacitances(kit_cell: dict, parts: list[Part], results: list[dict], vdd: float, grid_slews: dict) -> dict:
+    """pF per input pin, as the workers measured them, with the pin's max_transition."""
     caps = {}
     for part, res in zip(parts, results):
         for pin, v in res["pincap"].items():
-            # i(source) flows into the source's + node; charge into the pin is its negative.
-            rise = -v["q_rise"] / vdd * 1e12
-            fall = v["q_fall"] / vdd * 1e12
-            if not (rise > 0 and fall > 0):
-                raise ValueError(f"{part.cell} pin {pin}: capacitance rise {rise} fall {fall} pF is not positive")
-            caps[pin] = {"rise_capacitance": rise, "fall_capacitance": fall,
+            caps[pin] = {"rise_capacitance": v["rise_capacitance"], "fall_capacitance": v["fall_capacitance"],
                          "max_transition": grid_slews[pin]}
     return caps
 
@@ -454,7 +315,8 @@ def run_parts(setup: Setup, parts: list[Part], workers: int | None = None, log: 
                     done += 1
                     s = results[i]["stats"]
                     line = (f"[{done}/{len(parts)}] {parts[i].label}: {s['transients']} transients, "
-                            f"{s['loads']} loads, {s['hits']} cache hits, {s['seconds']:.1f} s")
+                            f"{s['widenings']} widenings, {s['loads']} loads, {s['hits']} cache hits, "
+                            f"{s['seconds']:.1f} s")
                     print(line, file=sys.stderr, flush=True)
                     lf.write(line + "\n")
                     lf.flush()
