@@ -17,7 +17,7 @@ NETLISTS := $(addprefix build/netlists/$(CORNER)/,$(addsuffix .spice,$(FULL)))
 LIBS    := $(addprefix build/liberty/$(CORNER)/,$(addsuffix .lib,$(FULL)))
 
 # Characterisation always runs: the cache makes an unchanged rerun load nothing.
-.PHONY: all venv netlists fresh lib reports shift-report test pytest signoff update-liberty bench clean sta-limits $(addprefix cell-,$(CELLS))
+.PHONY: all venv netlists fresh lib reports grids shift-report test pytest signoff update-liberty bench clean sta-limits $(addprefix cell-,$(CELLS))
 
 all: lib reports
 
@@ -51,9 +51,15 @@ update-liberty: $(LIBS)
 	cp $(LIBS) liberty/$(CORNER)/
 
 reports: reports/fresh.md
-reports/fresh.md: build/lib/$(CORNER).lib
+reports/fresh.md reports/fresh_delay_hist.png reports/fresh_transition_hist.png &: build/lib/$(CORNER).lib udagecheck/report.py
 	signoff run $(CONFIG) --only reference --out build/signoff/reference
-	$(UDG) fresh-report --corner $(CORNER) --out $@ --signoff-report build/signoff/reference/report.json $(FULL)
+	$(UDG) fresh-report --corner $(CORNER) --out reports/fresh.md --signoff-report build/signoff/reference/report.json $(FULL)
+
+# The grid study (architecture section 3): interval centres against bilinear interpolation, at most
+# two added points per axis per timing group. Its result, grids/CELL.json, is a frozen fixture:
+# `make` and CI read it and never run this target.
+grids: $(VENV)/.installed $(NETLISTS)
+	$(PY) -m udagecheck.grids --corner $(CORNER) --out grids $(FULL)
 
 shift-report: $(VENV)/.installed
 	$(PY) -m udagecheck.shift.report profiles/automotive_125C_10y.toml --out reports/shift.md

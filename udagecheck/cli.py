@@ -8,12 +8,14 @@ import time
 from pathlib import Path
 
 from . import flow
+from .liberty.kit import KitLibertyError
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="udagecheck")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    c = sub.add_parser("characterize", help="ngspice tables of CELLS at CORNER, then their Liberty")
+    c = sub.add_parser("characterize", help="ngspice tables of CELLS at CORNER, then their Liberty; "
+                       "any combinational cell of the kit (a missing netlist is extracted)")
     c.add_argument("--corner", required=True, choices=sorted(flow.CORNERS))
     c.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
     c.add_argument("--cache", default=None, help="cache folder (default build/cache)")
@@ -26,6 +28,7 @@ def main(argv: list[str] | None = None) -> int:
     r.add_argument("--corner", required=True, choices=sorted(flow.CORNERS))
     r.add_argument("--out", required=True)
     r.add_argument("--signoff-report", default="build/signoff/udagecheck/report.json")
+    r.add_argument("--figures", default=None, help="folder of the histograms (default: --out's folder)")
     r.add_argument("cells", nargs="+")
     s = sub.add_parser("shift", help="NBTI shift of one pMOS of duty ALPHA under a mission PROFILE")
     s.add_argument("profile")
@@ -36,19 +39,25 @@ def main(argv: list[str] | None = None) -> int:
         return shift(a.profile, a.alpha)
     if a.cmd == "characterize":
         t0 = time.time()
-        stats = flow.characterise(a.corner, a.cells, a.jobs, Path(a.cache) if a.cache else None)
+        cells = list(dict.fromkeys(a.cells))
+        try:
+            stats = flow.characterise(a.corner, cells, a.jobs, Path(a.cache) if a.cache else None)
+        except KitLibertyError as e:
+            print(f"udagecheck characterize: {e}", file=sys.stderr)
+            return 1
         stats["seconds"] = time.time() - t0
         if a.stats:
             Path(a.stats).write_text(json.dumps(stats))
         if not a.no_liberty:
-            for p in flow.write_liberty(a.corner, a.cells, command):
+            for p in flow.write_liberty(a.corner, cells, command):
                 print(f"wrote {p}", file=sys.stderr)
-        print(f"characterised {len(a.cells)} cells at {a.corner}: {stats['transients']} transients, "
-              f"{stats['loads']} model loads, {stats['hits']} cache hits, {time.time() - t0:.1f} s",
-              file=sys.stderr)
+        print(f"characterised {len(cells)} cells at {a.corner}: {stats['transients']} transients, "
+              f"{stats['widenings']} widenings, {stats['loads']} model loads, {stats['hits']} cache hits, "
+              f"{time.time() - t0:.1f} s", file=sys.stderr)
     elif a.cmd == "fresh-report":
         from . import report
-        report.fresh_report(a.corner, a.cells, Path(a.out), command, Path(a.signoff_report))
+        report.fresh_report(a.corner, a.cells, Path(a.out), command, Path(a.signoff_report),
+                            Path(a.figures) if a.figures else None)
         print(f"wrote {a.out}", file=sys.stderr)
     elif a.cmd == "merge":
         print(f"wrote {flow.merge(a.corner, command)}", file=sys.stderr)

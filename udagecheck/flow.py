@@ -1,6 +1,8 @@
 """The stages as files: kit structure → characterised tables → per-cell Liberty → merged library.
 
 Paths are relative to the project's root; the kit and the models are found under $PDK_ROOT.
+characterise takes any combinational cell of the kit (udagecheck/cells.py says which are refused);
+the merged library, the one signoff judges, holds the eight cells of CELLS only.
 """
 from __future__ import annotations
 
@@ -11,6 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import cells as cells_mod
 from . import characterize as ch
 from .liberty import kit as kit_mod
 from .liberty import writer
@@ -23,6 +26,8 @@ CORNERS = {
     "tt_100C_1v80": ("tt_100C_1v80", "tt", 1.8, 100.0, "fresh"),
 }
 BUILD = Path("build")
+CONFIG = Path("signoff/udagecheck.toml")
+STATS = ("transients", "loads", "hits", "misses", "widenings")
 
 
 def pdk_root() -> Path:
@@ -40,12 +45,39 @@ def models() -> Path:
     return pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
-def kit(corner: str) -> dict:
-    return kit_mod.read_kit(str(kit_liberty(CORNERS[corner][0])), CELLS, str(BUILD / "kit"))
+def kit(corner: str, cells: list[str] = ()) -> dict:
+    """The kit's structure of the eight cells and of `cells` (cached under build/kit)."""
+    wanted = CELLS + sorted(set(cells) - set(CELLS))
+    return kit_mod.read_kit(str(kit_liberty(CORNERS[corner][0])), wanted, str(BUILD / "kit"))
+
+
+def refuse(corner: str, cells: list[str]) -> None:
+    """SystemExit naming every cell of `cells` that is not a combinational kit cell, and why."""
+    refused = cells_mod.refusals(str(kit_liberty(CORNERS[corner][0])), cells, str(BUILD / "kit"))
+    if refused:
+        raise SystemExit(cells_mod.message(refused))
 
 
 def netlist(corner: str, cell: str) -> Path:
     return BUILD / "netlists" / corner / f"{cell}.spice"
+
+
+def extract(corner: str, cell: str) -> Path:
+    """build/netlists/CORNER/CELL.spice by signoff extract (the kit's layout, parasitics c)."""
+    nl = netlist(corner, cell)
+    if CORNERS[corner][4] != "fresh":
+        raise SystemExit(f"{nl} is missing: only a fresh corner's netlist is extracted")
+    cmd = ["signoff", "extract", str(CONFIG), cell, "--to", str(nl.parent),
+           "--out", str(BUILD / "signoff" / f"extract-{cell}")]
+    try:
+        r = subprocess.run(cmd, capture_output=True, text=True)
+    except OSError as e:
+        raise SystemExit(f"{cell}: '{' '.join(cmd)}' could not run ({e})") from None
+    if r.returncode or not nl.is_file():
+        raise SystemExit(f"{cell}: '{' '.join(cmd)}' exited {r.returncode} and made "
+                         f"{'' if nl.is_file() else 'no '}{nl}:\n{r.stdout}{r.stderr}")
+    print(f"extracted {nl}", file=sys.stderr)
+    return nl
 
 
 def grids(cell: str) -> dict | None:
@@ -75,27 +107,44 @@ def setup(corner: str, k: dict, cache: Path | None = None) -> ch.Setup:
 
 def characterise(corner: str, cells: list[str], workers: int | None = None,
                  cache: Path | None = None) -> dict:
-    """Characterise cells at a corner; writes build/char/CORNER/CELL.json and returns run counts."""
-    k = kit(corner)
+    """Characterise cells at a corner; writes build/char/CORNER/CELL.json and returns run counts.
+
+    Any combinational kit cell: a refused one stops the run before its tables are read and before
+    any simulation; a missing netlist is extracted first."""
+    cells = list(dict.fromkeys(cells))
+    refuse(corner, cells)
+    for c in cells:
+        if not netlist(corner, c).exists():
+            extract(corner, c)
+    k = kit(corner, cells)
     variant = CORNERS[corner][4]
     s = setup(corner, k, cache)
-    for c in cells:
-        if c not in CELLS:
-            raise SystemExit(f"{c} is not a cell of this library ({', '.join(CELLS)})")
-    parts_by_cell = {}
+    parts_by_cell, refused = {}, {}
     all_parts = []
     for c in cells:
         nl = netlist(corner, c)
-        if not nl.exists():
-            raise SystemExit(f"{nl} is missing: run 'make netlists' first")
-        parts = ch.cell_parts(c, k["cells"][c], str(nl.resolve()), variant, grids(c))
+        try:
+            ports = ch.subckt_ports(str(nl), c)
+            why = cells_mod.port_reasons(ports, k["cells"][c])
+            if why:
+                refused[c] = [f"{nl}: {w}" for w in why]
+                continue
+            parts = ch.cell_parts(c, k["cells"][c], str(nl.resolve()), variant, grids(c))
+        except ValueError as e:          # arcs.FunctionError too: an arc the engine cannot time
+            refused[c] = [str(e)]
+            continue
+        if not any(p.arcs for p in parts):
+            refused[c] = ["no timing arc in the kit's Liberty"]
+            continue
         parts_by_cell[c] = parts
         all_parts += parts
+    if refused:
+        raise SystemExit(cells_mod.message(refused))
     workers = workers or len(os.sched_getaffinity(0))
     balanced = ch.balance(all_parts, workers)
     res_balanced = ch.run_parts(s, balanced, workers)
     results = _rejoin(all_parts, balanced, res_balanced)
-    stats = {"transients": 0, "loads": 0, "hits": 0, "misses": 0}
+    stats = dict.fromkeys(STATS, 0)
     n = 0
     for c in cells:
         parts = parts_by_cell[c]
@@ -103,7 +152,7 @@ def characterise(corner: str, cells: list[str], workers: int | None = None,
         n += len(parts)
         for r in res:
             for key in stats:
-                stats[key] += r["stats"][key]
+                stats[key] += _count(r, key)
         kc = k["cells"][c]
         measured = ch.assemble(kc, parts, res)
         slews = {}
@@ -117,26 +166,30 @@ def characterise(corner: str, cells: list[str], workers: int | None = None,
     return stats
 
 
+def _count(result: dict, key: str) -> int:
+    """A part's count; a missing one is an error, never a zero."""
+    return result["stats"][key]
+
+
 def _rejoin(parts: list, balanced: list, results: list) -> list:
     """Results of split parts merged back onto the parts they came from."""
     out = []
     it = iter(zip(balanced, results))
     for p in parts:
-        merged = {"timing": {}, "pincap": {}, "stats": {"loads": 0, "transients": 0, "hits": 0,
-                                                         "misses": 0}}
+        merged = {"timing": {}, "pincap": {}, "stats": dict.fromkeys(STATS, 0)}
         names = {arc.name for arc, _i1, _i2 in p.arcs}
         while names - set(merged["timing"]):
             bp, r = next(it)
             merged["timing"].update(r["timing"])
             merged["pincap"].update(r["pincap"])
             for k in merged["stats"]:
-                merged["stats"][k] += r["stats"][k]
+                merged["stats"][k] += _count(r, k)
         out.append(merged)
     return out
 
 
 def write_liberty(corner: str, cells: list[str], command: str) -> list[Path]:
-    k = kit(corner)
+    k = kit(corner, cells)
     run = run_identity(command)
     written = []
     for c in cells:
@@ -155,10 +208,13 @@ def write_liberty(corner: str, cells: list[str], command: str) -> list[Path]:
 
 
 def merge(corner: str, command: str) -> Path:
-    """build/liberty/CORNER/*.lib → build/lib/CORNER.lib (what signoff judges)."""
-    files = sorted((BUILD / "liberty" / corner).glob("*.lib"))
+    """build/liberty/CORNER/CELL.lib of the eight CELLS → build/lib/CORNER.lib (what signoff judges).
+
+    Another cell's file beside them (udagecheck characterize of any kit cell) stays out."""
+    files = sorted(f for f in (BUILD / "liberty" / corner).glob("*.lib") if f.stem in CELLS)
     if not files:
-        raise SystemExit(f"no Liberty under build/liberty/{corner}: run 'make fresh' first")
+        raise SystemExit(f"no Liberty of {', '.join(CELLS)} under {BUILD / 'liberty' / corner}: "
+                         f"run 'make fresh' first")
     text = writer.merge_libraries([f.read_text() for f in files], corner, [
         "Generated by udagecheck (make lib): the merge of " + ", ".join(f.name for f in files) + ".",
         f"Run: {run_identity(command)}."])

@@ -6,10 +6,17 @@ come from our own simulations.
 
 read_kit_table_values() is kept apart: it returns the kit's timing values for
 the comparison report only.
+
+cell_blocks() finds each cell group's text (braces counted outside strings and
+comments), so liberty-parser reads the header and the wanted cells only: a new
+cell set costs about a second, not a parse of all 428 cells.  read_index() and
+cell_outlines() give every cell's name and, per asked cell, its pins, pg_pins
+and sequential groups before any table is read (udagecheck/cells.py).
 """
 import hashlib
 import json
 import os
+import re
 
 from liberty.parser import LibertyParser
 
@@ -53,26 +60,92 @@ def _rows(strings):
     return [_floats([s]) for s in strings]
 
 
-def _key(lib_path, cells):
+def _sha256(lib_path):
     h = hashlib.sha256()
     with open(lib_path, "rb") as f:
         for block in iter(lambda: f.read(1 << 20), b""):
             h.update(block)
-    return hashlib.sha256((h.hexdigest() + "\n" + "\n".join(sorted(cells))).encode()).hexdigest()
+    return h.hexdigest()
+
+
+def _key(lib_path, cells):
+    return hashlib.sha256((_sha256(lib_path) + "\n" + "\n".join(sorted(cells))).encode()).hexdigest()
+
+
+# Liberty tokens that can hold a brace: strings and comments; and the braces themselves.
+_BRACES = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', re.S)
+_GROUP_HEAD = re.compile(r'([A-Za-z_][A-Za-z0-9_]*)\s*\(\s*("(?:[^"\\]|\\.)*"|[^()]*?)\s*\)\s*$')
+_AFTER = re.compile(r'(?:\s|/\*.*?\*/)*', re.S)
+
+
+def cell_blocks(text, where):
+    """(library name, {cell: (start, end)}): where each cell group's text lies, `cell (NAME) {` to
+    its closing brace. Raises KitLibertyError naming `where` on unbalanced braces, a top group
+    other than library (NAME), text after it, or a cell named twice."""
+    def fail(why):
+        raise KitLibertyError(f"{where}: does not parse as Liberty ({why})")
+
+    depth, last, library, opened, blocks = 0, 0, None, None, {}
+    for m in _BRACES.finditer(text):
+        c = m.group()
+        if c == "{":
+            if depth <= 1:
+                head = _GROUP_HEAD.search(text, last, m.start())
+                name = head.group(1) if head else None
+                if depth == 0:
+                    if name != "library" or not head.group(2).strip('"'):
+                        fail("the top group is not library (NAME)")
+                    library = head.group(2).strip('"')
+                elif name == "cell":
+                    opened = (head.group(2).strip('"'), head.start())
+            depth += 1
+            last = m.end()
+        elif c == "}":
+            depth -= 1
+            if depth < 0:
+                fail(f"a closing brace without its group at offset {m.start()}")
+            if depth == 1 and opened:
+                if opened[0] in blocks:
+                    fail(f"cell {opened[0]} is defined twice")
+                blocks[opened[0]] = (opened[1], m.end())
+                opened = None
+            elif depth == 0:
+                end = _AFTER.match(text, m.end()).end()
+                if end != len(text):
+                    fail(f"text after the library group at offset {end}")
+            last = m.end()
+    if library is None:
+        fail("no library group")
+    if depth:
+        fail(f"{depth} group(s) not closed at the end of the file")
+    return library, blocks
 
 
 _parsed = {}
 
 
 def _parse(lib_path, cells, key):
+    """liberty-parser on the library with every cell group but `cells` cut out."""
     if key in _parsed:
         return _parsed[key]
-    wanted = set(cells)
-    p = LibertyParser()
-    p.set_cell_name_filter(lambda name: _s(name) in wanted)
     try:
         with open(lib_path, encoding="utf-8") as f:
-            lib = p.parse_liberty(f.read())
+            text = f.read()
+    except (OSError, UnicodeDecodeError) as e:
+        raise KitLibertyError(f"{lib_path}: cannot be read ({e})") from None
+    library, blocks = cell_blocks(text, lib_path)
+    for c in cells:
+        if c not in blocks:
+            raise KitLibertyError(f"{lib_path}: cell {c} is not in library {library}")
+    wanted = set(cells)
+    pieces, pos = [], 0
+    for name, (start, end) in sorted(blocks.items(), key=lambda kv: kv[1]):
+        if name not in wanted:
+            pieces.append(text[pos:start])
+            pos = end
+    pieces.append(text[pos:])
+    try:
+        lib = LibertyParser().parse_liberty("".join(pieces))
     except Exception as e:
         raise KitLibertyError(f"{lib_path}: does not parse as Liberty ({e})") from None
     if lib.group_name != "library" or not lib.args:
@@ -258,3 +331,94 @@ def read_kit_table_values(lib_path, cells, cache_dir):
     "tables": {name: {"template", "index_1", "index_2", "values"}}}]}.
     """
     return _cached(lib_path, cells, cache_dir, ".values", _build_values)
+
+
+def _read_text(lib_path):
+    """(text, sha256 of its bytes) of a Liberty file."""
+    lib_path = os.fspath(lib_path)
+    if not os.path.isfile(lib_path):
+        raise KitLibertyError(f"{lib_path}: Liberty file not found")
+    with open(lib_path, "rb") as f:
+        data = f.read()
+    try:
+        return data.decode("utf-8"), hashlib.sha256(data).hexdigest()
+    except UnicodeDecodeError as e:
+        raise KitLibertyError(f"{lib_path}: not UTF-8 text ({e})") from None
+
+
+def read_index(lib_path, cache_dir):
+    """{"library", "sha256", "cells": {cell: [start, end]}}: every cell's name and where its group
+    lies in the text. Cached as JSON in cache_dir, keyed on the sha256 of the Liberty content."""
+    return _index(os.fspath(lib_path), *_read_text(lib_path), cache_dir)
+
+
+def _index(lib_path, text, sha, cache_dir):
+    stem = os.path.basename(lib_path).removesuffix(".lib")
+    path = os.path.join(cache_dir, f"{stem}.{sha[:16]}.index.json")
+    if os.path.exists(path):
+        try:
+            with open(path) as f:
+                data = json.load(f)
+        except (OSError, ValueError) as e:
+            raise KitLibertyError(f"{path}: kit index is not valid JSON ({e}); delete it to re-read {lib_path}") from None
+        if not isinstance(data, dict) or data.get("sha256") != sha or not isinstance(data.get("cells"), dict):
+            raise KitLibertyError(f"{path}: kit index is not the index of {lib_path}; delete it to re-read")
+        return data
+    library, blocks = cell_blocks(text, lib_path)
+    data = {"library": library, "sha256": sha, "cells": {c: list(b) for c, b in blocks.items()}}
+    os.makedirs(cache_dir, exist_ok=True)
+    tmp = f"{path}.{os.getpid()}.tmp"
+    with open(tmp, "w") as f:
+        json.dump(data, f)
+    os.replace(tmp, path)
+    return data
+
+
+def _flag(group, name):
+    """A Liberty boolean attribute (clock : true) as a Python bool; absent is False."""
+    if name not in group:
+        return False
+    v = str(_s(group[name])).strip('"').lower()
+    if v not in ("true", "false"):
+        raise KitLibertyError(f"{name} is {v!r}, not true or false")
+    return v == "true"
+
+
+def cell_outlines(lib_path, cells, cache_dir):
+    """{cell: outline} of the `cells` the library holds (an unknown name is left out).
+
+    An outline is what tells a combinational cell before any table is read: pg_pins,
+    pins [{name, direction, function, three_state, clock}] and the names of the cell's
+    groups (ff, latch, statetable, ...), by liberty-parser on each cell's own text.
+    """
+    lib_path = os.fspath(lib_path)
+    text, sha = _read_text(lib_path)
+    index = _index(lib_path, text, sha, cache_dir)
+    out = {}
+    for c in cells:
+        if c not in index["cells"]:
+            continue
+        start, end = index["cells"][c]
+        try:
+            lib = LibertyParser().parse_liberty(f'library ("{index["library"]}") {{\n{text[start:end]}\n}}\n')
+            (cell,) = lib.get_groups("cell")
+        except Exception as e:
+            raise KitLibertyError(f"{lib_path}: cell {c} does not parse as Liberty ({e})") from None
+        if _s(cell.args[0]) != c:
+            raise KitLibertyError(f"{lib_path}: the group found for cell {c} is cell {_s(cell.args[0])}")
+        pins = []
+        for g in cell.get_groups("pin"):
+            where = f"{lib_path}: cell {c} pin {_s(g.args[0])}"
+            try:
+                clock = _flag(g, "clock")
+            except KitLibertyError as e:
+                raise KitLibertyError(f"{where}: {e}") from None
+            pins.append({"name": _s(g.args[0]),
+                         "direction": _s(g["direction"]) if "direction" in g else None,
+                         "function": _s(g["function"]) if "function" in g else None,
+                         "three_state": _s(g["three_state"]) if "three_state" in g else None,
+                         "clock": clock})
+        out[c] = {"pg_pins": [_s(g.args[0]) for g in cell.get_groups("pg_pin")],
+                  "pins": pins,
+                  "groups": sorted({g.group_name for g in cell.groups})}
+    return out

@@ -1,0 +1,342 @@
+"""Any combinational kit cell by name: the refusal rules, the kit reader's cell index, the parts
+built from the kit's Liberty, one whole cell end to end in a temporary build folder, and a merged
+library that keeps to the eight cells."""
+import copy
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+from liberty.parser import LibertyParser, parse_liberty
+
+from udagecheck import cells, cli, flow
+from udagecheck import characterize as ch
+from udagecheck.liberty import kit as kit_mod
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt_100C_1v80"
+HD = "sky130_fd_sc_hd__"
+E2E_CELL = HD + "and2_1"
+
+
+@pytest.fixture(scope="module")
+def lib_path():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: these tests read the sky130A kit's Liberty"
+    path = flow.kit_liberty(flow.CORNERS[CORNER][0])
+    assert path.is_file(), f"kit Liberty not found: {path}"
+    return str(path)
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    """flow.BUILD in a temporary folder, run from the project's root (signoff's configuration)."""
+    b = tmp_path_factory.mktemp("build")
+    with pytest.MonkeyPatch.context() as mp:
+        mp.chdir(ROOT)
+        mp.setattr(flow, "BUILD", b)
+        yield b
+
+
+@pytest.fixture
+def no_simulation(monkeypatch):
+    """A refusal comes before any netlist extraction and any simulation."""
+    def forbidden(*_a, **_k):
+        raise AssertionError("reached extraction or simulation before refusing")
+    monkeypatch.setattr(flow, "extract", forbidden)
+    monkeypatch.setattr(ch, "run_parts", forbidden)
+    monkeypatch.setattr(ch, "cell_parts", forbidden)
+
+
+def refused(cell_names):
+    with pytest.raises(SystemExit) as e:
+        cli.main(["characterize", "--corner", CORNER, *cell_names])
+    return str(e.value.code)
+
+
+# --- refusals through the command, before any simulation -------------------------------------
+
+@pytest.mark.parametrize("cell,why", [
+    (HD + "nokit_1", "not a cell of the kit's Liberty sky130_fd_sc_hd__tt_100C_1v80.lib"),
+    (HD + "dfxtp_1", "clock pin CLK; sequential: ff group"),
+    (HD + "dlxtp_1", "clock pin GATE; sequential: latch group"),
+    (HD + "ebufn_1", "three_state output Z (three_state (TE_B))"),
+    (HD + "lpflow_clkbufkapwr_1", "supply pins other than VPWR, VGND, VPB, VNB: KAPWR"),
+    (HD + "diode_2", "no output with a function"),
+])
+def test_refused_by_name_with_the_reason(build, no_simulation, cell, why):
+    msg = refused([cell])
+    line = next(l for l in msg.splitlines() if l.strip().startswith(cell + ":"))
+    assert why in line, msg
+
+
+def test_every_refused_cell_is_named_at_once(build, no_simulation):
+    msg = refused([HD + "inv_1", HD + "nokit_1", HD + "ebufn_1", HD + "inv_1"])
+    assert msg.startswith("2 cell(s) refused")
+    assert HD + "nokit_1:" in msg and HD + "ebufn_1:" in msg and HD + "inv_1:" not in msg
+
+
+def test_refusal_exits_non_zero_from_the_shell(tmp_path, lib_path):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    r = subprocess.run([sys.executable, "-m", "udagecheck.cli", "characterize", "--corner", CORNER,
+                        HD + "sdfxtp_1"], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=120)
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert f"{HD}sdfxtp_1: clock pin CLK; sequential: ff group" in r.stderr
+    assert not (tmp_path / "build" / "netlists").exists()
+
+
+# --- each rule, a cell just inside and one just outside ---------------------------------------
+
+@pytest.mark.parametrize("cell,why", [
+    (HD + "inv_1", None),                       # every pin says clock : false
+    (HD + "dfxtp_1", "clock pin CLK"),
+    (HD + "dlclkp_1", "sequential: statetable group"),
+    (HD + "buf_1", None),                       # function (A), as ebufn_1's Z
+    (HD + "ebufn_1", "three_state output Z"),
+    (HD + "einvp_1", "three_state output Z"),
+    (HD + "conb_1", "no input pin"),            # outputs with a function (1, 0) but no input
+    (HD + "decap_3", "no output with a function"),
+    (HD + "clkbuf_1", None),                    # lpflow_clkbufkapwr_1 without KAPWR
+    (HD + "lpflow_isobufsrckapwr_16", "supply pins other than VPWR, VGND, VPB, VNB: KAPWR"),
+    (HD + "lpflow_isobufsrc_16", None),
+    (HD + "lpflow_lsbuf_lh_isowell_tap_1", "no supply pin VNB"),
+    (HD + "fa_1", None),
+    (HD + "mux4_1", None),
+])
+def test_kit_cells_each_rule(lib_path, build, cell, why):
+    r = cells.refusals(lib_path, [cell], str(build / "kit"))
+    if why is None:
+        assert r == {}
+    else:
+        assert any(why in x for x in r[cell]), r
+
+
+@pytest.fixture(scope="module")
+def inv_outline(lib_path, build):
+    o = kit_mod.cell_outlines(lib_path, [HD + "inv_1", HD + "nokit_1"], str(build / "kit"))
+    assert list(o) == [HD + "inv_1"]
+    return o[HD + "inv_1"]
+
+
+def changed(outline, pin=None, **kw):
+    o = copy.deepcopy(outline)
+    if pin is None:
+        o.update(kw)
+    else:
+        next(p for p in o["pins"] if p["name"] == pin).update(kw)
+    return o
+
+
+@pytest.mark.parametrize("change,why", [
+    (dict(pin="A", clock=True), ["clock pin A"]),
+    (dict(groups=["ff", "leakage_power", "pg_pin", "pin"]), ["sequential: ff group"]),
+    (dict(groups=["latch_bank", "pin"]), ["sequential: latch_bank group"]),
+    (dict(pin="Y", three_state="(!A)"), ["three_state output Y (three_state (!A))"]),
+    (dict(pin="Y", function=None), ["no output with a function"]),
+    (dict(pin="A", direction="output", function="1"), ["no input pin"]),   # as conb_1
+    (dict(pg_pins=["VGND", "VNB", "VPB", "VPWR", "KAPWR"]), ["supply pins other than VPWR, VGND, VPB, VNB: KAPWR"]),
+    (dict(pg_pins=["VGND", "VPB", "VPWR"]), ["no supply pin VNB"]),
+    (dict(pin="A", direction="internal"), ["no input pin", "pins neither input nor output: A (internal)"]),
+    (dict(groups=["bus", "pin"]), ["bus group"]),
+])
+def test_one_change_one_reason(inv_outline, change, why):
+    """inv_1 as the kit has it passes; one attribute changed gives that rule's reason alone."""
+    assert cells.reasons(inv_outline) == []
+    assert cells.reasons(changed(inv_outline, **change)) == why
+
+
+def test_an_output_without_function_beside_one_with(inv_outline):
+    o = copy.deepcopy(inv_outline)
+    o["pins"].append(dict(o["pins"][1], name="Z", function=None))
+    assert cells.reasons(o) == ["output Z without a function"]
+
+
+@pytest.mark.parametrize("ports,why", [
+    (["A", "VGND", "VNB", "VPB", "VPWR", "Y"], None),
+    (["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"], "ports other than VPWR, VGND, VPB, VNB and the logic pins: KAPWR"),
+    (["A", "VGND", "VPB", "VPWR", "Y"], "no port VNB"),
+])
+def test_netlist_ports(build, ports, why):
+    k = flow.kit(CORNER, [HD + "inv_1"])["cells"][HD + "inv_1"]
+    assert cells.port_reasons(ports, k) == ([why] if why else [])
+
+
+def test_netlist_with_another_port_is_refused_before_simulation(build, monkeypatch):
+    cell = HD + "inv_1"
+    nl = flow.netlist(CORNER, cell)
+    nl.parent.mkdir(parents=True, exist_ok=True)
+    nl.write_text(f".subckt {cell} A KAPWR VGND VNB VPB VPWR Y\n.ends {cell}\n")
+    monkeypatch.setattr(ch, "run_parts", lambda *a, **k: pytest.fail("simulated a refused cell"))
+    try:
+        with pytest.raises(SystemExit, match=f"{cell}: .*ports other than .*: KAPWR"):
+            flow.characterise(CORNER, [cell], workers=1)
+        nl.write_text("* no subckt\n")
+        with pytest.raises(SystemExit, match=f"{cell}: .*no .subckt {cell}"):
+            flow.characterise(CORNER, [cell], workers=1)
+    finally:
+        nl.unlink()
+
+
+# --- missing or garbled input -----------------------------------------------------------------
+
+def test_missing_kit_liberty_fails(build, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(flow, "kit_liberty", lambda _c: tmp_path / "absent.lib")
+    with pytest.raises(kit_mod.KitLibertyError, match="absent.lib: Liberty file not found"):
+        flow.characterise(CORNER, [HD + "inv_1"])
+    assert cli.main(["characterize", "--corner", CORNER, HD + "inv_1"]) == 1
+    assert "absent.lib: Liberty file not found" in capsys.readouterr().err
+
+
+TWO = """library ("two") {
+  time_unit : "1ns";
+  cell ("a_1") { area : 1; pin ("A") { direction : "input"; clock : "false"; } /* } */
+    pin ("Y") { direction : "output"; function : "(!A)"; } }
+  cell ("b_1") { area : 2; pin ("S") { direction : "input"; } pin ("Q") { direction : "output"; function : "S"; } }
+}
+"""
+
+
+@pytest.mark.parametrize("text,why", [
+    (TWO[:len(TWO) // 2], "not closed at the end"),
+    ("}" + TWO, "closing brace without its group"),
+    (TWO + "}\n", "text after the library group"),
+    (TWO + "cell (c) { }\n", "text after the library group"),
+    (TWO.replace('cell ("b_1")', 'cell ("a_1")'), "cell a_1 is defined twice"),
+    (TWO.replace('library ("two")', "library ()"), "not library (NAME)"),
+    ("", "no library group"),
+])
+def test_garbled_liberty_fails(tmp_path, text, why):
+    p = tmp_path / "garbled.lib"
+    p.write_text(text)
+    with pytest.raises(kit_mod.KitLibertyError, match=f"garbled.lib: does not parse as Liberty .*{re.escape(why)}"):
+        cells.refusals(str(p), ["a_1"], str(tmp_path / "kit"))
+
+
+def test_index_and_outline_of_a_small_library(tmp_path):
+    p = tmp_path / "two.lib"
+    p.write_text(TWO)
+    index = kit_mod.read_index(str(p), str(tmp_path / "kit"))
+    assert index["library"] == "two" and list(index["cells"]) == ["a_1", "b_1"]
+    start, end = index["cells"]["b_1"]
+    assert TWO[start:end].startswith('cell ("b_1")') and TWO[start:end].endswith("} }")
+    o = kit_mod.cell_outlines(str(p), ["b_1", "a_1", "c_1"], str(tmp_path / "kit"))
+    assert list(o) == ["b_1", "a_1"]
+    assert o["a_1"]["pins"][0] == {"name": "A", "direction": "input", "function": None,
+                                   "three_state": None, "clock": False}
+    assert cells.refusals(str(p), ["a_1", "c_1"], str(tmp_path / "kit")) == {
+        "a_1": ["no supply pin VPWR, VGND, VPB, VNB"],
+        "c_1": ["not a cell of the kit's Liberty two.lib"]}
+    (cache,) = (tmp_path / "kit").glob("*.index.json")
+    cache.write_text("{ broken")
+    with pytest.raises(kit_mod.KitLibertyError, match=cache.name):
+        kit_mod.read_index(str(p), str(tmp_path / "kit"))
+
+
+def test_cut_parse_equals_liberty_parser_filter(tmp_path):
+    """read_kit parses the library with the other cells cut out; liberty-parser's own cell filter
+    on the whole text gives the same groups."""
+    p = tmp_path / "two.lib"
+    p.write_text(TWO)
+    lib = kit_mod._parse(str(p), ["b_1"], "k-two")
+    parser = LibertyParser()
+    parser.set_cell_name_filter(lambda n: kit_mod._s(n) == "b_1")
+    whole = parser.parse_liberty(TWO)
+    assert [str(c) for c in lib.get_groups("cell")] == [str(c) for c in whole.get_groups("cell")]
+    assert lib["time_unit"] == whole["time_unit"]
+
+
+# --- parts from the kit, one whole cell end to end, merge -------------------------------------
+
+def test_parts_come_from_the_kits_liberty(build):
+    kc = flow.kit(CORNER, [E2E_CELL])["cells"][E2E_CELL]
+    assert [(p["name"], p["direction"]) for p in kc["pins"]] == [("A", "input"), ("B", "input"), ("X", "output")]
+    assert kc["pins"][2]["function"] == "(A&B)"
+    netlist = build / "and2_parts.spice"
+    netlist.write_text(f".subckt {E2E_CELL} A B VGND VNB VPB VPWR X\n.ends {E2E_CELL}\n")
+    parts = ch.cell_parts(E2E_CELL, kc, str(netlist), "fresh")
+    arcs = [a for p in parts for a, _i1, _i2 in p.arcs]
+    assert [a.name for a in arcs] == ["A->X:positive_unate:B1", "B->X:positive_unate:A1"]
+    assert parts[0].inputs == ["A", "B"] and parts[0].outputs == ["X"]
+    assert [pc[0] for pc in parts[0].pincaps] == ["A", "B"]
+
+
+@pytest.fixture(scope="module")
+def e2e(build):
+    """and2_1, a cell outside the eight, whole: its netlist extracted into the temporary build,
+    every table entry simulated on a clean cache, then its Liberty written."""
+    assert shutil.which("signoff"), "signoff is not on PATH: the netlist of a cell outside the eight is extracted by it"
+    assert E2E_CELL not in flow.CELLS
+    assert not flow.netlist(CORNER, E2E_CELL).exists()
+    project = ROOT / "build" / "liberty"
+    before = sorted(project.rglob("*")) if project.exists() else []
+    t0 = time.time()
+    assert cli.main(["characterize", "--corner", CORNER, "--jobs", "8", E2E_CELL]) == 0
+    seconds = time.time() - t0
+    after = sorted(project.rglob("*")) if project.exists() else []
+    lib = flow.BUILD / "liberty" / CORNER / f"{E2E_CELL}.lib"
+    print(f"\n{E2E_CELL} end to end: {seconds:.1f} s")
+    return {"lib": lib, "text": lib.read_text(), "seconds": seconds, "project": (before, after)}
+
+
+def test_end_to_end_writes_the_cells_liberty(e2e, build):
+    assert flow.netlist(CORNER, E2E_CELL).is_file()
+    before, after = e2e["project"]
+    assert before == after, "the run wrote into the project's build/liberty"
+    text = e2e["text"]
+    assert str(build) not in text and str(ROOT) not in text, "an absolute path in the written Liberty"
+    cell = parse_liberty(text).get_group("cell", E2E_CELL)
+    x = cell.get_group("pin", "X")
+    assert str(x["function"]).strip('"') == "(A&B)"
+    timings = x.get_groups("timing")
+    assert [(str(t["related_pin"]).strip('"'), str(t["timing_sense"]).strip('"')) for t in timings] == \
+        [("A", "positive_unate"), ("B", "positive_unate")]
+    kit_timing = flow.kit(CORNER, [E2E_CELL])["cells"][E2E_CELL]["pins"][2]["timing"]
+    for t, kt in zip(timings, kit_timing):
+        for name in kit_mod.TABLES:
+            values = t.get_group(name).get_array("values")
+            assert values.shape == (len(kt["tables"][name]["index_1"]), len(kt["tables"][name]["index_2"]))
+            assert (values[:, -1] > values[:, 0]).all(), f"{name}: the largest load is not the slowest"
+    for pin in ("A", "B"):
+        assert float(cell.get_group("pin", pin)["capacitance"]) > 0
+
+
+def library_copy(src_cell, new_cell):
+    return (ROOT / "liberty" / CORNER / f"{src_cell}.lib").read_text().replace(src_cell, new_cell)
+
+
+def test_merge_takes_only_the_eight(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "BUILD", tmp_path)
+    out = tmp_path / "liberty" / CORNER
+    out.mkdir(parents=True)
+    committed = sorted((ROOT / "liberty" / CORNER).glob("*.lib"))
+    assert committed, f"no committed Liberty under liberty/{CORNER}"
+    for f in committed:
+        shutil.copy(f, out / f.name)
+    (out / f"{HD}inv_1.lib").write_text(library_copy(committed[0].stem, HD + "inv_1"))
+    merged = flow.merge(CORNER, "test").read_text()
+    names = [str(c.args[0]).strip('"') for c in parse_liberty(merged).get_groups("cell")]
+    assert names == [f.stem for f in committed]
+    assert HD + "inv_1" not in merged
+    for f in committed:
+        (out / f.name).unlink()
+    with pytest.raises(SystemExit, match="no Liberty of"):
+        flow.merge(CORNER, "test")
+
+
+def test_split_parts_counts_are_summed_and_a_missing_count_fails():
+    a = ch.Part("c", "fresh", "n", [], ["A"], ["Y"], [(type("Arc", (), {"name": "a"})(), [0.1], [0.01])])
+    b = ch.Part("c", "fresh", "n", [], ["A"], ["Y"], [(type("Arc", (), {"name": "b"})(), [0.1], [0.01])])
+    whole = ch.Part("c", "fresh", "n", [], ["A"], ["Y"], a.arcs + b.arcs)
+    counts = {"transients": 2, "loads": 1, "hits": 0, "misses": 2}
+    results = [{"timing": {"a": 1}, "pincap": {}, "stats": dict(counts, widenings=3)},
+               {"timing": {"b": 2}, "pincap": {}, "stats": dict(counts, widenings=1)}]
+    (merged,) = flow._rejoin([whole], [a, b], results)
+    assert merged["stats"] == {"transients": 4, "loads": 2, "hits": 0, "misses": 4, "widenings": 4}
+    for key in ("loads", "widenings"):
+        broken = [dict(r, stats=dict(r["stats"])) for r in results]
+        broken[1]["stats"].pop(key)
+        with pytest.raises(KeyError):
+            flow._rejoin([whole], [a, b], broken)

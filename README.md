@@ -7,9 +7,15 @@ Liberty that OpenSTA and Yosys read, and reports derates. The design is in the a
 document the project was planned from; its design-review table is [docs/review.md](docs/review.md).
 
 What is built now: the two-component NBTI shift model with its mission profiles and proofs
-([reports/shift.md](reports/shift.md)), the characterisation engine, and fresh Liberty of clkinv_8
-and nor3_4 at tt_100C_1v80. Everything of the brief not built yet stands by name on
-[signoff/pending](signoff/pending).
+([reports/shift.md](reports/shift.md)), the characterisation engine, and fresh Liberty of the eight
+cells at tt_100C_1v80 (nor3_4, a22oi_2, mux2i_1, xnor2_1, fa_1, clkinv_8 and the mapping helpers
+nand2_1 and buf_1), with their error against the kit's tables in [reports/fresh.md](reports/fresh.md).
+Everything of the brief not built yet stands by name on [signoff/pending](signoff/pending).
+
+Each measured edge is its own transient, started from the DC operating point of its starting
+vector, so every node of the cell, a pMOS stack's inner nodes included, starts where the vector
+holds it. A window that ends before the output has settled at its rail widens; past the last
+widening the point fails naming the node, the vector, the input transition and the load.
 
 ## Set-up on a fresh machine
 
@@ -17,9 +23,10 @@ and nor3_4 at tt_100C_1v80. Everything of the brief not built yet stands by name
     make test     # pytest, then signoff run signoff/udagecheck.toml
 
 `make` prints a progress line for every finished job part (also in build/run.log), so it can be
-started in the background. Characterisation on an empty cache takes about 23 s on 8 cores and 49 s on 2 cores
-(`taskset -c 0,1`) for the two cells built so far, and 0.2 s on a full cache
-([reports/bench.md](reports/bench.md) names the run). `make test` builds what it needs first.
+started in the background. [reports/bench.md](reports/bench.md) gives the characterisation's
+transients, model loads, widenings and seconds on an empty and on a full cache, on all cores and
+on 2, beside a baseline of one `ngspice -b` process per table entry. `make test` builds what it
+needs first.
 
 Needed on the machine: Python 3.11 or newer, GNU make, ngspice 45 with its shared library
 (libngspice), OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and **signoff**, the
@@ -34,6 +41,27 @@ project's sign-off tool (`signoff run signoff/udagecheck.toml`). Only a last lin
     make reports         # reports/fresh.md: our fresh tables against the kit's
     make sta-limits      # OpenSTA: a load and a slew past max_capacitance / max_transition are reported
     make shift-report    # reports/shift.md and its plots: the shift model's proofs and period table
+    make grids           # the grid study: rewrites the frozen fixtures grids/CELL.json (never run by CI)
+
+The grid study runs every table at the centre of every interval of the kit's grid and compares it
+with bilinear interpolation on the kit's grid; where a centre misses 5 % and 2 ps, its midpoints
+are added, at most two per axis per timing group, the kit's points kept. grids/CELL.json holds the
+result and names its run; `make` and CI read it and never refine it.
+
+Any combinational cell of sky130_fd_sc_hd, not only the eight of the library, can be
+characterised, so a user can build the Liberty of the cells they use:
+
+    .venv/bin/udagecheck characterize --corner tt_100C_1v80 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__and2_1
+
+Pins, functions and arcs come from the kit's Liberty (never its figures); a missing netlist is
+extracted first (`signoff extract`, into build/netlists/CORNER/), and each cell's Liberty lands in
+build/liberty/CORNER/CELL.lib. `make lib` and signoff take only the eight cells. Refused before any
+simulation, with the cell's name and the reason: a name the kit's Liberty does not hold; a cell
+with a clock pin or an ff, latch or statetable group (flip-flops, latches, clock gates); a
+three_state output (ebufn, einvn, einvp); no output with a function or no input (decap, diode,
+conb, lpflow_bleeder); pins other than VPWR, VGND, VPB, VNB and the logic pins (the lpflow
+KAPWR, VPWRIN and LOWLVPWR cells). Of the kit's 428 cells, 314 pass these rules; probe_p_8 and
+probec_p_8 among them stop at `signoff extract`, which does not extract their layouts.
 
 The shift of one pMOS of stress duty A under a mission profile, at mission age, both components
 and the total, at the end of the last stress phase (the value an aged netlist takes) and at the end
@@ -55,13 +83,18 @@ is the same mission with every input probability 0.9.
                                 proofs.py (the proofs' figures), report.py (reports/shift.md)
     udagecheck/ngspice.py       libngspice through ctypes; one ngspice per worker process
     udagecheck/cache.py         measured points keyed by content (no paths); atomic writes
-    udagecheck/decks/           cell.sp (circuit), timing.sp and pincap.sp (a point's control lines)
-    udagecheck/characterize.py  side states, input edges, windows, measures; the worker pool
+    udagecheck/decks/           cell.sp (circuit), timing.sp and pincap.sp (an edge's control lines)
+    udagecheck/characterize.py  the runner: job parts, the worker pool, the cache, the ngspice session
+    udagecheck/procedures/      one file a measurement: edge.py (one edge from its operating point,
+                                windows, settling), timing.py (a table entry), pincap.py
+    udagecheck/grids.py         the grid study (`make grids`); grids/CELL.json, its frozen result
     udagecheck/arcs.py          Liberty functions and side states
+    udagecheck/cells.py         which kit cells are characterised: the refusal rules
     udagecheck/liberty/         the kit's Liberty structure (never its figures) and our writer
     udagecheck/flow.py, cli.py  the stages as files under build/, and the command line
     liberty/<corner>/           committed per-cell Liberty (generated; the header names the run)
-    reports/                    bench.md, fresh.md, shift.md (with shift_time.png, shift_loglog.png)
+    reports/                    bench.md, fresh.md (with fresh_delay_hist.png, fresh_transition_hist.png),
+                                shift.md (with shift_time.png, shift_loglog.png)
     signoff/                    udagecheck.toml, the locked limits, pending
     sta/                        OpenSTA scripts (the max_capacitance / max_transition test)
     tests/                      pytest; tests/faults/*.patch, planted faults for signoff's faults check

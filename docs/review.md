@@ -16,7 +16,7 @@ is open until the part is built and its test or run exists.
 | R5 | P(gate low) overstates the stress of stacked pMOS. | planned: hand values for nor3_4's A, B, C pMOS under both stress conditions | udagecheck/stress.py (not built) | open |
 | R6 | A cycle cap of 10^6 refused the mission at short periods. | tests/test_shift_proofs.py: test_blocks_match_exact_stepping_at_1e5_cycles (alpha 0.1, 0.5, 0.9 at P = 1 s and 1000 s, bar 1e-3) and test_the_period_table_runs_at_one_second (3.2·10^8 cycles within 10^4 steps); tests/test_shift.py: a step count one past the cap refused, and a mission past the default cap refused with count, age and period; reports/shift.md, proof 1 and the period table | udagecheck/shift/cycles.py: 10^3 exact cycles, then trapezoid blocks on t_eq that double while the per-cycle increment at their two ends differs by under 3e-3 (a bound of 1e-4 on the shift's own increment, as first drafted, needs about 10^5 blocks at P = 1 s); the cap is on steps, MAX_STEPS = 10^4 | closed |
 | R7 | signoff's faults check would rebuild the aged library in every copy; path-holding cache keys miss in every copy. | cache part: tests/test_cache.py, key unchanged when the project folder is copied elsewhere, changed when the netlist's content changes. Golden-arc part: planned | udagecheck/cache.py (keys hold file hashes, never paths); golden-arc command (not built) | cache part closed; golden-arc part open |
-| R8 | Grid refinement had no cap and was driven by the gate's own points. | planned: committed grids hold the kit's points; no gate point within a quarter interval of a grid line. signoff's arcs check passed every "between" and "bend" item of clkinv_8 and nor3_4 on the kit's grids (reports/fresh.md names the run), so no grid was added for them | grids/ and `make grids` (not built; not needed yet) | open |
+| R8 | Grid refinement had no cap and was driven by the gate's own points. | tests/test_grids.py: a group that needs no points gets none; never more than two per axis, the largest misses winning in any order; a centre just inside and just past each bar (5 %, 2 ps); the committed grids/CELL.json hold every kit point and at most two more per axis. `make grids` (run 2026-12-19 20:46 UTC, commit 5976af9, named in each grids/CELL.json) added points to 9 of the 28 timing groups, the worst centre of each in cell_fall at an input transition of 1.075 ns; signoff's arcs check then passed all 243 items. Planned, with the unseen-points gate: no gate point within a quarter interval of a grid line | udagecheck/grids.py (the study, never run by CI); grids/*.json (frozen fixtures that flow.grids reads) | grid part closed; the gate-point part open until the unseen-points gate is built |
 | R9 | About 155 model loads where about 15 would do; a full-cache rerun still loaded. | reports/bench.md: model loads of a clean run and of a full-cache rerun (0), on all cores and on 2; `make bench` fails when a count passes its budget or a full-cache rerun loads | udagecheck/characterize.py (a job is a cell and netlist variant; the cache is looked up before any load; parts split only to fill idle workers); udagecheck/bench.py | closed |
 | R10 | Long runs without progress, and half-written cache entries that stop every rerun. | tests/test_cache.py: a truncated entry fails with its file's name; an interrupted write leaves no entry; `make` prints a progress line per finished part (stderr and build/run.log) | udagecheck/cache.py (temporary name, os.replace); udagecheck/characterize.run_parts | closed |
 | R11 | Path gates tighter than the point accuracy under them. | planned: path report with each path's three errors | sta/ paths (not built) | open |
