@@ -1,12 +1,31 @@
-# Characterisation benchmark: clkinv_8, nor3_4 at tt_100C_1v80
+# Characterisation benchmark: nor3_4, a22oi_2, mux2i_1, xnor2_1, fa_1, clkinv_8, nand2_1, buf_1 at tt_100C_1v80
 
-Run: 2026-12-19 19:09 UTC, commit 69842c019076, 'make bench'. One fresh variant; 4 side-state arcs on the kit's grids, pin capacitances; budget: at most 328 transients and 40 model loads. Each configuration starts from its own empty cache, then reruns on the full one.
+Run: 2026-12-19 21:18 UTC, commit 04a8ab619340+changes, 'make bench'. Machine: 8 cores. One fresh variant: 47 side-state arcs, 2588 table entries on the grids the run uses (the frozen study grids grids/CELL.json of 8 of 8 cells), 19 input pins: 5214 edges, one transient each from the operating point of its starting vector. Each configuration starts from its own empty cache, then reruns on the full one.
 
-| cores | cache | transients | model loads | seconds | transients/s | cache hits |
-|---|---|---|---|---|---|---|
-| 8 cores | empty cache | 200 | 4 | 22.5 | 8.89 | 0 |
-| 8 cores | full cache | 0 | 0 | 0.2 | 0.00 | 200 |
-| 2 cores (taskset -c 0,1) | empty cache | 200 | 2 | 48.8 | 4.10 | 0 |
-| 2 cores (taskset -c 0,1) | full cache | 0 | 0 | 0.2 | 0.00 | 200 |
+| cores | cache | transients | model loads | widenings | cache hits | seconds | transients/s |
+|---|---|---|---|---|---|---|---|
+| 8 cores | empty cache | 5494 | 18 | 280 | 0 | 146.1 | 37.61 |
+| 8 cores | full cache | 0 | 0 | 0 | 5214 | 0.4 | — |
+| 2 cores (taskset -c 0,1) | empty cache | 5494 | 12 | 280 | 0 | 610.2 | 9.00 |
+| 2 cores (taskset -c 0,1) | full cache | 0 | 0 | 0 | 5214 | 0.7 | — |
 
-Budget: every run within it.
+Budgets, from the grids:
+
+| budget | limit | 8 cores | 2 cores |
+|---|---|---|---|
+| transients ≤ edges + 10 % for widenings (empty cache) | 5735 | 5494 | 5494 |
+| window widenings ≤ 10 % of the edges (empty cache) | 521 | 280 | 280 |
+| model loads (empty cache) | 40 | 18 | 12 |
+| edges looked up = edges (empty / full cache) | 5214 | 5214 / 5214 | 5214 / 5214 |
+| full-cache rerun: model loads, transients | 0, 0 | 0, 0 | 0, 0 |
+
+Baseline: 20 entries of nor3_4 A->Y:negative_unate:B0C0, index_1 positions 0, 2, 5, 7 × index_2 positions 0, 2, 4, 6, 8 of its 8×9 grid (spread, both ends), on one core (taskset -c 0), same decks; an edge that widens reruns in a process of its own. ngspice-45.
+
+| run | seconds | edges | transients | model loads | s per edge |
+|---|---|---|---|---|---|
+| `ngspice -b`, a new process per entry | 117.0 | 40 | 41 | 21 | 2.925 |
+| udagecheck, one libngspice worker, empty cache | 12.6 | 40 | 41 | 1 | 0.315 |
+
+Ratio (baseline s per edge over ours): 9.3. Delays and slews: 80 values, largest relative difference 2.2e-16 (limit 1e-06).
+
+Result: every budget met, the baseline's values equal ours.
