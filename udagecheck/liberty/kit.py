@@ -159,6 +159,20 @@ def _parse(lib_path, cells, key):
     return lib
 
 
+def _read_cache(path, what, lib_path):
+    """A cached JSON object, or None when there is none yet; a garbled one is an error."""
+    if not os.path.exists(path):
+        return None
+    try:
+        with open(path) as f:
+            data = json.load(f)
+    except (OSError, ValueError) as e:
+        raise KitLibertyError(f"{path}: {what} is not valid JSON ({e}); delete it to re-read {lib_path}") from None
+    if not isinstance(data, dict):
+        raise KitLibertyError(f"{path}: {what} holds no JSON object; delete it to re-read {lib_path}")
+    return data
+
+
 def _cached(lib_path, cells, cache_dir, suffix, build):
     lib_path = os.fspath(lib_path)
     cells = list(cells)
@@ -167,14 +181,8 @@ def _cached(lib_path, cells, cache_dir, suffix, build):
     key = _key(lib_path, cells)
     stem = os.path.basename(lib_path).removesuffix(".lib")
     path = os.path.join(cache_dir, f"{stem}.{key[:16]}{suffix}.json")
-    if os.path.exists(path):
-        try:
-            with open(path) as f:
-                data = json.load(f)
-        except (OSError, ValueError) as e:
-            raise KitLibertyError(f"{path}: kit cache is not valid JSON ({e}); delete it to re-read {lib_path}") from None
-        if not isinstance(data, dict):
-            raise KitLibertyError(f"{path}: kit cache holds no JSON object; delete it to re-read {lib_path}")
+    data = _read_cache(path, "kit cache", lib_path)
+    if data is not None:
         return data
     data = build(_parse(lib_path, cells, key), lib_path)
     os.makedirs(cache_dir, exist_ok=True)
@@ -355,13 +363,9 @@ def read_index(lib_path, cache_dir):
 def _index(lib_path, text, sha, cache_dir):
     stem = os.path.basename(lib_path).removesuffix(".lib")
     path = os.path.join(cache_dir, f"{stem}.{sha[:16]}.index.json")
-    if os.path.exists(path):
-        try:
-            with open(path) as f:
-                data = json.load(f)
-        except (OSError, ValueError) as e:
-            raise KitLibertyError(f"{path}: kit index is not valid JSON ({e}); delete it to re-read {lib_path}") from None
-        if not isinstance(data, dict) or data.get("sha256") != sha or not isinstance(data.get("cells"), dict):
+    data = _read_cache(path, "kit index", lib_path)
+    if data is not None:
+        if data.get("sha256") != sha or not isinstance(data.get("cells"), dict):
             raise KitLibertyError(f"{path}: kit index is not the index of {lib_path}; delete it to re-read")
         return data
     library, blocks = cell_blocks(text, lib_path)
