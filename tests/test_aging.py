@@ -1,0 +1,63 @@
+"""The aged netlist writer (udagecheck/aging.py): a source on every pfet's gate, none on an nfet."""
+import pytest
+
+from udagecheck import aging
+
+NETLIST = """* a test cell
+.subckt tcell A B VGND VNB VPB VPWR Y
+X0 VPWR A n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 n1 B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 VGND B Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+C0 Y VGND 0.5f
+.ends
+"""
+
+
+def test_every_pfet_and_no_nfet_gets_a_source_that_raises_its_gate():
+    text = aging.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.030}, ["header"])
+    lines = text.splitlines()
+    assert lines[0] == "* header"
+    assert "X0 VPWR A__nbti_X0 n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15" in lines
+    assert "X1 n1 B__nbti_X1 Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15" in lines
+    # V(plus) - V(minus) = DC: the device's gate sits dVth above its net
+    assert "Vnbti_X0 A__nbti_X0 A DC 4.400000e-02" in lines
+    assert "Vnbti_X1 B__nbti_X1 B DC 3.000000e-02" in lines
+    assert "X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in lines
+    assert "X3 VGND B Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in lines
+    assert sum(l.startswith("Vnbti_") for l in lines) == 2
+    assert "C0 Y VGND 0.5f" in lines and lines[-1] == ".ends"
+    assert aging.read_shifts(text) == {"X0": 0.044, "X1": 0.030}
+
+
+def test_a_netlist_with_no_pfet_fails():
+    text = "\n".join(l for l in NETLIST.splitlines() if "pfet" not in l)
+    with pytest.raises(aging.AgingError, match="no pfet to age"):
+        aging.age_text(text, "tcell", {}, [])
+
+
+@pytest.mark.parametrize("bad, match", [
+    ("X1 n1 B Y VPB", "needs 'Xn d g s b model'"),
+    ("X1 n1 B Y VPB w=1 l=0.15", "needs 'Xn d g s b model'"),
+    ("X1 n1 B Y VPB sky130_fd_pr__res_generic_po w=1 l=0.15", "neither a sky130 pfet nor nfet"),
+])
+def test_a_garbled_device_line_fails_naming_the_line(bad, match):
+    text = NETLIST.replace("X1 n1 B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15", bad)
+    with pytest.raises(aging.AgingError, match=match) as e:
+        aging.age_text(text, "tcell", {"X0": 0.044, "X1": 0.03}, [])
+    assert "line 4" in str(e.value)
+
+
+def test_shifts_must_match_the_pfets():
+    with pytest.raises(aging.AgingError, match="no shift for pfet X1"):
+        aging.age_text(NETLIST, "tcell", {"X0": 0.044}, [])
+    with pytest.raises(aging.AgingError, match="not pfets"):
+        aging.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.03, "X2": 0.01}, [])
+    with pytest.raises(aging.AgingError, match="threshold increase"):
+        aging.age_text(NETLIST, "tcell", {"X0": -0.044, "X1": 0.03}, [])
+    with pytest.raises(aging.AgingError, match="no .subckt nocell"):
+        aging.age_text(NETLIST, "nocell", {"X0": 0.044, "X1": 0.03}, [])
+    with pytest.raises(aging.AgingError, match="no .ends"):
+        aging.age_text(NETLIST.replace(".ends", ""), "tcell", {"X0": 0.044, "X1": 0.03}, [])
+    with pytest.raises(aging.AgingError, match="cannot read"):
+        aging.read_shifts("Vnbti_X0 a b 0.1")

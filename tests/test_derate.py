@@ -1,0 +1,100 @@
+"""Derate per arc (udagecheck/derate.py, design review R2): ratios only at or above 20 ps."""
+import json
+from pathlib import Path
+
+import pytest
+
+from udagecheck import derate
+
+ROOT = Path(__file__).resolve().parent.parent
+I1, I2 = [0.01, 0.5, 1.5], [0.001, 0.01]
+TIMING = {"related_pin": "C", "timing_sense": "negative_unate"}
+
+
+def group(rise, fall):
+    t = lambda v: {"index_1": I1, "index_2": I2, "values": v}
+    return {"cell_rise": t(rise), "cell_fall": t(fall)}
+
+
+# fresh cell_fall holds a negative (-54 ps) and a near-zero (+1 ps) entry at the slowest slew
+FRESH = group([[0.05, 0.08], [0.10, 0.14], [0.20, 0.26]],
+              [[0.03, 0.06], [0.021, 0.04], [-0.054, 0.001]])
+AGED = group([[0.0505, 0.0808], [0.1010, 0.1449], [0.2020, 0.2626]],      # 1.01 but 1.035 at [1][1]
+             [[0.0303, 0.0606], [0.0212, 0.0404], [-0.060, 0.0016]])
+
+
+def test_negative_and_near_zero_entries_carry_no_ratio():
+    d, small = derate.arc_derate("c", "Y", TIMING, FRESH, AGED)
+    # largest ratio: cell_rise at 0.5 ns, 0.01 pF, 0.1449 / 0.14 = 1.035
+    assert (d.edge, d.slew, d.load) == ("rise", 0.5, 0.01)
+    assert d.derate == pytest.approx(0.1449 / 0.14)
+    assert [(s.edge, s.slew, s.load) for s in small] == [("fall", 1.5, 0.001), ("fall", 1.5, 0.01)]
+    assert small[0].difference_ps == pytest.approx(-6.0)      # faster: never a slowdown
+    assert small[1].difference_ps == pytest.approx(0.6)
+    # the near-zero entry's ratio (1.6) and the negative one's (1.11) would have won
+    assert d.derate < 0.0016 / 0.001 and d.derate < -0.060 / -0.054
+
+
+@pytest.mark.parametrize("first", ["rise", "fall"])
+def test_the_worst_is_picked_in_both_orders(first):
+    big, less = 0.0212 / 0.02, 0.0206 / 0.02        # 1.06 against 1.03, unequal
+    ones = [[0.02, 0.02], [0.02, 0.02], [0.02, 0.02]]
+    hi = [[0.02, 0.02], [0.02, 0.0212], [0.02, 0.02]]
+    lo = [[0.02, 0.0206], [0.02, 0.02], [0.02, 0.02]]
+    aged = group(hi, lo) if first == "rise" else group(lo, hi)
+    d, small = derate.arc_derate("c", "Y", TIMING, group(ones, ones), aged)
+    assert d.edge == first and d.derate == pytest.approx(big) and d.derate != pytest.approx(less)
+    assert (d.slew, d.load) == (0.5, 0.01)
+    assert small == []
+
+
+@pytest.mark.parametrize("fresh, counted", [(0.0199, False), (0.0201, True), (0.020, True)])
+def test_the_floor_just_under_and_just_past(fresh, counted):
+    v = [[fresh, 0.5], [0.5, 0.5], [0.5, 0.5]]
+    a = [[fresh * 2, 0.5], [0.5, 0.5], [0.5, 0.5]]
+    d, small = derate.arc_derate("c", "Y", TIMING, group(v, v), group(a, a))
+    assert (d.derate == pytest.approx(2.0)) is counted
+    assert (len(small) == 2) is not counted
+
+
+def test_garbled_or_mismatched_tables_fail():
+    with pytest.raises(derate.DerateError, match="grids differ"):
+        bad = {k: dict(v, index_2=[0.001, 0.02]) for k, v in AGED.items()}
+        derate.arc_derate("c", "Y", TIMING, FRESH, bad)
+    with pytest.raises(derate.DerateError, match="no cell_fall"):
+        derate.arc_derate("c", "Y", TIMING, FRESH, {"cell_rise": AGED["cell_rise"]})
+    with pytest.raises(derate.DerateError, match="finite"):
+        nan = {k: dict(v, values=[[float("nan"), 0.1]] + v["values"][1:]) for k, v in AGED.items()}
+        derate.arc_derate("c", "Y", TIMING, FRESH, nan)
+    with pytest.raises(derate.DerateError, match="is not 3×2"):
+        derate.arc_derate("c", "Y", TIMING, FRESH, {k: dict(v, values=v["values"][:2]) for k, v in AGED.items()})
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(derate.DerateError, match="is missing"):
+        derate.load_measured(tmp_path, "tt_100C_1v80_aged", "sky130_fd_sc_hd__nor3_4")
+    p = tmp_path / "char" / "x" / "c.json"
+    p.parent.mkdir(parents=True)
+    p.write_text("{not json")
+    with pytest.raises(derate.DerateError, match="does not parse"):
+        derate.load_measured(tmp_path, "x", "c")
+
+
+def test_nor3_4_c_to_y_at_1p5_ns_carries_no_ratio(monkeypatch):
+    """Design review R2's case on this project's own tables (make lib builds both corners): nor3_4
+    C→Y cell_fall at the kit's slowest input transition has negative and near-zero fresh delays."""
+    from udagecheck import flow
+    monkeypatch.chdir(ROOT)
+    cell = "sky130_fd_sc_hd__nor3_4"
+    fresh = derate.load_measured(ROOT / "build", "tt_100C_1v80", cell)
+    aged = derate.load_measured(ROOT / "build", "tt_100C_1v80_aged", cell)
+    kit_cell = flow.kit("tt_100C_1v80")["cells"][cell]
+    derates, small = derate.cell_derates(cell, kit_cell, fresh, aged)
+    c = next(d for d in derates if d.related_pin == "C")
+    at_1p5 = [s for s in small if s.related_pin == "C" and s.edge == "fall" and s.slew == 1.5]
+    assert at_1p5 and min(s.fresh for s in at_1p5) < 0 < max(s.fresh for s in at_1p5)
+    # the pMOS weakens, so the falling output at slow input gets earlier: never counted as a slowdown
+    assert all(s.aged < s.fresh for s in at_1p5)
+    assert c.fresh >= derate.FLOOR_NS and (c.edge, c.slew) != ("fall", 1.5)
+    ratios = [s.aged / s.fresh for s in at_1p5]
+    assert max(ratios) > c.derate       # a ratio on those entries would have won the arc

@@ -1,0 +1,145 @@
+"""Per-arc derate, aged over fresh (architecture section 7, design review R2).
+
+An entry's ratio aged/fresh is formed only where the fresh delay is at least FLOOR_NS (20 ps, ten
+times signoff's 2 ps band). The kit's cells have negative and near-zero delays at slow input
+transitions (nor3_4 C→Y cell_fall at 1.5 ns), where a ratio means nothing: those entries are
+reported as aged − fresh in ps (derate_small.csv), and a negative difference is never a slowdown.
+The derate of an arc is the largest ratio over the entries of its cell_rise and cell_fall, and the
+output edge that carries it is named with the entry's input transition and load (derate.csv).
+"""
+from __future__ import annotations
+
+import csv
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+FLOOR_NS = 0.020
+EDGES = (("rise", "cell_rise"), ("fall", "cell_fall"))
+
+
+class DerateError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class ArcDerate:
+    cell: str
+    pin: str
+    related_pin: str
+    timing_sense: str
+    edge: str                    # output edge carrying the derate: rise or fall
+    derate: float
+    slew: float                  # ns, the entry's input transition
+    load: float                  # pF, the entry's load
+    fresh: float                 # ns
+    aged: float                  # ns
+
+
+@dataclass(frozen=True)
+class SmallEntry:
+    cell: str
+    pin: str
+    related_pin: str
+    timing_sense: str
+    edge: str
+    slew: float
+    load: float
+    fresh: float                 # ns
+    aged: float                  # ns
+
+    @property
+    def difference_ps(self) -> float:
+        return (self.aged - self.fresh) * 1e3
+
+
+def _table(group: dict, name: str, where: str) -> tuple[list, list, list]:
+    try:
+        t = group[name]
+        i1, i2, v = t["index_1"], t["index_2"], t["values"]
+    except (KeyError, TypeError) as e:
+        raise DerateError(f"{where}: no {name} table ({e})") from None
+    if len(v) != len(i1) or any(len(r) != len(i2) for r in v):
+        raise DerateError(f"{where}: {name} is not {len(i1)}×{len(i2)}")
+    if any(not isinstance(x, (int, float)) or not math.isfinite(x) for r in v for x in r):
+        raise DerateError(f"{where}: {name} holds a value that is not a finite number")
+    return i1, i2, v
+
+
+def arc_derate(cell: str, pin: str, timing: dict, fresh: dict, aged: dict) -> tuple[ArcDerate | None, list[SmallEntry]]:
+    """The arc's derate (None if no entry reaches the floor) and its entries under the floor."""
+    where = f"{cell} {timing['related_pin']}→{pin} {timing['timing_sense']}"
+    best, small = None, []
+    for edge, name in EDGES:
+        i1, i2, fv = _table(fresh, name, where + " fresh")
+        j1, j2, av = _table(aged, name, where + " aged")
+        if (i1, i2) != (j1, j2):
+            raise DerateError(f"{where}: {name} fresh and aged grids differ; a derate compares the same entries")
+        for a, slew in enumerate(i1):
+            for b, load in enumerate(i2):
+                f, g = fv[a][b], av[a][b]
+                if f >= FLOOR_NS:
+                    r = g / f
+                    if best is None or r > best.derate:
+                        best = ArcDerate(cell, pin, timing["related_pin"], timing["timing_sense"], edge, r,
+                                         slew, load, f, g)
+                else:
+                    small.append(SmallEntry(cell, pin, timing["related_pin"], timing["timing_sense"], edge,
+                                            slew, load, f, g))
+    return best, small
+
+
+def cell_derates(cell: str, kit_cell: dict, fresh: dict, aged: dict) -> tuple[list, list]:
+    """Every timing group of a cell: (derates, entries under the floor). fresh and aged are the
+    measured tables (build/char/CORNER/CELL.json)."""
+    derates, small = [], []
+    for pin in kit_cell["pins"]:
+        if pin["direction"] != "output":
+            continue
+        try:
+            fg, ag = fresh["timing"][pin["name"]], aged["timing"][pin["name"]]
+        except KeyError:
+            raise DerateError(f"{cell}: no tables of output {pin['name']} in the fresh or the aged run") from None
+        if not (len(fg) == len(ag) == len(pin["timing"])):
+            raise DerateError(f"{cell} {pin['name']}: {len(pin['timing'])} timing groups in the kit, "
+                              f"{len(fg)} fresh, {len(ag)} aged")
+        for timing, f, a in zip(pin["timing"], fg, ag):
+            d, s = arc_derate(cell, pin["name"], timing, f, a)
+            if d is None:
+                raise DerateError(f"{cell} {timing['related_pin']}→{pin['name']}: no entry reaches "
+                                  f"{FLOOR_NS * 1e3:g} ps, so the arc has no derate")
+            derates.append(d)
+            small += s
+    return derates, small
+
+
+def write(derates: list[ArcDerate], small: list[SmallEntry], out: Path, out_small: Path, header: str) -> None:
+    with open(out, "w", newline="") as fh:
+        fh.write(f"# {header}\n")
+        w = csv.writer(fh)
+        w.writerow(["cell", "pin", "related_pin", "timing_sense", "edge", "derate", "at_slew_ns", "at_load_pf",
+                    "fresh_ps", "aged_ps"])
+        for d in derates:
+            w.writerow([d.cell.removeprefix("sky130_fd_sc_hd__"), d.pin, d.related_pin, d.timing_sense, d.edge,
+                        f"{d.derate:.5f}", f"{d.slew:g}", f"{d.load:g}", f"{d.fresh * 1e3:.3f}", f"{d.aged * 1e3:.3f}"])
+    with open(out_small, "w", newline="") as fh:
+        fh.write(f"# {header} Entries whose fresh delay is under {FLOOR_NS * 1e3:g} ps: aged − fresh in ps, "
+                 "no ratio; a negative difference is no slowdown.\n")
+        w = csv.writer(fh)
+        w.writerow(["cell", "pin", "related_pin", "timing_sense", "edge", "slew_ns", "load_pf", "fresh_ps",
+                    "aged_ps", "aged_minus_fresh_ps"])
+        for s in small:
+            w.writerow([s.cell.removeprefix("sky130_fd_sc_hd__"), s.pin, s.related_pin, s.timing_sense, s.edge,
+                        f"{s.slew:g}", f"{s.load:g}", f"{s.fresh * 1e3:.3f}", f"{s.aged * 1e3:.3f}",
+                        f"{s.difference_ps:+.3f}"])
+
+
+def load_measured(build: Path, corner: str, cell: str) -> dict:
+    p = build / "char" / corner / f"{cell}.json"
+    if not p.exists():
+        raise DerateError(f"{p} is missing: characterise {cell} at {corner} first")
+    try:
+        return json.loads(p.read_text())
+    except ValueError as e:
+        raise DerateError(f"{p} does not parse ({e})") from None
