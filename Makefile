@@ -15,9 +15,20 @@ CELLS   := nor3_4 a22oi_2 mux2i_1 xnor2_1 fa_1 clkinv_8 nand2_1 buf_1
 FULL    := $(addprefix sky130_fd_sc_hd__,$(CELLS))
 NETLISTS := $(addprefix build/netlists/$(CORNER)/,$(addsuffix .spice,$(FULL)))
 LIBS    := $(addprefix build/liberty/$(CORNER)/,$(addsuffix .lib,$(FULL)))
+# The aged corner: the cells aged so far under the mission profile; the others stand on
+# signoff/pending. STUDY is the same cells aged under gate_low_channel_high (design review R5).
+PROFILE := profiles/automotive_125C_10y.toml
+AGED    := tt_100C_1v80_aged
+STUDY   := tt_100C_1v80_aged_channel
+AGED_CELLS := clkinv_8 nor3_4
+AGED_FULL := $(addprefix sky130_fd_sc_hd__,$(AGED_CELLS))
+AGED_NETLISTS := $(addprefix build/netlists/$(AGED)/,$(addsuffix .spice,$(AGED_FULL)))
+STUDY_NETLISTS := $(addprefix build/netlists/$(STUDY)/,$(addsuffix .spice,$(AGED_FULL)))
+AGED_LIBS := $(addprefix build/liberty/$(AGED)/,$(addsuffix .lib,$(AGED_FULL)))
+AGING_SRC := $(PROFILE) udagecheck/aging.py udagecheck/stress.py udagecheck/netlist.py $(wildcard udagecheck/shift/*.py)
 
 # Characterisation always runs: the cache makes an unchanged rerun load nothing.
-.PHONY: all venv netlists fresh lib reports grids shift-report test pytest signoff update-liberty bench clean sta-limits $(addprefix cell-,$(CELLS))
+.PHONY: all venv netlists fresh aged lib reports grids shift-report stress-report test pytest signoff update-liberty bench clean sta-limits check-golden $(addprefix cell-,$(CELLS))
 
 all: lib reports
 
@@ -41,19 +52,47 @@ $(LIBS) &: $(NETLISTS) $(VENV)/.installed FORCE
 cell-%: build/netlists/$(CORNER)/sky130_fd_sc_hd__%.spice $(VENV)/.installed
 	$(UDG) characterize --corner $(CORNER) sky130_fd_sc_hd__$*
 
-lib: build/lib/$(CORNER).lib
+# Aged netlists: each pMOS gate behind a DC source of its shift at mission age (udagecheck/aging.py).
+build/netlists/$(AGED)/%.spice: build/netlists/$(CORNER)/%.spice $(AGING_SRC) $(VENV)/.installed
+	$(UDG) age --corner $(AGED) --profile $(PROFILE) $*
+build/netlists/$(STUDY)/%.spice: build/netlists/$(CORNER)/%.spice $(AGING_SRC) $(VENV)/.installed
+	$(UDG) age --corner $(STUDY) --profile $(PROFILE) --condition gate_low_channel_high $*
+
+aged: $(AGED_LIBS)
+$(AGED_LIBS) &: $(AGED_NETLISTS) $(VENV)/.installed FORCE
+	$(UDG) characterize --corner $(AGED) $(AGED_FULL)
+
+lib: build/lib/$(CORNER).lib build/lib/$(AGED).lib
 build/lib/$(CORNER).lib: $(LIBS)
 	$(UDG) merge --corner $(CORNER)
+build/lib/$(AGED).lib: $(AGED_LIBS)
+	$(UDG) merge --corner $(AGED)
 
 # Copy the rebuilt per-cell Liberty into liberty/ (committed; signoff's rebuilt check compares).
-update-liberty: $(LIBS)
-	mkdir -p liberty/$(CORNER)
+update-liberty: $(LIBS) $(AGED_LIBS)
+	mkdir -p liberty/$(CORNER) liberty/$(AGED)
 	cp $(LIBS) liberty/$(CORNER)/
+	cp $(AGED_LIBS) liberty/$(AGED)/
 
-reports: reports/fresh.md
+reports: reports/fresh.md reports/derate.csv reports/stress.md
 reports/fresh.md reports/fresh_delay_hist.png reports/fresh_transition_hist.png &: build/lib/$(CORNER).lib udagecheck/report.py
 	signoff run $(CONFIG) --only reference --out build/signoff/reference
 	$(UDG) fresh-report --corner $(CORNER) --out reports/fresh.md --signoff-report build/signoff/reference/report.json $(FULL)
+
+# Per-arc derate, aged over fresh (ratio only at or above 20 ps; the rest in ps, design review R2).
+reports/derate.csv reports/derate_small.csv &: $(LIBS) $(AGED_LIBS) udagecheck/derate.py
+	$(UDG) derate --aged $(AGED) --out reports/derate.csv --small reports/derate_small.csv $(AGED_FULL)
+
+# Each pMOS's stress and shift, and the derate under both stress conditions (design review R5).
+stress-report: reports/stress.md
+reports/stress.md: $(LIBS) $(AGED_LIBS) $(STUDY_NETLISTS) udagecheck/stress_report.py
+	$(UDG) characterize --corner $(STUDY) --no-liberty $(AGED_FULL)
+	$(PY) -m udagecheck.stress_report --profile $(PROFILE) --channel-corner $(STUDY) --out $@ $(AGED_FULL)
+
+# The golden-arc check (architecture section 9): two arcs at one entry at the profile and at its
+# p = 0.9 variant; it regenerates only its four aged entries, so signoff's faults check runs it.
+check-golden: $(VENV)/.installed build/netlists/$(CORNER)/sky130_fd_sc_hd__clkinv_8.spice build/netlists/$(CORNER)/sky130_fd_sc_hd__nor3_4.spice
+	$(PY) -m pytest -q tests/golden
 
 # The grid study (architecture section 3): interval centres against bilinear interpolation, at most
 # two added points per axis per timing group. Its result, grids/CELL.json, is a frozen fixture:

@@ -1,0 +1,177 @@
+"""The golden-arc check (`make check-golden`; architecture section 9, design review R7).
+
+clkinv_8 A→Y and nor3_4 A→Y at one table entry (the kit's last input transition and first load,
+where the pMOS edge is most sensitive to its threshold), at the profile and at its p = 0.9 variant.
+The product makes the shifts (profile → switch-level stress → shift model), the aged netlists
+(udagecheck/aging.py) and the four aged entries (its characteriser, on an empty cache: 8
+transients). This file makes dVth from closed forms written out below, ages its own copy of each
+netlist, and runs four decks of its own in `ngspice -b`. Each dVth and each aged cell_rise and
+rise_transition must agree within 0.5 %. A miss prints "golden arc CELL A->Y, profile NAME: …".
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from udagecheck import aging, characterize as ch, flow, profile as profile_mod
+
+ROOT = Path(__file__).resolve().parents[2]
+CORNER = "tt_100C_1v80"
+BAR = 0.005
+PROFILES = ["profiles/automotive_125C_10y.toml", "profiles/automotive_125C_10y_p09.toml"]
+VDD = 1.8
+T_LEAD = 50e-12
+
+# The duty of the pMOS on each gate net under the brief's condition, gate_low: the probability
+# that the gate is low, 1 − p of the input that drives it.
+DUTIES = {
+    "sky130_fd_sc_hd__clkinv_8": {"ports": "A VGND VNB VPB VPWR Y", "side": {},
+                                  "duty": lambda p: {"A": 1 - p("A")}},
+    "sky130_fd_sc_hd__nor3_4": {"ports": "A B C VGND VNB VPB VPWR Y", "side": {"B": 0, "C": 0},
+                                "duty": lambda p: {"A": 1 - p("A"), "B": 1 - p("B"), "C": 1 - p("C")}},
+}
+
+# --- the shift at mission age, in closed form -------------------------------------------------
+Q, EPS0, K_B = 1.602176634e-19, 8.8541878128e-12, 8.617333262e-5
+EXPONENTS = {"h_diffusion": 1 / 4, "h2_diffusion": 1 / 6, "h_drift": 1 / 2, "h2_drift": 1 / 3}
+
+
+def closed_form_dvth(prof, alpha: float) -> float:
+    """Trapping at its periodic peak plus interface states at the end of the last stress phase.
+
+    Trapping (Universal NBTI Compact Model, eqs. (2), (5)): after many cycles the peak is
+    v_sat·(1 − a_s)/(1 − a_s·a_r), a_s = exp(−alpha·P/tau_c), a_r = exp(−(1 − alpha)·P/tau_e).
+    Interface states (eq. (10) on each phase's own increment): each cycle k adds its stress time
+    alpha·P to the equivalent time and keeps 1 − R0·(k·alpha·P)^(−m)·ln(1 + (1 − alpha)·P/tau_rec)
+    of it, so after K = N − 1 whole cycles t_eq = alpha·P·(K − c·K^(1 − m)/(1 − m)) with
+    c = R0·(alpha·P)^(−m)·ln(1 + (1 − alpha)·P/tau_rec); the last stress phase adds alpha·P, and
+    the shift is A·t_eq^n with A = A_ref·exp(−Ea/k·(1/T − 1/T_ref))."""
+    if alpha == 0:
+        return 0.0
+    P, N = prof.period, math.floor(prof.age / prof.period + 1e-9)
+    v_sat = Q * prof.Ntrap0 * prof.toxe / (EPS0 * prof.epsrox)
+    a_s = math.exp(-alpha * P / prof.tau_c)
+    a_r = math.exp(-(1 - alpha) * P / prof.tau_e)
+    trap = v_sat * (1 - a_s) / (1 - a_s * a_r)
+    A = prof.A_ref * math.exp(-prof.Ea / K_B * (1 / prof.temperature - 1 / prof.T_ref))
+    n = EXPONENTS[prof.exponent]
+    K = N - 1
+    c = prof.R0 * (alpha * P) ** (-prof.m) * math.log(1 + (1 - alpha) * P / prof.tau_rec)
+    t_eq = alpha * P * (K - c * K ** (1 - prof.m) / (1 - prof.m)) + alpha * P
+    return trap + A * t_eq ** n
+
+
+# --- decks written here -----------------------------------------------------------------------
+
+def hand_aged_netlist(fresh: str, cell: str, dvth: dict) -> str:
+    """The fresh netlist with each pfet's gate net g replaced by g_hand, and one source per gate
+    net raising it by that net's dVth."""
+    out = []
+    for line in fresh.splitlines():
+        f = line.split()
+        if f and f[0].startswith("X") and len(f) > 5 and "pfet" in f[5]:
+            f[2] = f[2] + "_hand"
+            line = " ".join(f)
+        elif f and f[0].lower() == ".ends":
+            out += [f"Vhand_{g} {g}_hand {g} DC {v:.9e}" for g, v in dvth.items()]
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def hand_deck(cell: str, netlist: Path, side: dict, slew_ns: float, load_pf: float) -> str:
+    ramp = slew_ns / 0.6 * 1e-9             # the kit's driver waveform: a linear ramp over slew/0.6
+    others = "\n".join(f"V{p} {p} 0 {VDD * v}" for p, v in side.items())
+    return f"""* golden arc: {cell} A falls, Y rises, from the operating point of A = 1
+.lib {Path(os.environ['PDK_ROOT']) / 'sky130A/libs.tech/combined/sky130.lib.spice'} tt
+.include {netlist}
+.temp 100
+.option reltol=1e-4 method=gear
+Vvpwr VPWR 0 {VDD}
+Vvpb VPB 0 {VDD}
+Vvgnd VGND 0 0
+Vvnb VNB 0 0
+VA A 0 PWL(0 {VDD} {T_LEAD:.6e} {VDD} {T_LEAD + ramp:.6e} 0)
+{others}
+Xdut {DUTIES[cell]['ports']} {cell}
+Cload Y 0 {load_pf * 1e-12:.6e}
+.tran 0.5e-12 {T_LEAD + 2 * ramp + 3e-9:.6e} 0 0.5e-12
+.meas tran cell_rise TRIG v(a) VAL={VDD / 2} FALL=1 TARG v(y) VAL={VDD / 2} RISE=1
+.meas tran rise_transition TRIG v(y) VAL={0.2 * VDD} RISE=1 TARG v(y) VAL={0.8 * VDD} RISE=1
+.end
+"""
+
+
+def run_deck(path: Path) -> dict:
+    r = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    values = dict(re.findall(r"^(cell_rise|rise_transition)\s*=\s*(\S+)", r.stdout, re.M))
+    if set(values) != {"cell_rise", "rise_transition"}:
+        raise AssertionError(f"ngspice -b {path.name} measured {values}:\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
+    return {k: float(v) * 1e9 for k, v in values.items()}
+
+
+# --- the check --------------------------------------------------------------------------------
+
+def test_golden_arcs(tmp_path, monkeypatch):
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set: it must name the folder holding sky130A"
+    assert shutil.which("ngspice"), "the ngspice binary is not on PATH"
+    monkeypatch.chdir(ROOT)
+    kit = flow.kit(CORNER)
+    setup = flow.setup(CORNER, kit, cache=tmp_path / "cache")      # an empty cache: all 8 transients run
+    setup.build = str(tmp_path)
+    misses, parts, decks, cases = [], [], [], []
+    for path in PROFILES:
+        prof = profile_mod.load(ROOT / path)
+        for cell, d in DUTIES.items():
+            short = cell.removeprefix("sky130_fd_sc_hd__")
+            where = f"golden arc {short} A->Y, profile {prof.name}"
+            fresh = ROOT / flow.netlist(CORNER, cell)
+            assert fresh.is_file(), f"{fresh} is missing: run 'make netlists' first"
+            # the product: shifts, aged netlist, and the entry by its characteriser
+            aged = tmp_path / prof.name / f"{cell}.spice"
+            records = aging.write(cell, str(ROOT / path), fresh, aged)
+            # closed forms, per gate net
+            hand = {g: closed_form_dvth(prof, a) for g, a in d["duty"](prof.p).items()}
+            if {r.gate for r in records} != set(hand):
+                misses.append(f"{where}: the product aged pMOS on {sorted({r.gate for r in records})}, "
+                              f"the closed forms {sorted(hand)}")
+                continue
+            for g in sorted(hand):
+                peak = next(r.peak for r in records if r.gate == g)
+                print(f"{where}: dVth gate {g} {peak * 1e3:.4f} mV, closed form {hand[g] * 1e3:.4f} mV")
+            for r in records:
+                if not math.isclose(r.peak, hand[r.gate], rel_tol=BAR, abs_tol=1e-6):
+                    misses.append(f"{where}: dVth of {r.device} (gate {r.gate}) is {r.peak * 1e3:.4f} mV, "
+                                  f"the closed form {hand[r.gate] * 1e3:.4f} mV")
+            kit_parts = ch.cell_parts(cell, kit["cells"][cell], str(aged), f"golden-{prof.name}")
+            part = next(p for p in kit_parts if any(a.related_pin == "A" for a, _i1, _i2 in p.arcs))
+            arc, i1, i2 = next(e for e in part.arcs if e[0].related_pin == "A")
+            slew, load = i1[-1], i2[0]
+            part.arcs, part.pincaps, part.cmax = [(arc, [slew], [load])], [], {arc.name: i2[-1]}
+            parts.append(part)
+            # the deck written here
+            own = tmp_path / prof.name / f"{short}.hand.spice"
+            own.write_text(hand_aged_netlist(fresh.read_text(), cell, hand))
+            deck = tmp_path / prof.name / f"{short}.hand.sp"
+            deck.write_text(hand_deck(cell, own.resolve(), d["side"], slew, load))
+            decks.append(deck)
+            cases.append((where, arc, slew, load))
+    with ThreadPoolExecutor(4) as pool:
+        hand_runs = list(pool.map(run_deck, decks))
+        results = ch.run_parts(setup, parts, workers=4)
+    transients = sum(r["stats"]["transients"] for r in results)
+    for (where, arc, slew, load), res, hand in zip(cases, results, hand_runs):
+        entry = res["timing"][arc.name][0][0]
+        for name, key in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise")):
+            ours, theirs = entry[key] * 1e3, hand[name] * 1e3
+            print(f"{where}: aged {name} {ours:.3f} ps, deck written here {theirs:.3f} ps")
+            if not math.isclose(ours, theirs, rel_tol=BAR):
+                misses.append(f"{where}: aged {name} at {slew} ns, {load} pF is {ours:.3f} ps, the deck "
+                              f"written here {theirs:.3f} ps ({100 * (ours / theirs - 1):+.2f} %)")
+    print(f"golden arcs: {len(cases)} entries, {transients} transients, {len(misses)} misses")
+    assert not misses, "\n".join(misses)
+    assert transients == 2 * len(cases)

@@ -9,8 +9,13 @@ document the project was planned from; its design-review table is [docs/review.m
 What is built now: the two-component NBTI shift model with its mission profiles and proofs
 ([reports/shift.md](reports/shift.md)), the characterisation engine, and fresh Liberty of the eight
 cells at tt_100C_1v80 (nor3_4, a22oi_2, mux2i_1, xnor2_1, fa_1, clkinv_8 and the mapping helpers
-nand2_1 and buf_1), with their error against the kit's tables in [reports/fresh.md](reports/fresh.md).
-Everything of the brief not built yet stands by name on [signoff/pending](signoff/pending).
+nand2_1 and buf_1), with their error against the kit's tables in [reports/fresh.md](reports/fresh.md),
+and the aged corner tt_100C_1v80_aged for clkinv_8 and nor3_4: each pMOS's stress by switch-level
+evaluation, its shift at mission age, the aged netlist with a DC source on each pMOS gate, aged
+Liberty, the per-arc derate ([reports/derate.csv](reports/derate.csv), entries under 20 ps in
+[reports/derate_small.csv](reports/derate_small.csv)) and the stress study
+([reports/stress.md](reports/stress.md)). Everything of the brief not built yet stands by name on
+[signoff/pending](signoff/pending).
 
 Each measured edge is its own transient, started from the DC operating point of its starting
 vector, so every node of the cell, a pMOS stack's inner nodes included, starts where the vector
@@ -42,6 +47,9 @@ project's sign-off tool (`signoff run signoff/udagecheck.toml`). Only a last lin
     make sta-limits      # OpenSTA: a load and a slew past max_capacitance / max_transition are reported
     make shift-report    # reports/shift.md and its plots: the shift model's proofs and period table
     make grids           # the grid study: rewrites the frozen fixtures grids/CELL.json (never run by CI)
+    make aged            # aged netlists and Liberty of the aged cells at tt_100C_1v80_aged
+    make stress-report   # reports/stress.md: stress and shift per pMOS, derate under both stress conditions
+    make check-golden    # two golden arcs against closed-form shifts and decks of the test's own
 
 The grid study runs every table at the centre of every interval of the kit's grid and compares it
 with bilinear interpolation on the kit's grid; where a centre misses 5 % and 2 ps, its midpoints
@@ -63,6 +71,13 @@ conb, lpflow_bleeder); pins other than VPWR, VGND, VPB, VNB and the logic pins (
 KAPWR, VPWRIN and LOWLVPWR cells). Of the kit's 428 cells, 314 pass these rules; probe_p_8 and
 probec_p_8 among them stop at `signoff extract`, which does not extract their layouts.
 
+The aged netlists of some cells at the aged corner, each pMOS gate behind `Vnbti_Xn` of its shift
+(the profile's stress_condition, or `--condition`), and the derate of aged over fresh tables:
+
+    .venv/bin/udagecheck age --corner tt_100C_1v80_aged --profile profiles/automotive_125C_10y.toml sky130_fd_sc_hd__nor3_4
+    .venv/bin/udagecheck characterize --corner tt_100C_1v80_aged sky130_fd_sc_hd__nor3_4
+    .venv/bin/udagecheck derate --out derate.csv --small derate_small.csv sky130_fd_sc_hd__nor3_4
+
 The shift of one pMOS of stress duty A under a mission profile, at mission age, both components
 and the total, at the end of the last stress phase (the value an aged netlist takes) and at the end
 of the last recovery phase:
@@ -71,7 +86,8 @@ of the last recovery phase:
 
 A profile gives every coefficient as `{ value, unit, source }`; magnitudes whose source begins
 "illustrative" are placeholders for the user's process data. profiles/automotive_125C_10y_p09.toml
-is the same mission with every input probability 0.9.
+is the same mission with every input probability 0.9, and automotive_125C_10y_channel.toml the
+same mission under stress_condition gate_low_channel_high (design review R5).
 
 ## Layout
 
@@ -81,6 +97,11 @@ is the same mission with every input probability 0.9.
     udagecheck/shift/           trapping.py, interface.py, exponents.py, arrhenius.py (the laws),
                                 cycles.py (a mission's cycles), integrate.py (solve_ivp reference),
                                 proofs.py (the proofs' figures), report.py (reports/shift.md)
+    udagecheck/netlist.py       the extracted subckt: devices, pfet/nfet, fingers grouped
+    udagecheck/stress.py        switch-level evaluation (0/1/X/Z); P(gate low) and duty per pMOS
+    udagecheck/aging.py         shift per pMOS at mission age; the aged netlist with Vnbti sources
+    udagecheck/derate.py        per-arc derate (ratio at or above 20 ps), reports/derate*.csv
+    udagecheck/stress_report.py reports/stress.md
     udagecheck/ngspice.py       libngspice through ctypes; one ngspice per worker process
     udagecheck/cache.py         measured points keyed by content (no paths); atomic writes
     udagecheck/decks/           cell.sp (circuit), timing.sp and pincap.sp (an edge's control lines)
@@ -94,7 +115,9 @@ is the same mission with every input probability 0.9.
     udagecheck/flow.py, cli.py  the stages as files under build/, and the command line
     liberty/<corner>/           committed per-cell Liberty (generated; the header names the run)
     reports/                    bench.md, fresh.md (with fresh_delay_hist.png, fresh_transition_hist.png),
+                                derate.csv, derate_small.csv, stress.md,
                                 shift.md (with shift_time.png, shift_loglog.png)
     signoff/                    udagecheck.toml, the locked limits, pending
     sta/                        OpenSTA scripts (the max_capacitance / max_transition test)
-    tests/                      pytest; tests/faults/*.patch, planted faults for signoff's faults check
+    tests/                      pytest; tests/golden/ (make check-golden); tests/faults/*.patch, planted
+                                faults for signoff's faults check
