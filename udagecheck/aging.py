@@ -101,6 +101,15 @@ def header_lines(cell: str, fresh: str, profile, records: list[DeviceShift], con
     return lines
 
 
+def read_profile(text: str) -> str:
+    """'profile NAME, sha256 …, stress_condition …' from an aged netlist's header (header_lines)."""
+    head = text.split(".subckt", 1)[0]
+    m = re.search(r"Profile (\S+) \(sha256 ([0-9a-f]{64})\), stress_condition (\w+)", head)
+    if not m:
+        raise AgingError("no profile line in the header: not an aged netlist of udagecheck/aging.py")
+    return f"profile {m.group(1)}, sha256 {m.group(2)}, stress_condition {m.group(3)}"
+
+
 def read_shifts(text: str) -> dict[str, float]:
     """pfet device → dVth from an aged netlist's Vnbti sources (what a netlist holds, for reports)."""
     out = {}

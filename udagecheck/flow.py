@@ -220,12 +220,11 @@ def write_liberty(corner: str, cells: list[str], command: str) -> list[Path]:
 
 def aged_profile(path: Path) -> str:
     """'profile NAME, sha256 …, stress_condition …' from an aged netlist's header."""
-    import re
-    head = Path(path).read_text().split(".subckt", 1)[0]
-    m = re.search(r"Profile (\S+) \(sha256 ([0-9a-f]{64})\), stress_condition (\w+)", head)
-    if not m:
-        raise SystemExit(f"{path}: no profile line in its header: not an aged netlist of udagecheck/aging.py")
-    return f"profile {m.group(1)}, sha256 {m.group(2)}, stress_condition {m.group(3)}"
+    from . import aging
+    try:
+        return aging.read_profile(Path(path).read_text())
+    except aging.AgingError as e:
+        raise SystemExit(f"{path}: {e}") from None
 
 
 def age(corner: str, cells: list[str], profile_path: str, condition: str | None = None) -> list[Path]:
