@@ -82,7 +82,7 @@ def test_every_refused_cell_is_named_at_once(build, no_simulation):
 def test_refusal_exits_non_zero_from_the_shell(tmp_path, lib_path):
     env = dict(os.environ, PYTHONPATH=str(ROOT))
     r = subprocess.run([sys.executable, "-m", "udagecheck.cli", "characterize", "--corner", CORNER,
-                        HD + "sdfxtp_1"], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=120)
+                        HD + "sdfxtp_1"], cwd=tmp_path, env=env, capture_output=True, text=True)
     assert r.returncode == 1, r.stdout + r.stderr
     assert f"{HD}sdfxtp_1: clock pin CLK; sequential: ff group" in r.stderr
     assert not (tmp_path / "build" / "netlists").exists()

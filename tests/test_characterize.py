@@ -73,6 +73,7 @@ def pwl(points):
 def ngspice_b(tmp, what, netlist, body, step, stop, meas):
     """Start `ngspice -b` on a deck of the models, the netlist, `body` and the measures."""
     deck = tmp / f"{what}.sp"
+    (tmp / ".spiceinit").write_text("set num_threads=1\n")      # one thread per ngspice run
     deck.write_text(DECK_HEAD.format(what=what, models=models(), netlist=netlist) + body
                     + f"\n.tran {step:.3e} {stop:.6e} 0 {step:.3e}\n" + "\n".join(meas) + "\n.end\n")
     return subprocess.Popen(["ngspice", "-b", deck.name], cwd=tmp, stdout=subprocess.PIPE,

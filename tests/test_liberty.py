@@ -221,9 +221,9 @@ def test_opensta_and_yosys_read(tmp_path):
     tcl = tmp_path / "read.tcl"
     tcl.write_text("read_liberty ours.lib\n")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], cwd=tmp_path,
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     out = r.stdout + r.stderr
     assert r.returncode == 0 and "Warning" not in out and "Error" not in out, out
     r = subprocess.run(["yosys", "-q", "-p", "read_liberty -lib ours.lib"], cwd=tmp_path,
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr

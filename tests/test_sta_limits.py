@@ -24,7 +24,7 @@ def grid_limits():
 def sta(load_pf, slew_ns):
     env = dict(os.environ, LIB=str(LIB), LOAD_PF=f"{load_pf:.6g}", SLEW_NS=f"{slew_ns:.6g}")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "sta/limits.tcl")],
-                       capture_output=True, text=True, env=env, timeout=120)
+                       capture_output=True, text=True, env=env)
     assert r.returncode == 0 and "LIMITS DONE" in r.stdout, r.stdout + r.stderr
     assert "Warning" not in r.stdout + r.stderr and "Error" not in r.stdout + r.stderr, r.stdout + r.stderr
     return r.stdout

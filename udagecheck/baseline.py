@@ -141,12 +141,15 @@ def settled(setup, section: dict, names: list[str], e: edge_mod.Edge) -> dict | 
     return {n: v[n] for n in names}
 
 
+SPICEINIT = "set num_threads=1\n"   # one thread per ngspice run; ngspice 45 ignores OMP_NUM_THREADS
+
+
 def run_process(binary: str, deck: Path, text: str) -> str:
-    """One `ngspice -b` on a deck file written here; its stdout. Error lines on stderr raise."""
+    """One `ngspice -b` on a deck file written here; its stdout. Error lines on stderr raise.
+    The deck's folder holds a .spiceinit that sets one thread, which ngspice reads at start."""
     deck.write_text(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    r = subprocess.run([binary, "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                       env=env, timeout=600)
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    r = subprocess.run([binary, "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     errors = [l for l in r.stderr.splitlines() if ngspice._ERROR.search(l) and not ngspice._HARMLESS.search(l)]
     if r.returncode or errors:
         raise BaselineError(f"ngspice -b {deck} exited {r.returncode}: {'; '.join(errors)}\n"

@@ -71,7 +71,6 @@ class Ngspice:
         self.deck: Path | None = None
         self.loads = 0
         self.transients = 0
-        os.environ["OMP_NUM_THREADS"] = "1"     # one thread per ngspice run
         self._lib = ctypes.CDLL(library_path())
         self._cb = (_SendChar(self._on_char), _SendStat(self._on_stat), _ControlledExit(self._on_exit),
                     _SendData(0), _SendInitData(0), _BGThreadRunning(0))
@@ -88,6 +87,9 @@ class Ngspice:
         finally:
             os.chdir(cwd)
         self.version = self._version()
+        # One thread per ngspice run. ngspice 45 takes its thread count from this variable, not
+        # from OMP_NUM_THREADS; with two threads a run, runs that share few cores slow each other
+        # many times over.
         self.command("set num_threads=1")
 
     # --- callbacks -------------------------------------------------------------------------

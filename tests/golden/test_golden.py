@@ -107,6 +107,9 @@ Cload Y 0 {load_pf * 1e-12:.6e}
 
 
 def run_deck(path: Path) -> dict:
+    """ngspice -b on one deck, with one thread (.spiceinit beside it: ngspice 45 ignores OMP_NUM_THREADS,
+    and several runs sharing few cores slow each other by far more than their count otherwise)."""
+    (path.parent / ".spiceinit").write_text("set num_threads=1\n")
     r = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     values = dict(re.findall(r"^(cell_rise|rise_transition)\s*=\s*(\S+)", r.stdout, re.M))
     if set(values) != {"cell_rise", "rise_transition"}:
