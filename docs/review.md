@@ -15,7 +15,7 @@ is open until the part is built and its test or run exists.
 | R4 | Yosys cannot map onto the six cells alone. | planned: Yosys maps sta/design.v onto the merged library, all eight cells present | nand2_1 and buf_1 as helpers; sta/design.v (not built) | open |
 | R5 | P(gate low) overstates the stress of stacked pMOS. | tests/test_stress.py: nor3_4's A, B and C pMOS under both conditions at p = 0.5 and 0.9 (gate_low 1 − p each; gate_low_channel_high A 1 − p, C (1 − p)^3, B (1 − p_B)(1 − p_A + p_A·p_C), because with A = 1 and C = 1 its channel is undriven and counts as stressed), unequal pin probabilities, clkinv_8 1 − p, fa_1's pMOS on a_76_199 p²(3 − 2p). reports/stress.md: both duties and both shifts per pMOS, and the derate of clkinv_8 and nor3_4 aged under each condition | udagecheck/stress.py (switch-level 0/1/X/Z to a fixpoint; both duties per logical pMOS); the profile's stress_condition picks the one the aged netlist takes | closed |
 | R6 | A cycle cap of 10^6 refused the mission at short periods. | tests/test_shift_proofs.py: test_blocks_match_exact_stepping_at_1e5_cycles (alpha 0.1, 0.5, 0.9 at P = 1 s and 1000 s, bar 1e-3) and test_the_period_table_runs_at_one_second (3.2·10^8 cycles within 10^4 steps); tests/test_shift.py: a step count one past the cap refused, and a mission past the default cap refused with count, age and period; reports/shift.md, proof 1 and the period table | udagecheck/shift/cycles.py: 10^3 exact cycles, then trapezoid blocks on t_eq that double while the per-cycle increment at their two ends differs by under 3e-3 (a bound of 1e-4 on the shift's own increment, as first drafted, needs about 10^5 blocks at P = 1 s); the cap is on steps, MAX_STEPS = 10^4 | closed |
-| R7 | signoff's faults check would rebuild the aged library in every copy; path-holding cache keys miss in every copy. | cache part: tests/test_cache.py, key unchanged when the project folder is copied elsewhere, changed when the netlist's content changes. Golden-arc part: `make check-golden` (tests/golden/test_golden.py) regenerates only its four aged entries on an empty cache (8 transients, 4 model loads, about 16 s on 8 cores) beside four decks of its own; the four [[fault]] entries of signoff/udagecheck.toml run it, and their time is in the closing note of the issue that built them | udagecheck/cache.py (keys hold file hashes, never paths); aged netlists hold no date or commit, so their entries hit the cache until an input changes; tests/golden/ | closed |
+| R7 | signoff's faults check would rebuild the aged library in every copy; path-holding cache keys miss in every copy. | cache part: tests/test_cache.py, key unchanged when the project folder is copied elsewhere, changed when the netlist's content changes. Golden-arc part: `make check-golden` (tests/golden/test_golden.py) regenerates only its four aged entries on an empty cache (8 transients, 4 model loads; 16 s on 8 cores, 27 s on 2 cores with `taskset -c 0,1`, runs of 2026-12-19 on commits 68795d1 and 57ed373) beside four decks of its own; the four [[fault]] entries of signoff/udagecheck.toml run it, and their time is in the closing note of the issue that built them | udagecheck/cache.py (keys hold file hashes, never paths); aged netlists hold no date or commit, so their entries hit the cache until an input changes; tests/golden/ | closed |
 | R8 | Grid refinement had no cap and was driven by the gate's own points. | tests/test_grids.py: a group that needs no points gets none; never more than two per axis, the largest misses winning in any order; a centre just inside and just past each bar (5 %, 2 ps); the committed grids/CELL.json hold every kit point and at most two more per axis. `make grids` (run 2026-12-19 20:46 UTC, commit 5976af9, named in each grids/CELL.json) added points to 9 of the 28 timing groups, the worst centre of each in cell_fall at an input transition of 1.075 ns; signoff's arcs check then passed all 243 items. Planned, with the unseen-points gate: no gate point within a quarter interval of a grid line | udagecheck/grids.py (the study, never run by CI); grids/*.json (frozen fixtures that flow.grids reads) | grid part closed; the gate-point part open until the unseen-points gate is built |
 | R9 | About 155 model loads where about 15 would do; a full-cache rerun still loaded. | reports/bench.md: model loads of a clean run and of a full-cache rerun (0), on all cores and on 2; `make bench` fails when a count passes its budget or a full-cache rerun loads | udagecheck/characterize.py (a job is a cell and netlist variant; the cache is looked up before any load; parts split only to fill idle workers); udagecheck/bench.py | closed |
 | R10 | Long runs without progress, and half-written cache entries that stop every rerun. | tests/test_cache.py: a truncated entry fails with its file's name; an interrupted write leaves no entry; `make` prints a progress line per finished part (stderr and build/run.log) | udagecheck/cache.py (temporary name, os.replace); udagecheck/characterize.run_parts | closed |
