@@ -1,7 +1,7 @@
 """The aged netlist writer (udagecheck/aging.py): a source on every pfet's gate, none on an nfet."""
 import pytest
 
-from udagecheck import aging
+from udagecheck import aging, netlist
 
 NETLIST = """* a test cell
 .subckt tcell A B VGND VNB VPB VPWR Y
@@ -37,15 +37,24 @@ def test_a_netlist_with_no_pfet_fails():
 
 
 @pytest.mark.parametrize("bad, match", [
-    ("X1 n1 B Y VPB", "needs 'Xn d g s b model'"),
-    ("X1 n1 B Y VPB w=1 l=0.15", "needs 'Xn d g s b model'"),
-    ("X1 n1 B Y VPB sky130_fd_pr__res_generic_po w=1 l=0.15", "neither a sky130 pfet nor nfet"),
+    ("X1 n1 B Y VPB", "a transistor is 'Xn d g s b model"),
+    ("X1 n1 B Y VPB w=1 l=0.15", "a transistor is 'Xn d g s b model"),
+    ("X1 n1 B Y VPB sky130_fd_pr__res_generic_po w=1 l=0.15", "is neither sky130_fd_pr__pfet_"),
 ])
 def test_a_garbled_device_line_fails_naming_the_line(bad, match):
     text = NETLIST.replace("X1 n1 B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15", bad)
-    with pytest.raises(aging.AgingError, match=match) as e:
-        aging.age_text(text, "tcell", {"X0": 0.044, "X1": 0.03}, [])
-    assert "line 4" in str(e.value)
+    with pytest.raises(netlist.NetlistError, match=match) as e:
+        aging.age_text(text, "tcell", {"X0": 0.044, "X1": 0.03}, [], "tcell.spice")
+    assert "tcell.spice:4:" in str(e.value)
+
+
+def test_the_source_follows_a_continued_device_line():
+    text = NETLIST.replace("X1 n1 B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+                           "X1 n1 B Y VPB sky130_fd_pr__pfet_01v8_hvt\n+ w=1 l=0.15")
+    lines = aging.age_text(text, "tcell", {"X0": 0.044, "X1": 0.03}, []).splitlines()
+    i = lines.index("X1 n1 B__nbti_X1 Y VPB sky130_fd_pr__pfet_01v8_hvt")
+    assert lines[i + 1] == "+ w=1 l=0.15"
+    assert lines[i + 2] == "Vnbti_X1 B__nbti_X1 B DC 3.000000e-02"
 
 
 def test_shifts_must_match_the_pfets():
@@ -55,9 +64,9 @@ def test_shifts_must_match_the_pfets():
         aging.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.03, "X2": 0.01}, [])
     with pytest.raises(aging.AgingError, match="threshold increase"):
         aging.age_text(NETLIST, "tcell", {"X0": -0.044, "X1": 0.03}, [])
-    with pytest.raises(aging.AgingError, match="no .subckt nocell"):
+    with pytest.raises(netlist.NetlistError, match="no .subckt nocell"):
         aging.age_text(NETLIST, "nocell", {"X0": 0.044, "X1": 0.03}, [])
-    with pytest.raises(aging.AgingError, match="no .ends"):
+    with pytest.raises(netlist.NetlistError, match="has no .ends"):
         aging.age_text(NETLIST.replace(".ends", ""), "tcell", {"X0": 0.044, "X1": 0.03}, [])
     with pytest.raises(aging.AgingError, match="cannot read"):
         aging.read_shifts("Vnbti_X0 a b 0.1")

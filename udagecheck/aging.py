@@ -17,8 +17,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-PFET = re.compile(r"^sky130_fd_pr__pfet_", re.IGNORECASE)
-NFET = re.compile(r"^sky130_fd_pr__nfet_", re.IGNORECASE)
+from . import netlist
 
 
 class AgingError(ValueError):
@@ -45,46 +44,41 @@ def gate_node(gate: str, device: str) -> str:
 
 
 def age_text(text: str, cell: str, shifts: dict[str, float], header: list[str], where: str = "netlist") -> str:
-    """The aged netlist text of `cell` from its fresh text; shifts: pfet device name → dVth, V."""
-    lines = text.splitlines()
-    start = next((i for i, l in enumerate(lines)
-                  if l.split()[:2] and l.split()[0].lower() == ".subckt" and l.split()[1] == cell), None)
-    if start is None:
-        raise AgingError(f"{where}: no .subckt {cell}")
-    end = next((i for i in range(start + 1, len(lines)) if lines[i].split()[:1] and lines[i].split()[0].lower() == ".ends"), None)
-    if end is None:
-        raise AgingError(f"{where}: .subckt {cell} has no .ends")
-    out, seen = [], set()
-    for i in range(start + 1, end):
-        line = lines[i]
-        f = line.split()
-        if not f or line.lstrip().startswith(("*", "+")) or not f[0][0] in "Xx":
+    """The aged netlist text of `cell` from its fresh text; shifts: pfet device name → dVth, V.
+
+    The devices come from netlist.parse_text, which refuses a garbled or unknown device line with
+    its file and line; each pfet's first line gets its new gate node, and its source follows the
+    device's last continuation line."""
+    sub = netlist.parse_text(text, where, cell)
+    aged = [d for d in sub.devices if d.kind == "pfet"]
+    if not aged:
+        raise AgingError(f"{where}: .subckt {cell} has no pfet to age")
+    names = {d.name for d in aged}
+    if names - set(shifts):
+        raise AgingError(f"{where}: no shift for pfet {', '.join(sorted(names - set(shifts)))}")
+    if set(shifts) - names:
+        raise AgingError(f"{where}: shifts given for {sorted(set(shifts) - names)}, which are not pfets of {cell}")
+    value = {d.name: shifts[d.name] for d in aged}
+    for name, dv in value.items():
+        if not dv >= 0:
+            raise AgingError(f"{where}: pfet {name} shift {dv} V is not a threshold increase (dVth >= 0)")
+    by_line = {d.line: d for d in aged}
+    out, pending = [], []
+    for n, line in enumerate(text.splitlines(), 1):
+        if pending and not line.lstrip().startswith("+"):
+            out += pending
+            pending = []
+        d = by_line.get(n)
+        if d is None:
             out.append(line)
             continue
-        if len(f) < 6 or "=" in "".join(f[1:6]):
-            raise AgingError(f"{where} line {i + 1}: a device needs 'Xn d g s b model': {line!r}")
-        name, d, g, s, b, model = f[:6]
-        if NFET.match(model):
-            out.append(line)
-        elif PFET.match(model):
-            if name not in shifts:
-                raise AgingError(f"{where} line {i + 1}: no shift for pfet {name}")
-            dv = shifts[name]
-            if not dv >= 0:
-                raise AgingError(f"{where} line {i + 1}: pfet {name} shift {dv} V is not a threshold "
-                                 f"increase (dVth >= 0)")
-            node = gate_node(g, name)
-            out.append(" ".join([name, d, node, s, b, model] + f[6:]))
-            out.append(f"{source_name(name)} {node} {g} DC {dv:.6e}")
-            seen.add(name)
-        else:
-            raise AgingError(f"{where} line {i + 1}: {name} has model {model}, neither a sky130 pfet nor nfet")
-    if not seen:
-        raise AgingError(f"{where}: .subckt {cell} has no pfet to age")
-    extra = set(shifts) - seen
-    if extra:
-        raise AgingError(f"{where}: shifts given for {sorted(extra)}, which are not pfets of {cell}")
-    return "\n".join(["* " + h for h in header] + lines[:start + 1] + out + lines[end:]) + "\n"
+        f = line.split()
+        if len(f) < 3 or f[0] != d.name or f[2] != d.g:
+            raise AgingError(f"{where}:{n}: the gate of {d.name} is not the third field of its first line")
+        f[2] = gate_node(d.g, d.name)
+        out.append(" ".join(f))
+        pending = [f"{source_name(d.name)} {f[2]} {d.g} DC {value[d.name]:.6e}"]
+    return "\n".join(["* " + h for h in header] + out + pending) + "\n"
 
 
 def header_lines(cell: str, fresh: str, profile, records: list[DeviceShift], condition: str) -> list[str]:
