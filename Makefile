@@ -15,12 +15,13 @@ CELLS   := nor3_4 a22oi_2 mux2i_1 xnor2_1 fa_1 clkinv_8 nand2_1 buf_1
 FULL    := $(addprefix sky130_fd_sc_hd__,$(CELLS))
 NETLISTS := $(addprefix build/netlists/$(CORNER)/,$(addsuffix .spice,$(FULL)))
 LIBS    := $(addprefix build/liberty/$(CORNER)/,$(addsuffix .lib,$(FULL)))
-# The aged corner: the cells aged so far under the mission profile; the others stand on
-# signoff/pending. STUDY is the same cells aged under gate_low_channel_high (design review R5).
+# The aged corner: the cells aged so far under the mission profile, with the mapping helpers so that
+# Yosys can map onto the aged library; the others stand on signoff/pending. STUDY is the same cells
+# aged under gate_low_channel_high (design review R5).
 PROFILE := profiles/automotive_125C_10y.toml
 AGED    := tt_100C_1v80_aged
 STUDY   := tt_100C_1v80_aged_channel
-AGED_CELLS := clkinv_8 nor3_4
+AGED_CELLS := clkinv_8 nor3_4 nand2_1 buf_1
 AGED_FULL := $(addprefix sky130_fd_sc_hd__,$(AGED_CELLS))
 AGED_NETLISTS := $(addprefix build/netlists/$(AGED)/,$(addsuffix .spice,$(AGED_FULL)))
 STUDY_NETLISTS := $(addprefix build/netlists/$(STUDY)/,$(addsuffix .spice,$(AGED_FULL)))
@@ -28,7 +29,7 @@ AGED_LIBS := $(addprefix build/liberty/$(AGED)/,$(addsuffix .lib,$(AGED_FULL)))
 AGING_SRC := $(PROFILE) udagecheck/aging.py udagecheck/stress.py udagecheck/netlist.py $(wildcard udagecheck/shift/*.py)
 
 # Characterisation always runs: the cache makes an unchanged rerun load nothing.
-.PHONY: all venv netlists fresh aged lib reports grids shift-report stress-report test pytest signoff update-liberty bench clean sta-limits check-golden $(addprefix cell-,$(CELLS))
+.PHONY: all venv netlists fresh aged lib reports grids timestep shift-report stress-report test pytest signoff update-liberty bench clean sta-limits check-golden $(addprefix cell-,$(CELLS))
 
 all: lib reports
 
@@ -94,17 +95,24 @@ reports/stress.md: $(LIBS) $(AGED_LIBS) $(STUDY_NETLISTS) udagecheck/stress_repo
 check-golden: $(VENV)/.installed build/netlists/$(CORNER)/sky130_fd_sc_hd__clkinv_8.spice build/netlists/$(CORNER)/sky130_fd_sc_hd__nor3_4.spice
 	$(PY) -m pytest -q tests/golden
 
-# The grid study (architecture section 3): interval centres against bilinear interpolation, at most
-# two added points per axis per timing group. Its result, grids/CELL.json, is a frozen fixture:
-# `make` and CI read it and never run this target.
-grids: $(VENV)/.installed $(NETLISTS)
-	$(PY) -m udagecheck.grids --corner $(CORNER) --out grids $(FULL)
+# The grid study: the thirds of every interval against bilinear interpolation, on the fresh and the
+# aged netlists of every cell, at most two added points per axis per timing group. Its result,
+# grids/CELL.json, is a frozen fixture: `make` and CI read it and never run this target.
+ALL_AGED_NETLISTS := $(addprefix build/netlists/$(AGED)/,$(addsuffix .spice,$(FULL)))
+grids: $(VENV)/.installed $(NETLISTS) $(ALL_AGED_NETLISTS)
+	$(PY) -m udagecheck.grids --corner $(CORNER) --corner $(AGED) --out grids $(FULL)
+
+# The time-step study: every edge of four cells' grids under each candidate step against a
+# converged reference (reports/bench.md shows it).
+timestep: build/timestep/study.json
+build/timestep/study.json: $(VENV)/.installed $(NETLISTS) udagecheck/timestep.py udagecheck/procedures/edge.py
+	$(PY) -m udagecheck.timestep --out $@
 
 shift-report: $(VENV)/.installed
 	$(PY) -m udagecheck.shift.report profiles/automotive_125C_10y.toml --out reports/shift.md
 
-bench: $(VENV)/.installed $(NETLISTS)
-	$(PY) -m udagecheck.bench --out reports/bench.md $(FULL)
+bench: $(VENV)/.installed $(NETLISTS) build/timestep/study.json
+	$(PY) -m udagecheck.bench --out reports/bench.md --timestep build/timestep/study.json --grids grids $(FULL)
 
 pytest: $(VENV)/.installed
 	$(PY) -m pytest -q

@@ -331,8 +331,8 @@ def test_split_parts_counts_are_summed_and_a_missing_count_fails():
     b = ch.Part("c", "fresh", "n", [], ["A"], ["Y"], [(type("Arc", (), {"name": "b"})(), [0.1], [0.01])])
     whole = ch.Part("c", "fresh", "n", [], ["A"], ["Y"], a.arcs + b.arcs)
     counts = {"transients": 2, "loads": 1, "hits": 0, "misses": 2}
-    results = [{"timing": {"a": 1}, "pincap": {}, "stats": dict(counts, widenings=3)},
-               {"timing": {"b": 2}, "pincap": {}, "stats": dict(counts, widenings=1)}]
+    results = [{"timing": {"a": 1}, "pincap": {}, "points": {"a": []}, "stats": dict(counts, widenings=3)},
+               {"timing": {"b": 2}, "pincap": {}, "points": {"b": []}, "stats": dict(counts, widenings=1)}]
     (merged,) = flow._rejoin([whole], [a, b], results)
     assert merged["stats"] == {"transients": 4, "loads": 2, "hits": 0, "misses": 4, "widenings": 4}
     for key in ("loads", "widenings"):

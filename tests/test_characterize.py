@@ -70,11 +70,12 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def ngspice_b(tmp, what, netlist, body, step, stop, meas):
+def ngspice_b(tmp, what, netlist, body, step, stop, meas, options="reltol=1e-4 method=gear"):
     """Start `ngspice -b` on a deck of the models, the netlist, `body` and the measures."""
     deck = tmp / f"{what}.sp"
     (tmp / ".spiceinit").write_text("set num_threads=1\n")      # one thread per ngspice run
-    deck.write_text(DECK_HEAD.format(what=what, models=models(), netlist=netlist) + body
+    head = DECK_HEAD.format(what=what, models=models(), netlist=netlist)
+    deck.write_text(head.replace("reltol=1e-4 method=gear", options) + body
                     + f"\n.tran {step:.3e} {stop:.6e} 0 {step:.3e}\n" + "\n".join(meas) + "\n.end\n")
     return subprocess.Popen(["ngspice", "-b", deck.name], cwd=tmp, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
@@ -191,6 +192,40 @@ def test_fa_1_cout_at_the_fastest_slew_and_first_load_completes(tmp_path):
     for arc, _i1, _i2 in entries:
         v = res["timing"][arc.name][0][0]
         assert 0 < v["delay_rise"] < 1 and 0 < v["delay_fall"] < 1, (arc.name, v)
+
+
+@pytest.mark.parametrize("out_edge", ["rise", "fall"])
+def test_fa_1_a_to_sum_at_1p5_ns_and_0p5_ff_against_a_converged_deck(tmp_path, out_edge):
+    """The time step: a 55 ps output edge after a 2.5 ns input ramp, where a step bound to the ramp
+    left the transition 1.3 % off. The reference deck is the test's own: gear, reltol 1e-5, a
+    charge tolerance of 1e-18 C and a 0.5 ps step."""
+    cell = "sky130_fd_sc_hd__fa_1"
+    kit, s = product_setup(tmp_path)
+    netlist = extracted(tmp_path, cell)
+    arc = Arc("SUM", "A", "negative_unate", (("B", 0), ("CIN", 1)), 0)
+    cmax = next(i2[-1] for p in ch.cell_parts(cell, kit["cells"][cell], str(netlist), "fresh")
+                for a, _i1, i2 in p.arcs if a.name == arc.name)
+    part = ch.Part(cell, "fresh", str(netlist), ch.subckt_ports(str(netlist), cell), ["A", "B", "CIN"],
+                   ["COUT", "SUM"], [(arc, [1.5], [0.0005])], cmax={arc.name: cmax})
+    entry = ch.run_parts(s, [part], workers=1)[0]["timing"][arc.name][0][0]
+
+    # SUM rises on A falling, falls on A rising; COUT carries the product's 1 fF
+    ramp, t1 = 1.5 / 0.6 * 1e-9, 50e-12
+    a = [(0, VDD), (t1, VDD), (t1 + ramp, 0)] if out_edge == "rise" else [(0, 0), (t1, 0), (t1 + ramp, VDD)]
+    low, high, sense = (0.36, 1.44, "RISE") if out_edge == "rise" else (1.44, 0.36, "FALL")
+    body = (f"Va A 0 {pwl(a)}\nVb B 0 0\nVcin CIN 0 {VDD}\n"
+            f"Xdut A B CIN VGND VNB VPB VPWR COUT SUM {cell}\nCsum SUM 0 0.5e-15\nCcout COUT 0 1e-15")
+    hand = ngspice_b(tmp_path, f"fa_1_sum_{out_edge}", netlist, body, 0.5e-12, 4e-9,
+                     [f".meas tran delay TRIG v(a) VAL=0.9 {'FALL' if out_edge == 'rise' else 'RISE'}=1 "
+                      f"TARG v(sum) VAL=0.9 {sense}=1",
+                      f".meas tran transition TRIG v(sum) VAL={low} {sense}=1 TARG v(sum) VAL={high} {sense}=1"],
+                     options="reltol=1e-5 chgtol=1e-18 method=gear")
+    hand = hand_values(hand, ["delay", "transition"])
+    ours = {"delay": entry[f"delay_{out_edge}"], "transition": entry[f"slew_{out_edge}"]}
+    print(f"SUM {out_edge}: ours {ours['delay']*1e3:.3f} / {ours['transition']*1e3:.3f} ps, deck "
+          f"{hand['delay']*1e12:.3f} / {hand['transition']*1e12:.3f} ps")
+    assert ours["transition"] == pytest.approx(hand["transition"] * 1e9, rel=0.003)
+    assert ours["delay"] == pytest.approx(hand["delay"] * 1e9, rel=0.001)
 
 
 # --- a hand-written subcircuit with a slowly settling inner node ------------------------------

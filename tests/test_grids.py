@@ -1,111 +1,191 @@
-"""The grid study's rule (udagecheck/grids.py): which centres miss, which points are added."""
+"""The grid study's rule: probes at the thirds, the bar, the points it adds"""
 import itertools
+import json
+from pathlib import Path
 
+import numpy as np
+import pandas as pd
 import pytest
 
-from udagecheck import grids
+from udagecheck import flow, grids
 
 I1 = [0.01, 0.1, 0.5, 1.5]
 I2 = [0.001, 0.01, 0.05, 0.2]
+ROOT = Path(__file__).resolve().parent.parent
 
 
-def table(f, i1=I1, i2=I2):
-    return [[f(s, c) for c in i2] for s in i1]
+def on_grid(f, i1, i2):
+    return {name: [[f(s, c) for c in i2] for s in i1] for name in grids.TABLES}
 
 
-def tables(f, i1=I1, i2=I2):
-    return {name: table(f, i1, i2) for name in grids.TABLES}
+def probed(f, i1, i2):
+    p = grids.probes(i1, i2)
+    for name in grids.TABLES:
+        p[name] = [f(s, c) for s, c in zip(p["input_transition"], p["load"])]
+    return p
 
 
-def centres(f, i1=I1, i2=I2):
-    return tables(f, grids.midpoints(i1), grids.midpoints(i2))
+def group(i1=I1, i2=I2):
+    return grids.Group("cell", "Y:A:negative_unate", "Y", 0, list(i1), list(i2), list(i1), list(i2))
 
 
-def bilinear(s, c):
-    return 0.05 + 0.3 * s + 2.0 * c + 1.5 * s * c        # exact under bilinear interpolation
+def refine(f, i1=I1, i2=I2):
+    """The study's rounds on one group whose every table is f(input_transition, load) in ns."""
+    g = group(i1, i2)
+    stats = {"cell": {"probes": set()}}
+    run = lambda corner: {("cell", g.name): (on_grid(f, g.index_1, g.index_2), probed(f, g.index_1, g.index_2))}
+    grids.refine({"cell": [g]}, ["fresh"], run, stats)
+    return g
 
 
-def test_a_group_that_needs_no_points_gets_none():
-    misses = grids.centre_misses(tables(bilinear), centres(bilinear))
-    assert misses == []
-    assert grids.choose(I1, I2, misses) == ([], [])
+def bump(a, b, depth):
+    """Zero outside [a, b], a parabola of `depth` ns at its centre inside: bilinear interpolation
+    on grid lines at a and b misses it by 8/9 of `depth` at a third."""
+    return lambda x: -depth * 4 * (x - a) * (b - x) / (b - a) ** 2 if a < x < b else 0.0
 
 
-def test_never_more_than_two_per_axis_and_the_kit_points_kept():
-    curved = lambda s, c: 0.02 + 0.5 * s ** 0.5 + 3.0 * c ** 0.5      # misses at most centres
-    misses = grids.centre_misses(tables(curved), centres(curved))
-    assert len({i for _m, i, _j, _t in misses}) == 3 and len({j for _m, _i, j, _t in misses}) == 3
-    add1, add2 = grids.choose(I1, I2, misses)
-    assert len(add1) == 2 and len(add2) == 2
-    assert set(I1) <= set(sorted(I1 + add1)) and set(I2) <= set(sorted(I2 + add2))
-    assert all(a not in I1 for a in add1) and all(a not in I2 for a in add2)
+def third_depth(miss, base):
+    """The depth that puts a third of the interval `miss` times past the 4.44 % bar on a value near base."""
+    # at a third the bump is 8/9 of its depth; the error is that, the value base − it
+    e = miss * grids.REL_BAR * base / (1 + miss * grids.REL_BAR)
+    return e * 9 / 8
+
+
+# --- probes ---------------------------------------------------------------------------------------
+
+def test_a_7x7_grid_has_312_probes_at_the_thirds():
+    index = [0.01, 0.02, 0.05, 0.1, 0.3, 0.8, 1.5]
+    p = grids.probes(index, index)
+    print(f"{len(p)} probes")
+    assert len(p) == 6 * 2 * 7 * 2 + 36 * 4 == 312
+    inside = p[(p["interval_1"] >= 0) & (p["interval_2"] >= 0)]
+    assert len(inside) == 144
+    a, b = index[5], index[6]
+    assert (a + (b - a) / 3) == pytest.approx(grids.thirds(index)[10][0], rel=1e-6)
+    assert grids.thirds(index)[11] == (pytest.approx(a + 2 * (b - a) / 3, rel=1e-6), 5)
+
+
+def test_bilinear_off_the_grid_in_both_axes_and_in_the_last_interval():
+    # the last interval's four corners all differ: 1, 2, 3, 4 ns
+    table = np.ones((4, 4))
+    table[2, 2], table[2, 3], table[3, 2], table[3, 3] = 1.0, 2.0, 3.0, 4.0
+    s, c = 0.5 + 0.3 * (1.5 - 0.5), 0.05 + 0.6 * (0.2 - 0.05)
+    hand = 0.7 * 0.4 * 1.0 + 0.7 * 0.6 * 2.0 + 0.3 * 0.4 * 3.0 + 0.3 * 0.6 * 4.0
+    value = grids.bilinear(I1, I2, table, [(s, c)])[0]
+    print(f"bilinear {value:.6f} ns, by hand {hand:.6f} ns")
+    assert value == pytest.approx(hand, rel=1e-12)
+    # on a grid line it is linear along the other axis
+    assert grids.bilinear(I1, I2, table, [(1.5, c)])[0] == pytest.approx(0.4 * 3.0 + 0.6 * 4.0)
+    with pytest.raises(ValueError):
+        grids.bilinear(I1, I2, table, [(1.6, c)])
+
+
+@pytest.mark.parametrize("share, missed", [(0.99, False), (1.01, True)])
+def test_a_probe_just_inside_and_just_past_the_percent_bar(share, missed):
+    # every value 100 ps: 4.44 % is 4.4 ps, above the 1.78 ps bar
+    p = probed(lambda s, c: 0.1, I1, I2)
+    k = p.index[(p["interval_1"] == 2) & (p["interval_2"] == 1)][0]
+    p.loc[k, "cell_fall"] = 0.1 / (1 - share * grids.REL_BAR)
+    found = grids.misses(I1, I2, on_grid(lambda s, c: 0.1, I1, I2), p)
+    print(f"share {share}: {len(found)} misses")
+    assert (len(found) == 1) is missed
+    if missed:
+        assert (found.loc[0, "table"], found.loc[0, "interval_1"], found.loc[0, "interval_2"]) == ("cell_fall", 2, 1)
+
+
+@pytest.mark.parametrize("share, missed", [(0.99, False), (1.01, True)])
+def test_a_probe_just_inside_and_just_past_the_ps_bar(share, missed):
+    # every value 10 ps: 4.44 % is 0.44 ps, so the 1.78 ps bar decides
+    p = probed(lambda s, c: 0.01, I1, I2)
+    p.loc[0, "rise_transition"] = 0.01 + share * grids.ABS_BAR_NS
+    assert (len(grids.misses(I1, I2, on_grid(lambda s, c: 0.01, I1, I2), p)) == 1) is missed
+
+
+# --- the rounds ---------------------------------------------------------------------------------
+
+def test_a_bilinear_table_gets_no_point():
+    g = refine(lambda s, c: 0.05 + 0.3 * s + 2.0 * c + 1.5 * s * c)
+    assert (g.added(1), g.added(2), g.rounds, len(g.last)) == ([], [], 1, 0)
+
+
+@pytest.mark.parametrize("miss, added", [(0.99, False), (1.01, True)])
+def test_a_third_just_under_the_bar_adds_nothing_and_one_just_past_adds_the_midpoint(miss, added):
+    # curvature along index_1 in its last interval only
+    curve = bump(0.5, 1.5, third_depth(miss, 0.1))
+    g = refine(lambda s, c: 0.1 + curve(s))
+    print(f"miss {miss}: added {g.added(1)}, {g.added(2)} in {g.rounds} rounds")
+    assert g.added(2) == []
+    if added:
+        # the midpoint, then both halves probed again: a quarter of the error each, so they pass
+        assert g.added(1) == [1.0] and g.rounds == 2 and g.last.empty
+    else:
+        assert g.added(1) == [] and g.rounds == 1
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
-def test_the_largest_misses_win_in_any_order(order):
-    # three slew intervals miss by 3, 2 and 1.5 times the bar; the first two intervals win
-    base = [(3.0, 0, 0, "cell_rise"), (2.0, 1, 0, "cell_rise"), (1.5, 2, 0, "cell_fall")]
-    add1, add2 = grids.choose(I1, I2, [base[k] for k in order])
-    assert add1 == grids.midpoints(I1)[:2]
-    assert add2 == [grids.midpoints(I2)[0]]
+def test_with_three_misses_the_two_largest_win_in_any_order(order):
+    # three index_2 intervals miss by 3, 2 and 1.5 times the bar, placed in every order
+    sizes = [3.0, 2.0, 1.5]
+    curves = [bump(a, b, third_depth(sizes[order[n]], 0.1)) for n, (a, b) in enumerate(zip(I2, I2[1:]))]
+    g = refine(lambda s, c: 0.1 + sum(f(c) for f in curves))
+    winners = sorted(grids.midpoints(I2)[n] for n in range(3) if sizes[order[n]] > 1.5)
+    print(f"order {order}: added {g.added(2)}, left {g.last['miss'].max():.3f}")
+    assert g.added(2) == winners and g.added(1) == []
+    assert len(g.index_2) - len(I2) == grids.MAX_ADDED
+    # the third interval's miss stays, reported
+    assert g.last["miss"].max() == pytest.approx(1.5, rel=0.02)
 
 
-@pytest.mark.parametrize("share, misses", [(0.99, False), (1.01, True)])
-def test_a_centre_just_inside_and_just_past_the_percent_bar(share, misses):
-    # every value 100 ps: 5 % is 5 ps, above the 2 ps bar; the centre off by share × 5 ps
-    kit = tables(lambda s, c: 0.1)
-    cen = centres(lambda s, c: 0.1)
-    cen["cell_fall"][1][2] = 0.1 / (1 - share * 0.05)      # |0.1 - x| = share × 5 % of x
-    found = grids.centre_misses(kit, cen)
-    assert bool(found) is misses
-    if misses:
-        assert found[0][1:] == (1, 2, "cell_fall")
+@pytest.mark.parametrize("first", [0, 1])
+def test_choose_takes_the_larger_miss_in_both_orders(first):
+    rows = [{"interval_1": 0, "interval_2": -1, "axis_1": True, "axis_2": False, "miss": 1.2},
+            {"interval_1": 2, "interval_2": 1, "axis_1": True, "axis_2": True, "miss": 1.7}]
+    missed = pd.DataFrame(rows if first == 0 else rows[::-1])
+    assert grids.choose(missed, 2, 2) == (2, 1)
+    assert grids.choose(missed, 0, 2) == (None, 1)
+    # a probe on an index_2 line proposes nothing on index_2
+    assert grids.choose(missed[missed["interval_2"] == -1], 2, 2) == (0, None)
 
 
-@pytest.mark.parametrize("share, misses", [(0.99, False), (1.01, True)])
-def test_a_centre_just_inside_and_just_past_the_ps_bar(share, misses):
-    # every value 10 ps: 5 % is 0.5 ps, so the 2 ps bar decides
-    kit = tables(lambda s, c: 0.01)
-    cen = centres(lambda s, c: 0.01)
-    cen["rise_transition"][0][0] = 0.01 + share * 0.002
-    assert bool(grids.centre_misses(kit, cen)) is misses
-
-
-def test_the_interpolation_at_a_centre_is_the_mean_of_its_corners():
-    # corners 1, 2, 3, 4 ns in the last interval of both axes, all different: mean 2.5
-    kit = tables(lambda s, c: 1.0)
-    kit["cell_rise"][2][2], kit["cell_rise"][2][3], kit["cell_rise"][3][2], kit["cell_rise"][3][3] = 1, 2, 3, 4
-    cen = centres(lambda s, c: 1.0)
-    for i, j in itertools.product(range(3), range(3)):       # every centre at its corners' mean
-        cen["cell_rise"][i][j] = sum(kit["cell_rise"][a][b] for a in (i, i + 1) for b in (j, j + 1)) / 4
-    assert cen["cell_rise"][2][2] == 2.5
-    assert grids.centre_misses(kit, cen) == []
-    cen["cell_rise"][2][2] = 2.5 * 1.06
-    assert [m[1:] for m in grids.centre_misses(kit, cen)] == [(2, 2, "cell_rise")]
+@pytest.mark.parametrize("along", ["index_1", "index_2", "both"])
+def test_a_miss_inside_a_cell_is_laid_to_the_curved_axis(along):
+    # curvature in the last interval of index_1, of index_2, or of both at once
+    curve_1 = bump(0.5, 1.5, third_depth(3, 0.1)) if along != "index_2" else (lambda x: 0.0)
+    curve_2 = bump(0.05, 0.2, third_depth(3, 0.1)) if along != "index_1" else (lambda x: 0.0)
+    f = lambda s, c: 0.1 + curve_1(s) + curve_2(c)
+    found = grids.misses(I1, I2, on_grid(f, I1, I2), probed(f, I1, I2))
+    # the cell of the grid where both last intervals meet
+    inside = found[(found["interval_1"] == 2) & (found["interval_2"] == 2)]
+    print(f"{along}: {len(inside)} misses inside the last cell, laid to {inside[['axis_1', 'axis_2']].drop_duplicates().values.tolist()}")
+    assert not inside.empty
+    assert inside["axis_1"].all() == (along != "index_2") and inside["axis_2"].all() == (along != "index_1")
+    assert grids.choose(found, 2, 2) == ((2 if along != "index_2" else None), (2 if along != "index_1" else None))
 
 
 def test_garbled_inputs_fail():
-    with pytest.raises(ValueError, match="centres"):
-        grids.centre_misses(tables(bilinear), tables(bilinear))
+    p = probed(lambda s, c: 0.1, I1, I2)
+    with pytest.raises(ValueError, match="grid"):
+        grids.misses(I1, I2, on_grid(lambda s, c: 0.1, I1[:3], I2), p)
+    p.loc[3, "cell_rise"] = np.nan
+    with pytest.raises(ValueError, match="no value"):
+        grids.misses(I1, I2, on_grid(lambda s, c: 0.1, I1, I2), p)
     with pytest.raises(ValueError, match="strictly increasing"):
-        grids.midpoints([0.1, 0.1, 0.2])
+        grids.thirds([0.1, 0.1, 0.2])
     with pytest.raises(ValueError, match="strictly increasing"):
         grids.midpoints([0.1])
 
 
-def test_the_committed_grids_hold_the_kit_points_and_at_most_two_more_per_axis(monkeypatch):
-    import json
-    from pathlib import Path
+# --- the frozen grids ----------------------------------------------------------------------------
 
-    from udagecheck import flow
-    root = Path(__file__).resolve().parent.parent
-    monkeypatch.chdir(root)
-    kit = flow.kit("tt_100C_1v80")
+def test_the_committed_grids_hold_the_kit_points_and_at_most_two_more_per_axis(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    kit = flow.kit(flow.FRESH)
     for cell in flow.CELLS:
         doc = flow.grids(cell)
         assert doc is not None, f"grids/{cell.removeprefix('sky130_fd_sc_hd__')}.json is missing"
         assert "make grids" in doc["generator"] and doc["run"]
-        groups = {f"{p['name']}:{t['related_pin']}:{t['timing_sense']}": t["tables"]["cell_rise"]
+        assert doc["corners"] == [flow.FRESH, "tt_100C_1v80_aged"], cell
+        groups = {grids.group_name(p["name"], t): t["tables"]["cell_rise"]
                   for p in kit["cells"][cell]["pins"] for t in p.get("timing", [])}
         assert set(doc["groups"]) == set(groups), cell
         for name, g in doc["groups"].items():
@@ -114,4 +194,5 @@ def test_the_committed_grids_hold_the_kit_points_and_at_most_two_more_per_axis(m
                 assert set(kit_points) <= set(g[axis]), (cell, name, axis)
                 assert len(g[axis]) - len(kit_points) <= grids.MAX_ADDED, (cell, name, axis)
                 assert g[axis] == sorted(g[axis])
+        print(f"{cell}: {sum(len(g['added_1']) + len(g['added_2']) for g in doc['groups'].values())} points added")
     json.dumps(doc)

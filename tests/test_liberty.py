@@ -75,16 +75,39 @@ def nokit(tmp_path):
 
 
 def table(i1, i2, base):
-    return {"index_1": i1, "index_2": i2,
+    return {"index_1": list(i1), "index_2": list(i2),
             "values": [[base + 0.001 * (len(i2) * i + j + 1) for j in range(len(i2))] for i in range(len(i1))]}
 
 
-def measured(base=0.1):
-    i1, i2 = [0.01, 0.1, 0.5], [0.0005, 0.005, 0.02, 0.08]
+def measured(base=0.1, size_1=3, size_2=4):
+    i1 = [0.01 * 2 ** i for i in range(size_1)]
+    i2 = [0.0005 * 2 ** j for j in range(size_2)]
     names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     return {"pins": {"A": {"rise_capacitance": 0.0022, "fall_capacitance": 0.0018, "max_transition": 1.5},
                      "Y": {"max_capacitance": 0.08, "max_transition": 1.49}},
             "timing": {"Y": [{n: table(i1, i2, base + k) for k, n in enumerate(names)}]}}
+
+
+def kit_7_7(tmp_path, name="del_1_7_7"):
+    """The synthetic kit with the sky130 kit's 7 x 7 template and its placeholder indexes."""
+    kit = nokit(tmp_path)
+    seven = [float(i) for i in range(1, 8)]
+    kit["header"]["lu_table_templates"] = {
+        name: {"variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance",
+               "index_1": seven, "index_2": seven},
+        "driver_waveform_template": kit["header"]["lu_table_templates"]["driver_waveform_template"]}
+    for tab in kit["cells"]["nokit__inv_1"]["pins"][1]["timing"][0]["tables"].values():
+        tab["template"] = name
+    return kit
+
+
+def table_templates(text):
+    """{table name: template} of the one timing group, and {template: group} of the library."""
+    lib = parse_liberty(text)
+    timing = lib.get_group("cell", "nokit__inv_1").get_group("pin", "Y").get_group("timing")
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    return ({n: timing.get_group(n).args[0] for n in names},
+            {t.args[0]: t for t in lib.get_groups("lu_table_template")})
 
 
 def walk(d, key):
@@ -227,3 +250,88 @@ def test_opensta_and_yosys_read(tmp_path):
     r = subprocess.run(["yosys", "-q", "-p", "read_liberty -lib ours.lib"], cwd=tmp_path,
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
+
+
+def test_table_of_8_by_9_names_its_own_template(tmp_path):
+    text = write_cell_library(kit_7_7(tmp_path), "nokit__inv_1", measured(0.1, 8, 9), "tt", [])
+    tables, templates = table_templates(text)
+    assert set(tables.values()) == {"del_1_8_9"}
+    assert set(templates) == {"del_1_8_9", "driver_waveform_template"}
+    t = templates["del_1_8_9"]
+    assert (t["variable_1"], t["variable_2"]) == ("input_net_transition", "total_output_net_capacitance")
+    assert t.get_array("index_1").shape == (1, 8) and t.get_array("index_2").shape == (1, 9)
+    assert 'index_1 ("1, 2, 3, 4, 5, 6, 7, 8");' in text and 'index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");' in text
+
+
+def test_table_of_the_kit_size_keeps_the_kit_template(tmp_path):
+    text = write_cell_library(kit_7_7(tmp_path), "nokit__inv_1", measured(0.1, 7, 7), "tt", [])
+    tables, templates = table_templates(text)
+    assert set(tables.values()) == {"del_1_7_7"}
+    assert set(templates) == {"del_1_7_7", "driver_waveform_template"}
+
+
+def test_one_cell_with_two_sizes(tmp_path):
+    m = measured(0.1, 7, 7)
+    m["timing"]["Y"][0]["cell_rise"] = table([0.01 * 2 ** i for i in range(8)], [0.0005, 0.001], 0.1)
+    tables, templates = table_templates(write_cell_library(kit_7_7(tmp_path), "nokit__inv_1", m, "tt", []))
+    assert tables == {"cell_rise": "del_1_8_2", "cell_fall": "del_1_7_7",
+                      "rise_transition": "del_1_7_7", "fall_transition": "del_1_7_7"}
+    assert list(templates) == ["del_1_7_7", "driver_waveform_template", "del_1_8_2"]
+
+
+def test_kit_name_without_a_size_gets_one(tmp_path):
+    kit = kit_7_7(tmp_path, "delay_template")
+    for (n, m), name in (((8, 9), "delay_template_8_9"), ((7, 7), "delay_template")):
+        tables, templates = table_templates(write_cell_library(kit, "nokit__inv_1", measured(0.1, n, m), "tt", []))
+        assert set(tables.values()) == {name} and name in templates
+
+
+def test_kit_template_of_the_derived_name(tmp_path):
+    kit = kit_7_7(tmp_path)
+    templates = kit["header"]["lu_table_templates"]
+    templates["del_1_8_9"] = dict(templates["del_1_7_7"], index_1=[float(i) for i in range(1, 9)],
+                                  index_2=[float(i) / 10 for i in range(1, 10)])
+    text = write_cell_library(kit, "nokit__inv_1", measured(0.1, 8, 9), "tt", [])
+    assert 'index_2 ("0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9");' in text
+    templates["del_1_8_9"]["index_2"].pop()
+    with pytest.raises(ValueError, match="kit template del_1_8_9 is not an 8 x 9 template"):
+        write_cell_library(kit, "nokit__inv_1", measured(0.1, 8, 9), "tt", [])
+
+
+def test_kit_template_of_three_variables(tmp_path):
+    kit = kit_7_7(tmp_path)
+    kit["header"]["lu_table_templates"]["del_1_7_7"]["variable_3"] = "related_pin_transition"
+    with pytest.raises(ValueError, match="del_1_7_7 has not exactly two variables"):
+        write_cell_library(kit, "nokit__inv_1", measured(0.1, 8, 9), "tt", [])
+
+
+def test_merge_of_two_sizes(tmp_path):
+    kit = kit_7_7(tmp_path)
+    for c in ("nokit__inv_2", "nokit__inv_4"):
+        kit["cells"][c] = kit["cells"]["nokit__inv_1"]
+    texts = [write_cell_library(kit, "nokit__inv_1", measured(0.1, 7, 7), "tt", ["a"]),
+             write_cell_library(kit, "nokit__inv_2", measured(0.2, 8, 9), "tt", ["b"]),
+             write_cell_library(kit, "nokit__inv_4", measured(0.3, 8, 9), "tt", ["c"])]
+    merged = merge_libraries(texts, "tt", ["merged"])
+    lib = parse_liberty(merged)
+    assert [t.args[0] for t in lib.get_groups("lu_table_template")] == \
+        ["del_1_7_7", "driver_waveform_template", "del_1_8_9"]
+    assert lib.get_group("cell", "nokit__inv_4").get_group("pin", "Y").get_group("timing") \
+        .get_group("cell_fall").args[0] == "del_1_8_9"
+    texts[2] = texts[2].replace('index_1 ("1, 2, 3, 4, 5, 6, 7, 8");', 'index_1 ("1, 2, 3, 4, 5, 6, 7, 9");')
+    with pytest.raises(ValueError, match="defines lu_table_template del_1_8_9 otherwise"):
+        merge_libraries(texts, "tt", ["merged"])
+
+
+@pytest.mark.parametrize("garble,match", [
+    (lambda t: t.pop("cell_rise"), "cell_rise is missing"),
+    (lambda t: t["fall_transition"].pop("index_2"), "fall_transition has no index_2"),
+    (lambda t: t["cell_fall"]["index_1"].reverse(), "cell_fall index_1 is not increasing"),
+    (lambda t: t["rise_transition"]["values"][7].append(0.1), "rise_transition values shape"),
+    (lambda t: t["cell_rise"]["values"][0].__setitem__(0, "0.1"), "cell_rise values is '0.1'")],
+    ids=["missing", "no_index_2", "decreasing", "ragged", "string"])
+def test_garbled_or_missing_wide_table(tmp_path, garble, match):
+    m = measured(0.1, 8, 9)
+    garble(m["timing"]["Y"][0])
+    with pytest.raises(ValueError, match=match):
+        write_cell_library(kit_7_7(tmp_path), "nokit__inv_1", m, "tt", [])

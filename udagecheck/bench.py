@@ -1,13 +1,12 @@
-"""The benchmark (reports/bench.md): an empty-cache run and a full-cache rerun, on all cores and on
-2, and beside them the baseline of udagecheck/baseline.py (a new `ngspice -b` per table entry).
+"""The characterisation benchmark
 
-Counts, not seconds, are what it judges (architecture section 12), against budgets from the grids
-the run uses (characterize.cell_parts): every table entry is two edges and every input pin's
-capacitance two more, one transient each; window widenings may add at most WIDEN_SHARE of those
-edges; model loads at most MAX_LOADS; a full-cache rerun loads nothing and runs no transient. Every
-run must look up exactly the budget's edges (cache hits + misses), so the budget counts the run's
-grids. The baseline's delays and slews must equal the engine's on the same decks. Any breach
-exits non-zero.
+An empty-cache run and a full-cache rerun on all cores and on 2, beside the baseline of
+udagecheck/baseline.py (a new `ngspice -b` per table entry), the time-step study's figures and the
+grid study's counts. Counts are judged, never seconds: every table entry is two edges and every
+input pin's capacitance two more, one transient each; window widenings may add WIDEN_SHARE of
+those edges; model loads at most MAX_LOADS; a full-cache rerun loads nothing and runs no
+transient, and every run looks up exactly the grids' edges. The baseline's delays and slews must
+equal the engine's, and the engine must run the step the study chose. Any breach exits non-zero.
 """
 from __future__ import annotations
 
@@ -156,10 +155,86 @@ def report(corner: str, cells: list[str], b: dict, rows: list, base: dict, failu
     return lines
 
 
+def timestep_section(study: dict) -> tuple[list[str], list[str]]:
+    """reports/bench.md's time-step part from the study's JSON (udagecheck/timestep.py)."""
+    from . import timestep
+    where = lambda w: (f"{w['error']:+.3%} ({short(w['cell'])} {w['arc']}, {w['edge']}, "
+                       f"{w['input_transition']:g} ns, {w['load'] * 1e3:g} fF)") if w else "—"
+    ref, chk = study["reference"], study["check"]
+    lines = ["", "## Time step", "",
+             f"Study: {study['run']}. Every edge of the whole grids of {', '.join(short(c) for c in study['cells'])} "
+             f"(table entries and pin capacitance, {ref['edges']} edges where the reference was checked "
+             f"and {study['candidates'][0]['edges']} in all), each candidate against the reference "
+             f"{ref['step']['options']} with tmax = window/{ref['step']['window_steps']}. A candidate passes "
+             f"when every delay is within {timestep.DELAY_BAR:.1%} (of the reference, or of "
+             f"{timestep.FLOOR_NS * 1e3:g} ps where it is smaller) and every transition within "
+             f"{timestep.TRANSITION_BAR:.1%}; pin capacitance is held to {timestep.PINCAP_BAR:.1%}. "
+             f"The reference itself, against {chk['options']} with tmax = window/{chk['window_steps']} "
+             f"at the entries whose i + j is a multiple of {chk['every']}: delay {where(ref['delay'])}, "
+             f"transition {where(ref['transition'])}.", "",
+             "| candidate | options | tmax | worst delay error | worst transition error | worst pin capacitance error "
+             "| time points | points ratio | `tran` CPU ratio | passes |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for c in study["candidates"]:
+        st = c["step"]
+        tmax = f"window/{st['window_steps']}" + (f", ramp/{st['ramp_steps']}" if st["ramp_steps"] else "")
+        lines.append(f"| {c['name']} | {st['options']} | {tmax} | {where(c['delay'])} | {where(c['transition'])} "
+                     f"| {where(c['pincap'])} | {c['points']} | {c['points_ratio']:.2f} | {c['cpu_ratio']:.2f} "
+                     f"| {'yes' if c['passes'] else 'no'} |")
+    lines += ["", f"The passing candidate with the fewest time points is {study['chosen']}; the engine's step "
+              f"is {study['product']}. The ratios are over ramp-bound, the step used until this study. "
+              "CPU seconds are measured around each `tran` in its worker and are reported only."]
+    failures = [] if study["chosen"] == study["product"] else [
+        f"time step: the study chose {study['chosen']}, the engine runs {study['product']}"]
+    return lines, failures
+
+
+def grid_section(folder: Path, cells: list[str]) -> tuple[list[str], list[str]]:
+    """reports/bench.md's grid-study part: its counts per cell from grids/CELL.json, and its budget."""
+    from . import grids
+    k = flow.kit(flow.FRESH, cells)
+    lines = ["", "## Grid study", "",
+             "`make grids` runs outside CI. Its budget per timing group and corner: the probes of the "
+             "final grid and of the kit's grid, each entry of the final grid, two edges each for every "
+             "side-state arc, and 10 % more transients for widenings.", "",
+             "| cell | corners | run | groups given points | points added | probes | transients | budget "
+             "| model loads | worst probe left (× the bar) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    failures = []
+    for c in cells:
+        p = folder / f"{short(c)}.json"
+        if not p.is_file():
+            raise SystemExit(f"{p} is missing: the bench reports the grid study's counts")
+        doc = json.loads(p.read_text())
+        arcs = {}
+        for a in characterize.arcs_mod.cell_arcs(k["cells"][c]):
+            key = f"{a.pin}:{a.related_pin}:{a.timing_sense}"
+            arcs[key] = arcs.get(key, 0) + 1
+        edges = 0
+        for name, g in doc["groups"].items():
+            kit_1 = [x for x in g["index_1"] if x not in g["added_1"]]
+            kit_2 = [x for x in g["index_2"] if x not in g["added_2"]]
+            points = (len(grids.probes(g["index_1"], g["index_2"])) + len(grids.probes(kit_1, kit_2))
+                      + len(g["index_1"]) * len(g["index_2"]))
+            edges += EDGES_PER_ENTRY * arcs[name] * len(doc["corners"]) * points
+        budget = edges + edges // WIDEN_SHARE
+        n = doc["counts"]
+        given = sum(1 for g in doc["groups"].values() if g["added_1"] or g["added_2"])
+        added = sum(len(g["added_1"]) + len(g["added_2"]) for g in doc["groups"].values())
+        worst = max(w["miss_over_bar"] for g in doc["groups"].values() for w in g["worst"].values())
+        lines.append(f"| {short(c)} | {', '.join(doc['corners'])} | {doc['run'].split(',')[0]} | {given} of "
+                     f"{len(doc['groups'])} | {added} | {n['probes']} | {n['transients']} | {budget} "
+                     f"| {n['loads']} | {worst:.3f} |")
+        if n["transients"] > budget:
+            failures.append(f"grid study of {short(c)}: {n['transients']} transients, over the budget of {budget}")
+    return lines, failures
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m udagecheck.bench")
     ap.add_argument("--out", required=True)
     ap.add_argument("--corner", default="tt_100C_1v80")
+    ap.add_argument("--timestep", required=True, help="the time-step study's JSON (make timestep)")
+    ap.add_argument("--grids", required=True, help="the folder of the frozen grids")
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
     cells = list(dict.fromkeys(a.cells))
@@ -177,7 +252,11 @@ def main(argv: list[str] | None = None) -> int:
             s = run(a.corner, cells, cache, cpus, work / f"stats-{n}-{kind[:4]}.json")
             rows.append((label, kind, s))
             failures += [f"{label}, {kind}: {f}" for f in over_budget(s, b, kind == "full cache")]
+    step_lines, step_failures = timestep_section(json.loads(Path(a.timestep).read_text()))
+    grid_lines, grid_failures = grid_section(Path(a.grids), cells)
+    failures += step_failures + grid_failures
     lines = report(a.corner, cells, b, rows, base, failures, flow.run_identity("make bench"))
+    lines += step_lines + grid_lines
     Path(a.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 1 if failures else 0

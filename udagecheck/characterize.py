@@ -1,10 +1,10 @@
-"""NLDM characterisation in ngspice (architecture section 6): the runner.
+"""NLDM characterisation in ngspice: the runner
 
 A job is (cell, netlist variant); a large one splits into parts of at most PART_ARCS side-state
 arcs, one model load per part. A worker looks every edge of its part up in the cache first and
 starts ngspice only if one is missing; it then loads the models and the cell once and runs each
-missing edge by `alter` of the input PWL sources and load capacitors, `tran` and `meas`. The
-measurement procedures lie beside it in udagecheck/procedures/ (edge, timing, pincap).
+missing edge by `alter` of the input PWL sources and load capacitors, `tran` and `meas`: the
+table entries on its grid, then any listed points off it (the grid study's probes).
 """
 from __future__ import annotations
 
@@ -39,7 +39,7 @@ class Setup:
     header: dict                 # kit header (udagecheck.liberty.kit)
     build: str = "build"
     cache: str = "build/cache"
-    options: str = "reltol=1e-4 method=gear"
+    step: edge_mod.Step = edge_mod.STEP
 
     def pct(self, key: str) -> float:
         return self.header[key] / 100.0 * self.vdd
@@ -57,6 +57,7 @@ class Part:
     pincaps: list = field(default_factory=list)   # [(pin, Arc, slew, load, cmax)]
     label: str = ""
     cmax: dict = field(default_factory=dict)      # arc name → largest load of its kit grid, pF
+    points: dict = field(default_factory=dict)    # arc name → [(slew, load)] off its grid
 
 
 # --- decks ------------------------------------------------------------------------------------
@@ -74,7 +75,7 @@ def cell_deck(setup: Setup, part: Part) -> str:
     loads = "\n".join(f"Cload_{p} {p} 0 1f" for p in part.outputs)
     return (DECKS / "cell.sp").read_text().format(
         cell=part.cell, variant=part.variant, corner=setup.corner, models=setup.models,
-        process=setup.process, netlist=part.netlist, temp=setup.temp, options=setup.options,
+        process=setup.process, netlist=part.netlist, temp=setup.temp, options=setup.step.options(),
         vdd=setup.vdd, input_sources=sources, ports=" ".join(part.ports), load_capacitors=loads)
 
 
@@ -127,6 +128,18 @@ class Session:
         return v
 
 
+def table_entry(session: Session, arc, slew: float, load: float, cmax: float, derate: float) -> dict:
+    """ns: delay and slew of both output edges of an arc at one input transition and load."""
+    entry = {}
+    for e in timing_mod.edges(arc, slew, load, cmax):
+        v = session.edge(timing_mod, arc, e, ("delay", "slew"))
+        if not v["slew"] > 0:
+            raise ngspice.SpiceError(f"{session.part.cell} {arc.name} at {slew} ns, {load} pF: "
+                                     f"non-monotonic output edge (slew {v['slew']})", session.deck)
+        entry.update(timing_mod.values(e, v, derate))
+    return entry
+
+
 def run_part(args: tuple) -> dict:
     """Worker: every edge of one part, from the cache or from ngspice. Returns measured numbers."""
     setup, part = args
@@ -134,23 +147,12 @@ def run_part(args: tuple) -> dict:
     derate = setup.header.get("slew_derate_from_library", 1.0)
     loads0, trans0 = _counts()
     t0 = time.time()
-    out = {"timing": {}, "pincap": {}}
+    out = {"timing": {}, "pincap": {}, "points": {}}
     for arc, index_1, index_2 in part.arcs:
         cmax = part.cmax.get(arc.name, index_2[-1])
-        rows = []
-        for slew in index_1:
-            row = []
-            for load in index_2:
-                entry = {}
-                for e in timing_mod.edges(arc, slew, load, cmax):
-                    v = session.edge(timing_mod, arc, e, ("delay", "slew"))
-                    if not v["slew"] > 0:
-                        raise ngspice.SpiceError(f"{part.cell} {arc.name} at {slew} ns, {load} pF: "
-                                                 f"non-monotonic output edge (slew {v['slew']})", session.deck)
-                    entry.update(timing_mod.values(e, v, derate))
-                row.append(entry)
-            rows.append(row)
-        out["timing"][arc.name] = rows
+        entry = lambda slew, load: table_entry(session, arc, slew, load, cmax, derate)
+        out["timing"][arc.name] = [[entry(slew, load) for load in index_2] for slew in index_1]
+        out["points"][arc.name] = [entry(slew, load) for slew, load in part.points.get(arc.name, [])]
     for pin, arc, slew, load, cmax in part.pincaps:
         caps = {}
         for e in pincap_mod.edges(pin, arc, slew, load, cmax):
@@ -221,9 +223,9 @@ def balance(parts: list[Part], workers: int) -> list[Part]:
             break
         half = len(p.arcs) // 2
         a = Part(p.cell, p.variant, p.netlist, p.ports, p.inputs, p.outputs, p.arcs[:half], p.pincaps,
-                 p.label + "a", p.cmax)
+                 p.label + "a", p.cmax, p.points)
         b = Part(p.cell, p.variant, p.netlist, p.ports, p.inputs, p.outputs, p.arcs[half:], [],
-                 p.label + "b", p.cmax)
+                 p.label + "b", p.cmax, p.points)
         parts[big:big + 1] = [a, b]
     return parts
 

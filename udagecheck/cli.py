@@ -21,6 +21,8 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--cache", default=None, help="cache folder (default build/cache)")
     c.add_argument("--stats", default=None, help="write the run's counts and seconds as JSON here")
     c.add_argument("--no-liberty", action="store_true", help="tables only (the benchmark)")
+    c.add_argument("--kit-grid", action="store_true", help="the kit's index_1 and index_2, no grid study "
+                   "for a cell without a frozen grid")
     c.add_argument("cells", nargs="+")
     m = sub.add_parser("merge", help="merge build/liberty/CORNER/*.lib into build/lib/CORNER.lib")
     m.add_argument("--corner", required=True, choices=sorted(flow.CORNERS))
@@ -58,7 +60,7 @@ def main(argv: list[str] | None = None) -> int:
         t0 = time.time()
         cells = list(dict.fromkeys(a.cells))
         try:
-            stats = flow.characterise(a.corner, cells, a.jobs, Path(a.cache) if a.cache else None)
+            stats = flow.characterise(a.corner, cells, a.jobs, Path(a.cache) if a.cache else None, a.kit_grid)
         except KitLibertyError as e:
             print(f"udagecheck characterize: {e}", file=sys.stderr)
             return 1

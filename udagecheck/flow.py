@@ -86,9 +86,42 @@ def extract(corner: str, cell: str) -> Path:
     return nl
 
 
+def grid_file(cell: str) -> Path | None:
+    """The cell's grid: the frozen one under grids/, else the one a study wrote under build/grids/."""
+    name = f"{cell.removeprefix('sky130_fd_sc_hd__')}.json"
+    return next((p for p in (Path("grids") / name, BUILD / "grids" / name) if p.is_file()), None)
+
+
 def grids(cell: str) -> dict | None:
-    p = Path("grids") / f"{cell.removeprefix('sky130_fd_sc_hd__')}.json"
-    return json.loads(p.read_text()) if p.exists() else None
+    p = grid_file(cell)
+    return json.loads(p.read_text()) if p else None
+
+
+def study_grids(corner: str, cells: list[str], workers: int | None) -> None:
+    """build/grids/CELL.json by the grid study at this corner, for cells that have no grid yet."""
+    from . import grids as grids_mod
+    todo = [c for c in cells if grid_file(c) is None]
+    if not todo:
+        return
+    print(f"no grid for {', '.join(todo)}: the grid study runs first at {corner}", file=sys.stderr, flush=True)
+    docs = grids_mod.study(todo, [corner], workers, f"udagecheck characterize --corner {corner} {' '.join(todo)}")
+    for c, doc in docs.items():
+        out = BUILD / "grids" / f"{c.removeprefix('sky130_fd_sc_hd__')}.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(doc, indent=1) + "\n")
+        print(f"wrote {out}: {doc['counts']['probes']} probes, {doc['counts']['transients']} transients",
+              file=sys.stderr, flush=True)
+
+
+def grid_source(cell: str, kit_grid: bool) -> str:
+    """The Liberty comment's line on where a cell's index_1 and index_2 come from."""
+    if kit_grid:
+        return "Grid: the kit's index_1 and index_2 (--kit-grid); no grid study."
+    p = grid_file(cell)
+    if p is None:
+        return "Grid: the kit's index_1 and index_2; the cell has no grid study."
+    where = "grids" if p.parent == Path("grids") else "build/grids"
+    return f"Grid: {where}/{p.name}, the grid study of {json.loads(p.read_text())['run']}."
 
 
 def run_identity(command: str) -> str:
@@ -112,11 +145,12 @@ def setup(corner: str, k: dict, cache: Path | None = None) -> ch.Setup:
 
 
 def characterise(corner: str, cells: list[str], workers: int | None = None,
-                 cache: Path | None = None) -> dict:
+                 cache: Path | None = None, kit_grid: bool = False) -> dict:
     """Characterise cells at a corner; writes build/char/CORNER/CELL.json and returns run counts.
 
     Any combinational kit cell: a refused one stops the run before its tables are read and before
-    any simulation; a missing netlist is extracted first."""
+    any simulation; a missing netlist is extracted first; a cell without a grid gets one from the
+    grid study first, unless kit_grid keeps the kit's."""
     cells = list(dict.fromkeys(cells))
     refuse(corner, cells)
     for c in cells:
@@ -125,8 +159,7 @@ def characterise(corner: str, cells: list[str], workers: int | None = None,
     k = kit(corner, cells)
     variant = CORNERS[corner][4]
     s = setup(corner, k, cache)
-    parts_by_cell, refused = {}, {}
-    all_parts = []
+    refused = {}
     for c in cells:
         nl = netlist(corner, c)
         try:
@@ -135,17 +168,19 @@ def characterise(corner: str, cells: list[str], workers: int | None = None,
             if why:
                 refused[c] = [f"{nl}: {w}" for w in why]
                 continue
-            parts = ch.cell_parts(c, k["cells"][c], str(nl.resolve()), variant, grids(c))
+            parts = ch.cell_parts(c, k["cells"][c], str(nl.resolve()), variant)
         except ValueError as e:          # arcs.FunctionError too: an arc the engine cannot time
             refused[c] = [str(e)]
             continue
         if not any(p.arcs for p in parts):
             refused[c] = ["no timing arc in the kit's Liberty"]
-            continue
-        parts_by_cell[c] = parts
-        all_parts += parts
     if refused:
         raise SystemExit(cells_mod.message(refused))
+    if not kit_grid:
+        study_grids(corner, cells, workers)
+    parts_by_cell = {c: ch.cell_parts(c, k["cells"][c], str(netlist(corner, c).resolve()), variant,
+                                      None if kit_grid else grids(c)) for c in cells}
+    all_parts = [p for c in cells for p in parts_by_cell[c]]
     workers = workers or len(os.sched_getaffinity(0))
     balanced = ch.balance(all_parts, workers)
     res_balanced = ch.run_parts(s, balanced, workers)
@@ -166,6 +201,7 @@ def characterise(corner: str, cells: list[str], workers: int | None = None,
             for arc, i1, _i2 in part.arcs:
                 slews[arc.related_pin] = min(slews.get(arc.related_pin, i1[-1]), i1[-1])
         measured["pins"].update(ch.pin_capacitances(kc, parts, res, s.vdd, slews))
+        measured["grid"] = grid_source(c, kit_grid)
         out = BUILD / "char" / corner / f"{c}.json"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps(measured, indent=1))
@@ -182,12 +218,12 @@ def _rejoin(parts: list, balanced: list, results: list) -> list:
     out = []
     it = iter(zip(balanced, results))
     for p in parts:
-        merged = {"timing": {}, "pincap": {}, "stats": dict.fromkeys(STATS, 0)}
+        merged = {"timing": {}, "pincap": {}, "points": {}, "stats": dict.fromkeys(STATS, 0)}
         names = {arc.name for arc, _i1, _i2 in p.arcs}
         while names - set(merged["timing"]):
             bp, r = next(it)
-            merged["timing"].update(r["timing"])
-            merged["pincap"].update(r["pincap"])
+            for kind in ("timing", "pincap", "points"):
+                merged[kind].update(r[kind])
             for k in merged["stats"]:
                 merged["stats"][k] += _count(r, k)
         out.append(merged)
@@ -209,7 +245,7 @@ def write_liberty(corner: str, cells: list[str], command: str) -> list[Path]:
                       f"models libs.tech/combined {CORNERS[corner][1]}.")
         text = writer.write_cell_library(k, c, measured, corner, [
             f"Generated by udagecheck (udagecheck/flow.py, udagecheck/liberty/writer.py); do not edit.",
-            source, f"Header, pins and arcs: the kit's sky130_fd_sc_hd__{CORNERS[corner][0]}.lib.",
+            source, measured["grid"], f"Header, pins and arcs: the kit's sky130_fd_sc_hd__{CORNERS[corner][0]}.lib.",
             f"Run: {run}."])
         out = BUILD / "liberty" / corner / f"{c}.lib"
         out.parent.mkdir(parents=True, exist_ok=True)

@@ -1,15 +1,18 @@
-"""The grid study (architecture section 3, design review R8): `make grids`, never run by CI.
+"""The grid study
 
-For every timing group of a cell, ngspice runs the table at the centre of every interval of the
-kit's grid (index_1 × index_2 midpoints, each entry the slowest side state, as the table's own
-entries are) and compares it with bilinear interpolation of the table on the kit's grid, which at
-an interval's centre is the mean of its four corners. A centre misses when it is off by more than
-5 % and more than 2 ps in any of cell_rise, cell_fall, rise_transition and fall_transition. Each
-missed centre proposes its midpoints on both axes; per axis at most MAX_ADDED of them are added,
-those carrying the largest misses. The kit's points are all kept.
+Every timing group of a cell is simulated on its grid and at the thirds of every interval: 1/3 and
+2/3 of each index_1 interval on every index_2 line, the same across index_2, and the four points of
+each cell of the grid where both axes sit at a third. Each probe is the slowest side state, as a
+table entry is, and is compared with bilinear interpolation of the grid's entries, at every corner
+studied. A probe misses past 8/9 of the 5 % or 2 ps that a table must hold between its points:
+bilinear error goes as t(1 − t), 2/9 at a third against 1/4 at the centre, so a third within 8/9
+of the bar leaves the midpoint within it on a locally quadratic table.
 
-The result is frozen in grids/CELL.json with the run that made it; characterisation and CI read it
-and never refine (flow.grids). The unseen-points gate never feeds back into a grid.
+A missed probe proposes the midpoint of its interval on the axes its error is laid to (blame). Each
+round adds, per axis, the proposed midpoint that carries the largest miss, and probes both new
+halves in the next round; at most MAX_ADDED points per axis per timing group, the kit's points
+kept. The grids of the library's cells are frozen in grids/CELL.json with the run that made them;
+characterisation and CI read them and never refine.
 """
 from __future__ import annotations
 
@@ -17,125 +20,295 @@ import argparse
 import json
 import os
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+import pandas as pd
+from scipy.interpolate import RegularGridInterpolator
+
+from . import arcs as arcs_mod
 from . import characterize as ch
 from . import flow
 
 MAX_ADDED = 2                 # added points per axis per timing group
-REL_BAR = 0.05                # a centre within 5 % ...
-ABS_BAR_NS = 0.002            # ... or within 2 ps of the interpolation passes
+SHARE = 8 / 9                 # of the table's bar, at a third
+REL_BAR = 0.05 * SHARE        # 4.44 % ...
+ABS_BAR_NS = 0.002 * SHARE    # ... or 1.78 ps
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-DIGITS = 7                    # significant digits of an added index value
+DIGITS = 7                    # significant digits of a probe or an added index value
+VALUE_KEYS = {"cell_rise": "delay_rise", "cell_fall": "delay_fall",
+              "rise_transition": "slew_rise", "fall_transition": "slew_fall"}
+
+
+def _round(x: float) -> float:
+    return float(f"{x:.{DIGITS}g}")
+
+
+def _increasing(index: list[float]) -> None:
+    if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+        raise ValueError(f"index {index} is not strictly increasing with two or more points")
 
 
 def midpoints(index: list[float]) -> list[float]:
-    if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
-        raise ValueError(f"index {index} is not strictly increasing with two or more points")
-    return [float(f"{(a + b) / 2:.{DIGITS}g}") for a, b in zip(index, index[1:])]
+    _increasing(index)
+    return [_round((a + b) / 2) for a, b in zip(index, index[1:])]
 
 
-def centre_misses(kit_tables: dict, centre_tables: dict) -> list[tuple[float, int, int, str]]:
-    """(miss, i, j, table) of every centre that misses: miss = the error over the larger of the
-    two bars (so > 1 misses), interpolation = mean of the interval's four corners."""
-    out = []
+def thirds(index: list[float]) -> list[tuple[float, int]]:
+    """(value, interval) of the 1/3 and 2/3 points of every interval."""
+    _increasing(index)
+    return [(_round(a + k * (b - a) / 3), i) for i, (a, b) in enumerate(zip(index, index[1:])) for k in (1, 2)]
+
+
+def probes(index_1: list[float], index_2: list[float]) -> pd.DataFrame:
+    """Every probe of a grid: input_transition, load, and the interval it sits in on each axis
+    (-1 on a grid line)."""
+    t1, t2 = thirds(index_1), thirds(index_2)
+    on1 = [(s, i, c, -1) for s, i in t1 for c in index_2]
+    on2 = [(s, -1, c, j) for s in index_1 for c, j in t2]
+    both = [(s, i, c, j) for s, i in t1 for c, j in t2]
+    return pd.DataFrame(on1 + on2 + both, columns=["input_transition", "interval_1", "load", "interval_2"])
+
+
+def bilinear(index_1: list[float], index_2: list[float], table, points) -> np.ndarray:
+    """The table interpolated bilinearly at (input_transition, load) points inside the grid."""
+    f = RegularGridInterpolator((np.asarray(index_1, float), np.asarray(index_2, float)),
+                                np.asarray(table, float), method="linear", bounds_error=True)
+    return f(np.asarray(points, float))
+
+
+def misses(index_1: list[float], index_2: list[float], grid: dict, probed: pd.DataFrame) -> pd.DataFrame:
+    """Probes past the bar, worst first (see judge)."""
+    judged = judge(index_1, index_2, grid, probed)
+    return judged[judged["miss"] > 1].reset_index(drop=True)
+
+
+def judge(index_1: list[float], index_2: list[float], grid: dict, probed: pd.DataFrame) -> pd.DataFrame:
+    """Every probe and table, worst first. `grid`: table → values on the grid; `probed`: probes()
+    with a column per table. miss = the error over the larger of the two bars, so > 1 misses; axis_1
+    and axis_2 say which axes the error is laid to (see blame)."""
+    rows = []
     for name in TABLES:
-        grid, centre = kit_tables[name], centre_tables[name]
-        n1, n2 = len(grid), len(grid[0])
-        if len(centre) != n1 - 1 or any(len(r) != n2 - 1 for r in centre) or any(len(r) != n2 for r in grid):
-            raise ValueError(f"{name}: a {n1}×{n2} table needs {n1 - 1}×{n2 - 1} centres")
-        for i in range(n1 - 1):
-            for j in range(n2 - 1):
-                interp = (grid[i][j] + grid[i + 1][j] + grid[i][j + 1] + grid[i + 1][j + 1]) / 4
-                sim = centre[i][j]
-                err = abs(interp - sim)
-                miss = err / max(REL_BAR * abs(sim), ABS_BAR_NS)
-                if miss > 1:
-                    out.append((miss, i, j, name))
+        table = np.asarray(grid[name], float)
+        if table.shape != (len(index_1), len(index_2)):
+            raise ValueError(f"{name}: a {table.shape} table on a {len(index_1)}×{len(index_2)} grid")
+        if name not in probed or probed[name].isna().any():
+            raise ValueError(f"{name}: a probe has no value")
+        interp = bilinear(index_1, index_2, table, probed[["input_transition", "load"]].to_numpy())
+        sim = probed[name].to_numpy(float)
+        frame = probed.drop(columns=list(TABLES), errors="ignore").assign(
+            table=name, ngspice=sim, interpolated=interp, error=sim - interp,
+            miss=np.abs(interp - sim) / np.maximum(REL_BAR * np.abs(sim), ABS_BAR_NS))
+        rows.append(blame(index_1, index_2, frame))
+    out = pd.concat(rows, ignore_index=True)
+    return out.sort_values("miss", ascending=False, kind="stable").reset_index(drop=True)
+
+
+def blame(index_1: list[float], index_2: list[float], frame: pd.DataFrame) -> pd.DataFrame:
+    """Which axes a probe's error is laid to. A probe on a grid line: the axis it lies along. A
+    probe inside a cell of the grid: bilinear error there is nearly the sum of each axis's own, and
+    each is read off the probes at the same third on the cell's two grid lines across it; an axis
+    carrying at least a third of that sum takes the blame (both when neither can be read)."""
+    on_1 = frame[frame["interval_2"] < 0].set_index(["input_transition", "load"])["error"]
+    on_2 = frame[frame["interval_1"] < 0].set_index(["input_transition", "load"])["error"]
+    inside = (frame["interval_1"] >= 0) & (frame["interval_2"] >= 0)
+    along_1, along_2 = [], []
+    for s, i, c, j in frame.loc[inside, ["input_transition", "interval_1", "load", "interval_2"]].itertuples(index=False):
+        lo, hi = index_2[j], index_2[j + 1]
+        along_1.append(np.interp(c, [lo, hi], [on_1[(s, lo)], on_1[(s, hi)]]))
+        lo, hi = index_1[i], index_1[i + 1]
+        along_2.append(np.interp(s, [lo, hi], [on_2[(lo, c)], on_2[(hi, c)]]))
+    e1, e2 = np.abs(along_1), np.abs(along_2)
+    total = e1 + e2
+    unread = total == 0
+    frame = frame.assign(axis_1=frame["interval_2"] < 0, axis_2=frame["interval_1"] < 0)
+    frame.loc[inside, "axis_1"] = unread | (e1 >= total / 3)
+    frame.loc[inside, "axis_2"] = unread | (e2 >= total / 3)
+    return frame
+
+
+def choose(missed: pd.DataFrame, room_1: int, room_2: int) -> tuple[int | None, int | None]:
+    """The interval on each axis whose midpoint is added this round: the one carrying the largest
+    miss laid to that axis, where the axis has room left."""
+    pick = []
+    for axis, room in ((1, room_1), (2, room_2)):
+        laid = missed[missed[f"axis_{axis}"]]
+        if room <= 0 or laid.empty:
+            pick.append(None)
+            continue
+        worst = laid.groupby(f"interval_{axis}")["miss"].max()
+        pick.append(int(worst[worst == worst.max()].index.min()))
+    return pick[0], pick[1]
+
+
+@dataclass
+class Group:
+    """One timing group under study: its grid as it grows."""
+    cell: str
+    name: str                    # pin:related_pin:timing_sense
+    pin: str
+    index: int                   # the kit's timing group on `pin`
+    index_1: list
+    index_2: list
+    kit_1: list
+    kit_2: list
+    done: bool = False
+    rounds: int = 0
+    judged: pd.DataFrame = field(default=None, repr=False)  # every probe at the current grid, worst first
+    probed: int = 0              # probes at the final grid, per corner
+
+    @property
+    def last(self) -> pd.DataFrame:
+        """The probes that miss at the current grid."""
+        return self.judged[self.judged["miss"] > 1]
+
+    def added(self, axis: int) -> list:
+        grid, kit = (self.index_1, self.kit_1) if axis == 1 else (self.index_2, self.kit_2)
+        return [x for x in grid if x not in kit]
+
+
+def group_name(pin: str, timing: dict) -> str:
+    return f"{pin}:{timing['related_pin']}:{timing['timing_sense']}"
+
+
+def simulate(corner: str, cells: list[str], groups: dict, workers: int, stats: dict) -> dict:
+    """One round at one corner: every open group on its grid and at its probes; the run's
+    transients and model loads are added to stats[cell].
+    Returns {(cell, group name): (grid tables, probes with a column per table)}."""
+    k = flow.kit(corner, cells)
+    setup = flow.setup(corner, k)
+    variant = flow.CORNERS[corner][4]
+    parts, wanted = [], {}
+    for c in cells:
+        open_groups = {g.name: g for g in groups[c] if not g.done}
+        if not open_groups:
+            continue
+        doc = {"groups": {g.name: {"index_1": g.index_1, "index_2": g.index_2} for g in groups[c]}}
+        nl = flow.netlist(corner, c)
+        if not nl.is_file():
+            raise SystemExit(f"{nl} is missing: make the {corner} netlist first")
+        for p in ch.cell_parts(c, k["cells"][c], str(nl.resolve()), variant, doc):
+            p.pincaps = []
+            p.arcs = [(a, i1, i2) for a, i1, i2 in p.arcs if group_key(a) in open_groups]
+            for a, i1, i2 in p.arcs:
+                g = open_groups[group_key(a)]
+                wanted[(c, g.name)] = g
+                p.points[a.name] = list(probes(g.index_1, g.index_2)[["input_transition", "load"]]
+                                        .itertuples(index=False, name=None))
+            if p.arcs:
+                parts.append(p)
+    balanced = ch.balance(parts, workers)
+    results = ch.run_parts(setup, balanced, workers)
+    timing, points = {}, {}
+    for p, r in zip(balanced, results):
+        timing.update({(p.cell, name): v for name, v in r["timing"].items()})
+        points.update({(p.cell, name): v for name, v in r["points"].items()})
+        for key in ("transients", "loads"):
+            stats[p.cell][key] += r["stats"][key]
+    out = {}
+    for (c, name), g in wanted.items():
+        members = [a for a in arcs_mod.cell_arcs(k["cells"][c]) if group_key(a) == name]
+        grid = {t: np.max([[[e[VALUE_KEYS[t]] for e in row] for row in timing[(c, a.name)]] for a in members], axis=0)
+                for t in TABLES}
+        probed = probes(g.index_1, g.index_2)
+        for t in TABLES:
+            probed[t] = np.max([[e[VALUE_KEYS[t]] for e in points[(c, a.name)]] for a in members], axis=0)
+        out[(c, name)] = (grid, probed)
     return out
 
 
-def choose(index_1: list, index_2: list, misses: list) -> tuple[list, list]:
-    """At most MAX_ADDED midpoints per axis, those whose intervals carry the largest misses."""
-    mid1, mid2 = midpoints(index_1), midpoints(index_2)
-    worst1: dict[int, float] = {}
-    worst2: dict[int, float] = {}
-    for miss, i, j, _name in misses:
-        worst1[i] = max(worst1.get(i, 0.0), miss)
-        worst2[j] = max(worst2.get(j, 0.0), miss)
-    pick = lambda worst: sorted(sorted(worst, key=lambda k: (-worst[k], k))[:MAX_ADDED])
-    return [mid1[i] for i in pick(worst1)], [mid2[j] for j in pick(worst2)]
-
-
-def group_name(arc) -> str:
+def group_key(arc) -> str:
     return f"{arc.pin}:{arc.related_pin}:{arc.timing_sense}"
 
 
-def study(corner: str, cells: list[str], workers: int | None = None) -> dict:
-    """Run the study for cells; returns {cell: grids document}."""
-    k = flow.kit(corner)
-    s = flow.setup(corner, k)
-    variant = flow.CORNERS[corner][4]
-    plan = []          # (cell, kit parts, centre parts)
+def kit_groups(cells: list[str]) -> dict:
+    """{cell: [Group]} on the kit's grids."""
+    k = flow.kit(flow.FRESH, cells)
+    groups = {}
     for c in cells:
-        nl = flow.netlist(corner, c)
-        if not nl.exists():
-            raise SystemExit(f"{nl} is missing: run 'make netlists' first")
-        kit_parts = ch.cell_parts(c, k["cells"][c], str(nl.resolve()), variant, grids=None)
-        centre_parts = []
-        for p in kit_parts:
-            arcs = [(a, midpoints(i1), midpoints(i2)) for a, i1, i2 in p.arcs]
-            centre_parts.append(ch.Part(p.cell, p.variant, p.netlist, p.ports, p.inputs, p.outputs, arcs, [],
-                                        p.label + " centres", {a.name: i2[-1] for a, _i1, i2 in p.arcs}))
-        for p in kit_parts:
-            p.pincaps = []
-        plan.append((c, kit_parts, centre_parts))
-    every = [p for _c, kp, cp in plan for p in kp + cp]
-    results = ch.run_parts(s, every, workers or len(os.sched_getaffinity(0)))
-    run = flow.run_identity("make grids")
-    docs, n = {}, 0
-    for c, kit_parts, centre_parts in plan:
-        kres = results[n:n + len(kit_parts)]
-        cres = results[n + len(kit_parts):n + len(kit_parts) + len(centre_parts)]
-        n += len(kit_parts) + len(centre_parts)
-        on_kit = ch.assemble(k["cells"][c], kit_parts, kres)["timing"]
-        at_centres = ch.assemble(k["cells"][c], centre_parts, cres)["timing"]
-        groups = {}
+        groups[c] = []
         for pin in k["cells"][c]["pins"]:
-            if pin["direction"] != "output":
-                continue
-            for g, timing in enumerate(pin["timing"]):
-                kt, ct = on_kit[pin["name"]][g], at_centres[pin["name"]][g]
-                i1, i2 = kt["cell_rise"]["index_1"], kt["cell_rise"]["index_2"]
-                misses = centre_misses({t: kt[t]["values"] for t in TABLES}, {t: ct[t]["values"] for t in TABLES})
-                add1, add2 = choose(i1, i2, misses)
-                worst = max(misses, default=None)
-                name = f"{pin['name']}:{timing['related_pin']}:{timing['timing_sense']}"
-                groups[name] = {
-                    "index_1": sorted(i1 + add1), "index_2": sorted(i2 + add2),
-                    "added_1": add1, "added_2": add2, "centres": (len(i1) - 1) * (len(i2) - 1),
-                    "centres_missed": len({(i, j) for _m, i, j, _t in misses}),
-                    "worst": None if worst is None else {
-                        "miss_over_bar": round(worst[0], 4), "table": worst[3],
-                        "index_1": midpoints(i1)[worst[1]], "index_2": midpoints(i2)[worst[2]]}}
-        docs[c] = {"generator": "udagecheck/grids.py (make grids); frozen: characterisation and CI "
-                                "read this file and never rebuild it",
-                   "run": run, "corner": corner,
-                   "rule": f"interval centres against bilinear interpolation on the kit's grid; a centre "
-                           f"misses past {REL_BAR:.0%} and {ABS_BAR_NS * 1e3:g} ps; at most {MAX_ADDED} "
-                           f"added points per axis per timing group; the kit's points kept",
-                   "groups": groups}
-    return docs
+            for n, timing in enumerate(pin.get("timing", [])):
+                i1, i2 = timing["tables"]["cell_rise"]["index_1"], timing["tables"]["cell_rise"]["index_2"]
+                groups[c].append(Group(c, group_name(pin["name"], timing), pin["name"], n,
+                                       list(i1), list(i2), list(i1), list(i2)))
+    return groups
+
+
+def refine(groups: dict, corners: list[str], run, stats: dict) -> None:
+    """Rounds until no open group adds a point: `run(corner)` gives every open group's grid tables
+    and probes at that corner."""
+    while any(not g.done for gs in groups.values() for g in gs):
+        by_corner = {corner: run(corner) for corner in corners}
+        for c, gs in groups.items():
+            for g in gs:
+                if g.done:
+                    continue
+                found = []
+                for corner in corners:
+                    grid, probed = by_corner[corner][(c, g.name)]
+                    found.append(judge(g.index_1, g.index_2, grid, probed).assign(corner=corner))
+                    stats[c]["probes"] |= {(corner, g.name, s, l) for s, l in
+                                           zip(probed["input_transition"], probed["load"])}
+                g.judged = (pd.concat(found, ignore_index=True).sort_values("miss", ascending=False, kind="stable")
+                            .reset_index(drop=True))
+                g.probed = len(probes(g.index_1, g.index_2))
+                g.rounds += 1
+                i, j = choose(g.last, MAX_ADDED - len(g.added(1)), MAX_ADDED - len(g.added(2)))
+                if i is None and j is None:
+                    g.done = True
+                    continue
+                if i is not None:
+                    g.index_1 = sorted(g.index_1 + [midpoints(g.index_1)[i]])
+                if j is not None:
+                    g.index_2 = sorted(g.index_2 + [midpoints(g.index_2)[j]])
+                print(f"{c} {g.name}: round {g.rounds}, {len(g.last)} probes miss, worst "
+                      f"{g.last['miss'].iloc[0]:.3f} × the bar; grid now {len(g.index_1)}×{len(g.index_2)}",
+                      file=sys.stderr, flush=True)
+
+
+def study(cells: list[str], corners: list[str], workers: int | None = None, command: str = "make grids") -> dict:
+    """Run the study for cells over corners; returns {cell: grids document}."""
+    workers = workers or len(os.sched_getaffinity(0))
+    groups = kit_groups(cells)
+    stats = {c: {"probes": set(), "transients": 0, "loads": 0} for c in cells}
+    refine(groups, corners, lambda corner: simulate(corner, cells, groups, workers, stats), stats)
+    run = flow.run_identity(command)
+    return {c: document(groups[c], corners, {**stats[c], "probes": len(stats[c]["probes"])}, run) for c in cells}
+
+
+def document(groups: list[Group], corners: list[str], counts: dict, run: str) -> dict:
+    out = {}
+    for g in groups:
+        worst = {}
+        for corner, w in g.judged.groupby("corner", sort=False).head(1).set_index("corner").iterrows():
+            worst[corner] = {"miss_over_bar": round(float(w["miss"]), 4), "table": w["table"],
+                             "input_transition": float(w["input_transition"]), "load": float(w["load"]),
+                             "ngspice_ns": round(float(w["ngspice"]), 7),
+                             "interpolated_ns": round(float(w["interpolated"]), 7)}
+        out[g.name] = {"index_1": g.index_1, "index_2": g.index_2, "added_1": g.added(1), "added_2": g.added(2),
+                       "rounds": g.rounds, "probes": g.probed, "probes_missed": int(len(g.last)), "worst": worst}
+    return {"generator": "udagecheck/grids.py (make grids); frozen: characterisation and CI read this file "
+                         "and never rebuild it",
+            "run": run, "corners": corners,
+            "rule": f"thirds of every interval against bilinear interpolation of the grid; a probe misses "
+                    f"past {REL_BAR:.2%} and {ABS_BAR_NS * 1e3:.2f} ps; per round the worst interval's "
+                    f"midpoint per axis, at most {MAX_ADDED} added points per axis per timing group; the "
+                    f"kit's points kept",
+            "counts": counts, "groups": out}
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m udagecheck.grids")
-    ap.add_argument("--corner", default="tt_100C_1v80")
+    ap.add_argument("--corner", action="append", dest="corners",
+                    help="a corner to study (repeat; default tt_100C_1v80 and tt_100C_1v80_aged)")
     ap.add_argument("--out", default="grids")
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
-    docs = study(a.corner, a.cells, a.jobs)
+    corners = a.corners or [flow.FRESH, "tt_100C_1v80_aged"]
+    docs = study(list(dict.fromkeys(a.cells)), corners, a.jobs)
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
     for c, doc in docs.items():
@@ -143,7 +316,9 @@ def main(argv: list[str] | None = None) -> int:
         p.write_text(json.dumps(doc, indent=1) + "\n")
         added = {g: (len(v["added_1"]), len(v["added_2"])) for g, v in doc["groups"].items()
                  if v["added_1"] or v["added_2"]}
-        print(f"wrote {p}: {len(added)} of {len(doc['groups'])} timing groups get points {added}", file=sys.stderr)
+        print(f"wrote {p}: {len(added)} of {len(doc['groups'])} timing groups get points {added}; "
+              f"{doc['counts']['probes']} probes, {doc['counts']['transients']} transients, "
+              f"{doc['counts']['loads']} model loads", file=sys.stderr)
     return 0
 
 

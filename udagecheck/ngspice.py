@@ -11,6 +11,7 @@ import ctypes.util
 import math
 import os
 import re
+import time
 from pathlib import Path
 
 
@@ -71,6 +72,7 @@ class Ngspice:
         self.deck: Path | None = None
         self.loads = 0
         self.transients = 0
+        self.tran_cpu = 0.0              # process CPU seconds spent in `tran`
         self._lib = ctypes.CDLL(library_path())
         self._cb = (_SendChar(self._on_char), _SendStat(self._on_stat), _ControlledExit(self._on_exit),
                     _SendData(0), _SendInitData(0), _BGThreadRunning(0))
@@ -142,7 +144,9 @@ class Ngspice:
 
     def tran(self, tstep: float, tstop: float, tmax: float) -> None:
         self.command("destroy all")
+        start = time.process_time()
         self.command(f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}")
+        self.tran_cpu += time.process_time() - start
         self.transients += 1
 
     def meas(self, line: str) -> float:

@@ -1,9 +1,11 @@
-"""Write NLDM Liberty from our measured tables on the kit's structure.
+"""NLDM Liberty from our measured tables on the kit's structure
 
-The kit dict (udagecheck.liberty.kit.read_kit) gives the header, pins and arcs;
-every capacitance, limit and table value comes from `measured`.
+The kit gives the header, pins and arcs; every capacitance, limit and table value comes from
+`measured`. Each table names a template of its own size, because Yosys's `abc -liberty` asserts
+on a table whose size differs from its template's, though OpenSTA and read_liberty accept it.
 """
 import math
+import re
 
 from .kit import HEADER_FLOATS, PG_PIN_ATTRS, TABLES
 
@@ -56,6 +58,33 @@ def _check_table(tab, where):
     return i1, i2, [[_finite(x, f"{where} values") for x in r] for r in rows]
 
 
+def _shape(template):
+    return ([template.get(a) for a in ("variable_1", "variable_2", "variable_3")],
+            [len(template.get(a, [])) for a in ("index_1", "index_2", "index_3")])
+
+
+def _template(templates, kit_name, n, m):
+    """(name, lu_table_template) for an n x m table whose kit template is `kit_name`."""
+    kt = templates[kit_name]
+    variables, sizes = _shape(kt)
+    if sizes == [n, m, 0]:
+        return kit_name, kt
+    if None in variables[:2] or variables[2] is not None:
+        raise ValueError(f"kit template {kit_name} has not exactly two variables, "
+                         f"so it gives no template for an {n} x {m} table")
+    name = re.sub(r"_\d+_\d+$", "", kit_name) + f"_{n}_{m}"
+    own = {"variable_1": variables[0], "variable_2": variables[1],
+           "index_1": [float(i) for i in range(1, n + 1)],
+           "index_2": [float(i) for i in range(1, m + 1)]}
+
+    # reuse a fitting kit template of that name
+    other = templates.get(name, own)
+    if _shape(other) != _shape(own):
+        raise ValueError(f"kit template {name} is not an {n} x {m} template of {kit_name}'s variables, "
+                         f"so it cannot name the {n} x {m} tables of {kit_name}")
+    return name, other
+
+
 def _header_lines(header, templates):
     h = header
     oc = h["operating_conditions"]
@@ -71,8 +100,7 @@ def _header_lines(header, templates):
                     [f"        {a} : {_n(oc[a])};" for a in ("voltage", "process", "temperature")]
                     + [f"        tree_type : {_q(oc['tree_type'])};"], "    ")
     lines.append(f"    default_operating_conditions : {_q(h['default_operating_conditions'])};")
-    for name in templates:
-        t = h["lu_table_templates"][name]
+    for name, t in templates.items():
         body = [f"        {a} : {t[a]};" for a in ("variable_1", "variable_2", "variable_3") if a in t]
         body += [f"        {a} ({_row(t[a])});" for a in ("index_1", "index_2", "index_3") if a in t]
         lines += _group("lu_table_template", _q(name), body, "    ")
@@ -85,7 +113,7 @@ def _header_lines(header, templates):
     return lines
 
 
-def _cell_lines(name, kc, measured):
+def _cell_lines(name, kc, measured, templates, used):
     mp, mt = measured.get("pins", {}), measured.get("timing", {})
     body = [f"        area : {_n(kc['area'])};"]
     for a in ("cell_footprint", "driver_waveform_rise", "driver_waveform_fall"):
@@ -130,7 +158,9 @@ def _cell_lines(name, kc, measured):
                     continue
                 where = f"{name}/{p} timing {k} ({arc['related_pin']}) {tname}"
                 i1, i2, rows = _check_table(marc.get(tname), where)
-                tb += _group(tname, _q(arc["tables"][tname]["template"]),
+                tmpl, t = _template(templates, arc["tables"][tname]["template"], len(i1), len(i2))
+                used[tmpl] = t
+                tb += _group(tname, _q(tmpl),
                              [f"                    index_1 ({_row(i1)});",
                               f"                    index_2 ({_row(i2)});"]
                              + _values(rows, "                    "), "                ")
@@ -155,15 +185,23 @@ def write_cell_library(kit, cell, measured, corner, comment_lines):
     if cell not in kit["cells"]:
         raise ValueError(f"cell {cell} is not in the kit dict")
     kc = kit["cells"][cell]
-    used = {t["template"] for pin in kc["pins"] for arc in pin.get("timing", []) for t in arc["tables"].values()}
-    used.add(kit["header"]["normalized_driver_waveform"]["template"])
-    missing = used - set(kit["header"]["lu_table_templates"])
+    kit_templates = kit["header"]["lu_table_templates"]
+    waveform = kit["header"]["normalized_driver_waveform"]["template"]
+    named = {t["template"] for pin in kc["pins"] for arc in pin.get("timing", []) for t in arc["tables"].values()}
+    missing = (named | {waveform}) - set(kit_templates)
     if missing:
         raise ValueError(f"cell {cell} uses templates not in the kit header: {sorted(missing)}")
-    templates = [t for t in kit["header"]["lu_table_templates"] if t in used]
+
+    # templates of the tables' own sizes, the kit's first
+    used = {}
+    cell_lines = _cell_lines(cell, kc, measured, kit_templates, used)
+    used[waveform] = kit_templates[waveform]
+    templates = {t: used[t] for t in kit_templates if t in used}
+    templates.update((t, block) for t, block in used.items() if t not in kit_templates)
+
     lines = _comment(comment_lines) + [f"library ({_q(library_name(corner))}) {{"]
     lines += _header_lines(kit["header"], templates)
-    lines += [""] + _cell_lines(cell, kc, measured) + ["}", ""]
+    lines += [""] + cell_lines + ["}", ""]
     return "\n".join(lines)
 
 

@@ -1,4 +1,4 @@
-"""One input edge from the DC steady state of its starting vector (architecture section 6).
+"""One input edge from the DC steady state of its starting vector
 
 Every input source holds the starting vector from t = 0; the driven pin ramps at T_LEAD along the
 library's normalized_driver_waveform. `tran` computes its operating point at t = 0 with the
@@ -10,6 +10,11 @@ final rail within RAIL_TOLERANCE at the window's end; a point that has not settl
 WIDENINGS doublings fails with NotSettled, naming the node, the vector, the input transition and
 the load. The rails are judged before any delay or slew measure runs, so a measure never fails
 only because its edge had not finished.
+
+The time step follows the output edge, not the input ramp: tmax is a share of the window, which
+grows with the load, and trapezoidal integration at reltol 1e-6 with a charge tolerance below a
+femtofarad node's charge takes its steps where the output moves. udagecheck/timestep.py holds the
+study that chose STEP against a converged reference.
 """
 from __future__ import annotations
 
@@ -23,6 +28,26 @@ RAIL_TOLERANCE = 0.02         # share of the supply: "at a rail"
 WIDENINGS = 3                 # window doublings after the first window
 WINDOW_FIXED = 0.2e-9         # s after the ramp, at any load
 WINDOW_PER_LOAD = 6e-9        # s more at the arc's largest characterised load
+
+
+@dataclass(frozen=True)
+class Step:
+    """Integration method, tolerances and largest time step of an edge's transient."""
+    method: str                  # ngspice's method option: trap or gear
+    reltol: float
+    chgtol: float                # C; ngspice's default 1e-14 is more than a femtofarad node holds
+    window_steps: int            # tmax = window / window_steps
+    ramp_steps: int | None = None    # and tmax ≤ ramp / ramp_steps, where set
+
+    def options(self) -> str:
+        return f"reltol={self.reltol:g} chgtol={self.chgtol:g} method={self.method}"
+
+    def tmax(self, ramp_s: float, window_s: float) -> float:
+        t = window_s / self.window_steps
+        return max(0.2e-12, min(t, ramp_s / self.ramp_steps) if self.ramp_steps else t)
+
+
+STEP = Step("trap", 1e-6, 1e-18, 100)
 
 
 class NotSettled(ngspice.SpiceError):
@@ -78,10 +103,6 @@ def window(ramp_s: float, load: float, cmax: float, scale: float) -> float:
     return scale * (ramp_s + WINDOW_FIXED + WINDOW_PER_LOAD * load / cmax)
 
 
-def tmax(ramp_s: float, window_s: float) -> float:
-    return max(0.2e-12, min(ramp_s / 20, window_s / 400))
-
-
 def stimulus(setup, inputs: list[str], outputs: list[str], edge: Edge, scale: float) -> dict:
     """The alter lines and times of one edge's transient."""
     pts, r = ramp(setup.header, setup.vdd, edge.slew, T_LEAD, edge.rising)
@@ -97,7 +118,7 @@ def stimulus(setup, inputs: list[str], outputs: list[str], edge: Edge, scale: fl
                for o in outputs]
     return dict(alters="\n".join(alters), slew=edge.slew, load=edge.load, out=edge.out.lower(),
                 in_edge="RISE" if edge.rising else "FALL", tstep=f"{min(r, w) / 200:.4e}",
-                tstop=f"{t_end + 0.02 * w:.6e}", tmax=f"{tmax(r, w):.4e}",
+                tstop=f"{t_end + 0.02 * w:.6e}", tmax=f"{setup.step.tmax(r, w):.4e}",
                 t_start=f"{T_LEAD:.6e}", t_end=f"{t_end:.6e}")
 
 
@@ -115,7 +136,8 @@ def measure(setup, ng_get, deck_path: Path, make_lines, edge: Edge, what: str) -
     """Run one edge, widening its window until the output rests at its final rail.
 
     `make_lines(scale)` gives the control lines (alters, tran, v_start, v_end, the measures).
-    Returns the measured values and the number of widenings it took. The output must start at
+    Returns the measured values, with the time points of the last transient as `points`, and the
+    number of widenings it took. The output must start at
     the rail its vector gives (else SpiceError: the operating point is not the function's) and
     cross mid-supply exactly once (else SpiceError: a non-monotonic edge)."""
     out_node = edge.out.lower()
@@ -140,10 +162,12 @@ def measure(setup, ng_get, deck_path: Path, make_lines, edge: Edge, what: str) -
             else:
                 ng.command(line)
         if settled:
-            n = crossings(ng.vector("time"), ng.vector(out_node), 0.0, t_end, setup.vdd / 2)
+            time = ng.vector("time")
+            n = crossings(time, ng.vector(out_node), 0.0, t_end, setup.vdd / 2)
             if n != 1:
                 raise ngspice.SpiceError(f"{what}: output {edge.out} crosses mid-supply {n} times "
                                          f"(vector {edge.vector()})", deck_path, ng.log)
+            values["points"] = len(time)
             return values, attempt
     raise NotSettled(f"{what}: not settled: output {edge.out} at {values['v_end']:.4g} V, "
                      f"{RAIL_TOLERANCE:.0%} of the supply from its rail not reached "

@@ -1,0 +1,188 @@
+"""The time-step study
+
+Every edge of whole grids, under each candidate Step and under a converged reference, through the
+product's own procedures; the errors against the reference and the cost of each candidate in time
+points. A candidate passes when every edge keeps its delay within DELAY_BAR and its transition
+within TRANSITION_BAR of the reference. The product's Step (procedures/edge.STEP) is the passing
+candidate with the fewest time points; seconds are reported, never used to choose.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import multiprocessing
+import os
+import shutil
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import pandas as pd
+
+from . import characterize as ch
+from . import flow
+from .procedures import pincap as pincap_mod
+from .procedures import timing as timing_mod
+from .procedures.edge import STEP, Step
+
+DELAY_BAR = 0.001             # 0.1 % of the reference delay ...
+TRANSITION_BAR = 0.003        # ... and 0.3 % of the reference transition
+FLOOR_NS = 0.020              # relative to at least 20 ps: near-zero delays are judged in ps
+PINCAP_BAR = 0.003            # pin capacitance, reported beside the bars
+
+CANDIDATES = {
+    "ramp-bound": Step("gear", 1e-4, 1e-14, 400, 20),
+    "trap-5-100": Step("trap", 1e-5, 1e-18, 100),
+    "trap-5-400": Step("trap", 1e-5, 1e-18, 400),
+    "gear-5-400": Step("gear", 1e-5, 1e-18, 400),
+    "trap-6-100": Step("trap", 1e-6, 1e-18, 100),
+    "trap-6-200": Step("trap", 1e-6, 1e-18, 200),
+    "gear-6-100": Step("gear", 1e-6, 1e-18, 100),
+}
+# reltol 1e-5 and a quarter of the finest candidate's window step
+REFERENCE = Step("gear", 1e-5, 1e-18, 1600)
+# the reference's own convergence, on a sample: ten times tighter, four times finer (at reltol 1e-7
+# ngspice stops on "timestep too small" at the corners of the fastest ramps)
+CHECK = Step("gear", 1e-6, 1e-19, 6400)
+CELLS = ["sky130_fd_sc_hd__nor3_4", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__mux2i_1",
+         "sky130_fd_sc_hd__clkinv_8"]
+CHECK_EVERY = 7               # the check runs the entries whose i + j is a multiple of 7
+KEY = ["cell", "arc", "input_transition", "load", "edge"]
+
+
+def edges_of_part(args: tuple) -> list[dict]:
+    """Worker: every edge of a part (table entries, then pin capacitance) with its time points
+    and the CPU seconds of its `tran` runs (zero on a cache hit)."""
+    setup, part, every = args
+    session = ch.Session(setup, part)
+    rows = []
+
+    def one(procedure, arc, e, keep, record):
+        ng = ch.ngspice._instance
+        before = ng.tran_cpu if ng else 0.0
+        v = session.edge(procedure, arc, e, keep + ("points",))
+        ng = ch.ngspice._instance
+        cpu = (ng.tran_cpu if ng else 0.0) - before
+        rows.append({**record, **v, "cpu": cpu})
+
+    for arc, index_1, index_2 in part.arcs:
+        cmax = part.cmax.get(arc.name, index_2[-1])
+        entries = [(s, c) for i, s in enumerate(index_1) for j, c in enumerate(index_2) if (i + j) % every == 0]
+        for slew, load in entries:
+            for e in timing_mod.edges(arc, slew, load, cmax):
+                edge = ("in rise" if e.rising else "in fall") + (", out rise" if e.out_rising else ", out fall")
+                one(timing_mod, arc, e, ("delay", "slew"),
+                    {"cell": part.cell, "arc": arc.name, "input_transition": slew, "load": load, "edge": edge})
+    for pin, arc, slew, load, cmax in part.pincaps:
+        for e in pincap_mod.edges(pin, arc, slew, load, cmax):
+            one(pincap_mod, arc, e, ("charge",),
+                {"cell": part.cell, "arc": f"{pin} capacitance", "input_transition": slew, "load": load,
+                 "edge": "in rise" if e.rising else "in fall"})
+    return rows
+
+
+def run_step(step: Step, cells: list[str], cache: Path, workers: int, every: int = 1) -> pd.DataFrame:
+    """Every edge of the cells' grids under one Step, on a pool; one row an edge."""
+    k = flow.kit(flow.FRESH, cells)
+    setup = replace(flow.setup(flow.FRESH, k, cache), step=step)
+    parts = []
+    for c in cells:
+        nl = flow.netlist(flow.FRESH, c)
+        if not nl.is_file():
+            raise SystemExit(f"{nl} is missing: run 'make netlists' first")
+        parts += ch.cell_parts(c, k["cells"][c], str(nl.resolve()), "fresh", flow.grids(c))
+    if every > 1:
+        for p in parts:
+            p.pincaps = []
+    parts = ch.balance(parts, workers)
+    with multiprocessing.get_context("fork").Pool(min(workers, len(parts))) as pool:
+        results = pool.map(edges_of_part, [(setup, p, every) for p in parts], chunksize=1)
+    return pd.DataFrame([r for rows in results for r in rows])
+
+
+def errors(candidate: pd.DataFrame, reference: pd.DataFrame) -> pd.DataFrame:
+    """Per edge: the candidate's delay and transition error against the reference, relative to
+    the reference value (delays relative to at least FLOOR_NS), and the pin-capacitance error."""
+    m = candidate.merge(reference, on=KEY, suffixes=("", "_ref"), how="left", validate="one_to_one")
+    if len(m) != len(candidate) or m.filter(like="_ref").isna().all(axis=1).any():
+        raise ValueError("the reference lacks edges of the candidate")
+    out = m[KEY + ["points", "cpu"]].copy()
+    timing = m["delay"].notna()
+    out["delay_error"] = ((m["delay"] - m["delay_ref"]) / (m["delay_ref"].abs().clip(lower=FLOOR_NS * 1e-9))).where(timing)
+    out["transition_error"] = ((m["slew"] - m["slew_ref"]) / m["slew_ref"]).where(timing)
+    out["pincap_error"] = ((m["charge"] - m["charge_ref"]) / m["charge_ref"]).where(~timing) \
+        if "charge_ref" in m else float("nan")
+    return out
+
+
+def summary(name: str, step: Step, e: pd.DataFrame, cost: pd.DataFrame) -> dict:
+    """Worst errors, where they are, the time points and the tran CPU seconds of a candidate."""
+    def worst(column):
+        if e[column].isna().all():
+            return None
+        i = e[column].abs().idxmax()
+        r = e.loc[i]
+        return {"error": float(r[column]), "cell": r["cell"], "arc": r["arc"], "edge": r["edge"],
+                "input_transition": float(r["input_transition"]), "load": float(r["load"])}
+    d, t, q = worst("delay_error"), worst("transition_error"), worst("pincap_error")
+    return {"name": name, "step": {"options": step.options(), "window_steps": step.window_steps,
+                                   "ramp_steps": step.ramp_steps},
+            "edges": int(len(e)), "delay": d, "transition": t, "pincap": q,
+            "points": int(cost["points"].sum()), "cpu": float(cost["cpu"].sum()),
+            "passes": bool(d and t and abs(d["error"]) <= DELAY_BAR and abs(t["error"]) <= TRANSITION_BAR
+                           and (q is None or abs(q["error"]) <= PINCAP_BAR))}
+
+
+def choose(summaries: list[dict]) -> str | None:
+    """The passing candidate with the fewest time points; None when none passes."""
+    passing = [s for s in summaries if s["passes"]]
+    return min(passing, key=lambda s: (s["points"], s["name"]))["name"] if passing else None
+
+
+def study(cells: list[str], workers: int, work: Path) -> dict:
+    cache = work / "cache"
+    print(f"time-step study: reference {REFERENCE.options()}, tmax = window/{REFERENCE.window_steps}",
+          file=sys.stderr, flush=True)
+    reference = run_step(REFERENCE, cells, cache, workers)
+    check = run_step(CHECK, cells, cache, workers, CHECK_EVERY)
+    sample = errors(reference.merge(check[KEY], on=KEY), check)
+    out = {"cells": cells, "reference": summary("reference", REFERENCE, sample, reference),
+           "check": {"options": CHECK.options(), "window_steps": CHECK.window_steps, "every": CHECK_EVERY},
+           "candidates": []}
+    for name, step in CANDIDATES.items():
+        # each candidate from an empty cache of its own, so that its CPU seconds are its own
+        print(f"time-step study: candidate {name}", file=sys.stderr, flush=True)
+        shutil.rmtree(work / "candidate", ignore_errors=True)
+        frame = run_step(step, cells, work / "candidate", workers)
+        out["candidates"].append(summary(name, step, errors(frame, reference), frame))
+    base = next(s for s in out["candidates"] if s["name"] == "ramp-bound")
+    for s in out["candidates"]:
+        s["cpu_ratio"] = s["cpu"] / base["cpu"]
+        s["points_ratio"] = s["points"] / base["points"]
+    out["chosen"] = choose(out["candidates"])
+    out["product"] = next((n for n, s in CANDIDATES.items() if s == STEP), None)
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m udagecheck.timestep")
+    ap.add_argument("--out", default=str(flow.BUILD / "timestep" / "study.json"))
+    ap.add_argument("--jobs", type=int, default=None)
+    ap.add_argument("cells", nargs="*", default=CELLS)
+    a = ap.parse_args(argv)
+    work = Path(a.out).parent
+    work.mkdir(parents=True, exist_ok=True)
+    result = study(list(dict.fromkeys(a.cells)), a.jobs or len(os.sched_getaffinity(0)), work)
+    result["run"] = flow.run_identity("make timestep")
+    Path(a.out).write_text(json.dumps(result, indent=1) + "\n")
+    for s in result["candidates"]:
+        print(f"{s['name']:12} {s['step']['options']:40} delay {s['delay']['error']:+.4%} "
+              f"transition {s['transition']['error']:+.4%} pincap {s['pincap']['error']:+.4%} "
+              f"points {s['points']} ({s['points_ratio']:.2f}) cpu {s['cpu']:.0f} s ({s['cpu_ratio']:.2f}) "
+              f"{'passes' if s['passes'] else 'fails'}", file=sys.stderr)
+    print(f"chosen: {result['chosen']}; the product's Step: {result['product']}", file=sys.stderr)
+    return 0 if result["chosen"] == result["product"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
