@@ -294,13 +294,53 @@ def test_end_to_end_writes_the_cells_liberty(e2e, build):
     assert [(str(t["related_pin"]).strip('"'), str(t["timing_sense"]).strip('"')) for t in timings] == \
         [("A", "positive_unate"), ("B", "positive_unate")]
     kit_timing = flow.kit(CORNER, [E2E_CELL])["cells"][E2E_CELL]["pins"][2]["timing"]
+    study = flow.grids(E2E_CELL)
     for t, kt in zip(timings, kit_timing):
+        grid = study["groups"][f"X:{kt['related_pin']}:{kt['timing_sense']}"]
         for name in kit_mod.TABLES:
-            values = t.get_group(name).get_array("values")
-            assert values.shape == (len(kt["tables"][name]["index_1"]), len(kt["tables"][name]["index_2"]))
+            table = t.get_group(name)
+            values = table.get_array("values")
+            index_1, index_2 = (list(table.get_array(a)[0]) for a in ("index_1", "index_2"))
+            assert (index_1, index_2) == (grid["index_1"], grid["index_2"]), name
+            assert set(kt["tables"][name]["index_1"]) <= set(index_1), name
+            assert values.shape == (len(index_1), len(index_2))
             assert (values[:, -1] > values[:, 0]).all(), f"{name}: the largest load is not the slowest"
     for pin in ("A", "B"):
         assert float(cell.get_group("pin", pin)["capacitance"]) > 0
+
+
+def test_a_cell_without_a_grid_runs_the_study_first(e2e, build):
+    """and2_1 has no frozen grid: the study wrote build/grids/and2_1.json before its tables, probed
+    312 thirds of each 7 × 7 kit grid, and the Liberty names it."""
+    path = build / "grids" / "and2_1.json"
+    assert path.is_file() and flow.grid_file(E2E_CELL) == path
+    doc = flow.grids(E2E_CELL)
+    print(f"and2_1 study: {doc['counts']}, added "
+          f"{[(g['added_1'], g['added_2']) for g in doc['groups'].values()]}")
+    assert doc["corners"] == [CORNER] and "udagecheck characterize" in doc["run"]
+    assert [g["rounds"] >= 1 for g in doc["groups"].values()] == [True, True]
+    # the kit's 7 × 7 grids first: 312 probes each, and more wherever a point was added
+    if any(g["added_1"] or g["added_2"] for g in doc["groups"].values()):
+        assert doc["counts"]["probes"] > 2 * 312
+    else:
+        assert doc["counts"]["probes"] == 2 * 312
+    assert "Grid: build/grids/and2_1.json, the grid study of" in e2e["text"]
+
+
+def test_kit_grid_runs_no_study(build, monkeypatch):
+    """--kit-grid keeps the kit's index_1 and index_2 and says so; no grid study runs."""
+    from udagecheck import grids
+    cell = HD + "inv_1"
+    def forbidden(*_a, **_k):
+        raise AssertionError("the grid study ran under --kit-grid")
+    monkeypatch.setattr(grids, "study", forbidden)
+    assert cli.main(["characterize", "--corner", CORNER, "--kit-grid", cell]) == 0
+    assert not (build / "grids" / "inv_1.json").exists()
+    text = (flow.BUILD / "liberty" / CORNER / f"{cell}.lib").read_text()
+    assert "Grid: the kit's index_1 and index_2 (--kit-grid); no grid study." in text
+    kt = flow.kit(CORNER, [cell])["cells"][cell]["pins"][1]["timing"][0]["tables"]["cell_rise"]
+    table = parse_liberty(text).get_group("cell", cell).get_group("pin", "Y").get_groups("timing")[0].get_group("cell_rise")
+    assert list(table.get_array("index_1")[0]) == kt["index_1"] and list(table.get_array("index_2")[0]) == kt["index_2"]
 
 
 def library_copy(src_cell, new_cell):

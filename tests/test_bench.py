@@ -1,11 +1,13 @@
 """The benchmark's budgets and its `ngspice -b` baseline: limits, counts, the parser, the ratio."""
+import json
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 from udagecheck import baseline
 from udagecheck.arcs import Arc
-from udagecheck.bench import budget_of, over_budget
+from udagecheck.bench import budget_of, grid_section, over_budget, timestep_section
 from udagecheck.characterize import Part
 from udagecheck.procedures.edge import Edge
 
@@ -140,3 +142,102 @@ def test_a_value_past_the_tolerance_is_a_mismatch():
     assert baseline.compare(ours, [[{"delay_rise": 0.1 * (1 + 0.9e-6), "slew_rise": 0.05}]])["mismatches"] == []
     bad = baseline.compare(ours, [[{"delay_rise": 0.1 * (1 + 2e-6), "slew_rise": 0.05}]])["mismatches"]
     assert len(bad) == 1 and "delay_rise" in bad[0]
+
+
+# --- the time-step study's section -----------------------------------------------------------------
+
+def worst(error):
+    return {"error": error, "cell": "sky130_fd_sc_hd__nor3_4", "arc": "Y:A:negative_unate",
+            "edge": "in rise, out fall", "input_transition": 0.0230506, "load": 0.00126468}
+
+
+def candidate(name, options, window_steps, pincap, passes):
+    return {"name": name, "step": {"options": options, "window_steps": window_steps, "ramp_steps": None},
+            "edges": 1200, "delay": worst(0.0004), "transition": worst(-0.0012), "pincap": pincap,
+            "points": 90000, "points_ratio": 0.5, "cpu_ratio": 0.6, "passes": passes}
+
+
+def study(chosen, product):
+    return {"run": "make timestep, commit 0000000", "cells": ["sky130_fd_sc_hd__nor3_4"],
+            "reference": {"name": "reference", "edges": 180, "delay": worst(0.00001), "transition": worst(0.00002),
+                          "pincap": None, "step": {"options": "reltol=1e-05 chgtol=1e-18 method=gear",
+                                                   "window_steps": 1600, "ramp_steps": None}},
+            "check": {"options": "reltol=1e-06 chgtol=1e-19 method=gear", "window_steps": 6400, "every": 7},
+            "candidates": [candidate("trap-6-100", "reltol=1e-06 chgtol=1e-18 method=trap", 100, worst(0.001), True),
+                           candidate("trap-5-100", "reltol=1e-05 chgtol=1e-18 method=trap", 100, None, False)],
+            "chosen": chosen, "product": product}
+
+
+def test_the_engine_running_the_chosen_step_passes():
+    lines, failures = timestep_section(study("trap-6-100", "trap-6-100"))
+    print("\n".join(lines))
+    assert failures == []
+
+
+def test_the_engine_running_another_step_fails():
+    lines, failures = timestep_section(study("trap-6-100", "trap-5-100"))
+    print(failures)
+    assert len(failures) == 1 and "trap-6-100" in failures[0] and "trap-5-100" in failures[0]
+
+
+def test_a_study_where_nothing_passes_fails():
+    # the engine runs no candidate and the study chose none
+    s = study(None, None)
+    for c in s["candidates"]:
+        c["passes"] = False
+    lines, failures = timestep_section(s)
+    print(failures)
+    assert len(failures) == 1
+
+
+def test_a_candidate_without_pin_capacitance_prints_a_dash():
+    lines, _ = timestep_section(study("trap-6-100", "trap-6-100"))
+    rows = {line.split(" | ")[0].removeprefix("| "): line.strip("|").split("|") for line in lines
+            if line.startswith("| trap-")}
+    print(rows["trap-5-100"])
+    assert rows["trap-5-100"][5].strip() == "—"
+    assert rows["trap-6-100"][5].strip().startswith("+0.100%")
+
+
+# --- the grid study's section -----------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parent.parent
+BUF = "sky130_fd_sc_hd__buf_1"
+# the kit's 7×7 grid of buf_1 with one point added on each axis
+KIT_1 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+KIT_2 = [0.0005, 0.00126468, 0.00319885, 0.00809106, 0.0204652, 0.0517641, 0.13093]
+ADDED_1, ADDED_2 = [0.0380918], [0.00564496]
+# per corner: probes of the 8×8 final grid 14×8 + 8×14 + 14×14 = 420, of the 7×7 kit grid
+# 12×7 + 7×12 + 12×12 = 312, entries 8×8 = 64: 796 points; × 2 edges × 1 side-state arc × 2 corners
+# = 3184 edges, + 3184 // 10 = 318 for widenings
+BUDGET = 3502
+
+
+def grid_document(transients):
+    worst = {"miss_over_bar": 0.8123, "table": "cell_rise", "input_transition": 0.0380918, "load": 0.0005,
+             "ngspice_ns": 0.05, "interpolated_ns": 0.0502}
+    return {"run": "make grids, commit 0000000", "corners": ["tt_100C_1v80", "tt_100C_1v80_aged"],
+            "counts": {"probes": 1464, "transients": transients, "loads": 4},
+            "groups": {"X:A:positive_unate": {
+                "index_1": sorted(KIT_1 + ADDED_1), "index_2": sorted(KIT_2 + ADDED_2),
+                "added_1": ADDED_1, "added_2": ADDED_2, "rounds": 1, "probes": [], "probes_missed": 0,
+                "worst": {"tt_100C_1v80": worst, "tt_100C_1v80_aged": dict(worst, miss_over_bar=0.9)}}}}
+
+
+@pytest.mark.parametrize("transients, fails", [(BUDGET, False), (BUDGET + 1, True)])
+def test_grid_study_transients_against_the_budget(tmp_path, monkeypatch, transients, fails):
+    (tmp_path / "buf_1.json").write_text(json.dumps(grid_document(transients)))
+    monkeypatch.chdir(ROOT)
+    lines, failures = grid_section(tmp_path, [BUF])
+    print("\n".join(lines[-1:] + failures))
+    assert f"| {transients} | {BUDGET} |" in lines[-1] and "| 0.900 |" in lines[-1]
+    assert len(failures) == fails
+    if fails:
+        assert str(BUDGET + 1) in failures[0] and str(BUDGET) in failures[0]
+
+
+def test_a_missing_grids_file_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SystemExit, match="buf_1.json"):
+        grid_section(tmp_path, [BUF])
+    print("missing grids file: SystemExit")

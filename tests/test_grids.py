@@ -26,7 +26,7 @@ def probed(f, i1, i2):
 
 
 def group(i1=I1, i2=I2):
-    return grids.Group("cell", "Y:A:negative_unate", "Y", 0, list(i1), list(i2), list(i1), list(i2))
+    return grids.Group("cell", "Y:A:negative_unate", list(i1), list(i2), list(i1), list(i2))
 
 
 def refine(f, i1=I1, i2=I2):

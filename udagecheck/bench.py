@@ -184,8 +184,12 @@ def timestep_section(study: dict) -> tuple[list[str], list[str]]:
     lines += ["", f"The passing candidate with the fewest time points is {study['chosen']}; the engine's step "
               f"is {study['product']}. The ratios are over ramp-bound, the step used until this study. "
               "CPU seconds are measured around each `tran` in its worker and are reported only."]
-    failures = [] if study["chosen"] == study["product"] else [
-        f"time step: the study chose {study['chosen']}, the engine runs {study['product']}"]
+    if study["chosen"] is None:
+        failures = ["time step: no candidate keeps every edge within the bars"]
+    elif study["chosen"] != study["product"]:
+        failures = [f"time step: the study chose {study['chosen']}, the engine runs {study['product']}"]
+    else:
+        failures = []
     return lines, failures
 
 

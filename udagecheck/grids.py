@@ -147,8 +147,6 @@ class Group:
     """One timing group under study: its grid as it grows."""
     cell: str
     name: str                    # pin:related_pin:timing_sense
-    pin: str
-    index: int                   # the kit's timing group on `pin`
     index_1: list
     index_2: list
     kit_1: list
@@ -229,10 +227,9 @@ def kit_groups(cells: list[str]) -> dict:
     for c in cells:
         groups[c] = []
         for pin in k["cells"][c]["pins"]:
-            for n, timing in enumerate(pin.get("timing", [])):
+            for timing in pin.get("timing", []):
                 i1, i2 = timing["tables"]["cell_rise"]["index_1"], timing["tables"]["cell_rise"]["index_2"]
-                groups[c].append(Group(c, group_name(pin["name"], timing), pin["name"], n,
-                                       list(i1), list(i2), list(i1), list(i2)))
+                groups[c].append(Group(c, group_name(pin["name"], timing), list(i1), list(i2), list(i1), list(i2)))
     return groups
 
 

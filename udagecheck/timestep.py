@@ -1,10 +1,8 @@
 """The time-step study
 
-Every edge of whole grids, under each candidate Step and under a converged reference, through the
-product's own procedures; the errors against the reference and the cost of each candidate in time
-points. A candidate passes when every edge keeps its delay within DELAY_BAR and its transition
-within TRANSITION_BAR of the reference. The product's Step (procedures/edge.STEP) is the passing
-candidate with the fewest time points; seconds are reported, never used to choose.
+The engine's Step (procedures/edge.STEP) must be the candidate with the fewest time points that
+keeps every edge of whole grids within DELAY_BAR, TRANSITION_BAR and PINCAP_BAR of a converged
+reference run; seconds are reported, never used to choose.
 """
 from __future__ import annotations
 
@@ -28,7 +26,7 @@ from .procedures.edge import STEP, Step
 DELAY_BAR = 0.001             # 0.1 % of the reference delay ...
 TRANSITION_BAR = 0.003        # ... and 0.3 % of the reference transition
 FLOOR_NS = 0.020              # relative to at least 20 ps: near-zero delays are judged in ps
-PINCAP_BAR = 0.003            # pin capacitance, reported beside the bars
+PINCAP_BAR = 0.003            # and 0.3 % of the reference pin capacitance
 
 CANDIDATES = {
     "ramp-bound": Step("gear", 1e-4, 1e-14, 400, 20),
@@ -47,7 +45,7 @@ CHECK = Step("gear", 1e-6, 1e-19, 6400)
 CELLS = ["sky130_fd_sc_hd__nor3_4", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__mux2i_1",
          "sky130_fd_sc_hd__clkinv_8"]
 CHECK_EVERY = 7               # the check runs the entries whose i + j is a multiple of 7
-KEY = ["cell", "arc", "input_transition", "load", "edge"]
+KEY = ["cell", "arc", "input_transition", "load", "edge"]      # and "kind": timing or pincap
 
 
 def edges_of_part(args: tuple) -> list[dict]:
@@ -72,12 +70,13 @@ def edges_of_part(args: tuple) -> list[dict]:
             for e in timing_mod.edges(arc, slew, load, cmax):
                 edge = ("in rise" if e.rising else "in fall") + (", out rise" if e.out_rising else ", out fall")
                 one(timing_mod, arc, e, ("delay", "slew"),
-                    {"cell": part.cell, "arc": arc.name, "input_transition": slew, "load": load, "edge": edge})
+                    {"kind": "timing", "cell": part.cell, "arc": arc.name, "input_transition": slew,
+                     "load": load, "edge": edge})
     for pin, arc, slew, load, cmax in part.pincaps:
         for e in pincap_mod.edges(pin, arc, slew, load, cmax):
             one(pincap_mod, arc, e, ("charge",),
-                {"cell": part.cell, "arc": f"{pin} capacitance", "input_transition": slew, "load": load,
-                 "edge": "in rise" if e.rising else "in fall"})
+                {"kind": "pincap", "cell": part.cell, "arc": f"{pin} capacitance", "input_transition": slew,
+                 "load": load, "edge": "in rise" if e.rising else "in fall"})
     return rows
 
 
@@ -104,10 +103,13 @@ def errors(candidate: pd.DataFrame, reference: pd.DataFrame) -> pd.DataFrame:
     """Per edge: the candidate's delay and transition error against the reference, relative to
     the reference value (delays relative to at least FLOOR_NS), and the pin-capacitance error."""
     m = candidate.merge(reference, on=KEY, suffixes=("", "_ref"), how="left", validate="one_to_one")
-    if len(m) != len(candidate) or m.filter(like="_ref").isna().all(axis=1).any():
+    if len(m) != len(candidate) or m["kind_ref"].isna().any():
         raise ValueError("the reference lacks edges of the candidate")
+    timing = m["kind"] == "timing"
+    for kind, columns in ((timing, ["delay", "slew", "delay_ref", "slew_ref"]), (~timing, ["charge", "charge_ref"])):
+        if kind.any() and m.loc[kind, columns].isna().any().any():
+            raise ValueError(f"an edge has no value in {', '.join(columns)}")
     out = m[KEY + ["points", "cpu"]].copy()
-    timing = m["delay"].notna()
     out["delay_error"] = ((m["delay"] - m["delay_ref"]) / (m["delay_ref"].abs().clip(lower=FLOOR_NS * 1e-9))).where(timing)
     out["transition_error"] = ((m["slew"] - m["slew_ref"]) / m["slew_ref"]).where(timing)
     out["pincap_error"] = ((m["charge"] - m["charge_ref"]) / m["charge_ref"]).where(~timing) \
@@ -181,7 +183,7 @@ def main(argv: list[str] | None = None) -> int:
               f"points {s['points']} ({s['points_ratio']:.2f}) cpu {s['cpu']:.0f} s ({s['cpu_ratio']:.2f}) "
               f"{'passes' if s['passes'] else 'fails'}", file=sys.stderr)
     print(f"chosen: {result['chosen']}; the product's Step: {result['product']}", file=sys.stderr)
-    return 0 if result["chosen"] == result["product"] else 1
+    return 0 if result["chosen"] is not None and result["chosen"] == result["product"] else 1
 
 
 if __name__ == "__main__":

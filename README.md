@@ -10,7 +10,8 @@ What is built now: the two-component NBTI shift model with its mission profiles 
 ([reports/shift.md](reports/shift.md)), the characterisation engine, and fresh Liberty of the eight
 cells at tt_100C_1v80 (nor3_4, a22oi_2, mux2i_1, xnor2_1, fa_1, clkinv_8 and the mapping helpers
 nand2_1 and buf_1), with their error against the kit's tables in [reports/fresh.md](reports/fresh.md),
-and the aged corner tt_100C_1v80_aged for clkinv_8 and nor3_4: each pMOS's stress by switch-level
+and the aged corner tt_100C_1v80_aged for clkinv_8, nor3_4 and the mapping helpers nand2_1 and buf_1
+(so that Yosys can map a design onto the aged library too): each pMOS's stress by switch-level
 evaluation, its shift at mission age, the aged netlist with a DC source on each pMOS gate, aged
 Liberty, the per-arc derate ([reports/derate.csv](reports/derate.csv), entries under 20 ps in
 [reports/derate_small.csv](reports/derate_small.csv)) and the stress study
@@ -21,6 +22,23 @@ Each measured edge is its own transient, started from the DC operating point of 
 vector, so every node of the cell, a pMOS stack's inner nodes included, starts where the vector
 holds it. A window that ends before the output has settled at its rail widens; past the last
 widening the point fails naming the node, the vector, the input transition and the load.
+
+The time step follows the output edge, not the input ramp. Every transient runs trapezoidal
+integration at reltol 1e-6 with a charge tolerance of 1e-18 C (ngspice's default of 1e-14 C is
+more than a femtofarad node holds), and tmax is a hundredth of the window, which grows with the
+load. The time-step study (`make timestep`, reported in [reports/bench.md](reports/bench.md)) chose
+these settings as the candidate with the fewest time points that keeps every edge of the whole
+grids of four cells within 0.1 % (delay) and 0.3 % (transition) of a converged reference run.
+
+Every table is built on a frozen grid, grids/CELL.json, which holds the kit's index_1 and
+index_2 and the points that the grid study added. The study simulates each timing group at the
+thirds of every interval (1/3 and 2/3 along each axis on every grid line, and the four points of
+each grid cell where both axes sit at a third) on the fresh and on the aged netlist, and compares
+each with bilinear interpolation of the grid. A third that misses 4.44 % and 1.78 ps (8/9 of the
+5 % or 2 ps that a table must hold between its points, so that the interval's midpoint holds on a
+locally quadratic table) adds the interval's midpoint on the axis its error is laid to, and both
+new halves are probed in the next round. At most two points are added per axis and timing group,
+and the kit's points are kept. `make` and CI read the frozen grids and never run the study.
 
 ## Set-up on a fresh machine
 
@@ -47,14 +65,10 @@ project's sign-off tool (`signoff run signoff/udagecheck.toml`). Only a last lin
     make sta-limits      # OpenSTA: a load and a slew past max_capacitance / max_transition are reported
     make shift-report    # reports/shift.md and its plots: the shift model's proofs and period table
     make grids           # the grid study: rewrites the frozen fixtures grids/CELL.json (never run by CI)
+    make timestep        # the time-step study, every edge of four cells' grids (reported by make bench)
     make aged            # aged netlists and Liberty of the aged cells at tt_100C_1v80_aged
     make stress-report   # reports/stress.md: stress and shift per pMOS, derate under both stress conditions
     make check-golden    # two golden arcs against closed-form shifts and decks of the test's own
-
-The grid study runs every table at the centre of every interval of the kit's grid and compares it
-with bilinear interpolation on the kit's grid; where a centre misses 5 % and 2 ps, its midpoints
-are added, at most two per axis per timing group, the kit's points kept. grids/CELL.json holds the
-result and names its run; `make` and CI read it and never refine it.
 
 Any combinational cell of sky130_fd_sc_hd, not only the eight of the library, can be
 characterised, so a user can build the Liberty of the cells they use:
@@ -63,7 +77,10 @@ characterised, so a user can build the Liberty of the cells they use:
 
 Pins, functions and arcs come from the kit's Liberty (never its figures); a missing netlist is
 extracted first (`signoff extract`, into build/netlists/CORNER/), and each cell's Liberty lands in
-build/liberty/CORNER/CELL.lib. `make lib` and signoff take only the eight cells. Refused before any
+build/liberty/CORNER/CELL.lib. A cell without a frozen grid gets one first: the grid study runs at
+the corner being characterised and writes build/grids/CELL.json, which the tables then use.
+`--kit-grid` keeps the kit's index_1 and index_2 and runs no study. The Liberty header's comment
+names the grid either way. `make lib` and signoff take only the eight cells. Refused before any
 simulation, with the cell's name and the reason: a name the kit's Liberty does not hold; a cell
 with a clock pin or an ff, latch or statetable group (flip-flops, latches, clock gates); a
 three_state output (ebufn, einvn, einvp); no output with a function or no input (decap, diode,
@@ -109,6 +126,7 @@ same mission under stress_condition gate_low_channel_high (design review R5).
     udagecheck/procedures/      one file a measurement: edge.py (one edge from its operating point,
                                 windows, settling), timing.py (a table entry), pincap.py
     udagecheck/grids.py         the grid study (`make grids`); grids/CELL.json, its frozen result
+    udagecheck/timestep.py      the time-step study (`make timestep`)
     udagecheck/arcs.py          Liberty functions and side states
     udagecheck/cells.py         which kit cells are characterised: the refusal rules
     udagecheck/liberty/         the kit's Liberty structure (never its figures) and our writer

@@ -1,7 +1,7 @@
 # Design review: findings and what guards them
 
-The project's table of the design review's findings R1–R11 (the architecture's design review, one
-round) and of the cases from the second review of the plan (S1–S4). Each row: the finding in a
+The project's table of the design review's findings R1–R11, of the cases from the second review of
+the plan (S1–S4) and of the review of turn 3 (T1–T8). Each row: the finding in a
 line, the test or run that covers it, the part of the code that guards it, and its status. A row
 is open until the part is built and its test or run exists.
 
@@ -16,7 +16,7 @@ is open until the part is built and its test or run exists.
 | R5 | P(gate low) overstates the stress of stacked pMOS. | tests/test_stress.py: nor3_4's A, B and C pMOS under both conditions at p = 0.5 and 0.9 (gate_low 1 − p each; gate_low_channel_high A 1 − p, C (1 − p)^3, B (1 − p_B)(1 − p_A + p_A·p_C), because with A = 1 and C = 1 its channel is undriven and counts as stressed), unequal pin probabilities, clkinv_8 1 − p, fa_1's pMOS on a_76_199 p²(3 − 2p). reports/stress.md: both duties and both shifts per pMOS, and the derate of clkinv_8 and nor3_4 aged under each condition | udagecheck/stress.py (switch-level 0/1/X/Z to a fixpoint; both duties per logical pMOS); the profile's stress_condition picks the one the aged netlist takes | closed |
 | R6 | A cycle cap of 10^6 refused the mission at short periods. | tests/test_shift_proofs.py: test_blocks_match_exact_stepping_at_1e5_cycles (alpha 0.1, 0.5, 0.9 at P = 1 s and 1000 s, bar 1e-3) and test_the_period_table_runs_at_one_second (3.2·10^8 cycles within 10^4 steps); tests/test_shift.py: a step count one past the cap refused, and a mission past the default cap refused with count, age and period; reports/shift.md, proof 1 and the period table | udagecheck/shift/cycles.py: 10^3 exact cycles, then trapezoid blocks on t_eq that double while the per-cycle increment at their two ends differs by under 3e-3 (a bound of 1e-4 on the shift's own increment, as first drafted, needs about 10^5 blocks at P = 1 s); the cap is on steps, MAX_STEPS = 10^4 | closed |
 | R7 | signoff's faults check would rebuild the aged library in every copy; path-holding cache keys miss in every copy. | cache part: tests/test_cache.py, key unchanged when the project folder is copied elsewhere, changed when the netlist's content changes. Golden-arc part: `make check-golden` (tests/golden/test_golden.py) regenerates only its four aged entries on an empty cache (8 transients, 4 model loads; 16 s on 8 cores, 27 s on 2 cores with `taskset -c 0,1`, runs of 2026-12-19 on commits 68795d1 and 57ed373) beside four decks of its own; the four [[fault]] entries of signoff/udagecheck.toml run it, and their time is in the closing note of the issue that built them | udagecheck/cache.py (keys hold file hashes, never paths); aged netlists hold no date or commit, so their entries hit the cache until an input changes; tests/golden/ | closed |
-| R8 | Grid refinement had no cap and was driven by the gate's own points. | tests/test_grids.py: a group that needs no points gets none; never more than two per axis, the largest misses winning in any order; a centre just inside and just past each bar (5 %, 2 ps); the committed grids/CELL.json hold every kit point and at most two more per axis. `make grids` (run 2026-12-19 20:46 UTC, commit 5976af9, named in each grids/CELL.json) added points to 9 of the 28 timing groups, the worst centre of each in cell_fall at an input transition of 1.075 ns; signoff's arcs check then passed all 243 items. Planned, with the unseen-points gate: no gate point within a quarter interval of a grid line | udagecheck/grids.py (the study, never run by CI); grids/*.json (frozen fixtures that flow.grids reads) | grid part closed; the gate-point part open until the unseen-points gate is built |
+| R8 | Grid refinement had no cap and was driven by the gate's own points. | tests/test_grids.py: a bilinear table gets no point; a third just under and just past the study's bar; the two largest of three misses win in every order and the third stays reported; a miss inside a grid cell is laid to the curved axis; the committed grids/CELL.json hold every kit point and at most two more per axis, and name both corners. `make grids` (the run named in each grids/CELL.json) probes the thirds of every interval, never the midpoints that signoff's arcs check judges | udagecheck/grids.py (the study, never run by CI); grids/*.json (frozen fixtures that flow.grids reads) | closed |
 | R9 | About 155 model loads where about 15 would do; a full-cache rerun still loaded. | reports/bench.md: model loads of a clean run and of a full-cache rerun (0), on all cores and on 2; `make bench` fails when a count passes its budget or a full-cache rerun loads | udagecheck/characterize.py (a job is a cell and netlist variant; the cache is looked up before any load; parts split only to fill idle workers); udagecheck/bench.py | closed |
 | R10 | Long runs without progress, and half-written cache entries that stop every rerun. | tests/test_cache.py: a truncated entry fails with its file's name; an interrupted write leaves no entry; `make` prints a progress line per finished part (stderr and build/run.log) | udagecheck/cache.py (temporary name, os.replace); udagecheck/characterize.run_parts | closed |
 | R11 | Path gates tighter than the point accuracy under them. | planned: path report with each path's three errors | sta/ paths (not built) | open |
@@ -33,3 +33,16 @@ it does.
 | S2 | The timed-path gates pass when the aged run links the fresh cells (no ageing) or when the ageing is doubled: ±4.8 % is inside 10 %. | yes: gates (a), (b), (c) each compare against one side only | Add a gate on every path: OpenSTA's (b) − (a) against aged − fresh SPICE with the same vector, within 25 % or 2 ps; keep (a), (b), (c). Row brief:sta:paths | open (paths not built) |
 | S3 | The 20 ps floor decides the verdict: two cells that age equally get opposite verdicts when their fresh delays are 21 ps and 19 ps. | yes: the limit is applied to a ratio formed only above the floor | derate_limit applies to (aged − fresh) / (fresh delay + input transition), signed, over every entry with no floor; the raw ratio feeds the derate script only, and the entry that sets it is named. Row brief:findings:limit | open (derate not built) |
 | S4 | The written Liberty had no max_capacitance or max_transition, so OpenSTA could report no overload. | yes: the plan listed neither | Each output pin carries max_capacitance = its last characterised load and max_transition = the last characterised input transition; each input pin carries max_transition = the last characterised input transition. tests/test_sta_limits.py (`make sta-limits`): OpenSTA reports a load and a slew 1 % past the last characterised load and input transition, and nothing 1 % under them; the [[fault]] dropped_max_capacitance in signoff/udagecheck.toml (tests/faults/dropped_max_capacitance.patch) shows that the test fails when the writer drops the limit | closed (udagecheck/liberty/writer.py, udagecheck/characterize.assemble) |
+
+## Review of turn 3 (T1–T8)
+
+| # | finding | test or run that covers it | part that guards it | status |
+|---|---|---|---|---|
+| T1 | Path gates compared a slowest-side-state table with one arbitrary vector (a22oi_2 A1→Y rise spans 115 to 160 ps over its side states). | planned: a path through a22oi_2 whose sensitising vectors differ by more than 10 %, judged against the slowest | sta/ paths (not built) | open |
+| T2 | Thirds that pass do not make midpoints pass unless they hold a tighter bar: bilinear error goes as t(1 − t), 2/9 at a third against 1/4 at the centre. | tests/test_grids.py: test_a_probe_just_inside_and_just_past_the_percent_bar and _ps_bar (4.44 % and 1.78 ps, 8/9 of 5 % and 2 ps), test_a_third_just_under_the_bar_adds_nothing_and_one_just_past_adds_the_midpoint (both new halves probed in the next round), test_with_three_misses_the_two_largest_win_in_any_order, test_bilinear_off_the_grid_in_both_axes_and_in_the_last_interval. Run: `make grids` over both corners of the eight cells (named in each grids/CELL.json), then signoff's arcs check on the tables rebuilt on those grids | udagecheck/grids.py | closed |
+| T3 | An aged cell left out of the library stopped the path gates. | planned: a run with one cell removed from the aged library | sta/ paths (not built) | open |
+| T4 | The MSM sweep crashed where eq. (2.6) has no real root. | planned: a made-up parabola past its vertex gives the listed miss "no real root" | udagecheck/msm.py (not built) | open |
+| T5 | The budget's arithmetic did not hold (11,000 transients at 0.3 s on 2 cores is 27.5 min, not 17). | reports/bench.md: transients, loads and seconds of the fresh corner on the new grids and step, on all cores and on 2; the time-step study with its `tran` CPU ratio; the grid study's probes and transients against a budget of its own. Run: .ci/run on a clean clone on 8 cores and restricted to 2 (taskset), each in the closing note of the issue that built the step and the grids | udagecheck/bench.py, udagecheck/timestep.py | closed |
+| T6 | Yosys's `abc -liberty` asserted on tables whose size differs from their template's. | tests/test_yosys_map.py: Yosys maps a small design with `abc -liberty` on the merged library of each corner, and a library written by a writer patched in a copy (tests/faults/template_outgrown.patch) fails. tests/test_liberty.py: an 8 × 9 table names del_1_8_9, a 7 × 7 one keeps del_1_7_7, two sizes merge | udagecheck/liberty/writer.py (one lu_table_template per table size); nand2_1 and buf_1 aged, because ABC refuses a library of fewer than three cell classes | closed |
+| T7 | Graph-based slews from quiet side inputs made a chain's launch fall +13 % in OpenSTA. | planned: a path whose side inputs set the output slew in plain OpenSTA, within 10 % under case analysis | sta/ paths (not built) | open |
+| T8 | A mux select path whose edge changes nothing was timed as a path (+457 %). | planned: that case listed as a false path and not failed | sta/ paths (not built) | open |
