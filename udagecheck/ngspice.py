@@ -46,8 +46,8 @@ _SendInitData = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ct
 _BGThreadRunning = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 # ngspice prints these on stderr for real errors; warnings and notes pass.
-_ERROR = re.compile(r"^(stderr )?(Error|ERROR|.*\berror\b:|.*\bfatal\b)|line, ignored|not a valid .* line",
-                    re.IGNORECASE)
+_ERROR = re.compile(r"^(stderr )?(Error|ERROR|.*\berror\b:|.*\bfatal\b)|line, ignored|not a valid .* line"
+                    r"|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 _HARMLESS = re.compile(r"(Using SPARSE|no error|Note:|fopen:|can't find init file|^stderr\s*$)", re.IGNORECASE)
 
 _instance: "Ngspice | None" = None

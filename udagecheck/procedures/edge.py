@@ -11,7 +11,7 @@ WIDENINGS doublings fails with NotSettled, naming the node, the vector, the inpu
 the load. The rails are judged before any delay or slew measure runs, so a measure never fails
 only because its edge had not finished.
 
-The time step follows the output edge, not the input ramp: tmax is a share of the window, which
+The time step follows the output edge, not the input ramp: tmax is a 200th of the window, which
 grows with the load, and trapezoidal integration at reltol 1e-6 with a charge tolerance below a
 femtofarad node's charge takes its steps where the output moves. udagecheck/timestep.py holds the
 study that chose STEP against a converged reference.
@@ -47,7 +47,7 @@ class Step:
         return max(0.2e-12, min(t, ramp_s / self.ramp_steps) if self.ramp_steps else t)
 
 
-STEP = Step("trap", 1e-6, 1e-18, 100)
+STEP = Step("trap", 1e-6, 1e-18, 200)
 
 
 class NotSettled(ngspice.SpiceError):
