@@ -147,18 +147,18 @@ def test_a_value_past_the_tolerance_is_a_mismatch():
 # --- the time-step study's section -----------------------------------------------------------------
 
 def worst(error):
-    return {"error": error, "cell": "sky130_fd_sc_hd__nor3_4", "arc": "Y:A:negative_unate",
+    return {"error": error, "corner": "tt_100C_1v80", "cell": "sky130_fd_sc_hd__nor3_4", "arc": "Y:A:negative_unate",
             "edge": "in rise, out fall", "input_transition": 0.0230506, "load": 0.00126468}
 
 
 def candidate(name, options, window_steps, pincap, passes):
     return {"name": name, "step": {"options": options, "window_steps": window_steps, "ramp_steps": None},
-            "edges": 1200, "delay": worst(0.0004), "transition": worst(-0.0012), "pincap": pincap,
+            "edges": 1200, "failed": 0, "first_failure": None, "delay": worst(0.0004), "transition": worst(-0.0012), "pincap": pincap,
             "points": 90000, "points_ratio": 0.5, "cpu_ratio": 0.6, "passes": passes}
 
 
 def study(chosen, product):
-    return {"run": "make timestep, commit 0000000", "cells": ["sky130_fd_sc_hd__nor3_4"],
+    return {"run": "make timestep, commit 0000000", "netlists": [["tt_100C_1v80", "sky130_fd_sc_hd__nor3_4"]],
             "reference": {"name": "reference", "edges": 180, "delay": worst(0.00001), "transition": worst(0.00002),
                           "pincap": None, "step": {"options": "reltol=1e-05 chgtol=1e-18 method=gear",
                                                    "window_steps": 1600, "ramp_steps": None}},
@@ -195,8 +195,8 @@ def test_a_candidate_without_pin_capacitance_prints_a_dash():
     rows = {line.split(" | ")[0].removeprefix("| "): line.strip("|").split("|") for line in lines
             if line.startswith("| trap-")}
     print(rows["trap-5-100"])
-    assert rows["trap-5-100"][5].strip() == "—"
-    assert rows["trap-6-100"][5].strip().startswith("+0.100%")
+    assert rows["trap-5-100"][6].strip() == "—"
+    assert rows["trap-6-100"][6].strip().startswith("+0.100%")
 
 
 # --- the grid study's section -----------------------------------------------------------------------

@@ -11,11 +11,11 @@ CELL = "sky130_fd_sc_hd__nand2_1"
 ARC = "Y:A:negative_unate"
 # two timing edges at different entries, then one pin-capacitance edge (seconds, coulombs)
 REFERENCE = pd.DataFrame([
-    {"kind": "timing", "cell": CELL, "arc": ARC, "input_transition": 0.1, "load": 0.01, "edge": "in rise, out fall",
+    {"kind": "timing", "corner": "tt_100C_1v80", "cell": CELL, "arc": ARC, "input_transition": 0.1, "load": 0.01, "edge": "in rise, out fall",
      "delay": 100e-12, "slew": 50e-12, "points": 400, "cpu": 0.2},
-    {"kind": "timing", "cell": CELL, "arc": ARC, "input_transition": 0.5, "load": 0.05, "edge": "in fall, out rise",
+    {"kind": "timing", "corner": "tt_100C_1v80", "cell": CELL, "arc": ARC, "input_transition": 0.5, "load": 0.05, "edge": "in fall, out rise",
      "delay": 120e-12, "slew": 60e-12, "points": 500, "cpu": 0.3},
-    {"kind": "pincap", "cell": CELL, "arc": "A capacitance", "input_transition": 0.1, "load": 0.01, "edge": "in rise",
+    {"kind": "pincap", "corner": "tt_100C_1v80", "cell": CELL, "arc": "A capacitance", "input_transition": 0.1, "load": 0.01, "edge": "in rise",
      "charge": 4e-15, "points": 300, "cpu": 0.1},
 ])
 

@@ -159,10 +159,11 @@ def timestep_section(study: dict) -> tuple[list[str], list[str]]:
     """reports/bench.md's time-step part from the study's JSON (udagecheck/timestep.py)."""
     from . import timestep
     where = lambda w: (f"{w['error']:+.3%} ({short(w['cell'])} {w['arc']}, {w['edge']}, "
-                       f"{w['input_transition']:g} ns, {w['load'] * 1e3:g} fF)") if w else "—"
+                       f"{w['input_transition']:g} ns, {w['load'] * 1e3:g} fF, {w['corner']})") if w else "—"
+    netlists = ", ".join(f"{short(c)} ({corner})" for corner, c in study["netlists"])
     ref, chk = study["reference"], study["check"]
     lines = ["", "## Time step", "",
-             f"Study: {study['run']}. Every edge of the whole grids of {', '.join(short(c) for c in study['cells'])} "
+             f"Study: {study['run']}. Every edge of the whole grids of {netlists} "
              f"(table entries and pin capacitance, {ref['edges']} edges where the reference was checked "
              f"and {study['candidates'][0]['edges']} in all), each candidate against the reference "
              f"{ref['step']['options']} with tmax = window/{ref['step']['window_steps']}. A candidate passes "
@@ -172,13 +173,14 @@ def timestep_section(study: dict) -> tuple[list[str], list[str]]:
              f"The reference itself, against {chk['options']} with tmax = window/{chk['window_steps']} "
              f"at the entries whose i + j is a multiple of {chk['every']}: delay {where(ref['delay'])}, "
              f"transition {where(ref['transition'])}.", "",
-             "| candidate | options | tmax | worst delay error | worst transition error | worst pin capacitance error "
-             "| time points | points ratio | `tran` CPU ratio | passes |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| candidate | options | tmax | failed edges | worst delay error | worst transition error "
+             "| worst pin capacitance error | time points | points ratio | `tran` CPU ratio | passes |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in study["candidates"]:
         st = c["step"]
         tmax = f"window/{st['window_steps']}" + (f", ramp/{st['ramp_steps']}" if st["ramp_steps"] else "")
-        lines.append(f"| {c['name']} | {st['options']} | {tmax} | {where(c['delay'])} | {where(c['transition'])} "
+        failed = f"{c['failed']}" + (f" ({c['first_failure']['failed']})" if c["failed"] else "")
+        lines.append(f"| {c['name']} | {st['options']} | {tmax} | {failed} | {where(c['delay'])} | {where(c['transition'])} "
                      f"| {where(c['pincap'])} | {c['points']} | {c['points_ratio']:.2f} | {c['cpu_ratio']:.2f} "
                      f"| {'yes' if c['passes'] else 'no'} |")
     lines += ["", f"The passing candidate with the fewest time points is {study['chosen']}; the engine's step "

@@ -44,8 +44,10 @@ REFERENCE = Step("gear", 1e-5, 1e-18, 1600)
 CHECK = Step("gear", 1e-6, 1e-19, 6400)
 CELLS = ["sky130_fd_sc_hd__nor3_4", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__mux2i_1",
          "sky130_fd_sc_hd__clkinv_8"]
+# fa_1 aged too: its Vnbti sources on inner nodes are where a step stopped on "timestep too small"
+NETLISTS = [(flow.FRESH, c) for c in CELLS] + [("tt_100C_1v80_aged", "sky130_fd_sc_hd__fa_1")]
 CHECK_EVERY = 7               # the check runs the entries whose i + j is a multiple of 7
-KEY = ["cell", "arc", "input_transition", "load", "edge"]      # and "kind": timing or pincap
+KEY = ["corner", "cell", "arc", "input_transition", "load", "edge"]    # and "kind": timing or pincap
 
 
 def edges_of_part(args: tuple) -> list[dict]:
@@ -58,10 +60,13 @@ def edges_of_part(args: tuple) -> list[dict]:
     def one(procedure, arc, e, keep, record):
         ng = ch.ngspice._instance
         before = ng.tran_cpu if ng else 0.0
-        v = session.edge(procedure, arc, e, keep + ("points",))
+        try:
+            v = {**session.edge(procedure, arc, e, keep + ("points",)), "failed": ""}
+        except ch.ngspice.SpiceError as error:       # a candidate that fails an edge fails
+            v = {"points": 0, "failed": str(error).splitlines()[0]}
         ng = ch.ngspice._instance
         cpu = (ng.tran_cpu if ng else 0.0) - before
-        rows.append({**record, **v, "cpu": cpu})
+        rows.append({"corner": setup.corner, **record, **v, "cpu": cpu})
 
     for arc, index_1, index_2 in part.arcs:
         cmax = part.cmax.get(arc.name, index_2[-1])
@@ -80,28 +85,32 @@ def edges_of_part(args: tuple) -> list[dict]:
     return rows
 
 
-def run_step(step: Step, cells: list[str], cache: Path, workers: int, every: int = 1) -> pd.DataFrame:
-    """Every edge of the cells' grids under one Step, on a pool; one row an edge."""
-    k = flow.kit(flow.FRESH, cells)
-    setup = replace(flow.setup(flow.FRESH, k, cache), step=step)
-    parts = []
-    for c in cells:
-        nl = flow.netlist(flow.FRESH, c)
+def run_step(step: Step, netlists: list[tuple], cache: Path, workers: int, every: int = 1) -> pd.DataFrame:
+    """Every edge of the grids of (corner, cell) netlists under one Step, on a pool; one row an edge."""
+    k = flow.kit(flow.FRESH, [c for _corner, c in netlists])
+    jobs = []
+    for corner, c in netlists:
+        setup = replace(flow.setup(corner, k, cache), step=step)
+        nl = flow.netlist(corner, c)
         if not nl.is_file():
-            raise SystemExit(f"{nl} is missing: run 'make netlists' first")
-        parts += ch.cell_parts(c, k["cells"][c], str(nl.resolve()), "fresh", flow.grids(c))
-    if every > 1:
-        for p in parts:
-            p.pincaps = []
-    parts = ch.balance(parts, workers)
-    with multiprocessing.get_context("fork").Pool(min(workers, len(parts))) as pool:
-        results = pool.map(edges_of_part, [(setup, p, every) for p in parts], chunksize=1)
+            raise SystemExit(f"{nl} is missing: make the {corner} netlists first")
+        parts = ch.cell_parts(c, k["cells"][c], str(nl.resolve()), flow.CORNERS[corner][4], flow.grids(c))
+        if every > 1:
+            for p in parts:
+                p.pincaps = []
+        jobs += [(setup, p, every) for p in parts]
+    with multiprocessing.get_context("fork").Pool(workers) as pool:
+        results = pool.map(edges_of_part, jobs, chunksize=1)
     return pd.DataFrame([r for rows in results for r in rows])
 
 
 def errors(candidate: pd.DataFrame, reference: pd.DataFrame) -> pd.DataFrame:
     """Per edge: the candidate's delay and transition error against the reference, relative to
     the reference value (delays relative to at least FLOOR_NS), and the pin-capacitance error."""
+    if "failed" in reference and reference["failed"].astype(bool).any():
+        raise ValueError("the reference failed an edge")
+    if "failed" in candidate:
+        candidate = candidate[~candidate["failed"].astype(bool)]
     m = candidate.merge(reference, on=KEY, suffixes=("", "_ref"), how="left", validate="one_to_one")
     if len(m) != len(candidate) or m["kind_ref"].isna().any():
         raise ValueError("the reference lacks edges of the candidate")
@@ -124,14 +133,18 @@ def summary(name: str, step: Step, e: pd.DataFrame, cost: pd.DataFrame) -> dict:
             return None
         i = e[column].abs().idxmax()
         r = e.loc[i]
-        return {"error": float(r[column]), "cell": r["cell"], "arc": r["arc"], "edge": r["edge"],
+        return {"error": float(r[column]), "corner": r["corner"], "cell": r["cell"], "arc": r["arc"], "edge": r["edge"],
                 "input_transition": float(r["input_transition"]), "load": float(r["load"])}
     d, t, q = worst("delay_error"), worst("transition_error"), worst("pincap_error")
+    failed = cost[cost["failed"].astype(bool)] if "failed" in cost else cost.iloc[:0]
     return {"name": name, "step": {"options": step.options(), "window_steps": step.window_steps,
                                    "ramp_steps": step.ramp_steps},
-            "edges": int(len(e)), "delay": d, "transition": t, "pincap": q,
+            "edges": int(len(cost)), "failed": int(len(failed)),
+            "first_failure": None if failed.empty else {k: (v.item() if hasattr(v, "item") else v)
+                                                       for k, v in failed.iloc[0][KEY + ["failed"]].items()},
+            "delay": d, "transition": t, "pincap": q,
             "points": int(cost["points"].sum()), "cpu": float(cost["cpu"].sum()),
-            "passes": bool(d and t and abs(d["error"]) <= DELAY_BAR and abs(t["error"]) <= TRANSITION_BAR
+            "passes": bool(failed.empty and d and t and abs(d["error"]) <= DELAY_BAR and abs(t["error"]) <= TRANSITION_BAR
                            and (q is None or abs(q["error"]) <= PINCAP_BAR))}
 
 
@@ -141,21 +154,21 @@ def choose(summaries: list[dict]) -> str | None:
     return min(passing, key=lambda s: (s["points"], s["name"]))["name"] if passing else None
 
 
-def study(cells: list[str], workers: int, work: Path) -> dict:
+def study(netlists: list[tuple], workers: int, work: Path) -> dict:
     cache = work / "cache"
     print(f"time-step study: reference {REFERENCE.options()}, tmax = window/{REFERENCE.window_steps}",
           file=sys.stderr, flush=True)
-    reference = run_step(REFERENCE, cells, cache, workers)
-    check = run_step(CHECK, cells, cache, workers, CHECK_EVERY)
+    reference = run_step(REFERENCE, netlists, cache, workers)
+    check = run_step(CHECK, netlists, cache, workers, CHECK_EVERY)
     sample = errors(reference.merge(check[KEY], on=KEY), check)
-    out = {"cells": cells, "reference": summary("reference", REFERENCE, sample, reference),
+    out = {"netlists": [list(n) for n in netlists], "reference": summary("reference", REFERENCE, sample, reference),
            "check": {"options": CHECK.options(), "window_steps": CHECK.window_steps, "every": CHECK_EVERY},
            "candidates": []}
     for name, step in CANDIDATES.items():
         # each candidate from an empty cache of its own, so that its CPU seconds are its own
         print(f"time-step study: candidate {name}", file=sys.stderr, flush=True)
         shutil.rmtree(work / "candidate", ignore_errors=True)
-        frame = run_step(step, cells, work / "candidate", workers)
+        frame = run_step(step, netlists, work / "candidate", workers)
         out["candidates"].append(summary(name, step, errors(frame, reference), frame))
     base = next(s for s in out["candidates"] if s["name"] == "ramp-bound")
     for s in out["candidates"]:
@@ -170,15 +183,14 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m udagecheck.timestep")
     ap.add_argument("--out", default=str(flow.BUILD / "timestep" / "study.json"))
     ap.add_argument("--jobs", type=int, default=None)
-    ap.add_argument("cells", nargs="*", default=CELLS)
     a = ap.parse_args(argv)
     work = Path(a.out).parent
     work.mkdir(parents=True, exist_ok=True)
-    result = study(list(dict.fromkeys(a.cells)), a.jobs or len(os.sched_getaffinity(0)), work)
+    result = study(NETLISTS, a.jobs or len(os.sched_getaffinity(0)), work)
     result["run"] = flow.run_identity("make timestep")
     Path(a.out).write_text(json.dumps(result, indent=1) + "\n")
     for s in result["candidates"]:
-        print(f"{s['name']:12} {s['step']['options']:40} delay {s['delay']['error']:+.4%} "
+        print(f"{s['name']:12} {s['step']['options']:40} failed {s['failed']} delay {s['delay']['error']:+.4%} "
               f"transition {s['transition']['error']:+.4%} pincap {s['pincap']['error']:+.4%} "
               f"points {s['points']} ({s['points_ratio']:.2f}) cpu {s['cpu']:.0f} s ({s['cpu_ratio']:.2f}) "
               f"{'passes' if s['passes'] else 'fails'}", file=sys.stderr)
