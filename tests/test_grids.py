@@ -72,7 +72,7 @@ def test_bilinear_off_the_grid_in_both_axes_and_in_the_last_interval():
     s, c = 0.5 + 0.3 * (1.5 - 0.5), 0.05 + 0.6 * (0.2 - 0.05)
     hand = 0.7 * 0.4 * 1.0 + 0.7 * 0.6 * 2.0 + 0.3 * 0.4 * 3.0 + 0.3 * 0.6 * 4.0
     value = grids.bilinear(I1, I2, table, [(s, c)])[0]
-    print(f"bilinear {value:.6f} ns, by hand {hand:.6f} ns")
+    print(f"bilinear {value:.6f} ns, hand value {hand:.6f} ns")
     assert value == pytest.approx(hand, rel=1e-12)
     # on a grid line it is linear along the other axis
     assert grids.bilinear(I1, I2, table, [(1.5, c)])[0] == pytest.approx(0.4 * 3.0 + 0.6 * 4.0)

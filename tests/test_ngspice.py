@@ -82,3 +82,15 @@ def test_malformed_element_line_names_the_deck(tmp_path, line):
             "except ngspice.SpiceError as e:\n    print(e)\n")
     run = subprocess.run([sys.executable, "-c", code, str(tmp_path), str(deck)], capture_output=True, text=True)
     assert f"(deck {deck})" in run.stdout, f"no SpiceError for {line!r}:\n{run.stdout}{run.stderr}"
+
+
+@pytest.mark.parametrize("line, error", [
+    ('stderr doAnalyses: TRAN:  Timestep too small; time = 5e-11, timestep = 5.996e-24: trouble with node "v.xdut.vnbti_x26#branch"', True),
+    ("stderr tran simulation(s) aborted", True),
+    ("stdout Using SPARSE 1.3 as Direct Linear Solver", False),
+    ("stdout No. of Data Rows : 1241", False),
+])
+def test_an_aborted_transient_is_an_error_line(line, error):
+    # a tran that stops early must fail at tran, not later at a measure past its end
+    print(f"{'error' if error else 'passes'}: {line}")
+    assert bool(ngspice._ERROR.search(line) and not ngspice._HARMLESS.search(line)) is error

@@ -100,11 +100,11 @@ def grids(cell: str) -> dict | None:
 def study_grids(corner: str, cells: list[str], workers: int | None) -> None:
     """build/grids/CELL.json by the grid study at this corner, for cells that have no grid yet."""
     from . import grids as grids_mod
-    todo = [c for c in cells if grid_file(c) is None]
-    if not todo:
+    without = [c for c in cells if grid_file(c) is None]
+    if not without:
         return
-    print(f"no grid for {', '.join(todo)}: the grid study runs first at {corner}", file=sys.stderr, flush=True)
-    docs = grids_mod.study(todo, [corner], workers, f"udagecheck characterize --corner {corner} {' '.join(todo)}")
+    print(f"no grid for {', '.join(without)}: the grid study runs first at {corner}", file=sys.stderr, flush=True)
+    docs = grids_mod.study(without, [corner], workers, f"udagecheck characterize --corner {corner} {' '.join(without)}")
     for c, doc in docs.items():
         out = BUILD / "grids" / f"{c.removeprefix('sky130_fd_sc_hd__')}.json"
         out.parent.mkdir(parents=True, exist_ok=True)

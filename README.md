@@ -25,7 +25,7 @@ widening the point fails naming the node, the vector, the input transition and t
 
 The time step follows the output edge, not the input ramp. Every transient runs trapezoidal
 integration at reltol 1e-6 with a charge tolerance of 1e-18 C (ngspice's default of 1e-14 C is
-more than a femtofarad node holds), and tmax is a hundredth of the window, which grows with the
+more than a femtofarad node holds), and tmax is a 200th of the window, which grows with the
 load. The time-step study (`make timestep`, reported in [reports/bench.md](reports/bench.md)) chose
 these settings as the candidate with the fewest time points that keeps every edge of the whole
 grids of four cells within 0.1 % (delay) and 0.3 % (transition) of a converged reference run.
