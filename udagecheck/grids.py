@@ -268,10 +268,10 @@ def refine(groups: dict, corners: list[str], run, stats: dict) -> None:
 def study(cells: list[str], corners: list[str], workers: int | None = None, command: str = "make grids") -> dict:
     """Run the study for cells over corners; returns {cell: grids document}."""
     workers = workers or len(os.sched_getaffinity(0))
+    run = flow.run_identity(command)          # the commit that runs, not the one at the end
     groups = kit_groups(cells)
     stats = {c: {"probes": set(), "transients": 0, "loads": 0} for c in cells}
     refine(groups, corners, lambda corner: simulate(corner, cells, groups, workers, stats), stats)
-    run = flow.run_identity(command)
     return {c: document(groups[c], corners, {**stats[c], "probes": len(stats[c]["probes"])}, run) for c in cells}
 
 

@@ -186,8 +186,9 @@ def main(argv: list[str] | None = None) -> int:
     a = ap.parse_args(argv)
     work = Path(a.out).parent
     work.mkdir(parents=True, exist_ok=True)
+    run = flow.run_identity("make timestep")          # the commit that runs, not the one at the end
     result = study(NETLISTS, a.jobs or len(os.sched_getaffinity(0)), work)
-    result["run"] = flow.run_identity("make timestep")
+    result["run"] = run
     Path(a.out).write_text(json.dumps(result, indent=1) + "\n")
     for s in result["candidates"]:
         print(f"{s['name']:12} {s['step']['options']:40} failed {s['failed']} delay {s['delay']['error']:+.4%} "
