@@ -142,3 +142,14 @@ def test_choose_gives_none_when_none_passes():
     assert timestep.choose([summary("a", 500, False), summary("b", 1000, False)]) is None
     assert timestep.choose([]) is None
     print("none passing: None")
+
+
+def test_a_candidate_that_fails_an_edge_fails_and_a_failed_reference_stops():
+    failed = candidate().assign(failed="")
+    failed.loc[1, ["delay", "slew", "failed"]] = [float("nan"), float("nan"), "timestep too small"]
+    s = judge(failed)
+    print(f"one failed edge: {s['failed']} failed, first {s['first_failure']}, {'passes' if s['passes'] else 'fails'}")
+    assert (s["failed"], s["passes"]) == (1, False) and s["first_failure"]["failed"] == "timestep too small"
+    assert judge(candidate().assign(failed=""))["passes"]
+    with pytest.raises(ValueError, match="reference failed"):
+        timestep.errors(candidate(), failed)
