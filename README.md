@@ -27,8 +27,9 @@ The time step follows the output edge, not the input ramp. Every transient runs 
 integration at reltol 1e-6 with a charge tolerance of 1e-18 C (ngspice's default of 1e-14 C is
 more than a femtofarad node holds), and tmax is a 200th of the window, which grows with the
 load. The time-step study (`make timestep`, reported in [reports/bench.md](reports/bench.md)) chose
-these settings as the candidate with the fewest time points that keeps every edge of the whole
-grids of four cells within 0.1 % (delay) and 0.3 % (transition) of a converged reference run.
+these settings as the candidate with the fewest time points that runs every edge of the whole
+grids of four cells, and of fa_1's aged netlist, within 0.1 % (delay) and 0.3 % (transition) of a
+converged reference run. A candidate that stops on an edge (ngspice's "timestep too small") fails.
 
 Every table is built on a frozen grid, grids/CELL.json, which holds the kit's index_1 and
 index_2 and the points that the grid study added. The study simulates each timing group at the
@@ -48,7 +49,8 @@ and the kit's points are kept. `make` and CI read the frozen grids and never run
 `make` prints a progress line for every finished job part (also in build/run.log), so it can be
 started in the background. [reports/bench.md](reports/bench.md) gives the characterisation's
 transients, model loads, widenings and seconds on an empty and on a full cache, on all cores and
-on 2, beside a baseline of one `ngspice -b` process per table entry. `make test` builds what it
+on 2, beside a baseline of one `ngspice -b` process per table entry, and the figures of the
+time-step study and the grid study's counts against its own budget. `make test` builds what it
 needs first.
 
 Needed on the machine: Python 3.11 or newer, GNU make, ngspice 45 with its shared library
@@ -65,7 +67,7 @@ project's sign-off tool (`signoff run signoff/udagecheck.toml`). Only a last lin
     make sta-limits      # OpenSTA: a load and a slew past max_capacitance / max_transition are reported
     make shift-report    # reports/shift.md and its plots: the shift model's proofs and period table
     make grids           # the grid study: rewrites the frozen fixtures grids/CELL.json (never run by CI)
-    make timestep        # the time-step study, every edge of four cells' grids (reported by make bench)
+    make timestep        # the time-step study on five netlists' whole grids (reported by make bench)
     make aged            # aged netlists and Liberty of the aged cells at tt_100C_1v80_aged
     make stress-report   # reports/stress.md: stress and shift per pMOS, derate under both stress conditions
     make check-golden    # two golden arcs against closed-form shifts and decks of the test's own
