@@ -154,7 +154,7 @@ def worst(error):
 def candidate(name, options, window_steps, pincap, passes):
     return {"name": name, "step": {"options": options, "window_steps": window_steps, "ramp_steps": None},
             "edges": 1200, "failed": 0, "first_failure": None, "delay": worst(0.0004), "transition": worst(-0.0012), "pincap": pincap,
-            "points": 90000, "points_ratio": 0.5, "cpu_ratio": 0.6, "passes": passes}
+            "points": 90000, "points_ratio": 0.5, "cpu_ratio": 0.6, "passes": passes, "margin": passes}
 
 
 def study(chosen, product):

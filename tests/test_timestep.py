@@ -127,7 +127,7 @@ def test_an_edge_without_a_value_never_passes(frame, column):
 
 
 def summary(name, points, passes):
-    return {"name": name, "points": points, "passes": passes}
+    return {"name": name, "points": points, "passes": passes, "margin": passes}
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
@@ -153,3 +153,13 @@ def test_a_candidate_that_fails_an_edge_fails_and_a_failed_reference_stops():
     assert judge(candidate().assign(failed=""))["passes"]
     with pytest.raises(ValueError, match="reference failed"):
         timestep.errors(candidate(), failed)
+
+
+@pytest.mark.parametrize("share, margin", [(0.49, True), (0.51, False)])
+def test_the_choice_needs_half_of_each_bar(share, margin):
+    # a delay error just under and just past half of 0.1 %: within the bar both times
+    s = judge(candidate({0: {"delay": 100e-12 * (1 + share * timestep.DELAY_BAR)}}))
+    print(f"delay error {s['delay']['error']:+.4%}: passes {s['passes']}, margin {s['margin']}")
+    assert s["passes"] and s["margin"] is margin
+    fewer = dict(s, name="fewer", points=1)
+    assert timestep.choose([fewer, {"name": "more", "points": 2, "margin": True}]) == ("fewer" if margin else "more")

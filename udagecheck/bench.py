@@ -174,18 +174,24 @@ def timestep_section(study: dict) -> tuple[list[str], list[str]]:
              f"at the entries whose i + j is a multiple of {chk['every']}: delay {where(ref['delay'])}, "
              f"transition {where(ref['transition'])}.", "",
              "| candidate | options | tmax | failed edges | worst delay error | worst transition error "
-             "| worst pin capacitance error | time points | points ratio | `tran` CPU ratio | passes |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| worst pin capacitance error | time points | points ratio | `tran` CPU ratio | within the bars "
+             f"| within {timestep.MARGIN:.0%} of them |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in study["candidates"]:
         st = c["step"]
         tmax = f"window/{st['window_steps']}" + (f", ramp/{st['ramp_steps']}" if st["ramp_steps"] else "")
         failed = f"{c['failed']}" + (f" ({c['first_failure']['failed']})" if c["failed"] else "")
         lines.append(f"| {c['name']} | {st['options']} | {tmax} | {failed} | {where(c['delay'])} | {where(c['transition'])} "
                      f"| {where(c['pincap'])} | {c['points']} | {c['points_ratio']:.2f} | {c['cpu_ratio']:.2f} "
-                     f"| {'yes' if c['passes'] else 'no'} |")
-    lines += ["", f"The passing candidate with the fewest time points is {study['chosen']}; the engine's step "
-              f"is {study['product']}. The ratios are over ramp-bound, the step used until this study. "
-              "CPU seconds are measured around each `tran` in its worker and are reported only."]
+                     f"| {'yes' if c['passes'] else 'no'} | {'yes' if c['margin'] else 'no'} |")
+    fixed = ", ".join(f"{short(c)} {arc} at {slew:g} ns and {load * 1e3:g} fF ({corner})"
+                      for corner, c, arc, slew, load in timestep.FIXED_EDGES)
+    lines += ["", f"Every candidate also runs the edges that stopped one before: {fixed}. A candidate that stops "
+              f"on an edge fails. The engine's step must hold {timestep.MARGIN:.0%} of each bar, because the study's "
+              f"netlists are a few of those the engine runs. The candidate with the fewest time points of those is "
+              f"{study['chosen']}; the engine's step is {study['product']}. The ratios are over ramp-bound, the step "
+              "used until this study. CPU seconds are measured around each `tran` in its worker and are reported "
+              "only; they were taken with other runs on the machine."]
     if study["chosen"] is None:
         failures = ["time step: no candidate keeps every edge within the bars"]
     elif study["chosen"] != study["product"]:

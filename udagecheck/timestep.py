@@ -27,6 +27,12 @@ DELAY_BAR = 0.001             # 0.1 % of the reference delay ...
 TRANSITION_BAR = 0.003        # ... and 0.3 % of the reference transition
 FLOOR_NS = 0.020              # relative to at least 20 ps: near-zero delays are judged in ps
 PINCAP_BAR = 0.003            # and 0.3 % of the reference pin capacitance
+# The engine's step must hold half of each bar on the study's netlists, because they are five of
+# the netlists the engine runs: a candidate at 95 % of a bar here can pass it on another cell.
+MARGIN = 0.5
+# Edges that stopped a candidate on "timestep too small" in a run of the engine (the grid study
+# of 2026-12-20 at tmax = window/100): every candidate runs them as well.
+FIXED_EDGES = [("tt_100C_1v80_aged", "sky130_fd_sc_hd__fa_1", "A->COUT:positive_unate:B0CIN1", 0.01, 0.007184033)]
 
 CANDIDATES = {
     "ramp-bound": Step("gear", 1e-4, 1e-14, 400, 20),
@@ -85,10 +91,28 @@ def edges_of_part(args: tuple) -> list[dict]:
     return rows
 
 
-def run_step(step: Step, netlists: list[tuple], cache: Path, workers: int, every: int = 1) -> pd.DataFrame:
-    """Every edge of the grids of (corner, cell) netlists under one Step, on a pool; one row an edge."""
-    k = flow.kit(flow.FRESH, [c for _corner, c in netlists])
+def fixed_parts(step: Step, cache: Path, k: dict) -> list[tuple]:
+    """Jobs of FIXED_EDGES: each a one-entry part of its arc, with the window of its grid's last load."""
     jobs = []
+    for corner, c, arc_name, slew, load in FIXED_EDGES:
+        setup = replace(flow.setup(corner, k, cache), step=step)
+        nl = flow.netlist(corner, c)
+        for p in ch.cell_parts(c, k["cells"][c], str(nl.resolve()), flow.CORNERS[corner][4], flow.grids(c)):
+            for arc, _i1, i2 in p.arcs:
+                if arc.name == arc_name:
+                    jobs.append((setup, ch.Part(p.cell, p.variant, p.netlist, p.ports, p.inputs, p.outputs,
+                                                [(arc, [slew], [load])], cmax={arc.name: i2[-1]}), 1))
+    if len(jobs) != len(FIXED_EDGES):
+        raise ValueError("an edge of FIXED_EDGES names no arc of its cell")
+    return jobs
+
+
+def run_step(step: Step, netlists: list[tuple], cache: Path, workers: int, every: int = 1,
+             fixed: bool = True) -> pd.DataFrame:
+    """Every edge of the grids of (corner, cell) netlists under one Step, and FIXED_EDGES, on a
+    pool; one row an edge."""
+    k = flow.kit(flow.FRESH, [c for _corner, c in netlists] + [c for _corner, c, *_rest in FIXED_EDGES])
+    jobs = fixed_parts(step, cache, k) if fixed else []
     for corner, c in netlists:
         setup = replace(flow.setup(corner, k, cache), step=step)
         nl = flow.netlist(corner, c)
@@ -144,14 +168,50 @@ def summary(name: str, step: Step, e: pd.DataFrame, cost: pd.DataFrame) -> dict:
                                                        for k, v in failed.iloc[0][KEY + ["failed"]].items()},
             "delay": d, "transition": t, "pincap": q,
             "points": int(cost["points"].sum()), "cpu": float(cost["cpu"].sum()),
-            "passes": bool(failed.empty and d and t and abs(d["error"]) <= DELAY_BAR and abs(t["error"]) <= TRANSITION_BAR
-                           and (q is None or abs(q["error"]) <= PINCAP_BAR))}
+            **judged(failed.empty, d, t, q)}
+
+
+def judged(ran: bool, d: dict | None, t: dict | None, q: dict | None) -> dict:
+    """passes: every edge ran and holds the bars; margin: and holds MARGIN of each bar."""
+    def within(share):
+        return bool(ran and d and t and abs(d["error"]) <= share * DELAY_BAR
+                    and abs(t["error"]) <= share * TRANSITION_BAR and (q is None or abs(q["error"]) <= share * PINCAP_BAR))
+    return {"passes": within(1.0), "margin": within(MARGIN)}
 
 
 def choose(summaries: list[dict]) -> str | None:
-    """The passing candidate with the fewest time points; None when none passes."""
-    passing = [s for s in summaries if s["passes"]]
+    """The candidate with the fewest time points of those that hold MARGIN of each bar; None when
+    none does."""
+    passing = [s for s in summaries if s["margin"]]
     return min(passing, key=lambda s: (s["points"], s["name"]))["name"] if passing else None
+
+
+def rejudge(study_json: dict, workers: int, work: Path) -> dict:
+    """An earlier study's candidates judged again with FIXED_EDGES run under each of them and the
+    reference, and the choice made anew; the figures of the earlier run stand beside them."""
+    cache = work / "cache"
+    reference = run_step(REFERENCE, [], cache, workers)
+    out = dict(study_json, candidates=[])
+    for c in study_json["candidates"]:
+        step = CANDIDATES[c["name"]]
+        shutil.rmtree(work / "candidate", ignore_errors=True)
+        frame = run_step(step, [], work / "candidate", workers)
+        extra = summary(c["name"], step, errors(frame, reference), frame)
+        worst = lambda kind: max((w for w in (c[kind], extra[kind]) if w), key=lambda w: abs(w["error"]), default=None)
+        merged = dict(c, fixed_edges=extra["edges"], failed=c["failed"] + extra["failed"],
+                      first_failure=c["first_failure"] or extra["first_failure"],
+                      delay=worst("delay"), transition=worst("transition"), pincap=worst("pincap"))
+        merged.update(judged(merged["failed"] == 0, merged["delay"], merged["transition"], merged["pincap"]))
+        out["candidates"].append(merged)
+    out["chosen"] = choose(out["candidates"])
+    out["rule"] = rule()
+    return out
+
+
+def rule() -> str:
+    return (f"bars: delay {DELAY_BAR:.1%} (of at least {FLOOR_NS * 1e3:g} ps), transition {TRANSITION_BAR:.1%}, "
+            f"pin capacitance {PINCAP_BAR:.1%}; chosen: the fewest time points of the candidates that run every "
+            f"edge and hold {MARGIN:.0%} of each bar")
 
 
 def study(netlists: list[tuple], workers: int, work: Path) -> dict:
@@ -176,6 +236,7 @@ def study(netlists: list[tuple], workers: int, work: Path) -> dict:
         s["points_ratio"] = s["points"] / base["points"]
     out["chosen"] = choose(out["candidates"])
     out["product"] = next((n for n, s in CANDIDATES.items() if s == STEP), None)
+    out["rule"] = rule()
     return out
 
 
@@ -183,18 +244,27 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m udagecheck.timestep")
     ap.add_argument("--out", default=str(flow.BUILD / "timestep" / "study.json"))
     ap.add_argument("--jobs", type=int, default=None)
+    ap.add_argument("--rejudge", default=None, help="judge an earlier study's JSON again (FIXED_EDGES, rule)")
     a = ap.parse_args(argv)
     work = Path(a.out).parent
     work.mkdir(parents=True, exist_ok=True)
-    run = flow.run_identity("make timestep")          # the commit that runs, not the one at the end
-    result = study(NETLISTS, a.jobs or len(os.sched_getaffinity(0)), work)
-    result["run"] = run
+    workers = a.jobs or len(os.sched_getaffinity(0))
+    if a.rejudge:
+        earlier = json.loads(Path(a.rejudge).read_text())
+        run = flow.run_identity(f"python -m udagecheck.timestep --rejudge {a.rejudge}")
+        result = rejudge(earlier, workers, work)
+        result["run"] = f"{earlier['run']}; fixed edges and choice: {run}"
+    else:
+        run = flow.run_identity("make timestep")          # the commit that runs, not the one at the end
+        result = study(NETLISTS, workers, work)
+        result["run"] = run
+    result["product"] = next((n for n, s in CANDIDATES.items() if s == STEP), None)
     Path(a.out).write_text(json.dumps(result, indent=1) + "\n")
     for s in result["candidates"]:
         print(f"{s['name']:12} {s['step']['options']:40} failed {s['failed']} delay {s['delay']['error']:+.4%} "
               f"transition {s['transition']['error']:+.4%} pincap {s['pincap']['error']:+.4%} "
               f"points {s['points']} ({s['points_ratio']:.2f}) cpu {s['cpu']:.0f} s ({s['cpu_ratio']:.2f}) "
-              f"{'passes' if s['passes'] else 'fails'}", file=sys.stderr)
+              f"{'passes' if s['passes'] else 'fails'}{', within the margin' if s['margin'] else ''}", file=sys.stderr)
     print(f"chosen: {result['chosen']}; the product's Step: {result['product']}", file=sys.stderr)
     return 0 if result["chosen"] is not None and result["chosen"] == result["product"] else 1
 
