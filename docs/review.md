@@ -39,7 +39,7 @@ it does.
 | # | finding | test or run that covers it | part that guards it | status |
 |---|---|---|---|---|
 | T1 | Path gates compared a slowest-side-state table with one arbitrary vector (a22oi_2 A1→Y rise spans 115 to 160 ps over its side states). | planned: a path through a22oi_2 whose sensitising vectors differ by more than 10 %, judged against the slowest | sta/ paths (not built) | open |
-| T2 | Thirds that pass do not make midpoints pass unless they hold a tighter bar: bilinear error goes as t(1 − t), 2/9 at a third against 1/4 at the centre. | tests/test_grids.py: test_a_probe_just_inside_and_just_past_the_percent_bar and _ps_bar (4.44 % and 1.78 ps, 8/9 of 5 % and 2 ps), test_a_third_just_under_the_bar_adds_nothing_and_one_just_past_adds_the_midpoint (both new halves probed in the next round), test_with_three_misses_the_two_largest_win_in_any_order, test_bilinear_off_the_grid_in_both_axes_and_in_the_last_interval. Run: `make grids` over both corners of the eight cells (named in each grids/CELL.json: 88,334 transients, points added to 15 of 28 timing groups), then signoff's arcs check on the tables rebuilt on those grids: 306 of 306 items at both corners, between points within −2.76 % (.ci/run on a clean clone of commit 83f889b, 2026-12-20). Left: clkinv_8 A→Y keeps 18 probes past the study's bar at 1.5 ns in its last load interval (worst 1.16 × the bar), because both axes reached the cap of two points | udagecheck/grids.py | closed |
+| T2 | Thirds that pass do not make midpoints pass unless they hold a tighter bar: bilinear error goes as t(1 − t), 2/9 at a third against 1/4 at the centre. | tests/test_grids.py: test_a_probe_just_inside_and_just_past_the_percent_bar and _ps_bar (4.44 % and 1.78 ps, 8/9 of 5 % and 2 ps), test_a_third_just_under_the_bar_adds_nothing_and_one_just_past_adds_the_midpoint (both new halves probed in the next round), test_with_three_misses_the_two_largest_win_in_any_order, test_bilinear_off_the_grid_in_both_axes_and_in_the_last_interval. Run: `make grids` over both corners of the eight cells (named in each grids/CELL.json: 88,334 transients, points added to 13 of 28 timing groups), then signoff's arcs check on the tables rebuilt on those grids: 306 of 306 items at both corners, between points within −2.76 % (.ci/run on a clean clone of commit 83f889b, 2026-12-20). Left: clkinv_8 A→Y keeps 18 probes past the study's bar at 1.5 ns in its last load interval (worst 1.16 × the bar), because both axes reached the cap of two points | udagecheck/grids.py | closed |
 | T3 | An aged cell left out of the library stopped the path gates. | planned: a run with one cell removed from the aged library | sta/ paths (not built) | open |
 | T4 | The MSM sweep crashed where eq. (2.6) has no real root. | planned: a made-up parabola past its vertex gives the listed miss "no real root" | udagecheck/msm.py (not built) | open |
 | T5 | The budget's arithmetic did not hold (11,000 transients at 0.3 s on 2 cores is 27.5 min, not 17). | reports/bench.md: transients, loads and seconds of the fresh corner on the new grids and step, on all cores and on 2; the time-step study with its `tran` CPU ratio; the grid study's probes and transients against a budget of its own. Run: .ci/run on a clean clone on 8 cores and restricted to 2 (taskset), each in the closing note of the issue that built the step and the grids | udagecheck/bench.py, udagecheck/timestep.py | closed |
