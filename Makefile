@@ -96,7 +96,7 @@ check-golden: $(VENV)/.installed build/netlists/$(CORNER)/sky130_fd_sc_hd__clkin
 	$(PY) -m pytest -q tests/golden
 
 # The grid study: the thirds of every interval against bilinear interpolation, on the fresh and the
-# aged netlists of every cell, at most two added points per axis per timing group. Its result,
+# aged netlists of every cell, refined while a probe misses within its limits by count. Its result,
 # grids/CELL.json, is a frozen fixture: `make` and CI read it and never run this target.
 ALL_AGED_NETLISTS := $(addprefix build/netlists/$(AGED)/,$(addsuffix .spice,$(FULL)))
 grids: $(VENV)/.installed $(NETLISTS) $(ALL_AGED_NETLISTS)

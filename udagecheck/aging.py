@@ -1,4 +1,4 @@
-"""The aged netlist (architecture section 5): each pfet's gate behind a DC source of its shift.
+"""The aged netlist: each pfet's gate behind a DC source of its shift
 
 Each pfet `Xn d g s b model …` of the extracted subckt becomes `Xn d g__nbti_Xn s b model …` with
 `Vnbti_Xn g__nbti_Xn g DC <dVth>`: the device's gate sits dVth above its net, which weakens the
@@ -116,17 +116,15 @@ def read_shifts(text: str) -> dict[str, float]:
     return out
 
 
-def device_shifts(cell: str, profile, condition: str | None = None,
-                  corner: str = "tt_100C_1v80") -> list[DeviceShift]:
-    """dVth of every pfet device of a cell at mission age: each logical pMOS's duty under the
-    condition (default: the profile's stress_condition) through the shift model; its fingers share it."""
+def device_shifts(stresses: list, profile, condition: str | None = None) -> list[DeviceShift]:
+    """dVth of every pfet device at mission age, from each logical pMOS's stress (stress.pmos_stress)
+    and its duty under the condition (default: the profile's stress_condition); fingers share it."""
     from . import shift as shift_mod
-    from . import stress
     cond = condition or profile.stress_condition
     law = shift_mod.from_profile(profile)
     by_duty: dict[float, object] = {}
     out = []
-    for t in stress.cell_stress(cell, profile, corner):
+    for t in stresses:
         a = t.duty(cond)
         if a not in by_duty:
             by_duty[a] = shift_mod.mission(law, a, profile.period, profile.age)
@@ -135,17 +133,10 @@ def device_shifts(cell: str, profile, condition: str | None = None,
     return out
 
 
-def write(cell: str, profile_path: str, fresh: Path, out: Path, condition: str | None = None,
-          corner: str = "tt_100C_1v80") -> list[DeviceShift]:
-    """The aged netlist of `cell` at `out`, from its fresh netlist `fresh` (the stress evaluation
-    reads the fresh corner's netlist, build/netlists/CORNER/CELL.spice). Returns the shifts."""
-    from . import profile as profile_mod
-    prof = profile_mod.load(profile_path)
-    records = device_shifts(cell, prof, condition, corner)
-    cond = condition or prof.stress_condition
+def write(cell: str, fresh: Path, out: Path, profile, records: list[DeviceShift], condition: str) -> None:
+    """The aged netlist of `cell` at `out`, from its fresh netlist `fresh` and the shifts."""
     text = age_text(Path(fresh).read_text(), cell, {r.device: r.peak for r in records},
-                    header_lines(cell, str(fresh), prof, records, cond), str(fresh))
+                    header_lines(cell, str(fresh), profile, records, condition), str(fresh))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
-    return records

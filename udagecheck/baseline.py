@@ -28,7 +28,7 @@ import time
 from pathlib import Path
 
 from . import characterize as ch
-from . import flow
+from . import gridfile, project
 from . import ngspice
 from .procedures import edge as edge_mod
 from .procedures import timing as timing_mod
@@ -258,13 +258,13 @@ def main(argv: list[str] | None = None) -> int:
     work = Path(a.work)
     shutil.rmtree(work, ignore_errors=True)
     (work / "decks").mkdir(parents=True)
-    k = flow.kit(a.corner, [a.cell])
-    nl = flow.netlist(a.corner, a.cell)
+    k = project.kit(a.corner, [a.cell])
+    nl = project.netlist(a.corner, a.cell)
     if not nl.is_file():
         raise SystemExit(f"{nl} is missing: make netlists first")
-    setup = dataclasses.replace(flow.setup(a.corner, k, work / "engine-cache"), build=str(work))
-    first = ch.cell_parts(a.cell, k["cells"][a.cell], str(nl.resolve()), flow.CORNERS[a.corner][4],
-                          flow.grids(a.cell))[0]
+    setup = dataclasses.replace(ch.setup(a.corner, k, work / "engine-cache"), build=str(work))
+    first = ch.cell_parts(a.cell, k["cells"][a.cell], str(nl.resolve()), project.CORNERS[a.corner][4],
+                          gridfile.load(a.cell))[0]
     part, chosen = entry_part(first)
     ours = run_engine(setup, part, work / "engine.log")
     theirs = run_baseline(setup, part, work / "decks", binary)

@@ -18,7 +18,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import characterize, flow
+from . import characterize, gridfile, project
 
 MAX_LOADS = 40
 EDGES_PER_ENTRY = 2           # related pin rising, then falling: one transient each
@@ -39,14 +39,14 @@ def budget_of(parts: list) -> dict:
 
 def run_parts_of(corner: str, cells: list[str]) -> list:
     """The parts a characterisation of these cells runs, on the grids it uses."""
-    k = flow.kit(corner, cells)
+    k = project.kit(corner, cells)
     parts = []
     for c in cells:
-        nl = flow.netlist(corner, c)
+        nl = project.netlist(corner, c)
         if not nl.is_file():
             raise SystemExit(f"{nl} is missing: the budget needs the netlist (make netlists)")
-        parts += characterize.cell_parts(c, k["cells"][c], str(nl.resolve()), flow.CORNERS[corner][4],
-                                         flow.grids(c))
+        parts += characterize.cell_parts(c, k["cells"][c], str(nl.resolve()), project.CORNERS[corner][4],
+                                         gridfile.load(c))
     return parts
 
 
@@ -95,7 +95,7 @@ def baseline_failures(r: dict) -> list[str]:
 
 
 def grid_source(cells: list[str]) -> str:
-    study = [c for c in cells if flow.grids(c)]
+    study = [c for c in cells if gridfile.load(c)]
     if not study:
         return "the kit's"
     return (f"the frozen study grids grids/CELL.json of {len(study)} of {len(cells)} cells"
@@ -204,7 +204,7 @@ def timestep_section(study: dict) -> tuple[list[str], list[str]]:
 def grid_section(folder: Path, cells: list[str]) -> tuple[list[str], list[str]]:
     """reports/bench.md's grid-study part: its counts per cell from grids/CELL.json, and its budget."""
     from . import grids
-    k = flow.kit(flow.FRESH, cells)
+    k = project.kit(project.FRESH, cells)
     lines = ["", "## Grid study", "",
              "`make grids` runs outside CI. Its budget per timing group and corner: the probes of the "
              "final grid and of the kit's grid, each entry of the final grid, two edges each for every "
@@ -250,7 +250,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
     cells = list(dict.fromkeys(a.cells))
-    work = flow.BUILD / "bench"
+    work = project.BUILD / "bench"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     b = budget_of(run_parts_of(a.corner, cells))
@@ -267,7 +267,7 @@ def main(argv: list[str] | None = None) -> int:
     step_lines, step_failures = timestep_section(json.loads(Path(a.timestep).read_text()))
     grid_lines, grid_failures = grid_section(Path(a.grids), cells)
     failures += step_failures + grid_failures
-    lines = report(a.corner, cells, b, rows, base, failures, flow.run_identity("make bench"))
+    lines = report(a.corner, cells, b, rows, base, failures, project.run_identity("make bench"))
     lines += step_lines + grid_lines
     Path(a.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import arcs as arcs_mod
 from . import cache as cache_mod
-from . import ngspice
+from . import ngspice, project
 from .procedures import edge as edge_mod
 from .procedures import pincap as pincap_mod
 from .procedures import timing as timing_mod
@@ -77,6 +77,13 @@ def cell_deck(setup: Setup, part: Part) -> str:
         cell=part.cell, variant=part.variant, corner=setup.corner, models=setup.models,
         process=setup.process, netlist=part.netlist, temp=setup.temp, options=setup.step.options(),
         vdd=setup.vdd, input_sources=sources, ports=" ".join(part.ports), load_capacitors=loads)
+
+
+def setup(corner: str, k: dict, cache: Path | None = None) -> Setup:
+    """The run's shared settings at a corner, with the kit structure `k` (project.kit)."""
+    _kc, process, vdd, temp, _variant = project.CORNERS[corner]
+    return Setup(corner, process, vdd, temp, str(project.models()), k["header"], build=str(project.BUILD),
+                 cache=str(cache or project.BUILD / "cache"))
 
 
 # --- running a part ---------------------------------------------------------------------------

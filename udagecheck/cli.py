@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import flow
+from . import flow, gridfile, project
 from .liberty.kit import KitLibertyError
 
 
@@ -16,7 +16,7 @@ def main(argv: list[str] | None = None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     c = sub.add_parser("characterize", help="ngspice tables of CELLS at CORNER, then their Liberty; "
                        "any combinational cell of the kit (a missing netlist is extracted)")
-    c.add_argument("--corner", required=True, choices=sorted(flow.CORNERS))
+    c.add_argument("--corner", required=True, choices=sorted(project.CORNERS))
     c.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
     c.add_argument("--cache", default=None, help="cache folder (default build/cache)")
     c.add_argument("--stats", default=None, help="write the run's counts and seconds as JSON here")
@@ -25,9 +25,9 @@ def main(argv: list[str] | None = None) -> int:
                    "for a cell without a frozen grid")
     c.add_argument("cells", nargs="+")
     m = sub.add_parser("merge", help="merge build/liberty/CORNER/*.lib into build/lib/CORNER.lib")
-    m.add_argument("--corner", required=True, choices=sorted(flow.CORNERS))
+    m.add_argument("--corner", required=True, choices=sorted(project.CORNERS))
     r = sub.add_parser("fresh-report", help="our fresh tables against the kit's (reports/fresh.md)")
-    r.add_argument("--corner", required=True, choices=sorted(flow.CORNERS))
+    r.add_argument("--corner", required=True, choices=sorted(project.CORNERS))
     r.add_argument("--out", required=True)
     r.add_argument("--signoff-report", default="build/signoff/udagecheck/report.json")
     r.add_argument("--figures", default=None, help="folder of the histograms (default: --out's folder)")
@@ -36,13 +36,13 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("profile")
     s.add_argument("--alpha", type=float, required=True, help="stress duty: share of each period under stress")
     g = sub.add_parser("age", help="aged netlists of CELLS at an aged CORNER under a mission PROFILE")
-    g.add_argument("--corner", required=True, choices=sorted(c for c, v in flow.CORNERS.items() if v[4] != "fresh"))
+    g.add_argument("--corner", required=True, choices=sorted(c for c, v in project.CORNERS.items() if v[4] != "fresh"))
     g.add_argument("--profile", required=True)
     g.add_argument("--condition", default=None, choices=["gate_low", "gate_low_channel_high"],
                    help="stress condition (default: the profile's stress_condition)")
     g.add_argument("cells", nargs="+")
     d = sub.add_parser("derate", help="per-arc derate of CELLS, aged over fresh (reports/derate.csv)")
-    d.add_argument("--aged", default="tt_100C_1v80_aged", choices=sorted(flow.CORNERS))
+    d.add_argument("--aged", default="tt_100C_1v80_aged", choices=sorted(project.CORNERS))
     d.add_argument("--out", required=True)
     d.add_argument("--small", required=True, help="the entries under 20 ps, aged - fresh in ps")
     d.add_argument("cells", nargs="+")
@@ -60,19 +60,28 @@ def main(argv: list[str] | None = None) -> int:
         t0 = time.time()
         cells = list(dict.fromkeys(a.cells))
         try:
-            stats = flow.characterise(a.corner, cells, a.jobs, Path(a.cache) if a.cache else None, a.kit_grid)
-        except KitLibertyError as e:
+            stats = flow.characterise(a.corner, cells, a.jobs, Path(a.cache) if a.cache else None, a.kit_grid,
+                                      not a.no_liberty)
+        except (KitLibertyError, gridfile.GridFileError) as e:
             print(f"udagecheck characterize: {e}", file=sys.stderr)
             return 1
+        left_out = stats.pop("left_out")
         stats["seconds"] = time.time() - t0
         if a.stats:
             Path(a.stats).write_text(json.dumps(stats))
         if not a.no_liberty:
-            for p in flow.write_liberty(a.corner, cells, command):
+            for p in flow.write_liberty(a.corner, cells, command, left_out):
                 print(f"wrote {p}", file=sys.stderr)
-        print(f"characterised {len(cells)} cells at {a.corner}: {stats['transients']} transients, "
+        print(f"characterised {len(cells) - len(left_out)} cells at {a.corner}: {stats['transients']} transients, "
               f"{stats['widenings']} widenings, {stats['loads']} model loads, {stats['hits']} cache hits, "
               f"{time.time() - t0:.1f} s", file=sys.stderr)
+        # a cell of the library left out stands on signoff/pending; one named by the user fails the command
+        by_name = {c: m for c, m in left_out.items() if c not in project.CELLS}
+        for c, miss in by_name.items():
+            print(f"udagecheck characterize: {c} left out at {a.corner}, no Liberty written: "
+                  f"{gridfile.reason(c, miss)}", file=sys.stderr)
+        if by_name:
+            return 1
     elif a.cmd == "fresh-report":
         from . import report
         report.fresh_report(a.corner, a.cells, Path(a.out), command, Path(a.signoff_report),
@@ -85,17 +94,17 @@ def main(argv: list[str] | None = None) -> int:
 
 def derate(aged: str, cells: list[str], out: Path, small: Path, command: str) -> int:
     from . import derate as derate_mod
-    k = flow.kit(flow.FRESH, cells)
+    k = project.kit(project.FRESH, cells)
     derates, entries = [], []
     for c in cells:
-        d, s = derate_mod.cell_derates(c, k["cells"][c], derate_mod.load_measured(flow.BUILD, flow.FRESH, c),
-                                       derate_mod.load_measured(flow.BUILD, aged, c))
+        d, s = derate_mod.cell_derates(c, k["cells"][c], derate_mod.load_measured(project.BUILD, project.FRESH, c),
+                                       derate_mod.load_measured(project.BUILD, aged, c))
         derates += d
         entries += s
-    profile = flow.aged_profile(flow.netlist(aged, cells[0]))
+    profile = flow.aged_profile(project.netlist(aged, cells[0]))
     derate_mod.write(derates, entries, out, small,
-                     f"Generated by udagecheck/derate.py; {aged} over {flow.FRESH}, {profile}; "
-                     f"run {flow.run_identity(command)}.")
+                     f"Generated by udagecheck/derate.py; {aged} over {project.FRESH}, {profile}; "
+                     f"run {project.run_identity(command)}.")
     print(f"wrote {out} ({len(derates)} arcs) and {small} ({len(entries)} entries under the floor)", file=sys.stderr)
     return 0
 

@@ -1,18 +1,8 @@
 """The grid study
 
-Every timing group of a cell is simulated on its grid and at the thirds of every interval: 1/3 and
-2/3 of each index_1 interval on every index_2 line, the same across index_2, and the four points of
-each cell of the grid where both axes sit at a third. Each probe is the slowest side state, as a
-table entry is, and is compared with bilinear interpolation of the grid's entries, at every corner
-studied. A probe misses past 8/9 of the 5 % or 2 ps that a table must hold between its points:
-bilinear error goes as t(1 − t), 2/9 at a third against 1/4 at the centre, so a third within 8/9
-of the bar leaves the midpoint within it on a locally quadratic table.
-
-A missed probe proposes the midpoint of its interval on the axes its error is laid to (blame). Each
-round adds, per axis, the proposed midpoint that carries the largest miss, and probes both new
-halves in the next round; at most MAX_ADDED points per axis per timing group, the kit's points
-kept. The grids of the library's cells are frozen in grids/CELL.json with the run that made them;
-characterisation and CI read them and never refine.
+A probe misses past 8/9 of the 5 % or 2 ps that a table must hold between its points: bilinear
+error goes as t(1 − t), 2/9 at a third against 1/4 at the centre, so a third within 8/9 of the bar
+leaves the midpoint within it on a locally quadratic table.
 """
 from __future__ import annotations
 
@@ -29,9 +19,11 @@ from scipy.interpolate import RegularGridInterpolator
 
 from . import arcs as arcs_mod
 from . import characterize as ch
-from . import flow
+from . import gridfile, project
 
-MAX_ADDED = 2                 # added points per axis per timing group
+MAX_ADDED = 6                 # added points per axis per timing group
+MAX_ENTRIES = 2400            # table entries per cell and corner
+MAX_LIBRARY_ADDED = 600       # added table entries per corner over the library's cells
 SHARE = 8 / 9                 # of the table's bar, at a third
 REL_BAR = 0.05 * SHARE        # 4.44 % ...
 ABS_BAR_NS = 0.002 * SHARE    # ... or 1.78 ps
@@ -128,13 +120,13 @@ def blame(index_1: list[float], index_2: list[float], frame: pd.DataFrame) -> pd
     return frame
 
 
-def choose(missed: pd.DataFrame, room_1: int, room_2: int) -> tuple[int | None, int | None]:
+def choose(missed: pd.DataFrame) -> tuple[int | None, int | None]:
     """The interval on each axis whose midpoint is added this round: the one carrying the largest
-    miss laid to that axis, where the axis has room left."""
+    miss laid to that axis."""
     pick = []
-    for axis, room in ((1, room_1), (2, room_2)):
+    for axis in (1, 2):
         laid = missed[missed[f"axis_{axis}"]]
-        if room <= 0 or laid.empty:
+        if laid.empty:
             pick.append(None)
             continue
         worst = laid.groupby(f"interval_{axis}")["miss"].max()
@@ -151,6 +143,7 @@ class Group:
     index_2: list
     kit_1: list
     kit_2: list
+    arcs: int = 1                # side-state arcs, each characterised at every grid point
     done: bool = False
     rounds: int = 0
     judged: pd.DataFrame = field(default=None, repr=False)  # every probe at the current grid, worst first
@@ -165,6 +158,13 @@ class Group:
         grid, kit = (self.index_1, self.kit_1) if axis == 1 else (self.index_2, self.kit_2)
         return [x for x in grid if x not in kit]
 
+    def entries(self, n1: int | None = None, n2: int | None = None) -> int:
+        """Table entries a corner: side-state arcs × grid points (of an n1 × n2 grid if given)."""
+        return self.arcs * (n1 or len(self.index_1)) * (n2 or len(self.index_2))
+
+    def kit_entries(self) -> int:
+        return self.entries(len(self.kit_1), len(self.kit_2))
+
 
 def group_name(pin: str, timing: dict) -> str:
     return f"{pin}:{timing['related_pin']}:{timing['timing_sense']}"
@@ -174,18 +174,16 @@ def simulate(corner: str, cells: list[str], groups: dict, workers: int, stats: d
     """One round at one corner: every open group on its grid and at its probes; the run's
     transients and model loads are added to stats[cell].
     Returns {(cell, group name): (grid tables, probes with a column per table)}."""
-    k = flow.kit(corner, cells)
-    setup = flow.setup(corner, k)
-    variant = flow.CORNERS[corner][4]
+    k = project.kit(corner, cells)
+    setup = ch.setup(corner, k)
+    variant = project.CORNERS[corner][4]
     parts, wanted = [], {}
     for c in cells:
         open_groups = {g.name: g for g in groups[c] if not g.done}
         if not open_groups:
             continue
         doc = {"groups": {g.name: {"index_1": g.index_1, "index_2": g.index_2} for g in groups[c]}}
-        nl = flow.netlist(corner, c)
-        if not nl.is_file():
-            raise SystemExit(f"{nl} is missing: make the {corner} netlist first")
+        nl = netlist(corner, c)
         for p in ch.cell_parts(c, k["cells"][c], str(nl.resolve()), variant, doc):
             p.pincaps = []
             p.arcs = [(a, i1, i2) for a, i1, i2 in p.arcs if group_key(a) in open_groups]
@@ -220,25 +218,60 @@ def group_key(arc) -> str:
     return f"{arc.pin}:{arc.related_pin}:{arc.timing_sense}"
 
 
-def kit_groups(cells: list[str]) -> dict:
-    """{cell: [Group]} on the kit's grids."""
-    k = flow.kit(flow.FRESH, cells)
+def kit_groups(cells: list[str], k: dict) -> dict:
+    """{cell: [Group]} on the kit's grids, from the kit structure `k` (project.kit)."""
     groups = {}
     for c in cells:
+        arcs = pd.Series([group_key(a) for a in arcs_mod.cell_arcs(k["cells"][c])]).value_counts()
         groups[c] = []
         for pin in k["cells"][c]["pins"]:
             for timing in pin.get("timing", []):
                 i1, i2 = timing["tables"]["cell_rise"]["index_1"], timing["tables"]["cell_rise"]["index_2"]
-                groups[c].append(Group(c, group_name(pin["name"], timing), list(i1), list(i2), list(i1), list(i2)))
+                name = group_name(pin["name"], timing)
+                groups[c].append(Group(c, name, list(i1), list(i2), list(i1), list(i2), int(arcs.get(name, 0))))
     return groups
 
 
-def refine(groups: dict, corners: list[str], run, stats: dict) -> None:
+def cell_entries(groups: list[Group]) -> int:
+    return sum(g.entries() for g in groups)
+
+
+def cell_added(groups: list[Group]) -> int:
+    return sum(g.entries() - g.kit_entries() for g in groups)
+
+
+def limit_passed(groups: list[Group], grown: dict, library_added: int | None) -> str | None:
+    """The first limit that this round's points would pass for a cell, or None.
+
+    `grown`: group name → (n1, n2) after the round; `library_added`: the added entries of the
+    library's cells before the round, None for a cell outside the library."""
+    for g in groups:
+        if g.name in grown:
+            for axis, n, kit in ((1, grown[g.name][0], g.kit_1), (2, grown[g.name][1], g.kit_2)):
+                if n - len(kit) > MAX_ADDED:
+                    return f"{g.name} would add point {n - len(kit)} on index_{axis}, past {MAX_ADDED} per axis"
+    after = sum(g.entries(*grown.get(g.name, (None, None))) for g in groups)
+    if after > MAX_ENTRIES:
+        return f"{after} table entries a corner, past {MAX_ENTRIES} per cell"
+    if library_added is not None:
+        total = library_added + after - cell_entries(groups)
+        if total > MAX_LIBRARY_ADDED:
+            return f"{total} added entries a corner over the library's cells, past {MAX_LIBRARY_ADDED}"
+    return None
+
+
+def refine(groups: dict, corners: list[str], run, stats: dict, library: tuple = (),
+           library_added: int = 0) -> dict:
     """Rounds until no open group adds a point: `run(corner)` gives every open group's grid tables
-    and probes at that corner."""
+    and probes at that corner. A cell whose next points would pass a limit stops refining with the
+    probes it has; cells in `library` share MAX_LIBRARY_ADDED with `library_added`, the added
+    entries of library cells outside the study. Returns {cell: the limit that stopped it}."""
+    stopped = {}
+    library_added += sum(cell_added(groups[c]) for c in groups if c in library)
     while any(not g.done for gs in groups.values() for g in gs):
         by_corner = {corner: run(corner) for corner in corners}
         for c, gs in groups.items():
+            grown = {}
             for g in gs:
                 if g.done:
                     continue
@@ -252,10 +285,29 @@ def refine(groups: dict, corners: list[str], run, stats: dict) -> None:
                             .reset_index(drop=True))
                 g.probed = len(probes(g.index_1, g.index_2))
                 g.rounds += 1
-                i, j = choose(g.last, MAX_ADDED - len(g.added(1)), MAX_ADDED - len(g.added(2)))
+                i, j = choose(g.last)
                 if i is None and j is None:
                     g.done = True
                     continue
+                grown[g.name] = (i, j)
+            if not grown:
+                continue
+
+            # the cell's next points against the limits: all of them, or the cell stops
+            sizes = {g.name: (len(g.index_1) + (grown[g.name][0] is not None),
+                              len(g.index_2) + (grown[g.name][1] is not None)) for g in gs if g.name in grown}
+            before = cell_entries(gs)
+            why = limit_passed(gs, sizes, library_added if c in library else None)
+            if why:
+                stopped[c] = why
+                for g in gs:
+                    g.done = True
+                print(f"{c}: stops refining, {why}", file=sys.stderr, flush=True)
+                continue
+            for g in gs:
+                if g.name not in grown:
+                    continue
+                i, j = grown[g.name]
                 if i is not None:
                     g.index_1 = sorted(g.index_1 + [midpoints(g.index_1)[i]])
                 if j is not None:
@@ -263,19 +315,39 @@ def refine(groups: dict, corners: list[str], run, stats: dict) -> None:
                 print(f"{c} {g.name}: round {g.rounds}, {len(g.last)} probes miss, worst "
                       f"{g.last['miss'].iloc[0]:.3f} × the bar; grid now {len(g.index_1)}×{len(g.index_2)}",
                       file=sys.stderr, flush=True)
+            if c in library:
+                library_added += cell_entries(gs) - before
+    return stopped
 
 
-def study(cells: list[str], corners: list[str], workers: int | None = None, command: str = "make grids") -> dict:
-    """Run the study for cells over corners; returns {cell: grids document}."""
+def study(cells: list[str], corners: list[str], workers: int | None = None, command: str = "make grids",
+          library_added: int | None = None) -> dict:
+    """Run the study for cells over corners; returns {cell: grids document}. The library's cells
+    among them share the library's limit with `library_added`, the added entries of its cells
+    outside the study (default: read from their frozen grids)."""
     workers = workers or len(os.sched_getaffinity(0))
-    run = flow.run_identity(command)          # the commit that runs, not the one at the end
-    groups = kit_groups(cells)
+    run = project.run_identity(command)          # the commit that runs, not the one at the end
+    netlists = {c: {corner: gridfile.sha256(netlist(corner, c)) for corner in corners} for c in cells}
+    groups = kit_groups(cells, project.kit(project.FRESH, cells))
+    if library_added is None:
+        library_added = sum(gridfile.added_entries(gridfile.load(c)) for c in project.CELLS
+                            if c not in cells and gridfile.load(c))
     stats = {c: {"probes": set(), "transients": 0, "loads": 0} for c in cells}
-    refine(groups, corners, lambda corner: simulate(corner, cells, groups, workers, stats), stats)
-    return {c: document(groups[c], corners, {**stats[c], "probes": len(stats[c]["probes"])}, run) for c in cells}
+    stopped = refine(groups, corners, lambda corner: simulate(corner, cells, groups, workers, stats), stats,
+                     tuple(c for c in cells if c in project.CELLS), library_added)
+    return {c: document(groups[c], corners, {**stats[c], "probes": len(stats[c]["probes"])}, run,
+                        netlists[c], stopped.get(c)) for c in cells}
 
 
-def document(groups: list[Group], corners: list[str], counts: dict, run: str) -> dict:
+def netlist(corner: str, cell: str) -> Path:
+    nl = project.netlist(corner, cell)
+    if not nl.is_file():
+        raise SystemExit(f"{nl} is missing: make the {corner} netlist first")
+    return nl
+
+
+def document(groups: list[Group], corners: list[str], counts: dict, run: str, netlists: dict,
+             stopped: str | None = None) -> dict:
     out = {}
     for g in groups:
         worst = {}
@@ -285,15 +357,21 @@ def document(groups: list[Group], corners: list[str], counts: dict, run: str) ->
                              "ngspice_ns": round(float(w["ngspice"]), 7),
                              "interpolated_ns": round(float(w["interpolated"]), 7)}
         out[g.name] = {"index_1": g.index_1, "index_2": g.index_2, "added_1": g.added(1), "added_2": g.added(2),
-                       "rounds": g.rounds, "probes": g.probed, "probes_missed": int(len(g.last)), "worst": worst}
+                       "arcs": g.arcs, "rounds": g.rounds, "probes": g.probed,
+                       "probes_missed": {corner: int((g.last["corner"] == corner).sum()) for corner in corners},
+                       "worst": worst}
     return {"generator": "udagecheck/grids.py (make grids); frozen: characterisation and CI read this file "
                          "and never rebuild it",
-            "run": run, "corners": corners,
+            "run": run, "corners": corners, "netlists": netlists,
             "rule": f"thirds of every interval against bilinear interpolation of the grid; a probe misses "
                     f"past {REL_BAR:.2%} and {ABS_BAR_NS * 1e3:.2f} ps; per round the worst interval's "
-                    f"midpoint per axis, at most {MAX_ADDED} added points per axis per timing group; the "
-                    f"kit's points kept",
-            "counts": counts, "groups": out}
+                    f"midpoint per axis while a probe misses; the kit's points kept",
+            "limits": {"added_per_axis": MAX_ADDED, "entries_per_cell": MAX_ENTRIES,
+                       "library_added_entries": MAX_LIBRARY_ADDED},
+            "stopped": stopped,
+            "counts": {**counts, "entries": sum(g.entries() for g in groups),
+                       "added_entries": sum(g.entries() - g.kit_entries() for g in groups)},
+            "groups": out}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -304,7 +382,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
-    corners = a.corners or [flow.FRESH, "tt_100C_1v80_aged"]
+    corners = a.corners or [project.FRESH, project.AGED]
     docs = study(list(dict.fromkeys(a.cells)), corners, a.jobs)
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -314,8 +392,12 @@ def main(argv: list[str] | None = None) -> int:
         added = {g: (len(v["added_1"]), len(v["added_2"])) for g, v in doc["groups"].items()
                  if v["added_1"] or v["added_2"]}
         print(f"wrote {p}: {len(added)} of {len(doc['groups'])} timing groups get points {added}; "
+              f"{doc['counts']['entries']} entries ({doc['counts']['added_entries']} added); "
               f"{doc['counts']['probes']} probes, {doc['counts']['transients']} transients, "
               f"{doc['counts']['loads']} model loads", file=sys.stderr)
+        for corner in corners:
+            for m in gridfile.misses(doc, corner):
+                print(f"left out at {corner}: {gridfile.reason(c, m)}", file=sys.stderr)
     return 0
 
 

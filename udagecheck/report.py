@@ -25,7 +25,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Patch  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
 
-from . import flow  # noqa: E402
+from . import project  # noqa: E402
 from .liberty import kit as kit_mod  # noqa: E402
 
 GENERATOR = "udagecheck/report.py (fresh_report)"
@@ -262,20 +262,20 @@ def fresh_report(corner: str, cells: list[str], out: Path, command: str, signoff
                  figures_dir: Path | None = None) -> str:
     """reports/fresh.md and its two histograms (in figures_dir, default out's folder)."""
     for c in cells:
-        if c not in flow.CELLS:
-            raise SystemExit(f"{c} is not a cell of this library ({', '.join(flow.CELLS)})")
+        if c not in project.CELLS:
+            raise SystemExit(f"{c} is not a cell of this library ({', '.join(project.CELLS)})")
     measured = {}
     for c in cells:
-        p = flow.BUILD / "char" / corner / f"{c}.json"
+        p = project.BUILD / "char" / corner / f"{c}.json"
         if not p.exists():
             raise SystemExit(f"{p} is missing: run 'udagecheck characterize --corner {corner} {c}' first")
         measured[c] = json.loads(p.read_text())
-    kit_lib = flow.kit_liberty(flow.CORNERS[corner][0])
-    kit_values = kit_mod.read_kit_table_values(str(kit_lib), flow.CELLS, str(flow.BUILD / "kit"))
-    records = compare(cells, flow.kit(corner)["cells"], kit_values, measured)
+    kit_lib = project.kit_liberty(project.CORNERS[corner][0])
+    kit_values = kit_mod.read_kit_table_values(str(kit_lib), project.CELLS, str(project.BUILD / "kit"))
+    records = compare(cells, project.kit(corner)["cells"], kit_values, measured)
     figure_name = f"kit_median_error_{corner}_extracted_pct"
-    figure, signoff_made = signoff_run(signoff_report, figure_name, flow.BUILD / "lib" / f"{corner}.lib")
-    run = flow.run_identity(command)
+    figure, signoff_made = signoff_run(signoff_report, figure_name, project.BUILD / "lib" / f"{corner}.lib")
+    run = project.run_identity(command)
     figures_dir = figures_dir if figures_dir is not None else out.parent
     drawn = {}
     for stem, (tables, what) in FIGURES.items():
@@ -289,7 +289,7 @@ def fresh_report(corner: str, cells: list[str], out: Path, command: str, signoff
         "",
         f"Generator: {GENERATOR}. Run (text and figures): {run}.",
         f"Ours: build/char/{corner}/*.json (ngspice on the extracted netlists); kit: "
-        f"sky130_fd_sc_hd__{flow.CORNERS[corner][0]}.lib; compared on the kit's index_1 × index_2 points.",
+        f"sky130_fd_sc_hd__{project.CORNERS[corner][0]}.lib; compared on the kit's index_1 × index_2 points.",
         "Error = (ours − kit) / kit on entries with |kit| ≥ 20 ps; entries under 20 ps are given in ps.",
         "",
         f"signoff's figure {figure_name} = {figure:.2f} % (bar: at most 10 %, margin {10 - figure:.2f} "

@@ -50,7 +50,6 @@ import itertools
 from collections import deque
 from collections.abc import Mapping
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import arcs
 from . import netlist as nl
@@ -294,13 +293,3 @@ def pmos_stress(sub: nl.Subckt, kit_cell: dict, probabilities) -> list[PmosStres
                               t.w, t.l, t.model, low, low, high, unknown))
     return out
 
-
-def cell_stress(cell: str, probabilities, corner: str = "tt_100C_1v80") -> list[PmosStress]:
-    """pmos_stress of a kit cell on its extracted netlist (build/netlists/CORNER/CELL.spice,
-    extracted first if missing) and the kit's pins and functions."""
-    from . import flow
-    path = flow.netlist(corner, cell)
-    if not Path(path).exists():
-        flow.extract(corner, cell)
-    k = flow.kit(corner, [cell])
-    return pmos_stress(nl.parse(path, cell), k["cells"][cell], probabilities)

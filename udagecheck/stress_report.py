@@ -13,7 +13,8 @@ import sys
 from pathlib import Path
 
 from . import derate as derate_mod
-from . import flow
+from . import netlist as netlist_mod
+from . import project
 from . import profile as profile_mod
 from . import shift as shift_mod
 from . import stress
@@ -24,7 +25,8 @@ CONDITIONS = ("gate_low", "gate_low_channel_high")
 def pmos_rows(cell: str, prof) -> list[list[str]]:
     law = shift_mod.from_profile(prof)
     rows = []
-    for t in stress.cell_stress(cell, prof):
+    kit_cell = project.kit(project.FRESH, [cell])["cells"][cell]
+    for t in stress.pmos_stress(netlist_mod.parse(project.netlist(project.FRESH, cell), cell), kit_cell, prof):
         shifts = [shift_mod.mission(law, t.duty(c), prof.period, prof.age) for c in CONDITIONS]
         rows.append([cell.removeprefix("sky130_fd_sc_hd__"), t.name, str(len(t.fingers)), t.gate,
                      f"{t.source}→{t.drain}", f"{t.p_gate_low:.4f}", f"{t.duty_gate_low:.4f}",
@@ -35,13 +37,13 @@ def pmos_rows(cell: str, prof) -> list[list[str]]:
 
 def derate_rows(cells: list[str], corners: dict[str, str]) -> list[list[str]]:
     """One row per arc: its derate and edge under each condition's aged corner."""
-    k = flow.kit("tt_100C_1v80")
+    k = project.kit("tt_100C_1v80")
     rows = []
     for cell in cells:
-        fresh = derate_mod.load_measured(flow.BUILD, "tt_100C_1v80", cell)
+        fresh = derate_mod.load_measured(project.BUILD, "tt_100C_1v80", cell)
         by_cond = {}
         for cond, corner in corners.items():
-            aged = derate_mod.load_measured(flow.BUILD, corner, cell)
+            aged = derate_mod.load_measured(project.BUILD, corner, cell)
             by_cond[cond] = derate_mod.cell_derates(cell, k["cells"][cell], fresh, aged)[0]
         for i, d in enumerate(by_cond[CONDITIONS[0]]):
             row = [cell.removeprefix("sky130_fd_sc_hd__"), f"{d.related_pin}→{d.pin}", d.timing_sense]
@@ -68,7 +70,7 @@ def main(argv: list[str] | None = None) -> int:
         raise SystemExit(f"{a.profile}: the library's aged corner is built under gate_low; this profile "
                          f"says {prof.stress_condition}")
     lines = [f"# pMOS stress and shift, and the derate under both stress conditions", "",
-             f"Generator: udagecheck/stress_report.py. Run: {flow.run_identity('make stress-report')}.",
+             f"Generator: udagecheck/stress_report.py. Run: {project.run_identity('make stress-report')}.",
              f"Profile {prof.name} (sha256 {prof.sha256[:16]}): every input high with probability "
              f"{prof.p('A'):g}, period {prof.period:g} s, {prof.age / 3.15576e7:g} years at "
              f"{prof.temperature - 273.15:g} °C.", "",

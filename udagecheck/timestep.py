@@ -18,7 +18,7 @@ from pathlib import Path
 import pandas as pd
 
 from . import characterize as ch
-from . import flow
+from . import gridfile, project
 from .procedures import pincap as pincap_mod
 from .procedures import timing as timing_mod
 from .procedures.edge import STEP, Step
@@ -51,7 +51,7 @@ CHECK = Step("gear", 1e-6, 1e-19, 6400)
 CELLS = ["sky130_fd_sc_hd__nor3_4", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__mux2i_1",
          "sky130_fd_sc_hd__clkinv_8"]
 # fa_1 aged too: its Vnbti sources on inner nodes are where a step stopped on "timestep too small"
-NETLISTS = [(flow.FRESH, c) for c in CELLS] + [("tt_100C_1v80_aged", "sky130_fd_sc_hd__fa_1")]
+NETLISTS = [(project.FRESH, c) for c in CELLS] + [("tt_100C_1v80_aged", "sky130_fd_sc_hd__fa_1")]
 CHECK_EVERY = 7               # the check runs the entries whose i + j is a multiple of 7
 KEY = ["corner", "cell", "arc", "input_transition", "load", "edge"]    # and "kind": timing or pincap
 
@@ -95,9 +95,9 @@ def fixed_parts(step: Step, cache: Path, k: dict) -> list[tuple]:
     """Jobs of FIXED_EDGES: each a one-entry part of its arc, with the window of its grid's last load."""
     jobs = []
     for corner, c, arc_name, slew, load in FIXED_EDGES:
-        setup = replace(flow.setup(corner, k, cache), step=step)
-        nl = flow.netlist(corner, c)
-        for p in ch.cell_parts(c, k["cells"][c], str(nl.resolve()), flow.CORNERS[corner][4], flow.grids(c)):
+        setup = replace(ch.setup(corner, k, cache), step=step)
+        nl = project.netlist(corner, c)
+        for p in ch.cell_parts(c, k["cells"][c], str(nl.resolve()), project.CORNERS[corner][4], gridfile.load(c)):
             for arc, _i1, i2 in p.arcs:
                 if arc.name == arc_name:
                     jobs.append((setup, ch.Part(p.cell, p.variant, p.netlist, p.ports, p.inputs, p.outputs,
@@ -111,14 +111,14 @@ def run_step(step: Step, netlists: list[tuple], cache: Path, workers: int, every
              fixed: bool = True) -> pd.DataFrame:
     """Every edge of the grids of (corner, cell) netlists under one Step, and FIXED_EDGES, on a
     pool; one row an edge."""
-    k = flow.kit(flow.FRESH, [c for _corner, c in netlists] + [c for _corner, c, *_rest in FIXED_EDGES])
+    k = project.kit(project.FRESH, [c for _corner, c in netlists] + [c for _corner, c, *_rest in FIXED_EDGES])
     jobs = fixed_parts(step, cache, k) if fixed else []
     for corner, c in netlists:
-        setup = replace(flow.setup(corner, k, cache), step=step)
-        nl = flow.netlist(corner, c)
+        setup = replace(ch.setup(corner, k, cache), step=step)
+        nl = project.netlist(corner, c)
         if not nl.is_file():
             raise SystemExit(f"{nl} is missing: make the {corner} netlists first")
-        parts = ch.cell_parts(c, k["cells"][c], str(nl.resolve()), flow.CORNERS[corner][4], flow.grids(c))
+        parts = ch.cell_parts(c, k["cells"][c], str(nl.resolve()), project.CORNERS[corner][4], gridfile.load(c))
         if every > 1:
             for p in parts:
                 p.pincaps = []
@@ -242,7 +242,7 @@ def study(netlists: list[tuple], workers: int, work: Path) -> dict:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m udagecheck.timestep")
-    ap.add_argument("--out", default=str(flow.BUILD / "timestep" / "study.json"))
+    ap.add_argument("--out", default=str(project.BUILD / "timestep" / "study.json"))
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--rejudge", default=None, help="judge an earlier study's JSON again (FIXED_EDGES, rule)")
     a = ap.parse_args(argv)
@@ -251,11 +251,11 @@ def main(argv: list[str] | None = None) -> int:
     workers = a.jobs or len(os.sched_getaffinity(0))
     if a.rejudge:
         earlier = json.loads(Path(a.rejudge).read_text())
-        run = flow.run_identity(f"python -m udagecheck.timestep --rejudge {a.rejudge}")
+        run = project.run_identity(f"python -m udagecheck.timestep --rejudge {a.rejudge}")
         result = rejudge(earlier, workers, work)
         result["run"] = f"{earlier['run']}; fixed edges and choice: {run}"
     else:
-        run = flow.run_identity("make timestep")          # the commit that runs, not the one at the end
+        run = project.run_identity("make timestep")          # the commit that runs, not the one at the end
         result = study(NETLISTS, workers, work)
         result["run"] = run
     result["product"] = next((n for n, s in CANDIDATES.items() if s == STEP), None)

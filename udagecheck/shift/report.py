@@ -19,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .. import flow, profile as profile_mod  # noqa: E402
+from .. import profile as profile_mod, project  # noqa: E402
 from . import arrhenius, cycles, exponents, proofs  # noqa: E402
 from .law import from_profile  # noqa: E402
 
@@ -142,7 +142,7 @@ def shift_report(profile_path, out_md, command: str = COMMAND) -> str:
     start = time.time()
     prof = profile_mod.load(profile_path)
     law = from_profile(prof)
-    run = flow.run_identity(command)
+    run = project.run_identity(command)
     out_md = Path(out_md)
     out_md.parent.mkdir(parents=True, exist_ok=True)
     P, age, T = prof.period, prof.age, prof.temperature

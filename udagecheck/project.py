@@ -1,0 +1,82 @@
+"""Cells, corners, kit and build paths"""
+from __future__ import annotations
+
+import datetime
+import json
+import os
+import subprocess
+from pathlib import Path
+
+from .liberty import kit as kit_mod
+
+CELLS = ["sky130_fd_sc_hd__nor3_4", "sky130_fd_sc_hd__a22oi_2", "sky130_fd_sc_hd__mux2i_1",
+         "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__clkinv_8",
+         "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"]
+# corner → (kit Liberty whose header and arcs are read, process, vdd, temp, netlist variant)
+CORNERS = {
+    "tt_100C_1v80": ("tt_100C_1v80", "tt", 1.8, 100.0, "fresh"),
+    # aged by NBTI to the mission profile's age (aging.py): signoff's second corner
+    "tt_100C_1v80_aged": ("tt_100C_1v80", "tt", 1.8, 100.0, "aged"),
+    # the same, aged under stress_condition gate_low_channel_high: the stress-condition study, never merged
+    "tt_100C_1v80_aged_channel": ("tt_100C_1v80", "tt", 1.8, 100.0, "aged_channel"),
+}
+FRESH = "tt_100C_1v80"
+AGED = "tt_100C_1v80_aged"
+LIBRARY_CORNERS = (FRESH, AGED)
+BUILD = Path("build")
+CONFIG = Path("signoff/udagecheck.toml")
+PENDING = Path("signoff/pending")
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set: it must name the folder holding sky130A")
+    return Path(root)
+
+
+def kit_liberty(kit_corner: str) -> Path:
+    return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / f"sky130_fd_sc_hd__{kit_corner}.lib"
+
+
+def models() -> Path:
+    return pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def kit(corner: str, cells: list[str] = ()) -> dict:
+    """The kit's structure of the eight cells and of `cells` (cached under build/kit)."""
+    wanted = CELLS + sorted(set(cells) - set(CELLS))
+    return kit_mod.read_kit(str(kit_liberty(CORNERS[corner][0])), wanted, str(BUILD / "kit"))
+
+
+def netlist(corner: str, cell: str) -> Path:
+    return BUILD / "netlists" / corner / f"{cell}.spice"
+
+
+def short(cell: str) -> str:
+    return cell.removeprefix("sky130_fd_sc_hd__")
+
+
+def grid_file(cell: str) -> Path | None:
+    """The cell's grid: the frozen one under grids/, else the one a study wrote under build/grids/."""
+    name = f"{short(cell)}.json"
+    return next((p for p in (Path("grids") / name, BUILD / "grids" / name) if p.is_file()), None)
+
+
+def grids(cell: str) -> dict | None:
+    p = grid_file(cell)
+    return json.loads(p.read_text()) if p else None
+
+
+def run_identity(command: str) -> str:
+    """date, commit and command: what every generated file names as its run."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+        commit += "+changes" if dirty else ""
+    except (OSError, subprocess.CalledProcessError):
+        commit = "no commit"
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"{date}, commit {commit}, '{command}'"
