@@ -17,7 +17,9 @@ NETLISTS := $(addprefix build/netlists/$(CORNER)/,$(addsuffix .spice,$(FULL)))
 LIBS    := $(addprefix build/liberty/$(CORNER)/,$(addsuffix .lib,$(FULL)))
 # The aged corner: the cells aged so far under the mission profile, with the mapping helpers so that
 # Yosys can map onto the aged library; the others stand on signoff/pending. STUDY is the same cells
-# aged under gate_low_channel_high (design review R5).
+# aged under gate_low_channel_high (design review R5). Which characterised cells the libraries hold
+# is read from grids/CELL.json: a cell with a probe past the grid study's bar at a corner is left
+# out there by `udagecheck characterize` and `udagecheck merge`.
 PROFILE := profiles/automotive_125C_10y.toml
 AGED    := tt_100C_1v80_aged
 STUDY   := tt_100C_1v80_aged_channel
@@ -70,10 +72,12 @@ build/lib/$(AGED).lib: $(AGED_LIBS)
 	$(UDG) merge --corner $(AGED)
 
 # Copy the rebuilt per-cell Liberty into liberty/ (committed; signoff's rebuilt check compares).
+# A cell that its grid file leaves out at a corner has no rebuilt file there, and none is committed.
 update-liberty: $(LIBS) $(AGED_LIBS)
+	rm -f liberty/$(CORNER)/*.lib liberty/$(AGED)/*.lib
 	mkdir -p liberty/$(CORNER) liberty/$(AGED)
-	cp $(LIBS) liberty/$(CORNER)/
-	cp $(AGED_LIBS) liberty/$(AGED)/
+	cp $(wildcard $(LIBS)) liberty/$(CORNER)/
+	cp $(wildcard $(AGED_LIBS)) liberty/$(AGED)/
 
 reports: reports/fresh.md reports/derate.csv reports/stress.md
 reports/fresh.md reports/fresh_delay_hist.png reports/fresh_transition_hist.png &: build/lib/$(CORNER).lib udagecheck/report.py

@@ -1,7 +1,8 @@
 # OpenSTA: are loads and slews past the library's max_capacitance / max_transition reported?
-# Environment: LIB (the Liberty), LOAD_PF (output load), SLEW_NS (input transition).
+# Environment: LIB (the Liberty), VERILOG (one cell between ports a and y, module limits),
+# LOAD_PF (output load), SLEW_NS (input transition).
 read_liberty $::env(LIB)
-read_verilog [file join [file dirname [info script]] limits.v]
+read_verilog $::env(VERILOG)
 link_design limits
 create_clock -name clk -period 10
 set_input_delay 0 -clock clk [get_ports a]

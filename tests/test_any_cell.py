@@ -2,6 +2,7 @@
 built from the kit's Liberty, one whole cell end to end in a temporary build folder, and a merged
 library that keeps to the eight cells."""
 import copy
+import json
 import os
 import re
 import shutil
@@ -13,7 +14,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import LibertyParser, parse_liberty
 
-from udagecheck import cells, cli, flow
+from udagecheck import cells, cli, flow, gridfile, project
 from udagecheck import characterize as ch
 from udagecheck.liberty import kit as kit_mod
 
@@ -26,18 +27,18 @@ E2E_CELL = HD + "and2_1"
 @pytest.fixture(scope="module")
 def lib_path():
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: these tests read the sky130A kit's Liberty"
-    path = flow.kit_liberty(flow.CORNERS[CORNER][0])
+    path = project.kit_liberty(project.CORNERS[CORNER][0])
     assert path.is_file(), f"kit Liberty not found: {path}"
     return str(path)
 
 
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
-    """flow.BUILD in a temporary folder, run from the project's root (signoff's configuration)."""
+    """project.BUILD in a temporary folder, run from the project's root (signoff's configuration)."""
     b = tmp_path_factory.mktemp("build")
     with pytest.MonkeyPatch.context() as mp:
         mp.chdir(ROOT)
-        mp.setattr(flow, "BUILD", b)
+        mp.setattr(project, "BUILD", b)
         yield b
 
 
@@ -160,13 +161,13 @@ def test_an_output_without_function_beside_one_with(inv_outline):
     (["A", "VGND", "VPB", "VPWR", "Y"], "no port VNB"),
 ])
 def test_netlist_ports(build, ports, why):
-    k = flow.kit(CORNER, [HD + "inv_1"])["cells"][HD + "inv_1"]
+    k = project.kit(CORNER, [HD + "inv_1"])["cells"][HD + "inv_1"]
     assert cells.port_reasons(ports, k) == ([why] if why else [])
 
 
 def test_netlist_with_another_port_is_refused_before_simulation(build, monkeypatch):
     cell = HD + "inv_1"
-    nl = flow.netlist(CORNER, cell)
+    nl = project.netlist(CORNER, cell)
     nl.parent.mkdir(parents=True, exist_ok=True)
     nl.write_text(f".subckt {cell} A KAPWR VGND VNB VPB VPWR Y\n.ends {cell}\n")
     monkeypatch.setattr(ch, "run_parts", lambda *a, **k: pytest.fail("simulated a refused cell"))
@@ -183,7 +184,7 @@ def test_netlist_with_another_port_is_refused_before_simulation(build, monkeypat
 # --- missing or garbled input -----------------------------------------------------------------
 
 def test_missing_kit_liberty_fails(build, monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(flow, "kit_liberty", lambda _c: tmp_path / "absent.lib")
+    monkeypatch.setattr(project, "kit_liberty", lambda _c: tmp_path / "absent.lib")
     with pytest.raises(kit_mod.KitLibertyError, match="absent.lib: Liberty file not found"):
         flow.characterise(CORNER, [HD + "inv_1"])
     assert cli.main(["characterize", "--corner", CORNER, HD + "inv_1"]) == 1
@@ -251,7 +252,7 @@ def test_cut_parse_equals_liberty_parser_filter(tmp_path):
 # --- parts from the kit, one whole cell end to end, merge -------------------------------------
 
 def test_parts_come_from_the_kits_liberty(build):
-    kc = flow.kit(CORNER, [E2E_CELL])["cells"][E2E_CELL]
+    kc = project.kit(CORNER, [E2E_CELL])["cells"][E2E_CELL]
     assert [(p["name"], p["direction"]) for p in kc["pins"]] == [("A", "input"), ("B", "input"), ("X", "output")]
     assert kc["pins"][2]["function"] == "(A&B)"
     netlist = build / "and2_parts.spice"
@@ -268,21 +269,21 @@ def e2e(build):
     """and2_1, a cell outside the eight, whole: its netlist extracted into the temporary build,
     every table entry simulated on a clean cache, then its Liberty written."""
     assert shutil.which("signoff"), "signoff is not on PATH: the netlist of a cell outside the eight is extracted by it"
-    assert E2E_CELL not in flow.CELLS
-    assert not flow.netlist(CORNER, E2E_CELL).exists()
-    project = ROOT / "build" / "liberty"
-    before = sorted(project.rglob("*")) if project.exists() else []
+    assert E2E_CELL not in project.CELLS
+    assert not project.netlist(CORNER, E2E_CELL).exists()
+    committed_build = ROOT / "build" / "liberty"
+    before = sorted(committed_build.rglob("*")) if committed_build.exists() else []
     t0 = time.time()
     assert cli.main(["characterize", "--corner", CORNER, "--jobs", "8", E2E_CELL]) == 0
     seconds = time.time() - t0
-    after = sorted(project.rglob("*")) if project.exists() else []
-    lib = flow.BUILD / "liberty" / CORNER / f"{E2E_CELL}.lib"
+    after = sorted(committed_build.rglob("*")) if committed_build.exists() else []
+    lib = project.BUILD / "liberty" / CORNER / f"{E2E_CELL}.lib"
     print(f"\n{E2E_CELL} end to end: {seconds:.1f} s")
     return {"lib": lib, "text": lib.read_text(), "seconds": seconds, "project": (before, after)}
 
 
 def test_end_to_end_writes_the_cells_liberty(e2e, build):
-    assert flow.netlist(CORNER, E2E_CELL).is_file()
+    assert project.netlist(CORNER, E2E_CELL).is_file()
     before, after = e2e["project"]
     assert before == after, "the run wrote into the project's build/liberty"
     text = e2e["text"]
@@ -293,8 +294,8 @@ def test_end_to_end_writes_the_cells_liberty(e2e, build):
     timings = x.get_groups("timing")
     assert [(str(t["related_pin"]).strip('"'), str(t["timing_sense"]).strip('"')) for t in timings] == \
         [("A", "positive_unate"), ("B", "positive_unate")]
-    kit_timing = flow.kit(CORNER, [E2E_CELL])["cells"][E2E_CELL]["pins"][2]["timing"]
-    study = flow.grids(E2E_CELL)
+    kit_timing = project.kit(CORNER, [E2E_CELL])["cells"][E2E_CELL]["pins"][2]["timing"]
+    study = gridfile.load(E2E_CELL)
     for t, kt in zip(timings, kit_timing):
         grid = study["groups"][f"X:{kt['related_pin']}:{kt['timing_sense']}"]
         for name in kit_mod.TABLES:
@@ -313,8 +314,8 @@ def test_a_cell_without_a_grid_runs_the_study_first(e2e, build):
     """and2_1 has no frozen grid: the study wrote build/grids/and2_1.json before its tables, probed
     312 thirds of each 7 × 7 kit grid, and the Liberty names it."""
     path = build / "grids" / "and2_1.json"
-    assert path.is_file() and flow.grid_file(E2E_CELL) == path
-    doc = flow.grids(E2E_CELL)
+    assert path.is_file() and gridfile.path(E2E_CELL) == path
+    doc = gridfile.load(E2E_CELL)
     print(f"and2_1 study: {doc['counts']}, added "
           f"{[(g['added_1'], g['added_2']) for g in doc['groups'].values()]}")
     assert doc["corners"] == [CORNER] and "udagecheck characterize" in doc["run"]
@@ -336,9 +337,9 @@ def test_kit_grid_runs_no_study(build, monkeypatch):
     monkeypatch.setattr(grids, "study", forbidden)
     assert cli.main(["characterize", "--corner", CORNER, "--kit-grid", cell]) == 0
     assert not (build / "grids" / "inv_1.json").exists()
-    text = (flow.BUILD / "liberty" / CORNER / f"{cell}.lib").read_text()
+    text = (project.BUILD / "liberty" / CORNER / f"{cell}.lib").read_text()
     assert "Grid: the kit's index_1 and index_2 (--kit-grid); no grid study." in text
-    kt = flow.kit(CORNER, [cell])["cells"][cell]["pins"][1]["timing"][0]["tables"]["cell_rise"]
+    kt = project.kit(CORNER, [cell])["cells"][cell]["pins"][1]["timing"][0]["tables"]["cell_rise"]
     table = parse_liberty(text).get_group("cell", cell).get_group("pin", "Y").get_groups("timing")[0].get_group("cell_rise")
     assert list(table.get_array("index_1")[0]) == kt["index_1"] and list(table.get_array("index_2")[0]) == kt["index_2"]
 
@@ -348,7 +349,8 @@ def library_copy(src_cell, new_cell):
 
 
 def test_merge_takes_only_the_eight(tmp_path, monkeypatch):
-    monkeypatch.setattr(flow, "BUILD", tmp_path)
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(project, "BUILD", tmp_path)
     out = tmp_path / "liberty" / CORNER
     out.mkdir(parents=True)
     committed = sorted((ROOT / "liberty" / CORNER).glob("*.lib"))
@@ -380,3 +382,112 @@ def test_split_parts_counts_are_summed_and_a_missing_count_fails():
         broken[1]["stats"].pop(key)
         with pytest.raises(KeyError):
             flow._rejoin([whole], [a, b], broken)
+
+
+# --- grids at every corner, and netlists that changed -------------------------------------------
+
+AGED = project.AGED
+INV = HD + "inv_2"
+INV_PORTS = "A VGND VNB VPB VPWR Y"
+
+
+def write_netlist(corner, cell, comment=""):
+    path = project.netlist(corner, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {comment}\n.subckt {cell} {INV_PORTS}\n.ends {cell}\n")
+    return path
+
+
+def grid_doc(corners, miss=0.5):
+    """A grids document of one 7 x 7 group: worst probe `miss` times the bar at every corner."""
+    kit = project.kit(CORNER, [INV])["cells"][INV]["pins"][1]["timing"][0]["tables"]["cell_rise"]
+    worst = {"miss_over_bar": miss, "table": "cell_fall", "input_transition": 1.5, "load": 0.2,
+             "ngspice_ns": 0.1, "interpolated_ns": 0.1 - miss * 0.05 * 8 / 9 * 0.1}
+    return {"generator": "tests/test_any_cell.py", "run": "a fixture", "corners": list(corners),
+            "counts": {"probes": 0, "transients": 0, "loads": 0},
+            "netlists": {c: gridfile.sha256(project.netlist(c, INV)) for c in corners},
+            "groups": {"Y:A:negative_unate": {"index_1": kit["index_1"], "index_2": kit["index_2"],
+                                              "added_1": [], "added_2": [], "arcs": 1, "rounds": 1,
+                                              "worst": {c: worst for c in corners}}}}
+
+
+@pytest.fixture
+def studies(build, monkeypatch):
+    """grids.study replaced by one that records the corners it was asked for."""
+    from udagecheck import grids
+
+    class Calls(list):
+        miss = 0.5
+    calls = Calls()
+    def study(cells, corners, workers=None, command="", library_added=None):
+        calls.append((list(cells), list(corners)))
+        return {c: grid_doc(corners, calls.miss) for c in cells}
+    monkeypatch.setattr(grids, "study", study)
+    yield calls
+    for corner in (CORNER, AGED):
+        project.netlist(corner, INV).unlink(missing_ok=True)
+    (build / "grids" / "inv_2.json").unlink(missing_ok=True)
+
+
+def test_a_cell_by_name_is_studied_at_the_other_corner_too(build, studies):
+    # U4: its grid file holds the fresh corner only; the aged run studies both on one grid
+    write_netlist(CORNER, INV)
+    write_netlist(AGED, INV, "aged")
+    (build / "grids").mkdir(exist_ok=True)
+    (build / "grids" / "inv_2.json").write_text(json.dumps(grid_doc([CORNER])))
+    flow.prepare_grids(AGED, [INV], 1, liberty=True)
+    print(f"studies asked for: {studies}")
+    assert studies == [([INV], [CORNER, AGED])]
+    assert gridfile.load(INV)["corners"] == [CORNER, AGED]
+    # both corners studied on these netlists: nothing runs again
+    flow.prepare_grids(AGED, [INV], 1, liberty=True)
+    flow.prepare_grids(CORNER, [INV], 1, liberty=True)
+    assert len(studies) == 1
+    # a changed fresh netlist: studied again at both corners
+    write_netlist(CORNER, INV, "changed")
+    flow.prepare_grids(AGED, [INV], 1, liberty=True)
+    assert studies[-1] == ([INV], [CORNER, AGED])
+
+
+def test_a_cell_by_name_left_out_fails_naming_the_group_and_its_error(build, studies, monkeypatch, capsys):
+    def forbidden(*_a, **_k):
+        raise AssertionError("a left-out cell reached simulation")
+    monkeypatch.setattr(ch, "run_parts", forbidden)
+    write_netlist(CORNER, INV)
+    studies.miss = 1.2
+    assert cli.main(["characterize", "--corner", CORNER, INV]) == 1
+    err = capsys.readouterr().err
+    print(err)
+    line = next(l for l in err.splitlines() if l.startswith("udagecheck characterize:"))
+    assert f"{INV} left out at {CORNER}" in line and "inv_2 A->Y cell_fall misses" in line
+    # the fixture's error: 1.2 x 4.44 % of 100 ps under the direct value
+    assert "+5.33 %" in line and "+5.33 ps" in line
+    assert not (build / "liberty" / CORNER / f"{INV}.lib").exists()
+
+
+def test_a_changed_aged_netlist_stops_a_liberty_run_and_no_other(build, monkeypatch):
+    # U5: clkinv_8's frozen grid records the aged netlist it was studied on
+    cell = HD + "clkinv_8"
+    doc = gridfile.load(cell)
+    assert gridfile.frozen(cell) and AGED in doc["netlists"], "grids/clkinv_8.json records no aged netlist"
+    aged = project.netlist(AGED, cell)
+    aged.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "build/netlists" / AGED / f"{cell}.spice", aged)
+    assert gridfile.stale(cell, AGED, doc) is None
+    with open(aged, "a") as f:
+        f.write("* changed\n")
+
+    class Reached(Exception):
+        pass
+    def runner(*_a, **_k):
+        raise Reached
+    monkeypatch.setattr(ch, "run_parts", runner)
+    with pytest.raises(SystemExit) as stopped:
+        flow.characterise(AGED, [cell], 1)
+    print(stopped.value.code)
+    assert str(stopped.value.code).startswith(f"{cell}: {aged} differs from the netlist its grid was studied on")
+    assert str(stopped.value.code).endswith(f"run 'make grids' before writing its Liberty at {AGED}")
+    # a run that writes no Liberty (the stress-condition study, the golden arcs) goes on
+    with pytest.raises(Reached):
+        flow.characterise(AGED, [cell], 1, liberty=False)
+    aged.unlink()

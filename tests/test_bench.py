@@ -207,10 +207,10 @@ BUF = "sky130_fd_sc_hd__buf_1"
 KIT_1 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
 KIT_2 = [0.0005, 0.00126468, 0.00319885, 0.00809106, 0.0204652, 0.0517641, 0.13093]
 ADDED_1, ADDED_2 = [0.0380918], [0.00564496]
-# per corner: probes of the 8×8 final grid 14×8 + 8×14 + 14×14 = 420, of the 7×7 kit grid
-# 12×7 + 7×12 + 12×12 = 312, entries 8×8 = 64: 796 points; × 2 edges × 1 side-state arc × 2 corners
-# = 3184 edges, + 3184 // 10 = 318 for widenings
-BUDGET = 3502
+# per corner and round: probes of the 8×8 final grid 14×8 + 8×14 + 14×14 = 420, entries 8×8 = 64;
+# 2 rounds: 968 points; × 2 edges × 1 side-state arc × 2 corners = 3872 edges, + 3872 // 10 = 387
+# for widenings
+BUDGET = 4259
 
 
 def grid_document(transients):
@@ -220,7 +220,7 @@ def grid_document(transients):
             "counts": {"probes": 1464, "transients": transients, "loads": 4},
             "groups": {"X:A:positive_unate": {
                 "index_1": sorted(KIT_1 + ADDED_1), "index_2": sorted(KIT_2 + ADDED_2),
-                "added_1": ADDED_1, "added_2": ADDED_2, "rounds": 1, "probes": [], "probes_missed": 0,
+                "added_1": ADDED_1, "added_2": ADDED_2, "rounds": 2, "probes": [], "probes_missed": 0,
                 "worst": {"tt_100C_1v80": worst, "tt_100C_1v80_aged": dict(worst, miss_over_bar=0.9)}}}}
 
 

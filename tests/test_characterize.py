@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from udagecheck import characterize as ch, flow
+from udagecheck import characterize as ch, project
 from udagecheck.arcs import Arc
 from udagecheck.procedures import edge as edge_mod
 
@@ -93,7 +93,7 @@ def clkinv(load_pf, pwl_a):
 
 
 def extracted(tmp, cell):
-    src = ROOT / flow.netlist(CORNER, cell)
+    src = ROOT / project.netlist(CORNER, cell)
     assert src.is_file(), f"{src.relative_to(ROOT)} is missing: run 'make netlists' first"
     shutil.copy(src, tmp / src.name)
     return tmp / src.name
@@ -104,8 +104,8 @@ def product_setup(tmp):
     assert shutil.which("ngspice"), "the ngspice binary is not on PATH"
     with pytest.MonkeyPatch.context() as mp:
         mp.chdir(ROOT)
-        kit = flow.kit(CORNER)
-    s = flow.setup(CORNER, kit)
+        kit = project.kit(CORNER)
+    s = ch.setup(CORNER, kit)
     s.build, s.cache = str(tmp), str(tmp / "cache")
     return kit, s
 

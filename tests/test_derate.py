@@ -83,12 +83,12 @@ def test_missing_run_fails(tmp_path):
 def test_nor3_4_c_to_y_at_1p5_ns_carries_no_ratio(monkeypatch):
     """Design review R2's case on this project's own tables (make lib builds both corners): nor3_4
     C→Y cell_fall at the kit's slowest input transition has negative and near-zero fresh delays."""
-    from udagecheck import flow
+    from udagecheck import project
     monkeypatch.chdir(ROOT)
     cell = "sky130_fd_sc_hd__nor3_4"
     fresh = derate.load_measured(ROOT / "build", "tt_100C_1v80", cell)
     aged = derate.load_measured(ROOT / "build", "tt_100C_1v80_aged", cell)
-    kit_cell = flow.kit("tt_100C_1v80")["cells"][cell]
+    kit_cell = project.kit("tt_100C_1v80")["cells"][cell]
     derates, small = derate.cell_derates(cell, kit_cell, fresh, aged)
     c = next(d for d in derates if d.related_pin == "C")
     at_1p5 = [s for s in small if s.related_pin == "C" and s.edge == "fall" and s.slew == 1.5]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import characterize as ch, flow, ngspice
+from udagecheck import characterize as ch, ngspice, project
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_100C_1v80"
@@ -17,11 +17,11 @@ CELL = "sky130_fd_sc_hd__clkinv_8"
 @pytest.fixture
 def kit(monkeypatch):
     monkeypatch.chdir(ROOT)
-    return flow.kit(CORNER)
+    return project.kit(CORNER)
 
 
 def netlist_copy(tmp_path, garble=None):
-    src = ROOT / flow.netlist(CORNER, CELL)
+    src = ROOT / project.netlist(CORNER, CELL)
     assert src.is_file(), f"{src.relative_to(ROOT)} is missing: run 'make netlists' first"
     text = src.read_text()
     if garble:
@@ -34,7 +34,7 @@ def netlist_copy(tmp_path, garble=None):
 
 def one_point(kit, tmp_path, netlist, variant, **header):
     """clkinv_8 A->Y at the smallest slew and load, with a cache under tmp_path."""
-    s = dataclasses.replace(flow.setup(CORNER, kit), header=dict(kit["header"], **header),
+    s = dataclasses.replace(ch.setup(CORNER, kit), header=dict(kit["header"], **header),
                             build=str(tmp_path), cache=str(tmp_path / "cache"))
     part = ch.cell_parts(CELL, kit["cells"][CELL], str(netlist), variant)[0]
     arc, i1, i2 = part.arcs[0]

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from PIL import Image
 
-from udagecheck import flow, report
+from udagecheck import project, report
 
 
 def test_entry_errors_against_a_closed_form():
@@ -166,10 +166,10 @@ def test_fresh_report_end_to_end(tmp_path, monkeypatch):
     (tmp_path / "report.json").write_text(json.dumps({
         "version": "1.6c", "verdict": "PARTIAL", "inputs": {f"build/lib/{corner}.lib": sha},
         "figures": {f"kit_median_error_{corner}_extracted_pct": 9.83}}))
-    monkeypatch.setattr(flow, "kit_liberty", lambda _c: tmp_path / "kit.lib")
+    monkeypatch.setattr(project, "kit_liberty", lambda _c: tmp_path / "kit.lib")
     monkeypatch.setattr(report.kit_mod, "read_kit_table_values", lambda *_a: kit_values)
-    monkeypatch.setattr(flow, "kit", lambda _c: {"cells": kit_cells})
-    monkeypatch.setattr(flow, "run_identity", lambda cmd: f"DATE, commit C, '{cmd}'")
+    monkeypatch.setattr(project, "kit", lambda _c: {"cells": kit_cells})
+    monkeypatch.setattr(project, "run_identity", lambda cmd: f"DATE, commit C, '{cmd}'")
     text = report.fresh_report(corner, [cell], Path("reports/fresh.md"), "udagecheck fresh-report X",
                                Path("report.json"))
     assert text == (tmp_path / "reports/fresh.md").read_text()

@@ -1,8 +1,9 @@
 """OpenSTA reports a load and a slew just past the last characterised load and input transition.
 
-The library is the merged one that signoff judges (make lib). The limits are taken from the
-characterised grid (build/char), not from the Liberty, so a library that lacks max_capacitance or
-max_transition fails here as OpenSTA stays silent (design review S4)."""
+The library is the merged one that signoff judges (make lib), and the cell is the first of
+PREFERRED that it holds, so a cell left out of the library is never instantiated. The limits are
+taken from the characterised grid (build/char), not from the Liberty, so a library that lacks
+max_capacitance or max_transition fails here as OpenSTA stays silent (design review S4)."""
 import json
 import os
 import subprocess
@@ -10,19 +11,37 @@ from pathlib import Path
 
 import pytest
 
+from udagecheck import project
+from udagecheck.liberty.kit import cell_blocks
+
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "build/lib/tt_100C_1v80.lib"
-CHAR = ROOT / "build/char/tt_100C_1v80/sky130_fd_sc_hd__clkinv_8.json"
+PREFERRED = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__buf_1"] + project.CELLS
 
 
-def grid_limits():
-    assert LIB.exists() and CHAR.exists(), f"{LIB} or {CHAR} is missing: run 'make lib' first"
-    table = json.loads(CHAR.read_text())["timing"]["Y"][0]["cell_rise"]
+def chosen(lib=LIB):
+    """(cell, related pin, output pin) of the first PREFERRED cell that the library holds."""
+    assert lib.exists(), f"{lib} is missing: run 'make lib' first"
+    _name, blocks = cell_blocks(lib.read_text(), str(lib))
+    cell = next((c for c in PREFERRED if c in blocks), None)
+    assert cell, f"{lib.name} holds none of {', '.join(PREFERRED)}"
+    kit_cell = project.kit(project.FRESH)["cells"][cell]
+    out = next(p for p in kit_cell["pins"] if p["direction"] == "output" and p.get("timing"))
+    return cell, out["timing"][0]["related_pin"], out["name"], out["timing"][0]["tables"]["cell_rise"]
+
+
+def grid_limits(cell, out):
+    char = ROOT / "build/char/tt_100C_1v80" / f"{cell}.json"
+    assert char.exists(), f"{char} is missing: run 'make lib' first"
+    table = json.loads(char.read_text())["timing"][out][0]["cell_rise"]
     return table["index_2"][-1], table["index_1"][-1]
 
 
-def sta(load_pf, slew_ns):
-    env = dict(os.environ, LIB=str(LIB), LOAD_PF=f"{load_pf:.6g}", SLEW_NS=f"{slew_ns:.6g}")
+def sta(folder, cell, pin, out, load_pf, slew_ns):
+    verilog = folder / "limits.v"
+    verilog.write_text(f"module limits (a, y);\n  input a;\n  output y;\n"
+                       f"  {cell} u1 (.{pin}(a), .{out}(y));\nendmodule\n")
+    env = dict(os.environ, LIB=str(LIB), VERILOG=str(verilog), LOAD_PF=f"{load_pf:.6g}", SLEW_NS=f"{slew_ns:.6g}")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "sta/limits.tcl")],
                        capture_output=True, text=True, env=env)
     assert r.returncode == 0 and "LIMITS DONE" in r.stdout, r.stdout + r.stderr
@@ -30,23 +49,32 @@ def sta(load_pf, slew_ns):
     return r.stdout
 
 
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
 def violated(out, check, pin):
     section = out.split(check)[1].split("\n\n\n")[0] if check in out else ""
     return pin in section and "VIOLATED" in section
 
 
-def test_the_grid_is_the_kits():
-    assert grid_limits() == pytest.approx((1.28541, 1.5))
+def test_the_grid_ends_on_the_kits_last_points():
+    cell, _pin, out, kit_table = chosen()
+    print(f"{cell}: {out} grid ends at {grid_limits(cell, out)}")
+    assert grid_limits(cell, out) == pytest.approx((kit_table["index_2"][-1], kit_table["index_1"][-1]))
 
 
 @pytest.mark.parametrize("factor", [0.99, 1.01])
-def test_sta_reports_just_past_each_limit(factor):
-    load, slew = grid_limits()
-    out = sta(load * factor, slew * factor)
+def test_sta_reports_just_past_each_limit(factor, tmp_path):
+    cell, pin, out, _table = chosen()
+    load, slew = grid_limits(cell, out)
+    print(f"{cell} {pin}->{out}: load {load * factor:.6g} pF, slew {slew * factor:.6g} ns")
+    report = sta(tmp_path, cell, pin, out, load * factor, slew * factor)
     past = factor > 1
-    assert violated(out, "max capacitance", "u1/Y") == past, \
-        f"no max_capacitance violation reported at {factor} x the last characterised load:\n{out}" \
-        if past else f"a max_capacitance violation under the limit:\n{out}"
-    assert violated(out, "max slew", "u1/A") == past, \
-        f"no max_transition violation reported at {factor} x the last input transition:\n{out}" \
-        if past else f"a max_transition violation under the limit:\n{out}"
+    assert violated(report, "max capacitance", f"u1/{out}") == past, \
+        f"no max_capacitance violation reported at {factor} x the last characterised load:\n{report}" \
+        if past else f"a max_capacitance violation under the limit:\n{report}"
+    assert violated(report, "max slew", f"u1/{pin}") == past, \
+        f"no max_transition violation reported at {factor} x the last input transition:\n{report}" \
+        if past else f"a max_transition violation under the limit:\n{report}"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import flow, netlist as nl, stress
+from udagecheck import netlist as nl, project, stress
 from udagecheck.profile import load
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,11 +18,11 @@ def kit():
     assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set: it must name the folder holding sky130A"
     with pytest.MonkeyPatch.context() as mp:
         mp.chdir(ROOT)
-        return flow.kit(CORNER)
+        return project.kit(CORNER)
 
 
 def cell(name):
-    path = ROOT / flow.netlist(CORNER, f"sky130_fd_sc_hd__{name}")
+    path = ROOT / project.netlist(CORNER, f"sky130_fd_sc_hd__{name}")
     assert path.is_file(), f"{path.relative_to(ROOT)} is missing: run 'make' (signoff extract) first"
     return nl.parse(path, f"sky130_fd_sc_hd__{name}")
 
@@ -32,7 +32,7 @@ def records(kit, name, p):
     return {r.name: r for r in stress.pmos_stress(cell(name), kit["cells"][full], p)}
 
 
-@pytest.mark.parametrize("name", [c.removeprefix("sky130_fd_sc_hd__") for c in flow.CELLS])
+@pytest.mark.parametrize("name", [c.removeprefix("sky130_fd_sc_hd__") for c in project.CELLS])
 def test_every_cell_evaluates_to_its_liberty_function(kit, name):
     rows = stress.truth_table(cell(name), kit["cells"][f"sky130_fd_sc_hd__{name}"])
     inputs = [p["name"] for p in kit["cells"][f"sky130_fd_sc_hd__{name}"]["pins"]
@@ -106,11 +106,16 @@ def test_fa_1_sum_stage_pmos_on_a_76_199(kit, p, cout, two):
     assert x25.duty("gate_low") == x25.duty("gate_low_channel_high") == pytest.approx(cout, abs=1e-12)
 
 
-def test_profile_gives_p_per_pin():
-    profile = load(ROOT / "profiles/automotive_125C_10y_p09.toml")
+def records_of(profile):
     with pytest.MonkeyPatch.context() as mp:
         mp.chdir(ROOT)
-        (r,) = stress.cell_stress("sky130_fd_sc_hd__clkinv_8", profile, CORNER)
+        kc = project.kit(CORNER)["cells"]["sky130_fd_sc_hd__clkinv_8"]
+        return stress.pmos_stress(cell("clkinv_8"), kc, profile)
+
+
+def test_profile_gives_p_per_pin():
+    profile = load(ROOT / "profiles/automotive_125C_10y_p09.toml")
+    (r,) = records_of(profile)
     assert r.duty(profile.stress_condition) == pytest.approx(0.1, abs=1e-12)
     with pytest.raises(stress.StressError, match="stress_condition"):
         r.duty("gate_high")
@@ -125,7 +130,7 @@ def test_probabilities_must_name_every_input_and_no_other(kit):
 
 
 def test_rewired_nfet_fails_naming_output_and_vector(kit, tmp_path):
-    text = (ROOT / flow.netlist(CORNER, "sky130_fd_sc_hd__nor3_4")).read_text()
+    text = (ROOT / project.netlist(CORNER, "sky130_fd_sc_hd__nor3_4")).read_text()
     assert "X11 VGND B Y " in text
     path = tmp_path / "nor3_4.spice"
     path.write_text(text.replace("X11 VGND B Y ", "X11 VGND VPWR Y "))

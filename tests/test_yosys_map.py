@@ -9,7 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck.liberty.kit import cell_blocks
+from udagecheck import gridfile, project
+from udagecheck.liberty import writer
+from udagecheck.liberty.kit import KitLibertyError, cell_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt_100C_1v80", "tt_100C_1v80_aged")
@@ -22,16 +24,17 @@ DESIGN = f"""module {TOP} (input [1:0] a, input [1:0] b, input s, output [2:0] s
 endmodule
 """
 
-# the real flow's write_liberty and merge, on the eight cells' measured tables
+# the real flow's write_liberty and merge, on the measured tables of the cells that the library holds
 WRITE = f"""
 import json, sys
 from pathlib import Path
-from udagecheck import flow
+from udagecheck import gridfile, project
 from udagecheck.liberty import writer
-k = flow.kit("{FRESH}")
+k = project.kit("{FRESH}")
 texts = []
-for c in flow.CELLS:
-    measured = json.loads((flow.BUILD / "char" / "{FRESH}" / f"{{c}}.json").read_text())
+left_out = gridfile.left_out(project.CELLS, "{FRESH}")
+for c in [c for c in project.CELLS if c not in left_out]:
+    measured = json.loads((project.BUILD / "char" / "{FRESH}" / f"{{c}}.json").read_text())
     texts.append(writer.write_cell_library(k, c, measured, "{FRESH}", ["tests/test_yosys_map.py"]))
 Path(sys.argv[1]).write_text(writer.merge_libraries(texts, "{FRESH}", ["tests/test_yosys_map.py"]))
 print(writer.__file__)
@@ -58,10 +61,26 @@ def library_cells(lib):
     return set(blocks)
 
 
+def left_out(lib):
+    """The library's cells that `lib` does not hold, each with its grid file's reason."""
+    try:
+        held = library_cells(lib)
+    except KitLibertyError as e:
+        return f"its cells could not be read ({e})"
+    missing = [c for c in project.CELLS if c not in held]
+    if not missing:
+        return "no cell of the library is left out of it"
+    reasons = gridfile.left_out(missing, lib.stem) if lib.stem in project.LIBRARY_CORNERS else {}
+    return "cells left out of it: " + "; ".join(
+        gridfile.reason(c, reasons[c]) if c in reasons else f"{project.short(c)} (not characterised at {lib.stem})"
+        for c in missing)
+
+
 def assert_maps(lib, folder):
     assert lib.is_file(), f"{lib.name} not found"
     code, out, types = yosys_map(lib, folder)
-    assert code == 0 and "Assertion" not in out, out[out.rfind("Executing ABC pass"):][:4000]
+    assert code == 0 and "Assertion" not in out, \
+        f"ABC refused {lib.name}, {left_out(lib)}\n" + out[out.rfind("Executing ABC pass"):][:4000]
     assert types, f"the mapped {TOP} holds no cell"
     foreign = set(types) - library_cells(lib)
     assert not foreign, f"the mapped {TOP} holds cells not in {lib}: {sorted(foreign)}"
@@ -69,7 +88,8 @@ def assert_maps(lib, folder):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_abc_maps_on_merged_library(corner, tmp_path):
+def test_abc_maps_on_merged_library(corner, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
     assert_maps(ROOT / "build/lib" / f"{corner}.lib", tmp_path)
 
 
@@ -123,3 +143,20 @@ def test_template_outgrown_fails_abc(tmp_path):
         code, out, _types = yosys_map(lib, tmp_path / f"yosys_{name}")
         assert code != 0 or "Assertion" in out, "yosys abc -liberty mapped on tables that outgrow their template"
         print(f"yosys failed as it must: {next((l for l in out.splitlines() if 'Assertion' in l), out[-300:])}")
+
+
+def test_a_refused_library_names_the_cells_left_out_of_it(tmp_path, monkeypatch):
+    # one cell class only: ABC finds no inverter or NAND2 equivalent and refuses the library
+    monkeypatch.chdir(ROOT)
+    folder = ROOT / "build/liberty" / FRESH
+    held = [next(c for c in ["sky130_fd_sc_hd__buf_1"] + project.CELLS if (folder / f"{c}.lib").is_file())]
+    texts = [(folder / f"{c}.lib").read_text() for c in held]
+    lib = tmp_path / f"{FRESH}.lib"
+    lib.write_text(writer.merge_libraries(texts, FRESH, ["tests/test_yosys_map.py"]))
+    with pytest.raises(AssertionError) as refused:
+        assert_maps(lib, tmp_path / "two_classes")
+    message = str(refused.value).splitlines()[0]
+    print(message)
+    assert message.startswith(f"ABC refused {lib.name}, cells left out of it:")
+    for c in project.CELLS:
+        assert (project.short(c) in message) is (c not in held), c

@@ -1,16 +1,4 @@
-"""The aged netlist: each pfet's gate behind a DC source of its shift
-
-Each pfet `Xn d g s b model …` of the extracted subckt becomes `Xn d g__nbti_Xn s b model …` with
-`Vnbti_Xn g__nbti_Xn g DC <dVth>`: the device's gate sits dVth above its net, which weakens the
-pMOS as a threshold shift of that size does ("Universal NBTI Compact Model for Circuit Aging
-Simulation under Any Stress Conditions" (2014), sec. III: the shift enters the device model as a
-flat-band shift; here a source in series with the gate). nMOS and every other element are left as
-they are. dVth is the shift handed on at mission age, the end of the last stress phase
-(Shift.peak, design review R1), from the duty that the profile's stress_condition gives each pMOS.
-
-The file's header names the generator, the fresh netlist, the profile with its sha256, and dVth
-per device with the duty it came from and the end-of-recovery value beside it.
-"""
+"""The aged netlist"""
 from __future__ import annotations
 
 import re
@@ -45,6 +33,13 @@ def gate_node(gate: str, device: str) -> str:
 
 def age_text(text: str, cell: str, shifts: dict[str, float], header: list[str], where: str = "netlist") -> str:
     """The aged netlist text of `cell` from its fresh text; shifts: pfet device name → dVth, V.
+
+    Each pfet `Xn d g s b model …` becomes `Xn d g__nbti_Xn s b model …` with
+    `Vnbti_Xn g__nbti_Xn g DC <dVth>`, so the device's gate sits dVth above its net. This weakens
+    the pMOS as a threshold shift of that size does, because the shift enters the device model as
+    a flat-band shift ("Universal NBTI Compact Model for Circuit Aging Simulation under Any Stress
+    Conditions", sec. III), here by a source in series with the gate. nMOS and every other element
+    are left as they are.
 
     The devices come from netlist.parse_text, which refuses a garbled or unknown device line with
     its file and line; each pfet's first line gets its new gate node, and its source follows the
@@ -134,7 +129,10 @@ def device_shifts(stresses: list, profile, condition: str | None = None) -> list
 
 
 def write(cell: str, fresh: Path, out: Path, profile, records: list[DeviceShift], condition: str) -> None:
-    """The aged netlist of `cell` at `out`, from its fresh netlist `fresh` and the shifts."""
+    """The aged netlist of `cell` at `out`, from its fresh netlist `fresh` and the shifts.
+
+    Each source holds the shift handed on at mission age (Shift.peak), at the end of the last stress
+    phase rather than of the last recovery phase."""
     text = age_text(Path(fresh).read_text(), cell, {r.device: r.peak for r in records},
                     header_lines(cell, str(fresh), profile, records, condition), str(fresh))
     out = Path(out)

@@ -1,19 +1,4 @@
-"""The benchmark's baseline: a fresh `ngspice -b` process per table entry, as characterisers that
-start a simulator per point work, against the engine's one libngspice worker (reports/bench.md).
-
-Both run the same decks: the cell deck of characterize.cell_deck and, per edge, the control lines
-of procedures.timing.lines, here in a `.control … .endc` block (alter, tran and meas are
-interactive commands). Each `tran` is preceded by `destroy all`, as the engine's Ngspice.tran does,
-so a failed measure never reads a vector of the previous edge. An edge whose output has not
-reached its final rail at the window's end (v_end) reruns at the doubled window in a new process,
-as the engine widens it. The entries: ENTRIES_1 × ENTRIES_2 positions spread over the grid of the
-cell's first side-state arc (the grid the run uses), both ends included.
-
-    taskset -c 0 python -m udagecheck.baseline --work build/bench/baseline --out build/bench/baseline.json
-
-runs the engine on those entries (one worker, an empty cache of its own), then the processes
-serially, and writes seconds, counts and the comparison of every delay and slew as JSON.
-"""
+"""The benchmark's baseline"""
 from __future__ import annotations
 
 import argparse
@@ -74,13 +59,17 @@ def entry_part(part: ch.Part) -> tuple[ch.Part, dict]:
 def control_block(setup: ch.Setup, part: ch.Part, arc,
                   jobs: list[tuple[edge_mod.Edge, int]]) -> tuple[list[str], list[list[str]]]:
     """The `.control` block of one process, each (edge, widenings) with its measures printed; and
-    each edge's measure names."""
+    each edge's measure names.
+
+    The lines are the engine's own (procedures.timing.lines), in a control block because alter,
+    tran and meas are interactive commands."""
     out, names = [".control", "set numdgt=12"], []
     for n, (e, attempt) in enumerate(jobs):
         lines, _t_end = timing_mod.lines(setup, part.inputs, part.outputs, arc, e, 2.0 ** attempt)
         names.append([l.split()[2] for l in lines if l.startswith("meas ")])
         out.append(f"echo {MARK}-begin {n}")
         for line in lines:
+            # drop the last edge's vectors, as Ngspice.tran does, so a failed meas cannot read them
             if line.startswith("tran "):
                 out.append("destroy all")
             out.append(line)
@@ -159,7 +148,11 @@ def run_process(binary: str, deck: Path, text: str) -> str:
 
 def run_baseline(setup: ch.Setup, part: ch.Part, work: Path, binary: str) -> dict:
     """Every entry of `part` by a new ngspice -b process each; widened edges rerun in a process of
-    their own. Returns the entries' values (ns, as the engine gives them) and the counts."""
+    their own. Returns the entries' values (ns, as the engine gives them) and the counts.
+
+    A process per entry is how characterisers that start a simulator per point work. An edge whose
+    output has not reached its final rail at the window's end (v_end) reruns at the doubled window,
+    as the engine widens it."""
     arc, i1, i2 = part.arcs[0]
     cmax = part.cmax[arc.name]
     derate = setup.header.get("slew_derate_from_library", 1.0)
@@ -246,6 +239,11 @@ def binary_version(binary: str) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
+    """The engine on the entries (one worker, an empty cache of its own), then the processes
+    serially; seconds, counts and the comparison of every delay and slew as JSON:
+
+        taskset -c 0 python -m udagecheck.baseline --work build/bench/baseline --out build/bench/baseline.json
+    """
     ap = argparse.ArgumentParser(prog="python -m udagecheck.baseline")
     ap.add_argument("--corner", default="tt_100C_1v80")
     ap.add_argument("--cell", default=CELL)

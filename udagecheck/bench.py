@@ -1,13 +1,4 @@
-"""The characterisation benchmark
-
-An empty-cache run and a full-cache rerun on all cores and on 2, beside the baseline of
-udagecheck/baseline.py (a new `ngspice -b` per table entry), the time-step study's figures and the
-grid study's counts. Counts are judged, never seconds: every table entry is two edges and every
-input pin's capacitance two more, one transient each; window widenings may add WIDEN_SHARE of
-those edges; model loads at most MAX_LOADS; a full-cache rerun loads nothing and runs no
-transient, and every run looks up exactly the grids' edges. The baseline's delays and slews must
-equal the engine's, and the engine must run the step the study chose. Any breach exits non-zero.
-"""
+"""The characterisation benchmark"""
 from __future__ import annotations
 
 import argparse
@@ -28,7 +19,9 @@ STATS = ("transients", "loads", "widenings", "hits", "misses", "seconds")
 
 
 def budget_of(parts: list) -> dict:
-    """Largest counts allowed for these parts (characterize.Part: arcs with their grids, pincaps)."""
+    """Largest counts allowed for these parts (characterize.Part: arcs with their grids, pincaps).
+
+    Counts are judged, never seconds, which are only reported."""
     entries = sum(len(i1) * len(i2) for p in parts for _arc, i1, i2 in p.arcs)
     pins = sum(len(p.pincaps) for p in parts)
     edges = EDGES_PER_ENTRY * entries + EDGES_PER_PIN * pins
@@ -87,6 +80,7 @@ def baseline(corner: str, work: Path) -> dict:
 
 
 def baseline_failures(r: dict) -> list[str]:
+    """The baseline's delays and slews must equal the engine's, on as many edges."""
     c = r["compare"]
     out = [f"baseline: {m}" for m in c["mismatches"]]
     if r["ours"]["edges"] != r["baseline"]["edges"]:
@@ -206,9 +200,9 @@ def grid_section(folder: Path, cells: list[str]) -> tuple[list[str], list[str]]:
     from . import grids
     k = project.kit(project.FRESH, cells)
     lines = ["", "## Grid study", "",
-             "`make grids` runs outside CI. Its budget per timing group and corner: the probes of the "
-             "final grid and of the kit's grid, each entry of the final grid, two edges each for every "
-             "side-state arc, and 10 % more transients for widenings.", "",
+             "`make grids` runs outside CI. Its budget per timing group and corner: each round at most "
+             "the probes and the entries of the final grid, which no round's grid exceeds, two edges each "
+             "for every side-state arc, and 10 % more transients for widenings.", "",
              "| cell | corners | run | groups given points | points added | probes | transients | budget "
              "| model loads | worst probe left (× the bar) |", "|---|---|---|---|---|---|---|---|---|---|"]
     failures = []
@@ -223,10 +217,7 @@ def grid_section(folder: Path, cells: list[str]) -> tuple[list[str], list[str]]:
             arcs[key] = arcs.get(key, 0) + 1
         edges = 0
         for name, g in doc["groups"].items():
-            kit_1 = [x for x in g["index_1"] if x not in g["added_1"]]
-            kit_2 = [x for x in g["index_2"] if x not in g["added_2"]]
-            points = (len(grids.probes(g["index_1"], g["index_2"])) + len(grids.probes(kit_1, kit_2))
-                      + len(g["index_1"]) * len(g["index_2"]))
+            points = g["rounds"] * (len(grids.probes(g["index_1"], g["index_2"])) + len(g["index_1"]) * len(g["index_2"]))
             edges += EDGES_PER_ENTRY * arcs[name] * len(doc["corners"]) * points
         budget = edges + edges // WIDEN_SHARE
         n = doc["counts"]

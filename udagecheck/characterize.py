@@ -1,11 +1,4 @@
-"""NLDM characterisation in ngspice: the runner
-
-A job is (cell, netlist variant); a large one splits into parts of at most PART_ARCS side-state
-arcs, one model load per part. A worker looks every edge of its part up in the cache first and
-starts ngspice only if one is missing; it then loads the models and the cell once and runs each
-missing edge by `alter` of the input PWL sources and load capacitors, `tran` and `meas`: the
-table entries on its grid, then any listed points off it (the grid study's probes).
-"""
+"""The characterisation runner"""
 from __future__ import annotations
 
 import json
@@ -98,7 +91,11 @@ _loaded: tuple | None = None     # (deck path, deck text) this worker's ngspice 
 
 
 class Session:
-    """A worker's view of one part: its cached edges, and its ngspice loaded on first need."""
+    """A worker's view of one part: its cached edges, and its ngspice loaded on first need.
+
+    ngspice starts only when an edge is missing from the cache, and it loads the models and the
+    cell once per part. Each missing edge then runs by `alter` of the input PWL sources and load
+    capacitors, `tran` and `meas`."""
 
     def __init__(self, setup: Setup, part: Part):
         self.setup, self.part = setup, part
@@ -148,7 +145,10 @@ def table_entry(session: Session, arc, slew: float, load: float, cmax: float, de
 
 
 def run_part(args: tuple) -> dict:
-    """Worker: every edge of one part, from the cache or from ngspice. Returns measured numbers."""
+    """Worker: every edge of one part, from the cache or from ngspice. Returns measured numbers.
+
+    The table entries on each arc's grid come first, then any listed points off it (the grid
+    study's probes)."""
     setup, part = args
     session = Session(setup, part)
     derate = setup.header.get("slew_derate_from_library", 1.0)

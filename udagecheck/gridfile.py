@@ -42,15 +42,23 @@ def sha256(netlist: Path) -> str:
     return hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
 
 
+def arcs(doc: dict, name: str) -> int:
+    try:
+        return doc["groups"][name]["arcs"]
+    except KeyError:
+        raise GridFileError(f"timing group {name} records no side-state arcs: a grids document older than "
+                            f"the limits on entries, run 'make grids'") from None
+
+
 def entries(doc: dict) -> int:
     """Table entries a corner: side-state arcs × grid points, over the cell's timing groups."""
-    return sum(g["arcs"] * len(g["index_1"]) * len(g["index_2"]) for g in doc["groups"].values())
+    return sum(arcs(doc, n) * len(g["index_1"]) * len(g["index_2"]) for n, g in doc["groups"].items())
 
 
 def added_entries(doc: dict) -> int:
     """Table entries a corner beyond the kit's grid."""
-    kit = sum(g["arcs"] * (len(g["index_1"]) - len(g["added_1"])) * (len(g["index_2"]) - len(g["added_2"]))
-              for g in doc["groups"].values())
+    kit = sum(arcs(doc, n) * (len(g["index_1"]) - len(g["added_1"])) * (len(g["index_2"]) - len(g["added_2"]))
+              for n, g in doc["groups"].items())
     return entries(doc) - kit
 
 
@@ -64,7 +72,8 @@ def misses(doc: dict, corner: str) -> list[dict]:
         w = g["worst"].get(corner)
         if w is None:
             raise GridFileError(f"timing group {name} holds no probe at {corner}")
-        if w["miss_over_bar"] > 1:
+        # the count decides: the worst probe's ratio is rounded in the file
+        if w["miss_over_bar"] > 1 or g.get("probes_missed", {}).get(corner, 0) > 0:
             error = w["ngspice_ns"] - w["interpolated_ns"]
             out.append({"group": name, **w, "error_ps": error * 1e3, "error_pct": 100 * error / w["ngspice_ns"]})
     return sorted(out, key=lambda m: -m["miss_over_bar"])

@@ -330,8 +330,8 @@ def study(cells: list[str], corners: list[str], workers: int | None = None, comm
     netlists = {c: {corner: gridfile.sha256(netlist(corner, c)) for corner in corners} for c in cells}
     groups = kit_groups(cells, project.kit(project.FRESH, cells))
     if library_added is None:
-        library_added = sum(gridfile.added_entries(gridfile.load(c)) for c in project.CELLS
-                            if c not in cells and gridfile.load(c))
+        others = [gridfile.load(c) for c in project.CELLS if c not in cells]
+        library_added = sum(gridfile.added_entries(doc) for doc in others if doc)
     stats = {c: {"probes": set(), "transients": 0, "loads": 0} for c in cells}
     stopped = refine(groups, corners, lambda corner: simulate(corner, cells, groups, workers, stats), stats,
                      tuple(c for c in cells if c in project.CELLS), library_added)

@@ -1,12 +1,4 @@
-"""Short reports, each naming the run that made it.
-
-fresh_report: per cell, arc and table, our fresh tables against the kit's at the same corner, on the
-kit's index_1 × index_2 points (our grid may hold added points; every kit point must be in it): the
-signed and absolute median and the largest relative error, a per-cell per-table summary, two
-histograms (delays: cell_rise, cell_fall; transitions: rise_transition, fall_transition), and
-signoff's kit-median figure from its report.json. Relative error = (ours − kit) / kit on entries
-where |kit| ≥ 20 ps; entries under 20 ps (delays near or below zero carry no ratio) are given in ps.
-"""
+"""The fresh report"""
 from __future__ import annotations
 
 import datetime
@@ -25,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Patch  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
 
-from . import project  # noqa: E402
+from . import gridfile, project  # noqa: E402
 from .liberty import kit as kit_mod  # noqa: E402
 
 GENERATOR = "udagecheck/report.py (fresh_report)"
@@ -70,7 +62,9 @@ def on_kit_points(ours: dict, kit: dict, where: str = "") -> list[list[float]]:
 
 
 def entry_errors(ours: list, kit: list) -> tuple[list, list]:
-    """(relative errors where |kit| ≥ floor, absolute errors in ps elsewhere) of two equal-shape tables."""
+    """(relative errors where |kit| ≥ floor, absolute errors in ps elsewhere) of two equal-shape tables.
+
+    Entries under the floor (20 ps) are given in ps because delays near or below zero carry no ratio."""
     if len(ours) != len(kit) or any(len(a) != len(b) for a, b in zip(ours, kit)):
         raise ValueError("tables of different shapes")
     rel, small = [], []
@@ -260,10 +254,13 @@ def _row(label: list[str], f: dict) -> str:
 
 def fresh_report(corner: str, cells: list[str], out: Path, command: str, signoff_report: Path,
                  figures_dir: Path | None = None) -> str:
-    """reports/fresh.md and its two histograms (in figures_dir, default out's folder)."""
+    """reports/fresh.md and its two histograms (in figures_dir, default out's folder), each naming
+    the run that made it."""
     for c in cells:
         if c not in project.CELLS:
             raise SystemExit(f"{c} is not a cell of this library ({', '.join(project.CELLS)})")
+    left_out = gridfile.left_out(cells, corner)
+    cells = [c for c in cells if c not in left_out]
     measured = {}
     for c in cells:
         p = project.BUILD / "char" / corner / f"{c}.json"
@@ -291,6 +288,8 @@ def fresh_report(corner: str, cells: list[str], out: Path, command: str, signoff
         f"Ours: build/char/{corner}/*.json (ngspice on the extracted netlists); kit: "
         f"sky130_fd_sc_hd__{project.CORNERS[corner][0]}.lib; compared on the kit's index_1 × index_2 points.",
         "Error = (ours − kit) / kit on entries with |kit| ≥ 20 ps; entries under 20 ps are given in ps.",
+        *[f"Left out of the library at {corner} by its grid file, and so not compared: {gridfile.reason(c, m)}."
+          for c, m in left_out.items()],
         "",
         f"signoff's figure {figure_name} = {figure:.2f} % (bar: at most 10 %, margin {10 - figure:.2f} "
         f"points), from {signoff_made}.",

@@ -1,49 +1,4 @@
-"""Switch-level evaluation of a cell's transistor netlist and the NBTI stress duty of its pMOS.
-
-Values: '0', '1', 'X' (unknown or a fight), 'Z' (undriven). Sources: VPWR and VPB are 1, VGND and
-VNB are 0, each input pin is its value in the vector; a source is an ideal driver, so no value
-passes through it. Every other net, internal ones included, is resolved.
-
-A device is on, off or unknown: an nfet is on at gate 1, a pfet at gate 0; off at the other value;
-unknown at a gate of X or Z (it may or may not conduct). A resistor or inductor line always
-conducts (DC); a capacitor or diode never does (DC, junctions reverse biased); dot lines are
-ignored; any other element inside the cell is refused by name.
-
-The rule for a net n, with "definitely joined" through on devices only and "possibly joined"
-through on and unknown devices:
-    1  if n is definitely joined to a 1 source and not possibly joined to any 0 source;
-    0  if n is definitely joined to a 0 source and not possibly joined to any 1 source;
-    Z  if n is possibly joined to no source at all;
-    X  otherwise (joined to both, or reached from a source only through an unknown device).
-With no unknown device this is the plain rule: joined to 1 only → 1, to 0 only → 0, to both → X,
-to neither → Z. Every net starts at X and the rule is applied until nothing changes: inner nets
-drive gates (fa_1's a_76_199 and a_995_47, mux2i_1's a_283_205). A gate only goes from X to a
-value, never back, so the iteration ends within as many rounds as there are nets.
-
-Checked for every input vector (2^k), failing with every fault found, each naming the vector:
-a pMOS whose gate is X or Z (named by its devices), an output that is not the value of its Liberty
-function (from the kit: pins, arcs.parse_function), an input or output that is not a port.
-
-Stress of a logical pMOS (netlist.logical_transistors), inputs independent with p(pin) = P(pin = 1):
-    p_gate_low                  = Σ_v P(v)·[gate = 0]                    (the brief's figure)
-    duty_gate_low               = p_gate_low
-    duty_gate_low_channel_high  = Σ_v P(v)·[gate = 0 and channel ≠ 0]
-The channel is the value of the pMOS's source/drain nets (the pMOS is on, so they are one net;
-a supply terminal counts as its value, two different values make X). A channel at 0 means
-Vgs ≈ 0: no NBTI stress (design review R5: nor3_4's C pMOS, (1 − p)^3 against 1 − p). A channel
-at X or Z counts as stressed (pessimistic): an undriven channel is held by leakage, and in a pMOS
-stack the off device nearer VPWR (Vgs = 0) leaks more than the one below it (Vgs > 0), so the
-channel sits near VPWR. p_gate_low_channel_unknown = Σ_v P(v)·[gate = 0 and channel X or Z] is
-reported beside it, so the optimistic reading (channel driven to 1 only) is
-duty_gate_low_channel_high − p_gate_low_channel_unknown.
-nor3_4's B pMOS is such a case: with A = 1, B = 0, C = 1 its channel (a_27_297, a_449_297) is
-undriven, so its duty is (1 − pB)·(1 − pA + pA·pC), not (1 − pA)·(1 − pB).
-
-Source and drain of a logical pMOS: the source is the terminal nearer VPWR through pfets (fewer
-pfets between it and VPWR, whatever their gates); a tie goes to the natural order of the names.
-
-A cell with no pfet gives an empty list (nothing in it ages by NBTI); its function is still checked.
-"""
+"""Switch-level evaluation and pMOS stress"""
 from __future__ import annotations
 
 import itertools
@@ -95,7 +50,11 @@ def _vector_text(inputs: list[str], v: tuple) -> str:
 
 
 def _edges(sub: nl.Subckt) -> tuple[list, list]:
-    """(devices as (gate, kind, a, b)), (always-conducting wires as (a, b)); other elements refused."""
+    """(devices as (gate, kind, a, b)), (always-conducting wires as (a, b)); other elements refused.
+
+    At DC a resistor or inductor line always conducts and a capacitor or diode never does (its
+    junctions are reverse biased). Dot lines are ignored, and any other element inside the cell is
+    refused by name."""
     devs = [(dv.g, dv.kind, dv.s, dv.d) for dv in sub.devices]
     wires = []
     for el in sub.others:
@@ -111,7 +70,16 @@ def _edges(sub: nl.Subckt) -> tuple[list, list]:
 
 
 def _resolve(nets: list[str], sources: dict[str, str], on: list, maybe: list) -> dict[str, str]:
-    """The rule of the module docstring, for fixed device states."""
+    """Every net's value for fixed device states.
+
+    A net n is "definitely joined" to a source through on devices only and "possibly joined" to it
+    through on and unknown devices. Its value is:
+        1  if n is definitely joined to a 1 source and not possibly joined to any 0 source;
+        0  if n is definitely joined to a 0 source and not possibly joined to any 1 source;
+        Z  if n is possibly joined to no source at all;
+        X  otherwise (joined to both, or reached from a source only through an unknown device).
+    With no unknown device this is the plain rule: joined to 1 only → 1, to 0 only → 0, to both
+    → X, to neither → Z. A source is an ideal driver, so no value passes through it."""
     def groups(edges):
         parent = {n: n for n in nets if n not in sources}
 
@@ -153,7 +121,16 @@ def _resolve(nets: list[str], sources: dict[str, str], on: list, maybe: list) ->
 
 
 def evaluate(sub: nl.Subckt, vector: Mapping[str, int]) -> dict[str, str]:
-    """Every net's value ('0', '1', 'X', 'Z') for one input vector {pin: 0/1}."""
+    """Every net's value ('0', '1', 'X', 'Z') for one input vector {pin: 0/1}.
+
+    X is unknown or a fight, Z is undriven. VPWR and VPB are 1 sources, VGND and VNB 0 sources, and
+    each input pin is a source of its value in the vector; every other net, internal ones included,
+    is resolved by _resolve. An nfet is on at gate 1 and a pfet at gate 0, each off at the other
+    value and unknown at a gate of X or Z (it may or may not conduct).
+
+    Every net starts at X and the rule is applied until nothing changes, because inner nets drive
+    gates (fa_1's a_76_199 and a_995_47, mux2i_1's a_283_205). A gate only goes from X to a value,
+    never back, so the iteration ends within as many rounds as there are nets."""
     devs, wires = _edges(sub)
     nets = list(dict.fromkeys(sub.nets + [n for w in wires for n in w]))
     sources = {n: "1" for n in ONE if n in nets}
@@ -248,6 +225,8 @@ def _probabilities(sub: nl.Subckt, inputs: list[str], probabilities) -> list[flo
 
 
 def _source_drain(sub: nl.Subckt, pair: tuple) -> tuple[str, str]:
+    """(source, drain) of a logical pMOS: the source is the terminal with fewer pfets between it
+    and VPWR, whatever their gates; a tie goes to the natural order of the names."""
     dist = {n: 0 for n in ONE if n in sub.nets}
     queue = deque(dist)
     while queue:
@@ -265,7 +244,26 @@ def _source_drain(sub: nl.Subckt, pair: tuple) -> tuple[str, str]:
 def pmos_stress(sub: nl.Subckt, kit_cell: dict, probabilities) -> list[PmosStress]:
     """Per logical pMOS: P(gate low) and the duty under both stress conditions.
 
-    probabilities: a profile (its p(pin)) or {input pin: P(pin = 1)} naming every input, no other."""
+    probabilities: a profile (its p(pin)) or {input pin: P(pin = 1)} naming every input, no other.
+    The inputs are taken as independent, and over the input vectors v:
+        p_gate_low                  = Σ_v P(v)·[gate = 0]
+        duty_gate_low               = p_gate_low
+        duty_gate_low_channel_high  = Σ_v P(v)·[gate = 0 and channel ≠ 0]
+        p_gate_low_channel_unknown  = Σ_v P(v)·[gate = 0 and channel X or Z]
+
+    The channel is the value of the pMOS's source and drain nets, which are one net while it is on.
+    A supply terminal counts as its value, and two different values make X. A channel at 0 means
+    Vgs ≈ 0 and so no NBTI stress (nor3_4's C pMOS: (1 − p)^3 against 1 − p under gate_low). A
+    channel at X or Z counts as stressed, which is pessimistic. An undriven channel is held by
+    leakage, and in a pMOS stack the off device nearer VPWR (Vgs = 0) leaks more than the one below
+    it (Vgs > 0), so the channel sits near VPWR. The optimistic reading (channel driven to 1 only)
+    is duty_gate_low_channel_high − p_gate_low_channel_unknown.
+
+    nor3_4's B pMOS is such a case: with A = 1, B = 0, C = 1 its channel (a_27_297, a_449_297) is
+    undriven, so its duty is (1 − pB)·(1 − pA + pA·pC), not (1 − pA)·(1 − pB).
+
+    A cell with no pfet gives an empty list (nothing in it ages by NBTI), and its function is still
+    checked."""
     rows = truth_table(sub, kit_cell)
     inputs, _outputs = _pins(sub, kit_cell)
     ps = _probabilities(sub, inputs, probabilities)

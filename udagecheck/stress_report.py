@@ -1,11 +1,4 @@
-"""reports/stress.md: each pMOS's stress and shift, and the derate under both stress conditions
-(design review R5).
-
-Per logical pMOS of each aged cell: P(gate low), the brief's figure; the duty under gate_low and
-under gate_low_channel_high; dVth at mission age at the end of the last stress phase (the value the
-aged netlist takes) and at the end of the last recovery phase, under each condition. Then the
-study: each arc's derate (derate.py) with the cell aged under each condition.
-"""
+"""The stress report"""
 from __future__ import annotations
 
 import argparse
@@ -23,6 +16,9 @@ CONDITIONS = ("gate_low", "gate_low_channel_high")
 
 
 def pmos_rows(cell: str, prof) -> list[list[str]]:
+    """One row per logical pMOS: P(gate low), the duty and dVth at mission age under each condition.
+    dVth is given at the end of the last stress phase (the aged netlist's value) and at the end of
+    the last recovery phase."""
     law = shift_mod.from_profile(prof)
     rows = []
     kit_cell = project.kit(project.FRESH, [cell])["cells"][cell]

@@ -1,9 +1,4 @@
-"""The time-step study
-
-The engine's Step (procedures/edge.STEP) must be the candidate with the fewest time points that
-keeps every edge of whole grids within DELAY_BAR, TRANSITION_BAR and PINCAP_BAR of a converged
-reference run; seconds are reported, never used to choose.
-"""
+"""The time-step study"""
 from __future__ import annotations
 
 import argparse
@@ -181,7 +176,7 @@ def judged(ran: bool, d: dict | None, t: dict | None, q: dict | None) -> dict:
 
 def choose(summaries: list[dict]) -> str | None:
     """The candidate with the fewest time points of those that hold MARGIN of each bar; None when
-    none does."""
+    none does. CPU seconds are reported, never used to choose."""
     passing = [s for s in summaries if s["margin"]]
     return min(passing, key=lambda s: (s["points"], s["name"]))["name"] if passing else None
 
@@ -241,6 +236,8 @@ def study(netlists: list[tuple], workers: int, work: Path) -> dict:
 
 
 def main(argv: list[str] | None = None) -> int:
+    """The study, or --rejudge of an earlier one. It fails unless the engine's Step
+    (procedures/edge.STEP) is the candidate chosen against the converged reference."""
     ap = argparse.ArgumentParser(prog="python -m udagecheck.timestep")
     ap.add_argument("--out", default=str(project.BUILD / "timestep" / "study.json"))
     ap.add_argument("--jobs", type=int, default=None)

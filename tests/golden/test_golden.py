@@ -18,7 +18,7 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import aging, characterize as ch, flow, profile as profile_mod
+from udagecheck import characterize as ch, flow, profile as profile_mod, project
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNER = "tt_100C_1v80"
@@ -123,8 +123,8 @@ def test_golden_arcs(tmp_path, monkeypatch):
     assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set: it must name the folder holding sky130A"
     assert shutil.which("ngspice"), "the ngspice binary is not on PATH"
     monkeypatch.chdir(ROOT)
-    kit = flow.kit(CORNER)
-    setup = flow.setup(CORNER, kit, cache=tmp_path / "cache")      # an empty cache: all 8 transients run
+    kit = project.kit(CORNER)
+    setup = ch.setup(CORNER, kit, cache=tmp_path / "cache")      # an empty cache: all 8 transients run
     setup.build = str(tmp_path)
     misses, parts, decks, cases = [], [], [], []
     for path in PROFILES:
@@ -132,11 +132,11 @@ def test_golden_arcs(tmp_path, monkeypatch):
         for cell, d in DUTIES.items():
             short = cell.removeprefix("sky130_fd_sc_hd__")
             where = f"golden arc {short} A->Y, profile {prof.name}"
-            fresh = ROOT / flow.netlist(CORNER, cell)
+            fresh = ROOT / project.netlist(CORNER, cell)
             assert fresh.is_file(), f"{fresh} is missing: run 'make netlists' first"
             # the product: shifts, aged netlist, and the entry by its characteriser
             aged = tmp_path / prof.name / f"{cell}.spice"
-            records = aging.write(cell, str(ROOT / path), fresh, aged)
+            records = flow.age_netlist(cell, str(ROOT / path), fresh, aged)
             # closed forms, per gate net
             hand = {g: closed_form_dvth(prof, a) for g, a in d["duty"](prof.p).items()}
             if {r.gate for r in records} != set(hand):

@@ -1,7 +1,4 @@
-"""reports/shift.md: the shift law of a mission profile, its shift at mission age, and the model's
-proofs as figures (proofs.py), each against its bar, with two plots beside it (shift_time.png,
-shift_loglog.png). Every number is computed in the run the report names.
-"""
+"""The shift report"""
 from __future__ import annotations
 
 import argparse
@@ -138,7 +135,8 @@ def plot_loglog(law, prof, out: Path, run: str) -> None:
 
 
 def shift_report(profile_path, out_md, command: str = COMMAND) -> str:
-    """Write out_md and the two PNGs beside it; return the markdown."""
+    """Write out_md and the two PNGs beside it; return the markdown. Every number, the proofs'
+    figures included, is computed in the run the report names."""
     start = time.time()
     prof = profile_mod.load(profile_path)
     law = from_profile(prof)

@@ -1,0 +1,249 @@
+"""What the libraries hold: the grid files decide, the pending list names, and no import circle"""
+import ast
+import graphlib
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from udagecheck import gridfile, grids, project
+from udagecheck.liberty.kit import cell_blocks
+
+ROOT = Path(__file__).resolve().parent.parent
+PRESENT = "udagecheck:liberty:{cell}/{corner}/present"
+NOT_BUILT = ("is not characterised yet", "is not aged yet")
+
+
+def pending_rows(path):
+    """{key: reason} of a pending list; a row without a reason fails."""
+    rows = {}
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        assert reason.strip(), f"{path}:{n}: row {key} has no reason"
+        rows[key] = reason.strip()
+    return rows
+
+
+def held(lib):
+    assert lib.is_file(), f"{lib} is missing: run 'make lib' first"
+    _name, blocks = cell_blocks(lib.read_text(), str(lib))
+    return set(blocks)
+
+
+def library_findings(root):
+    """Each library cell at each library corner against its grid file and the pending list; a
+    list of what disagrees, empty when the library, the grid files and the list agree both ways."""
+    rows = pending_rows(root / project.PENDING)
+    found = []
+    for corner in project.LIBRARY_CORNERS:
+        cells = held(root / "build/lib" / f"{corner}.lib")
+        left_out = gridfile.left_out(project.CELLS, corner)
+        for c in project.CELLS:
+            row = rows.get(PRESENT.format(cell=c, corner=corner))
+            built = (root / "liberty" / corner / f"{c}.lib").is_file()
+            if c in left_out:
+                reason = gridfile.reason(c, left_out[c])
+                if c in cells or built:
+                    found.append(f"{c} is left out at {corner} ({reason}), yet the library or liberty/ holds it")
+                if row is None or reason not in row:
+                    found.append(f"{c} is left out at {corner}: signoff/pending must hold "
+                                 f"'{PRESENT.format(cell=c, corner=corner)}  {reason}', it holds {row!r}")
+            elif c in cells:
+                if row is not None:
+                    found.append(f"{c} is in the {corner} library, yet signoff/pending lists it: {row}")
+            elif row is None or not any(w in row for w in NOT_BUILT):
+                found.append(f"{c} is absent from the {corner} library, not left out by its grid file, "
+                             f"and not listed as not built yet: {row!r}")
+    return found
+
+
+def test_the_grid_files_decide_what_the_libraries_hold_both_ways(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    for corner in project.LIBRARY_CORNERS:
+        print(f"{corner}: left out {sorted(project.short(c) for c in gridfile.left_out(project.CELLS, corner))}")
+    found = library_findings(ROOT)
+    assert not found, "\n".join(found)
+
+
+def test_the_summed_entries_are_within_the_limits(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    docs = {c: gridfile.load(c) for c in project.CELLS}
+    for c, doc in docs.items():
+        print(f"{project.short(c)}: {gridfile.entries(doc)} entries a corner, {gridfile.added_entries(doc)} added")
+        assert gridfile.entries(doc) <= grids.MAX_ENTRIES, c
+    added = sum(gridfile.added_entries(d) for d in docs.values())
+    print(f"library: {added} added entries a corner")
+    assert added <= grids.MAX_LIBRARY_ADDED
+
+
+# --- a left-out cell's reason and the check both ways, on made-up documents ----------------------
+
+def doc_with(miss, corner=project.FRESH):
+    worst = {"miss_over_bar": miss, "table": "cell_rise", "input_transition": 1.5, "load": 0.66,
+             "ngspice_ns": 1.0, "interpolated_ns": 1.0 - miss * grids.REL_BAR}
+    return {"run": "a fixture", "corners": [corner],
+            "groups": {"Y:A:negative_unate": {"index_1": [0.01, 1.5], "index_2": [0.0005, 1.28], "added_1": [],
+                                              "added_2": [], "arcs": 1, "worst": {corner: worst}}}}
+
+
+@pytest.mark.parametrize("miss, left", [(0.999, False), (1.001, True)])
+def test_a_probe_just_under_and_just_past_the_bar(miss, left):
+    found = gridfile.misses(doc_with(miss), project.FRESH)
+    print(f"{miss} x the bar: {found}")
+    assert bool(found) is left
+    if left:
+        reason = gridfile.reason(project.CELLS[0], found[0])
+        # 1.001 x 4.44 % of 1 ns under the direct value, by hand: 44.49 ps
+        assert "A->Y cell_rise misses +4.45 % (+44.49 ps)" in reason and "1.5 ns and 0.66 pF" in reason
+
+
+def test_a_miss_rounded_to_the_bar_in_the_file_is_still_a_miss():
+    # 1.00004 x the bar is written as 1.0; the count of probes past the bar decides
+    doc = doc_with(1.0)
+    doc["groups"]["Y:A:negative_unate"]["probes_missed"] = {project.FRESH: 1}
+    assert gridfile.misses(doc, project.FRESH)
+    doc["groups"]["Y:A:negative_unate"]["probes_missed"] = {project.FRESH: 0}
+    assert not gridfile.misses(doc, project.FRESH)
+
+
+def test_the_worst_of_two_groups_is_named_in_both_orders():
+    for order in ((1.3, 1.1), (1.1, 1.3)):
+        doc = doc_with(order[0])
+        group = dict(doc["groups"]["Y:A:negative_unate"])
+        group["worst"] = doc_with(order[1])["groups"]["Y:A:negative_unate"]["worst"]
+        doc["groups"]["Y:B:negative_unate"] = group
+        found = gridfile.misses(doc, project.FRESH)
+        print(f"{order}: {[(m['group'], m['miss_over_bar']) for m in found]}")
+        assert [m["miss_over_bar"] for m in found] == [1.3, 1.1]
+
+
+def test_a_garbled_or_missing_grid_file_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(project, "BUILD", tmp_path / "build")
+    (tmp_path / "grids").mkdir()
+    assert gridfile.load(project.CELLS[0]) is None
+    (tmp_path / "grids" / f"{project.short(project.CELLS[0])}.json").write_text('{"run": "x", "corners": [')
+    with pytest.raises(gridfile.GridFileError, match="not a grids document"):
+        gridfile.load(project.CELLS[0])
+    with pytest.raises(gridfile.GridFileError, match="did not run at"):
+        gridfile.misses(doc_with(1.2), project.AGED)
+    doc = doc_with(1.2)
+    doc["corners"].append(project.AGED)
+    with pytest.raises(gridfile.GridFileError, match="holds no probe at"):
+        gridfile.misses(doc, project.AGED)
+
+
+# --- no import circle ---------------------------------------------------------------------------
+
+def imports(package):
+    """{module: the udagecheck modules it imports}, imports inside functions included."""
+    graph = {}
+    for path in sorted(package.rglob("*.py")):
+        parts = list(path.relative_to(package.parent).with_suffix("").parts)
+        is_package = parts[-1] == "__init__"
+        name = ".".join(parts[:-1] if is_package else parts)
+        base = parts[:-1]
+        graph[name] = set()
+        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+            if isinstance(node, ast.ImportFrom) and node.level:
+                where = base[:len(base) - node.level + 1]
+                target = where + (node.module.split(".") if node.module else [])
+                for alias in node.names:
+                    sub = ".".join(target + [alias.name])
+                    graph[name].add(sub if (package.parent / Path(*target, alias.name)).with_suffix(".py").exists()
+                                    or (package.parent / Path(*target, alias.name)).is_dir() else ".".join(target))
+            elif isinstance(node, ast.Import):
+                graph[name] |= {a.name for a in node.names if a.name.startswith("udagecheck")}
+    return graph
+
+
+def test_no_circle_of_imports():
+    graph = imports(ROOT / "udagecheck")
+    print(f"{len(graph)} modules, {sum(map(len, graph.values()))} imports; flow.py is imported by "
+          f"{sorted(m for m, deps in graph.items() if 'udagecheck.flow' in deps)}")
+    assert graph["udagecheck.grids"] and "udagecheck.project" in graph["udagecheck.grids"]
+    order = list(graphlib.TopologicalSorter(graph).static_order())
+    assert order
+    assert {m for m, deps in graph.items() if "udagecheck.flow" in deps} == {"udagecheck.cli"}
+
+
+def test_a_circle_is_found():
+    with pytest.raises(graphlib.CycleError):
+        list(graphlib.TopologicalSorter({"a": {"b"}, "b": {"c"}, "c": {"a"}}).static_order())
+
+
+# --- one cell left out, in a copy of the project (U1) -------------------------------------------
+
+def copy_project(to):
+    """The project's files and the build it needs, without its cache (shared) or its venv (linked)."""
+    shutil.copytree(ROOT, to, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", ".pytest_cache"))
+    os.symlink(ROOT / ".venv", to / ".venv")
+    for part in ("netlists", "kit", "char", "liberty"):
+        shutil.copytree(ROOT / "build" / part, to / "build" / part)
+    os.symlink(ROOT / "build/cache", to / "build/cache")
+
+
+# nor3_4 leaves a library that ABC maps on; clkinv_8 is its only inverter, and ABC refuses a
+# library without one, so the mapping tests fail, naming it, while the limits test moves to buf_1
+LEFT_OUT = {"sky130_fd_sc_hd__nor3_4": [],
+            "sky130_fd_sc_hd__clkinv_8": ["tests/test_yosys_map.py::test_abc_maps_on_merged_library[tt_100C_1v80]",
+                                          "tests/test_yosys_map.py::test_template_outgrown_fails_abc"]}
+
+
+@pytest.mark.parametrize("cell", list(LEFT_OUT))
+def test_a_cell_left_out_in_a_copy(tmp_path, cell):
+    corner = project.FRESH
+    assert cell in held(ROOT / "build/lib" / f"{corner}.lib")
+    copy = tmp_path / "udagecheck"
+    copy_project(copy)
+    print(f"copied the project to {copy}; {project.short(cell)} gets a probe past the bar at {corner}")
+
+    # plant the miss: the grid file's worst probe at 1.2 times the bar
+    path = copy / "grids" / f"{project.short(cell)}.json"
+    doc = json.loads(path.read_text())
+    group = next(iter(doc["groups"].values()))
+    w = group["worst"][corner]
+    w["miss_over_bar"], w["interpolated_ns"] = 1.2, w["ngspice_ns"] * (1 - 1.2 * grids.REL_BAR)
+    path.write_text(json.dumps(doc, indent=1))
+    reason = gridfile.reason(cell, gridfile.misses(doc, corner)[0])
+    with open(copy / project.PENDING, "a") as f:
+        f.write(f"{PRESENT.format(cell=cell, corner=corner)}  {reason}\n")
+    (copy / "liberty" / corner / f"{cell}.lib").unlink()
+
+    def run(*command, fails=False):
+        print(" ".join(command))
+        r = subprocess.run(command, cwd=copy, capture_output=True, text=True,
+                           env={k: v for k, v in os.environ.items() if k != "PYTHONPATH"})
+        assert (r.returncode != 0) is fails, r.stdout[-3000:] + r.stderr[-3000:]
+        return r.stdout + r.stderr
+
+    out = run("make", "lib")
+    assert f"{cell} left out of {corner}" in out
+    assert cell not in held(copy / "build/lib" / f"{corner}.lib")
+    assert not (copy / "build/liberty" / corner / f"{cell}.lib").exists()
+
+    # the tests that instantiate a cell, and the check both ways, on what is left
+    out = run(str(copy / ".venv/bin/python"), "-m", "pytest", "-q", "-rf", "-p", "no:cacheprovider",
+              "tests/test_sta_limits.py", "tests/test_yosys_map.py",
+              "tests/test_library.py::test_the_grid_files_decide_what_the_libraries_hold_both_ways",
+              fails=bool(LEFT_OUT[cell]))
+    failed = sorted(l.split()[1] for l in out.splitlines() if l.startswith("FAILED "))
+    print(f"failed in the copy: {failed}")
+    assert failed == sorted(LEFT_OUT[cell])
+    if failed:
+        assert f"ABC refused {corner}.lib, cells left out of it: {reason}" in out
+
+    # signoff's checks that read the library: every failure stands on pending, the cell's with its error
+    run("signoff", "run", "signoff/udagecheck.toml", "--only", "liberty,rebuilt")
+    report = json.loads((copy / "build/signoff/udagecheck/report.json").read_text())
+    failed = {i["name"]: i for c in report["checks"].values() for i in c["items"] if i["status"] != "pass"}
+    print(f"signoff: {report['verdict']}; not passed: {sorted(failed)}")
+    assert report["verdict"] == "PARTIAL" and report["checks"]["rebuilt"]["status"] == "pass"
+    assert reason in failed[f"{cell}/{corner}/present"].get("pending", "")
+    assert all(i.get("pending") for i in failed.values()), "a failure that signoff/pending does not hold"

@@ -37,9 +37,28 @@ thirds of every interval (1/3 and 2/3 along each axis on every grid line, and th
 each grid cell where both axes sit at a third) on the fresh and on the aged netlist, and compares
 each with bilinear interpolation of the grid. A third that misses 4.44 % and 1.78 ps (8/9 of the
 5 % or 2 ps that a table must hold between its points, so that the interval's midpoint holds on a
-locally quadratic table) adds the interval's midpoint on the axis its error is laid to, and both
-new halves are probed in the next round. At most two points are added per axis and timing group,
-and the kit's points are kept. `make` and CI read the frozen grids and never run the study.
+locally quadratic table) adds the interval's midpoint on the axis its error is laid to, one point
+per axis and round, and both new halves are probed in the next round. The study refines while a
+probe misses, and the kit's points are kept. Its limits are counts:
+
+| limit | value |
+|---|---|
+| added points per axis of a timing group | 6 |
+| table entries per cell and corner (side-state arcs × grid points) | 2,400 |
+| added table entries per corner over the library's eight cells | 600 |
+
+A cell whose next points would pass a limit stops refining. Each grid file records the sha256 of
+every netlist it was studied on, per corner, and the worst probe of every timing group at each
+corner. `make` and CI read the frozen grids and never run the study.
+
+The grid files decide what the libraries hold. A cell whose file keeps a probe past the bar at a
+corner is left out of that corner: `udagecheck characterize` writes no Liberty for it and
+`udagecheck merge` leaves it out of build/lib/CORNER.lib, each naming the timing group and its
+measured error, and its per-cell file is not committed. The cell then stands on signoff/pending
+as `udagecheck:liberty:CELL/CORNER/present` with that error until a new study passes it. A
+Liberty run at a corner whose netlist differs from the one the grid was studied on (another
+profile, a new kit) stops and names the cell and `make grids`. Runs that write no Liberty (the
+stress-condition study, the golden arcs) are not stopped.
 
 ## Set-up on a fresh machine
 
@@ -80,9 +99,14 @@ characterised, so a user can build the Liberty of the cells they use:
 Pins, functions and arcs come from the kit's Liberty (never its figures); a missing netlist is
 extracted first (`signoff extract`, into build/netlists/CORNER/), and each cell's Liberty lands in
 build/liberty/CORNER/CELL.lib. A cell without a frozen grid gets one first: the grid study runs at
-the corner being characterised and writes build/grids/CELL.json, which the tables then use.
-`--kit-grid` keeps the kit's index_1 and index_2 and runs no study. The Liberty header's comment
-names the grid either way. `make lib` and signoff take only the eight cells. Refused before any
+the corner being characterised and writes build/grids/CELL.json, which the tables then use. A cell
+is studied at every corner it is characterised at: when its file lacks the corner, or a netlist it
+was studied on has changed, the study runs again over this corner and the corners the file holds,
+so that both corners share one grid (characterise the other corner again after that). A cell that
+the study leaves out at the corner gets no Liberty, and the command names the timing group and its
+error and exits non-zero. `--kit-grid` keeps the kit's index_1 and index_2 and runs no study. The
+Liberty header's comment names the grid either way. `make lib` and signoff take only the eight
+cells. Refused before any
 simulation, with the cell's name and the reason: a name the kit's Liberty does not hold; a cell
 with a clock pin or an ff, latch or statetable group (flip-flops, latches, clock gates); a
 three_state output (ebufn, einvn, einvp); no output with a function or no input (decap, diode,
@@ -112,13 +136,14 @@ same mission under stress_condition gate_low_channel_high (design review R5).
 
     profiles/                   mission profiles (TOML): age, temperature, period, input probabilities,
                                 stress condition, derate limit, and the shift model's coefficients
+    udagecheck/project.py       the library's cells, the corners, the kit and the build paths
     udagecheck/profile.py       loads and validates a profile (units, sources, ranges, variants)
     udagecheck/shift/           trapping.py, interface.py, exponents.py, arrhenius.py (the laws),
                                 cycles.py (a mission's cycles), integrate.py (solve_ivp reference),
                                 proofs.py (the proofs' figures), report.py (reports/shift.md)
     udagecheck/netlist.py       the extracted subckt: devices, pfet/nfet, fingers grouped
     udagecheck/stress.py        switch-level evaluation (0/1/X/Z); P(gate low) and duty per pMOS
-    udagecheck/aging.py         shift per pMOS at mission age; the aged netlist with Vnbti sources
+    udagecheck/aging.py         shift per device at mission age; the aged netlist with Vnbti sources
     udagecheck/derate.py        per-arc derate (ratio at or above 20 ps), reports/derate*.csv
     udagecheck/stress_report.py reports/stress.md
     udagecheck/ngspice.py       libngspice through ctypes; one ngspice per worker process
@@ -128,11 +153,14 @@ same mission under stress_condition gate_low_channel_high (design review R5).
     udagecheck/procedures/      one file a measurement: edge.py (one edge from its operating point,
                                 windows, settling), timing.py (a table entry), pincap.py
     udagecheck/grids.py         the grid study (`make grids`); grids/CELL.json, its frozen result
+    udagecheck/gridfile.py      reads the grid files: entries, netlist hashes, the cells they leave out
     udagecheck/timestep.py      the time-step study (`make timestep`)
     udagecheck/arcs.py          Liberty functions and side states
     udagecheck/cells.py         which kit cells are characterised: the refusal rules
     udagecheck/liberty/         the kit's Liberty structure (never its figures) and our writer
-    udagecheck/flow.py, cli.py  the stages as files under build/, and the command line
+    udagecheck/flow.py          the stages in order, as files under build/: netlists, aged netlists
+                                (parse, stress, shift, write), tables, per-cell Liberty, merged library
+    udagecheck/cli.py           the command line, the only importer of flow.py
     liberty/<corner>/           committed per-cell Liberty (generated; the header names the run)
     reports/                    bench.md, fresh.md (with fresh_delay_hist.png, fresh_transition_hist.png),
                                 derate.csv, derate_small.csv, stress.md,
