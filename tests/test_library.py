@@ -71,17 +71,6 @@ def test_the_grid_files_decide_what_the_libraries_hold_both_ways(monkeypatch):
     assert not found, "\n".join(found)
 
 
-def test_the_summed_entries_are_within_the_limits(monkeypatch):
-    monkeypatch.chdir(ROOT)
-    docs = {c: gridfile.load(c) for c in project.CELLS}
-    for c, doc in docs.items():
-        print(f"{project.short(c)}: {gridfile.entries(doc)} entries a corner, {gridfile.added_entries(doc)} added")
-        assert gridfile.entries(doc) <= grids.MAX_ENTRIES, c
-    added = sum(gridfile.added_entries(d) for d in docs.values())
-    print(f"library: {added} added entries a corner")
-    assert added <= grids.MAX_LIBRARY_ADDED
-
-
 # --- a left-out cell's reason and the check both ways, on made-up documents ----------------------
 
 def doc_with(miss, corner=project.FRESH):
@@ -142,22 +131,22 @@ def test_a_garbled_or_missing_grid_file_fails(tmp_path, monkeypatch):
 # --- no import circle ---------------------------------------------------------------------------
 
 def imports(package):
-    """{module: the udagecheck modules it imports}, imports inside functions included."""
+    """{module: the udagecheck modules it imports}, imports inside functions included. `from . import
+    x` names the module x where there is one, else the package it is taken from."""
+    root = package.parent
     graph = {}
     for path in sorted(package.rglob("*.py")):
-        parts = list(path.relative_to(package.parent).with_suffix("").parts)
-        is_package = parts[-1] == "__init__"
-        name = ".".join(parts[:-1] if is_package else parts)
-        base = parts[:-1]
+        parts = path.relative_to(root).with_suffix("").parts
+        here = parts[:-1]
+        name = ".".join(here if parts[-1] == "__init__" else parts)
         graph[name] = set()
         for node in ast.walk(ast.parse(path.read_text(), str(path))):
             if isinstance(node, ast.ImportFrom) and node.level:
-                where = base[:len(base) - node.level + 1]
-                target = where + (node.module.split(".") if node.module else [])
+                base = here[:len(here) - node.level + 1] + tuple(node.module.split(".") if node.module else ())
                 for alias in node.names:
-                    sub = ".".join(target + [alias.name])
-                    graph[name].add(sub if (package.parent / Path(*target, alias.name)).with_suffix(".py").exists()
-                                    or (package.parent / Path(*target, alias.name)).is_dir() else ".".join(target))
+                    module = base + (alias.name,)
+                    is_module = root.joinpath(*module).with_suffix(".py").is_file() or root.joinpath(*module).is_dir()
+                    graph[name].add(".".join(module if is_module else base))
             elif isinstance(node, ast.Import):
                 graph[name] |= {a.name for a in node.names if a.name.startswith("udagecheck")}
     return graph

@@ -1,7 +1,7 @@
 # Design review: findings and what guards them
 
 The project's table of the design review's findings R1–R11, of the cases from the second review of
-the plan (S1–S4) and of the review of turn 3 (T1–T8). Each row: the finding in a
+the plan (S1–S4), of the review of turn 3 (T1–T8) and of the review of turn 4 (U1–U5). Each row: the finding in a
 line, the test or run that covers it, the part of the code that guards it, and its status. A row
 is open until the part is built and its test or run exists.
 
@@ -16,7 +16,7 @@ is open until the part is built and its test or run exists.
 | R5 | P(gate low) overstates the stress of stacked pMOS. | tests/test_stress.py: nor3_4's A, B and C pMOS under both conditions at p = 0.5 and 0.9 (gate_low 1 − p each; gate_low_channel_high A 1 − p, C (1 − p)^3, B (1 − p_B)(1 − p_A + p_A·p_C), because with A = 1 and C = 1 its channel is undriven and counts as stressed), unequal pin probabilities, clkinv_8 1 − p, fa_1's pMOS on a_76_199 p²(3 − 2p). reports/stress.md: both duties and both shifts per pMOS, and the derate of clkinv_8 and nor3_4 aged under each condition | udagecheck/stress.py (switch-level 0/1/X/Z to a fixpoint; both duties per logical pMOS); the profile's stress_condition picks the one the aged netlist takes | closed |
 | R6 | A cycle cap of 10^6 refused the mission at short periods. | tests/test_shift_proofs.py: test_blocks_match_exact_stepping_at_1e5_cycles (alpha 0.1, 0.5, 0.9 at P = 1 s and 1000 s, bar 1e-3) and test_the_period_table_runs_at_one_second (3.2·10^8 cycles within 10^4 steps); tests/test_shift.py: a step count one past the cap refused, and a mission past the default cap refused with count, age and period; reports/shift.md, proof 1 and the period table | udagecheck/shift/cycles.py: 10^3 exact cycles, then trapezoid blocks on t_eq that double while the per-cycle increment at their two ends differs by under 3e-3 (a bound of 1e-4 on the shift's own increment, as first drafted, needs about 10^5 blocks at P = 1 s); the cap is on steps, MAX_STEPS = 10^4 | closed |
 | R7 | signoff's faults check would rebuild the aged library in every copy; path-holding cache keys miss in every copy. | cache part: tests/test_cache.py, key unchanged when the project folder is copied elsewhere, changed when the netlist's content changes. Golden-arc part: `make check-golden` (tests/golden/test_golden.py) regenerates only its four aged entries on an empty cache (8 transients, 4 model loads; 16 s on 8 cores, 27 s on 2 cores with `taskset -c 0,1`, runs of 2026-12-19 on commits 68795d1 and 57ed373) beside four decks of its own; the four [[fault]] entries of signoff/udagecheck.toml run it, and their time is in the closing note of the issue that built them | udagecheck/cache.py (keys hold file hashes, never paths); aged netlists hold no date or commit, so their entries hit the cache until an input changes; tests/golden/ | closed |
-| R8 | Grid refinement had no cap and was driven by the gate's own points. | tests/test_grids.py: a bilinear table gets no point; a third just under and just past the study's bar; the two largest of three misses win in every order and the third stays reported; a miss inside a grid cell is laid to the curved axis; the committed grids/CELL.json hold every kit point and at most two more per axis, and name both corners. `make grids` (the run named in each grids/CELL.json) probes the thirds of every interval, never the midpoints that signoff's arcs check judges | udagecheck/grids.py (the study, never run by CI); grids/*.json (frozen fixtures that flow.grids reads) | closed |
+| R8 | Grid refinement had no cap and was driven by the gate's own points. Revised in turn 4: a fixed cap of two points per axis left clkinv_8 missing 5 % between its points (U1–U5 below). | tests/test_grids.py: a bilinear table gets no point; a third just under and just past the study's bar; a table that needs three points on one axis gets three, then its group stops refining; with three misses every interval gets its midpoint, the largest first, in every order; a miss inside a grid cell is laid to the curved axis; each limit by count (6 added points per axis, 2,400 entries a cell and corner, 600 added entries a corner over the library) with a case just inside and one just past it; a group still missing at a limit stops its cell, which is left out with its error; the committed grids/CELL.json hold every kit point, at most 6 more per axis, both corners, each netlist's sha256 and entries within the limits. Run: `make grids` over both corners of the eight cells on commit 55d41c2 (named in each grids/CELL.json), which probes the thirds of every interval, never the midpoints that signoff's arcs check judges | udagecheck/grids.py (the study, never run by CI); grids/*.json (frozen fixtures that udagecheck/gridfile.py reads) | closed |
 | R9 | About 155 model loads where about 15 would do; a full-cache rerun still loaded. | reports/bench.md: model loads of a clean run and of a full-cache rerun (0), on all cores and on 2; `make bench` fails when a count passes its budget or a full-cache rerun loads | udagecheck/characterize.py (a job is a cell and netlist variant; the cache is looked up before any load; parts split only to fill idle workers); udagecheck/bench.py | closed |
 | R10 | Long runs without progress, and half-written cache entries that stop every rerun. | tests/test_cache.py: a truncated entry fails with its file's name; an interrupted write leaves no entry; `make` prints a progress line per finished part (stderr and build/run.log) | udagecheck/cache.py (temporary name, os.replace); udagecheck/characterize.run_parts | closed |
 | R11 | Path gates tighter than the point accuracy under them. | planned: path report with each path's three errors | sta/ paths (not built) | open |
@@ -39,10 +39,29 @@ it does.
 | # | finding | test or run that covers it | part that guards it | status |
 |---|---|---|---|---|
 | T1 | Path gates compared a slowest-side-state table with one arbitrary vector (a22oi_2 A1→Y rise spans 115 to 160 ps over its side states). | planned: a path through a22oi_2 whose sensitising vectors differ by more than 10 %, judged against the slowest | sta/ paths (not built) | open |
-| T2 | Thirds that pass do not make midpoints pass unless they hold a tighter bar: bilinear error goes as t(1 − t), 2/9 at a third against 1/4 at the centre. | tests/test_grids.py: test_a_probe_just_inside_and_just_past_the_percent_bar and _ps_bar (4.44 % and 1.78 ps, 8/9 of 5 % and 2 ps), test_a_third_just_under_the_bar_adds_nothing_and_one_just_past_adds_the_midpoint (both new halves probed in the next round), test_with_three_misses_the_two_largest_win_in_any_order, test_bilinear_off_the_grid_in_both_axes_and_in_the_last_interval. Run: `make grids` over both corners of the eight cells (named in each grids/CELL.json: 88,334 transients, points added to 13 of 28 timing groups), then signoff's arcs check on the tables rebuilt on those grids: 306 of 306 items at both corners, between points within −2.76 % (.ci/run on a clean clone of commit 83f889b, 2026-12-20). Left: clkinv_8 A→Y keeps 18 probes past the study's bar at 1.5 ns in its last load interval (worst 1.16 × the bar), because both axes reached the cap of two points | udagecheck/grids.py | closed |
+| T2 | Thirds that pass do not make midpoints pass unless they hold a tighter bar: bilinear error goes as t(1 − t), 2/9 at a third against 1/4 at the centre. | tests/test_grids.py: test_a_probe_just_inside_and_just_past_the_percent_bar and _ps_bar (4.44 % and 1.78 ps, 8/9 of 5 % and 2 ps), test_a_third_just_under_the_bar_adds_nothing_and_one_just_past_adds_the_midpoint (both new halves probed in the next round), test_with_three_misses_the_two_largest_win_in_any_order, test_bilinear_off_the_grid_in_both_axes_and_in_the_last_interval. Run: `make grids` over both corners of the eight cells (named in each grids/CELL.json: 88,334 transients, points added to 13 of 28 timing groups), then signoff's arcs check on the tables rebuilt on those grids: 306 of 306 items at both corners, between points within −2.76 % (.ci/run on a clean clone of commit 83f889b, 2026-12-20). That run left clkinv_8 A→Y with 18 probes past the study's bar at 1.5 ns in its last load interval (worst 1.16 × the bar), because both axes reached the cap of two points. The study without the cap (U1–U5) added 0.816 pF there, and no probe of any group is past the bar now | udagecheck/grids.py | closed |
 | T3 | An aged cell left out of the library stopped the path gates. | planned: a run with one cell removed from the aged library | sta/ paths (not built) | open |
 | T4 | The MSM sweep crashed where eq. (2.6) has no real root. | planned: a made-up parabola past its vertex gives the listed miss "no real root" | udagecheck/msm.py (not built) | open |
 | T5 | The budget's arithmetic did not hold (11,000 transients at 0.3 s on 2 cores is 27.5 min, not 17). | reports/bench.md: transients, loads and seconds of the fresh corner on the new grids and step, on all cores and on 2; the time-step study with its `tran` CPU ratio; the grid study's probes and transients against a budget of its own. Run: .ci/run on a clean clone on 8 cores and restricted to 2 (taskset), each in the closing note of the issue that built the step and the grids | udagecheck/bench.py, udagecheck/timestep.py | closed |
 | T6 | Yosys's `abc -liberty` asserted on tables whose size differs from their template's. | tests/test_yosys_map.py: Yosys maps a small design with `abc -liberty` on the merged library of each corner, and a library written by a writer patched in a copy (tests/faults/template_outgrown.patch) fails. tests/test_liberty.py: an 8 × 9 table names del_1_8_9, a 7 × 7 one keeps del_1_7_7, two sizes merge | udagecheck/liberty/writer.py (one lu_table_template per table size); nand2_1 and buf_1 aged, because ABC refuses a library of fewer than three cell classes | closed |
 | T7 | Graph-based slews from quiet side inputs made a chain's launch fall +13 % in OpenSTA. | planned: a path whose side inputs set the output slew in plain OpenSTA, within 10 % under case analysis | sta/ paths (not built) | open |
 | T8 | A mux select path whose edge changes nothing was timed as a path (+457 %). | planned: that case listed as a false path and not failed | sta/ paths (not built) | open |
+
+## Review of turn 4 (U1–U5)
+
+The grid study now refines while a probe misses, within limits by count, and the grid files decide
+what the libraries hold. The run that made today's grids is `make grids` on commit 55d41c2 over
+both corners of the eight cells: 89,270 transients, points added to 13 of 28 timing groups,
+478 added entries a corner over the library (limit 600), and every group's worst probe within the
+bar at both corners (largest 0.981 × the bar, mux2i_1 S→Y and xnor2_1 A→Y aged). clkinv_8 A→Y
+got one more load point, 0.8163515 pF in the interval from 0.347 to 1.285 pF (worst probe now
+0.947 × the bar), and nor3_4 C→Y got 0.863057 ns and 6.23401 fF (0.931 × the bar). No cell is
+left out.
+
+| # | finding | test or run that covers it | part that guards it | status |
+|---|---|---|---|---|
+| U1 | A left-out cell broke checks that cannot be pending: the max_capacitance test linked clkinv_8, ABC refuses a library with too few cell classes, and a [[rebuilt]] row named each per-cell file. | tests/test_library.py::test_a_cell_left_out_in_a_copy: in a copy of the project whose grid file of one cell holds a probe at 1.2 × the bar at the fresh corner, `make lib` leaves the cell out, the max_capacitance test and the check both ways pass on what is left, and signoff's liberty and rebuilt checks fail only on rows that signoff/pending holds, the cell's own with its error. With nor3_4 left out every test passes. With clkinv_8 left out the limits test moves to buf_1 and passes, and the two mapping tests fail naming clkinv_8 as left out, because clkinv_8 is the library's only inverter and ABC refuses a library without one; such a leave-out fails CI by design. tests/test_yosys_map.py::test_a_refused_library_names_the_cells_left_out_of_it. signoff/udagecheck.toml: one [[rebuilt]] glob per corner. Not run in the copy: signoff's whole verdict, because its faults check alone takes about 5 minutes; the copy runs `--only liberty,rebuilt`, the checks that read which cells a library holds | tests/test_sta_limits.py (the first of clkinv_8, buf_1 and the other cells that the merged library holds); tests/test_yosys_map.py (a refusal names the cells left out) | closed |
+| U2 | Nothing tied the grid files to the library: grids/nor3_4.json held an aged C→Y probe at 1.038 × the bar, yet nor3_4 was in the aged library with no pending row. | tests/test_library.py::test_the_grid_files_decide_what_the_libraries_hold_both_ways: over every grids/CELL.json and both library corners, a cell with a probe past the bar is absent from build/lib/CORNER.lib and from liberty/CORNER/ and stands on signoff/pending with the file's error, and every other cell is in the library or listed as not built yet. tests/test_library.py: a probe at 0.999 and 1.001 × the bar, a miss rounded to 1.0 in the file, the worst of two groups in both orders, a garbled or missing grid file | udagecheck/gridfile.py (left_out, reason); udagecheck/flow.py (characterise and merge skip the cell and name it) | closed |
+| U3 | A limit per axis did not hold the budgets: 6 points per axis allow 13 × 13 entries a group. | tests/test_grids.py: the entries limit at 2,400 and 2,401 and the library limit at 600 and 601 added entries, and the committed grids within both. Run: the study above, 478 of 600 added entries; the largest cell, fa_1, at 896 of 2,400 entries a corner | udagecheck/grids.py (limit_passed) | closed |
+| U4 | A cell by name was studied at one corner only, so an aged-only miss was never seen. | tests/test_any_cell.py::test_a_cell_by_name_is_studied_at_the_other_corner_too: a fixture grid file of inv_2 studied at the fresh corner; an aged run studies both corners on one grid, runs nothing more once both are studied, and studies both again after the fresh netlist changes. ::test_a_cell_by_name_left_out_fails_naming_the_group_and_its_error: exit 1 naming the cell, the timing group and its error (+5.33 % and +5.33 ps, by hand from the fixture), no Liberty written | udagecheck/flow.py (prepare_grids); udagecheck/cli.py | closed |
+| U5 | The aged verdict went stale with the profile: a changed aged netlist would be characterised on grids judged under the old one. | tests/test_any_cell.py::test_a_changed_aged_netlist_stops_a_liberty_run_and_no_other: clkinv_8's aged netlist with one more comment line stops a Liberty run naming the netlist and `make grids`, and a run that writes no Liberty (as the stress-condition study and the golden arcs are) reaches the runner | udagecheck/gridfile.py (stale); grids/CELL.json records the sha256 of every netlist it studied, per corner | closed |
