@@ -214,12 +214,12 @@ def test_a_group_missing_at_a_limit_stops_and_its_cell_is_left_out(monkeypatch):
     assert doc["stopped"] == stopped and [m["group"] for m in found] == [g.name]
     miss = found[0]
 
-    # by hand: the parabola less its chord between the grid points either side of the probe
+    # hand calculation: the parabola less its chord between the grid points either side of the probe
     s = miss["input_transition"]
     lo, hi = max(x for x in g.index_1 if x < s), min(x for x in g.index_1 if x > s)
     value, error = 0.1 + curve(s), -depth * 4 * (s - lo) * (hi - s)
     print(f"{miss['table']} at {s} ns in [{lo}, {hi}]: {miss['error_ps']:+.4f} ps, {miss['error_pct']:+.3f} %; "
-          f"by hand {error * 1e3:+.4f} ps, {100 * error / value:+.3f} %")
+          f"hand calculation {error * 1e3:+.4f} ps, {100 * error / value:+.3f} %")
     assert miss["table"] == "fall_transition"
     assert miss["ngspice_ns"] == pytest.approx(value, abs=1e-6)
     assert miss["error_ps"] == pytest.approx(error * 1e3, abs=1e-3)

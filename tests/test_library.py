@@ -88,7 +88,7 @@ def test_a_probe_just_under_and_just_past_the_bar(miss, left):
     assert bool(found) is left
     if left:
         reason = gridfile.reason(project.CELLS[0], found[0])
-        # 1.001 x 4.44 % of 1 ns under the direct value, by hand: 44.49 ps
+        # hand calculation: 1.001 x 4.44 % of 1 ns under the direct value, 44.49 ps
         assert "A->Y cell_rise misses +4.45 % (+44.49 ps)" in reason and "1.5 ns and 0.66 pF" in reason
 
 

@@ -52,7 +52,7 @@ def prepare_grids(corner: str, cells: list[str], workers: int | None, liberty: b
     the cell's netlist at this corner. A cell by name is studied at every corner it is
     characterised at, again whenever a netlist it was studied on has changed; the study runs over
     this corner and the corners its file already holds, so both corners share one grid."""
-    todo = {}
+    to_study = {}
     for c in cells:
         doc = gridfile.load(c)
         if gridfile.frozen(c):
@@ -61,17 +61,17 @@ def prepare_grids(corner: str, cells: list[str], workers: int | None, liberty: b
                 raise SystemExit(f"{c}: {why}; run 'make grids' before writing its Liberty at {corner}")
             continue
         if doc is None:
-            todo[c] = [corner]
+            to_study[c] = [corner]
             print(f"{c}: no grid, the grid study runs first at {corner}", file=sys.stderr, flush=True)
             continue
         why = [f"{k}: {w}" for k in dict.fromkeys(doc["corners"] + [corner]) if (w := gridfile.stale(c, k, doc))]
         if why:
-            todo[c] = [k for k in project.CORNERS if k == corner or
+            to_study[c] = [k for k in project.CORNERS if k == corner or
                        (k in doc["corners"] and project.netlist(k, c).is_file())]
-            print(f"{c}: {'; '.join(why)}; the grid study runs again at {', '.join(todo[c])}",
+            print(f"{c}: {'; '.join(why)}; the grid study runs again at {', '.join(to_study[c])}",
                   file=sys.stderr, flush=True)
-    for corners in dict.fromkeys(tuple(v) for v in todo.values()):
-        group = [c for c, v in todo.items() if tuple(v) == corners]
+    for corners in dict.fromkeys(tuple(v) for v in to_study.values()):
+        group = [c for c, v in to_study.items() if tuple(v) == corners]
         command = f"udagecheck characterize --corner {corner} {' '.join(group)}"
         for c, doc in grids.study(group, list(corners), workers, command).items():
             out = project.BUILD / "grids" / f"{project.short(c)}.json"

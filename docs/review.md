@@ -63,5 +63,5 @@ left out.
 | U1 | A left-out cell broke checks that cannot be pending: the max_capacitance test linked clkinv_8, ABC refuses a library with too few cell classes, and a [[rebuilt]] row named each per-cell file. | tests/test_library.py::test_a_cell_left_out_in_a_copy: in a copy of the project whose grid file of one cell holds a probe at 1.2 × the bar at the fresh corner, `make lib` leaves the cell out, the max_capacitance test and the check both ways pass on what is left, and signoff's liberty and rebuilt checks fail only on rows that signoff/pending holds, the cell's own with its error. With nor3_4 left out every test passes. With clkinv_8 left out the limits test moves to buf_1 and passes, and the two mapping tests fail naming clkinv_8 as left out, because clkinv_8 is the library's only inverter and ABC refuses a library without one; such a leave-out fails CI by design. tests/test_yosys_map.py::test_a_refused_library_names_the_cells_left_out_of_it. signoff/udagecheck.toml: one [[rebuilt]] glob per corner. Not run in the copy: signoff's whole verdict, because its faults check alone takes about 5 minutes; the copy runs `--only liberty,rebuilt`, the checks that read which cells a library holds | tests/test_sta_limits.py (the first of clkinv_8, buf_1 and the other cells that the merged library holds); tests/test_yosys_map.py (a refusal names the cells left out) | closed |
 | U2 | Nothing tied the grid files to the library: grids/nor3_4.json held an aged C→Y probe at 1.038 × the bar, yet nor3_4 was in the aged library with no pending row. | tests/test_library.py::test_the_grid_files_decide_what_the_libraries_hold_both_ways: over every grids/CELL.json and both library corners, a cell with a probe past the bar is absent from build/lib/CORNER.lib and from liberty/CORNER/ and stands on signoff/pending with the file's error, and every other cell is in the library or listed as not built yet. tests/test_library.py: a probe at 0.999 and 1.001 × the bar, a miss rounded to 1.0 in the file, the worst of two groups in both orders, a garbled or missing grid file | udagecheck/gridfile.py (left_out, reason); udagecheck/flow.py (characterise and merge skip the cell and name it) | closed |
 | U3 | A limit per axis did not hold the budgets: 6 points per axis allow 13 × 13 entries a group. | tests/test_grids.py: the entries limit at 2,400 and 2,401 and the library limit at 600 and 601 added entries, and the committed grids within both. Run: the study above, 478 of 600 added entries; the largest cell, fa_1, at 896 of 2,400 entries a corner | udagecheck/grids.py (limit_passed) | closed |
-| U4 | A cell by name was studied at one corner only, so an aged-only miss was never seen. | tests/test_any_cell.py::test_a_cell_by_name_is_studied_at_the_other_corner_too: a fixture grid file of inv_2 studied at the fresh corner; an aged run studies both corners on one grid, runs nothing more once both are studied, and studies both again after the fresh netlist changes. ::test_a_cell_by_name_left_out_fails_naming_the_group_and_its_error: exit 1 naming the cell, the timing group and its error (+5.33 % and +5.33 ps, by hand from the fixture), no Liberty written | udagecheck/flow.py (prepare_grids); udagecheck/cli.py | closed |
+| U4 | A cell by name was studied at one corner only, so an aged-only miss was never seen. | tests/test_any_cell.py::test_a_cell_by_name_is_studied_at_the_other_corner_too: a fixture grid file of inv_2 studied at the fresh corner; an aged run studies both corners on one grid, runs nothing more once both are studied, and studies both again after the fresh netlist changes. ::test_a_cell_by_name_left_out_fails_naming_the_group_and_its_error: exit 1 naming the cell, the timing group and its error (+5.33 % and +5.33 ps, a hand calculation from the fixture), no Liberty written | udagecheck/flow.py (prepare_grids); udagecheck/cli.py | closed |
 | U5 | The aged verdict went stale with the profile: a changed aged netlist would be characterised on grids judged under the old one. | tests/test_any_cell.py::test_a_changed_aged_netlist_stops_a_liberty_run_and_no_other: clkinv_8's aged netlist with one more comment line stops a Liberty run naming the netlist and `make grids`, and a run that writes no Liberty (as the stress-condition study and the golden arcs are) reaches the runner | udagecheck/gridfile.py (stale); grids/CELL.json records the sha256 of every netlist it studied, per corner | closed |
