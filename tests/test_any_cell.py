@@ -491,3 +491,29 @@ def test_a_changed_aged_netlist_stops_a_liberty_run_and_no_other(build, monkeypa
     with pytest.raises(Reached):
         flow.characterise(AGED, [cell], 1, liberty=False)
     aged.unlink()
+
+
+def test_age_refuses_a_garbled_netlist_without_a_traceback(build):
+    # the gate nets of a pfet and an nfet swapped: the cell no longer evaluates to its function
+    cell = HD + "inv_4"
+    fresh = ROOT / "build/netlists" / CORNER / f"{HD}clkinv_8.spice"
+    text = fresh.read_text().replace(HD + "clkinv_8", cell)
+    path = project.netlist(CORNER, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.replace("X0 Y A VGND VNB", "X0 Y Y VGND VNB"))
+    with pytest.raises(SystemExit) as refused:
+        cli.main(["age", "--corner", AGED, "--profile", str(ROOT / "profiles/automotive_125C_10y.toml"), cell])
+    message = str(refused.value.code)
+    print(message)
+    assert message.startswith(f"{cell}: ") and "Traceback" not in message
+    assert not project.netlist(AGED, cell).exists()
+    path.unlink()
+
+
+def test_derate_of_cells_all_left_out_fails(build, monkeypatch):
+    miss = {"group": "Y:A:negative_unate", "miss_over_bar": 1.2, "table": "cell_fall", "input_transition": 1.5,
+            "load": 0.66, "ngspice_ns": 1.0, "interpolated_ns": 0.947, "error_ps": 53.3, "error_pct": 5.33}
+    monkeypatch.setattr(gridfile, "left_out", lambda cells, corner: {c: miss for c in cells})
+    with pytest.raises(SystemExit, match="every cell named is left out"):
+        cli.main(["derate", "--out", str(build / "d.csv"), "--small", str(build / "s.csv"), HD + "clkinv_8"])
+    assert not (build / "d.csv").exists()

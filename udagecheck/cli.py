@@ -99,6 +99,8 @@ def derate(aged: str, cells: list[str], out: Path, small: Path, command: str) ->
     for c, miss in left_out.items():
         print(f"{c}: no derate, left out of a library by its grid file: {gridfile.reason(c, miss)}", file=sys.stderr)
     cells = [c for c in cells if c not in left_out]
+    if not cells:
+        raise SystemExit("udagecheck derate: every cell named is left out of a library, no derate to write")
     derates, entries = [], []
     for c in cells:
         d, s = derate_mod.cell_derates(c, k["cells"][c], derate_mod.load_measured(project.BUILD, project.FRESH, c),
