@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from udagecheck import baseline
+from udagecheck import baseline, bench
 from udagecheck.arcs import Arc
 from udagecheck.bench import budget_of, grid_section, over_budget, timestep_section
 from udagecheck.characterize import Part
@@ -137,11 +137,18 @@ def test_spread_takes_both_ends():
     assert baseline.spread(7, 5) == [0, 2, 3, 4, 6]
 
 
-def test_a_value_past_the_tolerance_is_a_mismatch():
-    ours = [[{"delay_rise": 0.1, "slew_rise": 0.05}]]
-    assert baseline.compare(ours, [[{"delay_rise": 0.1 * (1 + 0.9e-6), "slew_rise": 0.05}]])["mismatches"] == []
-    bad = baseline.compare(ours, [[{"delay_rise": 0.1 * (1 + 2e-6), "slew_rise": 0.05}]])["mismatches"]
-    assert len(bad) == 1 and "delay_rise" in bad[0]
+@pytest.mark.parametrize("ours_larger", [True, False])
+@pytest.mark.parametrize("relative, fails", [(0.99e-6, False), (1.01e-6, True)])
+def test_the_baseline_check_at_its_limit(relative, fails, ours_larger):
+    a, b = 0.1 * (1 + relative), 0.1
+    ours = [[{"delay_rise": a if ours_larger else b, "slew_rise": 0.05}]]
+    theirs = [[{"delay_rise": b if ours_larger else a, "slew_rise": 0.05}]]
+    r = {"compare": baseline.compare(ours, theirs), "ours": {"edges": 2}, "baseline": {"edges": 2}}
+    failures = bench.baseline_failures(r)
+    print(relative, ours_larger, failures)
+    assert bool(failures) == fails
+    if fails:
+        assert len(failures) == 1 and "delay_rise" in failures[0]
 
 
 # --- the time-step study's section -----------------------------------------------------------------

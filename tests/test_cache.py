@@ -53,6 +53,13 @@ def test_key_changes_with_the_measure_and_version(tmp_path):
     assert cache.key(identity, ALTERS, MEAS, "ngspice-44") != k
 
 
+def test_key_changes_with_the_entry_format(tmp_path, monkeypatch):
+    models, netlist = project(tmp_path / "dir1")
+    k = deck_key(models, netlist)
+    monkeypatch.setattr(cache, "FORMAT", "1")
+    assert deck_key(models, netlist) != k
+
+
 def test_put_then_get(tmp_path):
     c = cache.Cache(tmp_path)
     c.put("ab" * 32, {"delay_1": 1.5e-11, "slew_1": 9e-12})

@@ -30,7 +30,7 @@ class FakeNg:
     def command(self, line):
         return []
 
-    def tran(self, *a):
+    def tran(self, line):
         self.runs += 1
 
     def meas(self, line):

@@ -1,11 +1,4 @@
-"""Cache of measured points, keyed by content, never by path.
-
-key = sha256 of: the cell deck with every file path in it replaced by the sha256 of the file's
-content, the point's alter lines, its measure lines, and the ngspice version. A copy of the project
-(signoff's faults check) therefore hits the same entries. An entry is JSON under
-build/cache/ab/abcdef....json, written to a temporary name and moved into place with os.replace,
-so a killed worker leaves no half entry. An entry that does not parse is an error naming the file.
-"""
+"""Cache of measured points"""
 from __future__ import annotations
 
 import hashlib
@@ -18,6 +11,11 @@ from pathlib import Path
 
 class CacheError(RuntimeError):
     pass
+
+
+# Entry format. 2: the edge's `tran` line runs as written (format 1 ran tstop rounded to six
+# digits, so its values do not belong to the lines that key them).
+FORMAT = "2"
 
 
 _file_hashes: dict[tuple, str] = {}     # (path, size, mtime_ns) → sha256
@@ -46,14 +44,20 @@ def deck_identity(deck_text: str, files: list[str | Path]) -> str:
 
 
 def key(deck_identity_text: str, alter_lines: list[str], measure_lines: list[str], version: str) -> str:
+    """sha256 of the deck's identity, the point's alter and tran lines, its measures, the ngspice
+    version and the entry format. Paths never enter, so a copy of the project hits the same entries."""
     h = hashlib.sha256()
-    for part in (deck_identity_text, "\n".join(alter_lines), "\n".join(measure_lines), version):
+    for part in (deck_identity_text, "\n".join(alter_lines), "\n".join(measure_lines), version, FORMAT):
         h.update(part.encode())
         h.update(b"\0")
     return h.hexdigest()
 
 
 class Cache:
+    """Entries as JSON under ROOT/ab/abcdef….json, written to a temporary name and renamed into
+    place, so a killed worker leaves an entry whole or absent. An entry that does not parse is an
+    error naming its file."""
+
     def __init__(self, root: str | Path):
         self.root = Path(root)
         self.hits = 0

@@ -142,10 +142,14 @@ class Ngspice:
             raise SpiceError("the deck defines no circuit", self.deck, self.log)
         self.loads += 1
 
-    def tran(self, tstep: float, tstop: float, tmax: float) -> None:
+    def tran(self, line: str) -> None:
+        """Run a `tran` control line as written: the cache key holds this text, so the run must too.
+        A tstop reformatted to fewer digits moves trap's last steps (1.5e-6 of a slew)."""
+        if not line.startswith("tran "):
+            raise SpiceError(f"not a tran line: '{line}'", self.deck, self.log)
         self.command("destroy all")
         start = time.process_time()
-        self.command(f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}")
+        self.command(line)
         self.tran_cpu += time.process_time() - start
         self.transients += 1
 

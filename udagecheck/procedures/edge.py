@@ -157,8 +157,7 @@ def measure(setup, ng_get, deck_path: Path, make_lines, edge: Edge, what: str) -
                     settled = False
                     break
             elif line.startswith("tran "):
-                t = line.split()
-                ng.tran(float(t[1]), float(t[2]), float(t[4]))
+                ng.tran(line)
             else:
                 ng.command(line)
         if settled:
