@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import json
-import multiprocessing
 import os
 import sys
 import time
@@ -12,6 +11,7 @@ from pathlib import Path
 from . import arcs as arcs_mod
 from . import cache as cache_mod
 from . import ngspice, project
+from . import pool as pool_mod
 from .procedures import edge as edge_mod
 from .procedures import pincap as pincap_mod
 from .procedures import timing as timing_mod
@@ -128,7 +128,7 @@ class Session:
             measured, widened = edge_mod.measure(s, self.ngspice, self.deck, make, edge, what)
             self.widenings += widened
             v = {n: measured[n] for n in keep}
-            self.cache.put(k, v)
+            pool_mod.cached(lambda: self.cache.put(k, v))
         return v
 
 
@@ -312,8 +312,7 @@ def run_parts(setup: Setup, parts: list[Part], workers: int | None = None, log: 
     results: list = [None] * len(parts)
     log = log or Path(setup.build) / "run.log"
     log.parent.mkdir(parents=True, exist_ok=True)
-    ctx = multiprocessing.get_context("fork")
-    with ctx.Pool(min(workers, len(parts)) or 1, maxtasksperchild=None) as pool, open(log, "a") as lf:
+    with pool_mod.workers(min(workers, len(parts)) or 1) as pool, open(log, "a") as lf:
         pending = {pool.apply_async(run_part, ((setup, p),)): i for i, p in enumerate(parts)}
         done = 0
         while pending:

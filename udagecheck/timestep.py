@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import multiprocessing
 import os
 import shutil
 import sys
@@ -14,6 +13,7 @@ import pandas as pd
 
 from . import characterize as ch
 from . import gridfile, project
+from . import pool as pool_mod
 from .procedures import pincap as pincap_mod
 from .procedures import timing as timing_mod
 from .procedures.edge import STEP, Step
@@ -118,7 +118,7 @@ def run_step(step: Step, netlists: list[tuple], cache: Path, workers: int, every
             for p in parts:
                 p.pincaps = []
         jobs += [(setup, p, every) for p in parts]
-    with multiprocessing.get_context("fork").Pool(workers) as pool:
+    with pool_mod.workers(workers) as pool:
         results = pool.map(edges_of_part, jobs, chunksize=1)
     return pd.DataFrame([r for rows in results for r in rows])
 
