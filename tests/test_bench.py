@@ -5,7 +5,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from udagecheck import baseline, bench
+import os
+import subprocess
+import sys
+
+import pandas as pd
+
+from udagecheck import baseline, bench, step_cost
 from udagecheck.arcs import Arc
 from udagecheck.bench import budget_of, grid_section, over_budget, timestep_section
 from udagecheck.characterize import Part
@@ -175,14 +181,69 @@ def study(chosen, product):
             "chosen": chosen, "product": product}
 
 
+# two edges, old 2 s and 4 s, new 1 s and 3 s: 4/6 of the old wall time; edge ratios 0.5 and 0.75
+COST_ROWS = [{"edge": 0, "step": "ramp-bound", "seconds": 2.0, "points": 400, "widenings": 0},
+             {"edge": 0, "step": "trap-6-200", "seconds": 1.0, "points": 200, "widenings": 0},
+             {"edge": 1, "step": "trap-6-200", "seconds": 3.0, "points": 300, "widenings": 1},
+             {"edge": 1, "step": "ramp-bound", "seconds": 4.0, "points": 500, "widenings": 0}]
+COST = {"cells": ["sky130_fd_sc_hd__nor3_4"], "cpus": [0], "old": "ramp-bound", "new": "trap-6-200",
+        **step_cost.summary(pd.DataFrame(COST_ROWS))}
+
+
+def test_step_cost_ratio_against_a_hand_calculation():
+    c = step_cost.summary(pd.DataFrame(COST_ROWS))
+    print(c)
+    assert c["edges"] == 2
+    assert c["ratio"] == pytest.approx(4.0 / 6.0, rel=1e-12)
+    assert c["median_edge_ratio"] == pytest.approx(0.625, rel=1e-12)
+    assert c["steps"]["trap-6-200"]["widenings"] == 1 and c["steps"]["ramp-bound"]["points"] == 900
+
+
+def test_step_cost_is_new_over_old_in_either_order_of_the_rows():
+    c = step_cost.summary(pd.DataFrame(COST_ROWS[::-1]))
+    assert c["ratio"] == pytest.approx(4.0 / 6.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("rows", [COST_ROWS[:3], [{k: v for k, v in r.items() if k != "seconds"} for r in COST_ROWS]])
+def test_step_cost_without_every_time_fails(rows):
+    with pytest.raises(ValueError):
+        step_cost.summary(pd.DataFrame(rows))
+
+
+def test_the_step_cost_paragraph_gives_the_ratio():
+    text = "\n".join(bench.step_cost_lines(COST))
+    print(text)
+    assert "trap-6-200 over ramp-bound: 0.67 (median of the edges' own ratios 0.62)" in text
+    assert "| ramp-bound | reltol=0.0001 chgtol=1e-14 method=gear | 2 | 6.0 | 3.0000 | 900 | 0 |" in text
+
+
+def test_a_run_in_another_session_is_found_and_one_in_ours_is_not():
+    code = "import time; time.sleep(30)"
+    theirs = subprocess.Popen([sys.executable, "-c", code, "udagecheck-other"], start_new_session=True)
+    ours = subprocess.Popen([sys.executable, "-c", code, "udagecheck-ours"])
+    try:
+        found = bench.other_runs()
+        print(found)
+        assert any(f.startswith(f"{theirs.pid} ") for f in found)
+        assert not any(f.startswith(f"{ours.pid} ") for f in found)
+    finally:
+        theirs.kill()
+        ours.kill()
+
+
+def test_a_bench_beside_another_run_says_its_seconds_are_no_figures():
+    assert "NOT IDLE: 1 other run(s)" in bench.idle_text({"load": 3.2, "load_end": 3.0, "others": ["12 ngspice -b x.sp"]})
+    assert "figures of an idle machine" in bench.idle_text({"load": 0.1, "load_end": 0.2, "others": []})
+
+
 def test_the_engine_running_the_chosen_step_passes():
-    lines, failures = timestep_section(study("trap-6-100", "trap-6-100"))
+    lines, failures = timestep_section(study("trap-6-100", "trap-6-100"), COST)
     print("\n".join(lines))
     assert failures == []
 
 
 def test_the_engine_running_another_step_fails():
-    lines, failures = timestep_section(study("trap-6-100", "trap-5-100"))
+    lines, failures = timestep_section(study("trap-6-100", "trap-5-100"), COST)
     print(failures)
     assert len(failures) == 1 and "trap-6-100" in failures[0] and "trap-5-100" in failures[0]
 
@@ -192,13 +253,13 @@ def test_a_study_where_nothing_passes_fails():
     s = study(None, None)
     for c in s["candidates"]:
         c["passes"] = False
-    lines, failures = timestep_section(s)
+    lines, failures = timestep_section(s, COST)
     print(failures)
     assert len(failures) == 1
 
 
 def test_a_candidate_without_pin_capacitance_prints_a_dash():
-    lines, _ = timestep_section(study("trap-6-100", "trap-6-100"))
+    lines, _ = timestep_section(study("trap-6-100", "trap-6-100"), COST)
     rows = {line.split(" | ")[0].removeprefix("| "): line.strip("|").split("|") for line in lines
             if line.startswith("| trap-")}
     print(rows["trap-5-100"])

@@ -79,6 +79,33 @@ def baseline(corner: str, work: Path) -> dict:
     return json.loads(out.read_text())
 
 
+def step_cost(corner: str, work: Path, cells: list[str]) -> dict:
+    """udagecheck.step_cost on core 0: the old and the new step alternated on the same edges."""
+    out = work / "step_cost.json"
+    subprocess.run(["taskset", "-c", "0", sys.executable, "-m", "udagecheck.step_cost", "--corner", corner,
+                    "--work", str(work / "steps"), "--out", str(out), *cells], check=True)
+    return json.loads(out.read_text())
+
+
+# programs whose runs share the cores with the bench's
+RUNS = ("ngspice", "udagecheck", "signoff", "yosys", "sta", "klayout", "make")
+
+
+def other_runs() -> list[str]:
+    """'pid command' of the runs on the machine outside this bench's session."""
+    mine, out = os.getsid(0), []
+    for d in Path("/proc").glob("[0-9]*"):
+        try:
+            argv = (d / "cmdline").read_bytes().split(b"\0")
+            sid = os.getsid(int(d.name))
+        except (OSError, ProcessLookupError):
+            continue
+        words = [Path(w.decode(errors="replace")).name for w in argv if w]
+        if sid != mine and any(w in RUNS or w.startswith("udagecheck") for w in words):
+            out.append(f"{d.name} {' '.join(words)[:80]}")
+    return sorted(out)
+
+
 def baseline_failures(r: dict) -> list[str]:
     """The baseline's delays and slews must equal the engine's, on as many edges."""
     c = r["compare"]
@@ -100,12 +127,22 @@ def short(cell: str) -> str:
     return cell.removeprefix("sky130_fd_sc_hd__")
 
 
+def idle_text(idle: dict) -> str:
+    """The machine beside the bench: load average and other runs."""
+    text = f"Load average (1 min) {idle['load']:.2f} before the bench and {idle['load_end']:.2f} after it. "
+    if idle["others"]:
+        return text + (f"NOT IDLE: {len(idle['others'])} other run(s) at the start ({'; '.join(idle['others'][:5])}), "
+                       "so the seconds below are not figures.")
+    return text + ("No other run (" + ", ".join(RUNS) + ") was on the machine at the start, so the "
+                   "seconds below are figures of an idle machine.")
+
+
 def report(corner: str, cells: list[str], b: dict, rows: list, base: dict, failures: list[str],
-           run_id: str) -> list[str]:
+           run_id: str, idle: dict) -> list[str]:
     cores, usable = os.cpu_count(), len(os.sched_getaffinity(0))
     lines = [f"# Characterisation benchmark: {', '.join(short(c) for c in cells)} at {corner}", "",
              f"Run: {run_id}. Machine: {cores} cores"
-             + (f" ({usable} usable)" if usable != cores else "") + ". "
+             + (f" ({usable} usable)" if usable != cores else "") + ". " + idle_text(idle) + " "
              f"One fresh variant: {b['arcs']} side-state arcs, {b['entries']} table entries on the grids "
              f"the run uses ({grid_source(cells)}), {b['pins']} input pins: {b['edges']} edges, one transient each from the "
              "operating point of its starting vector. Each configuration starts from its own empty "
@@ -149,8 +186,25 @@ def report(corner: str, cells: list[str], b: dict, rows: list, base: dict, failu
     return lines
 
 
-def timestep_section(study: dict) -> tuple[list[str], list[str]]:
-    """reports/bench.md's time-step part from the study's JSON (udagecheck/timestep.py)."""
+def step_cost_lines(cost: dict) -> list[str]:
+    """The old and the new step alternated on the same edges (udagecheck/step_cost.py)."""
+    old, new = cost["steps"][cost["old"]], cost["steps"][cost["new"]]
+    lines = ["", f"Cost of the step: {cost['edges']} edges (the first side-state arc of each of "
+             f"{len(cost['cells'])} cells at the baseline's spread entries), each run under {cost['old']} and under "
+             f"{cost['new']} in turn, one worker a step on core {', '.join(map(str, cost['cpus']))}, the step that runs "
+             "first alternating from edge to edge. Wall seconds per edge, the model load left out.", "",
+             "| step | options | edges | seconds | s per edge | time points | widenings |", "|---|---|---|---|---|---|---|"]
+    for name, st in ((cost["old"], old), (cost["new"], new)):
+        lines.append(f"| {name} | {st['options']} | {st['edges']:.0f} | {st['seconds']:.1f} | "
+                     f"{st['seconds'] / st['edges']:.4f} | {st['points']:.0f} | {st['widenings']:.0f} |")
+    lines += ["", f"Wall time per edge, {cost['new']} over {cost['old']}: {cost['ratio']:.2f} "
+              f"(median of the edges' own ratios {cost['median_edge_ratio']:.2f})."]
+    return lines
+
+
+def timestep_section(study: dict, cost: dict) -> tuple[list[str], list[str]]:
+    """reports/bench.md's time-step part from the study's JSON (udagecheck/timestep.py) and the
+    step-cost run."""
     from . import timestep
     where = lambda w: (f"{w['error']:+.3%} ({short(w['cell'])} {w['arc']}, {w['edge']}, "
                        f"{w['input_transition']:g} ns, {w['load'] * 1e3:g} fF, {w['corner']})") if w else "—"
@@ -185,7 +239,8 @@ def timestep_section(study: dict) -> tuple[list[str], list[str]]:
               f"netlists are a few of those the engine runs. The candidate with the fewest time points of those is "
               f"{study['chosen']}; the engine's step is {study['product']}. The ratios are over ramp-bound, the step "
               "used until this study. CPU seconds are measured around each `tran` in its worker and are reported "
-              "only; they were taken with other runs on the machine."]
+              "only; the study ran on six cores with other work on the machine."]
+    lines += step_cost_lines(cost)
     if study["chosen"] is None:
         failures = ["time step: no candidate keeps every edge within the bars"]
     elif study["chosen"] != study["product"]:
@@ -245,8 +300,10 @@ def main(argv: list[str] | None = None) -> int:
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     b = budget_of(run_parts_of(a.corner, cells))
+    idle = {"load": os.getloadavg()[0], "others": other_runs()}
     base = baseline(a.corner, work)
     failures = baseline_failures(base)
+    cost = step_cost(a.corner, work, cells)
     all_cpus = len(os.sched_getaffinity(0))
     rows = []
     for label, cpus, n in ((f"{all_cpus} cores", None, all_cpus), ("2 cores (taskset -c 0,1)", "0,1", 2)):
@@ -255,10 +312,11 @@ def main(argv: list[str] | None = None) -> int:
             s = run(a.corner, cells, cache, cpus, work / f"stats-{n}-{kind[:4]}.json")
             rows.append((label, kind, s))
             failures += [f"{label}, {kind}: {f}" for f in over_budget(s, b, kind == "full cache")]
-    step_lines, step_failures = timestep_section(json.loads(Path(a.timestep).read_text()))
+    step_lines, step_failures = timestep_section(json.loads(Path(a.timestep).read_text()), cost)
     grid_lines, grid_failures = grid_section(Path(a.grids), cells)
     failures += step_failures + grid_failures
-    lines = report(a.corner, cells, b, rows, base, failures, project.run_identity("make bench"))
+    idle["load_end"] = os.getloadavg()[0]
+    lines = report(a.corner, cells, b, rows, base, failures, project.run_identity("make bench"), idle)
     lines += step_lines + grid_lines
     Path(a.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
