@@ -1,9 +1,4 @@
-"""libngspice through ctypes: one ngspice per worker process, one run folder per worker.
-
-ngspice's shared library is a singleton per process, so a worker holds one `Ngspice` for its whole
-life. Every line ngspice prints goes through the output callback into `self.log`; an error line,
-a failed `meas`, or ngspice asking to exit raises `SpiceError` naming the deck and carrying the log.
-"""
+"""libngspice through ctypes"""
 from __future__ import annotations
 
 import ctypes
@@ -62,7 +57,9 @@ def library_path() -> str:
 
 
 class Ngspice:
-    """The process's one ngspice. Use `get()`; never construct two."""
+    """The process's one ngspice, in its own run folder. Use `get()`; never construct two, because
+    the shared library is a singleton per process. Every line ngspice prints lands in `self.log`;
+    an error line, a failed `meas` or ngspice asking to exit raises SpiceError naming the deck."""
 
     def __init__(self, run_dir: Path):
         self.run_dir = Path(run_dir)

@@ -68,9 +68,19 @@ stress-condition study, the golden arcs) are not stopped.
 `make` prints a progress line for every finished job part (also in build/run.log), so it can be
 started in the background. [reports/bench.md](reports/bench.md) gives the characterisation's
 transients, model loads, widenings and seconds on an empty and on a full cache, on all cores and
-on 2, beside a baseline of one `ngspice -b` process per table entry, and the figures of the
-time-step study and the grid study's counts against its own budget. `make test` builds what it
-needs first.
+on 2, beside a baseline of one `ngspice -b` process per table entry whose delays and slews must
+equal the engine's within 1e-6. It also gives the figures of the time-step study, the wall time
+of the old and the new step alternated on the same edges, and the grid study's counts against its
+own budget. It names the load and any other run on the machine at its start, because seconds
+taken beside another run are no figures. `make test` builds what it needs first.
+
+A run can be stopped with Ctrl-C or `kill` (SIGTERM). The command then ends its workers, prints
+how many points the run wrote to the cache, and exits with 130 or 143. A worker whose parent has
+died (`kill -9`) exits by itself. A cache entry is written to a temporary name and renamed into
+place, so it is whole or absent, and a rerun reads every point that the stopped run finished. A
+point's cache key holds the cell deck (each file path replaced by the sha256 of its content), the
+point's `alter`, `tran` and `meas` lines exactly as ngspice runs them, the ngspice version and
+the entry format.
 
 Needed on the machine: Python 3.11 or newer, GNU make, ngspice 45 with its shared library
 (libngspice), OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and **signoff**, the
