@@ -1,6 +1,6 @@
 # pMOS stress and shift, and the derate under both stress conditions
 
-Generator: udagecheck/stress_report.py. Run: 2026-12-20 17:43 UTC, commit 01a198bda2c5+changes, 'make stress-report'.
+Generator: udagecheck/stress_report.py. Run: 2026-12-20 20:11 UTC, commit 1a5b76a64cdd+changes, 'make stress-report'.
 Profile automotive_125C_10y (sha256 98770f11015eeb43): every input high with probability 0.5, period 1000 s, 10 years at 125 °C.
 
 P(gate low) is the brief's figure; the duty under gate_low equals it. Under gate_low_channel_high a pMOS is stressed while its gate is low and its channel is at 1; a channel left undriven (Z) or at X counts as stressed. dVth: end of the last stress phase (the aged netlist's value) / end of the last recovery phase, mV.
