@@ -1,7 +1,7 @@
 # Design review: findings and what guards them
 
 The project's table of the design review's findings R1–R11, of the cases from the second review of
-the plan (S1–S4), of the review of turn 3 (T1–T8) and of the review of turn 4 (U1–U5). Each row: the finding in a
+the plan (S1–S4), of the review of turn 3 (T1–T8), of the review of turn 4 (U1–U5) and of the review of turn 5 (V1–V3). Each row: the finding in a
 line, the test or run that covers it, the part of the code that guards it, and its status. A row
 is open until the part is built and its test or run exists.
 
@@ -65,3 +65,22 @@ left out.
 | U3 | A limit per axis did not hold the budgets: 6 points per axis allow 13 × 13 entries a group. | tests/test_grids.py: the entries limit at 2,400 and 2,401 and the library limit at 600 and 601 added entries, and the committed grids within both. Run: the study above, 478 of 600 added entries; the largest cell, fa_1, at 896 of 2,400 entries a corner | udagecheck/grids.py (limit_passed) | closed |
 | U4 | A cell by name was studied at one corner only, so an aged-only miss was never seen. | tests/test_any_cell.py::test_a_cell_by_name_is_studied_at_the_other_corner_too: a fixture grid file of inv_2 studied at the fresh corner; an aged run studies both corners on one grid, runs nothing more once both are studied, and studies both again after the fresh netlist changes. ::test_a_cell_by_name_left_out_fails_naming_the_group_and_its_error: exit 1 naming the cell, the timing group and its error (+5.33 % and +5.33 ps, a hand calculation from the fixture), no Liberty written | udagecheck/flow.py (prepare_grids); udagecheck/cli.py | closed |
 | U5 | The aged verdict went stale with the profile: a changed aged netlist would be characterised on grids judged under the old one. | tests/test_any_cell.py::test_a_changed_aged_netlist_stops_a_liberty_run_and_no_other: clkinv_8's aged netlist with one more comment line stops a Liberty run naming the netlist and `make grids`, and a run that writes no Liberty (as the stress-condition study and the golden arcs are) reaches the runner | udagecheck/gridfile.py (stale); grids/CELL.json records the sha256 of every netlist it studied, per corner | closed |
+
+## Review of turn 5 (V1–V3)
+
+The engine's soundness. The engine ran each edge's `tran` with its stop time reformatted to six
+significant digits, while the line that keys the cache, and the baseline's `ngspice -b` deck, carry
+seven. Under trapezoidal integration the 0.1 fs shorter run moved nor3_4 A→Y entry (1, 1)
+slew_fall from 40.63576 to 40.63582 ps. The same deck gave the same bits in a fresh libngspice
+session, after the other edges of its cell and after its own falling edge, so the session held no
+state between decks. The engine now runs the line as written, and the cache entry format is 2, so
+no value of the old rounding is read again. The Liberty rebuilt this way differs in 216 of its
+11,698 values, by at most 2.9e-4 relative (fa_1 A→COUT fall_transition at 1.5 ns and the largest
+load, 0.818488 ns before and 0.8182479 ns after), within the time-step study's bars. The grid files
+were not studied again.
+
+| # | finding | test or run that covers it | part that guards it | status |
+|---|---|---|---|---|
+| V1 | The engine's transient ended where the cache key did not say: `Ngspice.tran` reformatted tstop to six digits, and the bench's baseline found one of 80 values 1.48e-6 apart from `ngspice -b`. | tests/test_pool.py::test_the_engine_and_ngspice_b_agree_on_an_edge: that entry's two edges, the engine against `ngspice -b`, equal to the seven digits that `meas` keeps. ::test_a_deck_gives_the_same_bits_after_other_decks: the entry in a fresh worker, and in a worker that ran clkinv_8 and the aged nor3_4 first, bit for bit. tests/test_bench.py::test_the_baseline_check_at_its_limit: 0.99e-6 passes and 1.01e-6 fails, the engine's value the larger and the smaller. tests/test_cache.py::test_key_changes_with_the_entry_format. Run: `make bench` on commit 80a8066 (reports/bench.md), 80 values with a largest relative difference of 2.2e-16 | udagecheck/ngspice.py (tran runs its line); udagecheck/cache.py (FORMAT) | closed |
+| V2 | A terminated run left its workers running: after `kill -TERM` of `udagecheck characterize` its four workers ran on for about two minutes, writing to the cache. | tests/test_pool.py::test_a_stopped_run_ends_its_workers_and_a_rerun_reads_its_points: a six-part run on two workers sent SIGTERM (to the parent) or SIGINT (to its group) after its first part leaves no process of its group within 5 s, exits 143 or 130, names as many cached points as the cache holds, every entry parses, and the rerun looks each of them up and runs only the others. ::test_workers_of_a_killed_parent_exit_by_themselves (SIGKILL). ::test_a_cache_entry_cut_short_is_refused. tests/test_cache.py: an interrupted rename leaves no entry | udagecheck/pool.py (the parent's handlers end the pool; workers take SIGTERM's default action, ignore SIGINT and die with their parent; a cache write and its count are not split by SIGTERM); udagecheck/cache.py (temporary name, rename) | closed |
+| V3 | The bench's seconds were taken beside another run, and the step's cost came from two runs of different days (2.4 times the old step's wall time per edge). | reports/bench.md from `make bench` on commit 80a8066 with no other run at its start (load average 0.01). Cost of the step: 320 edges, each under the old step (ramp-bound) and the engine's (trap-6-200) in turn on core 0, the first alternating from edge to edge: 0.72 of the old wall time per edge (median of the edges' ratios 0.92). tests/test_bench.py: the ratio against a hand calculation (4/6), the rows in either order, a missing time fails, a run in another session is found and one in the bench's own is not | udagecheck/step_cost.py; udagecheck/bench.py (other_runs, idle_text) | closed |
