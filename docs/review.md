@@ -82,5 +82,5 @@ were not studied again.
 | # | finding | test or run that covers it | part that guards it | status |
 |---|---|---|---|---|
 | V1 | The engine's transient ended where the cache key did not say: `Ngspice.tran` reformatted tstop to six digits, and the bench's baseline found one of 80 values 1.48e-6 apart from `ngspice -b`. | tests/test_pool.py::test_the_engine_and_ngspice_b_agree_on_an_edge: that entry's two edges, the engine against `ngspice -b`, equal to the seven digits that `meas` keeps. ::test_a_deck_gives_the_same_bits_after_other_decks: the entry in a fresh worker, and in a worker that ran clkinv_8 and the aged nor3_4 first, bit for bit. tests/test_bench.py::test_the_baseline_check_at_its_limit: 0.99e-6 passes and 1.01e-6 fails, the engine's value the larger and the smaller. tests/test_cache.py::test_key_changes_with_the_entry_format. Run: `make bench` on commit 80a8066 (reports/bench.md), 80 values with a largest relative difference of 2.2e-16 | udagecheck/ngspice.py (tran runs its line); udagecheck/cache.py (FORMAT) | closed |
-| V2 | A terminated run left its workers running: after `kill -TERM` of `udagecheck characterize` its four workers ran on for about two minutes, writing to the cache. | tests/test_pool.py::test_a_stopped_run_ends_its_workers_and_a_rerun_reads_its_points: a six-part run on two workers sent SIGTERM (to the parent) or SIGINT (to its group) after its first part leaves no process of its group within 5 s, exits 143 or 130, names as many cached points as the cache holds, every entry parses, and the rerun looks each of them up and runs only the others. ::test_workers_of_a_killed_parent_exit_by_themselves (SIGKILL). ::test_a_cache_entry_cut_short_is_refused. tests/test_cache.py: an interrupted rename leaves no entry | udagecheck/pool.py (the parent's handlers end the pool; workers take SIGTERM's default action, ignore SIGINT and die with their parent; a cache write and its count are not split by SIGTERM); udagecheck/cache.py (temporary name, rename) | closed |
+| V2 | A terminated run left its workers running: after `kill -TERM` of `udagecheck characterize` its four workers ran on for about two minutes, writing to the cache. | tests/test_pool.py::test_a_stopped_run_ends_its_workers_and_a_rerun_reads_its_points: a six-part run on two workers sent SIGTERM (to the parent) or SIGINT (to its group) after its first part leaves no process of its group within 5 s, exits 143 or 130, names as many cached points as the cache holds and every entry parses; after SIGTERM the rerun looks each of them up and runs only the others. ::test_workers_of_a_killed_parent_exit_by_themselves (SIGKILL). ::test_a_cache_entry_cut_short_is_refused. tests/test_cache.py: an interrupted rename leaves no entry | udagecheck/pool.py (the parent's handlers end the pool; workers take SIGTERM's default action, ignore SIGINT and die with their parent; a cache write and its count are not split by SIGTERM); udagecheck/cache.py (temporary name, rename) | closed |
 | V3 | The bench's seconds were taken beside another run, and the step's cost came from two runs of different days (2.4 times the old step's wall time per edge). | reports/bench.md from `make bench` on commit 80a8066 with no other run at its start (load average 0.01). Cost of the step: 320 edges, each under the old step (ramp-bound) and the engine's (trap-6-200) in turn on core 0, the first alternating from edge to edge: 0.72 of the old wall time per edge (median of the edges' ratios 0.92). tests/test_bench.py: the ratio against a hand calculation (4/6), the rows in either order, a missing time fails, a run in another session is found and one in the bench's own is not | udagecheck/step_cost.py; udagecheck/bench.py (other_runs, idle_text) | closed |
