@@ -13,7 +13,7 @@ import time
 from pathlib import Path
 
 from . import characterize as ch
-from . import gridfile, project
+from . import project
 from . import ngspice
 from .procedures import edge as edge_mod
 from .procedures import timing as timing_mod
@@ -257,13 +257,8 @@ def main(argv: list[str] | None = None) -> int:
     shutil.rmtree(work, ignore_errors=True)
     (work / "decks").mkdir(parents=True)
     k = project.kit(a.corner, [a.cell])
-    nl = project.netlist(a.corner, a.cell)
-    if not nl.is_file():
-        raise SystemExit(f"{nl} is missing: make netlists first")
     setup = dataclasses.replace(ch.setup(a.corner, k, work / "engine-cache"), build=str(work))
-    first = ch.cell_parts(a.cell, k["cells"][a.cell], str(nl.resolve()), project.CORNERS[a.corner][4],
-                          gridfile.load(a.cell))[0]
-    part, chosen = entry_part(first)
+    part, chosen = entry_part(ch.grid_parts(a.corner, a.cell, k["cells"][a.cell])[0])
     ours = run_engine(setup, part, work / "engine.log")
     theirs = run_baseline(setup, part, work / "decks", binary)
     result = {"cell": a.cell, "entries": chosen, "cpus": sorted(os.sched_getaffinity(0)),

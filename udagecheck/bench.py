@@ -33,14 +33,7 @@ def budget_of(parts: list) -> dict:
 def run_parts_of(corner: str, cells: list[str]) -> list:
     """The parts a characterisation of these cells runs, on the grids it uses."""
     k = project.kit(corner, cells)
-    parts = []
-    for c in cells:
-        nl = project.netlist(corner, c)
-        if not nl.is_file():
-            raise SystemExit(f"{nl} is missing: the budget needs the netlist (make netlists)")
-        parts += characterize.cell_parts(c, k["cells"][c], str(nl.resolve()), project.CORNERS[corner][4],
-                                         gridfile.load(c))
-    return parts
+    return [p for c in cells for p in characterize.grid_parts(corner, c, k["cells"][c])]
 
 
 def over_budget(stats: dict, b: dict, full_cache: bool) -> list[str]:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import arcs as arcs_mod
 from . import cache as cache_mod
-from . import ngspice, project
+from . import gridfile, ngspice, project
 from . import pool as pool_mod
 from .procedures import edge as edge_mod
 from .procedures import pincap as pincap_mod
@@ -215,6 +215,14 @@ def cell_parts(cell: str, kit_cell: dict, netlist: str, variant: str, grids: dic
         parts.append(Part(cell, variant, netlist, ports, inputs, outputs, entries[n:n + PART_ARCS],
                           pincaps if n == 0 else [], f"{cell} {variant} part {n // PART_ARCS + 1}"))
     return parts
+
+
+def grid_parts(corner: str, cell: str, kit_cell: dict) -> list[Part]:
+    """A cell's parts at a corner on its frozen grid (the kit's where it has none)."""
+    nl = project.netlist(corner, cell)
+    if not nl.is_file():
+        raise SystemExit(f"{nl} is missing: make the {corner} netlists first")
+    return cell_parts(cell, kit_cell, str(nl.resolve()), project.CORNERS[corner][4], gridfile.load(cell))
 
 
 def balance(parts: list[Part], workers: int) -> list[Part]:

@@ -14,7 +14,7 @@ import pandas as pd
 
 from . import baseline
 from . import characterize as ch
-from . import gridfile, project
+from . import project
 from . import pool as pool_mod
 from .procedures import timing as timing_mod
 from .procedures.edge import STEP
@@ -48,11 +48,7 @@ def edges(corner: str, cells: list[str]) -> tuple[list[tuple], dict]:
     k = project.kit(corner, cells)
     out = []
     for c in cells:
-        nl = project.netlist(corner, c)
-        if not nl.is_file():
-            raise SystemExit(f"{nl} is missing: make netlists first")
-        first = ch.cell_parts(c, k["cells"][c], str(nl.resolve()), project.CORNERS[corner][4], gridfile.load(c))[0]
-        part, _chosen = baseline.entry_part(first)
+        part, _chosen = baseline.entry_part(ch.grid_parts(corner, c, k["cells"][c])[0])
         arc, i1, i2 = part.arcs[0]
         for slew in i1:
             for load in i2:
