@@ -94,3 +94,31 @@ def test_an_aborted_transient_is_an_error_line(line, error):
     # a tran that stops early must fail at tran, not later at a measure past its end
     print(f"{'error' if error else 'passes'}: {line}")
     assert bool(ngspice._ERROR.search(line) and not ngspice._HARMLESS.search(line)) is error
+
+
+class Unstarted:
+    """Stands in for an Ngspice: records commands, runs none."""
+    deck, log, exited, transients, tran_cpu = None, [], False, 0, 0.0
+
+    def __init__(self):
+        self.commands = []
+
+    def command(self, line):
+        self.commands.append(line)
+        return []
+
+
+@pytest.mark.parametrize("line", ["meas tran delay FIND v(y) AT=1e-10", "", "tranx 1e-12 6.851051e-10 0 2.1127e-12"])
+def test_tran_refuses_another_line(line):
+    ng = Unstarted()
+    with pytest.raises(ngspice.SpiceError, match="not a tran line"):
+        ngspice.Ngspice.tran(ng, line)
+    assert ng.commands == []
+
+
+def test_tran_runs_its_line_with_every_digit():
+    # 6.851051e-10 was once sent as 6.85105e-10, which moved a slew by 1.5e-6
+    ng = Unstarted()
+    ngspice.Ngspice.tran(ng, "tran 1.0206e-12 6.851051e-10 0 2.1127e-12")
+    assert ng.commands == ["destroy all", "tran 1.0206e-12 6.851051e-10 0 2.1127e-12"]
+    assert ng.transients == 1

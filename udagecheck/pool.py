@@ -66,7 +66,7 @@ def workers(n: int):
     except Stopped as stop:
         pool.terminate()
         pool.join()
-        print(f"udagecheck: stopped by {stop}; {n} workers ended; {points.value} points of this run "
+        print(f"udagecheck: stopped by {stop}; {n} worker{'s' if n != 1 else ''} ended; {points.value} points of this run "
               "are in the cache, and a rerun reads them", file=sys.stderr, flush=True)
         raise SystemExit(128 + stop.signum) from None
     finally:
