@@ -232,7 +232,8 @@ def timestep_section(study: dict, cost: dict) -> tuple[list[str], list[str]]:
               f"netlists are a few of those the engine runs. The candidate with the fewest time points of those is "
               f"{study['chosen']}; the engine's step is {study['product']}. The ratios are over ramp-bound, the step "
               "used until this study. CPU seconds are measured around each `tran` in its worker and are reported "
-              "only; the study ran on six cores with other work on the machine."]
+              "only, because the study does not record whether other work shared its cores. The cost of the step "
+              "below is the figure."]
     lines += step_cost_lines(cost)
     if study["chosen"] is None:
         failures = ["time step: no candidate keeps every edge within the bars"]
