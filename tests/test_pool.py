@@ -1,6 +1,7 @@
 """A stopped run, the cache it leaves, and a worker's result after other decks"""
 import dataclasses
 import json
+import multiprocessing
 import os
 import re
 import signal
@@ -110,6 +111,18 @@ def test_workers_of_a_killed_parent_exit_by_themselves(tmp_path):
     assert left == [], f"workers left 5 s after their parent was killed: {left}"
 
 
+def test_each_part_runs_in_a_worker_of_its_own(tmp_path):
+    # a libngspice session's every `source` makes the next one slower, so no worker loads twice
+    setup, part = one_entry(FRESH, "sky130_fd_sc_hd__clkinv_8", tmp_path / "cache", tmp_path, 0.1, 0.01)
+    arc, slews, loads = part.arcs[0]
+    parts = [dataclasses.replace(part, arcs=[(arc, slews, [load])], label=f"part {n}")
+             for n, load in enumerate([0.01, 0.02, 0.03])]
+    results = ch.run_parts(setup, parts, workers=1)
+    print([(r["label"], r["stats"]["pid"], r["stats"]["loads"]) for r in results])
+    assert len({r["stats"]["pid"] for r in results}) == 3
+    assert [r["stats"]["loads"] for r in results] == [1, 1, 1]
+
+
 def test_a_cache_entry_cut_short_is_refused(tmp_path):
     c = cache_mod.Cache(tmp_path)
     c.put("ab" * 32, {"delay": 5.764021e-11, "slew": 4.063576e-11})
@@ -141,10 +154,11 @@ def test_a_deck_gives_the_same_bits_after_other_decks(tmp_path):
     others = [one_entry(FRESH, "sky130_fd_sc_hd__clkinv_8", tmp_path / "cache-after", tmp_path, 0.1, 0.01),
               one_entry(AGED, NOR3, tmp_path / "cache-after", tmp_path, SLEW, LOAD),
               one_entry(FRESH, NOR3, tmp_path / "cache-after", tmp_path, SLEW, LOAD)]
-    setup = others[0][0]
     parts = [p for _s, p in others]
     assert [p.variant for p in parts] == ["fresh", "aged", "fresh"]
-    after = ch.run_parts(setup, parts, workers=1)
+    # the engine gives each part a fresh worker; this pool's one worker runs all three
+    with multiprocessing.get_context("fork").Pool(1) as pool:
+        after = pool.map(ch.run_part, [(s, p) for s, p in others], chunksize=1)
     assert len({r["stats"]["pid"] for r in after}) == 1
     assert after[2]["stats"]["transients"] == 2 and after[2]["stats"]["loads"] == 1
     a, b = alone["timing"][first[1].arcs[0][0].name], after[2]["timing"][parts[2].arcs[0][0].name]

@@ -1,14 +1,15 @@
 """The worker pool"""
 from __future__ import annotations
 
-import ctypes
 import multiprocessing
 import os
 import signal
 import sys
+import threading
+import time
 from contextlib import contextmanager
 
-PR_SET_PDEATHSIG = 1          # prctl(2)
+WATCH_S = 0.2                 # a worker looks for its parent this often
 STOPPING = (signal.SIGTERM, signal.SIGINT)
 
 _points = None                # this run's count of points written to the cache, shared by its workers
@@ -24,20 +25,29 @@ def _stop(signum, _frame):
     raise Stopped(signum)
 
 
+def _watch(parent: int) -> None:
+    """Exit the worker once its parent has died (it is then adopted by another process)."""
+    while os.getppid() == parent:
+        time.sleep(WATCH_S)
+    os._exit(1)
+
+
 def _start_worker(points, parent: int) -> None:
-    """Worker start: die with the parent, die at once on SIGTERM, leave SIGINT to the parent."""
+    """Worker start: leave SIGINT to the parent, die at once on SIGTERM, die with the parent."""
     global _points
     _points = points
     # Ctrl-C reaches the whole process group; the parent ends the workers itself.
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     # the default action kills a worker inside a long ngspice call, where a Python handler would wait
     signal.signal(signal.SIGTERM, signal.SIG_DFL)
-    libc = ctypes.CDLL(None, use_errno=True)
-    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
-        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
-    # the parent may have died before prctl took effect
-    if os.getppid() != parent:
-        os._exit(1)
+    # A thread, not prctl(PR_SET_PDEATHSIG): that signal follows the thread that forked the worker,
+    # and the pool forks replacements from a thread that ends at terminate, killing a worker
+    # that holds the task queue's lock. ctypes releases the GIL, so the thread runs during ngspice.
+    # The thread starts with SIGTERM blocked, so the signal always lands on the main thread,
+    # where `cached` holds it off.
+    old = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGTERM})
+    threading.Thread(target=_watch, args=(parent,), daemon=True).start()
+    signal.pthread_sigmask(signal.SIG_SETMASK, old)
 
 
 def cached(put) -> None:
@@ -54,12 +64,16 @@ def cached(put) -> None:
 
 
 @contextmanager
-def workers(n: int):
+def workers(n: int, tasks_per_worker: int | None = 1):
     """A fork pool of n workers. SIGTERM or SIGINT in the parent ends the workers, says how many
-    points this run cached, and exits 128 + the signal's number."""
+    points this run cached, and exits 128 + the signal's number.
+
+    A worker runs one task (a part, one model load) and exits, because each deck that a libngspice
+    session sources makes its next `source` slower, by about 21 s with the sky130 models."""
     ctx = multiprocessing.get_context("fork")
     points = ctx.Value("q", 0)
-    pool = ctx.Pool(n, initializer=_start_worker, initargs=(points, os.getpid()))
+    pool = ctx.Pool(n, initializer=_start_worker, initargs=(points, os.getpid()),
+                    maxtasksperchild=tasks_per_worker)
     previous = {s: signal.signal(s, _stop) for s in STOPPING}
     try:
         yield pool

@@ -57,18 +57,22 @@ def edges(corner: str, cells: list[str]) -> tuple[list[tuple], dict]:
 
 
 def alternate(setups: dict, jobs: list[tuple]) -> pd.DataFrame:
-    """Every edge under each step, one worker a step, one edge at a time; the step that runs
-    first alternates from edge to edge."""
+    """Every edge under each step, one worker a step and cell, one edge at a time; the step that
+    runs first alternates from edge to edge."""
     rows = []
-    with pool_mod.workers(1) as old, pool_mod.workers(1) as new:
-        pools = {OLD: old, NEW: new}
-        for n, (part, arc, e) in enumerate(jobs):
-            order = [OLD, NEW] if n % 2 == 0 else [NEW, OLD]
-            for name in order:
-                r = pools[name].apply(edge_seconds, ((setups[name], part, arc, e),))
-                rows.append({"edge": n, "step": name, "cell": part.cell, "first": name == order[0], **r})
-            if n % 40 == 39:
-                print(f"step cost: {n + 1} of {len(jobs)} edges", file=sys.stderr, flush=True)
+    cells = list(dict.fromkeys(part.cell for part, _arc, _e in jobs))
+    for cell in cells:
+        # a new pair of workers a cell: each loads one deck
+        with pool_mod.workers(1, None) as old, pool_mod.workers(1, None) as new:
+            pools = {OLD: old, NEW: new}
+            for n, (part, arc, e) in enumerate(jobs):
+                if part.cell != cell:
+                    continue
+                order = [OLD, NEW] if n % 2 == 0 else [NEW, OLD]
+                for name in order:
+                    r = pools[name].apply(edge_seconds, ((setups[name], part, arc, e),))
+                    rows.append({"edge": n, "step": name, "cell": part.cell, "first": name == order[0], **r})
+        print(f"step cost: {cell} done, {len(rows) // 2} of {len(jobs)} edges", file=sys.stderr, flush=True)
     return pd.DataFrame(rows)
 
 
