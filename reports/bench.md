@@ -1,13 +1,13 @@
 # Characterisation benchmark: nor3_4, a22oi_2, mux2i_1, xnor2_1, fa_1, clkinv_8, nand2_1, buf_1 at tt_100C_1v80
 
-Run: 2026-12-20 21:34 UTC, commit 80a8066b33b7, 'make bench'. Machine: 8 cores. Load average (1 min) 0.01 before the bench and 1.37 after it. No other run (ngspice, udagecheck, signoff, yosys, sta, klayout, make) was on the machine at the start, so the seconds below are figures of an idle machine. One fresh variant: 47 side-state arcs, 2781 table entries on the grids the run uses (the frozen study grids grids/CELL.json of 8 of 8 cells), 19 input pins: 5600 edges, one transient each from the operating point of its starting vector. Each configuration starts from its own empty cache, then reruns on the full one.
+Run: 2026-12-20 23:46 UTC, commit f4d28d4f0a46, 'make bench'. Machine: 8 cores. Load average (1 min) 0.93 before the bench and 1.78 after it. No other run (ngspice, udagecheck, signoff, yosys, sta, klayout, make) was on the machine at the start, so the seconds below are figures of an idle machine. One fresh variant: 47 side-state arcs, 2781 table entries on the grids the run uses (the frozen study grids grids/CELL.json of 8 of 8 cells), 19 input pins: 5600 edges, one transient each from the operating point of its starting vector. Each configuration starts from its own empty cache, then reruns on the full one.
 
 | cores | cache | transients | model loads | widenings | cache hits | seconds | transients/s |
 |---|---|---|---|---|---|---|---|
-| 8 cores | empty cache | 5878 | 18 | 278 | 0 | 228.6 | 25.71 |
-| 8 cores | full cache | 0 | 0 | 0 | 5600 | 0.9 | — |
-| 2 cores (taskset -c 0,1) | empty cache | 5878 | 12 | 278 | 0 | 857.9 | 6.85 |
-| 2 cores (taskset -c 0,1) | full cache | 0 | 0 | 0 | 5600 | 1.7 | — |
+| 8 cores | empty cache | 5878 | 18 | 278 | 0 | 221.4 | 26.54 |
+| 8 cores | full cache | 0 | 0 | 0 | 5600 | 1.1 | — |
+| 2 cores (taskset -c 0,1) | empty cache | 5878 | 18 | 278 | 0 | 734.7 | 8.00 |
+| 2 cores (taskset -c 0,1) | full cache | 0 | 0 | 0 | 5600 | 1.8 | — |
 
 Budgets, from the grids:
 
@@ -15,7 +15,7 @@ Budgets, from the grids:
 |---|---|---|---|
 | transients ≤ edges + 10 % for widenings (empty cache) | 6160 | 5878 | 5878 |
 | window widenings ≤ 10 % of the edges (empty cache) | 560 | 278 | 278 |
-| model loads (empty cache) | 40 | 18 | 12 |
+| model loads (empty cache) | 40 | 18 | 18 |
 | edges looked up = edges (empty / full cache) | 5600 | 5600 / 5600 | 5600 / 5600 |
 | full-cache rerun: model loads, transients | 0, 0 | 0, 0 | 0, 0 |
 
@@ -23,10 +23,10 @@ Baseline: 20 entries of nor3_4 A->Y:negative_unate:B0C0, index_1 positions 0, 3,
 
 | run | seconds | edges | transients | model loads | s per edge |
 |---|---|---|---|---|---|
-| `ngspice -b`, a new process per entry | 177.0 | 40 | 41 | 21 | 4.425 |
-| udagecheck, one libngspice worker, empty cache | 21.0 | 40 | 41 | 1 | 0.526 |
+| `ngspice -b`, a new process per entry | 173.3 | 40 | 41 | 21 | 4.332 |
+| udagecheck, one libngspice worker, empty cache | 17.0 | 40 | 41 | 1 | 0.426 |
 
-Ratio (baseline s per edge over ours): 8.4. Delays and slews: 80 values, largest relative difference 2.2e-16 (limit 1e-06).
+Ratio (baseline s per edge over ours): 10.2. Delays and slews: 80 values, largest relative difference 2.2e-16 (limit 1e-06).
 
 Result: every budget met, the baseline's values equal ours.
 
@@ -44,16 +44,16 @@ Study: 2026-12-20 19:37 UTC, commit 6ac25b6aea65, 'make timestep'. Every edge of
 | trap-6-200 | reltol=1e-06 chgtol=1e-18 method=trap | window/200 | 0 | -0.045% (nor3_4 C->Y:negative_unate:A0B0, in rise, out fall, 1.5 ns, 1.31168 fF, tt_100C_1v80) | -0.127% (fa_1 CIN->SUM:negative_unate:A0B1, in fall, out rise, 1.5 ns, 0.5 fF, tt_100C_1v80_aged) | -0.002% (nor3_4 C capacitance, in fall, 0.466527 ns, 16.354 fF, tt_100C_1v80) | 3882655 | 0.84 | 0.97 | yes | yes |
 | gear-6-100 | reltol=1e-06 chgtol=1e-18 method=gear | window/100 | 0 | +0.035% (clkinv_8 A->Y:negative_unate:none, in fall, out rise, 0.0230506 ns, 347.293 fF, tt_100C_1v80) | -0.124% (fa_1 A->SUM:negative_unate:B1CIN0, in fall, out rise, 1.5 ns, 0.5 fF, tt_100C_1v80) | -0.006% (mux2i_1 A1 capacitance, in fall, 0.282311 ns, 13.7794 fF, tt_100C_1v80) | 4751567 | 1.02 | 1.28 | yes | yes |
 
-Every candidate also runs the edges that stopped one before: fa_1 A->COUT:positive_unate:B0CIN1 at 0.01 ns and 7.18403 fF (tt_100C_1v80_aged). A candidate that stops on an edge fails. The engine's step must hold 50% of each bar, because the study's netlists are a few of those the engine runs. The candidate with the fewest time points of those is trap-6-200; the engine's step is trap-6-200. The ratios are over ramp-bound, the step used until this study. CPU seconds are measured around each `tran` in its worker and are reported only; the study ran on six cores with other work on the machine.
+Every candidate also runs the edges that stopped one before: fa_1 A->COUT:positive_unate:B0CIN1 at 0.01 ns and 7.18403 fF (tt_100C_1v80_aged). A candidate that stops on an edge fails. The engine's step must hold 50% of each bar, because the study's netlists are a few of those the engine runs. The candidate with the fewest time points of those is trap-6-200; the engine's step is trap-6-200. The ratios are over ramp-bound, the step used until this study. CPU seconds are measured around each `tran` in its worker and are reported only, because the study does not record whether other work shared its cores. The cost of the step below is the figure.
 
 Cost of the step: 320 edges (the first side-state arc of each of 8 cells at the baseline's spread entries), each run under ramp-bound and under trap-6-200 in turn, one worker a step on core 0, the step that runs first alternating from edge to edge. Wall seconds per edge, the model load left out.
 
 | step | options | edges | seconds | s per edge | time points | widenings |
 |---|---|---|---|---|---|---|
-| ramp-bound | reltol=0.0001 chgtol=1e-14 method=gear | 320 | 58.2 | 0.1818 | 353602 | 6 |
-| trap-6-200 | reltol=1e-06 chgtol=1e-18 method=trap | 320 | 41.9 | 0.1309 | 202598 | 6 |
+| ramp-bound | reltol=0.0001 chgtol=1e-14 method=gear | 320 | 66.6 | 0.2083 | 353602 | 6 |
+| trap-6-200 | reltol=1e-06 chgtol=1e-18 method=trap | 320 | 48.3 | 0.1510 | 202598 | 6 |
 
-Wall time per edge, trap-6-200 over ramp-bound: 0.72 (median of the edges' own ratios 0.92).
+Wall time per edge, trap-6-200 over ramp-bound: 0.73 (median of the edges' own ratios 1.02).
 
 ## Grid study
 
