@@ -75,7 +75,7 @@ own budget. It names the load and any other run on the machine at its start, bec
 taken beside another run are no figures. `make test` builds what it needs first.
 
 Each job part runs in a worker process of its own, because every deck that a libngspice session
-sources makes its next load slower (by about 21 s a deck with the sky130 models).
+sources makes its next load slower (docs/review.md V4).
 
 A run can be stopped with Ctrl-C or `kill` (SIGTERM). The command then ends its workers, prints
 how many points the run wrote to the cache, and exits with 130 or 143. A worker whose parent has

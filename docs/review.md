@@ -84,4 +84,4 @@ were not studied again.
 | V1 | The engine's transient ended where the cache key did not say: `Ngspice.tran` reformatted tstop to six digits, and the bench's baseline found one of 80 values 1.48e-6 apart from `ngspice -b`. | tests/test_pool.py::test_the_engine_and_ngspice_b_agree_on_an_edge: that entry's two edges, the engine against `ngspice -b`, equal to the seven digits that `meas` keeps. ::test_a_deck_gives_the_same_bits_after_other_decks: the entry in a fresh worker, and in a worker that ran clkinv_8 and the aged nor3_4 first, bit for bit. tests/test_bench.py::test_the_baseline_check_at_its_limit: 0.99e-6 passes and 1.01e-6 fails, the engine's value the larger and the smaller. tests/test_cache.py::test_key_changes_with_the_entry_format. Run: `make bench` on commits 80a8066 and f4d28d4 (reports/bench.md holds the second), 80 values with a largest relative difference of 2.2e-16 in each | udagecheck/ngspice.py (tran runs its line); udagecheck/cache.py (FORMAT) | closed |
 | V2 | A terminated run left its workers running: after `kill -TERM` of `udagecheck characterize` its four workers ran on for about two minutes, writing to the cache. | tests/test_pool.py::test_a_stopped_run_ends_its_workers_and_a_rerun_reads_its_points: a six-part run on two workers sent SIGTERM (to the parent) or SIGINT (to its group) after its first part leaves no process of its group within 5 s, exits 143 or 130, names as many cached points as the cache holds and every entry parses; after SIGTERM the rerun looks each of them up and runs only the others. ::test_workers_of_a_killed_parent_exit_by_themselves (SIGKILL). ::test_a_cache_entry_cut_short_is_refused. tests/test_cache.py: an interrupted rename leaves no entry | udagecheck/pool.py (the parent's handlers end the pool; workers take SIGTERM's default action, ignore SIGINT, and a thread of each exits it once its parent has died; a cache write and its count are not split by SIGTERM); udagecheck/cache.py (temporary name, rename) | closed |
 | V3 | The bench's seconds were taken beside another run, and the step's cost came from two runs of different days (2.4 times the old step's wall time per edge). | reports/bench.md from `make bench` on commit f4d28d4 with no other run at its start (load average 0.93). Cost of the step: 320 edges, each under the old step (ramp-bound) and the engine's (trap-6-200) in turn on core 0, the first alternating from edge to edge: 0.73 of the old wall time per edge (median of the edges' ratios 1.02). The same run on commit 80a8066 gave 0.72 (median 0.92). tests/test_bench.py: the ratio against a hand calculation (4/6), the rows in either order, a missing time fails, a run in another session is found and one in the bench's own is not | udagecheck/step_cost.py; udagecheck/bench.py (other_runs, idle_text) | closed |
-| V4 | Every deck that a libngspice session sources makes its next `source` slower: five decks loaded in one session took 10.5, 29.1, 51.4, 72.6 and 96.0 s (the same deck five times: 11.3 to 94.9 s), so a worker that ran several parts spent most of its time loading. The bench's step-cost run showed it first, its loads growing from 9 to 167 s over eight cells. | tests/test_pool.py::test_each_part_runs_in_a_worker_of_its_own: three parts on one worker run in three processes, one model load each. Run: `make bench` on commit f4d28d4 (reports/bench.md), the fresh corner on 2 cores in 734.7 s where the same idle bench on commit 80a8066 took 857.9 s, and on 8 cores in 221.4 s (228.6 s). The cause inside ngspice was not looked for | udagecheck/pool.py (one task a worker); udagecheck/step_cost.py (a pair of workers a cell) | closed |
+| V4 | Every deck that a libngspice session sources makes its next `source` slower: five decks loaded in one session took 10.5, 29.1, 51.4, 72.6 and 96.0 s (the same deck five times: 11.3 to 94.9 s; run 2026-12-20 about 23:05 UTC on commit a5d89ce, a probe outside the repository that sources the bench's cell decks in one `Ngspice`, one core each, the machine otherwise idle), so a worker that ran several parts spent most of its time loading. The bench's step-cost run showed it first, its loads growing from 9 to 167 s over eight cells. | tests/test_pool.py::test_each_part_runs_in_a_worker_of_its_own: three parts on one worker run in three processes, one model load each. Run: `make bench` on commit f4d28d4 (reports/bench.md), the fresh corner on 2 cores in 734.7 s where the same idle bench on commit 80a8066 took 857.9 s, and on 8 cores in 221.4 s (228.6 s). The cause inside ngspice was not looked for | udagecheck/pool.py (one task a worker); udagecheck/step_cost.py (a pair of workers a cell) | closed |
