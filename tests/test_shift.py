@@ -2,6 +2,7 @@
 against closed forms written out in the tests."""
 import dataclasses
 import math
+from pathlib import Path
 
 import pytest
 
@@ -99,6 +100,91 @@ def test_trapping_peak_at_a_short_period_in_closed_form(law):
     assert s.trapping_peak == pytest.approx(V_SAT * (1 - a_s) / (1 - a_r * a_s), rel=1e-9)
 
 
+# ---------------------------------------------------------------- a last, partial period
+
+YEAR = 365.25 * 86400
+
+
+def stepped(law, alpha, period, age):
+    """(peak, end, t_peak, t_end) stepped phase by phase to `age`, the last period cut short,
+    with the interface written out from interface.py's formulas: stress continues A·t^n from the
+    equivalent time of the shift, recovery gives back R0·t_s^(−m)·log(1 + t_r/tau_rec), at most
+    all, of the part the stress phase just ended generated. The handed-on peak is the larger of the
+    last whole cycle's and the partial period's."""
+    t = t_s = trap = v = 0.0
+    peaks = []
+    while age - t > 1e-9 * period:
+        stress = min(alpha * period, age - t)
+        recovery = min((1 - alpha) * period, age - t - stress)
+        v0, t_s, t = v, t_s + stress, t + stress
+        v = law.A * ((v0 / law.A) ** (1 / law.n) + stress) ** law.n
+        trap = trapping.stress(trap, stress, law.v_sat, law.tau_c)
+        peaks.append((trap + v, t))
+        if recovery > 0 and t_s > 0:
+            v -= (v - v0) * min(1.0, law.R0 * t_s ** -law.m * math.log1p(recovery / law.tau_rec))
+        trap, t = trapping.recover(trap, recovery, law.tau_e), t + recovery
+    peak, t_peak = max(peaks[-2:])
+    return peak, trap + v, t_peak, t
+
+
+# The 7 s cases: listed miss. Past EXACT_CYCLES the blocks' own error at 12342 whole cycles
+# (3.8e-6 against cycles.exact at alpha 0.5) comes before the partial period's; the figures
+# measured are in docs/review.md (W1).
+BLOCKS_MISS = pytest.mark.xfail(strict=True, reason="listed miss W1: the block method's error at "
+                                "12342 cycles, 3.6e-6 relative, is past 1e-6")
+
+
+@pytest.mark.parametrize("alpha, period, age", [
+    (0.5, 2 * YEAR, 3 * YEAR),          # the partial period is a whole stress phase, no recovery
+    (0.3, 2 * YEAR, 3 * YEAR),          # stress, then a recovery cut short
+    (0.8, 2 * YEAR, 3 * YEAR),          # r < alpha·P: stress only, cut short; the last whole peak is larger
+    (0.5, 87.0, 86400.0),               # 993 cycles stepped exactly and 9 s
+    pytest.param(0.5, 7.0, 86400.0, marks=BLOCKS_MISS),     # 12342 cycles and 6 s
+    pytest.param(0.3, 7.0, 86400.0, marks=BLOCKS_MISS),
+])
+def test_a_partial_period_equals_stepping(law, alpha, period, age):
+    s = cycles.mission(law, alpha, period, age)
+    want = stepped(law, alpha, period, age)
+    print(f"alpha {alpha}, P {period:g} s, age {age:g} s: peak {s.peak * 1e3:.6f} mV at {s.t_peak:.7g} s, "
+          f"end {s.end * 1e3:.6f} mV; stepped {want[0] * 1e3:.6f} mV at {want[2]:.7g} s, {want[1] * 1e3:.6f} mV")
+    assert s.cycles == age // period and s.remainder == pytest.approx(age % period, rel=1e-12)
+    assert s.t_end == age
+    assert (s.peak, s.end, s.t_peak, s.t_end) == pytest.approx(want, rel=1e-6)
+
+
+def test_a_short_remainder_hands_on_the_last_whole_cycles_peak(law):
+    """10 years and 1 s: the partial period's 1 s of stress peaks lower than the last whole cycle,
+    whose peak is handed on; the end is at the mission age."""
+    whole = cycles.mission(law, 0.5, 1000.0, TEN_YEARS)
+    s = cycles.mission(law, 0.5, 1000.0, TEN_YEARS + 1.0)
+    print(f"10 years: {whole.peak * 1e3:.4f} mV; and 1 s: {s.peak * 1e3:.4f} mV at {s.t_peak:.10g} s")
+    assert (s.peak, s.t_peak) == (whole.peak, whole.t_peak)
+    assert s.t_end == TEN_YEARS + 1.0 and s.end > whole.end
+
+
+def test_whole_periods_unchanged(law):
+    # Recorded from the code before partial periods (whole cycles floored), full precision.
+    s = cycles.mission(law, 0.5, 1000.0, TEN_YEARS)
+    assert (s.peak, s.end) == (0.044132624063420535, 0.03412322846501323)
+    assert (s.cycles, s.remainder, s.t_peak, s.t_end) == (315576, 0.0, 315575500.0, 315576000.0)
+
+
+def test_a_mission_shorter_than_one_period(law):
+    s = cycles.mission(law, 0.5, 1000.0, 999.0)
+    assert (s.cycles, s.remainder, s.t_peak, s.t_end) == (0, 999.0, 500.0, 999.0)
+    assert (s.peak, s.end) == pytest.approx(stepped(law, 0.5, 1000.0, 999.0)[:2], rel=1e-12)
+    s = cycles.mission(law, 0.5, 1000.0, 300.0)           # inside the first stress phase: DC
+    assert s.peak == s.end == sum(cycles.dc(law, 300.0))
+
+
+def test_a_remainder_under_1e_9_of_a_cycle_is_rounding(law):
+    for ratio, n, whole in ((1 + 0.9e-9, 1, True), (1 - 0.9e-9, 1, True),
+                            (1 + 1.1e-9, 1, False), (1 - 1.1e-9, 0, False)):
+        s = cycles.mission(law, 0.5, 1000.0, 1000.0 * ratio)
+        assert s.cycles == n and (s.remainder == 0.0) == whole
+        assert s.t_end == (1000.0 if whole else 1000.0 * ratio)
+
+
 # ---------------------------------------------------------------- limits
 
 def test_alpha_limits(law):
@@ -126,13 +212,12 @@ def test_a_mission_past_the_default_cap_is_refused(law):
 
 
 def test_negative_time_or_period_refused(law):
-    for age, period in ((-1.0, 1.0), (1e5, -1.0), (0.0, 1.0), (1e5, 0.0), (math.nan, 1.0)):
+    for age, period in ((-1.0, 1.0), (1e5, -1.0), (0.0, 1.0), (1e5, 0.0), (math.nan, 1.0),
+                        (math.inf, 1.0), (1e5, math.inf)):
         with pytest.raises(ValueError):
             cycles.mission(law, 0.5, period, age)
     with pytest.raises(ValueError, match="negative time"):
         cycles.dc(law, -1.0)
-    with pytest.raises(ValueError, match="no whole cycle"):
-        cycles.mission(law, 0.5, 1000.0, 999.0)
 
 
 def test_whole_cycles_rounding_just_inside_and_just_past():
@@ -193,6 +278,21 @@ def test_cli_prints_both_components_and_the_total(law, capsys):
     for line, values in ((stress, (s.trapping_peak, s.interface_peak, s.peak)),
                          (recovery, (s.trapping_end, s.interface_end, s.end))):
         assert [f"{v * 1e3:.3f}" for v in values] == line.split()[-6::2]
+
+
+def test_cli_prints_the_mission_age_after_a_partial_period(law, tmp_path, capsys):
+    (tmp_path / "base.toml").write_bytes(Path(PROFILE).read_bytes())
+    (tmp_path / "partial.toml").write_text(
+        'base = "base.toml"\n'
+        '[mission.age]\nvalue = 3\nunit = "year"\nsource = "test: 1.5 periods"\n'
+        '[mission.period]\nvalue = 2\nunit = "year"\nsource = "test"\n')
+    assert main(["shift", str(tmp_path / "partial.toml"), "--alpha", "0.3"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    s = cycles.mission(law, 0.3, 2 * YEAR, 3 * YEAR)
+    assert ", 1 cycle and a partial period of 3.156e+07 s, " in lines[0]
+    assert lines[2].startswith(f"end of stress (handed on), t = {2.6 * YEAR:.7g} s ")
+    assert lines[3].startswith(f"end of recovery, t = {3 * YEAR:.7g} s ")
+    assert [f"{v * 1e3:.3f}" for v in (s.trapping_end, s.interface_end, s.end)] == lines[3].split()[-6::2]
 
 
 def test_cli_refuses_bad_input(tmp_path, capsys):

@@ -118,7 +118,8 @@ def derate(aged: str, cells: list[str], out: Path, small: Path, command: str) ->
 
 def shift(profile_path: str, alpha: float) -> int:
     """Print both components and the total at mission age: end of the last stress phase (the
-    shift handed on) and end of the last recovery phase."""
+    shift handed on) and end of the last recovery phase, the mission's age. A mission that is not
+    a whole number of periods ends in a partial period, whose length the first line gives."""
     from . import profile as profile_mod
     from . import shift as shift_mod
     try:
@@ -127,8 +128,11 @@ def shift(profile_path: str, alpha: float) -> int:
     except ValueError as e:              # ProfileError is a ValueError too
         print(f"udagecheck shift: {e}", file=sys.stderr)
         return 1
+    count = f"{r.cycles} cycle{'' if r.cycles == 1 else 's'}"
+    if r.remainder > 0:
+        count += f" and a partial period of {r.remainder:.4g} s"
     print(f"profile {prof.name} (sha256 {prof.sha256[:16]}), alpha {r.alpha:g}, period {r.period:g} s, "
-          f"{r.cycles} cycles, {r.steps} steps")
+          f"{count}, {r.steps} steps")
     print(f"{'at mission age':<46} {'trapping':>10} {'interface':>10} {'total':>10}")
     rows = (("end of stress (handed on)", r.t_peak, r.trapping_peak, r.interface_peak, r.peak),
             ("end of recovery", r.t_end, r.trapping_end, r.interface_end, r.end))
