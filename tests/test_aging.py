@@ -1,4 +1,9 @@
-"""The aged netlist writer (udagecheck/aging.py): a source on every pfet's gate, none on an nfet."""
+"""The aged netlist: a source on every pfet's gate, none on an nfet"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from udagecheck import aging, netlist
@@ -82,3 +87,32 @@ def test_the_header_names_the_profile_and_each_shift():
     assert "X1 gate B (logical X1) duty 0.5: dVth 3.000000e-02 (end of recovery 2.000000e-02)" in text
     with pytest.raises(aging.AgingError, match="no profile line"):
         aging.read_profile(NETLIST)
+
+
+def test_age_refuses_a_garbled_netlist_in_one_line_naming_the_vectors(tmp_path):
+    """mux2i_1 with the gates of its A1 and A0 pfets swapped: `udagecheck age` exits non-zero with
+    one line that names the vectors where the outputs leave the cell's function."""
+    root = Path(__file__).resolve().parents[1]
+    cell = "sky130_fd_sc_hd__mux2i_1"
+    fresh = root / "build/netlists/tt_100C_1v80" / f"{cell}.spice"
+    assert fresh.is_file(), f"{fresh} is missing: run 'make netlists' first"
+    text = fresh.read_text()
+    assert "X2 a_204_297 A1 Y VPB" in text and "X4 Y A0 a_27_297 VPB" in text
+    garbled = text.replace("X2 a_204_297 A1 Y VPB", "X2 a_204_297 A0 Y VPB").replace(
+        "X4 Y A0 a_27_297 VPB", "X4 Y A1 a_27_297 VPB")
+    (tmp_path / "build/netlists/tt_100C_1v80").mkdir(parents=True)
+    (tmp_path / "build/netlists/tt_100C_1v80" / f"{cell}.spice").write_text(garbled)
+    if (root / "build/kit").is_dir():
+        (tmp_path / "build/kit").symlink_to(root / "build/kit")
+    print("udagecheck age on mux2i_1 with the A1 and A0 pfet gates swapped")
+    r = subprocess.run([sys.executable, "-m", "udagecheck.cli", "age", "--corner", "tt_100C_1v80_aged",
+                        "--profile", str(root / "profiles/automotive_125C_10y.toml"), cell],
+                       cwd=tmp_path, capture_output=True, text=True,
+                       env={**os.environ, "PYTHONPATH": str(root)})
+    print(r.stderr)
+    assert r.returncode != 0
+    lines = r.stderr.strip().splitlines()
+    assert len(lines) == 1, r.stderr
+    assert lines[0].startswith(f"udagecheck age: {cell}: ") and "fails its switch-level check" in lines[0]
+    assert "A0=" in lines[0] and "A1=" in lines[0] and "S=" in lines[0], lines[0]
+    assert not (tmp_path / "build/netlists/tt_100C_1v80_aged" / f"{cell}.spice").exists()

@@ -505,7 +505,8 @@ def test_age_refuses_a_garbled_netlist_without_a_traceback(build):
         cli.main(["age", "--corner", AGED, "--profile", str(ROOT / "profiles/automotive_125C_10y.toml"), cell])
     message = str(refused.value.code)
     print(message)
-    assert message.startswith(f"{cell}: ") and "Traceback" not in message
+    assert message.startswith(f"udagecheck age: {cell}: ") and "\n" not in message
+    assert "Traceback" not in message and message.endswith("at A=0")
     assert not project.netlist(AGED, cell).exists()
     path.unlink()
 

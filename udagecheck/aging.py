@@ -111,23 +111,6 @@ def read_shifts(text: str) -> dict[str, float]:
     return out
 
 
-def device_shifts(stresses: list, profile, condition: str | None = None) -> list[DeviceShift]:
-    """dVth of every pfet device at mission age, from each logical pMOS's stress (stress.pmos_stress)
-    and its duty under the condition (default: the profile's stress_condition); fingers share it."""
-    from . import shift as shift_mod
-    cond = condition or profile.stress_condition
-    law = shift_mod.from_profile(profile)
-    by_duty: dict[float, object] = {}
-    out = []
-    for t in stresses:
-        a = t.duty(cond)
-        if a not in by_duty:
-            by_duty[a] = shift_mod.mission(law, a, profile.period, profile.age)
-        r = by_duty[a]
-        out += [DeviceShift(d, t.gate, t.name, a, r.peak, r.end) for d in t.fingers]
-    return out
-
-
 def write(cell: str, fresh: Path, out: Path, profile, records: list[DeviceShift], condition: str) -> None:
     """The aged netlist of `cell` at `out`, from its fresh netlist `fresh` and the shifts.
 

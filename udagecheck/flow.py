@@ -13,6 +13,7 @@ from . import characterize as ch
 from . import gridfile, grids, project, stress
 from . import netlist as netlist_mod
 from . import profile as profile_mod
+from . import shift as shift_mod
 from .liberty import writer
 
 STATS = ("transients", "loads", "hits", "misses", "widenings")
@@ -226,6 +227,22 @@ def aged_profile(path: Path) -> str:
         raise SystemExit(f"{path}: {e}") from None
 
 
+def device_shifts(stresses: list, profile, condition: str | None = None) -> list[aging.DeviceShift]:
+    """dVth of every pfet device at mission age, from each logical pMOS's stress and its duty under
+    the condition (default: the profile's stress_condition); fingers share it."""
+    cond = condition or profile.stress_condition
+    law = shift_mod.from_profile(profile)
+    by_duty = {}
+    out = []
+    for t in stresses:
+        a = t.duty(cond)
+        if a not in by_duty:
+            by_duty[a] = shift_mod.mission(law, a, profile.period, profile.age)
+        r = by_duty[a]
+        out += [aging.DeviceShift(d, t.gate, t.name, a, r.peak, r.end) for d in t.fingers]
+    return out
+
+
 def age_netlist(cell: str, profile_path: str, fresh: Path, out: Path,
                 condition: str | None = None) -> list[aging.DeviceShift]:
     """The aged netlist of a cell from its fresh one: the parsed subckt, each pMOS's stress, its
@@ -233,7 +250,7 @@ def age_netlist(cell: str, profile_path: str, fresh: Path, out: Path,
     prof = profile_mod.load(profile_path)
     kit_cell = project.kit(project.FRESH, [cell])["cells"][cell]
     stresses = stress.pmos_stress(netlist_mod.parse(fresh, cell), kit_cell, prof)
-    records = aging.device_shifts(stresses, prof, condition)
+    records = device_shifts(stresses, prof, condition)
     aging.write(cell, fresh, out, prof, records, condition or prof.stress_condition)
     return records
 
@@ -250,7 +267,7 @@ def age(corner: str, cells: list[str], profile_path: str, condition: str | None 
         try:
             age_netlist(c, profile_path, fresh, project.netlist(corner, c), condition)
         except ValueError as e:          # a garbled netlist or profile, a function the cell does not hold
-            raise SystemExit(f"{c}: {e}") from None
+            raise SystemExit(f"udagecheck age: {c}: {e}") from None
         written.append(project.netlist(corner, c))
     return written
 

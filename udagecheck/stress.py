@@ -182,7 +182,8 @@ def _pins(sub: nl.Subckt, kit_cell: dict) -> tuple[list[str], dict]:
 
 def truth_table(sub: nl.Subckt, kit_cell: dict) -> list[tuple[tuple, dict]]:
     """(vector, net values) for every input vector, checked: every pMOS gate at 0 or 1 and every
-    output equal to its Liberty function; else StressError naming each fault and its vector."""
+    output equal to its Liberty function; else StressError naming each fault and its vector, in
+    one line."""
     inputs, outputs = _pins(sub, kit_cell)
     pmos = nl.logical_transistors(sub, "pfet")
     rows, faults = [], []
@@ -200,9 +201,9 @@ def truth_table(sub: nl.Subckt, kit_cell: dict) -> list[tuple[tuple, dict]]:
                               f"at {_vector_text(inputs, v)}")
         rows.append((v, values))
     if faults:
-        more = f"\n  … and {len(faults) - 20} more" if len(faults) > 20 else ""
-        raise StressError(f"{sub.source}: {sub.name} fails its switch-level check:\n  "
-                          + "\n  ".join(faults[:20]) + more)
+        more = f"; … and {len(faults) - 20} more" if len(faults) > 20 else ""
+        raise StressError(f"{sub.source}: {sub.name} fails its switch-level check: "
+                          + "; ".join(faults[:20]) + more)
     return rows
 
 
