@@ -178,7 +178,7 @@ def _short(cell: str) -> str:
     return cell.removeprefix("sky130_fd_sc_hd__")
 
 
-def _bars(ax, per_cell: dict, edges: tuple, ticks: tuple) -> list:
+def stacked_bars(ax, per_cell: dict, edges: tuple, ticks: tuple) -> list:
     """Bars stacked per cell over the bins of bin_counts, the open end bins hatched and named on the
     axis, each bin's total above it where it is an open bin."""
     w = edges[1] - edges[0]
@@ -220,11 +220,11 @@ def histogram(records: list[dict], tables: tuple, what: str, corner: str, out: P
     small_counts = {c: bin_counts(v, SMALL_EDGES_PS) for c, v in small.items()}
     n_rel, n_small = sum(map(len, rel.values())), sum(map(len, small.values()))
     fig, (ax, ax_ps) = plt.subplots(1, 2, figsize=(9.5, 4.2), gridspec_kw={"width_ratios": [3, 1.2]})
-    handles = _bars(ax, rel_counts, REL_EDGES_PCT, (-20, -10, 0, 10, 20))
+    handles = stacked_bars(ax, rel_counts, REL_EDGES_PCT, (-20, -10, 0, 10, 20))
     ax.set_xlabel("(ours − kit) / kit, % (entries with |kit| ≥ 20 ps; hatched: open end bins)")
     ax.set_ylabel("entries")
     ax.legend(handles=handles, title="cell (entries ≥ 20 ps)", fontsize=7, title_fontsize=7, loc="best")
-    _bars(ax_ps, small_counts, SMALL_EDGES_PS, (-5, 0, 5))
+    stacked_bars(ax_ps, small_counts, SMALL_EDGES_PS, (-5, 0, 5))
     ax_ps.set_xlabel("ours − kit, ps (|kit| < 20 ps)")
     ax_ps.set_title(f"{n_small} entries under 20 ps", fontsize=9)
     ax.set_title(f"Fresh {' and '.join(tables)} against the kit's at {corner}: "
