@@ -10,20 +10,19 @@ PY      := $(VENV)/bin/python
 UDG     := $(VENV)/bin/udagecheck
 CONFIG  := signoff/udagecheck.toml
 CORNER  := tt_100C_1v80
-# The eight cells of the library (the brief's six and the mapping helpers nand2_1 and buf_1).
+# The eight cells of the library: six under study and the mapping helpers nand2_1 and buf_1.
 CELLS   := nor3_4 a22oi_2 mux2i_1 xnor2_1 fa_1 clkinv_8 nand2_1 buf_1
 FULL    := $(addprefix sky130_fd_sc_hd__,$(CELLS))
 NETLISTS := $(addprefix build/netlists/$(CORNER)/,$(addsuffix .spice,$(FULL)))
 LIBS    := $(addprefix build/liberty/$(CORNER)/,$(addsuffix .lib,$(FULL)))
-# The aged corner: the cells aged so far under the mission profile, with the mapping helpers so that
-# Yosys can map onto the aged library; the others stand on signoff/pending. STUDY is the same cells
-# aged under gate_low_channel_high (design review R5). Which characterised cells the libraries hold
-# is read from grids/CELL.json: a cell with a probe past the grid study's bar at a corner is left
-# out there by `udagecheck characterize` and `udagecheck merge`.
+# The aged corner: every cell aged under the mission profile. STUDY is the same cells aged under
+# gate_low_channel_high (design review R5). Which characterised cells the libraries hold is read
+# from grids/CELL.json: a cell with a probe past the grid study's bar at a corner is left out there
+# by `udagecheck characterize` and `udagecheck merge`.
 PROFILE := profiles/automotive_125C_10y.toml
 AGED    := tt_100C_1v80_aged
 STUDY   := tt_100C_1v80_aged_channel
-AGED_CELLS := clkinv_8 nor3_4 nand2_1 buf_1
+AGED_CELLS := $(CELLS)
 AGED_FULL := $(addprefix sky130_fd_sc_hd__,$(AGED_CELLS))
 AGED_NETLISTS := $(addprefix build/netlists/$(AGED)/,$(addsuffix .spice,$(AGED_FULL)))
 STUDY_NETLISTS := $(addprefix build/netlists/$(STUDY)/,$(addsuffix .spice,$(AGED_FULL)))
@@ -79,10 +78,15 @@ update-liberty: $(LIBS) $(AGED_LIBS)
 	cp $(wildcard $(LIBS)) liberty/$(CORNER)/
 	cp $(wildcard $(AGED_LIBS)) liberty/$(AGED)/
 
-reports: reports/fresh.md reports/derate.csv reports/stress.md
+reports: reports/fresh.md reports/aged.md reports/derate.csv reports/stress.md
 reports/fresh.md reports/fresh_delay_hist.png reports/fresh_transition_hist.png &: build/lib/$(CORNER).lib udagecheck/report.py
 	signoff run $(CONFIG) --only reference --out build/signoff/reference
 	$(UDG) fresh-report --corner $(CORNER) --out reports/fresh.md --signoff-report build/signoff/reference/report.json $(FULL)
+
+# The aged and fresh tables against signoff's own runs between grid points (its arcs check).
+reports/aged.md reports/aged_delay_hist.png reports/aged_slew_hist.png &: build/lib/$(CORNER).lib build/lib/$(AGED).lib udagecheck/aged_report.py
+	signoff run $(CONFIG) --only arcs --out build/signoff/arcs
+	$(PY) -m udagecheck.aged_report --signoff-report build/signoff/arcs/report.json --out reports/aged.md
 
 # Per-arc derate, aged over fresh (ratio only at or above 20 ps; the rest in ps, design review R2).
 reports/derate.csv reports/derate_small.csv &: $(LIBS) $(AGED_LIBS) udagecheck/derate.py
@@ -94,7 +98,7 @@ reports/stress.md: $(LIBS) $(AGED_LIBS) $(STUDY_NETLISTS) udagecheck/stress_repo
 	$(UDG) characterize --corner $(STUDY) --no-liberty $(AGED_FULL)
 	$(PY) -m udagecheck.stress_report --profile $(PROFILE) --channel-corner $(STUDY) --out $@ $(AGED_FULL)
 
-# The golden-arc check (architecture section 9): two arcs at one entry at the profile and at its
+# The golden-arc check: two arcs at one entry at the profile and at its
 # p = 0.9 variant; it regenerates only its four aged entries, so signoff's faults check runs it.
 check-golden: $(VENV)/.installed build/netlists/$(CORNER)/sky130_fd_sc_hd__clkinv_8.spice build/netlists/$(CORNER)/sky130_fd_sc_hd__nor3_4.spice
 	$(PY) -m pytest -q tests/golden
@@ -115,7 +119,7 @@ build/timestep/study.json: $(VENV)/.installed $(NETLISTS) udagecheck/timestep.py
 shift-report: $(VENV)/.installed
 	$(PY) -m udagecheck.shift.report profiles/automotive_125C_10y.toml --out reports/shift.md
 
-bench: $(VENV)/.installed $(NETLISTS) build/timestep/study.json
+bench: $(VENV)/.installed $(NETLISTS) $(AGED_NETLISTS) build/timestep/study.json
 	$(PY) -m udagecheck.bench --out reports/bench.md --timestep build/timestep/study.json --grids grids $(FULL)
 
 pytest: $(VENV)/.installed

@@ -1,15 +1,13 @@
-"""The benchmark's budgets and its `ngspice -b` baseline: limits, counts, the parser, the ratio."""
+"""The benchmark's budgets and its `ngspice -b` baseline"""
 import json
-from pathlib import Path
-from types import SimpleNamespace
-
-import pytest
-
 import os
 import subprocess
 import sys
+from pathlib import Path
+from types import SimpleNamespace
 
 import pandas as pd
+import pytest
 
 from udagecheck import baseline, bench, step_cost
 from udagecheck.arcs import Arc
@@ -19,6 +17,7 @@ from udagecheck.procedures.edge import Edge
 
 # edges 34: widenings ≤ 3, transients ≤ 37 (the small grid below)
 B = {"edges": 34, "transients": 37, "widenings": 3, "loads": 40}
+FULL_BUDGET = dict(B, arcs=2, entries=15, pins=2)
 
 
 def stats(**kw):
@@ -309,3 +308,28 @@ def test_a_missing_grids_file_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="buf_1.json"):
         grid_section(tmp_path, [BUF])
     print("missing grids file: SystemExit")
+
+
+def test_report_gives_each_corner_its_rows_and_budgets():
+    """Two corners, 8 and 2 cores each: a row per run under its corner, a budget table per corner
+    whose columns are that corner's runs (the aged corner's transients differ from the fresh)."""
+    run = lambda **kw: dict(stats(), **kw)
+    rows = [(corner, label, kind, run(transients=t if kind == "empty cache" else 0))
+            for corner, t in (("tt_100C_1v80", 34), ("tt_100C_1v80_aged", 36))
+            for label in ("8 cores", "2 cores (taskset -c 0,1)") for kind in ("empty cache", "full cache")]
+    side = {"seconds": 10.0, "edges": 4, "transients": 4, "loads": 1}
+    base = {"cell": "sky130_fd_sc_hd__nor3_4", "ngspice": "ngspice-45", "ratio": 10.0,
+            "entries": {"arc": "A->Y", "index_1_positions": [0], "index_2_positions": [0, 1], "grid": [2, 2]},
+            "ours": side, "baseline": side, "compare": {"values": 8, "largest_relative": 0.0, "tolerance": 1e-6}}
+    idle = {"load": 0.5, "load_end": 0.7, "others": []}
+    lines = bench.report(["tt_100C_1v80", "tt_100C_1v80_aged"], ["sky130_fd_sc_hd__nor3_4"],
+                         {"tt_100C_1v80": FULL_BUDGET, "tt_100C_1v80_aged": FULL_BUDGET}, rows, base, [], "run x", idle)
+    text = "\n".join(lines)
+    print(text)
+    assert text.count("| tt_100C_1v80_aged | ") == 4 and text.count("| tt_100C_1v80 | ") == 4
+    aged = lines[lines.index("Budgets at tt_100C_1v80_aged, from the grids:"):]
+    assert aged[2] == "| budget | limit | 8 cores | 2 cores |"
+    assert aged[4] == "| transients ≤ edges + 10 % for widenings (empty cache) | 37 | 36 | 36 |"
+    fresh = lines[lines.index("Budgets at tt_100C_1v80, from the grids:"):]
+    assert fresh[4] == "| transients ≤ edges + 10 % for widenings (empty cache) | 37 | 34 | 34 |"
+    assert "Baseline at tt_100C_1v80:" in text

@@ -98,3 +98,19 @@ def test_nor3_4_c_to_y_at_1p5_ns_carries_no_ratio(monkeypatch):
     assert c.fresh >= derate.FLOOR_NS and (c.edge, c.slew) != ("fall", 1.5)
     ratios = [s.aged / s.fresh for s in at_1p5]
     assert max(ratios) > c.derate       # a ratio on those entries would have won the arc
+
+
+def test_written_files_keep_the_entry_and_round_only_the_figures(tmp_path):
+    d, small = derate.arc_derate("sky130_fd_sc_hd__c", "Y", TIMING, FRESH, AGED)
+    out, out_small = tmp_path / "derate.csv", tmp_path / "derate_small.csv"
+    derate.write([d], small, out, out_small, "run x")
+    head, columns, row = out.read_text().splitlines()
+    print(columns, row, sep="\n")
+    assert head == "# run x"
+    assert columns == "cell,pin,related_pin,timing_sense,edge,derate,at_slew_ns,at_load_pf,fresh_ps,aged_ps"
+    assert row == "c,Y,C,negative_unate,rise,1.035,0.5,0.01,140.0,144.9"
+    lines = out_small.read_text().splitlines()
+    assert lines[1].endswith("slew_ns,load_pf,fresh_ps,aged_ps,aged_minus_fresh_ps")
+    # the load 0.001 pF stays whole; aged - fresh in ps, negative where the aged entry is faster
+    assert lines[2:] == ["c,Y,C,negative_unate,fall,1.5,0.001,-54.0,-60.0,-6.0",
+                         "c,Y,C,negative_unate,fall,1.5,0.01,1.0,1.6,0.6"]

@@ -130,39 +130,45 @@ def idle_text(idle: dict) -> str:
                    "seconds below are figures of an idle machine.")
 
 
-def report(corner: str, cells: list[str], b: dict, rows: list, base: dict, failures: list[str],
+def report(corners: list[str], cells: list[str], budgets: dict, rows: list, base: dict, failures: list[str],
            run_id: str, idle: dict) -> list[str]:
+    """The bench's page: runs per corner and core count, budgets, the baseline."""
     cores, usable = os.cpu_count(), len(os.sched_getaffinity(0))
-    lines = [f"# Characterisation benchmark: {', '.join(short(c) for c in cells)} at {corner}", "",
+    first = budgets[corners[0]]
+    lines = [f"# Characterisation benchmark: {', '.join(short(c) for c in cells)} at {' and '.join(corners)}", "",
              f"Run: {run_id}. Machine: {cores} cores"
              + (f" ({usable} usable)" if usable != cores else "") + ". " + idle_text(idle) + " "
-             f"One fresh variant: {b['arcs']} side-state arcs, {b['entries']} table entries on the grids "
-             f"the run uses ({grid_source(cells)}), {b['pins']} input pins: {b['edges']} edges, one transient each from the "
-             "operating point of its starting vector. Each configuration starts from its own empty "
-             "cache, then reruns on the full one.", "",
-             "| cores | cache | transients | model loads | widenings | cache hits | seconds | transients/s |",
-             "|---|---|---|---|---|---|---|---|"]
-    for label, kind, s in rows:
+             f"Each corner: {first['arcs']} side-state arcs, {first['entries']} table entries on the grids "
+             f"the run uses ({grid_source(cells)}), {first['pins']} input pins: {first['edges']} edges, one "
+             "transient each from the operating point of its starting vector. Each corner and core count "
+             "starts from its own empty cache, then reruns on the full one.", "",
+             "| corner | cores | cache | transients | model loads | widenings | cache hits | seconds | transients/s |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner, label, kind, s in rows:
         rate = f"{s['transients'] / s['seconds']:.2f}" if s["transients"] else "—"
-        lines.append(f"| {label} | {kind} | {s['transients']} | {s['loads']} | {s['widenings']} | "
+        lines.append(f"| {corner} | {label} | {kind} | {s['transients']} | {s['loads']} | {s['widenings']} | "
                      f"{s['hits']} | {s['seconds']:.1f} | {rate} |")
-    by = {(lab, k): s for lab, k, s in rows}
-    labels = list(dict.fromkeys(lab for lab, _k, _s in rows))
-    cols = lambda f: " | ".join(f(by[(lab, "empty cache")], by[(lab, "full cache")]) for lab in labels)
-    lines += ["", "Budgets, from the grids:", "",
-              "| budget | limit | " + " | ".join(l.split(" (")[0] for l in labels) + " |",
-              "|---|---|" + "---|" * len(labels),
-              f"| transients ≤ edges + 10 % for widenings (empty cache) | {b['transients']} | "
-              f"{cols(lambda e, f: str(e['transients']))} |",
-              f"| window widenings ≤ 10 % of the edges (empty cache) | {b['widenings']} | "
-              f"{cols(lambda e, f: str(e['widenings']))} |",
-              f"| model loads (empty cache) | {b['loads']} | {cols(lambda e, f: str(e['loads']))} |",
-              f"| edges looked up = edges (empty / full cache) | {b['edges']} | "
-              f"{cols(lambda e, f: str(e['hits'] + e['misses']) + ' / ' + str(f['hits'] + f['misses']))} |",
-              f"| full-cache rerun: model loads, transients | 0, 0 | "
-              f"{cols(lambda e, f: str(f['loads']) + ', ' + str(f['transients']))} |"]
+    by = {(corner, lab, k): s for corner, lab, k, s in rows}
+    runs = list(dict.fromkeys((corner, lab) for corner, lab, _k, _s in rows))
+    for corner in corners:
+        b = budgets[corner]
+        labels = [lab for c, lab in runs if c == corner]
+        cols = lambda f: " | ".join(f(by[(corner, lab, "empty cache")], by[(corner, lab, "full cache")])
+                                    for lab in labels)
+        lines += ["", f"Budgets at {corner}, from the grids:", "",
+                  "| budget | limit | " + " | ".join(l.split(" (")[0] for l in labels) + " |",
+                  "|---|---|" + "---|" * len(labels),
+                  f"| transients ≤ edges + 10 % for widenings (empty cache) | {b['transients']} | "
+                  f"{cols(lambda e, f: str(e['transients']))} |",
+                  f"| window widenings ≤ 10 % of the edges (empty cache) | {b['widenings']} | "
+                  f"{cols(lambda e, f: str(e['widenings']))} |",
+                  f"| model loads (empty cache) | {b['loads']} | {cols(lambda e, f: str(e['loads']))} |",
+                  f"| edges looked up = edges (empty / full cache) | {b['edges']} | "
+                  f"{cols(lambda e, f: str(e['hits'] + e['misses']) + ' / ' + str(f['hits'] + f['misses']))} |",
+                  f"| full-cache rerun: model loads, transients | 0, 0 | "
+                  f"{cols(lambda e, f: str(f['loads']) + ', ' + str(f['transients']))} |"]
     e, o, t, c = base["entries"], base["ours"], base["baseline"], base["compare"]
-    lines += ["", f"Baseline: {t['edges'] // 2} entries of {short(base['cell'])} {e['arc']}, index_1 positions "
+    lines += ["", f"Baseline at {corners[0]}: {t['edges'] // 2} entries of {short(base['cell'])} {e['arc']}, index_1 positions "
               f"{', '.join(map(str, e['index_1_positions']))} × index_2 positions "
               f"{', '.join(map(str, e['index_2_positions']))} of its {e['grid'][0]}×{e['grid'][1]} grid "
               f"(spread, both ends), on one core (taskset -c 0), same decks; an edge that widens reruns "
@@ -284,33 +290,37 @@ def grid_section(folder: Path, cells: list[str]) -> tuple[list[str], list[str]]:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m udagecheck.bench")
     ap.add_argument("--out", required=True)
-    ap.add_argument("--corner", default="tt_100C_1v80")
+    ap.add_argument("--corner", action="append", choices=project.LIBRARY_CORNERS,
+                    help="a library corner to time (default: both); the baseline and the step cost run at the first")
     ap.add_argument("--timestep", required=True, help="the time-step study's JSON (make timestep)")
     ap.add_argument("--grids", required=True, help="the folder of the frozen grids")
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
     cells = list(dict.fromkeys(a.cells))
+    corners = list(dict.fromkeys(a.corner or project.LIBRARY_CORNERS))
     work = project.BUILD / "bench"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    b = budget_of(run_parts_of(a.corner, cells))
+    budgets = {corner: budget_of(run_parts_of(corner, cells)) for corner in corners}
     idle = {"load": os.getloadavg()[0], "others": other_runs()}
-    base = baseline(a.corner, work)
+    base = baseline(corners[0], work)
     failures = baseline_failures(base)
-    cost = step_cost(a.corner, work, cells)
+    cost = step_cost(corners[0], work, cells)
     all_cpus = len(os.sched_getaffinity(0))
     rows = []
-    for label, cpus, n in ((f"{all_cpus} cores", None, all_cpus), ("2 cores (taskset -c 0,1)", "0,1", 2)):
-        cache = work / f"cache-{n}"
-        for kind in ("empty cache", "full cache"):
-            s = run(a.corner, cells, cache, cpus, work / f"stats-{n}-{kind[:4]}.json")
-            rows.append((label, kind, s))
-            failures += [f"{label}, {kind}: {f}" for f in over_budget(s, b, kind == "full cache")]
+    for corner in corners:
+        for label, cpus, n in ((f"{all_cpus} cores", None, all_cpus), ("2 cores (taskset -c 0,1)", "0,1", 2)):
+            cache = work / f"cache-{corner}-{n}"
+            for kind in ("empty cache", "full cache"):
+                s = run(corner, cells, cache, cpus, work / f"stats-{corner}-{n}-{kind[:4]}.json")
+                rows.append((corner, label, kind, s))
+                failures += [f"{corner}, {label}, {kind}: {f}"
+                             for f in over_budget(s, budgets[corner], kind == "full cache")]
     step_lines, step_failures = timestep_section(json.loads(Path(a.timestep).read_text()), cost)
     grid_lines, grid_failures = grid_section(Path(a.grids), cells)
     failures += step_failures + grid_failures
     idle["load_end"] = os.getloadavg()[0]
-    lines = report(a.corner, cells, b, rows, base, failures, project.run_identity("make bench"), idle)
+    lines = report(corners, cells, budgets, rows, base, failures, project.run_identity("make bench"), idle)
     lines += step_lines + grid_lines
     Path(a.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

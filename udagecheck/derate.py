@@ -1,19 +1,22 @@
-"""Per-arc derate, aged over fresh (architecture section 7, design review R2).
+"""Per-arc derate, aged over fresh
 
 An entry's ratio aged/fresh is formed only where the fresh delay is at least FLOOR_NS (20 ps, ten
 times signoff's 2 ps band). The kit's cells have negative and near-zero delays at slow input
 transitions (nor3_4 C→Y cell_fall at 1.5 ns), where a ratio means nothing: those entries are
-reported as aged − fresh in ps (derate_small.csv), and a negative difference is never a slowdown.
+reported as aged − fresh in ps (derate_small.csv), and a negative difference is never a slowdown
+(docs/review.md R2).
 The derate of an arc is the largest ratio over the entries of its cell_rise and cell_fall, and the
 output edge that carries it is named with the entry's input transition and load (derate.csv).
 """
 from __future__ import annotations
 
-import csv
+import dataclasses
 import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
+
+import pandas as pd
 
 FLOOR_NS = 0.020
 EDGES = (("rise", "cell_rise"), ("fall", "cell_fall"))
@@ -114,25 +117,30 @@ def cell_derates(cell: str, kit_cell: dict, fresh: dict, aged: dict) -> tuple[li
     return derates, small
 
 
+def _frame(records: list, kind: type, columns: dict) -> pd.DataFrame:
+    """The records as a table: the cell without its library prefix, times in ps."""
+    frame = pd.DataFrame([dataclasses.asdict(r) for r in records],
+                         columns=[f.name for f in dataclasses.fields(kind)])
+    frame["cell"] = frame["cell"].str.removeprefix("sky130_fd_sc_hd__")
+    frame[["fresh", "aged"]] *= 1e3
+    return frame.rename(columns=columns)
+
+
 def write(derates: list[ArcDerate], small: list[SmallEntry], out: Path, out_small: Path, header: str) -> None:
+    """derate.csv, an arc a row, and derate_small.csv, an entry under the floor a row, each under a
+    comment line naming its run."""
+    arcs = _frame(derates, ArcDerate, {"slew": "at_slew_ns", "load": "at_load_pf", "fresh": "fresh_ps",
+                                       "aged": "aged_ps"})
+    entries = _frame(small, SmallEntry, {"slew": "slew_ns", "load": "load_pf", "fresh": "fresh_ps",
+                                         "aged": "aged_ps"})
+    entries["aged_minus_fresh_ps"] = entries["aged_ps"] - entries["fresh_ps"]
     with open(out, "w", newline="") as fh:
         fh.write(f"# {header}\n")
-        w = csv.writer(fh)
-        w.writerow(["cell", "pin", "related_pin", "timing_sense", "edge", "derate", "at_slew_ns", "at_load_pf",
-                    "fresh_ps", "aged_ps"])
-        for d in derates:
-            w.writerow([d.cell.removeprefix("sky130_fd_sc_hd__"), d.pin, d.related_pin, d.timing_sense, d.edge,
-                        f"{d.derate:.5f}", f"{d.slew:g}", f"{d.load:g}", f"{d.fresh * 1e3:.3f}", f"{d.aged * 1e3:.3f}"])
+        arcs.round({"derate": 5, "fresh_ps": 3, "aged_ps": 3}).to_csv(fh, index=False)
     with open(out_small, "w", newline="") as fh:
         fh.write(f"# {header} Entries whose fresh delay is under {FLOOR_NS * 1e3:g} ps: aged − fresh in ps, "
                  "no ratio; a negative difference is no slowdown.\n")
-        w = csv.writer(fh)
-        w.writerow(["cell", "pin", "related_pin", "timing_sense", "edge", "slew_ns", "load_pf", "fresh_ps",
-                    "aged_ps", "aged_minus_fresh_ps"])
-        for s in small:
-            w.writerow([s.cell.removeprefix("sky130_fd_sc_hd__"), s.pin, s.related_pin, s.timing_sense, s.edge,
-                        f"{s.slew:g}", f"{s.load:g}", f"{s.fresh * 1e3:.3f}", f"{s.aged * 1e3:.3f}",
-                        f"{s.difference_ps:+.3f}"])
+        entries.round({"fresh_ps": 3, "aged_ps": 3, "aged_minus_fresh_ps": 3}).to_csv(fh, index=False)
 
 
 def load_measured(build: Path, corner: str, cell: str) -> dict:

@@ -3,20 +3,29 @@
 How far does NBTI age the sky130_fd_sc_hd combinational cells by the end of an automotive mission
 (125 °C junction, 10 years), and which cells and arcs should a sign-off stop trusting? udagecheck
 characterises fresh and aged NLDM tables of the cells in ngspice (through libngspice), writes
-Liberty that OpenSTA and Yosys read, and reports derates. The design is in the architecture
-document the project was planned from; its design-review table is [docs/review.md](docs/review.md).
+Liberty that OpenSTA and Yosys read, and reports derates. The design-review table, with the
+test or run that covers each finding, is [docs/review.md](docs/review.md).
 
 What is built now: the two-component NBTI shift model with its mission profiles and proofs
-([reports/shift.md](reports/shift.md)), the characterisation engine, and fresh Liberty of the eight
-cells at tt_100C_1v80 (nor3_4, a22oi_2, mux2i_1, xnor2_1, fa_1, clkinv_8 and the mapping helpers
-nand2_1 and buf_1), with their error against the kit's tables in [reports/fresh.md](reports/fresh.md),
-and the aged corner tt_100C_1v80_aged for clkinv_8, nor3_4 and the mapping helpers nand2_1 and buf_1
-(so that Yosys can map a design onto the aged library too): each pMOS's stress by switch-level
-evaluation, its shift at mission age, the aged netlist with a DC source on each pMOS gate, aged
-Liberty, the per-arc derate ([reports/derate.csv](reports/derate.csv), entries under 20 ps in
-[reports/derate_small.csv](reports/derate_small.csv)) and the stress study
-([reports/stress.md](reports/stress.md)). Everything of the brief not built yet stands by name on
-[signoff/pending](signoff/pending).
+([reports/shift.md](reports/shift.md)), the characterisation engine, and Liberty of the eight cells
+(nor3_4, a22oi_2, mux2i_1, xnor2_1, fa_1, clkinv_8 and the mapping helpers nand2_1 and buf_1) at
+two corners. tt_100C_1v80 is the fresh corner, with its error against the kit's tables in
+[reports/fresh.md](reports/fresh.md). tt_100C_1v80_aged holds the same cells aged under the mission
+profile: each pMOS's stress by switch-level evaluation, its shift at mission age, and the aged
+netlist with a DC source on each pMOS gate. [reports/aged.md](reports/aged.md) gives the error of
+the aged and the fresh tables against signoff's own simulations between grid points. The per-arc
+derate, aged over fresh, is in [reports/derate.csv](reports/derate.csv) with the output edge,
+input transition and load that carry it (entries under 20 ps in
+[reports/derate_small.csv](reports/derate_small.csv)), and the derate under both stress conditions
+in the stress study ([reports/stress.md](reports/stress.md)). Everything not built yet stands by
+name on [signoff/pending](signoff/pending).
+
+The age stage runs in one line. `udagecheck age` parses the fresh netlist, evaluates every input
+vector at switch level, takes each pMOS's duty and its shift at mission age, and writes the aged
+netlist. A netlist whose evaluated outputs disagree with the cell's Liberty function is refused in
+one line that names the vectors. A mission whose age is not a whole number of periods ends in a
+partial period (stress for the lesser of alpha·P and what is left, then recovery), and the shift
+handed on is the larger of the last whole cycle's peak and the partial period's.
 
 Each measured edge is its own transient, started from the DC operating point of its starting
 vector, so every node of the cell, a pMOS stack's inner nodes included, starts where the vector
@@ -67,8 +76,8 @@ stress-condition study, the golden arcs) are not stopped.
 
 `make` prints a progress line for every finished job part (also in build/run.log), so it can be
 started in the background. [reports/bench.md](reports/bench.md) gives the characterisation's
-transients, model loads, widenings and seconds on an empty and on a full cache, on all cores and
-on 2, beside a baseline of one `ngspice -b` process per table entry whose delays and slews must
+transients, model loads, widenings and seconds of each corner on an empty and on a full cache, on
+all cores and on 2, beside a baseline of one `ngspice -b` process per table entry whose delays and slews must
 equal the engine's within 1e-6. It also gives the figures of the time-step study, the wall time
 of the old and the new step alternated on the same edges, and the grid study's counts against its
 own budget. It names the load and any other run on the machine at its start, because seconds
@@ -94,13 +103,13 @@ project's sign-off tool (`signoff run signoff/udagecheck.toml`). Only a last lin
 
     make cell-nor3_4     # one cell (any of the built cells)
     make update-liberty  # copy the rebuilt per-cell Liberty into liberty/ for committing
-    make bench           # reports/bench.md: clean and full-cache runs on all cores and on 2
-    make reports         # reports/fresh.md: our fresh tables against the kit's
+    make bench           # reports/bench.md: clean and full-cache runs of both corners on all cores and on 2
+    make reports         # reports/fresh.md, aged.md, derate.csv and stress.md
     make sta-limits      # OpenSTA: a load and a slew past max_capacitance / max_transition are reported
     make shift-report    # reports/shift.md and its plots: the shift model's proofs and period table
     make grids           # the grid study: rewrites the frozen fixtures grids/CELL.json (never run by CI)
     make timestep        # the time-step study on five netlists' whole grids (reported by make bench)
-    make aged            # aged netlists and Liberty of the aged cells at tt_100C_1v80_aged
+    make aged            # aged netlists and Liberty of the eight cells at tt_100C_1v80_aged
     make stress-report   # reports/stress.md: stress and shift per pMOS, derate under both stress conditions
     make check-golden    # two golden arcs against closed-form shifts and decks of the test's own
 
@@ -156,9 +165,10 @@ same mission under stress_condition gate_low_channel_high (design review R5).
                                 proofs.py (the proofs' figures), report.py (reports/shift.md)
     udagecheck/netlist.py       the extracted subckt: devices, pfet/nfet, fingers grouped
     udagecheck/stress.py        switch-level evaluation (0/1/X/Z); P(gate low) and duty per pMOS
-    udagecheck/aging.py         shift per device at mission age; the aged netlist with Vnbti sources
+    udagecheck/aging.py         the aged netlist with a Vnbti source on each pfet gate
     udagecheck/derate.py        per-arc derate (ratio at or above 20 ps), reports/derate*.csv
     udagecheck/stress_report.py reports/stress.md
+    udagecheck/aged_report.py   reports/aged.md, from signoff's arcs items between grid points
     udagecheck/ngspice.py       libngspice through ctypes; one ngspice per worker process
     udagecheck/cache.py         measured points keyed by content (no paths); atomic writes
     udagecheck/decks/           cell.sp (circuit), timing.sp and pincap.sp (an edge's control lines)
@@ -176,6 +186,7 @@ same mission under stress_condition gate_low_channel_high (design review R5).
     udagecheck/cli.py           the command line, the only importer of flow.py
     liberty/<corner>/           committed per-cell Liberty (generated; the header names the run)
     reports/                    bench.md, fresh.md (with fresh_delay_hist.png, fresh_transition_hist.png),
+                                aged.md (with aged_delay_hist.png, aged_slew_hist.png),
                                 derate.csv, derate_small.csv, stress.md,
                                 shift.md (with shift_time.png, shift_loglog.png)
     signoff/                    udagecheck.toml, the locked limits, pending

@@ -1,7 +1,7 @@
 # Design review: findings and what guards them
 
 The project's table of the design review's findings R1–R11, of the cases from the second review of
-the plan (S1–S4), of the review of turn 3 (T1–T8), of the review of turn 4 (U1–U5) and of the review of turn 5 (V1–V4). Each row: the finding in a
+the plan (S1–S4), of the review of turn 3 (T1–T8), of the review of turn 4 (U1–U5), of the review of turn 5 (V1–V4) and of the review of turn 6 (W1–W4). Each row: the finding in a
 line, the test or run that covers it, the part of the code that guards it, and its status. A row
 is open until the part is built and its test or run exists.
 
@@ -85,3 +85,18 @@ were not studied again.
 | V2 | A terminated run left its workers running: after `kill -TERM` of `udagecheck characterize` its four workers ran on for about two minutes, writing to the cache. | tests/test_pool.py::test_a_stopped_run_ends_its_workers_and_a_rerun_reads_its_points: a six-part run on two workers sent SIGTERM (to the parent) or SIGINT (to its group) after its first part leaves no process of its group within 5 s, exits 143 or 130, names as many cached points as the cache holds and every entry parses; after SIGTERM the rerun looks each of them up and runs only the others. ::test_workers_of_a_killed_parent_exit_by_themselves (SIGKILL). ::test_a_cache_entry_cut_short_is_refused. tests/test_cache.py: an interrupted rename leaves no entry | udagecheck/pool.py (the parent's handlers end the pool; workers take SIGTERM's default action, ignore SIGINT, and a thread of each exits it once its parent has died; a cache write and its count are not split by SIGTERM); udagecheck/cache.py (temporary name, rename) | closed |
 | V3 | The bench's seconds were taken beside another run, and the step's cost came from two runs of different days (2.4 times the old step's wall time per edge). | reports/bench.md from `make bench` on commit f4d28d4 with no other run at its start (load average 0.93). Cost of the step: 320 edges, each under the old step (ramp-bound) and the engine's (trap-6-200) in turn on core 0, the first alternating from edge to edge: 0.73 of the old wall time per edge (median of the edges' ratios 1.02). The same run on commit 80a8066 gave 0.72 (median 0.92). tests/test_bench.py: the ratio against a hand calculation (4/6), the rows in either order, a missing time fails, a run in another session is found and one in the bench's own is not | udagecheck/step_cost.py; udagecheck/bench.py (other_runs, idle_text) | closed |
 | V4 | Every deck that a libngspice session sources makes its next `source` slower: five decks loaded in one session took 10.5, 29.1, 51.4, 72.6 and 96.0 s (the same deck five times: 11.3 to 94.9 s; run 2026-12-20 about 23:05 UTC on commit a5d89ce, a probe outside the repository that sources the bench's cell decks in one `Ngspice`, one core each, the machine otherwise idle), so a worker that ran several parts spent most of its time loading. The bench's step-cost run showed it first, its loads growing from 9 to 167 s over eight cells. | tests/test_pool.py::test_each_part_runs_in_a_worker_of_its_own: three parts on one worker run in three processes, one model load each. Run: `make bench` on commit f4d28d4 (reports/bench.md), the fresh corner on 2 cores in 734.7 s where the same idle bench on commit 80a8066 took 857.9 s, and on 8 cores in 221.4 s (228.6 s). The cause inside ngspice was not looked for | udagecheck/pool.py (one task a worker); udagecheck/step_cost.py (a pair of workers a cell) | closed |
+
+## Review of turn 6 (W1–W4)
+
+The age stage and the shift model, found while all eight cells were aged. The cells a22oi_2,
+mux2i_1, xnor2_1 and fa_1 are aged at tt_100C_1v80_aged on the frozen grids (the grid study ran on
+both corners of every cell), and signoff's liberty, logic and arcs checks pass on all eight at both
+corners.
+
+| # | finding | test or run that covers it | part that guards it | status |
+|---|---|---|---|---|
+| W1 | A mission whose age is not a whole number of periods dropped the remainder: with P = 2 years on a 3-year mission the last year was gone, yet the figures were printed at mission age (t = 6.31e7 s). | tests/test_shift.py::test_a_partial_period_equals_stepping: P = 2 years on 3 years at alpha 0.5, 0.3 and 0.8 (a partial period of stress alone, of stress and a shortened recovery, and one shorter than alpha·P), and P = 87 s on one day, each against stepping written in the test, within 1e-6 relative. ::test_whole_periods_unchanged (the shipped profile's figures bit for bit), ::test_a_mission_shorter_than_one_period, ::test_a_remainder_under_1e_9_of_a_cycle_is_rounding, ::test_cli_prints_the_mission_age_after_a_partial_period. Listed miss: P = 7 s on one day (12,342 cycles) is 3.2e-6 (peak) and 3.6e-6 (end) from the stepping, past 1e-6, because the blocks' own error past 10^3 exact cycles comes first; the two cases stand as strict xfail | udagecheck/shift/cycles.py (cycles_and_remainder; the partial period's stress is min(alpha·P, r) and its recovery the rest) | closed, with the 7 s miss listed |
+| W2 | With a partial period the shift handed on had no definition: the end of a short partial period's stress lies below the last whole cycle's peak (10 years and 1 s: 40.45 mV against 44.13 mV), so the aged netlist would jump with one more second of mission. | tests/test_shift.py::test_a_short_remainder_hands_on_the_last_whole_cycles_peak; the stepping in the test hands on the larger of the last two peaks | udagecheck/shift/cycles.py (the larger of the last whole cycle's peak and the partial period's) | closed |
+| W3 | `udagecheck age` on a netlist that fails its switch-level check printed a multi-line message, where `characterize` prints one line. | tests/test_aging.py::test_age_refuses_a_garbled_netlist_in_one_line_naming_the_vectors (mux2i_1 with its A1 and A0 pfet gates swapped: non-zero exit, one line naming A0, A1 and S of the failing vectors, no aged netlist); tests/test_any_cell.py::test_age_refuses_a_garbled_netlist_without_a_traceback | udagecheck/stress.py (truth_table joins its faults in one line); udagecheck/flow.py (age) | closed |
+| W4 | The age stage ran in a circle (aging → stress → flow → aging), and aging.py took the shift model itself. | farm-studio: no circle and no arrow running back up. flow.py parses the netlist, evaluates the stress, takes each duty's shift (flow.device_shifts) and hands dVth per device to aging.py; stress.py and aging.py import neither flow.py nor each other | udagecheck/flow.py (age_netlist) | closed |
+
