@@ -2,6 +2,7 @@
 kit's points found in our grid; the histograms' bins; signoff's figure and its run."""
 import hashlib
 import json
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -191,3 +192,24 @@ def test_fresh_report_end_to_end(tmp_path, monkeypatch):
     (tmp_path / "build/char" / corner / f"{cell}.json").write_text(json.dumps(measured))
     with pytest.raises(ValueError, match="clkinv_8 A→Y group 0 cell_fall: kit point 0.16 is missing"):
         report.fresh_report(corner, [cell], Path("reports/fresh.md"), "x", Path("report.json"))
+
+
+def test_run_identity_marks_source_changes_and_not_generated_outputs(tmp_path, monkeypatch):
+    """A rewritten report or Liberty file leaves the commit clean; a changed source file does not."""
+    def git(*args):
+        subprocess.run(["git", *args], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    for name in ("reports/a.md", "liberty/x/c.lib", "udagecheck/b.py"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("one\n")
+    git("add", ".")
+    git("-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "one")
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "reports/a.md").write_text("two\n")
+    (tmp_path / "liberty/x/c.lib").write_text("two\n")
+    clean = project.run_identity("make x")
+    print(clean)
+    assert "+changes" not in clean and clean.endswith("'make x'")
+    (tmp_path / "udagecheck/b.py").write_text("two\n")
+    assert "+changes, 'make x'" in project.run_identity("make x")

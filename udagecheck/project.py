@@ -68,12 +68,18 @@ def grids(cell: str) -> dict | None:
     return json.loads(p.read_text()) if p else None
 
 
+# generated outputs: rewriting one does not make the next generator's source uncommitted
+GENERATED = ("reports", "liberty")
+
+
 def run_identity(command: str) -> str:
-    """date, commit and command: what every generated file names as its run."""
+    """date, commit and command: what every generated file names as its run. The commit gets
+    "+changes" when a tracked file outside GENERATED differs from it."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                *(f":!{folder}" for folder in GENERATED)],
                                capture_output=True, text=True, check=True).stdout.strip()
         commit += "+changes" if dirty else ""
     except (OSError, subprocess.CalledProcessError):
