@@ -1,15 +1,19 @@
-# Characterisation benchmark: nor3_4, a22oi_2, mux2i_1, xnor2_1, fa_1, clkinv_8, nand2_1, buf_1 at tt_100C_1v80
+# Characterisation benchmark: nor3_4, a22oi_2, mux2i_1, xnor2_1, fa_1, clkinv_8, nand2_1, buf_1 at tt_100C_1v80 and tt_100C_1v80_aged
 
-Run: 2026-12-20 23:46 UTC, commit f4d28d4f0a46, 'make bench'. Machine: 8 cores. Load average (1 min) 0.93 before the bench and 1.78 after it. No other run (ngspice, udagecheck, signoff, yosys, sta, klayout, make) was on the machine at the start, so the seconds below are figures of an idle machine. One fresh variant: 47 side-state arcs, 2781 table entries on the grids the run uses (the frozen study grids grids/CELL.json of 8 of 8 cells), 19 input pins: 5600 edges, one transient each from the operating point of its starting vector. Each configuration starts from its own empty cache, then reruns on the full one.
+Run: 2026-12-21 01:43 UTC, commit b5a9b66da63f, 'make bench'. Machine: 8 cores. Load average (1 min) 1.32 before the bench and 1.91 after it. No other run (ngspice, udagecheck, signoff, yosys, sta, klayout, make) was on the machine at the start, so the seconds below are figures of an idle machine. Each corner: 47 side-state arcs, 2781 table entries on the grids the run uses (the frozen study grids grids/CELL.json of 8 of 8 cells), 19 input pins: 5600 edges, one transient each from the operating point of its starting vector. Each corner and core count starts from its own empty cache, then reruns on the full one.
 
-| cores | cache | transients | model loads | widenings | cache hits | seconds | transients/s |
-|---|---|---|---|---|---|---|---|
-| 8 cores | empty cache | 5878 | 18 | 278 | 0 | 221.4 | 26.54 |
-| 8 cores | full cache | 0 | 0 | 0 | 5600 | 1.1 | — |
-| 2 cores (taskset -c 0,1) | empty cache | 5878 | 18 | 278 | 0 | 734.7 | 8.00 |
-| 2 cores (taskset -c 0,1) | full cache | 0 | 0 | 0 | 5600 | 1.8 | — |
+| corner | cores | cache | transients | model loads | widenings | cache hits | seconds | transients/s |
+|---|---|---|---|---|---|---|---|---|
+| tt_100C_1v80 | 8 cores | empty cache | 5878 | 18 | 278 | 0 | 245.9 | 23.91 |
+| tt_100C_1v80 | 8 cores | full cache | 0 | 0 | 0 | 5600 | 1.1 | — |
+| tt_100C_1v80 | 2 cores (taskset -c 0,1) | empty cache | 5878 | 18 | 278 | 0 | 681.0 | 8.63 |
+| tt_100C_1v80 | 2 cores (taskset -c 0,1) | full cache | 0 | 0 | 0 | 5600 | 1.9 | — |
+| tt_100C_1v80_aged | 8 cores | empty cache | 5912 | 18 | 312 | 0 | 197.9 | 29.87 |
+| tt_100C_1v80_aged | 8 cores | full cache | 0 | 0 | 0 | 5600 | 0.8 | — |
+| tt_100C_1v80_aged | 2 cores (taskset -c 0,1) | empty cache | 5912 | 18 | 312 | 0 | 790.1 | 7.48 |
+| tt_100C_1v80_aged | 2 cores (taskset -c 0,1) | full cache | 0 | 0 | 0 | 5600 | 2.7 | — |
 
-Budgets, from the grids:
+Budgets at tt_100C_1v80, from the grids:
 
 | budget | limit | 8 cores | 2 cores |
 |---|---|---|---|
@@ -19,14 +23,24 @@ Budgets, from the grids:
 | edges looked up = edges (empty / full cache) | 5600 | 5600 / 5600 | 5600 / 5600 |
 | full-cache rerun: model loads, transients | 0, 0 | 0, 0 | 0, 0 |
 
-Baseline: 20 entries of nor3_4 A->Y:negative_unate:B0C0, index_1 positions 0, 3, 5, 8 × index_2 positions 0, 2, 4, 6, 8 of its 9×9 grid (spread, both ends), on one core (taskset -c 0), same decks; an edge that widens reruns in a process of its own. ngspice-45.
+Budgets at tt_100C_1v80_aged, from the grids:
+
+| budget | limit | 8 cores | 2 cores |
+|---|---|---|---|
+| transients ≤ edges + 10 % for widenings (empty cache) | 6160 | 5912 | 5912 |
+| window widenings ≤ 10 % of the edges (empty cache) | 560 | 312 | 312 |
+| model loads (empty cache) | 40 | 18 | 18 |
+| edges looked up = edges (empty / full cache) | 5600 | 5600 / 5600 | 5600 / 5600 |
+| full-cache rerun: model loads, transients | 0, 0 | 0, 0 | 0, 0 |
+
+Baseline at tt_100C_1v80: 20 entries of nor3_4 A->Y:negative_unate:B0C0, index_1 positions 0, 3, 5, 8 × index_2 positions 0, 2, 4, 6, 8 of its 9×9 grid (spread, both ends), on one core (taskset -c 0), same decks; an edge that widens reruns in a process of its own. ngspice-45.
 
 | run | seconds | edges | transients | model loads | s per edge |
 |---|---|---|---|---|---|
-| `ngspice -b`, a new process per entry | 173.3 | 40 | 41 | 21 | 4.332 |
-| udagecheck, one libngspice worker, empty cache | 17.0 | 40 | 41 | 1 | 0.426 |
+| `ngspice -b`, a new process per entry | 232.3 | 40 | 41 | 21 | 5.808 |
+| udagecheck, one libngspice worker, empty cache | 21.4 | 40 | 41 | 1 | 0.535 |
 
-Ratio (baseline s per edge over ours): 10.2. Delays and slews: 80 values, largest relative difference 2.2e-16 (limit 1e-06).
+Ratio (baseline s per edge over ours): 10.8. Delays and slews: 80 values, largest relative difference 2.2e-16 (limit 1e-06).
 
 Result: every budget met, the baseline's values equal ours.
 
@@ -50,10 +64,10 @@ Cost of the step: 320 edges (the first side-state arc of each of 8 cells at the 
 
 | step | options | edges | seconds | s per edge | time points | widenings |
 |---|---|---|---|---|---|---|
-| ramp-bound | reltol=0.0001 chgtol=1e-14 method=gear | 320 | 66.6 | 0.2083 | 353602 | 6 |
-| trap-6-200 | reltol=1e-06 chgtol=1e-18 method=trap | 320 | 48.3 | 0.1510 | 202598 | 6 |
+| ramp-bound | reltol=0.0001 chgtol=1e-14 method=gear | 320 | 72.6 | 0.2269 | 353602 | 6 |
+| trap-6-200 | reltol=1e-06 chgtol=1e-18 method=trap | 320 | 53.9 | 0.1683 | 202598 | 6 |
 
-Wall time per edge, trap-6-200 over ramp-bound: 0.73 (median of the edges' own ratios 1.02).
+Wall time per edge, trap-6-200 over ramp-bound: 0.74 (median of the edges' own ratios 1.01).
 
 ## Grid study
 
