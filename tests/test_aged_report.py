@@ -17,7 +17,7 @@ def item(cell, corner, kind, arc, edge, point, table_ps, ngspice_ps, status="pas
     return {"name": name, "status": status, "text": "", "gate": True, "table_ps": table_ps, "ngspice_ps": ngspice_ps}
 
 
-# Three between points per corner, one grid point, one bend and a capacitance item, all by hand:
+# Three between points per corner, one grid point, one bend and a capacitance item; their errors:
 #   fresh: 101 vs 100 (+1 ps, +1 %); 48 vs 50 (-2 ps, -4 %); 206 vs 200 (+6 ps, +3 %)
 #   aged:  99 vs 90 (+9 ps, +10 %); 60 vs 60 (0); 118 vs 120 (-2 ps, -1.667 %)
 FRESH_ITEMS = [item(NOR, project.FRESH, "delay", "A-Y", "fall", "between", 101.0, [100.0, 100.0]),
