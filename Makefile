@@ -22,8 +22,7 @@ LIBS    := $(addprefix build/liberty/$(CORNER)/,$(addsuffix .lib,$(FULL)))
 PROFILE := profiles/automotive_125C_10y.toml
 AGED    := tt_100C_1v80_aged
 STUDY   := tt_100C_1v80_aged_channel
-AGED_CELLS := $(CELLS)
-AGED_FULL := $(addprefix sky130_fd_sc_hd__,$(AGED_CELLS))
+AGED_FULL := $(FULL)
 AGED_NETLISTS := $(addprefix build/netlists/$(AGED)/,$(addsuffix .spice,$(AGED_FULL)))
 STUDY_NETLISTS := $(addprefix build/netlists/$(STUDY)/,$(addsuffix .spice,$(AGED_FULL)))
 AGED_LIBS := $(addprefix build/liberty/$(AGED)/,$(addsuffix .lib,$(AGED_FULL)))
@@ -98,16 +97,15 @@ reports/stress.md: $(LIBS) $(AGED_LIBS) $(STUDY_NETLISTS) udagecheck/stress_repo
 	$(UDG) characterize --corner $(STUDY) --no-liberty $(AGED_FULL)
 	$(PY) -m udagecheck.stress_report --profile $(PROFILE) --channel-corner $(STUDY) --out $@ $(AGED_FULL)
 
-# The golden-arc check: two arcs at one entry at the profile and at its
-# p = 0.9 variant; it regenerates only its four aged entries, so signoff's faults check runs it.
+# The golden-arc check: two arcs at one entry at the profile and at its p = 0.9 variant; it
+# regenerates only its four aged entries, so signoff's faults check runs it.
 check-golden: $(VENV)/.installed build/netlists/$(CORNER)/sky130_fd_sc_hd__clkinv_8.spice build/netlists/$(CORNER)/sky130_fd_sc_hd__nor3_4.spice
 	$(PY) -m pytest -q tests/golden
 
 # The grid study: the thirds of every interval against bilinear interpolation, on the fresh and the
 # aged netlists of every cell, refined while a probe misses within its limits by count. Its result,
 # grids/CELL.json, is a frozen fixture: `make` and CI read it and never run this target.
-ALL_AGED_NETLISTS := $(addprefix build/netlists/$(AGED)/,$(addsuffix .spice,$(FULL)))
-grids: $(VENV)/.installed $(NETLISTS) $(ALL_AGED_NETLISTS)
+grids: $(VENV)/.installed $(NETLISTS) $(AGED_NETLISTS)
 	$(PY) -m udagecheck.grids --corner $(CORNER) --corner $(AGED) --out grids $(FULL)
 
 # The time-step study: every edge of four cells' grids under each candidate step against a

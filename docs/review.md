@@ -95,8 +95,8 @@ corners.
 
 | # | finding | test or run that covers it | part that guards it | status |
 |---|---|---|---|---|
-| W1 | A mission whose age is not a whole number of periods dropped the remainder: with P = 2 years on a 3-year mission the last year was gone, yet the figures were printed at mission age (t = 6.31e7 s). | tests/test_shift.py::test_a_partial_period_equals_stepping: P = 2 years on 3 years at alpha 0.5, 0.3 and 0.8 (a partial period of stress alone, of stress and a shortened recovery, and one shorter than alpha·P), and P = 87 s on one day, each against stepping written in the test, within 1e-6 relative. ::test_whole_periods_unchanged (the shipped profile's figures bit for bit), ::test_a_mission_shorter_than_one_period, ::test_a_remainder_under_1e_9_of_a_cycle_is_rounding, ::test_cli_prints_the_mission_age_after_a_partial_period. Listed miss: P = 7 s on one day (12,342 cycles) is 3.2e-6 (peak) and 3.6e-6 (end) from the stepping, past 1e-6, because the blocks' own error past 10^3 exact cycles comes first; the two cases stand as strict xfail | udagecheck/shift/cycles.py (cycles_and_remainder; the partial period's stress is min(alpha·P, r) and its recovery the rest) | closed, with the 7 s miss listed |
-| W2 | With a partial period the shift handed on had no definition: the end of a short partial period's stress lies below the last whole cycle's peak (10 years and 1 s: 40.45 mV against 44.13 mV), so the aged netlist would jump with one more second of mission. | tests/test_shift.py::test_a_short_remainder_hands_on_the_last_whole_cycles_peak; the stepping in the test hands on the larger of the last two peaks | udagecheck/shift/cycles.py (the larger of the last whole cycle's peak and the partial period's) | closed |
+| W1 | A mission whose age is not a whole number of periods dropped the remainder: with P = 2 years on a 3-year mission the last year was gone, yet the figures were printed at mission age (t = 6.31e7 s). | tests/test_shift.py::test_a_partial_period_equals_stepping: P = 2 years on 3 years at alpha 0.5, 0.3 and 0.8 (a partial period of stress alone, of stress and a shortened recovery, and one shorter than alpha·P), and P = 87 s on one day, each against stepping written in the test, within 1e-6 relative. ::test_whole_periods_unchanged (the shipped profile's figures bit for bit), ::test_a_mission_shorter_than_one_period, ::test_a_remainder_under_1e_9_of_a_cycle_is_rounding, ::test_cli_prints_the_mission_age_after_a_partial_period. Listed miss: P = 7 s on one day (12,342 cycles) is 3.2e-6 (peak) and 3.6e-6 (end) from the stepping (printed by that test under `pytest -s` on the code of commit 9eb6fd5, 2026-12-21), past 1e-6, because the blocks' own error past 10^3 exact cycles comes first; the two cases stand as strict xfail | udagecheck/shift/cycles.py (cycles_and_remainder; the partial period's stress is min(alpha·P, r) and its recovery the rest) | closed, with the 7 s miss listed |
+| W2 | With a partial period the shift handed on had no definition: the end of a short partial period's stress lies below the last whole cycle's peak (10 years and 1 s: 40.45 mV against 44.13 mV, from udagecheck.shift on commit 03db273: the last whole cycle's end state stressed 1 s more, against `mission` at 10 years), so the aged netlist would jump with one more second of mission. | tests/test_shift.py::test_a_short_remainder_hands_on_the_last_whole_cycles_peak; the stepping in the test hands on the larger of the last two peaks | udagecheck/shift/cycles.py (the larger of the last whole cycle's peak and the partial period's) | closed |
 | W3 | `udagecheck age` on a netlist that fails its switch-level check printed a multi-line message, where `characterize` prints one line. | tests/test_aging.py::test_age_refuses_a_garbled_netlist_in_one_line_naming_the_vectors (mux2i_1 with its A1 and A0 pfet gates swapped: non-zero exit, one line naming A0, A1 and S of the failing vectors, no aged netlist); tests/test_any_cell.py::test_age_refuses_a_garbled_netlist_without_a_traceback | udagecheck/stress.py (truth_table joins its faults in one line); udagecheck/flow.py (age) | closed |
 | W4 | The age stage ran in a circle (aging → stress → flow → aging), and aging.py took the shift model itself. | The module imports hold no circle and no import runs back up: flow.py parses the netlist, evaluates the stress, takes each duty's shift (flow.device_shifts) and hands dVth per device to aging.py; stress.py and aging.py import neither flow.py nor each other | udagecheck/flow.py (age_netlist) | closed |
 
