@@ -79,11 +79,13 @@ def test_shifts_must_match_the_pfets():
 
 def test_the_header_names_the_profile_and_each_shift():
     class Prof:
-        name, sha256, age, temperature, period = "p", "ab" * 32, 3.15576e8, 398.15, 1000.0
+        path, name, sha256, age, temperature, period = Path("profiles/p.toml"), "p", "ab" * 32, 3.15576e8, 398.15, 1000.0
     records = [aging.DeviceShift("X0", "A", "X0", 0.5, 0.044, 0.034), aging.DeviceShift("X1", "B", "X1", 0.5, 0.03, 0.02)]
     text = aging.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.030},
                           aging.header_lines("tcell", "fresh.spice", Prof, records, "gate_low"))
-    assert aging.read_profile(text) == f"profile p, sha256 {'ab' * 32}, stress_condition gate_low"
+    assert aging.read_profile(text) == ("profiles/p.toml", "gate_low")
+    # the profile by its file only: no hash of it, which would change with every edit (X2)
+    assert "ab" * 32 not in text
     assert "X1 gate B (logical X1) duty 0.5: dVth 3.000000e-02 (end of recovery 2.000000e-02)" in text
     with pytest.raises(aging.AgingError, match="no profile line"):
         aging.read_profile(NETLIST)

@@ -391,10 +391,12 @@ INV = HD + "inv_2"
 INV_PORTS = "A VGND VNB VPB VPWR Y"
 
 
-def write_netlist(corner, cell, comment=""):
+def write_netlist(corner, cell, mark=""):
+    """An empty subckt of the cell; a mark adds a resistor, which ngspice reads (a comment it does not)."""
     path = project.netlist(corner, cell)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* {comment}\n.subckt {cell} {INV_PORTS}\n.ends {cell}\n")
+    body = f"R{mark} A Y 1e12\n" if mark else ""
+    path.write_text(f"* {cell}\n.subckt {cell} {INV_PORTS}\n{body}.ends {cell}\n")
     return path
 
 
@@ -474,8 +476,13 @@ def test_a_changed_aged_netlist_stops_a_liberty_run_and_no_other(build, monkeypa
     aged.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "build/netlists" / AGED / f"{cell}.spice", aged)
     assert gridfile.stale(cell, AGED, doc) is None
+    # a comment is not what ngspice reads (X2); a dVth is
     with open(aged, "a") as f:
-        f.write("* changed\n")
+        f.write("* a comment line\n")
+    assert gridfile.stale(cell, AGED, doc) is None
+    text, n = re.subn(r"^(Vnbti_\S+ \S+ \S+ DC )\S+$", r"\g<1>1.000000e-01", aged.read_text(), count=1, flags=re.M)
+    assert n == 1, f"{aged} holds no Vnbti source"
+    aged.write_text(text)
 
     class Reached(Exception):
         pass

@@ -169,7 +169,7 @@ def test_derate_decks(tmp_path, monkeypatch):
         assert all(prof.p(q) == p for q in spec["inputs"]), f"{short}: the closed forms take one p for every input"
         hand = {g: closed_form_dvth(prof, a) for g, a in spec["duty"](p).items()}
         aged_netlist = ROOT / project.netlist(project.AGED, cell)
-        assert f"Profile {prof.name} " in aged_netlist.read_text(), f"{aged_netlist} is not aged under {prof.name}"
+        assert f"Profile {PROFILE.relative_to(ROOT).as_posix()}, " in aged_netlist.read_text(), f"{aged_netlist} is not aged under {prof.name}"
         theirs = product_gates(aged_netlist)
         assert set(theirs) == set(hand), (f"{short}: the product aged pMOS gates {sorted(theirs)}, "
                                           f"the closed forms {sorted(hand)}")

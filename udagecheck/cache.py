@@ -21,22 +21,31 @@ FORMAT = "2"
 _file_hashes: dict[tuple, str] = {}     # (path, size, mtime_ns) → sha256
 
 
+def spice_text_sha256(data: bytes) -> str:
+    """sha256 of SPICE text as ngspice reads it: every line but the comment lines ('*' first)."""
+    kept = [line for line in data.splitlines(keepends=True) if not line.lstrip().startswith(b"*")]
+    return hashlib.sha256(b"".join(kept)).hexdigest()
+
+
 def file_sha256(path: str | Path) -> str:
-    """sha256 of a file's content, remembered per (path, size, mtime) within a process."""
+    """spice_text_sha256 of a SPICE file, remembered per (path, size, mtime) within a process.
+
+    A comment line never moves a key, so an aged netlist's header or a netlist's title can be
+    reworded without making a cache entry or a grid file stale."""
     path = str(path)
     try:
         st = os.stat(path)
         ident = (path, st.st_size, st.st_mtime_ns)
         if ident not in _file_hashes:
             with open(path, "rb") as f:
-                _file_hashes[ident] = hashlib.sha256(f.read()).hexdigest()
+                _file_hashes[ident] = spice_text_sha256(f.read())
     except OSError as e:
         raise CacheError(f"cannot hash {path}: {e}") from e
     return _file_hashes[ident]
 
 
 def deck_identity(deck_text: str, files: list[str | Path]) -> str:
-    """The deck text with each named file path replaced by its content's sha256."""
+    """The deck text with each named file path replaced by the sha256 of what ngspice reads of it."""
     text = deck_text
     for path in sorted({str(p) for p in files}, key=len, reverse=True):
         text = text.replace(path, "sha256:" + file_sha256(path))

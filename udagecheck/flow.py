@@ -220,11 +220,14 @@ def write_liberty(corner: str, cells: list[str], command: str, left_out: dict = 
 
 
 def aged_profile(path: Path) -> str:
-    """'profile NAME, sha256 …, stress_condition …' from an aged netlist's header."""
+    """'profile FILE (sha256 …), stress_condition …' of an aged netlist: the profile its header
+    names, with the sha256 of that file as a record (the netlist holds none)."""
     try:
-        return aging.read_profile(Path(path).read_text())
-    except aging.AgingError as e:
+        name, condition = aging.read_profile(Path(path).read_text())
+        sha = profile_mod.load(name).sha256
+    except (OSError, ValueError) as e:       # AgingError and ProfileError too
         raise SystemExit(f"{path}: {e}") from None
+    return f"profile {name} (sha256 {sha}), stress_condition {condition}"
 
 
 def device_shifts(stresses: list, profile, condition: str | None = None) -> list[aging.DeviceShift]:

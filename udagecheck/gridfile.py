@@ -1,11 +1,10 @@
 """The frozen grid files"""
 from __future__ import annotations
 
-import hashlib
 import json
 from pathlib import Path
 
-from . import project
+from . import cache, project
 
 
 class GridFileError(ValueError):
@@ -39,7 +38,8 @@ def frozen(cell: str) -> bool:
 
 
 def sha256(netlist: Path) -> str:
-    return hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
+    """sha256 of the netlist as ngspice reads it, without its comment lines."""
+    return cache.spice_text_sha256(Path(netlist).read_bytes())
 
 
 def arcs(doc: dict, name: str) -> int:
