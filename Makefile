@@ -14,7 +14,6 @@ CORNER  := tt_100C_1v80
 CELLS   := nor3_4 a22oi_2 mux2i_1 xnor2_1 fa_1 clkinv_8 nand2_1 buf_1
 FULL    := $(addprefix sky130_fd_sc_hd__,$(CELLS))
 NETLISTS := $(addprefix build/netlists/$(CORNER)/,$(addsuffix .spice,$(FULL)))
-LIBS    := $(addprefix build/liberty/$(CORNER)/,$(addsuffix .lib,$(FULL)))
 # The aged corner: every cell aged under the mission profile. STUDY is the same cells aged under
 # gate_low_channel_high (design review R5). Which characterised cells the libraries hold is read
 # from grids/CELL.json: a cell with a probe past the grid study's bar at a corner is left out there
@@ -25,11 +24,11 @@ STUDY   := tt_100C_1v80_aged_channel
 AGED_FULL := $(FULL)
 AGED_NETLISTS := $(addprefix build/netlists/$(AGED)/,$(addsuffix .spice,$(AGED_FULL)))
 STUDY_NETLISTS := $(addprefix build/netlists/$(STUDY)/,$(addsuffix .spice,$(AGED_FULL)))
-AGED_LIBS := $(addprefix build/liberty/$(AGED)/,$(addsuffix .lib,$(AGED_FULL)))
+LIBRARIES := build/lib/$(CORNER).lib build/lib/$(AGED).lib
 AGING_SRC := $(PROFILE) udagecheck/aging.py udagecheck/stress.py udagecheck/netlist.py $(wildcard udagecheck/shift/*.py)
 
 # Characterisation always runs: the cache makes an unchanged rerun load nothing.
-.PHONY: all venv netlists fresh aged lib reports grids timestep shift-report stress-report test pytest signoff update-liberty bench clean sta-limits check-golden $(addprefix cell-,$(CELLS))
+.PHONY: all venv netlists aged-netlists fresh aged lib sample reports grids timestep shift-report stress-report test pytest signoff update-liberty bench clean sta-limits check-golden $(addprefix cell-,$(CELLS))
 
 all: lib reports
 
@@ -45,37 +44,43 @@ netlists: $(NETLISTS)
 build/netlists/$(CORNER)/%.spice: $(CONFIG) signoff/udagecheck.limits.toml
 	signoff extract $(CONFIG) $* --to build/netlists/$(CORNER) --out build/signoff/extract-$*
 
-# One characterisation run for all cells, so the pool shares the cores among them.
-fresh: $(LIBS)
-$(LIBS) &: $(NETLISTS) $(VENV)/.installed FORCE
-	$(UDG) characterize --corner $(CORNER) $(FULL)
-
-cell-%: build/netlists/$(CORNER)/sky130_fd_sc_hd__%.spice $(VENV)/.installed
-	$(UDG) characterize --corner $(CORNER) sky130_fd_sc_hd__$*
-
 # Aged netlists: each pMOS gate behind a DC source of its shift at mission age (udagecheck/aging.py).
+aged-netlists: $(AGED_NETLISTS)
 build/netlists/$(AGED)/%.spice: build/netlists/$(CORNER)/%.spice $(AGING_SRC) $(VENV)/.installed
 	$(UDG) age --corner $(AGED) --profile $(PROFILE) $*
 build/netlists/$(STUDY)/%.spice: build/netlists/$(CORNER)/%.spice $(AGING_SRC) $(VENV)/.installed
 	$(UDG) age --corner $(STUDY) --profile $(PROFILE) --condition gate_low_channel_high $*
 
-aged: $(AGED_LIBS)
-$(AGED_LIBS) &: $(AGED_NETLISTS) $(VENV)/.installed FORCE
+# The main job: every cell at both corners, one characterisation run a corner, so the pool shares
+# the cores among the cells. CI's sample lands in build/liberty/ci/CORNER/, the others in
+# build/liberty/CORNER/.
+fresh: $(NETLISTS) $(VENV)/.installed
+	$(UDG) characterize --corner $(CORNER) $(FULL)
+aged: $(AGED_NETLISTS) $(VENV)/.installed
 	$(UDG) characterize --corner $(AGED) $(AGED_FULL)
 
-lib: build/lib/$(CORNER).lib build/lib/$(AGED).lib
-build/lib/$(CORNER).lib: $(LIBS)
+cell-%: build/netlists/$(CORNER)/sky130_fd_sc_hd__%.spice $(VENV)/.installed
+	$(UDG) characterize --corner $(CORNER) sky130_fd_sc_hd__$*
+
+lib: $(LIBRARIES)
+$(LIBRARIES) &: fresh aged
 	$(UDG) merge --corner $(CORNER)
-build/lib/$(AGED).lib: $(AGED_LIBS)
 	$(UDG) merge --corner $(AGED)
 
-# Copy the rebuilt per-cell Liberty into liberty/ (committed; signoff's rebuilt check compares).
+# CI's job: the sample (udagecheck/project.py) afresh at both corners, merged with the committed
+# Liberty of every other cell. Signoff judges every cell of the merged libraries, so every netlist
+# is made.
+sample: $(NETLISTS) $(AGED_NETLISTS) $(VENV)/.installed
+	$(UDG) characterize --corner $(CORNER) --sample
+	$(UDG) characterize --corner $(AGED) --sample
+	$(UDG) merge --corner $(CORNER) --committed
+	$(UDG) merge --corner $(AGED) --committed
+
+# Copy every rebuilt per-cell Liberty into liberty/ci/CORNER/ (the sample, which signoff's rebuilt
+# check compares) and liberty/CORNER/ (every other cell, held to its inputs by tests/test_stale.py).
 # A cell that its grid file leaves out at a corner has no rebuilt file there, and none is committed.
-update-liberty: $(LIBS) $(AGED_LIBS)
-	rm -f liberty/$(CORNER)/*.lib liberty/$(AGED)/*.lib
-	mkdir -p liberty/$(CORNER) liberty/$(AGED)
-	cp $(wildcard $(LIBS)) liberty/$(CORNER)/
-	cp $(wildcard $(AGED_LIBS)) liberty/$(AGED)/
+update-liberty: lib
+	$(UDG) update-liberty
 
 reports: reports/fresh.md reports/aged.md reports/derate.csv reports/stress.md
 reports/fresh.md reports/fresh_delay_hist.png reports/fresh_transition_hist.png &: build/lib/$(CORNER).lib udagecheck/report.py
@@ -88,12 +93,12 @@ reports/aged.md reports/aged_delay_hist.png reports/aged_slew_hist.png &: build/
 	$(PY) -m udagecheck.aged_report --signoff-report build/signoff/arcs/report.json --out reports/aged.md
 
 # Per-arc derate, aged over fresh (ratio only at or above 20 ps; the rest in ps, design review R2).
-reports/derate.csv reports/derate_small.csv &: $(LIBS) $(AGED_LIBS) udagecheck/derate.py
+reports/derate.csv reports/derate_small.csv &: $(LIBRARIES) udagecheck/derate.py
 	$(UDG) derate --aged $(AGED) --out reports/derate.csv --small reports/derate_small.csv $(AGED_FULL)
 
 # Each pMOS's stress and shift, and the derate under both stress conditions (design review R5).
 stress-report: reports/stress.md
-reports/stress.md: $(LIBS) $(AGED_LIBS) $(STUDY_NETLISTS) udagecheck/stress_report.py
+reports/stress.md: $(LIBRARIES) $(STUDY_NETLISTS) udagecheck/stress_report.py
 	$(UDG) characterize --corner $(STUDY) --no-liberty $(AGED_FULL)
 	$(PY) -m udagecheck.stress_report --profile $(PROFILE) --channel-corner $(STUDY) --out $@ $(AGED_FULL)
 
@@ -126,8 +131,10 @@ pytest: $(VENV)/.installed
 signoff: lib
 	signoff run $(CONFIG)
 
-test: lib
-	$(PY) -m pytest -q
+# The README's test command, which CI runs: the sample afresh, pytest (with its fifteen slowest
+# tests), then signoff.
+test: sample
+	$(PY) -m pytest -q --durations=15
 	signoff run $(CONFIG)
 
 clean:
@@ -135,6 +142,7 @@ clean:
 
 FORCE:
 
-# OpenSTA on the merged library: a load and a slew just past max_capacitance / max_transition.
-sta-limits: lib
+# OpenSTA on the merged library (make sample or make lib): a load and a slew just past
+# max_capacitance / max_transition.
+sta-limits: $(VENV)/.installed
 	$(PY) -m pytest -q tests/test_sta_limits.py

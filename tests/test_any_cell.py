@@ -191,13 +191,7 @@ def test_missing_kit_liberty_fails(build, monkeypatch, tmp_path, capsys):
     assert "absent.lib: Liberty file not found" in capsys.readouterr().err
 
 
-TWO = """library ("two") {
-  time_unit : "1ns";
-  cell ("a_1") { area : 1; pin ("A") { direction : "input"; clock : "false"; } /* } */
-    pin ("Y") { direction : "output"; function : "(!A)"; } }
-  cell ("b_1") { area : 2; pin ("S") { direction : "input"; } pin ("Q") { direction : "output"; function : "S"; } }
-}
-"""
+TWO = (Path(__file__).parent / "cases" / "two.lib").read_text()
 
 
 @pytest.mark.parametrize("text,why", [
@@ -345,27 +339,37 @@ def test_kit_grid_runs_no_study(build, monkeypatch):
 
 
 def library_copy(src_cell, new_cell):
-    return (ROOT / "liberty" / CORNER / f"{src_cell}.lib").read_text().replace(src_cell, new_cell)
+    return (ROOT / project.committed_liberty(CORNER, src_cell)).read_text().replace(src_cell, new_cell)
 
 
 def test_merge_takes_only_the_eight(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     monkeypatch.setattr(project, "BUILD", tmp_path)
-    out = tmp_path / "liberty" / CORNER
-    out.mkdir(parents=True)
-    committed = sorted((ROOT / "liberty" / CORNER).glob("*.lib"))
-    assert committed, f"no committed Liberty under liberty/{CORNER}"
-    for f in committed:
-        shutil.copy(f, out / f.name)
-    (out / f"{HD}inv_1.lib").write_text(library_copy(committed[0].stem, HD + "inv_1"))
+    kept = sorted(project.CELLS)
+    for c in kept:
+        built = project.built_liberty(CORNER, c)
+        built.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / project.committed_liberty(CORNER, c), built)
+    (tmp_path / "liberty" / CORNER / f"{HD}inv_1.lib").write_text(library_copy(kept[0], HD + "inv_1"))
     merged = flow.merge(CORNER, "test").read_text()
     names = [str(c.args[0]).strip('"') for c in parse_liberty(merged).get_groups("cell")]
-    assert names == [f.stem for f in committed]
+    assert names == kept
     assert HD + "inv_1" not in merged
-    for f in committed:
-        (out / f.name).unlink()
-    with pytest.raises(SystemExit, match="no Liberty of"):
+
+    # the committed file of every cell outside the sample (make sample)
+    for c in kept:
+        if c not in project.SAMPLE:
+            project.built_liberty(CORNER, c).unlink()
+    merged = flow.merge(CORNER, "test", committed=True).read_text()
+    assert [str(c.args[0]).strip('"') for c in parse_liberty(merged).get_groups("cell")] == kept
+    assert f", liberty/{CORNER}/{HD}fa_1.lib" in merged
+
+    # a kept cell without its file fails, naming the file
+    with pytest.raises(SystemExit, match=f"liberty/{CORNER}/{HD}fa_1.lib.* missing: run 'make lib' first"):
         flow.merge(CORNER, "test")
+    project.built_liberty(CORNER, HD + "clkinv_8").unlink()
+    with pytest.raises(SystemExit, match=f"liberty/ci/{CORNER}/{HD}clkinv_8.lib missing: run 'make sample' first"):
+        flow.merge(CORNER, "test", committed=True)
 
 
 def test_split_parts_counts_are_summed_and_a_missing_count_fails():

@@ -2,6 +2,7 @@ import json
 import math
 import os
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -9,12 +10,7 @@ from udagecheck import cache
 
 ALTERS = ["alter @vin_a[pwl] = [ 0 0 5.0e-11 0 7.0e-11 1.8 ]", "alter cload_y = 5.000000e-16"]
 MEAS = ["meas tran delay_1 TRIG v(a) VAL=0.9 TD=5e-11 RISE=1 TARG v(y) VAL=0.9 TD=5e-11 FALL=1"]
-NETLIST = """.subckt inv A VGND VNB VPB VPWR Y
-X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-Cw0 A Y 1.25589e-15
-.ends inv
-"""
+NETLIST = (Path(__file__).parent / "cases" / "inv.spice").read_text()
 
 
 def project(folder):

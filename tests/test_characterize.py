@@ -50,16 +50,12 @@ def test_the_driven_pin_holds_its_starting_level_until_the_ramp(rising):
 
 # --- against ngspice decks written in the test ------------------------------------------------
 
-DECK_HEAD = """* {what}, deck written in the test
-.lib {models} tt
-.include {netlist}
-.temp 100
-.option reltol=1e-4 method=gear
-Vvpwr VPWR 0 1.8
-Vvpb VPB 0 1.8
-Vvgnd VGND 0 0
-Vvnb VNB 0 0
-"""
+def template(name):
+    """A template from tests/cases/, without its first line (the note that it is one)."""
+    return (Path(__file__).parent / "cases" / name).read_text().split("\n", 1)[1]
+
+
+DECK_HEAD = template("deck_head.sp")
 
 
 def models():
@@ -230,17 +226,7 @@ def test_fa_1_a_to_sum_at_1p5_ns_and_0p5_ff_against_a_converged_deck(tmp_path, o
 
 # --- a hand-written subcircuit with a slowly settling inner node ------------------------------
 
-SLOW_INVERTER = """* an inverter whose helper pull-up is gated by A behind a 2 ns RC: the inner node d
-* keeps the previous edge's level long after the edge, as a pMOS stack's inner nodes do
-.subckt slowinv A VGND VNB VPB VPWR Y
-XP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2 l=0.15
-Rd A d 100k
-Cd d VGND 20f
-XH Y d VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-{extra}
-.ends
-"""
+SLOW_INVERTER = template("slowinv.spice")
 SLOW_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 SLOW_ARC = Arc("Y", "A", "negative_unate", (), 0)
 
@@ -269,13 +255,7 @@ def test_a_two_edge_run_differs_from_one_edge_and_the_product_does_not(tmp_path)
     assert entry["delay_rise"] == pytest.approx(single * 1e9, rel=0.002)
 
 
-LINEAR_RC = """* an ideal inverter (y = VPWR - A) behind R = {r:.6e} ohm: the output settles with tau = R Cload
-.subckt slowinv A VGND VNB VPB VPWR Y
-E1 yi VGND VPWR A 1
-Ro yi Y {r:.6e}
-.ends
-"""
-
+LINEAR_RC = template("linear_rc.spice")
 
 
 def test_an_output_that_never_settles_fails_naming_the_node(tmp_path):

@@ -8,8 +8,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -51,20 +49,6 @@ def product_gates(aged_netlist: Path) -> dict:
     return gates
 
 
-def group_index(kit_cell: dict, d) -> int:
-    pin = next(p for p in kit_cell["pins"] if p["name"] == d.pin)
-    return next(g for g, t in enumerate(pin["timing"])
-                if (t["related_pin"], t["timing_sense"]) == (d.related_pin, d.timing_sense))
-
-
-def chosen_state(measured: dict, kit_cell: dict, d) -> str:
-    """The side state the product's table holds at the derate's entry."""
-    g = group_index(kit_cell, d)
-    table = measured["timing"][d.pin][g][f"cell_{d.edge}"]
-    i, j = table["index_1"].index(d.slew), table["index_2"].index(d.load)
-    return measured["side_states"][f"{d.pin}:{g}:cell_{d.edge}"][i][j]
-
-
 # --- decks written here ------------------------------------------------------------------------
 
 def side_states(cell: str, pin: str, in_rising: bool, out: str, out_rising: bool) -> list[dict]:
@@ -97,23 +81,12 @@ def arc_deck(cell: str, netlist: Path, pin: str, in_rising: bool, out: str, out_
     ports = " ".join(spec["inputs"] + ["VGND", "VNB", "VPB", "VPWR"] + list(spec["outputs"]))
     in_edge, out_edge = ("RISE" if in_rising else "FALL"), ("RISE" if out_rising else "FALL")
     state = ", ".join(f"{p}={v}" for p, v in side.items())
-    return f"""* derate deck: {cell} {pin} {in_edge.lower()}s, {out} {out_edge.lower()}s, {state}
-{settings}
-.include {netlist}
-Vvpwr VPWR 0 {VDD}
-Vvpb VPB 0 {VDD}
-Vvgnd VGND 0 0
-Vvnb VNB 0 0
-V{pin} {pin} 0 PWL(0 {start} {T_LEAD:.6e} {start} {T_LEAD + ramp:.6e} {end})
-{levels}
-Xdut {ports} {cell}
-{loads}
-.tran 0.5e-12 {t_stop:.6e} 0 0.5e-12
-.meas tran delay TRIG v({pin.lower()}) VAL={VDD / 2} {in_edge}=1 TARG v({out.lower()}) VAL={VDD / 2} {out_edge}=1
-.meas tran v_start FIND v({out.lower()}) AT={T_LEAD:.6e}
-.meas tran v_end FIND v({out.lower()}) AT={t_stop:.6e}
-.end
-"""
+    deck = (Path(__file__).parent / "cases" / "derate_deck.sp").read_text().split("\n", 1)[1]
+    return deck.format(cell=cell, pin=pin, out=out, state=state, settings=settings, netlist=netlist, vdd=VDD,
+                       start=start, end=end, t_lead=T_LEAD, ramp_end=T_LEAD + ramp, t_stop=t_stop,
+                       levels=levels, ports=ports, loads=loads, threshold=VDD / 2, in_edge=in_edge,
+                       out_edge=out_edge, in_verb=in_edge.lower(), out_verb=out_edge.lower(),
+                       pin_node=pin.lower(), out_node=out.lower())
 
 
 def run_arc_deck(path: Path) -> dict:
@@ -130,38 +103,35 @@ def run_arc_deck(path: Path) -> dict:
 # --- the check ---------------------------------------------------------------------------------
 
 def pick_cases(kit: dict) -> list:
-    """fa_1's largest derate, and xnor2_1 A→Y's (the larger of its two unate groups)."""
+    """fa_1's largest derate, and xnor2_1 A→Y's (the larger of its two unate groups), as the
+    product forms them from the merged libraries."""
+    libraries = {corner: derate.load_library(ROOT / "build/lib" / f"{corner}.lib", list(CELLS))
+                 for corner in (project.FRESH, project.AGED)}
     cases = []
     for cell, choose in (("sky130_fd_sc_hd__fa_1", lambda d: True),
                          ("sky130_fd_sc_hd__xnor2_1", lambda d: (d.related_pin, d.pin) == ("A", "Y"))):
-        fresh = derate.load_measured(project.BUILD, project.FRESH, cell)
-        aged = derate.load_measured(project.BUILD, project.AGED, cell)
-        derates, _small = derate.cell_derates(cell, kit["cells"][cell], fresh, aged)
+        derates, _small = derate.cell_derates(cell, kit["cells"][cell], libraries[project.FRESH][cell],
+                                              libraries[project.AGED][cell])
         for d in derates:
             print(f"{project.short(cell)} {d.related_pin}->{d.pin} {d.timing_sense}: product derate "
                   f"{d.derate:.5f} ({d.edge} at {d.slew} ns, {d.load} pF)")
-        d = max((d for d in derates if choose(d)), key=lambda d: d.derate)
-        cases.append((cell, d, chosen_state(fresh, kit["cells"][cell], d), chosen_state(aged, kit["cells"][cell], d)))
+        cases.append((cell, max((d for d in derates if choose(d)), key=lambda d: d.derate)))
     return cases
 
 
 def test_derate_decks(tmp_path, monkeypatch):
     assert shutil.which("ngspice"), "the ngspice binary is not on PATH"
     monkeypatch.chdir(ROOT)
-    for cell in CELLS:
-        path = project.BUILD / "char" / project.AGED / f"{cell}.json"
-        if not path.is_file():
-            pytest.fail(f"{path} is missing: characterise the aged {project.short(cell)} first")
     prof = profile_mod.load(PROFILE)
     kit = project.kit(project.FRESH, list(CELLS))
     cases = pick_cases(kit)
 
     misses, decks, runs = [], [], []
-    for cell, d, fresh_state, aged_state in cases:
+    for cell, d in cases:
         short = project.short(cell)
         arc = f"{short} {d.related_pin}->{d.pin} {d.timing_sense}"
         print(f"{arc}: product derate {d.derate:.5f}, {d.edge} at {d.slew} ns, {d.load} pF, fresh "
-              f"{d.fresh * 1e3:.3f} ps ({fresh_state}), aged {d.aged * 1e3:.3f} ps ({aged_state})")
+              f"{d.fresh * 1e3:.3f} ps, aged {d.aged * 1e3:.3f} ps")
 
         # shift each gate net
         spec = CELLS[cell]
@@ -209,7 +179,7 @@ def test_derate_decks(tmp_path, monkeypatch):
         slowest[arc, age] = max(slowest.get((arc, age), -math.inf), r["delay"])
 
     # compare with the product
-    for cell, d, _fresh_state, _aged_state in cases:
+    for cell, d in cases:
         arc = f"{project.short(cell)} {d.related_pin}->{d.pin} {d.timing_sense}"
         fresh, aged = slowest[arc, "fresh"], slowest[arc, "aged"]
         ours = aged / fresh

@@ -3,6 +3,7 @@ import ast
 import graphlib
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -15,7 +16,6 @@ from udagecheck.liberty.kit import cell_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 PRESENT = "udagecheck:liberty:{cell}/{corner}/present"
-NOT_BUILT = ("is not characterised yet", "is not aged yet")
 
 
 def pending_rows(path):
@@ -31,14 +31,16 @@ def pending_rows(path):
 
 
 def held(lib):
-    assert lib.is_file(), f"{lib} is missing: run 'make lib' first"
+    assert lib.is_file(), f"{lib} is missing: run 'make sample' first"
     _name, blocks = cell_blocks(lib.read_text(), str(lib))
     return set(blocks)
 
 
 def library_findings(root):
-    """Each library cell at each library corner against its grid file and the pending list; a
-    list of what disagrees, empty when the library, the grid files and the list agree both ways."""
+    """Each library cell at each library corner against its grid file, the pending list and the
+    committed and built per-cell files (liberty/ci/CORNER/ and build/liberty/ci/CORNER/ for CI's
+    sample); a list of what disagrees, empty when they agree both ways. The merged library holds
+    exactly the cells that the grid files keep."""
     rows = pending_rows(root / project.PENDING)
     found = []
     for corner in project.LIBRARY_CORNERS:
@@ -46,20 +48,23 @@ def library_findings(root):
         left_out = gridfile.left_out(project.CELLS, corner)
         for c in project.CELLS:
             row = rows.get(PRESENT.format(cell=c, corner=corner))
-            built = (root / "liberty" / corner / f"{c}.lib").is_file()
+            files = [root / project.committed_liberty(corner, c)]
+            if c in project.SAMPLE:
+                files.append(root / project.built_liberty(corner, c))
             if c in left_out:
                 reason = gridfile.reason(c, left_out[c])
-                if c in cells or built:
-                    found.append(f"{c} is left out at {corner} ({reason}), yet the library or liberty/ holds it")
+                there = [str(f.relative_to(root)) for f in files if f.is_file()] + ([f"build/lib/{corner}.lib"] if c in cells else [])
+                if there:
+                    found.append(f"{c} is left out at {corner} ({reason}), yet {', '.join(there)} holds it")
                 if row is None or reason not in row:
                     found.append(f"{c} is left out at {corner}: signoff/pending must hold "
                                  f"'{PRESENT.format(cell=c, corner=corner)}  {reason}', it holds {row!r}")
-            elif c in cells:
-                if row is not None:
-                    found.append(f"{c} is in the {corner} library, yet signoff/pending lists it: {row}")
-            elif row is None or not any(w in row for w in NOT_BUILT):
-                found.append(f"{c} is absent from the {corner} library, not left out by its grid file, "
-                             f"and not listed as not built yet: {row!r}")
+                continue
+            if c not in cells:
+                found.append(f"{c} is kept at {corner} by its grid file, yet build/lib/{corner}.lib does not hold it")
+            if row is not None:
+                found.append(f"{c} is kept at {corner} by its grid file, yet signoff/pending lists it: {row}")
+            found += [f"{c} is kept at {corner}, yet {f.relative_to(root)} is missing" for f in files if not f.is_file()]
     return found
 
 
@@ -173,7 +178,7 @@ def copy_project(to):
     """The project's files and the build it needs, without its cache (shared) or its venv (linked)."""
     shutil.copytree(ROOT, to, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", ".pytest_cache"))
     os.symlink(ROOT / ".venv", to / ".venv")
-    for part in ("netlists", "kit", "char", "liberty"):
+    for part in ("netlists", "kit"):
         shutil.copytree(ROOT / "build" / part, to / "build" / part)
     os.symlink(ROOT / "build/cache", to / "build/cache")
 
@@ -186,9 +191,11 @@ LEFT_OUT = {"sky130_fd_sc_hd__nor3_4": [],
 
 
 @pytest.mark.parametrize("cell", list(LEFT_OUT))
-def test_a_cell_left_out_in_a_copy(tmp_path, cell):
+def test_a_sampled_cell_left_out_in_a_copy(tmp_path, cell):
+    """Both cells are in CI's sample: `make sample` in the copy builds only the sample, leaves the
+    cell out of both ci/ folders and of the merged library, and the cell stands on pending."""
     corner = project.FRESH
-    assert cell in held(ROOT / "build/lib" / f"{corner}.lib")
+    assert cell in project.SAMPLE and cell in held(ROOT / "build/lib" / f"{corner}.lib")
     copy = tmp_path / "udagecheck"
     copy_project(copy)
     print(f"copied the project to {copy}; {project.short(cell)} gets a probe past the bar at {corner}")
@@ -203,7 +210,8 @@ def test_a_cell_left_out_in_a_copy(tmp_path, cell):
     reason = gridfile.reason(cell, gridfile.misses(doc, corner)[0])
     with open(copy / project.PENDING, "a") as f:
         f.write(f"{PRESENT.format(cell=cell, corner=corner)}  {reason}\n")
-    (copy / "liberty" / corner / f"{cell}.lib").unlink()
+    # what make update-liberty leaves after a whole build of the copy
+    (copy / project.committed_liberty(corner, cell)).unlink()
 
     def run(*command, fails=False):
         print(" ".join(command))
@@ -212,10 +220,14 @@ def test_a_cell_left_out_in_a_copy(tmp_path, cell):
         assert (r.returncode != 0) is fails, r.stdout[-3000:] + r.stderr[-3000:]
         return r.stdout + r.stderr
 
-    out = run("make", "lib")
+    out = run("make", "sample")
     assert f"{cell} left out of {corner}" in out
+    transients = sum(int(n) for n in re.findall(r"^characterised \d+ cells at \S+: (\d+) transients", out, re.M))
+    print(f"make sample in the copy: {transients} transients")
     assert cell not in held(copy / "build/lib" / f"{corner}.lib")
-    assert not (copy / "build/liberty" / corner / f"{cell}.lib").exists()
+    assert not (copy / project.built_liberty(corner, cell)).exists()
+    built = {p.stem for p in (copy / "build/liberty").rglob("*.lib")}
+    assert built <= set(project.SAMPLE), f"make sample built more than the sample: {sorted(built)}"
 
     # the tests that instantiate a cell, and the check both ways, on what is left
     out = run(str(copy / ".venv/bin/python"), "-m", "pytest", "-q", "-rf", "-p", "no:cacheprovider",

@@ -6,6 +6,7 @@ from udagecheck import netlist as nl
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build/netlists/tt_100C_1v80"
+CASES = Path(__file__).parent / "cases"
 
 
 def real(cell):
@@ -46,30 +47,14 @@ def test_clkinv_8_one_logical_pmos_and_nmos():
 
 
 def test_fingers_group_on_gate_pair_w_l():
-    s = nl.parse_text(""".subckt t A VGND VNB VPB VPWR Y
-X10 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-X2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-X3 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-X4 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-.ends
-""")
+    s = nl.parse_text((CASES / "fingers.spice").read_text())
     ts = nl.logical_transistors(s, "pfet")
     assert [(t.name, [d.name for d in t.fingers], t.w) for t in ts] == [
         ("X2", ["X2", "X10"], 1.0), ("X3", ["X3"], 0.42)]
 
 
 def test_continuations_comments_and_other_elements():
-    s = nl.parse_text("""* a comment
-.SUBCKT t A VGND VNB VPB VPWR Y
-X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26
-* a comment between a line and its continuation
-+ w = 0.5u l=150n ; inline comment
-C0 A Y 0.1f
-R1 Y Y2 10
-.model dummy d
-X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 $ inline comment
-.ENDS t
-""")
+    s = nl.parse_text((CASES / "continuations.spice").read_text())
     x0, x1 = s.devices
     assert (x0.w, x0.l, x0.params["ad"]) == (pytest.approx(0.5e-6), pytest.approx(150e-9), 0.26)
     assert x1.kind == "nfet" and x1.w == 0.65
@@ -77,8 +62,7 @@ X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 $ inline comment
 
 
 def test_the_named_cell_of_several():
-    text = (".subckt a X VPWR\nX0 X X VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n"
-            ".subckt b Y VGND\nX0 Y Y VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    text = (CASES / "two_cells.spice").read_text()
     assert nl.parse_text(text, cell="b").devices[0].kind == "nfet"
     with pytest.raises(nl.NetlistError, match="2 subckts"):
         nl.parse_text(text)

@@ -129,7 +129,7 @@ def stepped(law, alpha, period, age):
 
 # The 7 s cases: listed miss. Past EXACT_CYCLES the blocks' own error at 12342 whole cycles
 # (3.8e-6 against cycles.exact at alpha 0.5) comes before the partial period's; the figures
-# measured are in docs/review.md (W1).
+# measured are in doc/design_review.rst (W1).
 BLOCKS_MISS = pytest.mark.xfail(strict=True, reason="listed miss W1: the block method's error at "
                                 "12342 cycles, 3.6e-6 relative, is past 1e-6")
 

@@ -1,17 +1,17 @@
 """OpenSTA reports a load and a slew just past the last characterised load and input transition.
 
-The library is the merged one that signoff judges (make lib), and the cell is the first of
-PREFERRED that it holds, so a cell left out of the library is never instantiated. The limits are
-taken from the characterised grid (build/char), not from the Liberty, so a library that lacks
-max_capacitance or max_transition fails here as OpenSTA stays silent (design review S4)."""
-import json
+The library is the merged one that signoff judges (make sample or make lib), and the cell is the
+first of PREFERRED that it holds, so a cell left out of the library is never instantiated. The limits
+are taken from the cell's characterised grid (its grid file, else the kit's), not from the Liberty,
+so a library that lacks max_capacitance or max_transition fails here as OpenSTA stays silent
+(design review S4)."""
 import os
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from udagecheck import project
+from udagecheck import gridfile, project
 from udagecheck.liberty.kit import cell_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,10 +30,11 @@ def chosen(lib=LIB):
     return cell, out["timing"][0]["related_pin"], out["name"], out["timing"][0]["tables"]["cell_rise"]
 
 
-def grid_limits(cell, out):
-    char = ROOT / "build/char/tt_100C_1v80" / f"{cell}.json"
-    assert char.exists(), f"{char} is missing: run 'make lib' first"
-    table = json.loads(char.read_text())["timing"][out][0]["cell_rise"]
+def grid_limits(cell, pin, out, kit_table):
+    """(last load pF, last input transition ns) of the arc pin → out as characterised: its grid
+    file's group, else the kit's table."""
+    groups = (gridfile.load(cell) or {}).get("groups", {})
+    table = next((g for name, g in groups.items() if name.startswith(f"{out}:{pin}:")), kit_table)
     return table["index_2"][-1], table["index_1"][-1]
 
 
@@ -60,15 +61,15 @@ def violated(out, check, pin):
 
 
 def test_the_grid_ends_on_the_kits_last_points():
-    cell, _pin, out, kit_table = chosen()
-    print(f"{cell}: {out} grid ends at {grid_limits(cell, out)}")
-    assert grid_limits(cell, out) == pytest.approx((kit_table["index_2"][-1], kit_table["index_1"][-1]))
+    cell, pin, out, kit_table = chosen()
+    print(f"{cell}: {out} grid ends at {grid_limits(cell, pin, out, kit_table)}")
+    assert grid_limits(cell, pin, out, kit_table) == pytest.approx((kit_table["index_2"][-1], kit_table["index_1"][-1]))
 
 
 @pytest.mark.parametrize("factor", [0.99, 1.01])
 def test_sta_reports_just_past_each_limit(factor, tmp_path):
-    cell, pin, out, _table = chosen()
-    load, slew = grid_limits(cell, out)
+    cell, pin, out, kit_table = chosen()
+    load, slew = grid_limits(cell, pin, out, kit_table)
     print(f"{cell} {pin}->{out}: load {load * factor:.6g} pF, slew {slew * factor:.6g} ns")
     report = sta(tmp_path, cell, pin, out, load * factor, slew * factor)
     past = factor > 1

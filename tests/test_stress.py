@@ -8,6 +8,7 @@ from udagecheck import netlist as nl, project, stress
 from udagecheck.profile import load
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
 CORNER = "tt_100C_1v80"
 INV = {"pins": [{"name": "A", "direction": "input"},
                 {"name": "Y", "direction": "output", "function": "(!A)"}]}
@@ -141,14 +142,7 @@ def test_rewired_nfet_fails_naming_output_and_vector(kit, tmp_path):
     assert msg.count("output Y") == 1, msg
 
 
-FLOATING = """.subckt t A VGND VNB VPB VPWR Y
-X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-X2 n1 {gate} VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-Xf1 f VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-Xf2 f VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-.ends
-"""
+FLOATING = (CASES / "floating.spice").read_text().split("\n", 1)[1]
 
 
 @pytest.mark.parametrize("gate, value", [("nfloat", "Z"), ("f", "X")])
@@ -159,15 +153,7 @@ def test_pmos_gate_at_x_or_z_fails_naming_the_device(gate, value):
 
 def test_unknown_device_rule():
     """f is a fight (X); a device gated by f may or may not conduct."""
-    s = nl.parse_text(""".subckt u VGND VNB VPB VPWR Y m z
-Xf1 f VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-Xf2 f VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-X0 Y VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-X1 Y f VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-X2 m f VPWR VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-X3 z VPWR VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-.ends
-""")
+    s = nl.parse_text((CASES / "fight.spice").read_text())
     v = stress.evaluate(s, {})
     # Y: surely 1, possibly 0 → X; m: only possibly 1 → X; z: no path at all → Z
     assert (v["f"], v["Y"], v["m"], v["z"]) == ("X", "X", "X", "Z")
@@ -186,13 +172,7 @@ X0 A VPWR Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 
 
 def test_resistor_joins_and_a_source_is_refused():
-    text = """.subckt r A VGND VNB VPB VPWR Y
-X0 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-X1 Y1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-R0 Y1 Y 12.5
-C0 Y VGND 1f
-.ends
-"""
+    text = (CASES / "resistor.spice").read_text()
     (r,) = stress.pmos_stress(nl.parse_text(text), INV, {"A": 0.25})
     assert r.duty("gate_low_channel_high") == pytest.approx(0.75, abs=1e-12)
     with pytest.raises(stress.StressError, match="V0 has no switch-level meaning"):

@@ -16,7 +16,7 @@ from udagecheck.liberty.kit import KitLibertyError, cell_blocks
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt_100C_1v80", "tt_100C_1v80_aged")
 FRESH = "tt_100C_1v80"
-FAULT = ROOT / "tests/faults/template_outgrown.patch"
+FAULT = ROOT / "tests/cases/faults/template_outgrown.patch"
 TOP = "adder_mux"
 DESIGN = f"""module {TOP} (input [1:0] a, input [1:0] b, input s, output [2:0] sum, output [1:0] y);
   assign sum = a + b;
@@ -24,18 +24,18 @@ DESIGN = f"""module {TOP} (input [1:0] a, input [1:0] b, input s, output [2:0] s
 endmodule
 """
 
-# the real flow's write_liberty and merge, on the measured tables of the cells that the library holds
+# the writer and the merge of the package under test, on the tables of the merged fresh library read
+# back, so every cell of the library is written again whatever CI rebuilt
 WRITE = f"""
-import json, sys
+import sys
 from pathlib import Path
 from udagecheck import gridfile, project
-from udagecheck.liberty import writer
+from udagecheck.liberty import reader, writer
 k = project.kit("{FRESH}")
-texts = []
 left_out = gridfile.left_out(project.CELLS, "{FRESH}")
-for c in [c for c in project.CELLS if c not in left_out]:
-    measured = json.loads((project.BUILD / "char" / "{FRESH}" / f"{{c}}.json").read_text())
-    texts.append(writer.write_cell_library(k, c, measured, "{FRESH}", ["tests/test_yosys_map.py"]))
+cells = [c for c in project.CELLS if c not in left_out]
+measured = reader.read_cells(project.BUILD / "lib" / "{FRESH}.lib", cells)
+texts = [writer.write_cell_library(k, c, measured[c], "{FRESH}", ["tests/test_yosys_map.py"]) for c in cells]
 Path(sys.argv[1]).write_text(writer.merge_libraries(texts, "{FRESH}", ["tests/test_yosys_map.py"]))
 print(writer.__file__)
 """
@@ -104,8 +104,8 @@ def test_missing_or_garbled_library_fails(tmp_path):
 
 def write_fresh_library(package, out):
     """The fresh corner's merged library, written by the package copied under `package`."""
-    char = ROOT / "build/char" / FRESH
-    assert char.is_dir(), f"build/char/{FRESH} not found: run make fresh first"
+    merged = ROOT / "build/lib" / f"{FRESH}.lib"
+    assert merged.is_file(), f"build/lib/{FRESH}.lib not found: run make sample first"
 
     # -P keeps the working directory, the project's root, off sys.path, so the copy is imported
     r = subprocess.run([sys.executable, "-P", "-c", WRITE, str(out)], cwd=ROOT,
@@ -148,9 +148,8 @@ def test_template_outgrown_fails_abc(tmp_path):
 def test_a_refused_library_names_the_cells_left_out_of_it(tmp_path, monkeypatch):
     # one cell class only: ABC finds no inverter or NAND2 equivalent and refuses the library
     monkeypatch.chdir(ROOT)
-    folder = ROOT / "build/liberty" / FRESH
-    held = [next(c for c in ["sky130_fd_sc_hd__buf_1"] + project.CELLS if (folder / f"{c}.lib").is_file())]
-    texts = [(folder / f"{c}.lib").read_text() for c in held]
+    held = [next(c for c in ["sky130_fd_sc_hd__buf_1"] + project.CELLS if (ROOT / project.committed_liberty(FRESH, c)).is_file())]
+    texts = [(ROOT / project.committed_liberty(FRESH, c)).read_text() for c in held]
     lib = tmp_path / f"{FRESH}.lib"
     lib.write_text(writer.merge_libraries(texts, FRESH, ["tests/test_yosys_map.py"]))
     with pytest.raises(AssertionError) as refused:

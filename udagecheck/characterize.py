@@ -1,6 +1,7 @@
 """The characterisation runner"""
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import sys
@@ -173,6 +174,32 @@ def run_part(args: tuple) -> dict:
                     "seconds": time.time() - t0, "pid": os.getpid()}
     out["label"] = part.label
     return out
+
+
+def first_pass(setup: Setup, part: Part):
+    """(procedure, arc, edge) of every edge of a part in the order run_part takes them."""
+    for arc, index_1, index_2 in part.arcs:
+        cmax = part.cmax.get(arc.name, index_2[-1])
+        points = [(slew, load) for slew in index_1 for load in index_2] + part.points.get(arc.name, [])
+        for slew, load in points:
+            for e in timing_mod.edges(arc, slew, load, cmax):
+                yield timing_mod, arc, e
+    for pin, arc, slew, load, cmax in part.pincaps:
+        for e in pincap_mod.edges(pin, arc, slew, load, cmax):
+            yield pincap_mod, arc, e
+
+
+def decks_sha256(setup: Setup, parts: list[Part]) -> str:
+    """sha256 of a cell's decks as the cache keys them: each part's cell deck (every file path
+    replaced by the sha256 of what ngspice reads of it), then the control lines of every edge of
+    its first pass, in order. A widened rerun depends on a result, so it is not in it."""
+    h = hashlib.sha256()
+    for part in parts:
+        h.update(cache_mod.deck_identity(cell_deck(setup, part), [setup.models, part.netlist]).encode())
+        for procedure, arc, e in first_pass(setup, part):
+            lines, _t_end = procedure.lines(setup, part.inputs, part.outputs, arc, e, 1.0)
+            h.update(b"\0" + "\n".join(lines).encode())
+    return h.hexdigest()
 
 
 _version_cache: dict = {}

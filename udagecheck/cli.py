@@ -23,9 +23,17 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--no-liberty", action="store_true", help="tables only (the benchmark)")
     c.add_argument("--kit-grid", action="store_true", help="the kit's index_1 and index_2, no grid study "
                    "for a cell without a frozen grid")
-    c.add_argument("cells", nargs="+")
-    m = sub.add_parser("merge", help="merge build/liberty/CORNER/*.lib into build/lib/CORNER.lib")
+    c.add_argument("--sample", action="store_true", help="CI's sample (udagecheck/project.py) besides CELLS")
+    c.add_argument("cells", nargs="*")
+    sub.add_parser("update-liberty", help="copy each rebuilt per-cell Liberty of the library into liberty/ "
+                       "for committing (liberty/ci/CORNER/ for CI's sample)")
+    m = sub.add_parser("merge", help="merge the library's per-cell Liberty into build/lib/CORNER.lib")
     m.add_argument("--corner", required=True, choices=sorted(project.CORNERS))
+    m.add_argument("--committed", action="store_true", help="CI's sample as just built, every other cell's "
+                   "committed file under liberty/CORNER/ (make sample)")
+    t = sub.add_parser("stale", help="the committed per-cell Liberty against today's netlists, grid files "
+                       "and decks, with no simulation")
+    t.add_argument("--profile", default=str(project.PROFILE))
     r = sub.add_parser("fresh-report", help="our fresh tables against the kit's (reports/fresh.md)")
     r.add_argument("--corner", required=True, choices=sorted(project.CORNERS))
     r.add_argument("--out", required=True)
@@ -41,8 +49,9 @@ def main(argv: list[str] | None = None) -> int:
     g.add_argument("--condition", default=None, choices=["gate_low", "gate_low_channel_high"],
                    help="stress condition (default: the profile's stress_condition)")
     g.add_argument("cells", nargs="+")
-    d = sub.add_parser("derate", help="per-arc derate of CELLS, aged over fresh (reports/derate.csv)")
-    d.add_argument("--aged", default="tt_100C_1v80_aged", choices=sorted(project.CORNERS))
+    d = sub.add_parser("derate", help="per-arc derate of CELLS, aged over fresh, from the merged libraries "
+                       "(reports/derate.csv)")
+    d.add_argument("--aged", default="tt_100C_1v80_aged", choices=sorted(project.LIBRARY_CORNERS))
     d.add_argument("--out", required=True)
     d.add_argument("--small", required=True, help="the entries under 20 ps, aged - fresh in ps")
     d.add_argument("cells", nargs="+")
@@ -58,7 +67,9 @@ def main(argv: list[str] | None = None) -> int:
         return shift(a.profile, a.alpha)
     if a.cmd == "characterize":
         t0 = time.time()
-        cells = list(dict.fromkeys(a.cells))
+        cells = list(dict.fromkeys((project.SAMPLE if a.sample else []) + a.cells))
+        if not cells:
+            ap.error("characterize: name the cells, or --sample")
         try:
             stats = flow.characterise(a.corner, cells, a.jobs, Path(a.cache) if a.cache else None, a.kit_grid,
                                       not a.no_liberty)
@@ -88,7 +99,18 @@ def main(argv: list[str] | None = None) -> int:
                             Path(a.figures) if a.figures else None)
         print(f"wrote {a.out}", file=sys.stderr)
     elif a.cmd == "merge":
-        print(f"wrote {flow.merge(a.corner, command)}", file=sys.stderr)
+        print(f"wrote {flow.merge(a.corner, command, a.committed)}", file=sys.stderr)
+    elif a.cmd == "update-liberty":
+        for p in flow.update_liberty():
+            print(f"wrote {p}", file=sys.stderr)
+    elif a.cmd == "stale":
+        found = flow.stale_liberty(a.profile)
+        for line in found:
+            print(f"udagecheck stale: {line}", file=sys.stderr)
+        if found:
+            return 1
+        print(f"the committed Liberty of every cell at {', '.join(project.LIBRARY_CORNERS)} holds today's "
+              f"netlists, grid files and decks", file=sys.stderr)
     return 0
 
 
@@ -101,17 +123,21 @@ def derate(aged: str, cells: list[str], out: Path, small: Path, command: str) ->
     cells = [c for c in cells if c not in left_out]
     if not cells:
         raise SystemExit("udagecheck derate: every cell named is left out of a library, no derate to write")
-    derates, entries = [], []
-    for c in cells:
-        d, s = derate_mod.cell_derates(c, k["cells"][c], derate_mod.load_measured(project.BUILD, project.FRESH, c),
-                                       derate_mod.load_measured(project.BUILD, aged, c))
-        derates += d
-        entries += s
+    libraries = [project.BUILD / "lib" / f"{corner}.lib" for corner in (project.FRESH, aged)]
+    try:
+        fresh, aged_tables = (derate_mod.load_library(lib, cells) for lib in libraries)
+        derates, entries = [], []
+        for c in cells:
+            d, s = derate_mod.cell_derates(c, k["cells"][c], fresh[c], aged_tables[c])
+            derates += d
+            entries += s
+    except derate_mod.DerateError as e:
+        raise SystemExit(f"udagecheck derate: {e}") from None
     profile = flow.aged_profile(project.netlist(aged, cells[0]))
     skipped = "".join(f" {project.short(c)} left out: {gridfile.reason(c, m)}." for c, m in left_out.items())
     derate_mod.write(derates, entries, out, small,
-                     f"Generated by udagecheck/derate.py; {aged} over {project.FRESH}, {profile}; "
-                     f"run {project.run_identity(command)}.{skipped}")
+                     f"Generated by udagecheck/derate.py from {libraries[1].as_posix()} over "
+                     f"{libraries[0].as_posix()}, {profile}; run {project.run_identity(command)}.{skipped}")
     print(f"wrote {out} ({len(derates)} arcs) and {small} ({len(entries)} entries under the floor)", file=sys.stderr)
     return 0
 

@@ -4,19 +4,23 @@ An entry's ratio aged/fresh is formed only where the fresh delay is at least FLO
 times signoff's 2 ps band). The kit's cells have negative and near-zero delays at slow input
 transitions (nor3_4 C→Y cell_fall at 1.5 ns), where a ratio means nothing: those entries are
 reported as aged − fresh in ps (derate_small.csv), and a negative difference is never a slowdown
-(docs/review.md R2).
+(design review R2).
 The derate of an arc is the largest ratio over the entries of its cell_rise and cell_fall, and the
 output edge that carries it is named with the entry's input transition and load (derate.csv).
+The tables are read from the merged fresh and aged libraries, which hold every cell at every
+landing, never from the raw tables of a run (design review X1).
 """
 from __future__ import annotations
 
 import dataclasses
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import pandas as pd
+
+from .liberty import reader
+from .liberty.kit import KitLibertyError
 
 FLOOR_NS = 0.020
 EDGES = (("rise", "cell_rise"), ("fall", "cell_fall"))
@@ -95,7 +99,7 @@ def arc_derate(cell: str, pin: str, timing: dict, fresh: dict, aged: dict) -> tu
 
 def cell_derates(cell: str, kit_cell: dict, fresh: dict, aged: dict) -> tuple[list, list]:
     """Every timing group of a cell: (derates, entries under the floor). fresh and aged are the
-    measured tables (build/char/CORNER/CELL.json)."""
+    cell's tables as udagecheck/liberty/reader.py reads them from the merged libraries."""
     derates, small = [], []
     for pin in kit_cell["pins"]:
         if pin["direction"] != "output":
@@ -143,11 +147,28 @@ def write(derates: list[ArcDerate], small: list[SmallEntry], out: Path, out_smal
         entries.round({"fresh_ps": 3, "aged_ps": 3, "aged_minus_fresh_ps": 3}).to_csv(fh, index=False)
 
 
-def load_measured(build: Path, corner: str, cell: str) -> dict:
-    p = build / "char" / corner / f"{cell}.json"
-    if not p.exists():
-        raise DerateError(f"{p} is missing: characterise {cell} at {corner} first")
+def load_library(lib: Path, cells: list[str]) -> dict:
+    """{cell: tables} of `cells` from a merged library (build/lib/CORNER.lib)."""
+    if not Path(lib).is_file():
+        raise DerateError(f"{lib} is missing: run 'make lib' (or 'make sample') first")
     try:
-        return json.loads(p.read_text())
-    except ValueError as e:
-        raise DerateError(f"{p} does not parse ({e})") from None
+        return reader.read_cells(lib, cells)
+    except KitLibertyError as e:
+        raise DerateError(str(e)) from None
+
+
+def differences(written: Path, committed: Path) -> list[str]:
+    """Where a CSV written now differs from the committed one, the comment line (its run) aside;
+    empty when they agree. A missing committed file is a difference."""
+    if not Path(committed).is_file():
+        return [f"{committed} is missing: run 'make reports' and commit it"]
+    new = Path(written).read_text().splitlines()[1:]
+    old = Path(committed).read_text().splitlines()[1:]
+    if new == old:
+        return []
+    changed = [f"line {n}: committed {a!r}, written now {b!r}"
+               for n, (a, b) in enumerate(zip(old, new), 2) if a != b]
+    if len(new) != len(old):
+        changed.append(f"{len(old)} committed lines, {len(new)} written now")
+    return [f"{committed} differs from the one written now from the merged libraries ({changed[0]}"
+            f"{f'; {len(changed) - 1} more' if len(changed) > 1 else ''}): run 'make reports' and commit it"]

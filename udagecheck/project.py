@@ -12,6 +12,10 @@ from .liberty import kit as kit_mod
 CELLS = ["sky130_fd_sc_hd__nor3_4", "sky130_fd_sc_hd__a22oi_2", "sky130_fd_sc_hd__mux2i_1",
          "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__clkinv_8",
          "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"]
+# CI's sample, characterised afresh at every landing: an inverter, a three-high pMOS stack with side
+# states, and a non-unate cell with an inner node; they hold the golden arcs. Every other cell's
+# committed Liberty is held to its inputs by the sha256 its header records.
+SAMPLE = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__nor3_4", "sky130_fd_sc_hd__xnor2_1"]
 # corner → (kit Liberty whose header and arcs are read, process, vdd, temp, netlist variant)
 CORNERS = {
     "tt_100C_1v80": ("tt_100C_1v80", "tt", 1.8, 100.0, "fresh"),
@@ -26,6 +30,8 @@ LIBRARY_CORNERS = (FRESH, AGED)
 BUILD = Path("build")
 CONFIG = Path("signoff/udagecheck.toml")
 PENDING = Path("signoff/pending")
+PROFILE = Path("profiles/automotive_125C_10y.toml")
+COMMITTED = Path("liberty")
 
 
 def pdk_root() -> Path:
@@ -51,6 +57,20 @@ def kit(corner: str, cells: list[str] = ()) -> dict:
 
 def netlist(corner: str, cell: str) -> Path:
     return BUILD / "netlists" / corner / f"{cell}.spice"
+
+
+def liberty_folder(root: Path, corner: str, cell: str) -> Path:
+    """Where a cell's per-cell Liberty lies under root (liberty/ or build/liberty/): the sample's
+    in ci/CORNER, every other cell's in CORNER."""
+    return root / "ci" / corner if cell in SAMPLE else root / corner
+
+
+def built_liberty(corner: str, cell: str) -> Path:
+    return liberty_folder(BUILD / "liberty", corner, cell) / f"{cell}.lib"
+
+
+def committed_liberty(corner: str, cell: str) -> Path:
+    return liberty_folder(COMMITTED, corner, cell) / f"{cell}.lib"
 
 
 def short(cell: str) -> str:

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -32,14 +33,18 @@ def pmos_rows(cell: str, prof) -> list[list[str]]:
 
 
 def derate_rows(cells: list[str], corners: dict[str, str]) -> list[list[str]]:
-    """One row per arc: its derate and edge under each condition's aged corner."""
-    k = project.kit("tt_100C_1v80")
+    """One row per arc: its derate and edge under each condition's aged corner. The fresh and the
+    library's aged tables come from the merged libraries; the other condition's corner is a study
+    that is never merged, so its tables are its run's own (build/char/CORNER/CELL.json)."""
+    k = project.kit(project.FRESH)
+    merged = {corner: derate_mod.load_library(project.BUILD / "lib" / f"{corner}.lib", cells)
+              for corner in (project.FRESH, *corners.values()) if corner in project.LIBRARY_CORNERS}
     rows = []
     for cell in cells:
-        fresh = derate_mod.load_measured(project.BUILD, "tt_100C_1v80", cell)
+        fresh = merged[project.FRESH][cell]
         by_cond = {}
         for cond, corner in corners.items():
-            aged = derate_mod.load_measured(project.BUILD, corner, cell)
+            aged = merged[corner][cell] if corner in merged else study_tables(corner, cell)
             by_cond[cond] = derate_mod.cell_derates(cell, k["cells"][cell], fresh, aged)[0]
         for i, d in enumerate(by_cond[CONDITIONS[0]]):
             row = [cell.removeprefix("sky130_fd_sc_hd__"), f"{d.related_pin}→{d.pin}", d.timing_sense]
@@ -48,6 +53,17 @@ def derate_rows(cells: list[str], corners: dict[str, str]) -> list[list[str]]:
                 row.append(f"{e.derate:.4f} ({e.edge}, {e.slew:g} ns, {e.load:g} pF)")
             rows.append(row)
     return rows
+
+
+def study_tables(corner: str, cell: str) -> dict:
+    """A study corner's tables of a cell, as its characterisation run wrote them."""
+    path = project.BUILD / "char" / corner / f"{cell}.json"
+    try:
+        return json.loads(path.read_text())
+    except OSError:
+        raise SystemExit(f"{path} is missing: characterise {cell} at {corner} first (make stress-report)") from None
+    except ValueError as e:
+        raise SystemExit(f"{path} does not parse ({e})") from None
 
 
 def table(head: list[str], rows: list[list[str]]) -> list[str]:
@@ -70,7 +86,7 @@ def main(argv: list[str] | None = None) -> int:
              f"Profile {prof.name} (sha256 {prof.sha256[:16]}): every input high with probability "
              f"{prof.p('A'):g}, period {prof.period:g} s, {prof.age / 3.15576e7:g} years at "
              f"{prof.temperature - 273.15:g} °C.", "",
-             "P(gate low) is the brief's figure; the duty under gate_low equals it. Under "
+             "P(gate low) is the stress probability of each pMOS; the duty under gate_low equals it. Under "
              "gate_low_channel_high a pMOS is stressed while its gate is low and its channel is at 1; "
              "a channel left undriven (Z) or at X counts as stressed. dVth: end of the last stress "
              "phase (the aged netlist's value) / end of the last recovery phase, mV.", ""]

@@ -1,4 +1,4 @@
-"""The golden-arc check (`make check-golden`; architecture section 9, design review R7).
+"""The golden-arc check (`make check-golden`, design review R7).
 
 clkinv_8 A→Y and nor3_4 A→Y at one table entry (the kit's last input transition and first load,
 where the pMOS edge is most sensitive to its threshold), at the profile and at its p = 0.9 variant.
@@ -27,7 +27,7 @@ PROFILES = ["profiles/automotive_125C_10y.toml", "profiles/automotive_125C_10y_p
 VDD = 1.8
 T_LEAD = 50e-12
 
-# The duty of the pMOS on each gate net under the brief's condition, gate_low: the probability
+# The duty of the pMOS on each gate net under the default stress condition, gate_low: the probability
 # that the gate is low, 1 − p of the input that drives it.
 DUTIES = {
     "sky130_fd_sc_hd__clkinv_8": {"ports": "A VGND VNB VPB VPWR Y", "side": {},
@@ -86,24 +86,11 @@ def hand_aged_netlist(fresh: str, cell: str, dvth: dict) -> str:
 def hand_deck(cell: str, netlist: Path, side: dict, slew_ns: float, load_pf: float) -> str:
     ramp = slew_ns / 0.6 * 1e-9             # the kit's driver waveform: a linear ramp over slew/0.6
     others = "\n".join(f"V{p} {p} 0 {VDD * v}" for p, v in side.items())
-    return f"""* golden arc: {cell} A falls, Y rises, from the operating point of A = 1
-.lib {Path(os.environ['PDK_ROOT']) / 'sky130A/libs.tech/combined/sky130.lib.spice'} tt
-.include {netlist}
-.temp 100
-.option reltol=1e-4 method=gear
-Vvpwr VPWR 0 {VDD}
-Vvpb VPB 0 {VDD}
-Vvgnd VGND 0 0
-Vvnb VNB 0 0
-VA A 0 PWL(0 {VDD} {T_LEAD:.6e} {VDD} {T_LEAD + ramp:.6e} 0)
-{others}
-Xdut {DUTIES[cell]['ports']} {cell}
-Cload Y 0 {load_pf * 1e-12:.6e}
-.tran 0.5e-12 {T_LEAD + 2 * ramp + 3e-9:.6e} 0 0.5e-12
-.meas tran cell_rise TRIG v(a) VAL={VDD / 2} FALL=1 TARG v(y) VAL={VDD / 2} RISE=1
-.meas tran rise_transition TRIG v(y) VAL={0.2 * VDD} RISE=1 TARG v(y) VAL={0.8 * VDD} RISE=1
-.end
-"""
+    deck = (ROOT / "tests/cases/golden_deck.sp").read_text().split("\n", 1)[1]
+    return deck.format(cell=cell, models=Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice",
+                       netlist=netlist, vdd=VDD, t_lead=T_LEAD, ramp_end=T_LEAD + ramp, others=others,
+                       ports=DUTIES[cell]["ports"], load=load_pf * 1e-12, t_stop=T_LEAD + 2 * ramp + 3e-9,
+                       threshold=VDD / 2, low=0.2 * VDD, high=0.8 * VDD)
 
 
 def run_deck(path: Path) -> dict:

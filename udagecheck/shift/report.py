@@ -44,7 +44,7 @@ SECTIONS = (
     "3. Proof 1: integrator, exact phases, blocks",
     "4. Proof 2: log–log slopes and the Arrhenius ratio",
     "5. Proof 3: a cyclic run within [0, DC]",
-    "6. The cyclic slope (docs/review.md S1)",
+    "6. The cyclic slope (design review S1)",
     "7. The period table",
 )
 
@@ -320,7 +320,7 @@ def shift_report(profile_path, out_md, command: str = COMMAND) -> str:
         f"## {SECTIONS[5]}",
         "",
         f"proofs.cyclic_slope at alpha = 0.5, P = {P:g} s: log–log slope of the cyclic interface peak "
-        "between missions of t0 and t1; docs/review.md S1 asks that it tend to n: "
+        "between missions of t0 and t1; design review S1 asks that it tend to n: "
         "each row closer to n than the row above, and the last decade within "
         f"{100 * BAR_SLOPE_LAST:g} % of n (tests/test_shift_proofs.py).",
         "",

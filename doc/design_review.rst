@@ -1,0 +1,483 @@
+=============
+Design review
+=============
+
+The tables below list every fault that the design review of udagecheck found, with its failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. Severity is
+graded by the failing case. A high fault lets a wrong or optimistic figure reach you, or makes a
+gate fail a correct library. A medium fault stops a run, makes it cost far more than its budget, or
+hides a fault from a check. A low fault concerns a message, a report, a figure's provenance or the
+structure of the code. A row is open until its part is built and its test or run exists. The "Test
+or run" cell of an open row starts with "open:" and names what will cover it. Tests are named as
+pytest names them (``file::function``).
+
+The plan
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 27 31
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R1
+     - The aged netlist took the shift at the end of a recovery phase and so lost the trapping
+       component.
+     - high
+     - The largest shift of the last cycle, at the end of its last stress phase, is handed on
+       (``Shift.peak`` in udagecheck/shift/cycles.py, written by udagecheck/aging.py).
+       ``Shift.end`` is kept beside it.
+     - ``tests/test_shift.py::test_r1_handed_on_is_the_last_cycles_maximum`` (alpha 0.5,
+       P = 1000 s, 10 years, against the closed-form periodic peak). ``tests/golden/test_golden.py``
+       holds every Vnbti source of the aged netlists within 0.5 % of the closed-form shift at the
+       end of the last stress phase.
+   * - R2
+     - aged/fresh on negative and near-zero fresh delays gives meaningless or unbounded ratios.
+       On the project's own tables nor3_4 C→Y at 1.5 ns has fresh delays of −24.2 to +1.7 ps,
+       and aged ones 10 to 11 ps earlier.
+     - high
+     - A ratio is formed only above the 20 ps floor. Below it the difference is given in ps, and
+       a negative one is never a slowdown (udagecheck/derate.py). reports/derate.csv names the
+       output edge, input transition and load that carry each arc's derate.
+     - ``tests/test_derate.py`` (a −54 ps and a +1 ps fresh entry carry no ratio, the worst picked
+       in both orders, the floor just under and just past) and its
+       ``test_nor3_4_c_to_y_at_1p5_ns_carries_no_ratio``. reports/derate_small.csv gives those
+       entries in ps.
+   * - R3
+     - A derate script keyed by output edge slows the wrong edge in OpenSTA, so every
+       rising-output stage is optimistic.
+     - high
+     - In the sta/ derate scripts (not built), ``-rise`` will carry the derate of the output edges
+       that an input rise causes (fall for negative_unate, rise for positive_unate, both for
+       non_unate).
+     - open: a one-inverter OpenSTA run in which only the expected arrival moves.
+   * - R4
+     - Yosys cannot map onto the six cells alone.
+     - medium
+     - nand2_1 and buf_1 are characterised and aged as mapping helpers. sta/design.v is not built.
+     - open: Yosys maps sta/design.v onto the merged library, with all eight cells present.
+   * - R5
+     - P(gate low) overstates the stress of stacked pMOS. nor3_4's C pMOS has a gate-low duty of
+       1 − p, but its channel is high for only (1 − p)^3.
+     - high
+     - udagecheck/stress.py evaluates each cell at switch level (0/1/X/Z to a fixpoint) and gives
+       both duties per logical pMOS. The profile's stress_condition picks the one that the aged
+       netlist takes.
+     - ``tests/test_stress.py`` (hand values for nor3_4's A, B and C pMOS under both conditions at
+       p = 0.5 and 0.9, for clkinv_8 and for fa_1's pMOS on a_76_199). reports/stress.md gives
+       both duties and shifts per pMOS, and the derate of clkinv_8 and nor3_4 under each condition.
+   * - R6
+     - A cap of 10^6 cycles refused the mission at short periods.
+     - medium
+     - 10^3 exact cycles are followed by trapezoid blocks on t_eq, which double while the per-cycle
+       increment at their two ends differs by under 3e-3. The cap is on steps (``MAX_STEPS`` =
+       10^4, udagecheck/shift/cycles.py).
+     - ``tests/test_shift_proofs.py::test_blocks_match_exact_stepping_at_1e5_cycles`` (alpha 0.1,
+       0.5 and 0.9 at P = 1 s and 1000 s, bar 1e-3) and
+       ``::test_the_period_table_runs_at_one_second`` (3.2·10^8 cycles within 10^4 steps).
+       ``tests/test_shift.py`` refuses one step past the cap. reports/shift.md gives proof 1 and
+       the period table.
+   * - R7
+     - signoff's faults check would rebuild the aged library in every copy, and cache keys that
+       hold paths miss in every copy.
+     - medium
+     - Cache keys hold file hashes and no paths (udagecheck/cache.py). Aged netlists hold no date
+       or commit. The golden-arc check (tests/golden/) regenerates only its four aged entries,
+       beside four decks of its own.
+     - ``tests/test_cache.py`` (the key is unchanged when the project is copied and changes with
+       the netlist's content). ``make check-golden`` on an empty cache, which the four [[fault]]
+       entries of signoff/udagecheck.toml run, takes 8 transients, 4 model loads, 16 s on 8 cores
+       and 27 s on 2 cores (``taskset -c 0,1``), runs on commits 68795d1 and 57ed373.
+   * - R8
+     - Grid refinement had no cap and was driven by the gate's own points. The first cap, two
+       points per axis, left clkinv_8 A→Y missing 5 % between its points (see the grid study).
+     - medium
+     - A separate grid study (udagecheck/grids.py, never run by CI) probes the thirds of every
+       interval, never the midpoints that signoff's arcs check judges. It refines while a probe
+       misses, up to 6 added points per axis, 2,400 entries a cell and corner and 600 added entries
+       a corner over the library. A group still missing at a limit leaves its cell out. The
+       grids/CELL.json files are frozen fixtures read by udagecheck/gridfile.py.
+     - ``tests/test_grids.py`` (where a point is added, each limit just inside and just past, a
+       cell left out at a limit, the committed grid files within the limits). Run: ``make grids``
+       over both corners of the eight cells on commit 55d41c2, which gave clkinv_8 A→Y a load
+       point at 0.8163515 pF (worst probe 0.947 × the bar).
+   * - R9
+     - About 155 model loads were made where about 15 would do, and a full-cache rerun still
+       loaded.
+     - medium
+     - A job is a cell and netlist variant, and the cache is looked up before any load. Parts are
+       split only to fill idle workers (udagecheck/characterize.py).
+     - reports/bench.md gives the loads of a clean run and of a full-cache rerun (0), on all cores
+       and on 2. ``make bench`` (udagecheck/bench.py) fails when a count passes its budget or a
+       full-cache rerun loads.
+   * - R10
+     - Long runs showed no progress, and a half-written cache entry stopped every rerun.
+     - medium
+     - An entry is written to a temporary name and moved with ``os.replace`` (udagecheck/cache.py).
+       ``make`` prints a progress line per finished part to stderr and build/run.log
+       (``udagecheck/characterize.run_parts``).
+     - ``tests/test_cache.py`` (a truncated entry fails naming its file, and an interrupted write
+       leaves no entry).
+   * - R11
+     - Path gates were tighter than the point accuracy under them, so a correct library could
+       fail them.
+     - high
+     - In the sta/ paths (not built), gates (a) and (b) will be held within 10 % of SPICE on every
+       path, and (c) will be judged against (b), never below it by more than 1 %.
+     - open: the path report with each path's three errors.
+   * - S1
+     - Interface-state recovery that scales the whole accumulated shift, with t_eq recomputed from
+       it, makes each cycle a contraction. At alpha 0.5, P = 1000 s, n = 1/6, m = 0 and 10 %
+       recovered per cycle, peak t_eq settles near 1,067 s, so 3 hours and 10 years give the same
+       shift.
+     - high
+     - The recovery of eq. (10) of "Universal NBTI Compact Model for Circuit Aging Simulation under
+       Any Stress Conditions", sec. II, acts only on the shift generated by the stress phase just
+       ended. Each stress phase resumes the power law at the t_eq of the shift it starts from, and
+       the accumulated stress time sets R_rec (udagecheck/shift/interface.py).
+     - ``tests/test_shift_proofs.py::test_cyclic_slope_tends_to_n`` (the slope per decade is
+       within 3 % of n over the last decade to 10 years, within 0.1 % with m = 0) and
+       ``::test_s1_case_three_hours_and_ten_years_differ`` (10 years over 3 hours is
+       (10 y/3 h)^(1/6) within 2 %).
+   * - S2
+     - The timed-path gates pass when the aged run links the fresh cells (no ageing) or when the
+       ageing is doubled, because ±4.8 % is inside 10 % and gates (a), (b) and (c) each compare
+       against one side only.
+     - medium
+     - A gate on every path will compare OpenSTA's (b) − (a) with aged − fresh SPICE for the
+       same vector, within 25 % or 2 ps. Gates (a), (b) and (c) are kept.
+     - open: the sta/ paths, not built (pending row brief:sta:paths).
+   * - S3
+     - The 20 ps floor decides the verdict. Two cells that age equally get opposite verdicts when
+       their fresh delays are 21 ps and 19 ps.
+     - high
+     - derate_limit will apply to (aged − fresh) / (fresh delay + input transition), signed, over
+       every entry with no floor. The raw ratio feeds the derate script only, and the entry that
+       sets it is named.
+     - open: the derate limit, not built (pending row brief:findings:limit).
+   * - S4
+     - The written Liberty had no max_capacitance or max_transition, so OpenSTA could report no
+       overload.
+     - medium
+     - Each output pin carries max_capacitance (its last characterised load) and max_transition
+       (the last characterised input transition), and each input pin carries max_transition
+       (udagecheck/liberty/writer.py, ``udagecheck/characterize.assemble``).
+     - ``make sta-limits`` (tests/test_sta_limits.py). OpenSTA reports a load and a slew 1 % past
+       the limits and nothing 1 % under them. The [[fault]] dropped_max_capacitance
+       (tests/cases/faults/dropped_max_capacitance.patch) shows that the test fails when the writer
+       drops the limit.
+
+The revised plan and a trial of timed paths
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 27 31
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - T1
+     - Path gates compared a table of the slowest side state with one arbitrary vector (a22oi_2
+       A1→Y rise spans 115 to 160 ps over its side states).
+     - high
+     - Every sensitising vector of a path will be simulated, and each OpenSTA figure judged
+       against the slowest of them (sta/ paths, not built).
+     - open: a path through a22oi_2 whose sensitising vectors differ by more than 10 %, judged
+       against the slowest.
+   * - T2
+     - Thirds that pass do not make midpoints pass unless they hold a tighter bar. Bilinear error
+       goes as t(1 − t), 2/9 at a third against 1/4 at the centre.
+     - medium
+     - The study holds the thirds to 8/9 of signoff's bar (4.44 % or 1.78 ps) and probes both new
+       halves after adding a midpoint (udagecheck/grids.py).
+     - ``tests/test_grids.py``: ``test_a_probe_just_inside_and_just_past_the_percent_bar``,
+       ``test_a_probe_just_inside_and_just_past_the_ps_bar``,
+       ``test_a_third_just_under_the_bar_adds_nothing_and_one_just_past_adds_the_midpoint``,
+       ``test_with_three_misses_every_interval_gets_its_midpoint_largest_first`` and
+       ``test_bilinear_off_the_grid_in_both_axes_and_in_the_last_interval``. Run: ``make grids``
+       on commit 55d41c2 (U3).
+   * - T3
+     - An aged cell left out of the library stopped the path gates.
+     - medium
+     - Gates (b) and (c) and the S2 gate will run on the paths whose cells are in both libraries.
+       Paths through a left-out cell are listed under that cell's pending row. Gate (a) runs on
+       every path (sta/ paths, not built).
+     - open: a run with one cell removed from the aged library.
+   * - T4
+     - The MSM sweep crashed where eq. (2.6) of "Advanced Characterization of the Bias Temperature
+       Instability", sec. 2.1.1, has no real root.
+     - medium
+     - A point with no real root will be a listed miss, never a crash (udagecheck/msm.py, not
+       built).
+     - open: a made-up parabola past its vertex gives the listed miss "no real root".
+   * - T5
+     - The budget's arithmetic did not hold (11,000 transients at 0.3 s on 2 cores is 27.5 min,
+       not 17).
+     - medium
+     - The budget is taken from the bench, and the grid study has a budget of its own
+       (udagecheck/bench.py, udagecheck/timestep.py).
+     - reports/bench.md gives the transients, loads and seconds of the fresh corner on all cores
+       and on 2, the time-step study with its ``tran`` CPU ratio, and the grid study's probes and
+       transients against its budget. Run: .ci/run on a clean clone on 8 cores and restricted to 2
+       (``taskset``).
+   * - T6
+     - Yosys's ``abc -liberty`` asserted on tables whose size differs from their template's.
+     - medium
+     - One lu_table_template is written per table size (udagecheck/liberty/writer.py). nand2_1 and
+       buf_1 are aged too, because ABC refuses a library of fewer than three cell classes.
+     - ``tests/test_yosys_map.py`` maps a small design with ``abc -liberty`` on the merged library
+       of each corner, and fails on a writer patched with
+       tests/cases/faults/template_outgrown.patch. ``tests/test_liberty.py`` (an 8 × 9 table names
+       del_1_8_9, a 7 × 7 one keeps del_1_7_7, two sizes merge).
+   * - T7
+     - Graph-based slews from quiet side inputs made a chain's launch fall +13 % in OpenSTA.
+     - high
+     - Each path will be timed under ``set_case_analysis`` of its vector's side inputs, with the
+       plain figure beside it (sta/ paths, not built).
+     - open: a path whose side inputs set the output slew in plain OpenSTA, within 10 % under
+       case analysis.
+   * - T8
+     - A mux select path whose edge changes nothing was timed as a path (+457 %).
+     - high
+     - A path whose edge does not travel along it in order in any vector will be a false path,
+       listed with its reason and kept out of the gates (sta/ paths, not built).
+     - open: that case listed as a false path and not failed.
+
+The grid study
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 27 31
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - U1
+     - A left-out cell broke checks that cannot be pending. The max_capacitance test linked
+       clkinv_8, ABC refuses a library with too few cell classes, and a [[rebuilt]] row named each
+       per-cell file.
+     - medium
+     - tests/test_sta_limits.py takes the first of clkinv_8, buf_1 and the other cells that the
+       merged library holds. A refused library names the cells left out of it
+       (tests/test_yosys_map.py). signoff/udagecheck.toml has one [[rebuilt]] glob per corner.
+     - ``tests/test_library.py::test_a_cell_left_out_in_a_copy`` (a copy whose grid file holds a
+       probe at 1.2 × the bar leaves the cell out, and signoff's liberty and rebuilt checks fail
+       only on rows that signoff/pending holds).
+       ``tests/test_yosys_map.py::test_a_refused_library_names_the_cells_left_out_of_it``.
+   * - U2
+     - Nothing tied the grid files to the library. grids/nor3_4.json held an aged C→Y probe at
+       1.038 × the bar, yet nor3_4 was in the aged library with no pending row.
+     - high
+     - Characterisation and merge read the grid files, and skip and name a cell with a probe past
+       the bar (udagecheck/gridfile.py ``left_out`` and ``reason``, udagecheck/flow.py).
+     - ``tests/test_library.py::test_the_grid_files_decide_what_the_libraries_hold_both_ways``
+       (every grids/CELL.json at both corners). ``tests/test_library.py`` also covers a probe at
+       0.999 and 1.001 × the bar and a garbled or missing grid file.
+   * - U3
+     - A limit per axis did not hold the budgets, because 6 points per axis allow 13 × 13 entries
+       a group.
+     - medium
+     - Entries are limited too, to 2,400 per cell and corner and to 600 added a corner over the
+       library (udagecheck/grids.py ``limit_passed``).
+     - ``tests/test_grids.py`` (2,400 and 2,401 entries, 600 and 601 added entries, the committed
+       grids within both). Run: ``make grids`` over both corners of the eight cells on commit
+       55d41c2, 89,270 transients, 478 of 600 added entries, fa_1 at 896 of 2,400 entries a corner.
+   * - U4
+     - A cell by name was studied at one corner only, so an aged-only miss was never seen.
+     - medium
+     - A grid file that lacks a corner runs the study for it. A cell by name that is left out
+       exits non-zero naming the group and its error (udagecheck/flow.py ``prepare_grids``,
+       udagecheck/cli.py).
+     - ``tests/test_any_cell.py::test_a_cell_by_name_is_studied_at_the_other_corner_too`` (a
+       fixture grid file of inv_2) and
+       ``::test_a_cell_by_name_left_out_fails_naming_the_group_and_its_error`` (exit 1, +5.33 %
+       and +5.33 ps from a hand calculation, no Liberty written).
+   * - U5
+     - The aged verdict went stale with the profile, because a changed aged netlist would be
+       characterised on grids judged under the old one.
+     - medium
+     - grids/CELL.json records the sha256 of every netlist it studied, per corner. A Liberty run
+       on a changed netlist stops naming it and ``make grids``, and a run that writes no Liberty
+       goes on (udagecheck/gridfile.py ``stale``).
+     - ``tests/test_any_cell.py::test_a_changed_aged_netlist_stops_a_liberty_run_and_no_other``
+       (clkinv_8's aged netlist with one more comment line).
+
+The engine
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 27 31
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - V1
+     - The engine's transient ended where the cache key did not say. ``Ngspice.tran`` reformatted
+       tstop to six digits, and the bench's baseline found one of 80 values 1.48e-6 apart from
+       ``ngspice -b``.
+     - low
+     - ``tran`` runs its line as written (udagecheck/ngspice.py). The cache entry format is 2, so
+       no value of the old rounding is read again (udagecheck/cache.py ``FORMAT``).
+     - ``tests/test_pool.py::test_the_engine_and_ngspice_b_agree_on_an_edge``,
+       ``::test_a_deck_gives_the_same_bits_after_other_decks``,
+       ``tests/test_bench.py::test_the_baseline_check_at_its_limit`` (0.99e-6 passes, 1.01e-6
+       fails), ``tests/test_cache.py::test_key_changes_with_the_entry_format``. Run: ``make bench``
+       on commits 80a8066 and f4d28d4, 80 values with a largest relative difference of 2.2e-16 in
+       each.
+   * - V2
+     - A terminated run left its workers running. After ``kill -TERM`` of
+       ``udagecheck characterize`` its four workers ran on for about two minutes, writing to the
+       cache.
+     - medium
+     - The parent's handlers end the pool. Workers take SIGTERM's default action, ignore SIGINT and
+       exit once their parent has died. A cache write and its count are not split by SIGTERM
+       (udagecheck/pool.py, udagecheck/cache.py).
+     - ``tests/test_pool.py::test_a_stopped_run_ends_its_workers_and_a_rerun_reads_its_points``
+       (no process of the group left within 5 s, exit 143 or 130, the rerun runs only the missing
+       points), ``::test_workers_of_a_killed_parent_exit_by_themselves``,
+       ``::test_a_cache_entry_cut_short_is_refused``. ``tests/test_cache.py`` (an interrupted
+       rename leaves no entry).
+   * - V3
+     - The bench's seconds were taken beside another run, and the step's cost came from two runs
+       of different days (2.4 times the old step's wall time per edge).
+     - low
+     - The bench finds another run at its start (udagecheck/bench.py ``other_runs``,
+       ``idle_text``). The step's cost is measured edge by edge in one run
+       (udagecheck/step_cost.py).
+     - ``make bench`` on commit f4d28d4 with no other run at its start (load average 0.93),
+       reports/bench.md. 320 edges under the old step (ramp-bound) and the engine's
+       (trap-6-200), one after the other on core 0, take 0.73 of the old wall time per edge
+       (median 1.02), and 0.72 (median 0.92) on commit 80a8066. ``tests/test_bench.py`` (the
+       ratio against 4/6).
+   * - V4
+     - Every deck that a libngspice session sources makes its next ``source`` slower. Five decks
+       in one session took 10.5, 29.1, 51.4, 72.6 and 96.0 s (a probe outside the repository on
+       commit a5d89ce, sourcing the bench's cell decks in one ``Ngspice``).
+     - medium
+     - Each part runs in a worker of its own (udagecheck/pool.py), and the step-cost run takes a
+       pair of workers a cell (udagecheck/step_cost.py). The cause inside ngspice was not looked
+       for.
+     - ``tests/test_pool.py::test_each_part_runs_in_a_worker_of_its_own``. Run: ``make bench`` on
+       commit f4d28d4, the fresh corner on 2 cores in 734.7 s (857.9 s on commit 80a8066) and on 8
+       cores in 221.4 s (228.6 s).
+
+The age stage
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 27 31
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - W1
+     - A mission whose age is not a whole number of periods dropped the remainder. With P = 2 years
+       on a 3-year mission the last year was gone, yet the figures were printed at mission age
+       (t = 6.31e7 s).
+     - high
+     - The partial period's stress is min(alpha·P, r) and its recovery the rest
+       (udagecheck/shift/cycles.py ``cycles_and_remainder``).
+     - ``tests/test_shift.py::test_a_partial_period_equals_stepping`` (P = 2 years on 3 years at
+       alpha 0.5, 0.3 and 0.8, and P = 87 s on one day, within 1e-6 of stepping),
+       ``::test_whole_periods_unchanged``, ``::test_a_mission_shorter_than_one_period``,
+       ``::test_a_remainder_under_1e_9_of_a_cycle_is_rounding``,
+       ``::test_cli_prints_the_mission_age_after_a_partial_period``. Listed miss: P = 7 s on one
+       day is 3.2e-6 (peak) and 3.6e-6 (end) from stepping (``pytest -s`` on commit 9eb6fd5),
+       kept as a strict xfail.
+   * - W2
+     - With a partial period the shift handed on had no definition. After 10 years and 1 s the
+       partial period ends at 40.45 mV, below the last whole cycle's peak of 44.13 mV, so the aged
+       netlist would jump with one more second of mission (udagecheck.shift on commit 03db273, the
+       last whole cycle's end state stressed 1 s more, against ``mission`` at 10 years).
+     - high
+     - The larger of the last whole cycle's peak and the partial period's is handed on
+       (udagecheck/shift/cycles.py).
+     - ``tests/test_shift.py::test_a_short_remainder_hands_on_the_last_whole_cycles_peak``. Its
+       stepping hands on the larger of the last two peaks.
+   * - W3
+     - ``udagecheck age`` on a netlist that fails its switch-level check printed a multi-line
+       message, where ``characterize`` prints one line.
+     - low
+     - ``truth_table`` joins its faults in one line (udagecheck/stress.py, and ``age`` in
+       udagecheck/flow.py).
+     - ``tests/test_aging.py::test_age_refuses_a_garbled_netlist_in_one_line_naming_the_vectors``
+       (mux2i_1 with its A1 and A0 pfet gates swapped) and
+       ``tests/test_any_cell.py::test_age_refuses_a_garbled_netlist_without_a_traceback``.
+   * - W4
+     - The age stage ran in a circle (aging, stress, flow, aging), and aging.py took the shift
+       model itself.
+     - low
+     - flow.py parses the netlist, evaluates the stress, takes each duty's shift
+       (``flow.device_shifts``) and hands dVth per device to aging.py. stress.py and aging.py
+       import neither flow.py nor each other (``age_netlist`` in udagecheck/flow.py).
+     - ``tests/test_library.py::test_no_circle_of_imports``: the module imports hold no circle,
+       and flow.py is imported by cli.py alone.
+
+CI's sample
+-----------
+
+CI characterises clkinv_8, nor3_4 and xnor2_1 afresh at both corners. Every other cell's committed
+per-cell Liberty is held to its inputs by the sha256 that its header records, and signoff judges
+every cell through the merged libraries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 27 31
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - X1
+     - The derate and its checks read build/char/, which CI no longer makes for fa_1, so the second
+       simulation of fa_1's derate fails on a missing file, and committed scripts from an older
+       profile would still pass gate (c), which only bounds (c) below (b).
+     - high
+     - The derate reads the merged fresh and aged libraries (udagecheck/liberty/reader.py,
+       ``derate.load_library``). reports/derate.csv stays committed and is written again by a
+       test with no simulation. The second simulation compares with the derate read from Liberty.
+     - ``tests/test_derate.py::test_derate_csv_is_the_one_the_merged_libraries_give``,
+       ``::test_one_aged_entry_changed_fails_naming_the_file`` (clkinv_8's aged entry that carries
+       its derate, 1 % later), ``::test_differences_of_a_missing_or_changed_file``;
+       ``tests/test_derate_decks.py::test_derate_decks`` (fa_1 and xnor2_1 against hand-written
+       decks, the product's derate read from the merged libraries).
+   * - X2
+     - Any edit of the profile file (a corrected ``source`` string, a new derate limit) changed the
+       profile's sha256 in every aged netlist, so every grid file's recorded hash missed, CI's aged
+       characterisation stopped with "make grids", and studies of hours ran for tables that cannot
+       move.
+     - medium
+     - The aged netlist names its profile by its file and holds no hash of it (udagecheck/aging.py).
+       Grid files and cache keys hash the netlist as ngspice reads it, its comment lines left out
+       (``cache.spice_text_sha256``). The profile's sha256 stays in the Liberty and report comments
+       as a record.
+     - ``tests/test_stale.py::test_a_source_string_leaves_every_aged_netlist_and_a_coefficient_does_not``,
+       ``::test_one_profile_coefficient_names_every_aged_file``;
+       ``tests/test_any_cell.py::test_a_changed_aged_netlist_stops_a_liberty_run_and_no_other``
+       (a comment line leaves the grid file valid, a changed Vnbti source stops a Liberty run).
+       Run: ``make grids`` on commit 32617d5, after the change of hash.
+   * - X3
+     - With the lpflow cells merged, ABC can take clkinvkapwr_1 for clkinv_8 and inputiso0n_1 for
+       an AND2, so clkinv_8 leaves the timed design and paths cross KAPWR cells whose extra supply
+       the path simulation does not drive.
+     - high
+     - The paths design is to be mapped with ``-dont_use`` of every cell outside the eight, while
+       the mapping check onto every library written keeps the whole library.
+     - open: the lpflow cells and the timed paths are not built. A test will hold the mapped design
+       to each of the eight cells and to no other.

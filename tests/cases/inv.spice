@@ -1,0 +1,5 @@
+.subckt inv A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+Cw0 A Y 1.25589e-15
+.ends inv

@@ -4,7 +4,7 @@ How far does NBTI age the sky130_fd_sc_hd combinational cells by the end of an a
 (125 °C junction, 10 years), and which cells and arcs should a sign-off stop trusting? udagecheck
 characterises fresh and aged NLDM tables of the cells in ngspice (through libngspice), writes
 Liberty that OpenSTA and Yosys read, and reports derates. The design-review table, with the
-test or run that covers each finding, is [docs/review.md](docs/review.md).
+test or run that covers each finding, is [doc/design_review.rst](doc/design_review.rst).
 
 What is built now: the two-component NBTI shift model with its mission profiles and proofs
 ([reports/shift.md](reports/shift.md)), the characterisation engine, and Liberty of the eight cells
@@ -57,8 +57,8 @@ probe misses, and the kit's points are kept. Its limits are counts:
 | added table entries per corner over the library's eight cells | 600 |
 
 A cell whose next points would pass a limit stops refining. Each grid file records the sha256 of
-every netlist it was studied on, per corner, and the worst probe of every timing group at each
-corner. `make` and CI read the frozen grids and never run the study.
+every netlist it was studied on, per corner, as ngspice reads it (a comment line never makes a
+grid file stale), and the worst probe of every timing group at each corner. `make` and CI read the frozen grids and never run the study.
 
 The grid files decide what the libraries hold. A cell whose file keeps a probe past the bar at a
 corner is left out of that corner: `udagecheck characterize` writes no Liberty for it and
@@ -69,10 +69,15 @@ Liberty run at a corner whose netlist differs from the one the grid was studied 
 profile, a new kit) stops and names the cell and `make grids`. Runs that write no Liberty (the
 stress-condition study, the golden arcs) are not stopped.
 
+Note that a cell left out can fail checks that cannot be pending. clkinv_8 is the library's only
+inverter, and ABC refuses a library without one, so with clkinv_8 left out of a corner the Yosys
+mapping tests fail naming it, and CI fails by design. The OpenSTA limits test then instantiates
+buf_1 instead.
+
 ## Set-up on a fresh machine
 
-    make          # venv, install, extract netlists, characterise, write Liberty and reports
-    make test     # pytest, then signoff run signoff/udagecheck.toml
+    make          # venv, install, extract netlists, characterise every cell, write Liberty and reports
+    make test     # CI's sample afresh, pytest, then signoff run signoff/udagecheck.toml
 
 `make` prints a progress line for every finished job part (also in build/run.log), so it can be
 started in the background. [reports/bench.md](reports/bench.md) gives the characterisation's
@@ -83,14 +88,54 @@ of the old and the new step alternated on the same edges, and the grid study's c
 own budget. It names the load and any other run on the machine at its start, because seconds
 taken beside another run are no figures. `make test` builds what it needs first.
 
+## CI's sample and the committed Liberty
+
+CI characterises a fixed sample of the library afresh at every landing: clkinv_8, nor3_4 and
+xnor2_1 at both corners (`SAMPLE` in udagecheck/project.py). They are an inverter, a three-high
+pMOS stack with side states, and a non-unate cell with an inner node, and they hold the golden
+arcs. The other cells are characterised by `make` and committed.
+
+| cells | committed under | built into | built by |
+|---|---|---|---|
+| CI's sample | liberty/ci/CORNER/ | build/liberty/ci/CORNER/ | `make sample` (in `make test`) and `make` |
+| every other cell | liberty/CORNER/ | build/liberty/CORNER/ | `make` |
+
+`make test` merges build/lib/CORNER.lib from the sample just built and the committed file of every
+other cell, so signoff's liberty, logic, arcs and reference checks judge every cell at every
+landing, and its rebuilt check compares the sample with its committed files. The grid files decide
+which cells each library holds, sampled or not. `make` merges from the cells it has just built.
+
+Each per-cell Liberty file records, in its header comment, the sha256 of its netlist (as ngspice
+reads it, comment lines left out), of its grid file and of its decks (the cell deck and the control
+lines of every edge of the first pass, in order, as the cache keys them), and at the aged corner
+the sha256 of the profile as a record. `udagecheck stale` (run by tests/test_stale.py with no
+simulation) ages the netlists again, writes every committed cell's decks from today's code and
+compares the three hashes with each header. A mismatch fails and names the cell, the hash and
+`make update-liberty`. The same check holds the folders to the sample both ways.
+
+Run `make` and then `make update-liberty` before a change lands when it does either of these:
+
+- It moves the decks of a cell outside the sample: a deck template, the time step, a netlist, the
+  shift of a device (a profile coefficient, the stress or the shift model) or a grid file. The
+  stale-file test fails on such a change until the files are rebuilt.
+- It changes how a waveform is measured (a `meas` line, a threshold, a slew or capacitance
+  formula, how a table entry is taken from its side states). The decks of an unsampled cell may
+  not change with it, so the test cannot see it.
+
+A profile edit that moves no shift (a `source` string, the derate limit) leaves every aged
+netlist, cache entry, grid file and committed Liberty file valid, because the aged netlist names
+its profile but holds no hash of it. After `make update-liberty`, run `make reports`, because
+reports/derate.csv is read from the merged libraries and a test writes it again and compares.
+
 Each job part runs in a worker process of its own, because every deck that a libngspice session
-sources makes its next load slower (docs/review.md V4).
+sources makes its next load slower (design review V4).
 
 A run can be stopped with Ctrl-C or `kill` (SIGTERM). The command then ends its workers, prints
 how many points the run wrote to the cache, and exits with 130 or 143. A worker whose parent has
 died (`kill -9`) exits by itself. A cache entry is written to a temporary name and renamed into
 place, so it is whole or absent, and a rerun reads every point that the stopped run finished. A
-point's cache key holds the cell deck (each file path replaced by the sha256 of its content), the
+point's cache key holds the cell deck (each file path replaced by the sha256 of what ngspice
+reads of it, its comment lines left out), the
 point's `alter`, `tran` and `meas` lines exactly as ngspice runs them, the ngspice version and
 the entry format.
 
@@ -102,7 +147,8 @@ project's sign-off tool (`signoff run signoff/udagecheck.toml`). Only a last lin
 ## Other targets
 
     make cell-nor3_4     # one cell (any of the built cells)
-    make update-liberty  # copy the rebuilt per-cell Liberty into liberty/ for committing
+    make sample          # CI's sample afresh at both corners, merged with every other cell's committed file
+    make update-liberty  # after make: copy the rebuilt per-cell Liberty into liberty/ci/CORNER/ and liberty/CORNER/
     make bench           # reports/bench.md: clean and full-cache runs of both corners on all cores and on 2
     make reports         # reports/fresh.md, aged.md, derate.csv and stress.md
     make sta-limits      # OpenSTA: a load and a slew past max_capacitance / max_transition are reported
@@ -180,16 +226,22 @@ same mission under stress_condition gate_low_channel_high (design review R5).
     udagecheck/timestep.py      the time-step study (`make timestep`)
     udagecheck/arcs.py          Liberty functions and side states
     udagecheck/cells.py         which kit cells are characterised: the refusal rules
-    udagecheck/liberty/         the kit's Liberty structure (never its figures) and our writer
+    udagecheck/liberty/         kit.py (the kit's Liberty structure, never its figures), writer.py (our
+                                Liberty), reader.py (our Liberty read back), record.py (the inputs a
+                                per-cell file records)
     udagecheck/flow.py          the stages in order, as files under build/: netlists, aged netlists
                                 (parse, stress, shift, write), tables, per-cell Liberty, merged library
     udagecheck/cli.py           the command line, the only importer of flow.py
-    liberty/<corner>/           committed per-cell Liberty (generated; the header names the run)
+    liberty/ci/<corner>/        committed per-cell Liberty of CI's sample, rebuilt at every landing
+    liberty/<corner>/           committed per-cell Liberty of every other cell (generated; the header
+                                names the run and records the sha256 of its inputs)
     reports/                    bench.md, fresh.md (with fresh_delay_hist.png, fresh_transition_hist.png),
                                 aged.md (with aged_delay_hist.png, aged_slew_hist.png),
                                 derate.csv, derate_small.csv, stress.md,
                                 shift.md (with shift_time.png, shift_loglog.png)
     signoff/                    udagecheck.toml, the locked limits, pending
     sta/                        OpenSTA scripts (the max_capacitance / max_transition test)
-    tests/                      pytest; tests/golden/ (make check-golden); tests/faults/*.patch, planted
-                                faults for signoff's faults check
+    tests/                      pytest; tests/golden/ (make check-golden); tests/cases/ (test inputs written
+                                by the project: netlists, Liberty, decks, and faults/*.patch, the planted
+                                faults for signoff's faults check)
+    doc/design_review.rst       the design-review table: failing case, severity, fix, test or run
