@@ -185,3 +185,33 @@ def test_the_engine_and_ngspice_b_agree_on_an_edge(tmp_path):
     assert set(ours) == set(theirs)
     for name in ours:
         assert ours[name] == pytest.approx(theirs[name], rel=1e-12), name
+
+
+def swallowing(signum: int) -> None:
+    """A child that signals itself where an exception is swallowed, as multiprocessing's after-fork
+    hooks swallow one, then waits."""
+    try:
+        os.kill(os.getpid(), signum)
+        time.sleep(1)
+    except Exception:
+        pass
+    time.sleep(30)
+
+
+@pytest.mark.parametrize("signum", [signal.SIGTERM, signal.SIGINT])
+def test_a_worker_signalled_before_its_initializer_dies(signum):
+    """A process forked under the run's stop handlers, before a worker's initializer replaces them,
+    takes the signal's default action: `pool.terminate` once sent SIGTERM to a replacement worker
+    that swallowed it and lived on, and `pool.join` waited for it."""
+    from udagecheck import pool as pool_mod
+    ctx = multiprocessing.get_context("fork")
+    with pool_mod.workers(1):
+        child = ctx.Process(target=swallowing, args=(signum,))
+        child.start()
+        child.join(10)
+        alive = child.is_alive()
+        if alive:
+            child.kill()
+            child.join()
+    print(f"{signal.Signals(signum).name}: child {'lived on' if alive else 'ended'}, exit code {child.exitcode}")
+    assert not alive and child.exitcode == -signum

@@ -13,6 +13,7 @@ WATCH_S = 0.2                 # a worker looks for its parent this often
 STOPPING = (signal.SIGTERM, signal.SIGINT)
 
 _points = None                # this run's count of points written to the cache, shared by its workers
+_owner = None                 # the process that runs the pool and handles its stop signals
 
 
 class Stopped(Exception):
@@ -22,6 +23,14 @@ class Stopped(Exception):
 
 
 def _stop(signum, _frame):
+    """The parent's handler of SIGTERM and SIGINT. A worker that the pool has just forked holds it
+    until its initializer runs, and an exception raised there can be swallowed (multiprocessing
+    runs its after-fork hooks under `except Exception`), which left a replacement worker alive and
+    `pool.join` waiting for it. Such a worker takes the signal's default action instead."""
+    if os.getpid() != _owner:
+        signal.signal(signum, signal.SIG_DFL)
+        os.kill(os.getpid(), signum)
+        return
     raise Stopped(signum)
 
 
@@ -70,8 +79,10 @@ def workers(n: int, tasks_per_worker: int | None = 1):
 
     A worker runs one task (a part, one model load) and exits, because each deck that a libngspice
     session sources makes its next `source` slower, by about 21 s with the sky130 models."""
+    global _owner
     ctx = multiprocessing.get_context("fork")
     points = ctx.Value("q", 0)
+    _owner = os.getpid()
     pool = ctx.Pool(n, initializer=_start_worker, initargs=(points, os.getpid()),
                     maxtasksperchild=tasks_per_worker)
     previous = {s: signal.signal(s, _stop) for s in STOPPING}
