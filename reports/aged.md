@@ -11,11 +11,11 @@ The figures come from the arcs check of this signoff run. The report is written 
 | report | build/signoff/arcs/report.json |
 | signoff version | 1.6c |
 | verdict | PARTIAL |
-| file time | 2026-12-21 01:00 UTC |
-| sha256 of build/lib/tt_100C_1v80.lib | 03c90031243aad2b719edfc8b06ab0f471ccf056d4bb33a0343f89ac8bbdb5f9 |
-| sha256 of build/lib/tt_100C_1v80_aged.lib | 57964528ccc29cd69210e2c982dd76d37bb248b5f15a2288360fd35a064591dd |
+| file time | 2026-12-21 06:08 UTC |
+| sha256 of build/lib/tt_100C_1v80.lib | dc084f0900ba0977754c5d8000fad754658d168805eef9c39623785e9dc9d996 |
+| sha256 of build/lib/tt_100C_1v80_aged.lib | 918dc5b31e665460bfe9d663d96b53d8db167e3db8056d263501d55b90a75ba0 |
 
-Generator: udagecheck/aged_report.py. Run (text and figures): 2026-12-21 01:00 UTC, commit f836ab780b4c, 'python -m udagecheck.aged_report --signoff-report build/signoff/arcs/report.json --out reports/aged.md'.
+Generator: udagecheck/aged_report.py. Run (text and figures): 2026-12-21 06:08 UTC, commit 9b61c6e8341c, 'python -m udagecheck.aged_report --signoff-report build/signoff/arcs/report.json --out reports/aged.md'.
 
 ## How the errors are taken
 

@@ -1,9 +1,9 @@
 # pMOS stress and shift, and the derate under both stress conditions
 
-Generator: udagecheck/stress_report.py. Run: 2026-12-21 01:00 UTC, commit f836ab780b4c, 'make stress-report'.
-Profile automotive_125C_10y (sha256 98770f11015eeb43): every input high with probability 0.5, period 1000 s, 10 years at 125 °C.
+Generator: udagecheck/stress_report.py. Run: 2026-12-21 06:09 UTC, commit 9b61c6e8341c, 'make stress-report'.
+Profile automotive_125C_10y (sha256 986b57d7b78bf72b): every input high with probability 0.5, period 1000 s, 10 years at 125 °C.
 
-P(gate low) is the brief's figure; the duty under gate_low equals it. Under gate_low_channel_high a pMOS is stressed while its gate is low and its channel is at 1; a channel left undriven (Z) or at X counts as stressed. dVth: end of the last stress phase (the aged netlist's value) / end of the last recovery phase, mV.
+P(gate low) is the stress probability of each pMOS; the duty under gate_low equals it. Under gate_low_channel_high a pMOS is stressed while its gate is low and its channel is at 1; a channel left undriven (Z) or at X counts as stressed. dVth: end of the last stress phase (the aged netlist's value) / end of the last recovery phase, mV.
 
 | cell | pMOS | fingers | gate | source→drain | P(gate low) | duty gate_low | duty gate_low_channel_high | dVth gate_low | dVth gate_low_channel_high |
 |---|---|---|---|---|---|---|---|---|---|
