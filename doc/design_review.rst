@@ -103,7 +103,8 @@ The plan
      - ``tests/test_grids.py`` (where a point is added, each limit just inside and just past, a
        cell left out at a limit, the committed grid files within the limits). Run: ``make grids``
        over both corners of the eight cells on commit 55d41c2, which gave clkinv_8 A→Y a load
-       point at 0.8163515 pF (worst probe 0.947 × the bar).
+       point at 0.8163515 pF (worst probe 0.947 × the bar), and again on commit 32617d5 with the
+       same points (X2).
    * - R9
      - About 155 model loads were made where about 15 would do, and a full-cache rerun still
        loaded.
@@ -291,6 +292,7 @@ The grid study
      - ``tests/test_grids.py`` (2,400 and 2,401 entries, 600 and 601 added entries, the committed
        grids within both). Run: ``make grids`` over both corners of the eight cells on commit
        55d41c2, 89,270 transients, 478 of 600 added entries, fa_1 at 896 of 2,400 entries a corner.
+       The rerun on commit 32617d5 gave the same counts.
    * - U4
      - A cell by name was studied at one corner only, so an aged-only miss was never seen.
      - medium
@@ -331,7 +333,7 @@ The engine
      - ``tran`` runs its line as written (udagecheck/ngspice.py). The cache entry format is 2, so
        no value of the old rounding is read again (udagecheck/cache.py ``FORMAT``).
      - ``tests/test_pool.py::test_the_engine_and_ngspice_b_agree_on_an_edge``,
-       ``::test_a_deck_gives_the_same_bits_after_other_decks``,
+       ``::test_a_deck_gives_the_same_bits_after_another_deck``,
        ``tests/test_bench.py::test_the_baseline_check_at_its_limit`` (0.99e-6 passes, 1.01e-6
        fails), ``tests/test_cache.py::test_key_changes_with_the_entry_format``. Run: ``make bench``
        on commits 80a8066 and f4d28d4, 80 values with a largest relative difference of 2.2e-16 in
@@ -471,7 +473,10 @@ every cell through the merged libraries.
        ``::test_one_profile_coefficient_names_every_aged_file``;
        ``tests/test_any_cell.py::test_a_changed_aged_netlist_stops_a_liberty_run_and_no_other``
        (a comment line leaves the grid file valid, a changed Vnbti source stops a Liberty run).
-       Run: ``make grids`` on commit 32617d5, after the change of hash.
+       Run: ``make grids`` on commit 32617d5, after the change of hash, on 6 cores: 89,270
+       transients, and no grid point moved. The worst probes moved by at most 0.005 × the bar
+       (fa_1 COUT:A at the fresh corner, 0.7054 to 0.7000), because the study on commit 55d41c2
+       ran before the engine ran each ``tran`` line as written (V1).
    * - X3
      - With the lpflow cells merged, ABC can take clkinvkapwr_1 for clkinv_8 and inputiso0n_1 for
        an AND2, so clkinv_8 leaves the timed design and paths cross KAPWR cells whose extra supply
@@ -481,3 +486,35 @@ every cell through the merged libraries.
        the mapping check onto every library written keeps the whole library.
      - open: the lpflow cells and the timed paths are not built. A test will hold the mapped design
        to each of the eight cells and to no other.
+   * - X4
+     - The budget left a quarter of CI's 52 min unaccounted, and CI rebuilt all eight cells at both
+       corners, about 11,800 table transients, so the timed paths, the MSM cross-check and the
+       later release could not fit. The part was pytest (12 min 35 s on main at 3907384, two
+       tests copying the project and running ``make lib`` in it), and signoff's share grows with
+       every committed cell.
+     - medium
+     - CI rebuilds the sample alone (``make sample``), the copy tests build only the sample in
+       their copies, and ``make test`` prints pytest's fifteen slowest tests. The test that ran
+       three decks in one worker runs two (101 s to 45 s on 2 cores).
+     - Run: .ci/run on a clean clone of commit 6655303 with an empty HOME on 2 cores
+       (``taskset -c 0,1``), nothing else on those cores: 1,483 s and SIGNOFF PASS. Set-up,
+       extraction and ageing 126 s; the fresh corner 109.0 s (1,145 transients) and the aged corner
+       106.5 s (1,148 transients); merges 7 s; pytest 766.7 s (493 passed, 2 xfailed); signoff's
+       rebuilt 3 s, liberty 3 s, reference 6 s, logic 24 s, arcs 26 s (486 items) and faults
+       335 s, 362 s in all.
+   * - X5
+     - A pytest run of the sample's tests on 2 cores stopped for 30 min in
+       ``tests/test_ngspice.py::test_deck_error_names_the_deck_and_caches_nothing``: after a part
+       failed, ``pool.join`` waited for a replacement worker that was alive, idle on the task
+       queue, with SIGTERM at its default action. A worker forked before its initializer runs holds
+       the parent's Python handler of SIGTERM, and multiprocessing runs its after-fork hooks under
+       ``except Exception``, so the exception that the handler raised was swallowed and
+       ``pool.terminate``'s signal was lost.
+     - medium
+     - The handler acts only in the process that runs the pool; any other process resets the
+       signal to its default action and sends it to itself (udagecheck/pool.py ``_stop``). That
+       the swallowed signal was the cause of the stop seen is inferred from the worker's signal
+       state, not reproduced.
+     - ``tests/test_pool.py::test_a_worker_signalled_before_its_initializer_dies`` (SIGTERM and
+       SIGINT sent where an exception is swallowed: the child ends with the signal; with the
+       handler of commit a504f8b it lives on, and the test fails).

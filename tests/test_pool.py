@@ -146,25 +146,26 @@ def one_entry(corner: str, cell: str, cache: Path, build: Path, slew: float, loa
     return s, part
 
 
-def test_a_deck_gives_the_same_bits_after_other_decks(tmp_path):
+def test_a_deck_gives_the_same_bits_after_another_deck(tmp_path):
     first = one_entry(FRESH, NOR3, tmp_path / "cache-alone", tmp_path, SLEW, LOAD)
     alone = ch.run_parts(first[0], [first[1]], workers=1)[0]
 
-    # one worker: clkinv_8, then the aged nor3_4, then the same deck as above
-    others = [one_entry(FRESH, "sky130_fd_sc_hd__clkinv_8", tmp_path / "cache-after", tmp_path, 0.1, 0.01),
-              one_entry(AGED, NOR3, tmp_path / "cache-after", tmp_path, SLEW, LOAD),
+    # one worker: the aged nor3_4, then the same deck as above. One other deck is enough, and the
+    # same subcircuit name on another netlist is the likeliest to leave state behind; each more
+    # deck sourced makes the next load slower (design review V4)
+    others = [one_entry(AGED, NOR3, tmp_path / "cache-after", tmp_path, SLEW, LOAD),
               one_entry(FRESH, NOR3, tmp_path / "cache-after", tmp_path, SLEW, LOAD)]
     parts = [p for _s, p in others]
-    assert [p.variant for p in parts] == ["fresh", "aged", "fresh"]
-    # the engine gives each part a fresh worker; this pool's one worker runs all three
+    assert [p.variant for p in parts] == ["aged", "fresh"]
+    # the engine gives each part a fresh worker; this pool's one worker runs both
     with multiprocessing.get_context("fork").Pool(1) as pool:
         after = pool.map(ch.run_part, [(s, p) for s, p in others], chunksize=1)
     assert len({r["stats"]["pid"] for r in after}) == 1
-    assert after[2]["stats"]["transients"] == 2 and after[2]["stats"]["loads"] == 1
-    a, b = alone["timing"][first[1].arcs[0][0].name], after[2]["timing"][parts[2].arcs[0][0].name]
+    assert after[1]["stats"]["transients"] == 2 and after[1]["stats"]["loads"] == 1
+    a, b = alone["timing"][first[1].arcs[0][0].name], after[1]["timing"][parts[1].arcs[0][0].name]
     print(a, b)
     assert a == b
-    assert after[1]["timing"] != b                      # the aged deck really ran another cell
+    assert after[0]["timing"] != b                      # the aged deck really ran another netlist
 
 
 def test_the_engine_and_ngspice_b_agree_on_an_edge(tmp_path):
