@@ -222,7 +222,7 @@ def test_a_garbled_missing_or_doubled_record_fails(edit, says):
 
 
 def test_the_decks_hash_covers_every_edge_the_run_takes(monkeypatch):
-    """run_part's edges, as a stub session records them, are first_pass's, in order."""
+    """run_part's edges, as a session that records them without simulating, are first_pass's, in order."""
     monkeypatch.chdir(ROOT)
     cell = f"{HD}nor3_4"
     k = project.kit(FRESH, [cell])

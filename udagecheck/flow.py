@@ -407,7 +407,7 @@ def _stale_inputs(corner: str, cells: list[str], profile_path: str | Path) -> li
             nl = fresh
             if variant != "fresh":
                 nl = Path(tmp) / f"{c}.spice"
-                age_netlist(c, str(profile_path), fresh, nl, "gate_low_channel_high" if variant == "aged_channel" else None)
+                age_netlist(c, str(profile_path), fresh, nl)
             parts = ch.cell_parts(c, k["cells"][c], str(nl.resolve()), variant, gridfile.load(c))
             for what, now in inputs(s, c, parts).items():
                 if recorded[what] != now:
