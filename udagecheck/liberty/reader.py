@@ -5,7 +5,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParser
 
-from .kit import TABLES, KitLibertyError, _floats, _rows, _s, cell_blocks
+from .kit import KitLibertyError, _arcs, _s, cell_blocks
 
 PIN_FIGURES = ("rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition")
 
@@ -40,23 +40,8 @@ def read_cells(lib_path: str | Path, cells: list[str]) -> dict:
 def _cell(group, where: str) -> dict:
     measured = {"pins": {}, "timing": {}}
     for pin in group.get_groups("pin"):
-        name = _s(pin.args[0])
-        measured["pins"][name] = {a: float(_s(pin[a])) for a in PIN_FIGURES if a in pin}
-        timing = []
-        for t in pin.get_groups("timing"):
-            tables = {}
-            for table in TABLES:
-                found = t.get_groups(table)
-                if not found:
-                    continue
-                g = found[0]
-                for key in ("index_1", "index_2", "values"):
-                    if key not in g:
-                        raise KitLibertyError(f"{where} pin {name} timing ({_s(t['related_pin'])}) {table} "
-                                              f"has no {key}")
-                tables[table] = {"index_1": _floats(g["index_1"]), "index_2": _floats(g["index_2"]),
-                                 "values": _rows(g["values"])}
-            timing.append(tables)
-        if timing:
-            measured["timing"][name] = timing
+        measured["pins"][_s(pin.args[0])] = {a: float(_s(pin[a])) for a in PIN_FIGURES if a in pin}
+    # our tables carry their own indices, so no template is needed to read them
+    for name, arc in _arcs(where, group, {}, True):
+        measured["timing"].setdefault(name, []).append(arc["tables"])
     return measured
