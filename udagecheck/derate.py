@@ -74,27 +74,37 @@ def _table(group: dict, name: str, where: str) -> tuple[list, list, list]:
     return i1, i2, v
 
 
-def arc_derate(cell: str, pin: str, timing: dict, fresh: dict, aged: dict) -> tuple[ArcDerate | None, list[SmallEntry]]:
-    """The arc's derate (None if no entry reaches the floor) and its entries under the floor."""
+def edge_derates(cell: str, pin: str, timing: dict, fresh: dict, aged: dict) -> tuple[dict, list[SmallEntry]]:
+    """{output edge: its largest ratio over the entries of its table, or None if no entry reaches
+    the floor}, and the entries under the floor. The first of equal ratios is kept."""
     where = f"{cell} {timing['related_pin']}→{pin} {timing['timing_sense']}"
-    best, small = None, []
+    best, small = {}, []
     for edge, name in EDGES:
         i1, i2, fv = _table(fresh, name, where + " fresh")
         j1, j2, av = _table(aged, name, where + " aged")
         if (i1, i2) != (j1, j2):
             raise DerateError(f"{where}: {name} fresh and aged grids differ; a derate compares the same entries")
+        best[edge] = None
         for a, slew in enumerate(i1):
             for b, load in enumerate(i2):
                 f, g = fv[a][b], av[a][b]
                 if f >= FLOOR_NS:
                     r = g / f
-                    if best is None or r > best.derate:
-                        best = ArcDerate(cell, pin, timing["related_pin"], timing["timing_sense"], edge, r,
-                                         slew, load, f, g)
+                    if best[edge] is None or r > best[edge].derate:
+                        best[edge] = ArcDerate(cell, pin, timing["related_pin"], timing["timing_sense"], edge, r,
+                                               slew, load, f, g)
                 else:
                     small.append(SmallEntry(cell, pin, timing["related_pin"], timing["timing_sense"], edge,
                                             slew, load, f, g))
     return best, small
+
+
+def arc_derate(cell: str, pin: str, timing: dict, fresh: dict, aged: dict) -> tuple[ArcDerate | None, list[SmallEntry]]:
+    """The arc's derate (None if no entry reaches the floor) and its entries under the floor. On
+    equal ratios the output rise is kept."""
+    best, small = edge_derates(cell, pin, timing, fresh, aged)
+    found = [d for d in best.values() if d is not None]
+    return (max(found, key=lambda d: d.derate) if found else None), small
 
 
 def cell_derates(cell: str, kit_cell: dict, fresh: dict, aged: dict) -> tuple[list, list]:
