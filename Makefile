@@ -82,7 +82,7 @@ sample: $(NETLISTS) $(AGED_NETLISTS) $(VENV)/.installed
 update-liberty: lib
 	$(UDG) update-liberty
 
-reports: reports/fresh.md reports/aged.md reports/derate.csv reports/stress.md
+reports: reports/fresh.md reports/aged.md reports/derate.csv reports/stress.md reports/dominant.csv reports/findings.md sta/derate/all.tcl
 reports/fresh.md reports/fresh_delay_hist.png reports/fresh_transition_hist.png &: build/lib/$(CORNER).lib udagecheck/report.py
 	signoff run $(CONFIG) --only reference --out build/signoff/reference
 	$(UDG) fresh-report --corner $(CORNER) --out reports/fresh.md --signoff-report build/signoff/reference/report.json $(FULL)
@@ -95,6 +95,19 @@ reports/aged.md reports/aged_delay_hist.png reports/aged_slew_hist.png &: build/
 # Per-arc derate, aged over fresh (ratio only at or above 20 ps; the rest in ps, design review R2).
 reports/derate.csv reports/derate_small.csv &: $(LIBRARIES) udagecheck/derate.py
 	$(UDG) derate --aged $(AGED) --out reports/derate.csv --small reports/derate_small.csv $(AGED_FULL)
+
+# Each pMOS's share of the aged change at the middle entry of every timing group: every Vnbti
+# source set by alter on the aged netlist, one worker session a cell, through the cache.
+reports/dominant.csv: $(AGED_NETLISTS) udagecheck/dominant.py udagecheck/procedures/shifted.py udagecheck/procedures/timing.py
+	$(UDG) dominant --out $@ $(AGED_FULL)
+
+# The derate limit per arc (design review S3), the derate and the dominant pMOS: the user's page.
+reports/findings.md reports/findings_derate.png &: $(LIBRARIES) $(PROFILE) reports/derate.csv reports/dominant.csv udagecheck/findings.py
+	$(PY) -m udagecheck.findings --profile $(PROFILE) --derate reports/derate.csv --dominant reports/dominant.csv --out reports/findings.md $(AGED_FULL)
+
+# set_timing_derate per cell class, keyed by the arc's input edge as OpenSTA applies it (design review R3).
+sta/derate/all.tcl: $(LIBRARIES) udagecheck/derate_scripts.py
+	$(PY) -m udagecheck.derate_scripts --aged $(AGED) --out sta/derate $(AGED_FULL)
 
 # Each pMOS's stress and shift, and the derate under both stress conditions (design review R5).
 stress-report: reports/stress.md

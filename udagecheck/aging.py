@@ -101,6 +101,33 @@ def read_profile(text: str) -> tuple[str, str]:
     return m.group(1), m.group(2)
 
 
+_DEVICE = re.compile(r"^\*\s+(\S+) gate (\S+) \(logical (\S+)\) duty (\S+): dVth (\S+) \(end of recovery (\S+)\)$")
+
+
+def read_devices(text: str, where: str = "netlist") -> list[DeviceShift]:
+    """Every pfet's record from an aged netlist's header (header_lines), each held to the value of
+    its Vnbti source."""
+    head = text.split(".subckt", 1)[0]
+    out = []
+    for line in head.splitlines():
+        m = _DEVICE.match(line)
+        if m:
+            try:
+                out.append(DeviceShift(m[1], m[2], m[3], float(m[4]), float(m[5]), float(m[6])))
+            except ValueError:
+                raise AgingError(f"{where}: cannot read the figures of {line!r}") from None
+    if not out:
+        raise AgingError(f"{where}: no pfet record in the header: not an aged netlist of udagecheck/aging.py")
+    sources = read_shifts(text)
+    recorded = {d.device: d.peak for d in out}
+    if set(sources) != set(recorded):
+        raise AgingError(f"{where}: the header records pfets {sorted(recorded)}, the Vnbti sources age {sorted(sources)}")
+    wrong = [d for d in recorded if abs(recorded[d] - sources[d]) > 1e-6 * max(abs(sources[d]), 1e-9)]
+    if wrong:
+        raise AgingError(f"{where}: the header's dVth of {', '.join(wrong)} differs from its Vnbti source")
+    return out
+
+
 def read_shifts(text: str) -> dict[str, float]:
     """pfet device → dVth from an aged netlist's Vnbti sources (what a netlist holds, for reports)."""
     out = {}

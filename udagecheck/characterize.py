@@ -153,7 +153,7 @@ def run_part(args: tuple) -> dict:
     setup, part = args
     session = Session(setup, part)
     derate = setup.header.get("slew_derate_from_library", 1.0)
-    loads0, trans0 = _counts()
+    before = counts()
     t0 = time.time()
     out = {"timing": {}, "pincap": {}, "points": {}}
     for arc, index_1, index_2 in part.arcs:
@@ -168,12 +168,24 @@ def run_part(args: tuple) -> dict:
             name = "rise_capacitance" if e.rising else "fall_capacitance"
             caps[name] = pincap_mod.capacitance(v["charge"], setup.vdd, e.rising)
         out["pincap"][pin] = caps
-    loads1, trans1 = _counts()
-    out["stats"] = {"loads": loads1 - loads0, "transients": trans1 - trans0, "hits": session.cache.hits,
-                    "misses": session.cache.misses, "widenings": session.widenings,
-                    "seconds": time.time() - t0, "pid": os.getpid()}
+    out["stats"] = part_stats(session, before, t0)
     out["label"] = part.label
     return out
+
+
+def part_stats(session: Session, counts_before: tuple[int, int], t0: float) -> dict:
+    """A part's model loads, transients, cache hits and misses, widenings and seconds."""
+    loads1, trans1 = counts()
+    return {"loads": loads1 - counts_before[0], "transients": trans1 - counts_before[1],
+            "hits": session.cache.hits, "misses": session.cache.misses, "widenings": session.widenings,
+            "seconds": time.time() - t0, "pid": os.getpid()}
+
+
+def forget_deck() -> None:
+    """Make the next part of this worker load its deck afresh (after a part that altered sources
+    which other parts take from the netlist)."""
+    global _loaded
+    _loaded = None
 
 
 def first_pass(setup: Setup, part: Part):
@@ -212,7 +224,7 @@ def _ngspice_version(run_dir: Path) -> str:
     return _version_cache["v"]
 
 
-def _counts() -> tuple[int, int]:
+def counts() -> tuple[int, int]:
     ng = ngspice._instance
     return (ng.loads, ng.transients) if ng else (0, 0)
 
@@ -341,14 +353,16 @@ def pin_capacitances(kit_cell: dict, parts: list[Part], results: list[dict], vdd
     return caps
 
 
-def run_parts(setup: Setup, parts: list[Part], workers: int | None = None, log: Path | None = None) -> list[dict]:
-    """All parts on a pool of one worker per usable core; results in the parts' order."""
+def run_parts(setup: Setup, parts: list, workers: int | None = None, log: Path | None = None,
+              job=run_part) -> list[dict]:
+    """All parts on a pool of one worker per usable core; results in the parts' order. `job` runs
+    one part in a worker, given (setup, part), and returns its results with "stats" (part_stats)."""
     workers = workers or len(os.sched_getaffinity(0))
     results: list = [None] * len(parts)
     log = log or Path(setup.build) / "run.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     with pool_mod.workers(min(workers, len(parts)) or 1) as pool, open(log, "a") as lf:
-        pending = {pool.apply_async(run_part, ((setup, p),)): i for i, p in enumerate(parts)}
+        pending = {pool.apply_async(job, ((setup, p),)): i for i, p in enumerate(parts)}
         done = 0
         while pending:
             for fut in list(pending):

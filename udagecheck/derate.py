@@ -61,7 +61,7 @@ class SmallEntry:
         return (self.aged - self.fresh) * 1e3
 
 
-def _table(group: dict, name: str, where: str) -> tuple[list, list, list]:
+def read_table(group: dict, name: str, where: str) -> tuple[list, list, list]:
     try:
         t = group[name]
         i1, i2, v = t["index_1"], t["index_2"], t["values"]
@@ -80,8 +80,8 @@ def edge_derates(cell: str, pin: str, timing: dict, fresh: dict, aged: dict) -> 
     where = f"{cell} {timing['related_pin']}→{pin} {timing['timing_sense']}"
     best, small = {}, []
     for edge, name in EDGES:
-        i1, i2, fv = _table(fresh, name, where + " fresh")
-        j1, j2, av = _table(aged, name, where + " aged")
+        i1, i2, fv = read_table(fresh, name, where + " fresh")
+        j1, j2, av = read_table(aged, name, where + " aged")
         if (i1, i2) != (j1, j2):
             raise DerateError(f"{where}: {name} fresh and aged grids differ; a derate compares the same entries")
         best[edge] = None

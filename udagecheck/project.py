@@ -89,7 +89,7 @@ def grids(cell: str) -> dict | None:
 
 
 # generated outputs: rewriting one does not make the next generator's source uncommitted
-GENERATED = ("reports", "liberty")
+GENERATED = ("reports", "liberty", "sta/derate")
 
 
 def run_identity(command: str) -> str:

@@ -1,0 +1,254 @@
+"""set_timing_derate scripts per cell class (udagecheck/derate_scripts.py)"""
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pandas as pd
+import pytest
+from liberty.parser import parse_liberty
+
+from udagecheck import derate, derate_scripts, gridfile, project
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMITTED = ROOT / "sta/derate"
+
+
+def row(cell, related, sense, edge, value, cls="nor3"):
+    return (cell, cls, related, "Y", sense, edge, value, 1.5, 0.0005, 0.1, 0.1 * value)
+
+
+def table(*rows):
+    return pd.DataFrame(list(rows), columns=derate_scripts.COLUMNS)
+
+
+def d(worst, cls, edge):
+    return worst.loc[(cls, edge)]
+
+
+# --- class derates on made-up tables ---------------------------------------------------------------
+
+@pytest.mark.parametrize("first", ["nor3_1", "nor3_4"])
+def test_the_larger_of_two_cells_wins_in_both_orders(first):
+    second = "nor3_4" if first == "nor3_1" else "nor3_1"
+    t = table(row(first, "A", "negative_unate", "rise", 1.20), row(first, "A", "negative_unate", "fall", 1.01),
+              row(second, "A", "negative_unate", "rise", 1.10), row(second, "A", "negative_unate", "fall", 1.03))
+    worst = derate_scripts.class_derates(t)
+    print(worst[["cell", "edge", "derate", "D"]])
+    assert (d(worst, "nor3", "fall")["cell"], d(worst, "nor3", "fall")["D"]) == (first, "1.20000")
+    assert (d(worst, "nor3", "rise")["cell"], d(worst, "nor3", "rise")["D"]) == (second, "1.03000")
+
+
+@pytest.mark.parametrize("sense, rise_sets, fall_sets", [("negative_unate", "fall", "rise"),
+                                                           ("positive_unate", "rise", "fall")])
+def test_a_unate_arc_maps_to_its_input_edge(sense, rise_sets, fall_sets):
+    t = table(row("c", "A", sense, "rise", 1.30), row("c", "A", sense, "fall", 1.10))
+    worst = derate_scripts.class_derates(t)
+    print(sense, worst[["edge", "D"]].to_dict("index"))
+    assert d(worst, "nor3", "rise")["edge"] == rise_sets and d(worst, "nor3", "fall")["edge"] == fall_sets
+    assert d(worst, "nor3", "rise" if rise_sets == "rise" else "fall")["D"] == "1.30000"
+
+
+def test_a_non_unate_arc_counts_for_both_input_edges():
+    t = table(row("c", "S", "non_unate", "rise", 1.20), row("c", "S", "non_unate", "fall", 1.10),
+              row("c", "A", "negative_unate", "rise", 1.15), row("c", "A", "negative_unate", "fall", 1.05))
+    worst = derate_scripts.class_derates(t)
+    print(worst[["related_pin", "edge", "D"]].to_dict("index"))
+    for edge in ("rise", "fall"):
+        assert (d(worst, "nor3", edge)["related_pin"], d(worst, "nor3", edge)["D"]) == ("S", "1.20000")
+
+
+def test_an_input_edge_with_no_ratio_fails_naming_the_class():
+    t = table(row("c", "A", "negative_unate", "rise", 1.2), row("c", "A", "negative_unate", "fall", math.nan),
+              row("b", "A", "negative_unate", "rise", 1.1, cls="buf"),
+              row("b", "A", "negative_unate", "fall", 1.1, cls="buf"))
+    with pytest.raises(derate_scripts.DerateScriptError, match=r"^class nor3: .* so -rise has no derate$") as e:
+        derate_scripts.class_derates(t)
+    print(e.value)
+
+
+def test_an_unknown_timing_sense_fails():
+    with pytest.raises(derate_scripts.DerateScriptError, match="c A->Y: timing_sense 'positive'") as e:
+        derate_scripts.class_derates(table(row("c", "A", "positive", "rise", 1.2)))
+    print(e.value)
+
+
+@pytest.mark.parametrize("kit_cell", [{}, {"cell_footprint": ""}, {"cell_footprint": "nor3"},
+                                      {"cell_footprint": "sky130_fd_sc_hd__"}])
+def test_a_cell_without_a_footprint_fails(kit_cell):
+    with pytest.raises(derate_scripts.DerateScriptError, match="^sky130_fd_sc_hd__nor3_4: the kit gives no") as e:
+        derate_scripts.cell_class("sky130_fd_sc_hd__nor3_4", kit_cell)
+    print(e.value)
+    assert derate_scripts.cell_class("x", {"cell_footprint": "sky130_fd_sc_hd__nor3"}) == "nor3"
+
+
+def test_a_library_without_the_outputs_tables_fails():
+    timing = {"related_pin": "A", "timing_sense": "negative_unate"}
+    kit = {"cells": {"c": {"cell_footprint": "sky130_fd_sc_hd__inv",
+                           "pins": [{"name": "Y", "direction": "output", "timing": [timing]}]}}}
+    group = {"index_1": [0.1], "index_2": [0.01], "values": [[0.05]]}
+    tables = {"c": {"timing": {"Y": [{"cell_rise": group, "cell_fall": group}]}}}
+    with pytest.raises(derate_scripts.DerateScriptError, match="c: no tables of output Y"):
+        derate_scripts.edge_table(["c"], kit, tables, {"c": {"timing": {}}})
+    with pytest.raises(derate_scripts.DerateScriptError, match="c Y: 1 timing groups in the kit, 1 fresh, 2 aged"):
+        derate_scripts.edge_table(["c"], kit, tables, {"c": {"timing": {"Y": tables["c"]["timing"]["Y"] * 2}}})
+    print(derate_scripts.edge_table(["c"], kit, tables, tables)[["cell", "class", "edge", "derate"]])
+
+
+@pytest.mark.parametrize("ratio, written", [(1.2, "1.20000"), (1.200001, "1.20001"), (1.20001, "1.20001"),
+                                            (1.2000100001, "1.20002"), (1.3, "1.30000"), (0.999860001, "0.99987")])
+def test_d_is_rounded_up_just_past_the_fifth_decimal(ratio, written):
+    print(ratio, derate_scripts.round_up(ratio))
+    assert derate_scripts.round_up(ratio) == written and float(written) >= ratio
+
+
+def test_a_left_out_cell_takes_its_class_out_and_all_tcl_says_why(tmp_path, monkeypatch):
+    miss = {"group": "Y:A:cell_rise", "table": "cell_rise", "error_pct": 1.5, "error_ps": 0.9,
+            "input_transition": 0.3, "load": 0.02, "miss_over_bar": 1.2}
+    monkeypatch.setattr(gridfile, "left_out", lambda cells, corner: {cells[0]: miss} if corner == project.AGED else {})
+    kit = {"cells": {"sky130_fd_sc_hd__nor3_4": {"cell_footprint": "sky130_fd_sc_hd__nor3"}}}
+    left = derate_scripts.left_out_classes(["sky130_fd_sc_hd__nor3_4"], kit, project.AGED)
+    t = table(row("b", "A", "positive_unate", "rise", 1.1, cls="buf"),
+              row("b", "A", "positive_unate", "fall", 1.2, cls="buf"))
+    (tmp_path / "nor3.tcl").write_text(derate_scripts.HEADER + "class nor3: an earlier run\n")
+    (tmp_path / "mine.tcl").write_text("puts kept\n")
+    derate_scripts.write(t, derate_scripts.class_derates(t), left, tmp_path, [Path("f.lib"), Path("a.lib")], "run x")
+    text = (tmp_path / "all.tcl").read_text()
+    print(text)
+    assert "# class nor3 left out: nor3_4 is left out of tt_100C_1v80_aged by its grid file: nor3_4 A->Y" in text
+    assert sorted(p.name for p in tmp_path.glob("*.tcl")) == ["all.tcl", "buf.tcl", "mine.tcl"]
+
+
+# --- the scripts on the merged libraries --------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    """The scripts written now from the merged libraries, their edge table and class derates."""
+    out = tmp_path_factory.mktemp("derate")
+    old = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        table, worst = derate_scripts.generate(project.CELLS, project.AGED, out, "test")
+    finally:
+        os.chdir(old)
+    print(worst[["cell", "related_pin", "pin", "edge", "D"]].to_string())
+    return out, worst, table
+
+
+def test_the_committed_scripts_are_the_ones_the_libraries_give(written):
+    found = derate_scripts.differences(COMMITTED, written[0])
+    print(f"sta/derate: {len(list(written[0].glob('*.tcl')))} files written again, {found or 'equal'}")
+    assert not found, "\n".join(found)
+
+
+def test_a_changed_aged_library_fails_naming_the_file(tmp_path, monkeypatch):
+    copy = tmp_path / "copy"
+    (copy / "build/lib").mkdir(parents=True)
+    for corner in project.LIBRARY_CORNERS:
+        shutil.copy(ROOT / "build/lib" / f"{corner}.lib", copy / "build/lib")
+    for link in ("build/kit", "grids"):
+        os.symlink(ROOT / link, copy / link)
+    monkeypatch.chdir(copy)
+
+    # every aged cell_rise entry of clkinv_8 1 % later
+    lib = copy / "build/lib" / f"{project.AGED}.lib"
+    text = lib.read_text()
+    at = text.index("values (", text.index("cell_rise (", text.index('cell ("sky130_fd_sc_hd__clkinv_8")')))
+    end = text.index(");", at)
+    lib.write_text(text[:at] + re.sub(r"\d+\.\d+(e-?\d+)?", lambda m: "%.10g" % (float(m.group()) * 1.01),
+                                      text[at:end]) + text[end:])
+    found = derate_scripts.check(project.CELLS, project.AGED, COMMITTED)
+    print("\n".join(found))
+    assert len(found) == 1 and found[0].startswith(f"{COMMITTED / 'clkinv.tcl'} differs")
+    assert "-fall 1.36" in found[0] and found[0].endswith("run 'make reports' and commit it")
+
+
+def test_a_missing_extra_or_changed_script_is_a_difference(tmp_path):
+    old, new = tmp_path / "old", tmp_path / "new"
+    old.mkdir(), new.mkdir()
+    for folder, run in ((old, "one"), (new, "two")):
+        (folder / "a.tcl").write_text(f"# head\n# Run: {run}\nset_timing_derate x\n")
+    assert derate_scripts.differences(old, new) == []
+    (new / "b.tcl").write_text("# Run: two\n")
+    (old / "c.tcl").write_text("# Run: one\n")
+    (old / "a.tcl").write_text("# head\n# Run: one\nset_timing_derate y\n")
+    found = derate_scripts.differences(old, new)
+    print("\n".join(found))
+    assert found == [f"{old / 'b.tcl'} is missing: run 'make reports' and commit it",
+                     f"{old / 'c.tcl'} is not written from the merged libraries now: run 'make reports' and "
+                     "commit its removal",
+                     f"{old / 'a.tcl'} differs from the one written now from the merged libraries (committed "
+                     "'set_timing_derate y', written now 'set_timing_derate x'): run 'make reports' and commit it"]
+
+
+def test_a_missing_library_fails_naming_it(tmp_path, monkeypatch):
+    (tmp_path / "build/lib").mkdir(parents=True)
+    shutil.copy(ROOT / "build/lib" / f"{project.FRESH}.lib", tmp_path / "build/lib")
+    for link in ("build/kit", "grids"):
+        os.symlink(ROOT / link, tmp_path / link)
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(derate.DerateError, match=f"build/lib/{project.AGED}.lib is missing"):
+        derate_scripts.generate(["sky130_fd_sc_hd__clkinv_8"], project.AGED, tmp_path / "out", "test")
+    assert not (tmp_path / "out").exists()
+
+
+def test_clkinv_fall_d_by_hand(written):
+    """-fall (input fall) of clkinv: the largest aged/fresh of cell_rise over entries of 20 ps or more."""
+    ratios = []
+    for corner in (project.FRESH, project.AGED):
+        lib = parse_liberty((ROOT / "build/lib" / f"{corner}.lib").read_text())
+        cell = next(c for c in lib.get_groups("cell") if str(c.args[0]).strip('"') == "sky130_fd_sc_hd__clkinv_8")
+        values = cell.get_groups("pin", "Y")[0].get_groups("timing")[0].get_groups("cell_rise")[0].get_array("values")
+        ratios.append(values)
+    fresh, aged = ratios
+    by_hand = (aged / fresh)[fresh >= 0.020].max()
+    print(f"clkinv -fall: by hand {by_hand:.7f}, script {d(written[1], 'clkinv', 'fall')['D']}")
+    assert float(d(written[1], "clkinv", "fall")["D"]) == pytest.approx(by_hand, abs=1e-5)
+
+
+# --- OpenSTA: the derate moves the arrival of the edge its input edge causes ----------------------
+
+def arrivals(folder, cell, pin, out, derates=None):
+    """{output edge: arrival ns} of a one-cell design on the fresh library."""
+    verilog = folder / "one.v"
+    verilog.write_text(f"module one (a, y);\n  input a;\n  output y;\n  {cell} u1 (.{pin}(a), .{out}(y));\nendmodule\n")
+    script = folder / "arrivals.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {{{ROOT / 'build/lib' / f'{project.FRESH}.lib'}}}", f"read_verilog {{{verilog}}}",
+        "link_design one", "create_clock -name vclk -period 10",
+        "set_input_delay 0 -clock vclk [get_ports a]", "set_output_delay 0 -clock vclk [get_ports y]",
+        # off the grid of input transition and load
+        "set_input_transition 0.4 [get_ports a]", "set_load 0.05 [get_ports y]",
+        f"source {{{derates}}}" if derates else "",
+        "foreach edge {rise fall} {",
+        "  set path [find_timing_paths -${edge}_to [get_ports y]]",
+        "  puts \"ARRIVAL $edge [get_property [lindex [get_property $path points] end] arrival]\"", "}", ""]))
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    assert r.returncode == 0 and "Warning" not in log and "Error" not in log, log
+    found = dict(re.findall(r"^ARRIVAL (rise|fall) (\S+)$", r.stdout, re.M))
+    assert set(found) == {"rise", "fall"}, log
+    return {edge: float(v) for edge, v in found.items()}
+
+
+@pytest.mark.parametrize("cell, pin, out, cls, sense", [
+    ("sky130_fd_sc_hd__clkinv_8", "A", "Y", "clkinv", "negative_unate"),
+    ("sky130_fd_sc_hd__buf_1", "A", "X", "buf", "positive_unate")])
+def test_opensta_moves_the_edge_that_the_input_edge_causes(written, tmp_path, cell, pin, out, cls, sense):
+    # each output edge's own derate, apart from the module's mapping of input edges
+    table = written[2]
+    factor = {edge: table.loc[(table["cell"] == cell) & (table["edge"] == edge), "derate"].max()
+              for edge in ("rise", "fall")}
+    assert abs(factor["rise"] / factor["fall"] - 1) > 0.005, \
+        f"{cls}: output rise {factor['rise']} and fall {factor['fall']} within 0.5 %, so a swap cannot be told"
+    # the input edge causing each output edge
+    caused_by = {"fall": "rise", "rise": "fall"} if sense == "negative_unate" else {"rise": "rise", "fall": "fall"}
+    plain = arrivals(tmp_path, cell, pin, out)
+    derated = arrivals(tmp_path, cell, pin, out, written[0] / "all.tcl")
+    for output, edge in caused_by.items():
+        moved = derated[output] / plain[output]
+        print(f"{cls}: output {output} {plain[output]:.6f} -> {derated[output]:.6f} ns, x{moved:.5f}; "
+              f"its derate {factor[output]:.5f}, -{edge} {d(written[1], cls, edge)['D']}")
+        assert moved == pytest.approx(factor[output], rel=1e-3)
