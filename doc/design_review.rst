@@ -50,10 +50,15 @@ The plan
      - A derate script keyed by output edge slows the wrong edge in OpenSTA, so every
        rising-output stage is optimistic.
      - high
-     - In the sta/ derate scripts (not built), ``-rise`` will carry the derate of the output edges
-       that an input rise causes (fall for negative_unate, rise for positive_unate, both for
-       non_unate).
-     - open: a one-inverter OpenSTA run in which only the expected arrival moves.
+     - In sta/derate/CLASS.tcl, ``-rise`` carries the class's largest derate over the output
+       edges that an input rise causes (fall for negative_unate, rise for positive_unate, both for
+       non_unate), and ``-fall`` likewise (udagecheck/derate_scripts.py).
+     - ``tests/test_derate_scripts.py::test_opensta_moves_the_edge_that_the_input_edge_causes``
+       (clkinv_8 and buf_1 with the fresh library and the generated script: each output edge's
+       arrival moves by the derate of its own edge within 0.1 %, and the two factors differ by
+       more than 0.5 %, so a swap fails). ``::test_the_larger_of_two_cells_wins_in_both_orders``,
+       ``::test_a_non_unate_arc_counts_for_both_input_edges`` and ``::test_clkinv_fall_d_by_hand``
+       (liberty-parser on the merged libraries).
    * - R4
      - Yosys cannot map onto the six cells alone.
      - medium
@@ -155,10 +160,15 @@ The plan
      - The 20 ps floor decides the verdict. Two cells that age equally get opposite verdicts when
        their fresh delays are 21 ps and 19 ps.
      - high
-     - derate_limit will apply to (aged − fresh) / (fresh delay + input transition), signed, over
-       every entry with no floor. The raw ratio feeds the derate script only, and the entry that
-       sets it is named.
-     - open: the derate limit, not built (pending row brief:findings:limit).
+     - derate_limit applies to (aged − fresh) / (fresh delay + input transition), signed, over
+       every entry of cell_rise and cell_fall with no floor, and the entry that sets an arc's
+       figure is named (udagecheck/findings.py, reports/findings.md). The raw ratio above 20 ps
+       feeds the derate scripts only.
+     - ``tests/test_findings.py::test_s3_case_21_and_19_ps_that_age_equally_get_one_verdict``,
+       ``::test_an_arc_just_under_and_just_over_the_limit`` (0.999 and 1.001 × the limit),
+       ``::test_a_faster_entry_is_never_over_even_on_a_negative_fresh_delay``,
+       ``::test_nor3_4_a_to_y_by_hand_from_the_merged_libraries`` and
+       ``::test_the_committed_page_is_the_one_the_merged_libraries_and_csvs_give``.
    * - S4
      - The written Liberty had no max_capacitance or max_transition, so OpenSTA could report no
        overload.
@@ -518,3 +528,47 @@ every cell through the merged libraries.
      - ``tests/test_pool.py::test_a_worker_signalled_before_its_initializer_dies`` (SIGTERM and
        SIGINT sent where an exception is swallowed: the child ends with the signal; with the
        handler of commit a504f8b it lives on, and the test fails).
+
+The findings
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 27 31
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - F1
+     - A hand deck written as all.spice into its own folder took the place of the kit's
+       all.spice, which the model library includes by a relative path that ngspice looks up in
+       its working folder first. Every hand deck then gave the fully aged delay, and the second
+       simulation of the dominant pMOS divided by zero.
+     - medium
+     - The hand decks and their netlists are named hand_NAME. The product's decks lie in
+       build/run/worker-PID/ as CELL.VARIANT.sp, a name that no file of the kit takes.
+     - ``tests/test_dominant.py::test_nor3_4_a_to_y_shares_against_hand_decks`` (each of
+       nor3_4's three pMOS shifted alone in decks of the test's own, the product's shares within
+       1 percentage point).
+   * - F2
+     - A dominant-pMOS point changes the Vnbti sources by ``alter``. A later point of the same
+       session, or a table point of a later part in the same worker, would keep the last
+       values, because the deck is not loaded again.
+     - high
+     - Every point of udagecheck/procedures/shifted.py sets every Vnbti source, so its cache key
+       holds them all. A worker forgets its loaded deck after a dominant-pMOS job
+       (``characterize.forget_deck``), so its next part loads the deck again.
+     - ``tests/test_dominant.py::test_committed_report_holds_the_aged_tables_middle_entries``
+       (with every pMOS shifted each row gives the aged library's entry within 0.005 ps, and
+       with none the fresh library's within 0.01 ps, over all 56 arcs and output edges).
+   * - F3
+     - The ``-rise`` derate of the inverting classes clkinv, nor3 and a22oi is below 1 (0.99936
+       to 0.99987), because their falling outputs are as fast or faster when aged at every entry
+       above 20 ps. A ``-late`` derate below 1 moves those arrivals earlier.
+     - low
+     - Written as measured and named in README.md. Each D is rounded up at the fifth decimal, so
+       it is never below the measured ratio. No floor of 1 is applied, because the fresh table
+       with D is then still no faster than the aged table at any entry above 20 ps.
+     - ``tests/test_derate_scripts.py::test_d_is_rounded_up_just_past_the_fifth_decimal``.

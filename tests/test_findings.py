@@ -70,6 +70,22 @@ def test_a_near_zero_fresh_delay_counts_with_no_floor():
     assert ratio.derate == pytest.approx(1.0) and [(s.slew, s.load) for s in small] == [(0.01, 0.001)]
 
 
+def test_s3_case_21_and_19_ps_that_age_equally_get_one_verdict():
+    # fresh 21 ps and 19 ps at 0.01 ns, each 3 ps slower: the floor splits them, the limit does not
+    verdicts = {}
+    for fresh_ps in (21, 19):
+        fresh = [[fresh_ps * 1e-3, 0.2], [0.3, 0.4], [0.5, 0.6]]
+        aged = [[(fresh_ps + 3) * 1e-3, 0.2], [0.3, 0.4], [0.5, 0.6]]
+        d = limit_of(aged, FLAT, fresh)
+        ratio, small = derate.arc_derate("c", "Y", TIMING, group(fresh, FLAT), group(aged, FLAT))
+        verdicts[fresh_ps] = (d.over, d.figure, ratio.derate, len(small))
+        assert d.figure == pytest.approx(0.003 / (fresh_ps * 1e-3 + 0.01), rel=1e-9)
+    print(verdicts)
+    assert verdicts[21][0] and verdicts[19][0]
+    assert verdicts[21][2] == pytest.approx(24 / 21) and verdicts[19][2] == pytest.approx(1.0)
+    assert (verdicts[21][3], verdicts[19][3]) == (0, 1)
+
+
 @pytest.mark.parametrize("first", ["rise", "fall"])
 def test_the_worst_entry_is_picked_across_edges_in_both_orders(first):
     high = [[0.1, 0.2], [0.3, 0.4], [0.5, 0.66]]      # 60 ps at 1.5 ns: 0.06 / 2.1 = 0.0286
@@ -318,8 +334,6 @@ def test_differences_of_a_page_set_the_run_line_aside(tmp_path):
     assert "committed 'y', written now 'x'" in found[0] and found[0].endswith("run 'make reports' and commit it")
 
 
-@pytest.mark.xfail(not (ROOT / "reports/dominant.csv").is_file(), strict=True,
-                   reason="reports/dominant.csv is not written yet: udagecheck/dominant.py is being built")
 def test_the_committed_page_is_the_one_the_merged_libraries_and_csvs_give(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     written = write_page(tmp_path, project.CELLS, dominant_csv="reports/dominant.csv")

@@ -20,6 +20,44 @@ input transition and load that carry it (entries under 20 ps in
 in the stress study ([reports/stress.md](reports/stress.md)). Everything not built yet stands by
 name on [signoff/pending](signoff/pending).
 
+## Findings and derate scripts
+
+[reports/findings.md](reports/findings.md) is your page for sign-off. For every arc it gives the
+derate and the output edge, input transition and load that carry it, the arc's dominant pMOS with
+its share, and whether the arc is over the profile's `derate_limit`. The cells and arcs over the
+limit come first, sorted by how far over, and a plot of the derate per arc is placed beside the page
+(reports/findings_derate.png). Three rules apply, and each is held by a test:
+
+| figure | rule | used for |
+|---|---|---|
+| derate of an arc | the largest aged/fresh over the entries of cell_rise and cell_fall whose fresh delay is at least 20 ps | reports/derate.csv, the derate scripts |
+| limit figure of an arc | the largest (aged − fresh) / (fresh delay + input transition) over every entry of cell_rise and cell_fall, signed, with no floor | over the limit when it exceeds `derate_limit` |
+| share of a pMOS | the delay change with that logical pMOS alone shifted, over the change with every pMOS shifted, at the middle entry of the timing group and its slowest side state | the dominant pMOS (largest change), reports/dominant.csv |
+
+The shares are measured on the aged netlist. Every `Vnbti_Xn` source is set by `alter` before each
+transient, so a point depends on no earlier point of its session, and the points go through the
+cache like the table entries (`udagecheck dominant`). Note that the shares of a cell need not add
+up to 1, because the shifts interact, and that an output edge which the pMOS do not drive (the
+falling output of an inverting cell) changes by a fraction of a picosecond, so its shares carry
+little weight.
+
+sta/derate/CLASS.tcl holds `set_timing_derate -late -cell_delay` for each cell class (the kit's
+cell_footprint without the drive), and sta/derate/all.tcl sources every class. Source all.tcl after
+reading the fresh library to time an aged design with the fresh tables:
+
+    read_liberty build/lib/tt_100C_1v80.lib
+    ...
+    source sta/derate/all.tcl
+
+OpenSTA applies `-rise` and `-fall` of a cell derate to the arc's input edge, so D for `-rise` is
+the class's largest derate over the output edges that an input rise causes (the output fall of a
+negative_unate arc, the output rise of a positive_unate arc, both for a non_unate one), and likewise
+for `-fall`. Each D is rounded up at the fifth decimal and its file names the arc, output edge and
+entry that set it. A D below 1 (the `-rise` of the inverting classes clkinv, nor3 and a22oi) is
+written as measured, because their falling outputs are as fast or faster when aged at every entry
+above the floor. A cell left out of either library by its grid file takes its class out of the
+scripts, and all.tcl names it.
+
 The age stage runs in one line. `udagecheck age` parses the fresh netlist, evaluates every input
 vector at switch level, takes each pMOS's duty and its shift at mission age, and writes the aged
 netlist. A netlist whose evaluated outputs disagree with the cell's Liberty function is refused in
@@ -125,7 +163,9 @@ Run `make` and then `make update-liberty` before a change lands when it does eit
 A profile edit that moves no shift (a `source` string, the derate limit) leaves every aged
 netlist, cache entry, grid file and committed Liberty file valid, because the aged netlist names
 its profile but holds no hash of it. After `make update-liberty`, run `make reports`, because
-reports/derate.csv is read from the merged libraries and a test writes it again and compares.
+reports/derate.csv, reports/findings.md and sta/derate/*.tcl are read from the merged libraries and
+a test writes each again and compares, and a test holds each row of reports/dominant.csv to the
+middle entry of its aged and fresh tables.
 
 Each job part runs in a worker process of its own, because every deck that a libngspice session
 sources makes its next load slower (design review V4).
@@ -150,7 +190,7 @@ project's sign-off tool (`signoff run signoff/udagecheck.toml`). Only a last lin
     make sample          # CI's sample afresh at both corners, merged with every other cell's committed file
     make update-liberty  # after make: copy the rebuilt per-cell Liberty into liberty/ci/CORNER/ and liberty/CORNER/
     make bench           # reports/bench.md: clean and full-cache runs of both corners on all cores and on 2
-    make reports         # reports/fresh.md, aged.md, derate.csv and stress.md
+    make reports         # reports/fresh.md, aged.md, derate.csv, stress.md, dominant.csv, findings.md; sta/derate/*.tcl
     make sta-limits      # OpenSTA: a load and a slew past max_capacitance / max_transition are reported
     make shift-report    # reports/shift.md and its plots: the shift model's proofs and period table
     make grids           # the grid study: rewrites the frozen fixtures grids/CELL.json (never run by CI)
@@ -213,6 +253,9 @@ same mission under stress_condition gate_low_channel_high (design review R5).
     udagecheck/stress.py        switch-level evaluation (0/1/X/Z); P(gate low) and duty per pMOS
     udagecheck/aging.py         the aged netlist with a Vnbti source on each pfet gate
     udagecheck/derate.py        per-arc derate (ratio at or above 20 ps), reports/derate*.csv
+    udagecheck/dominant.py      each pMOS's share at the middle entry of every timing group, reports/dominant.csv
+    udagecheck/findings.py      the derate limit per arc and reports/findings.md
+    udagecheck/derate_scripts.py  set_timing_derate per cell class, sta/derate/*.tcl
     udagecheck/stress_report.py reports/stress.md
     udagecheck/aged_report.py   reports/aged.md, from signoff's arcs items between grid points
     udagecheck/ngspice.py       libngspice through ctypes; one ngspice per worker process
@@ -220,7 +263,8 @@ same mission under stress_condition gate_low_channel_high (design review R5).
     udagecheck/decks/           cell.sp (circuit), timing.sp and pincap.sp (an edge's control lines)
     udagecheck/characterize.py  the runner: job parts, the worker pool, the cache, the ngspice session
     udagecheck/procedures/      one file a measurement: edge.py (one edge from its operating point,
-                                windows, settling), timing.py (a table entry), pincap.py
+                                windows, settling), timing.py (a table entry), pincap.py,
+                                shifted.py (a timing edge with chosen pMOS shifts)
     udagecheck/grids.py         the grid study (`make grids`); grids/CELL.json, its frozen result
     udagecheck/gridfile.py      reads the grid files: entries, netlist hashes, the cells they leave out
     udagecheck/timestep.py      the time-step study (`make timestep`)
@@ -237,10 +281,12 @@ same mission under stress_condition gate_low_channel_high (design review R5).
                                 names the run and records the sha256 of its inputs)
     reports/                    bench.md, fresh.md (with fresh_delay_hist.png, fresh_transition_hist.png),
                                 aged.md (with aged_delay_hist.png, aged_slew_hist.png),
-                                derate.csv, derate_small.csv, stress.md,
+                                derate.csv, derate_small.csv, stress.md, dominant.csv,
+                                findings.md (with findings_derate.png),
                                 shift.md (with shift_time.png, shift_loglog.png)
     signoff/                    udagecheck.toml, the locked limits, pending
-    sta/                        OpenSTA scripts (the max_capacitance / max_transition test)
+    sta/                        OpenSTA scripts: limits.tcl (the max_capacitance / max_transition test),
+                                derate/CLASS.tcl and derate/all.tcl (generated derate scripts)
     tests/                      pytest; tests/golden/ (make check-golden); tests/cases/ (test inputs written
                                 by the project: netlists, Liberty, decks, and faults/*.patch, the planted
                                 faults for signoff's faults check)
