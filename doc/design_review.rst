@@ -57,8 +57,8 @@ The plan
        (clkinv_8 and buf_1 with the fresh library and the generated script: each output edge's
        arrival moves by the derate of its own edge within 0.1 %, and the two factors differ by
        more than 0.5 %, so a swap fails). ``::test_the_larger_of_two_cells_wins_in_both_orders``,
-       ``::test_a_non_unate_arc_counts_for_both_input_edges`` and ``::test_clkinv_fall_d_by_hand``
-       (liberty-parser on the merged libraries).
+       ``::test_a_non_unate_arc_counts_for_both_input_edges`` and
+       ``::test_clkinv_fall_d_against_a_hand_calculation`` (liberty-parser on the merged libraries).
    * - R4
      - Yosys cannot map onto the six cells alone.
      - medium
@@ -167,7 +167,7 @@ The plan
      - ``tests/test_findings.py::test_s3_case_21_and_19_ps_that_age_equally_get_one_verdict``,
        ``::test_an_arc_just_under_and_just_over_the_limit`` (0.999 and 1.001 × the limit),
        ``::test_a_faster_entry_is_never_over_even_on_a_negative_fresh_delay``,
-       ``::test_nor3_4_a_to_y_by_hand_from_the_merged_libraries`` and
+       ``::test_nor3_4_a_to_y_against_a_hand_calculation`` and
        ``::test_the_committed_page_is_the_one_the_merged_libraries_and_csvs_give``.
    * - S4
      - The written Liberty had no max_capacitance or max_transition, so OpenSTA could report no

@@ -90,9 +90,9 @@ def test_a_library_without_the_outputs_tables_fails():
                            "pins": [{"name": "Y", "direction": "output", "timing": [timing]}]}}}
     group = {"index_1": [0.1], "index_2": [0.01], "values": [[0.05]]}
     tables = {"c": {"timing": {"Y": [{"cell_rise": group, "cell_fall": group}]}}}
-    with pytest.raises(derate_scripts.DerateScriptError, match="c: no tables of output Y"):
+    with pytest.raises(derate.DerateError, match="c: no tables of output Y"):
         derate_scripts.edge_table(["c"], kit, tables, {"c": {"timing": {}}})
-    with pytest.raises(derate_scripts.DerateScriptError, match="c Y: 1 timing groups in the kit, 1 fresh, 2 aged"):
+    with pytest.raises(derate.DerateError, match="c Y: 1 timing groups in the kit, 1 fresh, 2 aged"):
         derate_scripts.edge_table(["c"], kit, tables, {"c": {"timing": {"Y": tables["c"]["timing"]["Y"] * 2}}})
     print(derate_scripts.edge_table(["c"], kit, tables, tables)[["cell", "class", "edge", "derate"]])
 
@@ -194,7 +194,7 @@ def test_a_missing_library_fails_naming_it(tmp_path, monkeypatch):
     assert not (tmp_path / "out").exists()
 
 
-def test_clkinv_fall_d_by_hand(written):
+def test_clkinv_fall_d_against_a_hand_calculation(written):
     """-fall (input fall) of clkinv: the largest aged/fresh of cell_rise over entries of 20 ps or more."""
     ratios = []
     for corner in (project.FRESH, project.AGED):
@@ -203,9 +203,9 @@ def test_clkinv_fall_d_by_hand(written):
         values = cell.get_groups("pin", "Y")[0].get_groups("timing")[0].get_groups("cell_rise")[0].get_array("values")
         ratios.append(values)
     fresh, aged = ratios
-    by_hand = (aged / fresh)[fresh >= 0.020].max()
-    print(f"clkinv -fall: by hand {by_hand:.7f}, script {d(written[1], 'clkinv', 'fall')['D']}")
-    assert float(d(written[1], "clkinv", "fall")["D"]) == pytest.approx(by_hand, abs=1e-5)
+    hand = (aged / fresh)[fresh >= 0.020].max()
+    print(f"clkinv -fall: hand calculation {hand:.7f}, script {d(written[1], 'clkinv', 'fall')['D']}")
+    assert float(d(written[1], "clkinv", "fall")["D"]) == pytest.approx(hand, abs=1e-5)
 
 
 # --- OpenSTA: the derate moves the arrival of the edge its input edge causes ----------------------

@@ -134,7 +134,7 @@ def table(lib: Path, cell: str, related_pin: str, name: str) -> tuple[list, list
     return numbers(t["index_1"][0]), numbers(t["index_2"][0]), np.array([numbers(r) for r in t["values"]])
 
 
-def test_nor3_4_a_to_y_by_hand_from_the_merged_libraries(monkeypatch):
+def test_nor3_4_a_to_y_against_a_hand_calculation(monkeypatch):
     monkeypatch.chdir(ROOT)
     fresh_lib, aged_lib = (ROOT / p for p in findings.libraries())
     kit_cell = project.kit(project.FRESH, [NOR3])["cells"][NOR3]
@@ -145,10 +145,10 @@ def test_nor3_4_a_to_y_by_hand_from_the_merged_libraries(monkeypatch):
     index_1, index_2, f = table(fresh_lib, NOR3, "A", f"cell_{d.edge}")
     _, _, a = table(aged_lib, NOR3, "A", f"cell_{d.edge}")
     i, j = index_1.index(d.slew), index_2.index(d.load)
-    by_hand = (a[i, j] - f[i, j]) / (f[i, j] + index_1[i])
+    hand = (a[i, j] - f[i, j]) / (f[i, j] + index_1[i])
     print(f"nor3_4 A→Y cell_{d.edge} at {d.slew} ns, {d.load} pF: fresh {f[i, j]} ns, aged {a[i, j]} ns, "
-          f"by hand {by_hand:.9f}, product {d.figure:.9f}")
-    assert abs(by_hand - d.figure) < 1e-9
+          f"hand calculation {hand:.9f}, product {d.figure:.9f}")
+    assert abs(hand - d.figure) < 1e-9
 
     # and no entry of either table is worse
     worst = max(((table(aged_lib, NOR3, "A", n)[2] - table(fresh_lib, NOR3, "A", n)[2])

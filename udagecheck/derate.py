@@ -74,16 +74,40 @@ def read_table(group: dict, name: str, where: str) -> tuple[list, list, list]:
     return i1, i2, v
 
 
+def paired_table(fresh: dict, aged: dict, name: str, where: str) -> tuple[list, list, list, list]:
+    """index_1, index_2 and the fresh and aged values of one table, which must share their grid."""
+    i1, i2, fv = read_table(fresh, name, where + " fresh")
+    j1, j2, av = read_table(aged, name, where + " aged")
+    if (i1, i2) != (j1, j2):
+        raise DerateError(f"{where}: {name} fresh and aged grids differ; aged and fresh compare the same entries")
+    return i1, i2, fv, av
+
+
+def timing_groups(cell: str, kit_cell: dict, fresh: dict, aged: dict):
+    """(output pin, kit timing group, fresh tables, aged tables) of every timing group of a cell, in
+    the kit's order. fresh and aged are the cell's tables as udagecheck/liberty/reader.py reads them
+    from the merged libraries."""
+    for pin in kit_cell["pins"]:
+        if pin["direction"] != "output":
+            continue
+        groups = pin.get("timing", [])
+        try:
+            fg, ag = fresh["timing"][pin["name"]], aged["timing"][pin["name"]]
+        except KeyError:
+            raise DerateError(f"{cell}: no tables of output {pin['name']} in the fresh or the aged library") from None
+        if not (len(fg) == len(ag) == len(groups)):
+            raise DerateError(f"{cell} {pin['name']}: {len(groups)} timing groups in the kit, "
+                              f"{len(fg)} fresh, {len(ag)} aged")
+        yield from ((pin["name"], timing, f, a) for timing, f, a in zip(groups, fg, ag))
+
+
 def edge_derates(cell: str, pin: str, timing: dict, fresh: dict, aged: dict) -> tuple[dict, list[SmallEntry]]:
     """{output edge: its largest ratio over the entries of its table, or None if no entry reaches
     the floor}, and the entries under the floor. The first of equal ratios is kept."""
     where = f"{cell} {timing['related_pin']}→{pin} {timing['timing_sense']}"
     best, small = {}, []
     for edge, name in EDGES:
-        i1, i2, fv = read_table(fresh, name, where + " fresh")
-        j1, j2, av = read_table(aged, name, where + " aged")
-        if (i1, i2) != (j1, j2):
-            raise DerateError(f"{where}: {name} fresh and aged grids differ; a derate compares the same entries")
+        i1, i2, fv, av = paired_table(fresh, aged, name, where)
         best[edge] = None
         for a, slew in enumerate(i1):
             for b, load in enumerate(i2):
@@ -108,26 +132,15 @@ def arc_derate(cell: str, pin: str, timing: dict, fresh: dict, aged: dict) -> tu
 
 
 def cell_derates(cell: str, kit_cell: dict, fresh: dict, aged: dict) -> tuple[list, list]:
-    """Every timing group of a cell: (derates, entries under the floor). fresh and aged are the
-    cell's tables as udagecheck/liberty/reader.py reads them from the merged libraries."""
+    """Every timing group of a cell: (derates, entries under the floor)."""
     derates, small = [], []
-    for pin in kit_cell["pins"]:
-        if pin["direction"] != "output":
-            continue
-        try:
-            fg, ag = fresh["timing"][pin["name"]], aged["timing"][pin["name"]]
-        except KeyError:
-            raise DerateError(f"{cell}: no tables of output {pin['name']} in the fresh or the aged run") from None
-        if not (len(fg) == len(ag) == len(pin["timing"])):
-            raise DerateError(f"{cell} {pin['name']}: {len(pin['timing'])} timing groups in the kit, "
-                              f"{len(fg)} fresh, {len(ag)} aged")
-        for timing, f, a in zip(pin["timing"], fg, ag):
-            d, s = arc_derate(cell, pin["name"], timing, f, a)
-            if d is None:
-                raise DerateError(f"{cell} {timing['related_pin']}→{pin['name']}: no entry reaches "
-                                  f"{FLOOR_NS * 1e3:g} ps, so the arc has no derate")
-            derates.append(d)
-            small += s
+    for pin, timing, f, a in timing_groups(cell, kit_cell, fresh, aged):
+        d, s = arc_derate(cell, pin, timing, f, a)
+        if d is None:
+            raise DerateError(f"{cell} {timing['related_pin']}→{pin}: no entry reaches "
+                              f"{FLOOR_NS * 1e3:g} ps, so the arc has no derate")
+        derates.append(d)
+        small += s
     return derates, small
 
 

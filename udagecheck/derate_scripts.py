@@ -47,21 +47,11 @@ def edge_table(cells: list[str], kit: dict, fresh: dict, aged: dict) -> pd.DataF
     for cell in cells:
         kit_cell = kit["cells"][cell]
         name = cell_class(cell, kit_cell)
-        for pin in (p for p in kit_cell["pins"] if p["direction"] == "output"):
-            try:
-                fresh_groups, aged_groups = fresh[cell]["timing"][pin["name"]], aged[cell]["timing"][pin["name"]]
-            except KeyError:
-                raise DerateScriptError(f"{cell}: no tables of output {pin['name']} in the fresh or the aged "
-                                        "library") from None
-            if not len(fresh_groups) == len(aged_groups) == len(pin.get("timing", [])):
-                raise DerateScriptError(f"{cell} {pin['name']}: {len(pin.get('timing', []))} timing groups in "
-                                        f"the kit, {len(fresh_groups)} fresh, {len(aged_groups)} aged")
-            for timing, f, a in zip(pin["timing"], fresh_groups, aged_groups):
-                best, _small = derate.edge_derates(cell, pin["name"], timing, f, a)
-                for edge, d in best.items():
-                    found = (d.derate, d.slew, d.load, d.fresh, d.aged) if d else (float("nan"),) * 5
-                    rows.append((cell, name, timing["related_pin"], pin["name"], timing["timing_sense"], edge,
-                                 *found))
+        for pin, timing, f, a in derate.timing_groups(cell, kit_cell, fresh[cell], aged[cell]):
+            best, _small = derate.edge_derates(cell, pin, timing, f, a)
+            for edge, d in best.items():
+                found = (d.derate, d.slew, d.load, d.fresh, d.aged) if d else (float("nan"),) * 5
+                rows.append((cell, name, timing["related_pin"], pin, timing["timing_sense"], edge, *found))
     return pd.DataFrame(rows, columns=COLUMNS)
 
 

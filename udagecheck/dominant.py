@@ -151,11 +151,11 @@ def cell_job(cell: str, kit_cell: dict, netlist: Path, only: list[tuple] | None 
                    [a for p in parts for a in p.arcs], [], f"{cell} dominant pMOS")
     groups = list(dict.fromkeys((a.pin, a.group) for a, _i1, _i2 in part.arcs))
     if only is not None:
-        named = {(a.pin, a.group) for a, _i1, _i2 in part.arcs if (a.pin, a.related_pin, a.timing_sense) in only}
-        missing = [o for o in only if not any((a.pin, a.related_pin, a.timing_sense) == o for a, _i1, _i2 in part.arcs)]
+        by_name = {(a.pin, a.related_pin, a.timing_sense): (a.pin, a.group) for a, _i1, _i2 in part.arcs}
+        missing = [o for o in only if o not in by_name]
         if missing:
             raise DominantError(f"{cell} has no timing group {missing}")
-        groups = [g for g in groups if g in named]
+        groups = [g for g in groups if g in {by_name[o] for o in only}]
     return CellJob(part, logical_pmos(netlist), groups)
 
 

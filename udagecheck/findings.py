@@ -76,11 +76,7 @@ def entry_figures(where: str, fresh: dict, aged: dict) -> dict[str, Entries]:
     with no floor."""
     out = {}
     for edge, name in derate.EDGES:
-        i1, i2, fv = derate.read_table(fresh, name, where + " fresh")
-        j1, j2, av = derate.read_table(aged, name, where + " aged")
-        if (i1, i2) != (j1, j2):
-            raise derate.DerateError(f"{where}: {name} fresh and aged grids differ; the limit compares the same "
-                                     "entries")
+        i1, i2, fv, av = derate.paired_table(fresh, aged, name, where)
         slew, load = np.asarray(i1, dtype=float), np.asarray(i2, dtype=float)
         f, a = np.asarray(fv, dtype=float), np.asarray(av, dtype=float)
         base = f + slew[:, None]
@@ -112,21 +108,8 @@ def arc_limit(cell: str, pin: str, timing: dict, fresh: dict, aged: dict, limit:
 
 
 def cell_limits(cell: str, kit_cell: dict, fresh: dict, aged: dict, limit: float) -> list[ArcLimit]:
-    """Every timing group of a cell, as derate.cell_derates walks them."""
-    out = []
-    for pin in kit_cell["pins"]:
-        if pin["direction"] != "output":
-            continue
-        try:
-            fg, ag = fresh["timing"][pin["name"]], aged["timing"][pin["name"]]
-        except KeyError:
-            raise derate.DerateError(f"{cell}: no tables of output {pin['name']} in the fresh or the aged "
-                                     "library") from None
-        if not (len(fg) == len(ag) == len(pin["timing"])):
-            raise derate.DerateError(f"{cell} {pin['name']}: {len(pin['timing'])} timing groups in the kit, "
-                                     f"{len(fg)} fresh, {len(ag)} aged")
-        out += [arc_limit(cell, pin["name"], t, f, a, limit) for t, f, a in zip(pin["timing"], fg, ag)]
-    return out
+    """Every timing group of a cell, in the kit's order."""
+    return [arc_limit(cell, pin, timing, f, a, limit) for pin, timing, f, a in derate.timing_groups(cell, kit_cell, fresh, aged)]
 
 
 def limit_frame(limits: list[ArcLimit]) -> pd.DataFrame:
