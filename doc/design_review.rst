@@ -565,7 +565,7 @@ The findings
        with none the fresh library's within 0.01 ps, over all 56 arcs and output edges).
    * - F3
      - The ``-rise`` derate of the inverting classes clkinv, nor3 and a22oi is below 1 (0.99936
-       to 0.99987), because their falling outputs are as fast or faster when aged at every entry
+       to 0.99987 in sta/derate/ of commit af46628), because their falling outputs are as fast or faster when aged at every entry
        above 20 ps. A ``-late`` derate below 1 moves those arrivals earlier.
      - low
      - Written as measured and named in README.md. Each D is rounded up at the fifth decimal, so
