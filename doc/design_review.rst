@@ -547,11 +547,11 @@ The findings
        its working folder first. Every hand deck then gave the fully aged delay, and the second
        simulation of the dominant pMOS divided by zero.
      - medium
-     - The hand decks and their netlists are named hand_NAME. The product's decks lie in
+     - The hand deck and its netlists are named hand_NAME. The product's decks lie in
        build/run/worker-PID/ as CELL.VARIANT.sp, a name that no file of the kit takes.
-     - ``tests/test_dominant.py::test_nor3_4_a_to_y_shares_against_hand_decks`` (each of
-       nor3_4's three pMOS shifted alone in decks of the test's own, the product's shares within
-       1 percentage point).
+     - ``tests/test_dominant.py::test_nor3_4_a_to_y_shares_against_hand_decks`` (five copies of
+       nor3_4 in one deck of the test's own, none, all and each of the three pMOS shifted alone,
+       the product's shares within 1 percentage point).
    * - F2
      - A dominant-pMOS point changes the Vnbti sources by ``alter``. A later point of the same
        session, or a table point of a later part in the same worker, would keep the last
@@ -565,8 +565,9 @@ The findings
        with none the fresh library's within 0.01 ps, over all 56 arcs and output edges).
    * - F3
      - The ``-rise`` derate of the inverting classes clkinv, nor3 and a22oi is below 1 (0.99936
-       to 0.99987 in sta/derate/ of commit af46628), because their falling outputs are as fast or faster when aged at every entry
-       above 20 ps. A ``-late`` derate below 1 moves those arrivals earlier.
+       to 0.99987 in sta/derate/ of commit af46628), because their falling outputs are as fast or
+       faster when aged at every entry above 20 ps. A ``-late`` derate below 1 moves those
+       arrivals earlier.
      - low
      - Written as measured and named in README.md. Each D is rounded up at the fifth decimal, so
        it is never below the measured ratio. No floor of 1 is applied, because the fresh table

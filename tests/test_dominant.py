@@ -2,7 +2,6 @@
 reports/dominant.csv against the merged libraries."""
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pandas as pd
@@ -73,34 +72,41 @@ def test_a_netlist_without_records_or_with_unequal_sources_fails(tmp_path):
         dominant.logical_pmos(tmp_path / "absent.spice")
 
 
-# --- a second simulation: each pMOS shifted alone in decks of this file -----------------------
+# --- a second simulation: each pMOS shifted alone in a copy of the cell, one deck of this file ----
 
-def hand_netlist(out: Path, shifted: set[str]) -> Path:
-    """A copy of the aged netlist with every Vnbti source of the other pMOS at 0 V, by text."""
+def hand_netlist(out: Path, name: str, shifted: set[str]) -> Path:
+    """A copy of the aged netlist as subckt nor3_4_NAME, every Vnbti source of the other pMOS at 0 V."""
     keep = {d for n in shifted for d in FINGERS[n][1]}
     lines = []
     for line in project.netlist(project.AGED, NOR3).read_text().splitlines():
         f = line.split()
         if f and f[0].startswith("Vnbti_") and f[0].removeprefix("Vnbti_") not in keep:
             line = " ".join(f[:4] + ["0"])
+        elif f[:2] == [".subckt", NOR3]:
+            line = " ".join([".subckt", f"nor3_4_{name}"] + f[2:])
         lines.append(line)
     out.write_text("\n".join(lines) + "\n")
     return out
 
 
-def hand_delay(folder: Path, name: str, shifted: set[str], slew_ns: float, load_pf: float) -> float:
-    """ps from A at 50 % to Y at 50 %: A on a straight ramp whose 20-80 % time is the input transition."""
+def hand_delays(folder: Path, runs: dict, slew_ns: float, load_pf: float) -> dict:
+    """ps from A at 50 % to each copy's Y at 50 %, every copy of the cell in one deck and one
+    transient: A on a straight ramp whose 20-80 % time is the input transition."""
     ramp = slew_ns * 1e-9 / 0.6
     # names of this file's own: the kit's model library includes files such as all.spice by a
     # relative path, which ngspice looks for in its working folder first
-    deck = folder / f"hand_{name}.sp"
-    text = DECK.read_text().split("\n", 1)[1].format(models=project.models(), netlist=hand_netlist(folder / f"hand_{name}.spice", shifted),
-                                                     ramp_end=f"{100e-12 + ramp:.6e}", load=f"{load_pf * 1e-12:.6e}")
-    deck.write_text(text)
+    includes = [f".include {hand_netlist(folder / f'hand_{n}.spice', n, s)}" for n, s in runs.items()]
+    instances = [f"X{n} A B C VGND VNB VPB VPWR Y_{n} nor3_4_{n}\nC{n} Y_{n} 0 {load_pf * 1e-12:.6e}" for n in runs]
+    measures = [f".meas tran delay_{n} TRIG v(A) VAL=0.9 FALL=1 TARG v(Y_{n}) VAL=0.9 RISE=1" for n in runs]
+    deck = folder / "hand_deck.sp"
+    deck.write_text(DECK.read_text().split("\n", 1)[1].format(
+        models=project.models(), includes="\n".join(includes), ramp_end=f"{100e-12 + ramp:.6e}",
+        instances="\n".join(instances), measures="\n".join(measures)))
     r = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    m = re.search(r"^delay\s*=\s*(\S+)", r.stdout, re.M)
-    assert r.returncode == 0 and m, f"{deck}: no delay measured\n{r.stdout[-2000:]}{r.stderr[-2000:]}"
-    return float(m.group(1)) * 1e12
+    found = dict(re.findall(r"^delay_(\w+)\s*=\s*(\S+)", r.stdout, re.M))
+    assert r.returncode == 0 and set(found) == {n.lower() for n in runs}, \
+        f"{deck}: not every delay measured\n{r.stdout[-2000:]}{r.stderr[-2000:]}"
+    return {n: float(found[n.lower()]) * 1e12 for n in runs}
 
 
 def test_nor3_4_a_to_y_shares_against_hand_decks(tmp_path):
@@ -111,8 +117,7 @@ def test_nor3_4_a_to_y_shares_against_hand_decks(tmp_path):
     assert rise["side"].iloc[0] == "A 1→0, B=0, C=0"
 
     runs = {"none": set(), "all": set(FINGERS), **{n: {n} for n in FINGERS}}
-    with ThreadPoolExecutor(len(runs)) as pool:
-        delays = dict(zip(runs, pool.map(lambda kv: hand_delay(tmp_path, kv[0], kv[1], slew, load), runs.items())))
+    delays = hand_delays(tmp_path, runs, slew, load)
     full = delays["all"] - delays["none"]
     for n in FINGERS:
         hand = (delays[n] - delays["none"]) / full
