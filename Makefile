@@ -28,7 +28,7 @@ LIBRARIES := build/lib/$(CORNER).lib build/lib/$(AGED).lib
 AGING_SRC := $(PROFILE) udagecheck/aging.py udagecheck/stress.py udagecheck/netlist.py $(wildcard udagecheck/shift/*.py)
 
 # Characterisation always runs: the cache makes an unchanged rerun load nothing.
-.PHONY: all venv netlists aged-netlists fresh aged lib sample reports grids timestep shift-report stress-report test pytest signoff update-liberty bench clean sta-limits check-golden $(addprefix cell-,$(CELLS))
+.PHONY: all venv netlists aged-netlists fresh aged lib sample reports paths mapped grids timestep shift-report stress-report test pytest signoff update-liberty bench clean sta-limits check-golden $(addprefix cell-,$(CELLS))
 
 all: lib reports
 
@@ -82,7 +82,7 @@ sample: $(NETLISTS) $(AGED_NETLISTS) $(VENV)/.installed
 update-liberty: lib
 	$(UDG) update-liberty
 
-reports: reports/fresh.md reports/aged.md reports/derate.csv reports/stress.md reports/dominant.csv reports/findings.md sta/derate/all.tcl
+reports: reports/fresh.md reports/aged.md reports/derate.csv reports/stress.md reports/dominant.csv reports/findings.md sta/derate/all.tcl reports/paths.md
 reports/fresh.md reports/fresh_delay_hist.png reports/fresh_transition_hist.png &: build/lib/$(CORNER).lib udagecheck/report.py
 	signoff run $(CONFIG) --only reference --out build/signoff/reference
 	$(UDG) fresh-report --corner $(CORNER) --out reports/fresh.md --signoff-report build/signoff/reference/report.json $(FULL)
@@ -108,6 +108,19 @@ reports/findings.md reports/findings_derate.png &: $(LIBRARIES) $(PROFILE) repor
 # set_timing_derate per cell class, keyed by the arc's input edge as OpenSTA applies it (design review R3).
 sta/derate/all.tcl: $(LIBRARIES) udagecheck/derate_scripts.py
 	$(PY) -m udagecheck.derate_scripts --aged $(AGED) --out sta/derate $(AGED_FULL)
+
+# The timed design: sta/design.v mapped by Yosys onto the merged fresh library (sta/synth.ys, written
+# by udagecheck/synth.py). Both are committed; tests/test_paths.py fails when they are not current.
+mapped: $(VENV)/.installed build/lib/$(CORNER).lib
+	$(PY) -m udagecheck.synth
+
+# OpenSTA's worst paths with the fresh library, the aged one and the fresh one with the derate
+# scripts, against the whole design in ngspice; exits 1 when a path misses a gate.
+PATHS_SRC := sta/mapped.v sta/paths.tcl sta/derate/all.tcl $(wildcard udagecheck/*path*.py) udagecheck/design.py udagecheck/sensitise.py udagecheck/opensta.py udagecheck/procedures/path.py udagecheck/decks/path.sp
+paths: $(VENV)/.installed $(NETLISTS) $(AGED_NETLISTS)
+	$(PY) -m udagecheck.paths --out build/paths/paths.md
+reports/paths.md reports/paths.csv &: $(LIBRARIES) $(AGED_NETLISTS) $(PATHS_SRC)
+	$(PY) -m udagecheck.paths --out reports/paths.md
 
 # Each pMOS's stress and shift, and the derate under both stress conditions (design review R5).
 stress-report: reports/stress.md
@@ -144,9 +157,10 @@ pytest: $(VENV)/.installed
 signoff: lib
 	signoff run $(CONFIG)
 
-# The README's test command, which CI runs: the sample afresh, pytest (with its fifteen slowest
-# tests), then signoff.
+# The README's test command, which CI runs: the sample afresh, the timed paths' gates, pytest (with
+# its fifteen slowest tests), then signoff.
 test: sample
+	$(PY) -m udagecheck.paths --out build/paths/paths.md
 	$(PY) -m pytest -q --durations=15
 	signoff run $(CONFIG)
 

@@ -59,11 +59,18 @@ The plan
        more than 0.5 %, so a swap fails). ``::test_the_larger_of_two_cells_wins_in_both_orders``,
        ``::test_a_non_unate_arc_counts_for_both_input_edges`` and
        ``::test_clkinv_fall_d_against_a_hand_calculation`` (liberty-parser on the merged libraries).
+       Gate (c) of the timed paths: the fresh library with sta/derate/all.tcl is never below the
+       aged library by more than 1 % on any path (``make paths`` in CI, reports/paths.md of RUNID:
+       +2.9 % to +7.9 %).
    * - R4
      - Yosys cannot map onto the six cells alone.
      - medium
-     - nand2_1 and buf_1 are characterised and aged as mapping helpers. sta/design.v is not built.
-     - open: Yosys maps sta/design.v onto the merged library, with all eight cells present.
+     - nand2_1 and buf_1 are characterised and aged as mapping helpers. fa_1, a22oi_2 and buf_1,
+       which ABC never picks, are instantiated in sta/design.v (udagecheck/synth.py, sta/synth.ys).
+     - ``tests/test_paths.py::test_the_mapped_design_holds_each_of_the_eight_cells_and_no_other``
+       (sta/mapped.v from the fresh library),
+       ``::test_yosys_maps_the_design_onto_the_aged_library_with_all_eight_cells`` and
+       ``::test_the_committed_script_and_mapped_netlist_are_what_the_fresh_library_gives``.
    * - R5
      - P(gate low) overstates the stress of stacked pMOS. nor3_4's C pMOS has a gate-low duty of
        1 − p, but its channel is high for only (1 − p)^3.
@@ -153,9 +160,14 @@ The plan
        ageing is doubled, because ±4.8 % is inside 10 % and gates (a), (b) and (c) each compare
        against one side only.
      - medium
-     - A gate on every path will compare OpenSTA's (b) − (a) with aged − fresh SPICE for the
-       same vector, within 25 % or 2 ps. Gates (a), (b) and (c) are kept.
-     - open: the sta/ paths, not built (pending row brief:sta:paths).
+     - A gate on every path compares OpenSTA's (b) − (a) with SPICE's aged − fresh, each at its
+       slowest vector, within 25 % or 2 ps (udagecheck/path_gates.py). Gates (a), (b) and (c) are
+       kept.
+     - ``tests/test_paths.py::test_s2_fails_when_the_aged_run_links_the_fresh_cells_or_doubles_the_shift``
+       (the zero flag's path: OpenSTA 9.4 ps against SPICE 10.4 ps passes, 0.0 ps and 21.6 ps
+       fail), ``tests/test_path_gates.py`` (its bound and floor just inside and just past) and
+       ``tests/test_paths.py::test_the_command_fails_when_a_path_misses_a_gate``. Run: ``make
+       paths`` in CI, reports/paths.md (RUNID).
    * - S3
      - The 20 ps floor decides the verdict. Two cells that age equally get opposite verdicts when
        their fresh delays are 21 ps and 19 ps.
@@ -197,10 +209,12 @@ The revised plan and a trial of timed paths
      - Path gates compared a table of the slowest side state with one arbitrary vector (a22oi_2
        A1→Y rise spans 115 to 160 ps over its side states).
      - high
-     - Every sensitising vector of a path will be simulated, and each OpenSTA figure judged
-       against the slowest of them (sta/ paths, not built).
-     - open: a path through a22oi_2 whose sensitising vectors differ by more than 10 %, judged
-       against the slowest.
+     - Every sensitising vector of a path is simulated, and each OpenSTA figure is judged
+       against the slowest of them (udagecheck/paths.py, udagecheck/sensitise.py).
+     - ``tests/test_paths.py::test_t1_a_path_through_a22oi_2_is_judged_against_its_slowest_vector``
+       (the path to y through a22oi_2 and mux2i_1: 6 vectors from 210.7 to 269.1 ps fresh,
+       OpenSTA 268.8 ps passes against the slowest and would miss against the fastest).
+       See also P1.
    * - T2
      - Thirds that pass do not make midpoints pass unless they hold a tighter bar. Bilinear error
        goes as t(1 − t), 2/9 at a third against 1/4 at the centre.
@@ -216,10 +230,13 @@ The revised plan and a trial of timed paths
    * - T3
      - An aged cell left out of the library stopped the path gates.
      - medium
-     - Gates (b) and (c) and the S2 gate will run on the paths whose cells are in both libraries.
-       Paths through a left-out cell are listed under that cell's pending row. Gate (a) runs on
-       every path (sta/ paths, not built).
-     - open: a run with one cell removed from the aged library.
+     - Gates (b) and (c) and the S2 gate run on the paths whose cells are in both libraries.
+       Paths through a left-out cell are listed under that cell's pending row, and OpenSTA (b)
+       links the left-out cell as a black box. Gate (a) runs on every path whose cells the fresh
+       library holds (udagecheck/paths.py).
+     - ``tests/test_paths.py::test_t3_a_path_through_a_cell_left_out_of_the_aged_library_is_listed``
+       (mux2i_1 removed from a copy of the aged library: the path to y is judged by (a) only,
+       the paths to eq and zero by all four gates).
    * - T4
      - The MSM sweep crashed where eq. (2.6) of "Advanced Characterization of the Bias Temperature
        Instability", sec. 2.1.1, has no real root.
@@ -249,16 +266,27 @@ The revised plan and a trial of timed paths
    * - T7
      - Graph-based slews from quiet side inputs made a chain's launch fall +13 % in OpenSTA.
      - high
-     - Each path will be timed under ``set_case_analysis`` of its vector's side inputs, with the
-       plain figure beside it (sta/ paths, not built).
-     - open: a path whose side inputs set the output slew in plain OpenSTA, within 10 % under
-       case analysis.
+     - Each path is timed under ``set_case_analysis`` of its slowest vector's other inputs, with
+       the plain figure beside it (sta/paths.tcl, udagecheck/paths.py). OpenSTA 3.1.0 still
+       merges into an output pin the slew of an arc that case analysis disables, so each query
+       also disables by name the arcs from the side pins that hold their value
+       (``set_disable_timing -from -to``, ``udagecheck.sensitise.quiet_arcs``).
+     - ``tests/test_path_spice.py::test_t7_case_analysis_drops_the_slew_of_the_quiet_side_pins``
+       (clkinv_8, nor3_4 and clkinv_8 with every input at 0.3 ns: the nor3_4 output slew is
+       252.2 ps plain and 241.2 ps with its B and C arcs quiet; without the disables it stayed
+       252.2 ps under case analysis) and ``::test_t7_case_analysis_within_the_limit_of_spice``
+       (+0.68 % under case analysis, +0.90 % plain).
+       ``tests/test_sensitise.py::test_quiet_arcs_are_the_side_pins_that_hold``.
    * - T8
      - A mux select path whose edge changes nothing was timed as a path (+457 %).
      - high
-     - A path whose edge does not travel along it in order in any vector will be a false path,
-       listed with its reason and kept out of the gates (sta/ paths, not built).
-     - open: that case listed as a false path and not failed.
+     - Each net of a path is timed at its last crossing. A vector in which a net crosses before
+       the one ahead of it is dropped, and a path with no vector left is false, listed with its
+       reason and kept out of the gates (udagecheck/paths.py).
+     - ``tests/test_path_spice.py::test_t8_select_behind_a_slow_chain_is_false`` (s drives a
+       mux2i_1's A0 directly and its S through three buf_1: y crosses 203 ps before the chain's
+       last net fresh and 212 ps aged, so the path is listed as false and judged by no gate) and
+       ``tests/test_paths.py`` on the committed design (no path false, reports/paths.md).
 
 The grid study
 --------------
@@ -492,10 +520,13 @@ every cell through the merged libraries.
        an AND2, so clkinv_8 leaves the timed design and paths cross KAPWR cells whose extra supply
        the path simulation does not drive.
      - high
-     - The paths design is to be mapped with ``-dont_use`` of every cell outside the eight, while
-       the mapping check onto every library written keeps the whole library.
-     - open: the lpflow cells and the timed paths are not built. A test will hold the mapped design
-       to each of the eight cells and to no other.
+     - The paths design is mapped with ``-dont_use`` of every cell outside the eight
+       (udagecheck/synth.py writes sta/synth.ys), while the mapping check onto every library
+       written keeps the whole library.
+     - ``tests/test_paths.py::test_cells_outside_the_eight_never_enter_the_timed_design`` (a copy
+       of the fresh library with a cheaper inverter added: ABC takes it without the option and not
+       with it) and ``::test_the_mapped_design_holds_each_of_the_eight_cells_and_no_other``. The
+       lpflow cells are not built.
    * - X4
      - The budget left a quarter of CI's 52 min unaccounted, and CI rebuilt all eight cells at both
        corners, about 11,800 table transients, so the timed paths, the MSM cross-check and the
@@ -573,3 +604,38 @@ The findings
        it is never below the measured ratio. No floor of 1 is applied, because the fresh table
        with D is then still no faster than the aged table at any entry above 20 ps.
      - ``tests/test_derate_scripts.py::test_d_is_rounded_up_just_past_the_fifth_decimal``.
+
+The timed paths
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 27 31
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - P1
+     - A table without ``when`` is pessimistic on a path that cannot take the cell's slowest side
+       state. In a select-decoded 4-to-1 multiplexer (s[0] at B2 and its inverse at A2 of one
+       a22oi_2), the path from s[0] through the inverter and A2 needs B1 at 0, while the slowest
+       state of A2→Y rise has B1 at 1. The a22oi_2 stage was 141.3 ps in OpenSTA against 114.5 ps
+       in SPICE, and the path +10.3 % (fresh) and +11.0 % (aged) over its slowest vector.
+     - medium
+     - None in the library today: a timing group per side state with ``when`` would let case
+       analysis pick the state. The timed design's multiplexer takes independent one-hot
+       enables, so each a22oi_2 path can take every side state.
+     - ``tests/test_paths.py::test_p1_a_select_decoded_mux_is_timed_within_10_percent``, a listed
+       miss (xfail, strict), on tests/cases/paths/select_mux.v.
+   * - P2
+     - A whole-design transient at the tables' step (trap, reltol 1e-6, chgtol 1e-18) took 15.4 s
+       of ``tran`` for 4 ns (``ngspice -b``, one run at a time on an otherwise idle machine,
+       2026-12-21), so the paths' 108 transients would cost about 14 min on 2 cores.
+     - low
+     - The path runs take reltol 1e-5 and chgtol 1e-16 (udagecheck/procedures/path.py), 3.9 s of
+       ``tran`` a transient in the same trial.
+     - ``tests/test_paths.py::test_p2_the_path_step_against_the_tables_step`` (the first vector
+       of the carry path to sum[3] at both steps: each net's crossing within 0.1 ps; 0.01 ps on
+       2026-12-21).

@@ -81,3 +81,12 @@ def test_assemble_takes_the_slowest_side_state_per_entry(order):
     assert tables["cell_rise"]["values"] == [[pytest.approx(5), pytest.approx(7)]]
     assert tables["rise_transition"]["values"] == [[pytest.approx(3), pytest.approx(6)]]
     assert tables["cell_rise"]["index_1"] == I1 and tables["cell_rise"]["index_2"] == I2
+
+
+def test_xor_binds_tighter_than_and():
+    # Liberty's precedence: A^B&C is (A^B)&C, A&B^C is A&(B^C)
+    f, g = arcs.parse_function("A^B&C"), arcs.parse_function("A&B^C")
+    for a, b, c in itertools.product((0, 1), repeat=3):
+        v = {"A": a, "B": b, "C": c}
+        print(f"A={a} B={b} C={c}: A^B&C={f(v)}, A&B^C={g(v)}")
+        assert f(v) == (a ^ b) & c and g(v) == a & (b ^ c)

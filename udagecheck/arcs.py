@@ -71,28 +71,29 @@ def parse_function(text: str):
             node = lambda v, f=node: 1 - f(v)
         return node
 
-    def term_and():
-        node = primary()
-        while peek() is not None and (peek() in "&*!(" or peek()[0].isalnum() or peek()[0] == "_"):
-            if peek() in "&*":
-                take()
-            rhs = primary()
-            node = lambda v, a=node, b=rhs: a(v) & b(v)
-        return node
-
+    # Liberty's precedence: ! and ' over ^ over & (or * or juxtaposition) over | (or +)
     def term_xor():
-        node = term_and()
+        node = primary()
         while peek() == "^":
             take()
-            rhs = term_and()
+            rhs = primary()
             node = lambda v, a=node, b=rhs: a(v) ^ b(v)
         return node
 
-    def expr_or():
+    def term_and():
         node = term_xor()
+        while peek() is not None and (peek() in "&*!(" or peek()[0].isalnum() or peek()[0] == "_"):
+            if peek() in "&*":
+                take()
+            rhs = term_xor()
+            node = lambda v, a=node, b=rhs: a(v) & b(v)
+        return node
+
+    def expr_or():
+        node = term_and()
         while peek() in ("|", "+"):
             take()
-            rhs = term_xor()
+            rhs = term_and()
             node = lambda v, a=node, b=rhs: a(v) | b(v)
         return node
 

@@ -17,7 +17,9 @@ the aged and the fresh tables against signoff's own simulations between grid poi
 derate, aged over fresh, is in [reports/derate.csv](reports/derate.csv) with the output edge,
 input transition and load that carry it (entries under 20 ps in
 [reports/derate_small.csv](reports/derate_small.csv)), and the derate under both stress conditions
-in the stress study ([reports/stress.md](reports/stress.md)). Everything not built yet stands by
+in the stress study ([reports/stress.md](reports/stress.md)). A small design mapped onto the library
+is timed by OpenSTA fresh, aged and derated against the same design in ngspice
+([reports/paths.md](reports/paths.md)). Everything not built yet stands by
 name on [signoff/pending](signoff/pending).
 
 ## Findings and derate scripts
@@ -112,10 +114,68 @@ inverter, and ABC refuses a library without one, so with clkinv_8 left out of a 
 mapping tests fail naming it, and CI fails by design. The OpenSTA limits test then instantiates
 buf_1 instead.
 
+## Timed paths
+
+OpenSTA's timing of a small design on the written libraries is held against the same design in
+ngspice. sta/design.v holds a 4-bit ripple-carry adder with its carry out buffered, a 4-bit
+equality comparator, a 4-to-1 multiplexer (one-hot enables within each half, the halves selected
+by s) and a zero flag. Yosys maps it with `abc -liberty` onto the merged fresh library
+(sta/synth.ys, written by udagecheck/synth.py with a `-dont_use` of every library cell outside the
+eight), and the mapped netlist sta/mapped.v is committed. ABC never picks fa_1, a22oi_2 or buf_1,
+so these are instantiated in sta/design.v, and every one of the eight cells lies on a timed path.
+
+    make mapped          # sta/synth.ys and sta/mapped.v from the merged fresh library
+    make paths           # the gates, into build/paths/paths.md (CI runs this)
+    make reports         # reports/paths.md and reports/paths.csv among the others
+
+sta/paths.tcl reads the mapped netlist with (a) the fresh library, (b) the aged library and (c) the
+fresh library with sta/derate/all.tcl. Every input gets an input transition of 0.1 ns and every
+output a load of 0.005 pF, and the worst path to each endpoint is reported in each setting. The
+same paths are then simulated at transistor level:
+
+- The whole mapped netlist runs in ngspice with each instance's extracted netlist, fresh and then
+  aged. The start port ramps along the library's normalized_driver_waveform at the input transition,
+  every other input holds its value, and every output carries the STA's load.
+- A vector sensitises a path when each net of the path switches in the path's direction in a logic
+  simulation of the design (every vector of the other inputs is enumerated). Vectors that give the
+  path's cells the same side-pin values before and after the edge form one class, and one
+  transient is run for each class.
+- Each net of the path is timed at its last crossing of the output threshold. A vector in which a
+  net crosses before the net ahead of it does not carry the edge along the path, and a path with no
+  such vector is false. False paths are listed with their reason and are not judged.
+- A path's SPICE delay is the slowest of its vectors, because a timing group without `when` holds
+  its slowest side state. OpenSTA is asked for exactly that path and edge under
+  `set_case_analysis` of the other inputs of the slowest vector, so that its slews come only from
+  arcs that switch. OpenSTA 3.1.0 still merges into an output pin the slew of an arc that case
+  analysis disables, so each query also disables by name the arcs from the side pins that hold
+  their value (`set_disable_timing -from -to`). The plain figure, without case analysis and
+  without those disables, is reported beside it.
+
+| gate | compares | bound |
+|---|---|---|
+| (a) | OpenSTA with the fresh library against fresh SPICE | within 10 % on every path |
+| (b) | OpenSTA with the aged library against aged SPICE | within 10 % |
+| (c) | OpenSTA with the fresh library and the derate scripts against (b) | never below (b) by more than 1 % |
+| S2 | OpenSTA's (b) − (a) against SPICE's aged − fresh | within 25 % or 2 ps |
+
+A miss of any gate makes `python -m udagecheck.paths` exit 1 after writing its report, and CI
+fails. Gate (a) runs on every path whose cells the fresh library holds. Gates (b), (c) and S2 run on
+the paths whose cells both libraries hold, and a path through a cell left out of the aged library is
+listed under that cell's pending row. [reports/paths.md](reports/paths.md) gives each path's cells,
+edges, OpenSTA's four figures, the two SPICE figures, the errors, the derate script's pessimism
+over (b), the spread of the sensitising vectors and the stage-level error of any path that misses.
+
+Note that a table without `when` is pessimistic on a path that cannot take the cell's slowest side
+state. With s[0] and its inverse on one a22oi_2 (a select-decoded multiplexer), the side pin that
+the slowest state of A2→Y rise needs at 1 must be 0 for the path to switch, and OpenSTA was
++10.3 % (fresh) and +11.0 % (aged) over the slowest vector (design review P1). The timed design's
+multiplexer therefore takes independent enables, and the select-decoded one stands as a listed
+miss in tests/test_paths.py.
+
 ## Set-up on a fresh machine
 
     make          # venv, install, extract netlists, characterise every cell, write Liberty and reports
-    make test     # CI's sample afresh, pytest, then signoff run signoff/udagecheck.toml
+    make test     # CI's sample afresh, the timed paths' gates, pytest, then signoff run signoff/udagecheck.toml
 
 `make` prints a progress line for every finished job part (also in build/run.log), so it can be
 started in the background. [reports/bench.md](reports/bench.md) gives the characterisation's
@@ -190,7 +250,7 @@ project's sign-off tool (`signoff run signoff/udagecheck.toml`). Only a last lin
     make sample          # CI's sample afresh at both corners, merged with every other cell's committed file
     make update-liberty  # after make: copy the rebuilt per-cell Liberty into liberty/ci/CORNER/ and liberty/CORNER/
     make bench           # reports/bench.md: clean and full-cache runs of both corners on all cores and on 2
-    make reports         # reports/fresh.md, aged.md, derate.csv, stress.md, dominant.csv, findings.md; sta/derate/*.tcl
+    make reports         # reports/fresh.md, aged.md, derate.csv, stress.md, dominant.csv, findings.md, paths.md; sta/derate/*.tcl
     make sta-limits      # OpenSTA: a load and a slew past max_capacitance / max_transition are reported
     make shift-report    # reports/shift.md and its plots: the shift model's proofs and period table
     make grids           # the grid study: rewrites the frozen fixtures grids/CELL.json (never run by CI)
@@ -256,15 +316,24 @@ same mission under stress_condition gate_low_channel_high (design review R5).
     udagecheck/dominant.py      each pMOS's share at the middle entry of every timing group, reports/dominant.csv
     udagecheck/findings.py      the derate limit per arc and reports/findings.md
     udagecheck/derate_scripts.py  set_timing_derate per cell class, sta/derate/*.tcl
+    udagecheck/design.py        the mapped netlist read by Yosys: logic evaluation and the design's SPICE file
+    udagecheck/sensitise.py     timing paths and their sensitising vectors, by enumeration
+    udagecheck/opensta.py       sta/paths.tcl run and its reports read back
+    udagecheck/synth.py         sta/synth.ys and the mapped netlist sta/mapped.v
+    udagecheck/paths.py         the timed paths: OpenSTA's worst paths, their vectors in ngspice, case analysis
+    udagecheck/path_gates.py    gates (a), (b), (c) and S2
+    udagecheck/path_report.py   reports/paths.md and reports/paths.csv
     udagecheck/stress_report.py reports/stress.md
     udagecheck/aged_report.py   reports/aged.md, from signoff's arcs items between grid points
     udagecheck/ngspice.py       libngspice through ctypes; one ngspice per worker process
     udagecheck/cache.py         measured points keyed by content (no paths); atomic writes
-    udagecheck/decks/           cell.sp (circuit), timing.sp and pincap.sp (an edge's control lines)
+    udagecheck/decks/           cell.sp (circuit), timing.sp and pincap.sp (an edge's control lines),
+                                path.sp (a path's control lines on the design)
     udagecheck/characterize.py  the runner: job parts, the worker pool, the cache, the ngspice session
     udagecheck/procedures/      one file a measurement: edge.py (one edge from its operating point,
                                 windows, settling), timing.py (a table entry), pincap.py,
-                                shifted.py (a timing edge with chosen pMOS shifts)
+                                shifted.py (a timing edge with chosen pMOS shifts), path.py (one
+                                vector of a timed path on the whole design)
     udagecheck/grids.py         the grid study (`make grids`); grids/CELL.json, its frozen result
     udagecheck/gridfile.py      reads the grid files: entries, netlist hashes, the cells they leave out
     udagecheck/timestep.py      the time-step study (`make timestep`)
@@ -282,10 +351,12 @@ same mission under stress_condition gate_low_channel_high (design review R5).
     reports/                    bench.md, fresh.md (with fresh_delay_hist.png, fresh_transition_hist.png),
                                 aged.md (with aged_delay_hist.png, aged_slew_hist.png),
                                 derate.csv, derate_small.csv, stress.md, dominant.csv,
-                                findings.md (with findings_derate.png),
+                                findings.md (with findings_derate.png), paths.md and paths.csv,
                                 shift.md (with shift_time.png, shift_loglog.png)
     signoff/                    udagecheck.toml, the locked limits, pending
-    sta/                        OpenSTA scripts: limits.tcl (the max_capacitance / max_transition test),
+    sta/                        design.v (the timed design), synth.ys and mapped.v (generated by
+                                udagecheck/synth.py and Yosys), paths.tcl (OpenSTA's paths),
+                                limits.tcl (the max_capacitance / max_transition test),
                                 derate/CLASS.tcl and derate/all.tcl (generated derate scripts)
     tests/                      pytest; tests/golden/ (make check-golden); tests/cases/ (test inputs written
                                 by the project: netlists, Liberty, decks, and faults/*.patch, the planted
