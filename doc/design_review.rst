@@ -60,7 +60,7 @@ The plan
        ``::test_a_non_unate_arc_counts_for_both_input_edges`` and
        ``::test_clkinv_fall_d_against_a_hand_calculation`` (liberty-parser on the merged libraries).
        Gate (c) of the timed paths: the fresh library with sta/derate/all.tcl is never below the
-       aged library by more than 1 % on any path (``make paths`` in CI, reports/paths.md of RUNID:
+       aged library by more than 1 % on any path (``make paths`` in CI, reports/paths.md of commit 8dccfe7:
        +2.9 % to +7.9 %).
    * - R4
      - Yosys cannot map onto the six cells alone.
@@ -167,7 +167,7 @@ The plan
        (the zero flag's path: OpenSTA 9.4 ps against SPICE 10.4 ps passes, 0.0 ps and 21.6 ps
        fail), ``tests/test_path_gates.py`` (its bound and floor just inside and just past) and
        ``tests/test_paths.py::test_the_command_fails_when_a_path_misses_a_gate``. Run: ``make
-       paths`` in CI, reports/paths.md (RUNID).
+       paths`` in CI, reports/paths.md of commit 8dccfe7.
    * - S3
      - The 20 ps floor decides the verdict. Two cells that age equally get opposite verdicts when
        their fresh delays are 21 ps and 19 ps.
