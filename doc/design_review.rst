@@ -60,8 +60,8 @@ The plan
        ``::test_a_non_unate_arc_counts_for_both_input_edges`` and
        ``::test_clkinv_fall_d_against_a_hand_calculation`` (liberty-parser on the merged libraries).
        Gate (c) of the timed paths: the fresh library with sta/derate/all.tcl is never below the
-       aged library by more than 1 % on any path (``make paths`` in CI, reports/paths.md of commit 8dccfe7:
-       +2.9 % to +7.9 %).
+       aged library by more than 1 % on any path (``make paths`` in CI; +2.9 % to +7.9 % in
+       reports/paths.md of commit 8dccfe7).
    * - R4
      - Yosys cannot map onto the six cells alone.
      - medium
@@ -639,3 +639,13 @@ The timed paths
      - ``tests/test_paths.py::test_p2_the_path_step_against_the_tables_step`` (the first vector
        of the carry path to sum[3] at both steps: each net's crossing within 0.1 ps; 0.01 ps on
        2026-12-21).
+   * - P3
+     - The order check reads a stage with a negative delay as out of order. A slow edge into a
+       strong driver can cross the driver's output threshold before its own input threshold (the
+       kit's nor3_4 C→Y cell_fall is negative at 1.5 ns), so such a vector would be dropped, and a
+       path with no other vector would be listed as false and left unjudged.
+     - medium
+     - None yet. Every net must cross after the one before, as the false-path rule states. At the
+       design's 0.1 ns input transition no stage comes near it.
+     - open: no test. reports/paths.md gives the shortest stage delay over every vector run
+       (37.5 ps, P8 fresh, in the paths run of commit 8dccfe7 with the vectors' SPICE runs).

@@ -218,3 +218,20 @@ def test_p2_the_path_step_against_the_tables_step(mapped, worst, tmp_path, monke
     moved = max(abs(a - b) for a, b in zip(crossings["path"], crossings["tables"]))
     print(f"{carry.name}: crossings {crossings['path']} ps at the path step, largest move {moved:.3f} ps")
     assert moved <= 0.1
+
+
+def test_a_path_without_a_sensitising_vector_is_false_and_runs_nothing(tmp_path):
+    from udagecheck.sensitise import Path as TimingPath
+    from udagecheck.sensitise import Stage
+
+    # tiny.v: b 0 → 1 lowers _01_ only when a = 1, and then _00_ = 0 holds _02_ at 1
+    nand2, clkinv = "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__clkinv_8"
+    blocked = TimingPath("b", True, (Stage("_2_", nand2, "B", "Y", "_01_", False),
+                                     Stage("_1_", nand2, "B", "Y", "_02_", True),
+                                     Stage("_3_", clkinv, "A", "Y", "y", False)), "y")
+    table, runs = paths.study(ROOT / "tests/cases/paths_unit/tiny.v", "tiny", libraries(), paths.Boundary(), tmp_path,
+                              paths={"B": blocked})
+    row = path_gates.verdicts(table).iloc[0]
+    print(f"{row.description}: false: {row.false}; {len(runs)} runs")
+    assert row.false == "no vector switches every net of the path"
+    assert runs.empty and not row.judged_a and not row.judged_b

@@ -110,6 +110,11 @@ def write(judged: pd.DataFrame, runs: pd.DataFrame, out_md: Path, out_csv: Path,
     for r in spread.itertuples():
         lines.append(f"| {r.path} | {r.variant} | {r.runs} | {r.count} | {ps(r.min)} | {ps(r.max)} | "
                      f"{percent(r.max / r.min - 1) if r.count else ''} |")
+    if not runs.empty:
+        stages = runs.crossings_ps.map(lambda c: pd.Series([float(x) for x in c.split()]).diff().min())
+        at = runs.loc[stages.idxmin()]
+        lines += ["", f"The shortest stage delay over every vector run is {stages.min():.1f} ps ({at.path}, {at.variant}, "
+                      f"vector {at.vector}). A stage with a negative delay would put its vector out of order."]
 
     # false and listed paths
     false = judged[judged["false"] != ""]

@@ -20,6 +20,7 @@ from .procedures import path as path_procedure
 from .sensitise import quiet_arcs, vectors
 
 VARIANTS = ("fresh", "aged")
+RUN_COLUMNS = ["path", "variant", "vector", "side", "count", "delay_ps", "out_of_order", "crossings_ps"]
 JOB_VECTORS = 6               # vectors a job at least: a model load costs about two transients
 
 
@@ -103,12 +104,12 @@ def spice_runs(design: design_mod.Design, paths: dict, path_vectors: dict, varia
                                      design_mod.spice_name(path.end), path.end_rising, boundary.input_transition_ns,
                                      boundary.load_pf, boundary.load_pf)
                 items.append((name, n, probe, edge))
-        part = lambda label: ch.Part(design.top, variant, str(netlist.resolve()), inputs + outputs + list(design_mod.SUPPLIES),
-                                     inputs, outputs, [], label=label)
         size = max(JOB_VECTORS, math.ceil(len(items) / chunks))
         for c in range(0, len(items), size):
-            jobs.append(VariantJob(part(f"{design.top} {variant} vectors {c + 1}-{min(c + size, len(items))}"),
-                                   items[c:c + size]))
+            label = f"{design.top} {variant} vectors {c + 1}-{min(c + size, len(items))}"
+            part = ch.Part(design.top, variant, str(netlist.resolve()), inputs + outputs + list(design_mod.SUPPLIES),
+                           inputs, outputs, [], label=label)
+            jobs.append(VariantJob(part, items[c:c + size]))
     results = ch.run_parts(setup, jobs, workers, log=folder / "run.log", job=run_variant)
 
     rows = []
@@ -122,10 +123,9 @@ def spice_runs(design: design_mod.Design, paths: dict, path_vectors: dict, varia
                              delay_ps=(times[-1] - times[0]) * 1e12, out_of_order=in_order(times, nets),
                              crossings_ps=" ".join(f"{(t - times[0]) * 1e12:.2f}" for t in times)))
     n = sum(r["stats"]["transients"] for r in results)
-    print(f"paths: {len(paths)} paths, {sum(len(v) for v in path_vectors.values())} vectors, {len(variants)} variants, "
+    print(f"paths: {len(paths)} paths, {sum(len(path_vectors[p]) for p in paths)} vectors, {len(variants)} variants, "
           f"{n} transients, {sum(r['stats']['hits'] for r in results)} cache hits", file=sys.stderr)
-    return pd.DataFrame(rows, columns=["path", "variant", "vector", "side", "count", "delay_ps", "out_of_order",
-                                       "crossings_ps"])
+    return pd.DataFrame(rows, columns=RUN_COLUMNS)
 
 
 def slowest(runs: pd.DataFrame, name: str, variant: str) -> pd.Series | None:
@@ -213,8 +213,9 @@ def study(mapped: Path, top: str, libraries: Libraries, boundary: Boundary, fold
     spice_paths = {v: {r.path: paths[r.path] for r in table.itertuples()
                        if not r.false and not r.left_out_fresh and (v == "fresh" or not r.left_out_aged)}
                    for v in variants}
-    runs = pd.concat([spice_runs(design, spice_paths[v], path_vectors, {v: variants[v]}, boundary, folder, cache, workers)
-                      for v in variants if spice_paths[v]], ignore_index=True)
+    frames = [spice_runs(design, spice_paths[v], path_vectors, {v: variants[v]}, boundary, folder, cache, workers)
+              for v in variants if spice_paths[v]]
+    runs = pd.concat(frames, ignore_index=True) if frames else pd.DataFrame(columns=RUN_COLUMNS)
 
     for v in VARIANTS:
         table[f"spice_{v}_ps"] = math.nan
