@@ -61,7 +61,7 @@ The plan
        ``::test_clkinv_fall_d_against_a_hand_calculation`` (liberty-parser on the merged libraries).
        Gate (c) of the timed paths: the fresh library with sta/derate/all.tcl is never below the
        aged library by more than 1 % on any path (``make paths`` in CI; +2.9 % to +7.9 % in
-       reports/paths.md of commit 8dccfe7).
+       reports/paths.md of commit ce20a80).
    * - R4
      - Yosys cannot map onto the six cells alone.
      - medium
@@ -167,7 +167,7 @@ The plan
        (the zero flag's path: OpenSTA 9.4 ps against SPICE 10.4 ps passes, 0.0 ps and 21.6 ps
        fail), ``tests/test_path_gates.py`` (its bound and floor just inside and just past) and
        ``tests/test_paths.py::test_the_command_fails_when_a_path_misses_a_gate``. Run: ``make
-       paths`` in CI, reports/paths.md of commit 8dccfe7.
+       paths`` in CI, reports/paths.md of commit ce20a80.
    * - S3
      - The 20 ps floor decides the verdict. Two cells that age equally get opposite verdicts when
        their fresh delays are 21 ps and 19 ps.
@@ -648,4 +648,4 @@ The timed paths
      - None yet. Every net must cross after the one before, as the false-path rule states. At the
        design's 0.1 ns input transition no stage comes near it.
      - open: no test. reports/paths.md gives the shortest stage delay over every vector run
-       (37.5 ps, P8 fresh, in the paths run of commit 8dccfe7 with the vectors' SPICE runs).
+       (37.5 ps, P8 fresh, in reports/paths.md of commit ce20a80).
