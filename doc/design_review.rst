@@ -648,4 +648,4 @@ The timed paths
      - None yet. Every net must cross after the one before, as the false-path rule states. At the
        design's 0.1 ns input transition no stage comes near it.
      - open: no test. reports/paths.md gives the shortest stage delay over every vector run
-       (37.5 ps, P8 fresh, in reports/paths.md of commit ce20a80).
+       (37.5 ps, P8 fresh, in the run of commit ce20a80).

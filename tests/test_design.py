@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "paths_unit"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
-STUBS = {NAND2: CASES / "nand2_1.spice", CLKINV: CASES / "clkinv_8.spice"}
+PIN_ORDER = {NAND2: CASES / "nand2_1.spice", CLKINV: CASES / "clkinv_8.spice"}
 
 
 def one_cell(function, pins=("A", "B", "C")):
@@ -152,7 +152,7 @@ def test_reading_missing_files_or_top_fails(kit_lib, in_root, tmp_path):
 # --- the SPICE netlist ---------------------------------------------------------------------------
 
 def test_spice_of_tiny(tiny):
-    lines = spice(tiny, STUBS, "tiny").splitlines()
+    lines = spice(tiny, PIN_ORDER, "tiny").splitlines()
     print("\n".join(lines[:7]))
     assert lines[0] == "* tiny"
     assert lines[1] == ".subckt tiny a b c y z VGND VNB VPB VPWR"
@@ -183,24 +183,24 @@ def test_spice_port_order_of_datapath(datapath):
 
 def test_spice_of_missing_or_wrong_netlists_fails(tiny, tmp_path):
     with pytest.raises(DesignError, match=f"no netlist for cell {CLKINV}"):
-        spice(tiny, {NAND2: STUBS[NAND2]}, "tiny")
+        spice(tiny, {NAND2: PIN_ORDER[NAND2]}, "tiny")
     with pytest.raises(DesignError, match=f"nand2_1_wrong_name.spice: no .subckt {NAND2}"):
-        spice(tiny, {**STUBS, NAND2: CASES / "nand2_1_wrong_name.spice"}, "tiny")
+        spice(tiny, {**PIN_ORDER, NAND2: CASES / "nand2_1_wrong_name.spice"}, "tiny")
     with pytest.raises(DesignError, match=r"leaves pins \['C'\]"):
-        spice(tiny, {**STUBS, NAND2: CASES / "nand3_1_as_nand2_1.spice"}, "tiny")
+        spice(tiny, {**PIN_ORDER, NAND2: CASES / "nand3_1_as_nand2_1.spice"}, "tiny")
     with pytest.raises((DesignError, OSError), match="absent.spice"):
-        spice(tiny, {**STUBS, NAND2: tmp_path / "absent.spice"}, "tiny")
+        spice(tiny, {**PIN_ORDER, NAND2: tmp_path / "absent.spice"}, "tiny")
     print("missing cell, wrong subckt, open pin and missing file refused")
 
 
 @pytest.mark.parametrize("nets", [("a[0]", "a_0"), ("_04_", "n04"), ("A", "a")])
 def test_nets_that_clash_as_one_node_fail(nets):
     with pytest.raises(DesignError, match="share a SPICE node") as e:
-        spice(nand_design(nets), STUBS, "clash")
+        spice(nand_design(nets), PIN_ORDER, "clash")
     print(f"{nets}: {e.value}")
 
 
 def test_instances_that_clash_as_one_name_fail():
     with pytest.raises(DesignError) as e:
-        spice(nand_design(("a", "b"), instances=("_0_", "n0")), STUBS, "clash")
+        spice(nand_design(("a", "b"), instances=("_0_", "n0")), PIN_ORDER, "clash")
     print(e.value)

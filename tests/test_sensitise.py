@@ -28,7 +28,7 @@ def show(path, found):
         print(f"  {dict(v.side)} × {v.count}")
 
 
-# --- the classes, worked by hand ------------------------------------------------------------------
+# --- the classes, worked out from the cell functions -----------------------------------------
 
 def test_a_rise_splits_by_b(tiny):
     # a 0 → 1: _00_ falls and _02_ = !(_00_ & _01_) rises whatever _01_ = !(a & b) holds. The side
