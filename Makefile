@@ -25,7 +25,7 @@ AGED_FULL := $(FULL)
 AGED_NETLISTS := $(addprefix build/netlists/$(AGED)/,$(addsuffix .spice,$(AGED_FULL)))
 STUDY_NETLISTS := $(addprefix build/netlists/$(STUDY)/,$(addsuffix .spice,$(AGED_FULL)))
 LIBRARIES := build/lib/$(CORNER).lib build/lib/$(AGED).lib
-AGING_SRC := $(PROFILE) udagecheck/aging.py udagecheck/stress.py udagecheck/netlist.py $(wildcard udagecheck/shift/*.py)
+AGING_SRC := $(PROFILE) $(wildcard udagecheck/aging/*.py) $(wildcard udagecheck/shift/*.py)
 
 # Characterisation always runs: the cache makes an unchanged rerun load nothing.
 .PHONY: all venv netlists aged-netlists fresh aged lib sample reports paths mapped grids timestep shift-report stress-report test pytest signoff update-liberty bench clean sta-limits check-golden $(addprefix cell-,$(CELLS))
@@ -44,7 +44,7 @@ netlists: $(NETLISTS)
 build/netlists/$(CORNER)/%.spice: $(CONFIG) signoff/udagecheck.limits.toml
 	signoff extract $(CONFIG) $* --to build/netlists/$(CORNER) --out build/signoff/extract-$*
 
-# Aged netlists: each pMOS gate behind a DC source of its shift at mission age (udagecheck/aging.py).
+# Aged netlists: each pMOS gate behind a DC source of its shift at mission age (udagecheck/aging/).
 aged-netlists: $(AGED_NETLISTS)
 build/netlists/$(AGED)/%.spice: build/netlists/$(CORNER)/%.spice $(AGING_SRC) $(VENV)/.installed
 	$(UDG) age --corner $(AGED) --profile $(PROFILE) $*
@@ -83,50 +83,50 @@ update-liberty: lib
 	$(UDG) update-liberty
 
 reports: reports/fresh.md reports/aged.md reports/derate.csv reports/stress.md reports/dominant.csv reports/findings.md sta/derate/all.tcl reports/paths.md
-reports/fresh.md reports/fresh_delay_hist.png reports/fresh_transition_hist.png &: build/lib/$(CORNER).lib udagecheck/report.py
+reports/fresh.md reports/fresh_delay_hist.png reports/fresh_transition_hist.png &: build/lib/$(CORNER).lib udagecheck/reports/fresh.py
 	signoff run $(CONFIG) --only reference --out build/signoff/reference
 	$(UDG) fresh-report --corner $(CORNER) --out reports/fresh.md --signoff-report build/signoff/reference/report.json $(FULL)
 
 # The aged and fresh tables against signoff's own runs between grid points (its arcs check).
-reports/aged.md reports/aged_delay_hist.png reports/aged_slew_hist.png &: build/lib/$(CORNER).lib build/lib/$(AGED).lib udagecheck/aged_report.py
+reports/aged.md reports/aged_delay_hist.png reports/aged_slew_hist.png &: build/lib/$(CORNER).lib build/lib/$(AGED).lib udagecheck/reports/aged.py
 	signoff run $(CONFIG) --only arcs --out build/signoff/arcs
-	$(PY) -m udagecheck.aged_report --signoff-report build/signoff/arcs/report.json --out reports/aged.md
+	$(PY) -m udagecheck.reports.aged --signoff-report build/signoff/arcs/report.json --out reports/aged.md
 
 # Per-arc derate, aged over fresh (ratio only at or above 20 ps; the rest in ps, design review R2).
-reports/derate.csv reports/derate_small.csv &: $(LIBRARIES) udagecheck/derate.py
+reports/derate.csv reports/derate_small.csv &: $(LIBRARIES) udagecheck/findings/derate.py
 	$(UDG) derate --aged $(AGED) --out reports/derate.csv --small reports/derate_small.csv $(AGED_FULL)
 
 # Each pMOS's share of the aged change at the middle entry of every timing group: every Vnbti
 # source set by alter on the aged netlist, one worker session a cell, through the cache.
-reports/dominant.csv: $(AGED_NETLISTS) udagecheck/dominant.py udagecheck/procedures/shifted.py udagecheck/procedures/timing.py
+reports/dominant.csv: $(AGED_NETLISTS) udagecheck/findings/dominant.py udagecheck/engine/procedures/shifted.py udagecheck/engine/procedures/timing.py
 	$(UDG) dominant --out $@ $(AGED_FULL)
 
 # The derate limit per arc (design review S3), the derate and the dominant pMOS: the user's page.
-reports/findings.md reports/findings_derate.png &: $(LIBRARIES) $(PROFILE) reports/derate.csv reports/dominant.csv udagecheck/findings.py
-	$(PY) -m udagecheck.findings --profile $(PROFILE) --derate reports/derate.csv --dominant reports/dominant.csv --out reports/findings.md $(AGED_FULL)
+reports/findings.md reports/findings_derate.png &: $(LIBRARIES) $(PROFILE) reports/derate.csv reports/dominant.csv udagecheck/findings/page.py
+	$(PY) -m udagecheck.findings.page --profile $(PROFILE) --derate reports/derate.csv --dominant reports/dominant.csv --out reports/findings.md $(AGED_FULL)
 
 # set_timing_derate per cell class, keyed by the arc's input edge as OpenSTA applies it (design review R3).
-sta/derate/all.tcl: $(LIBRARIES) udagecheck/derate_scripts.py
-	$(PY) -m udagecheck.derate_scripts --aged $(AGED) --out sta/derate $(AGED_FULL)
+sta/derate/all.tcl: $(LIBRARIES) udagecheck/findings/derate_scripts.py
+	$(PY) -m udagecheck.findings.derate_scripts --aged $(AGED) --out sta/derate $(AGED_FULL)
 
 # The timed design: sta/design.v mapped by Yosys onto the merged fresh library (sta/synth.ys, written
-# by udagecheck/synth.py). Both are committed; tests/test_paths.py fails when they are not current.
+# by udagecheck/timing/synth.py). Both are committed; tests/test_paths.py fails when they are not current.
 mapped: $(VENV)/.installed build/lib/$(CORNER).lib
-	$(PY) -m udagecheck.synth
+	$(PY) -m udagecheck.timing.synth
 
 # OpenSTA's worst paths with the fresh library, the aged one and the fresh one with the derate
 # scripts, against the whole design in ngspice; exits 1 when a path misses a gate.
-PATHS_SRC := sta/mapped.v sta/paths.tcl sta/derate/all.tcl $(wildcard udagecheck/*path*.py) udagecheck/design.py udagecheck/sensitise.py udagecheck/opensta.py udagecheck/procedures/path.py udagecheck/decks/path.sp
+PATHS_SRC := sta/mapped.v sta/paths.tcl sta/derate/all.tcl $(wildcard udagecheck/timing/*.py) udagecheck/engine/procedures/path.py udagecheck/engine/decks/path.sp
 paths: $(VENV)/.installed $(NETLISTS) $(AGED_NETLISTS)
-	$(PY) -m udagecheck.paths --out build/paths/paths.md
+	$(PY) -m udagecheck.timing.paths --out build/paths/paths.md
 reports/paths.md reports/paths.csv &: $(LIBRARIES) $(AGED_NETLISTS) $(PATHS_SRC)
-	$(PY) -m udagecheck.paths --out reports/paths.md
+	$(PY) -m udagecheck.timing.paths --out reports/paths.md
 
 # Each pMOS's stress and shift, and the derate under both stress conditions (design review R5).
 stress-report: reports/stress.md
-reports/stress.md: $(LIBRARIES) $(STUDY_NETLISTS) udagecheck/stress_report.py
+reports/stress.md: $(LIBRARIES) $(STUDY_NETLISTS) udagecheck/reports/stress.py
 	$(UDG) characterize --corner $(STUDY) --no-liberty $(AGED_FULL)
-	$(PY) -m udagecheck.stress_report --profile $(PROFILE) --channel-corner $(STUDY) --out $@ $(AGED_FULL)
+	$(PY) -m udagecheck.reports.stress --profile $(PROFILE) --channel-corner $(STUDY) --out $@ $(AGED_FULL)
 
 # The golden-arc check: two arcs at one entry at the profile and at its p = 0.9 variant; it
 # regenerates only its four aged entries, so signoff's faults check runs it.
@@ -137,19 +137,19 @@ check-golden: $(VENV)/.installed build/netlists/$(CORNER)/sky130_fd_sc_hd__clkin
 # aged netlists of every cell, refined while a probe misses within its limits by count. Its result,
 # grids/CELL.json, is a frozen fixture: `make` and CI read it and never run this target.
 grids: $(VENV)/.installed $(NETLISTS) $(AGED_NETLISTS)
-	$(PY) -m udagecheck.grids --corner $(CORNER) --corner $(AGED) --out grids $(FULL)
+	$(PY) -m udagecheck.studies.grids --corner $(CORNER) --corner $(AGED) --out grids $(FULL)
 
 # The time-step study: every edge of four cells' grids under each candidate step against a
 # converged reference (reports/bench.md shows it).
 timestep: build/timestep/study.json
-build/timestep/study.json: $(VENV)/.installed $(NETLISTS) udagecheck/timestep.py udagecheck/procedures/edge.py
-	$(PY) -m udagecheck.timestep --out $@
+build/timestep/study.json: $(VENV)/.installed $(NETLISTS) udagecheck/studies/timestep.py udagecheck/engine/procedures/edge.py
+	$(PY) -m udagecheck.studies.timestep --out $@
 
 shift-report: $(VENV)/.installed
 	$(PY) -m udagecheck.shift.report profiles/automotive_125C_10y.toml --out reports/shift.md
 
 bench: $(VENV)/.installed $(NETLISTS) $(AGED_NETLISTS) build/timestep/study.json
-	$(PY) -m udagecheck.bench --out reports/bench.md --timestep build/timestep/study.json --grids grids $(FULL)
+	$(PY) -m udagecheck.studies.bench --out reports/bench.md --timestep build/timestep/study.json --grids grids $(FULL)
 
 pytest: $(VENV)/.installed
 	$(PY) -m pytest -q
@@ -160,7 +160,7 @@ signoff: lib
 # The README's test command, which CI runs: the sample afresh, the timed paths' gates, pytest (with
 # its fifteen slowest tests), then signoff.
 test: sample
-	$(PY) -m udagecheck.paths --out build/paths/paths.md
+	$(PY) -m udagecheck.timing.paths --out build/paths/paths.md
 	$(PY) -m pytest -q --durations=15
 	signoff run $(CONFIG)
 

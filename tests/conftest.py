@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from udagecheck import project
-from udagecheck.design import read
+from udagecheck.timing.design import read
 
 ROOT = Path(__file__).resolve().parent.parent
 PATHS_UNIT = Path(__file__).parent / "cases" / "paths_unit"

@@ -4,7 +4,8 @@ import json
 import sys
 from pathlib import Path
 
-from udagecheck import characterize as ch, project
+from udagecheck import project
+from udagecheck.engine import characterize as ch
 
 CORNER = "tt_100C_1v80"
 CELL = "sky130_fd_sc_hd__clkinv_8"

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 from PIL import Image
 
-from udagecheck import aged_report, project
+from udagecheck import project
+from udagecheck.reports import aged as aged_mod
 
 NOR = "sky130_fd_sc_hd__nor3_4"
 INV = "sky130_fd_sc_hd__clkinv_8"
@@ -54,7 +55,7 @@ def here(tmp_path, monkeypatch):
 
 
 def points(path):
-    return aged_report.table_points(path, json.loads(path.read_text()))
+    return aged_mod.table_points(path, json.loads(path.read_text()))
 
 
 def test_figures_against_a_hand_calculation(here):
@@ -62,7 +63,7 @@ def test_figures_against_a_hand_calculation(here):
     frame, others = points(signoff(here, FRESH_ITEMS + AGED_ITEMS + ASIDE))
     assert frame["point"].value_counts().to_dict() == {"between": 6, "grid": 1, "bend": 1}
     assert others == {"capacitance": 1}
-    f = aged_report.corner_figures(frame[frame["point"] == "between"], ["corner"])
+    f = aged_mod.corner_figures(frame[frame["point"] == "between"], ["corner"])
     fresh, aged = f.loc[project.FRESH], f.loc[project.AGED]
     assert fresh["points"] == 3 and aged["points"] == 3
     assert fresh["median_abs_ps"] == pytest.approx(2.0) and fresh["median_abs_pct"] == pytest.approx(3.0)
@@ -90,13 +91,13 @@ def test_largest_first_and_last(here):
     for order in (FRESH_ITEMS[1:2] + FRESH_ITEMS[::2], FRESH_ITEMS[::2] + FRESH_ITEMS[1:2]):
         print("largest at", "first" if order[0] is FRESH_ITEMS[1] else "last")
         frame, _ = points(signoff(here, order + AGED_ITEMS))
-        f = aged_report.corner_figures(frame[frame["point"] == "between"], ["corner"]).loc[project.FRESH]
+        f = aged_mod.corner_figures(frame[frame["point"] == "between"], ["corner"]).loc[project.FRESH]
         assert f["largest_item"] == FRESH_ITEMS[1]["name"] and f["largest_item_pct"] == pytest.approx(-4.0)
     # +3 % against +1 %, both orders, the larger positive
     for order in (FRESH_ITEMS[2:0:-2], FRESH_ITEMS[::2]):
         print("+3 % against +1 %, the +3 % at", "first" if order[0] is FRESH_ITEMS[2] else "last")
         frame, _ = points(signoff(here, order + AGED_ITEMS))
-        f = aged_report.corner_figures(frame[frame["point"] == "between"], ["corner"]).loc[project.FRESH]
+        f = aged_mod.corner_figures(frame[frame["point"] == "between"], ["corner"]).loc[project.FRESH]
         assert f["largest_item"] == FRESH_ITEMS[2]["name"] and f["largest_item_ps"] == pytest.approx(6.0)
 
 
@@ -125,13 +126,13 @@ def test_failing_inputs(here):
         else:
             signoff(here, **kwargs)
         with pytest.raises(SystemExit, match=says) as e:
-            aged_report.main(["--signoff-report", "report.json", "--out", "reports/aged.md"])
+            aged_mod.main(["--signoff-report", "report.json", "--out", "reports/aged.md"])
         assert "report.json" in str(e.value) and "\n" not in str(e.value)
     p = signoff(here, good)
     p.write_text(p.read_text().replace("[100.0, 100.0]", "[NaN, 100.0]", 1))
     print("refuses: ngspice_ps NaN")
     with pytest.raises(SystemExit, match="has ngspice_ps nan, not a finite number"):
-        aged_report.main(["--signoff-report", "report.json", "--out", "reports/aged.md"])
+        aged_mod.main(["--signoff-report", "report.json", "--out", "reports/aged.md"])
     assert not Path("reports/aged.md").exists()
 
 
@@ -140,28 +141,28 @@ def test_a_changed_library_is_refused(here):
     signoff(here, FRESH_ITEMS + AGED_ITEMS)
     Path(f"build/lib/{project.AGED}.lib").write_text("library (other) { }\n")
     with pytest.raises(SystemExit, match=f"judged build/lib/{project.AGED}.lib of sha256 .*: run signoff again"):
-        aged_report.main(["--signoff-report", "report.json", "--out", "reports/aged.md"])
+        aged_mod.main(["--signoff-report", "report.json", "--out", "reports/aged.md"])
 
 
 def test_report_names_the_run_and_writes_the_figures(here):
     print("the report and its two PNGs")
     signoff(here, FRESH_ITEMS + AGED_ITEMS + ASIDE)
-    assert aged_report.main(["--signoff-report", "report.json", "--out", "reports/aged.md"]) == 0
+    assert aged_mod.main(["--signoff-report", "report.json", "--out", "reports/aged.md"]) == 0
     text = Path("reports/aged.md").read_text()
     assert "| report | report.json |" in text and "| signoff version | 1.6c |" in text
     assert "| verdict | PARTIAL |" in text
     for corner in project.LIBRARY_CORNERS:
         sha = hashlib.sha256(Path(f"build/lib/{corner}.lib").read_bytes()).hexdigest()
         assert f"| sha256 of build/lib/{corner}.lib | {sha} |" in text
-    assert ("Run (text and figures): DATE, commit C, 'python -m udagecheck.aged_report "
+    assert ("Run (text and figures): DATE, commit C, 'python -m udagecheck.reports.aged "
             "--signoff-report report.json --out reports/aged.md'.") in text
     assert "The 1 grid items and 1 bend items were left aside, and so were 1 capacitance items" in text
     assert "| its error, % | -4.00 | +10.00 |" in text
-    for kind in aged_report.KINDS:
+    for kind in aged_mod.KINDS:
         png = Path(f"reports/aged_{kind}_hist.png")
         assert f"]({png.name})" in text and 0 < png.stat().st_size < 100_000
         meta = Image.open(png).text
-        assert meta["Software"] == aged_report.GENERATOR and "DATE, commit C" in meta["Description"]
+        assert meta["Software"] == aged_mod.GENERATOR and "DATE, commit C" in meta["Description"]
         assert "report.json (signoff 1.6c" in meta["Description"]
 
 
@@ -170,8 +171,8 @@ def test_histogram_bins_at_the_edges(here):
     items = [item(NOR, project.FRESH, "delay", "A-Y", "fall", "between", t, [100.0, 100.0])
              for t in (90.0, 95.0, 100.0, 104.999, 105.0, 120.0)] + AGED_ITEMS
     frame, _ = points(signoff(here, items))
-    drawn = aged_report.histogram(frame[frame["point"] == "between"], "delay", here / "h.png", "footer")
+    drawn = aged_mod.histogram(frame[frame["point"] == "between"], "delay", here / "h.png", "footer")
     counts = drawn[project.FRESH][NOR]
-    assert len(counts) == len(aged_report.EDGES_PCT) + 1
+    assert len(counts) == len(aged_mod.EDGES_PCT) + 1
     assert counts[0] == 1 and counts[1] == 1 and counts[11] == 1 and counts[20] == 1 and counts[21] == 2
     assert sum(drawn[project.AGED][INV]) == 1 and sum(drawn[project.AGED][NOR]) == 1

@@ -6,13 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import aging, netlist
+from udagecheck.aging import aged_netlist, netlist
 
 NETLIST = (Path(__file__).parent / "cases" / "tcell.spice").read_text()
 
 
 def test_every_pfet_and_no_nfet_gets_a_source_that_raises_its_gate():
-    text = aging.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.030}, ["header"])
+    text = aged_netlist.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.030}, ["header"])
     lines = text.splitlines()
     assert lines[0] == "* header"
     assert "X0 VPWR A__nbti_X0 n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15" in lines
@@ -24,13 +24,13 @@ def test_every_pfet_and_no_nfet_gets_a_source_that_raises_its_gate():
     assert "X3 VGND B Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in lines
     assert sum(l.startswith("Vnbti_") for l in lines) == 2
     assert "C0 Y VGND 0.5f" in lines and lines[-1] == ".ends"
-    assert aging.read_shifts(text) == {"X0": 0.044, "X1": 0.030}
+    assert aged_netlist.read_shifts(text) == {"X0": 0.044, "X1": 0.030}
 
 
 def test_a_netlist_with_no_pfet_fails():
     text = "\n".join(l for l in NETLIST.splitlines() if "pfet" not in l)
-    with pytest.raises(aging.AgingError, match="no pfet to age"):
-        aging.age_text(text, "tcell", {}, [])
+    with pytest.raises(aged_netlist.AgingError, match="no pfet to age"):
+        aged_netlist.age_text(text, "tcell", {}, [])
 
 
 @pytest.mark.parametrize("bad, match", [
@@ -41,46 +41,46 @@ def test_a_netlist_with_no_pfet_fails():
 def test_a_garbled_device_line_fails_naming_the_line(bad, match):
     text = NETLIST.replace("X1 n1 B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15", bad)
     with pytest.raises(netlist.NetlistError, match=match) as e:
-        aging.age_text(text, "tcell", {"X0": 0.044, "X1": 0.03}, [], "tcell.spice")
+        aged_netlist.age_text(text, "tcell", {"X0": 0.044, "X1": 0.03}, [], "tcell.spice")
     assert "tcell.spice:4:" in str(e.value)
 
 
 def test_the_source_follows_a_continued_device_line():
     text = NETLIST.replace("X1 n1 B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
                            "X1 n1 B Y VPB sky130_fd_pr__pfet_01v8_hvt\n+ w=1 l=0.15")
-    lines = aging.age_text(text, "tcell", {"X0": 0.044, "X1": 0.03}, []).splitlines()
+    lines = aged_netlist.age_text(text, "tcell", {"X0": 0.044, "X1": 0.03}, []).splitlines()
     i = lines.index("X1 n1 B__nbti_X1 Y VPB sky130_fd_pr__pfet_01v8_hvt")
     assert lines[i + 1] == "+ w=1 l=0.15"
     assert lines[i + 2] == "Vnbti_X1 B__nbti_X1 B DC 3.000000e-02"
 
 
 def test_shifts_must_match_the_pfets():
-    with pytest.raises(aging.AgingError, match="no shift for pfet X1"):
-        aging.age_text(NETLIST, "tcell", {"X0": 0.044}, [])
-    with pytest.raises(aging.AgingError, match="not pfets"):
-        aging.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.03, "X2": 0.01}, [])
-    with pytest.raises(aging.AgingError, match="threshold increase"):
-        aging.age_text(NETLIST, "tcell", {"X0": -0.044, "X1": 0.03}, [])
+    with pytest.raises(aged_netlist.AgingError, match="no shift for pfet X1"):
+        aged_netlist.age_text(NETLIST, "tcell", {"X0": 0.044}, [])
+    with pytest.raises(aged_netlist.AgingError, match="not pfets"):
+        aged_netlist.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.03, "X2": 0.01}, [])
+    with pytest.raises(aged_netlist.AgingError, match="threshold increase"):
+        aged_netlist.age_text(NETLIST, "tcell", {"X0": -0.044, "X1": 0.03}, [])
     with pytest.raises(netlist.NetlistError, match="no .subckt nocell"):
-        aging.age_text(NETLIST, "nocell", {"X0": 0.044, "X1": 0.03}, [])
+        aged_netlist.age_text(NETLIST, "nocell", {"X0": 0.044, "X1": 0.03}, [])
     with pytest.raises(netlist.NetlistError, match="has no .ends"):
-        aging.age_text(NETLIST.replace(".ends", ""), "tcell", {"X0": 0.044, "X1": 0.03}, [])
-    with pytest.raises(aging.AgingError, match="cannot read"):
-        aging.read_shifts("Vnbti_X0 a b 0.1")
+        aged_netlist.age_text(NETLIST.replace(".ends", ""), "tcell", {"X0": 0.044, "X1": 0.03}, [])
+    with pytest.raises(aged_netlist.AgingError, match="cannot read"):
+        aged_netlist.read_shifts("Vnbti_X0 a b 0.1")
 
 
 def test_the_header_names_the_profile_and_each_shift():
     class Prof:
         path, name, sha256, age, temperature, period = Path("profiles/p.toml"), "p", "ab" * 32, 3.15576e8, 398.15, 1000.0
-    records = [aging.DeviceShift("X0", "A", "X0", 0.5, 0.044, 0.034), aging.DeviceShift("X1", "B", "X1", 0.5, 0.03, 0.02)]
-    text = aging.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.030},
-                          aging.header_lines("tcell", "fresh.spice", Prof, records, "gate_low"))
-    assert aging.read_profile(text) == ("profiles/p.toml", "gate_low")
+    records = [aged_netlist.DeviceShift("X0", "A", "X0", 0.5, 0.044, 0.034), aged_netlist.DeviceShift("X1", "B", "X1", 0.5, 0.03, 0.02)]
+    text = aged_netlist.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.030},
+                          aged_netlist.header_lines("tcell", "fresh.spice", Prof, records, "gate_low"))
+    assert aged_netlist.read_profile(text) == ("profiles/p.toml", "gate_low")
     # the profile by its file only: no hash of it, which would change with every edit (X2)
     assert "ab" * 32 not in text
     assert "X1 gate B (logical X1) duty 0.5: dVth 3.000000e-02 (end of recovery 2.000000e-02)" in text
-    with pytest.raises(aging.AgingError, match="no profile line"):
-        aging.read_profile(NETLIST)
+    with pytest.raises(aged_netlist.AgingError, match="no profile line"):
+        aged_netlist.read_profile(NETLIST)
 
 
 def test_age_refuses_a_garbled_netlist_in_one_line_naming_the_vectors(tmp_path):

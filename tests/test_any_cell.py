@@ -14,8 +14,10 @@ from pathlib import Path
 import pytest
 from liberty.parser import LibertyParser, parse_liberty
 
-from udagecheck import cells, cli, flow, gridfile, project
-from udagecheck import characterize as ch
+from udagecheck import cli, flow, project
+from udagecheck.liberty import cells
+from udagecheck.engine import gridfile
+from udagecheck.engine import characterize as ch
 from udagecheck.liberty import kit as kit_mod
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -324,7 +326,7 @@ def test_a_cell_without_a_grid_runs_the_study_first(e2e, build):
 
 def test_kit_grid_runs_no_study(build, monkeypatch):
     """--kit-grid keeps the kit's index_1 and index_2 and says so; no grid study runs."""
-    from udagecheck import grids
+    from udagecheck.studies import grids
     cell = HD + "inv_1"
     def forbidden(*_a, **_k):
         raise AssertionError("the grid study ran under --kit-grid")
@@ -420,7 +422,7 @@ def grid_doc(corners, miss=0.5):
 @pytest.fixture
 def studies(build, monkeypatch):
     """grids.study replaced by one that records the corners it was asked for."""
-    from udagecheck import grids
+    from udagecheck.studies import grids
 
     class Calls(list):
         miss = 0.5

@@ -2,7 +2,8 @@ import itertools
 
 import pytest
 
-from udagecheck import arcs, characterize as ch
+from udagecheck.liberty import arcs
+from udagecheck.engine import characterize as ch
 
 
 def truth_table(text, names):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import cache
+from udagecheck.engine import cache
 
 ALTERS = ["alter @vin_a[pwl] = [ 0 0 5.0e-11 0 7.0e-11 1.8 ]", "alter cload_y = 5.000000e-16"]
 MEAS = ["meas tran delay_1 TRIG v(a) VAL=0.9 TD=5e-11 RISE=1 TARG v(y) VAL=0.9 TD=5e-11 FALL=1"]

@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from udagecheck import characterize as ch, project
-from udagecheck.arcs import Arc
-from udagecheck.procedures import edge as edge_mod
+from udagecheck import project
+from udagecheck.engine import characterize as ch
+from udagecheck.liberty.arcs import Arc
+from udagecheck.engine.procedures import edge as edge_mod
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_100C_1v80"

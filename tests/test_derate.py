@@ -1,4 +1,4 @@
-"""Derate per arc (udagecheck/derate.py, design review R2): ratios only at or above 20 ps."""
+"""Derate per arc (udagecheck/findings/derate.py, design review R2): ratios only at or above 20 ps."""
 import os
 import re
 import shutil
@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import cli, derate, project
+from udagecheck import cli, project
+from udagecheck.findings.page import derate
 
 ROOT = Path(__file__).resolve().parent.parent
 I1, I2 = [0.01, 0.5, 1.5], [0.001, 0.01]

@@ -13,7 +13,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from tests.golden.test_golden import BAR, T_LEAD, VDD, closed_form_dvth, hand_aged_netlist, hand_deck  # noqa: E402
-from udagecheck import derate, profile as profile_mod, project  # noqa: E402
+from udagecheck import profile as profile_mod, project  # noqa: E402
+from udagecheck.findings.page import derate  # noqa: E402
 
 PROFILE = ROOT / "profiles/automotive_125C_10y.toml"
 RAIL = 0.02 * VDD

@@ -1,4 +1,4 @@
-"""set_timing_derate scripts per cell class (udagecheck/derate_scripts.py)"""
+"""set_timing_derate scripts per cell class (udagecheck/findings/derate_scripts.py)"""
 import math
 import os
 import re
@@ -10,7 +10,9 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 
-from udagecheck import derate, derate_scripts, gridfile, project
+from udagecheck import project
+from udagecheck.engine import gridfile
+from udagecheck.findings.page import derate, derate_scripts
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "sta/derate"

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from udagecheck import project
-from udagecheck.design import Design, DesignError, Instance, cell_function, evaluate, read, spice, spice_name
+from udagecheck.timing.design import Design, DesignError, Instance, cell_function, evaluate, read, spice, spice_name
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "paths_unit"

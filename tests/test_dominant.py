@@ -1,4 +1,4 @@
-"""The dominant pMOS of an arc (udagecheck/dominant.py) against hand-written decks, and
+"""The dominant pMOS of an arc (udagecheck/findings/dominant.py) against hand-written decks, and
 reports/dominant.csv against the merged libraries."""
 import re
 import subprocess
@@ -7,7 +7,9 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from udagecheck import aging, dominant, findings, project
+from udagecheck import project
+from udagecheck.aging import aged_netlist
+from udagecheck.findings.page import dominant, page
 
 ROOT = Path(__file__).resolve().parent.parent
 NOR3 = "sky130_fd_sc_hd__nor3_4"
@@ -62,11 +64,11 @@ def test_a_netlist_without_records_or_with_unequal_sources_fails(tmp_path):
     text = project.netlist(project.AGED, NOR3).read_text()
     bare = tmp_path / "bare.spice"
     bare.write_text("\n".join(l for l in text.splitlines() if "(logical" not in l) + "\n")
-    with pytest.raises(aging.AgingError, match="no pfet record"):
+    with pytest.raises(aged_netlist.AgingError, match="no pfet record"):
         dominant.logical_pmos(bare)
     moved = tmp_path / "moved.spice"
     moved.write_text(re.sub(r"^(Vnbti_X5 \S+ \S+ DC) \S+$", r"\1 5.0e-02", text, flags=re.M))
-    with pytest.raises(aging.AgingError, match="X5 differs"):
+    with pytest.raises(aged_netlist.AgingError, match="X5 differs"):
         dominant.logical_pmos(moved)
     with pytest.raises(dominant.DominantError, match="absent"):
         dominant.logical_pmos(tmp_path / "absent.spice")
@@ -130,13 +132,13 @@ def test_nor3_4_a_to_y_shares_against_hand_decks(tmp_path):
 # --- the committed report ---------------------------------------------------------------------
 
 def committed() -> pd.DataFrame:
-    return findings.read_csv(ROOT / "reports/dominant.csv", findings.DOMINANT_COLUMNS, "run 'make reports'")[1]
+    return page.read_csv(ROOT / "reports/dominant.csv", page.DOMINANT_COLUMNS, "run 'make reports'")[1]
 
 
 def test_committed_report_holds_the_aged_tables_middle_entries():
     """No simulation: each row's delay with every pMOS shifted is the aged library's entry, and the
     one with none shifted the fresh library's, at the middle entry of its group."""
-    from udagecheck import derate
+    from udagecheck.findings.page import derate
     frame = committed()
     cells = [f"sky130_fd_sc_hd__{c}" for c in frame["cell"].unique()]
     k = project.kit(project.FRESH, cells)

@@ -1,4 +1,4 @@
-"""Findings page (udagecheck/findings.py, design review S3): the derate limit and the dominant pMOS."""
+"""Findings page (udagecheck/findings/page.py, design review S3): the derate limit and the dominant pMOS."""
 import csv
 import dataclasses
 import io
@@ -9,7 +9,8 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 
-from udagecheck import derate, findings, project
+from udagecheck import project
+from udagecheck.findings.page import derate, page
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "findings"
@@ -28,7 +29,7 @@ def group(rise, fall):
 
 
 def limit_of(rise, fall, fresh_rise=FLAT, fresh_fall=FLAT):
-    d = findings.arc_limit("c", "Y", TIMING, group(fresh_rise, fresh_fall), group(rise, fall), LIMIT)
+    d = page.arc_limit("c", "Y", TIMING, group(fresh_rise, fresh_fall), group(rise, fall), LIMIT)
     print(f"worst figure {d.figure:.6f} at {d.edge}, {d.slew} ns, {d.load} pF: over {d.over}")
     return d
 
@@ -115,10 +116,10 @@ def test_a_missing_or_garbled_aged_table_fails(tmp_path):
              ({k: dict(v, index_2=[0.001, 0.02]) for k, v in fresh.items()}, "grids differ")]
     for aged, message in cases:
         with pytest.raises(derate.DerateError, match=message) as e:
-            findings.arc_limit("c", "Y", TIMING, fresh, aged, LIMIT)
+            page.arc_limit("c", "Y", TIMING, fresh, aged, LIMIT)
         print(e.value)
     with pytest.raises(derate.DerateError, match="plus input transition is not positive"):
-        findings.arc_limit("c", "Y", TIMING, group(FLAT, FLAT[:2] + [[-1.6, 0.6]]), fresh, LIMIT)
+        page.arc_limit("c", "Y", TIMING, group(FLAT, FLAT[:2] + [[-1.6, 0.6]]), fresh, LIMIT)
     with pytest.raises(derate.DerateError, match="absent.lib is missing"):
         derate.load_library(tmp_path / "absent.lib", [NOR3])
 
@@ -136,10 +137,10 @@ def table(lib: Path, cell: str, related_pin: str, name: str) -> tuple[list, list
 
 def test_nor3_4_a_to_y_against_a_hand_calculation(monkeypatch):
     monkeypatch.chdir(ROOT)
-    fresh_lib, aged_lib = (ROOT / p for p in findings.libraries())
+    fresh_lib, aged_lib = (ROOT / p for p in page.libraries())
     kit_cell = project.kit(project.FRESH, [NOR3])["cells"][NOR3]
     fresh, aged = (derate.load_library(lib, [NOR3])[NOR3] for lib in (fresh_lib, aged_lib))
-    d = next(r for r in findings.cell_limits(NOR3, kit_cell, fresh, aged, LIMIT) if r.related_pin == "A")
+    d = next(r for r in page.cell_limits(NOR3, kit_cell, fresh, aged, LIMIT) if r.related_pin == "A")
 
     # (aged - fresh) / (fresh + input transition) at the entry the product names
     index_1, index_2, f = table(fresh_lib, NOR3, "A", f"cell_{d.edge}")
@@ -173,11 +174,11 @@ def test_arcs_and_cells_over_the_limit_come_first_by_how_far_over(swap):
     if swap:
         rows[1], rows[2] = rows[2], rows[1]
         rows[0], rows[4] = rows[4], rows[0]
-    got = findings.order(arc_frame(rows))
+    got = page.order(arc_frame(rows))
     print(got.to_string(index=False))
     assert list(got["cell"] + " " + got["related_pin"]) == (
         ["fa_1 B", "nor3_4 B", "nor3_4 A"] + (["buf_1 A", "nand2_1 A"] if swap else ["nand2_1 A", "buf_1 A"]))
-    cells = findings.cells_over(arc_frame(rows))
+    cells = page.cells_over(arc_frame(rows))
     assert list(cells["cell"] + " " + cells["related_pin"]) == ["fa_1 B", "nor3_4 B"]
     assert list(cells["arcs_over"]) == [1, 2]
 
@@ -186,7 +187,7 @@ def test_arcs_and_cells_over_the_limit_come_first_by_how_far_over(swap):
 
 def write_page(tmp_path, cells, derate_csv="reports/derate.csv", dominant_csv=DOMINANT):
     out = tmp_path / "findings.md"
-    findings.main(["--profile", PROFILE, "--derate", str(derate_csv), "--dominant", str(dominant_csv),
+    page.main(["--profile", PROFILE, "--derate", str(derate_csv), "--dominant", str(dominant_csv),
                    "--out", str(out), *cells])
     return out
 
@@ -250,7 +251,7 @@ def test_a_missing_or_garbled_derate_csv_fails_naming_it(tmp_path, monkeypatch, 
 def test_derate_csv_within_its_rounding_and_just_past(tmp_path, monkeypatch, offset, agrees):
     monkeypatch.chdir(ROOT)
     kit_cell = project.kit(project.FRESH, [CLKINV])["cells"][CLKINV]
-    fresh, aged = (derate.load_library(lib, [CLKINV])[CLKINV] for lib in findings.libraries())
+    fresh, aged = (derate.load_library(lib, [CLKINV])[CLKINV] for lib in page.libraries())
     now = derate.cell_derates(CLKINV, kit_cell, fresh, aged)[0][0].derate
     written = f",{now + offset:.7f},"
     path = edited(tmp_path, ROOT / "reports/derate.csv", lambda ls: replace_row(ls, ",1.34961,", written))
@@ -270,7 +271,7 @@ def test_the_limit_is_the_profiles(tmp_path, monkeypatch):
     profile = tmp_path / "limit_0p069.toml"
     profile.write_text(text[:block] + text[block:].replace("value  = 0.05", "value  = 0.069", 1))
     out = tmp_path / "findings.md"
-    findings.main(["--profile", str(profile), "--derate", "reports/derate.csv", "--dominant", str(DOMINANT),
+    page.main(["--profile", str(profile), "--derate", "reports/derate.csv", "--dominant", str(DOMINANT),
                    "--out", str(out), NOR3])
     rows = arc_rows(out)
     print(*rows.values(), sep="\n")
@@ -325,11 +326,11 @@ def test_differences_of_a_page_set_the_run_line_aside(tmp_path):
     a, b = tmp_path / "a.md", tmp_path / "b.md"
     a.write_text("# T\n\nRun: one.\n\nx\n")
     b.write_text("# T\n\nRun: two.\n\nx\n")
-    assert findings.differences(a, b) == []
-    assert findings.differences(a, tmp_path / "absent.md") == [
+    assert page.differences(a, b) == []
+    assert page.differences(a, tmp_path / "absent.md") == [
         f"{tmp_path / 'absent.md'} is missing: run 'make reports' and commit it"]
     b.write_text("# T\n\nRun: two.\n\ny\n")
-    found = findings.differences(a, b)
+    found = page.differences(a, b)
     print(found)
     assert "committed 'y', written now 'x'" in found[0] and found[0].endswith("run 'make reports' and commit it")
 
@@ -337,6 +338,6 @@ def test_differences_of_a_page_set_the_run_line_aside(tmp_path):
 def test_the_committed_page_is_the_one_the_merged_libraries_and_csvs_give(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     written = write_page(tmp_path, project.CELLS, dominant_csv="reports/dominant.csv")
-    found = findings.differences(written, ROOT / "reports/findings.md")
+    found = page.differences(written, ROOT / "reports/findings.md")
     print(f"reports/findings.md written again: {found or 'equal'}")
     assert not found, "\n".join(found)

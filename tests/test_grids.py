@@ -8,8 +8,10 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from udagecheck import arcs as arcs_mod
-from udagecheck import gridfile, grids, project
+from udagecheck.liberty import arcs as arcs_mod
+from udagecheck import project
+from udagecheck.engine import gridfile
+from udagecheck.studies import grids
 
 I1 = [0.01, 0.1, 0.5, 1.5]
 I2 = [0.001, 0.01, 0.05, 0.2]

@@ -11,7 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import gridfile, grids, project
+from udagecheck import project
+from udagecheck.engine import gridfile
+from udagecheck.studies import grids
 from udagecheck.liberty.kit import cell_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -161,7 +163,7 @@ def test_no_circle_of_imports():
     graph = imports(ROOT / "udagecheck")
     print(f"{len(graph)} modules, {sum(map(len, graph.values()))} imports; flow.py is imported by "
           f"{sorted(m for m, deps in graph.items() if 'udagecheck.flow' in deps)}")
-    assert graph["udagecheck.grids"] and "udagecheck.project" in graph["udagecheck.grids"]
+    assert graph["udagecheck.studies.grids"] and "udagecheck.project" in graph["udagecheck.studies.grids"]
     order = list(graphlib.TopologicalSorter(graph).static_order())
     assert order
     assert {m for m, deps in graph.items() if "udagecheck.flow" in deps} == {"udagecheck.cli"}

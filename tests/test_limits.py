@@ -1,10 +1,10 @@
 """Limits of the characteriser: the rail tolerance, the window widenings, and the pin limits."""
 import pytest
 
-from udagecheck import characterize as ch
-from udagecheck import ngspice
-from udagecheck.arcs import Arc
-from udagecheck.procedures import edge as edge_mod
+from udagecheck.engine import characterize as ch
+from udagecheck.engine import ngspice
+from udagecheck.liberty.arcs import Arc
+from udagecheck.engine.procedures import edge as edge_mod
 
 EDGE = edge_mod.Edge("A", True, (("B", 0),), "Y", False, 0.01, 0.005, 0.1)
 
@@ -102,7 +102,7 @@ def test_crossings_counts_a_glitch_and_a_missing_edge():
 
 
 def test_pin_capacitance_sign_follows_the_edge():
-    from udagecheck.procedures import pincap
+    from udagecheck.engine.procedures import pincap
     assert pincap.capacitance(-2 * 1.8e-14, 1.8, True) == pytest.approx(0.02)
     assert pincap.capacitance(3 * 1.8e-14, 1.8, False) == pytest.approx(0.03)
     for q, rising in ((2 * 1.8e-14, True), (-3 * 1.8e-14, False), (0.0, True)):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import netlist as nl
+from udagecheck.aging import netlist as nl
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build/netlists/tt_100C_1v80"

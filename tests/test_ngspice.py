@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import characterize as ch, ngspice, project
+from udagecheck import project
+from udagecheck.engine import characterize as ch, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_100C_1v80"
@@ -67,7 +68,7 @@ def test_the_same_point_with_library_thresholds_is_cached(kit, tmp_path):
 
 
 def test_version(tmp_path):
-    code = "import sys; from udagecheck import ngspice; print(ngspice.get(sys.argv[1]).version)"
+    code = "import sys; from udagecheck.engine import ngspice; print(ngspice.get(sys.argv[1]).version)"
     run = subprocess.run([sys.executable, "-c", code, str(tmp_path)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert re.fullmatch(r"ngspice-\d+\S*", run.stdout.strip())
@@ -77,7 +78,7 @@ def test_version(tmp_path):
 def test_malformed_element_line_names_the_deck(tmp_path, line):
     deck = tmp_path / "bad.sp"
     deck.write_text(f"* malformed element line\nV1 in 0 1\n{line}\nR2 in 0 1k\n.end\n")
-    code = ("import sys; from udagecheck import ngspice\n"
+    code = ("import sys; from udagecheck.engine import ngspice\n"
             "try:\n    ngspice.get(sys.argv[1]).load(sys.argv[2])\n"
             "except ngspice.SpiceError as e:\n    print(e)\n")
     run = subprocess.run([sys.executable, "-c", code, str(tmp_path), str(deck)], capture_output=True, text=True)

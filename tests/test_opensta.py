@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck.opensta import Setting, StaError, named_paths, parse_path, query, run, worst_paths
-from udagecheck.sensitise import Path as TimingPath
-from udagecheck.sensitise import Stage, check
+from udagecheck.timing.opensta import Setting, StaError, named_paths, parse_path, query, run, worst_paths
+from udagecheck.timing.sensitise import Path as TimingPath
+from udagecheck.timing.sensitise import Stage, check
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "paths_unit"

@@ -4,7 +4,7 @@ import math
 import pandas as pd
 import pytest
 
-from udagecheck.path_gates import GateError, errors, misses, passes, verdicts, worst
+from udagecheck.timing.gates import GateError, errors, misses, passes, verdicts, worst
 
 NAN = math.nan
 

@@ -5,9 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import design, ngspice, opensta, paths, path_gates, project
-from udagecheck.sensitise import Path as TimingPath
-from udagecheck.sensitise import Stage, Vector, vectors
+from udagecheck import project
+from udagecheck.engine import ngspice
+from udagecheck.timing import design, opensta, paths, gates
+from udagecheck.timing.sensitise import Path as TimingPath
+from udagecheck.timing.sensitise import Stage, Vector, vectors
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/paths"
@@ -129,7 +131,7 @@ def test_t7_case_analysis_within_the_limit_of_spice(tmp_path):
     print(f"T7: SPICE {row.spice_fresh_ps:.1f} ps over {len(runs[runs.variant == 'fresh'])} vector(s); "
           f"OpenSTA under case analysis {row.sta_a_ps:.1f} ps ({case:+.2%}), plain {row.plain_a_ps:.1f} ps ({plain:+.2%})")
     assert row.false == "" and row.judged_a
-    assert abs(case) <= path_gates.LIMIT_FRESH
+    assert abs(case) <= gates.LIMIT_FRESH
 
 
 # --- T8: a false path, its data edge first ----------------------------------------------------

@@ -5,7 +5,8 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from udagecheck import design, opensta, path_gates, paths, project, synth
+from udagecheck import project
+from udagecheck.timing import design, opensta, gates, paths, synth
 from udagecheck.liberty.kit import cell_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -97,7 +98,7 @@ def test_yosys_maps_the_design_onto_the_aged_library_with_all_eight_cells(tmp_pa
 
 def test_the_committed_script_and_mapped_netlist_are_what_the_fresh_library_gives(tmp_path):
     assert (ROOT / synth.SCRIPT).read_text() == synth.script(Path("build/lib") / f"{project.FRESH}.lib", synth.MAPPED), \
-        "sta/synth.ys differs from what udagecheck/synth.py writes: run 'make mapped' and commit it"
+        "sta/synth.ys differs from what udagecheck/timing/synth.py writes: run 'make mapped' and commit it"
     script = (ROOT / synth.SCRIPT).read_text().replace(f"write_verilog -noattr {synth.MAPPED}",
                                                        f"write_verilog -noattr {tmp_path / 'mapped.v'}")
     (tmp_path / "synth.ys").write_text(script)
@@ -128,7 +129,7 @@ def test_s2_fails_when_the_aged_run_links_the_fresh_cells_or_doubles_the_shift(m
     for label, variant in (("aged", aged), ("fresh cells linked", fresh), ("shift doubled", doubled)):
         table, _runs = paths.study(MAPPED, synth.TOP, libraries(), paths.Boundary(), tmp_path / label.replace(" ", "_"),
                                    variants={"fresh": fresh, "aged": variant}, paths=one_path(worst, "zero"))
-        row = path_gates.verdicts(table).iloc[0]
+        row = gates.verdicts(table).iloc[0]
         print(f"{label}: OpenSTA (b) - (a) {row.ageing_sta_ps:.2f} ps, SPICE aged - fresh {row.ageing_spice_ps:.2f} ps, "
               f"S2 {row.gate_S2}")
         verdict[label] = row.gate_S2
@@ -137,7 +138,7 @@ def test_s2_fails_when_the_aged_run_links_the_fresh_cells_or_doubles_the_shift(m
 
 def test_t1_a_path_through_a22oi_2_is_judged_against_its_slowest_vector(worst, tmp_path):
     table, runs = paths.study(MAPPED, synth.TOP, libraries(), paths.Boundary(), tmp_path, paths=one_path(worst, "y"))
-    row = path_gates.verdicts(table).iloc[0]
+    row = gates.verdicts(table).iloc[0]
     fresh = runs[(runs.variant == "fresh") & (runs.out_of_order == "")]
     print(f"{row.description}: {len(fresh)} vectors, {fresh.delay_ps.min():.1f} to {fresh.delay_ps.max():.1f} ps; "
           f"OpenSTA {row.sta_a_ps:.1f} ps")
@@ -145,7 +146,7 @@ def test_t1_a_path_through_a22oi_2_is_judged_against_its_slowest_vector(worst, t
     assert fresh.delay_ps.max() > 1.10 * fresh.delay_ps.min()
     assert row.spice_fresh_ps == fresh.delay_ps.max()
     assert row.gate_a == "pass"
-    assert not path_gates.passes("a", row.sta_a_ps / fresh.delay_ps.min() - 1)
+    assert not gates.passes("a", row.sta_a_ps / fresh.delay_ps.min() - 1)
 
 
 def without_cell(lib: Path, cell: str, out: Path) -> Path:
@@ -160,7 +161,7 @@ def test_t3_a_path_through_a_cell_left_out_of_the_aged_library_is_listed(worst, 
     aged = without_cell(AGED_LIB, "sky130_fd_sc_hd__mux2i_1", tmp_path / "aged.lib")
     chosen = {"P6": worst["eq"], "P7": worst["y"], "P8": worst["zero"]}
     table, _runs = paths.study(MAPPED, synth.TOP, libraries(aged), paths.Boundary(), tmp_path / "run", paths=chosen)
-    judged = path_gates.verdicts(table).set_index("path")
+    judged = gates.verdicts(table).set_index("path")
     print(judged[["cells", "left_out_aged", "gate_a", "gate_b", "gate_c", "gate_S2"]])
     assert judged.loc["P7", "left_out_aged"] == "sky130_fd_sc_hd__mux2i_1"
     assert list(judged.loc["P7", ["gate_a", "gate_b", "gate_c", "gate_S2"]]) == ["pass", "", "", ""]
@@ -196,15 +197,15 @@ def test_p1_a_select_decoded_mux_is_timed_within_10_percent(tmp_path):
                 if t.path.end == "y")
     table, _runs = paths.study(tmp_path / "mapped.v", synth.TOP, libraries(), paths.Boundary(), tmp_path / "run",
                                paths={"P": to_y})
-    row = path_gates.verdicts(table).iloc[0]
+    row = gates.verdicts(table).iloc[0]
     print(f"{row.description}: error (a) {row.err_a:+.2%}, error (b) {row.err_b:+.2%}")
     assert (row.gate_a, row.gate_b) == ("pass", "pass")
 
 
 def test_p2_the_path_step_against_the_tables_step(mapped, worst, tmp_path, monkeypatch):
-    from udagecheck.procedures import edge as edge_mod
-    from udagecheck.procedures import path as path_procedure
-    from udagecheck.sensitise import vectors
+    from udagecheck.engine.procedures import edge as edge_mod
+    from udagecheck.engine.procedures import path as path_procedure
+    from udagecheck.timing.sensitise import vectors
 
     # the carry path to sum[3], its first vector, at the path step and at the tables' step
     carry = worst["sum[3]"]
@@ -221,8 +222,8 @@ def test_p2_the_path_step_against_the_tables_step(mapped, worst, tmp_path, monke
 
 
 def test_a_path_without_a_sensitising_vector_is_false_and_runs_nothing(tmp_path):
-    from udagecheck.sensitise import Path as TimingPath
-    from udagecheck.sensitise import Stage
+    from udagecheck.timing.sensitise import Path as TimingPath
+    from udagecheck.timing.sensitise import Stage
 
     # tiny.v: b 0 → 1 lowers _01_ only when a = 1, and then _00_ = 0 holds _02_ at 1
     nand2, clkinv = "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__clkinv_8"
@@ -231,7 +232,7 @@ def test_a_path_without_a_sensitising_vector_is_false_and_runs_nothing(tmp_path)
                                      Stage("_3_", clkinv, "A", "Y", "y", False)), "y")
     table, runs = paths.study(ROOT / "tests/cases/paths_unit/tiny.v", "tiny", libraries(), paths.Boundary(), tmp_path,
                               paths={"B": blocked})
-    row = path_gates.verdicts(table).iloc[0]
+    row = gates.verdicts(table).iloc[0]
     print(f"{row.description}: false: {row.false}; {len(runs)} runs")
     assert row.false == "no vector switches every net of the path"
     assert runs.empty and not row.judged_a and not row.judged_b

@@ -12,8 +12,10 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import baseline, cache as cache_mod, characterize as ch, project
-from udagecheck.procedures import timing as timing_mod
+from udagecheck import project
+from udagecheck.engine import cache as cache_mod, characterize as ch
+from udagecheck.studies import baseline
+from udagecheck.engine.procedures import timing as timing_mod
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = [sys.executable, str(ROOT / "tests" / "run_small.py")]
@@ -204,7 +206,7 @@ def test_a_worker_signalled_before_its_initializer_dies(signum):
     """A process forked under the run's stop handlers, before a worker's initializer replaces them,
     takes the signal's default action: `pool.terminate` once sent SIGTERM to a replacement worker
     that swallowed it and lived on, and `pool.join` waited for it."""
-    from udagecheck import pool as pool_mod
+    from udagecheck.engine import pool as pool_mod
     ctx = multiprocessing.get_context("fork")
     with pool_mod.workers(1):
         child = ctx.Process(target=swallowing, args=(signum,))

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck.design import DesignError
-from udagecheck.sensitise import Path as TimingPath
-from udagecheck.sensitise import PathError, Stage, Vector, check, vectors
+from udagecheck.timing.design import DesignError
+from udagecheck.timing.sensitise import Path as TimingPath
+from udagecheck.timing.sensitise import PathError, Stage, Vector, check, vectors
 
 CASES = Path(__file__).parent / "cases" / "paths_unit"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
@@ -119,7 +119,7 @@ def test_an_unknown_instance_fails(tiny):
 # --- arcs from side pins that hold their value ----------------------------------------------------
 
 def test_quiet_arcs_are_the_side_pins_that_hold(tiny):
-    from udagecheck.sensitise import quiet_arcs
+    from udagecheck.timing.sensitise import quiet_arcs
 
     # b = 0: _01_ = !(a & b) holds at 1, so _1_'s B arc is quiet; b = 1: _01_ switches with a
     for b, expected in ((0, [("_1_", "B", "Y")]), (1, [])):
@@ -129,7 +129,7 @@ def test_quiet_arcs_are_the_side_pins_that_hold(tiny):
 
 
 def test_quiet_arcs_need_every_other_input(tiny):
-    from udagecheck.sensitise import quiet_arcs
+    from udagecheck.timing.sensitise import quiet_arcs
 
     with pytest.raises(PathError, match="no value to \\['c'\\]"):
         quiet_arcs(tiny, a_path(True), {"b": 0})

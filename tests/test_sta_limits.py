@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import gridfile, project
+from udagecheck import project
+from udagecheck.engine import gridfile
 from udagecheck.liberty.kit import cell_blocks
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import characterize as ch
-from udagecheck import flow, gridfile, project
+from udagecheck.engine import characterize as ch
+from udagecheck import flow, project
+from udagecheck.engine import gridfile
 from udagecheck.liberty import record
 
 ROOT = Path(__file__).resolve().parent.parent

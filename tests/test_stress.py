@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import netlist as nl, project, stress
+from udagecheck import project
+from udagecheck.aging import netlist as nl, stress
 from udagecheck.profile import load
 
 ROOT = Path(__file__).resolve().parent.parent

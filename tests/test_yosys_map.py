@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import gridfile, project
+from udagecheck import project
+from udagecheck.engine import gridfile
 from udagecheck.liberty import writer
 from udagecheck.liberty.kit import KitLibertyError, cell_blocks
 
@@ -29,7 +30,8 @@ endmodule
 WRITE = f"""
 import sys
 from pathlib import Path
-from udagecheck import gridfile, project
+from udagecheck import project
+from udagecheck.engine import gridfile
 from udagecheck.liberty import reader, writer
 k = project.kit("{FRESH}")
 left_out = gridfile.left_out(project.CELLS, "{FRESH}")

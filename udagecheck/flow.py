@@ -10,14 +10,16 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import aging
-from . import cells as cells_mod
-from . import characterize as ch
-from . import gridfile, grids, project, stress
-from . import netlist as netlist_mod
-from . import profile as profile_mod
+from . import profile as profile_mod, project
 from . import shift as shift_mod
+from .aging import aged_netlist, stress
+from .aging import netlist as netlist_mod
+from .engine import characterize as ch
+from .engine import gridfile
+from .liberty import cells as cells_mod
+from .liberty import kit as kit_mod
 from .liberty import record, writer
+from .studies import grids
 
 STATS = ("transients", "loads", "hits", "misses", "widenings")
 
@@ -111,7 +113,7 @@ def characterise(corner: str, cells: list[str], workers: int | None = None,
     for c in cells:
         if not project.netlist(corner, c).exists():
             extract(corner, c)
-    k = project.kit(corner, cells)
+    k = kit_mod.kit(corner, cells)
     variant = project.CORNERS[corner][4]
     s = ch.setup(corner, k, cache)
     refused = {}
@@ -204,7 +206,7 @@ def _rejoin(parts: list, balanced: list, results: list) -> list:
 def write_liberty(corner: str, cells: list[str], command: str, left_out: dict = ()) -> list[Path]:
     """The per-cell Liberty of each cell not left out (build/liberty/ci/CORNER/ for CI's sample,
     build/liberty/CORNER/ for every other cell); a left-out cell's file is removed."""
-    k = project.kit(corner, cells)
+    k = kit_mod.kit(corner, cells)
     run = project.run_identity(command)
     kit_corner, process = project.CORNERS[corner][:2]
     written = []
@@ -226,7 +228,7 @@ def write_liberty(corner: str, cells: list[str], command: str, left_out: dict = 
         else:
             profile, condition = aged_netlist_profile(project.netlist(corner, c))
             source = (f"Every table and capacitance: ngspice on {named}, the extracted netlist aged by "
-                      f"udagecheck/aging.py under {profile}, stress_condition {condition}, models "
+                      f"udagecheck/aging/aged_netlist.py under {profile}, stress_condition {condition}, models "
                       f"libs.tech/combined {process}.")
             measured["inputs"]["profile"] = profile_sha256(profile)
         text = writer.write_cell_library(k, c, measured, corner, [
@@ -242,7 +244,7 @@ def write_liberty(corner: str, cells: list[str], command: str, left_out: dict = 
 def aged_netlist_profile(path: Path) -> tuple[str, str]:
     """(profile file, stress_condition) that an aged netlist's header names."""
     try:
-        return aging.read_profile(Path(path).read_text())
+        return aged_netlist.read_profile(Path(path).read_text())
     except (OSError, ValueError) as e:
         raise SystemExit(f"{path}: {e}") from None
 
@@ -261,7 +263,7 @@ def aged_profile(path: Path) -> str:
     return f"profile {name} (sha256 {profile_sha256(name)}), stress_condition {condition}"
 
 
-def device_shifts(stresses: list, profile, condition: str | None = None) -> list[aging.DeviceShift]:
+def device_shifts(stresses: list, profile, condition: str | None = None) -> list[aged_netlist.DeviceShift]:
     """dVth of every pfet device at mission age, from each logical pMOS's stress and its duty under
     the condition (default: the profile's stress_condition); fingers share it."""
     cond = condition or profile.stress_condition
@@ -273,19 +275,19 @@ def device_shifts(stresses: list, profile, condition: str | None = None) -> list
         if a not in by_duty:
             by_duty[a] = shift_mod.mission(law, a, profile.period, profile.age)
         r = by_duty[a]
-        out += [aging.DeviceShift(d, t.gate, t.name, a, r.peak, r.end) for d in t.fingers]
+        out += [aged_netlist.DeviceShift(d, t.gate, t.name, a, r.peak, r.end) for d in t.fingers]
     return out
 
 
 def age_netlist(cell: str, profile_path: str, fresh: Path, out: Path,
-                condition: str | None = None) -> list[aging.DeviceShift]:
+                condition: str | None = None) -> list[aged_netlist.DeviceShift]:
     """The aged netlist of a cell from its fresh one: the parsed subckt, each pMOS's stress, its
     shift at mission age, the netlist with a source on each pMOS gate. Returns the shifts."""
     prof = profile_mod.load(profile_path)
-    kit_cell = project.kit(project.FRESH, [cell])["cells"][cell]
+    kit_cell = kit_mod.kit(project.FRESH, [cell])["cells"][cell]
     stresses = stress.pmos_stress(netlist_mod.parse(fresh, cell), kit_cell, prof)
     records = device_shifts(stresses, prof, condition)
-    aging.write(cell, fresh, out, prof, records, condition or prof.stress_condition)
+    aged_netlist.write(cell, fresh, out, prof, records, condition or prof.stress_condition)
     return records
 
 
@@ -388,7 +390,7 @@ def _stale_inputs(corner: str, cells: list[str], profile_path: str | Path) -> li
     """Each committed file's recorded sha256 against today's netlist, grid file and decks."""
     if not cells:
         return []
-    k = project.kit(corner, cells)
+    k = kit_mod.kit(corner, cells)
     variant = project.CORNERS[corner][4]
     s = ch.setup(corner, k)
     found = []

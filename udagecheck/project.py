@@ -7,8 +7,6 @@ import os
 import subprocess
 from pathlib import Path
 
-from .liberty import kit as kit_mod
-
 CELLS = ["sky130_fd_sc_hd__nor3_4", "sky130_fd_sc_hd__a22oi_2", "sky130_fd_sc_hd__mux2i_1",
          "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__clkinv_8",
          "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"]
@@ -32,6 +30,11 @@ CONFIG = Path("signoff/udagecheck.toml")
 PENDING = Path("signoff/pending")
 PROFILE = Path("profiles/automotive_125C_10y.toml")
 COMMITTED = Path("liberty")
+# Every path above is relative to the folder that make runs in. The project's own files that a
+# module reads wherever it is called from are found from the checkout's root, here alone.
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "udagecheck" / "engine" / "decks"
+PATHS_TCL = ROOT / "sta" / "paths.tcl"
 
 
 def pdk_root() -> Path:
@@ -47,12 +50,6 @@ def kit_liberty(kit_corner: str) -> Path:
 
 def models() -> Path:
     return pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-
-
-def kit(corner: str, cells: list[str] = ()) -> dict:
-    """The kit's structure of the eight cells and of `cells` (cached under build/kit)."""
-    wanted = CELLS + sorted(set(cells) - set(CELLS))
-    return kit_mod.read_kit(str(kit_liberty(CORNERS[corner][0])), wanted, str(BUILD / "kit"))
 
 
 def netlist(corner: str, cell: str) -> Path:

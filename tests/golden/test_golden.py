@@ -3,7 +3,7 @@
 clkinv_8 A→Y and nor3_4 A→Y at one table entry (the kit's last input transition and first load,
 where the pMOS edge is most sensitive to its threshold), at the profile and at its p = 0.9 variant.
 The product makes the shifts (profile → switch-level stress → shift model), the aged netlists
-(udagecheck/aging.py) and the four aged entries (its characteriser, on an empty cache: 8
+(udagecheck/aging/aged_netlist.py) and the four aged entries (its characteriser, on an empty cache: 8
 transients). This file makes dVth from closed forms written out below, ages its own copy of each
 netlist, and runs four decks of its own in `ngspice -b`. Each dVth and each aged cell_rise and
 rise_transition must agree within 0.5 %. A miss prints "golden arc CELL A->Y, profile NAME: …".
@@ -18,7 +18,8 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck import characterize as ch, flow, profile as profile_mod, project
+from udagecheck import flow, profile as profile_mod, project
+from udagecheck.engine import characterize as ch
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNER = "tt_100C_1v80"

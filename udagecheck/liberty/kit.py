@@ -11,7 +11,8 @@ cell_blocks() finds each cell group's text (braces counted outside strings and
 comments), so liberty-parser reads the header and the wanted cells only: a new
 cell set costs about a second, not a parse of all 428 cells.  read_index() and
 cell_outlines() give every cell's name and, per asked cell, its pins, pg_pins
-and sequential groups before any table is read (udagecheck/cells.py).
+and sequential groups before any table is read (cells.py).  kit() is the
+structure of the library's cells at a corner.
 """
 import hashlib
 import json
@@ -19,6 +20,8 @@ import os
 import re
 
 from liberty.parser import LibertyParser
+
+from .. import project
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -426,3 +429,9 @@ def cell_outlines(lib_path, cells, cache_dir):
                   "pins": pins,
                   "groups": sorted({g.group_name for g in cell.groups})}
     return out
+
+
+def kit(corner: str, cells: list[str] = ()) -> dict:
+    """The kit's structure of the eight cells and of `cells` at a corner (cached under build/kit)."""
+    wanted = project.CELLS + sorted(set(cells) - set(project.CELLS))
+    return read_kit(str(project.kit_liberty(project.CORNERS[corner][0])), wanted, str(project.BUILD / "kit"))

@@ -1,0 +1,1 @@
+"""Switch-level stress and the aged netlist"""

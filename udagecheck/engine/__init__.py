@@ -1,0 +1,1 @@
+"""Characterisation engine: ngspice, the pool, the cache and the measurement procedures"""

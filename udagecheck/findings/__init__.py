@@ -1,0 +1,1 @@
+"""Derates, the dominant pMOS, the findings page and the derate scripts"""

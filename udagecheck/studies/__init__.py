@@ -1,0 +1,1 @@
+"""Studies of the grid, the time step and the engine's speed"""

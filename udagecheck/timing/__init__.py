@@ -1,0 +1,1 @@
+"""Timed paths: the mapped design in OpenSTA against ngspice"""
