@@ -28,7 +28,7 @@ The plan
        component.
      - high
      - The largest shift of the last cycle, at the end of its last stress phase, is handed on
-       (``Shift.peak`` in udagecheck/shift/cycles.py, written by udagecheck/aging.py).
+       (``Shift.peak`` in udagecheck/shift/cycles.py, written by udagecheck/aging/aged_netlist.py).
        ``Shift.end`` is kept beside it.
      - ``tests/test_shift.py::test_r1_handed_on_is_the_last_cycles_maximum`` (alpha 0.5,
        P = 1000 s, 10 years, against the closed-form periodic peak). ``tests/golden/test_golden.py``
@@ -39,9 +39,9 @@ The plan
        On the project's own tables nor3_4 C→Y at 1.5 ns has fresh delays of −24.2 to +1.7 ps,
        and aged ones 10 to 11 ps earlier.
      - high
-     - A ratio is formed only above the 20 ps floor. Below it the difference is given in ps, and
-       a negative one is never a slowdown (udagecheck/derate.py). reports/derate.csv names the
-       output edge, input transition and load that carry each arc's derate.
+     - A ratio is formed only above the 20 ps floor. Below it the difference is given in ps, and a
+       negative one is never a slowdown (udagecheck/findings/derate.py). reports/derate.csv names
+       the output edge, input transition and load that carry each arc's derate.
      - ``tests/test_derate.py`` (a −54 ps and a +1 ps fresh entry carry no ratio, the worst picked
        in both orders, the floor just under and just past) and its
        ``test_nor3_4_c_to_y_at_1p5_ns_carries_no_ratio``. reports/derate_small.csv gives those
@@ -52,7 +52,7 @@ The plan
      - high
      - In sta/derate/CLASS.tcl, ``-rise`` carries the class's largest derate over the output
        edges that an input rise causes (fall for negative_unate, rise for positive_unate, both for
-       non_unate), and ``-fall`` likewise (udagecheck/derate_scripts.py).
+       non_unate), and ``-fall`` likewise (udagecheck/findings/derate_scripts.py).
      - ``tests/test_derate_scripts.py::test_opensta_moves_the_edge_that_the_input_edge_causes``
        (clkinv_8 and buf_1 with the fresh library and the generated script: each output edge's
        arrival moves by the derate of its own edge within 0.1 %, and the two factors differ by
@@ -66,7 +66,8 @@ The plan
      - Yosys cannot map onto the six cells alone.
      - medium
      - nand2_1 and buf_1 are characterised and aged as mapping helpers. fa_1, a22oi_2 and buf_1,
-       which ABC never picks, are instantiated in sta/design.v (udagecheck/synth.py, sta/synth.ys).
+       which ABC never picks, are instantiated in sta/design.v (udagecheck/timing/synth.py,
+       sta/synth.ys).
      - ``tests/test_paths.py::test_the_mapped_design_holds_each_of_the_eight_cells_and_no_other``
        (sta/mapped.v from the fresh library),
        ``::test_yosys_maps_the_design_onto_the_aged_library_with_all_eight_cells`` and
@@ -75,9 +76,9 @@ The plan
      - P(gate low) overstates the stress of stacked pMOS. nor3_4's C pMOS has a gate-low duty of
        1 − p, but its channel is high for only (1 − p)^3.
      - high
-     - udagecheck/stress.py evaluates each cell at switch level (0/1/X/Z to a fixpoint) and gives
-       both duties per logical pMOS. The profile's stress_condition picks the one that the aged
-       netlist takes.
+     - udagecheck/aging/stress.py evaluates each cell at switch level (0/1/X/Z to a fixpoint) and
+       gives both duties per logical pMOS. The profile's stress_condition picks the one that the
+       aged netlist takes.
      - ``tests/test_stress.py`` (hand values for nor3_4's A, B and C pMOS under both conditions at
        p = 0.5 and 0.9, for clkinv_8 and for fa_1's pMOS on a_76_199). reports/stress.md gives
        both duties and shifts per pMOS, and the derate of clkinv_8 and nor3_4 under each condition.
@@ -96,8 +97,8 @@ The plan
      - signoff's faults check would rebuild the aged library in every copy, and cache keys that
        hold paths miss in every copy.
      - medium
-     - Cache keys hold file hashes and no paths (udagecheck/cache.py). Aged netlists hold no date
-       or commit. The golden-arc check (tests/golden/) regenerates only its four aged entries,
+     - Cache keys hold file hashes and no paths (udagecheck/engine/cache.py). Aged netlists hold no
+       date or commit. The golden-arc check (tests/golden/) regenerates only its four aged entries,
        beside four decks of its own.
      - ``tests/test_cache.py`` (the key is unchanged when the project is copied and changes with
        the netlist's content). ``make check-golden`` on an empty cache, which the four [[fault]]
@@ -107,11 +108,11 @@ The plan
      - Grid refinement had no cap and was driven by the gate's own points. The first cap, two
        points per axis, left clkinv_8 A→Y missing 5 % between its points (see the grid study).
      - medium
-     - A separate grid study (udagecheck/grids.py, never run by CI) probes the thirds of every
-       interval, never the midpoints that signoff's arcs check judges. It refines while a probe
-       misses, up to 6 added points per axis, 2,400 entries a cell and corner and 600 added entries
-       a corner over the library. A group still missing at a limit leaves its cell out. The
-       grids/CELL.json files are frozen fixtures read by udagecheck/gridfile.py.
+     - A separate grid study (udagecheck/studies/grids.py, never run by CI) probes the thirds of
+       every interval, never the midpoints that signoff's arcs check judges. It refines while a
+       probe misses, up to 6 added points per axis, 2,400 entries a cell and corner and 600 added
+       entries a corner over the library. A group still missing at a limit leaves its cell out. The
+       grids/CELL.json files are frozen fixtures read by udagecheck/engine/gridfile.py.
      - ``tests/test_grids.py`` (where a point is added, each limit just inside and just past, a
        cell left out at a limit, the committed grid files within the limits). Run: ``make grids``
        over both corners of the eight cells on commit 55d41c2, which gave clkinv_8 A→Y a load
@@ -122,16 +123,16 @@ The plan
        loaded.
      - medium
      - A job is a cell and netlist variant, and the cache is looked up before any load. Parts are
-       split only to fill idle workers (udagecheck/characterize.py).
+       split only to fill idle workers (udagecheck/engine/characterize.py).
      - reports/bench.md gives the loads of a clean run and of a full-cache rerun (0), on all cores
-       and on 2. ``make bench`` (udagecheck/bench.py) fails when a count passes its budget or a
-       full-cache rerun loads.
+       and on 2. ``make bench`` (udagecheck/studies/bench.py) fails when a count passes its budget
+       or a full-cache rerun loads.
    * - R10
      - Long runs showed no progress, and a half-written cache entry stopped every rerun.
      - medium
-     - An entry is written to a temporary name and moved with ``os.replace`` (udagecheck/cache.py).
-       ``make`` prints a progress line per finished part to stderr and build/run.log
-       (``udagecheck/characterize.run_parts``).
+     - An entry is written to a temporary name and moved with ``os.replace``
+       (udagecheck/engine/cache.py). ``make`` prints a progress line per finished part to stderr and
+       build/run.log (``udagecheck/engine/characterize.run_parts``).
      - ``tests/test_cache.py`` (a truncated entry fails naming its file, and an interrupted write
        leaves no entry).
    * - R11
@@ -161,11 +162,11 @@ The plan
        against one side only.
      - medium
      - A gate on every path compares OpenSTA's (b) − (a) with SPICE's aged − fresh, each at its
-       slowest vector, within 25 % or 2 ps (udagecheck/path_gates.py). Gates (a), (b) and (c) are
+       slowest vector, within 25 % or 2 ps (udagecheck/timing/gates.py). Gates (a), (b) and (c) are
        kept.
      - ``tests/test_paths.py::test_s2_fails_when_the_aged_run_links_the_fresh_cells_or_doubles_the_shift``
-       (the zero flag's path: OpenSTA 9.4 ps against SPICE 10.4 ps passes, 0.0 ps and 21.6 ps
-       fail), ``tests/test_path_gates.py`` (its bound and floor just inside and just past) and
+       (the zero flag's path: OpenSTA 9.4 ps against SPICE 10.4 ps passes, 0.0 ps and 21.6 ps fail),
+       ``tests/test_path_gates.py`` (its bound and floor just inside and just past) and
        ``tests/test_paths.py::test_the_command_fails_when_a_path_misses_a_gate``. Run: ``make
        paths`` in CI, reports/paths.md of commit ce20a80.
    * - S3
@@ -174,7 +175,7 @@ The plan
      - high
      - derate_limit applies to (aged − fresh) / (fresh delay + input transition), signed, over
        every entry of cell_rise and cell_fall with no floor, and the entry that sets an arc's
-       figure is named (udagecheck/findings.py, reports/findings.md). The raw ratio above 20 ps
+       figure is named (udagecheck/findings/page.py, reports/findings.md). The raw ratio above 20 ps
        feeds the derate scripts only.
      - ``tests/test_findings.py::test_s3_case_21_and_19_ps_that_age_equally_get_one_verdict``,
        ``::test_an_arc_just_under_and_just_over_the_limit`` (0.999 and 1.001 × the limit),
@@ -210,7 +211,7 @@ The revised plan and a trial of timed paths
        A1→Y rise spans 115 to 160 ps over its side states).
      - high
      - Every sensitising vector of a path is simulated, and each OpenSTA figure is judged
-       against the slowest of them (udagecheck/paths.py, udagecheck/sensitise.py).
+       against the slowest of them (udagecheck/timing/paths.py, udagecheck/timing/sensitise.py).
      - ``tests/test_paths.py::test_t1_a_path_through_a22oi_2_is_judged_against_its_slowest_vector``
        (the path to y through a22oi_2 and mux2i_1: 6 vectors from 210.7 to 269.1 ps fresh,
        OpenSTA 268.8 ps passes against the slowest and would miss against the fastest).
@@ -220,7 +221,7 @@ The revised plan and a trial of timed paths
        goes as t(1 − t), 2/9 at a third against 1/4 at the centre.
      - medium
      - The study holds the thirds to 8/9 of signoff's bar (4.44 % or 1.78 ps) and probes both new
-       halves after adding a midpoint (udagecheck/grids.py).
+       halves after adding a midpoint (udagecheck/studies/grids.py).
      - ``tests/test_grids.py``: ``test_a_probe_just_inside_and_just_past_the_percent_bar``,
        ``test_a_probe_just_inside_and_just_past_the_ps_bar``,
        ``test_a_third_just_under_the_bar_adds_nothing_and_one_just_past_adds_the_midpoint``,
@@ -233,7 +234,7 @@ The revised plan and a trial of timed paths
      - Gates (b) and (c) and the S2 gate run on the paths whose cells are in both libraries.
        Paths through a left-out cell are listed under that cell's pending row, and OpenSTA (b)
        links the left-out cell as a black box. Gate (a) runs on every path whose cells the fresh
-       library holds (udagecheck/paths.py).
+       library holds (udagecheck/timing/paths.py).
      - ``tests/test_paths.py::test_t3_a_path_through_a_cell_left_out_of_the_aged_library_is_listed``
        (mux2i_1 removed from a copy of the aged library: the path to y is judged by (a) only,
        the paths to eq and zero by all four gates).
@@ -249,7 +250,7 @@ The revised plan and a trial of timed paths
        not 17).
      - medium
      - The budget is taken from the bench, and the grid study has a budget of its own
-       (udagecheck/bench.py, udagecheck/timestep.py).
+       (udagecheck/studies/bench.py, udagecheck/studies/timestep.py).
      - reports/bench.md gives the transients, loads and seconds of the fresh corner on all cores
        and on 2, the time-step study with its ``tran`` CPU ratio, and the grid study's probes and
        transients against its budget. Run: .ci/run on a clean clone on 8 cores and restricted to 2
@@ -267,10 +268,10 @@ The revised plan and a trial of timed paths
      - Graph-based slews from quiet side inputs made a chain's launch fall +13 % in OpenSTA.
      - high
      - Each path is timed under ``set_case_analysis`` of its slowest vector's other inputs, with
-       the plain figure beside it (sta/paths.tcl, udagecheck/paths.py). OpenSTA 3.1.0 still
+       the plain figure beside it (sta/paths.tcl, udagecheck/timing/paths.py). OpenSTA 3.1.0 still
        merges into an output pin the slew of an arc that case analysis disables, so each query
        also disables by name the arcs from the side pins that hold their value
-       (``set_disable_timing -from -to``, ``udagecheck.sensitise.quiet_arcs``).
+       (``set_disable_timing -from -to``, ``udagecheck.timing.sensitise.quiet_arcs``).
      - ``tests/test_path_spice.py::test_t7_case_analysis_drops_the_slew_of_the_quiet_side_pins``
        (clkinv_8, nor3_4 and clkinv_8 with every input at 0.3 ns: the nor3_4 output slew is
        252.2 ps plain and 241.2 ps with its B and C arcs quiet; without the disables it stayed
@@ -282,7 +283,7 @@ The revised plan and a trial of timed paths
      - high
      - Each net of a path is timed at its last crossing. A vector in which a net crosses before
        the one ahead of it is dropped, and a path with no vector left is false, listed with its
-       reason and kept out of the gates (udagecheck/paths.py).
+       reason and kept out of the gates (udagecheck/timing/paths.py).
      - ``tests/test_path_spice.py::test_t8_select_behind_a_slow_chain_is_false`` (s drives a
        mux2i_1's A0 directly and its S through three buf_1: y crosses 203 ps before the chain's
        last net fresh and 212 ps aged, so the path is listed as false and judged by no gate) and
@@ -317,7 +318,7 @@ The grid study
        1.038 × the bar, yet nor3_4 was in the aged library with no pending row.
      - high
      - Characterisation and merge read the grid files, and skip and name a cell with a probe past
-       the bar (udagecheck/gridfile.py ``left_out`` and ``reason``, udagecheck/flow.py).
+       the bar (udagecheck/engine/gridfile.py ``left_out`` and ``reason``, udagecheck/flow.py).
      - ``tests/test_library.py::test_the_grid_files_decide_what_the_libraries_hold_both_ways``
        (every grids/CELL.json at both corners). ``tests/test_library.py`` also covers a probe at
        0.999 and 1.001 × the bar and a garbled or missing grid file.
@@ -326,7 +327,7 @@ The grid study
        a group.
      - medium
      - Entries are limited too, to 2,400 per cell and corner and to 600 added a corner over the
-       library (udagecheck/grids.py ``limit_passed``).
+       library (udagecheck/studies/grids.py ``limit_passed``).
      - ``tests/test_grids.py`` (2,400 and 2,401 entries, 600 and 601 added entries, the committed
        grids within both). Run: ``make grids`` over both corners of the eight cells on commit
        55d41c2, 89,270 transients, 478 of 600 added entries, fa_1 at 896 of 2,400 entries a corner.
@@ -347,7 +348,7 @@ The grid study
      - medium
      - grids/CELL.json records the sha256 of every netlist it studied, per corner. A Liberty run
        on a changed netlist stops naming it and ``make grids``, and a run that writes no Liberty
-       goes on (udagecheck/gridfile.py ``stale``).
+       goes on (udagecheck/engine/gridfile.py ``stale``).
      - ``tests/test_any_cell.py::test_a_changed_aged_netlist_stops_a_liberty_run_and_no_other``
        (clkinv_8's aged netlist with one more comment line).
 
@@ -368,8 +369,8 @@ The engine
        tstop to six digits, and the bench's baseline found one of 80 values 1.48e-6 apart from
        ``ngspice -b``.
      - low
-     - ``tran`` runs its line as written (udagecheck/ngspice.py). The cache entry format is 2, so
-       no value of the old rounding is read again (udagecheck/cache.py ``FORMAT``).
+     - ``tran`` runs its line as written (udagecheck/engine/ngspice.py). The cache entry format is
+       2, so no value of the old rounding is read again (udagecheck/engine/cache.py ``FORMAT``).
      - ``tests/test_pool.py::test_the_engine_and_ngspice_b_agree_on_an_edge``,
        ``::test_a_deck_gives_the_same_bits_after_another_deck``,
        ``tests/test_bench.py::test_the_baseline_check_at_its_limit`` (0.99e-6 passes, 1.01e-6
@@ -383,7 +384,7 @@ The engine
      - medium
      - The parent's handlers end the pool. Workers take SIGTERM's default action, ignore SIGINT and
        exit once their parent has died. A cache write and its count are not split by SIGTERM
-       (udagecheck/pool.py, udagecheck/cache.py).
+       (udagecheck/engine/pool.py, udagecheck/engine/cache.py).
      - ``tests/test_pool.py::test_a_stopped_run_ends_its_workers_and_a_rerun_reads_its_points``
        (no process of the group left within 5 s, exit 143 or 130, the rerun runs only the missing
        points), ``::test_workers_of_a_killed_parent_exit_by_themselves``,
@@ -393,9 +394,9 @@ The engine
      - The bench's seconds were taken beside another run, and the step's cost came from two runs
        of different days (2.4 times the old step's wall time per edge).
      - low
-     - The bench finds another run at its start (udagecheck/bench.py ``other_runs``,
+     - The bench finds another run at its start (udagecheck/studies/bench.py ``other_runs``,
        ``idle_text``). The step's cost is measured edge by edge in one run
-       (udagecheck/step_cost.py).
+       (udagecheck/studies/step_cost.py).
      - ``make bench`` on commit f4d28d4 with no other run at its start (load average 0.93),
        reports/bench.md. 320 edges under the old step (ramp-bound) and the engine's
        (trap-6-200), one after the other on core 0, take 0.73 of the old wall time per edge
@@ -406,9 +407,9 @@ The engine
        in one session took 10.5, 29.1, 51.4, 72.6 and 96.0 s (a probe outside the repository on
        commit a5d89ce, sourcing the bench's cell decks in one ``Ngspice``).
      - medium
-     - Each part runs in a worker of its own (udagecheck/pool.py), and the step-cost run takes a
-       pair of workers a cell (udagecheck/step_cost.py). The cause inside ngspice was not looked
-       for.
+     - Each part runs in a worker of its own (udagecheck/engine/pool.py), and the step-cost run
+       takes a pair of workers a cell (udagecheck/studies/step_cost.py). The cause inside ngspice
+       was not looked for.
      - ``tests/test_pool.py::test_each_part_runs_in_a_worker_of_its_own``. Run: ``make bench`` on
        commit f4d28d4, the fresh corner on 2 cores in 734.7 s (857.9 s on commit 80a8066) and on 8
        cores in 221.4 s (228.6 s).
@@ -453,7 +454,7 @@ The age stage
      - ``udagecheck age`` on a netlist that fails its switch-level check printed a multi-line
        message, where ``characterize`` prints one line.
      - low
-     - ``truth_table`` joins its faults in one line (udagecheck/stress.py, and ``age`` in
+     - ``truth_table`` joins its faults in one line (udagecheck/aging/stress.py, and ``age`` in
        udagecheck/flow.py).
      - ``tests/test_aging.py::test_age_refuses_a_garbled_netlist_in_one_line_naming_the_vectors``
        (mux2i_1 with its A1 and A0 pfet gates swapped) and
@@ -503,25 +504,25 @@ every cell through the merged libraries.
        characterisation stopped with "make grids", and studies of hours ran for tables that cannot
        move.
      - medium
-     - The aged netlist names its profile by its file and holds no hash of it (udagecheck/aging.py).
-       Grid files and cache keys hash the netlist as ngspice reads it, its comment lines left out
-       (``cache.spice_text_sha256``). The profile's sha256 stays in the Liberty and report comments
-       as a record.
+     - The aged netlist names its profile by its file and holds no hash of it
+       (udagecheck/aging/aged_netlist.py). Grid files and cache keys hash the netlist as ngspice
+       reads it, its comment lines left out (``cache.spice_text_sha256``). The profile's sha256
+       stays in the Liberty and report comments as a record.
      - ``tests/test_stale.py::test_a_source_string_leaves_every_aged_netlist_and_a_coefficient_does_not``,
        ``::test_one_profile_coefficient_names_every_aged_file``;
-       ``tests/test_any_cell.py::test_a_changed_aged_netlist_stops_a_liberty_run_and_no_other``
-       (a comment line leaves the grid file valid, a changed Vnbti source stops a Liberty run).
-       Run: ``make grids`` on commit 32617d5, after the change of hash, on 6 cores: 89,270
-       transients, and no grid point moved. The worst probes moved by at most 0.005 × the bar
-       (fa_1 COUT:A at the fresh corner, 0.7054 to 0.7000), because the study on commit 55d41c2
-       ran before the engine ran each ``tran`` line as written (V1).
+       ``tests/test_any_cell.py::test_a_changed_aged_netlist_stops_a_liberty_run_and_no_other`` (a
+       comment line leaves the grid file valid, a changed Vnbti source stops a Liberty run). Run:
+       ``make grids`` on commit 32617d5, after the change of hash, on 6 cores: 89,270 transients,
+       and no grid point moved. The worst probes moved by at most 0.005 × the bar (fa_1 COUT:A at
+       the fresh corner, 0.7054 to 0.7000), because the study on commit 55d41c2 ran before the
+       engine ran each ``tran`` line as written (V1).
    * - X3
      - With the lpflow cells merged, ABC can take clkinvkapwr_1 for clkinv_8 and inputiso0n_1 for
        an AND2, so clkinv_8 leaves the timed design and paths cross KAPWR cells whose extra supply
        the path simulation does not drive.
      - high
      - The paths design is mapped with ``-dont_use`` of every cell outside the eight
-       (udagecheck/synth.py writes sta/synth.ys), while the mapping check onto every library
+       (udagecheck/timing/synth.py writes sta/synth.ys), while the mapping check onto every library
        written keeps the whole library.
      - ``tests/test_paths.py::test_cells_outside_the_eight_never_enter_the_timed_design`` (a copy
        of the fresh library with a cheaper inverter added: ABC takes it without the option and not
@@ -552,10 +553,10 @@ every cell through the merged libraries.
        ``except Exception``, so the exception that the handler raised was swallowed and
        ``pool.terminate``'s signal was lost.
      - medium
-     - The handler acts only in the process that runs the pool; any other process resets the
-       signal to its default action and sends it to itself (udagecheck/pool.py ``_stop``). That
-       the swallowed signal was the cause of the stop seen is inferred from the worker's signal
-       state, not reproduced.
+     - The handler acts only in the process that runs the pool; any other process resets the signal
+       to its default action and sends it to itself (udagecheck/engine/pool.py ``_stop``). That the
+       swallowed signal was the cause of the stop seen is inferred from the worker's signal state,
+       not reproduced.
      - ``tests/test_pool.py::test_a_worker_signalled_before_its_initializer_dies`` (SIGTERM and
        SIGINT sent where an exception is swallowed: the child ends with the signal; with the
        handler of commit a504f8b it lives on, and the test fails).
@@ -588,8 +589,8 @@ The findings
        session, or a table point of a later part in the same worker, would keep the last
        values, because the deck is not loaded again.
      - high
-     - Every point of udagecheck/procedures/shifted.py sets every Vnbti source, so its cache key
-       holds them all. A worker forgets its loaded deck after a dominant-pMOS job
+     - Every point of udagecheck/engine/procedures/shifted.py sets every Vnbti source, so its cache
+       key holds them all. A worker forgets its loaded deck after a dominant-pMOS job
        (``characterize.forget_deck``), so its next part loads the deck again.
      - ``tests/test_dominant.py::test_committed_report_holds_the_aged_tables_middle_entries``
        (with every pMOS shifted each row gives the aged library's entry within 0.005 ps, and
@@ -634,8 +635,8 @@ The timed paths
        of ``tran`` for 4 ns (``ngspice -b``, one run at a time on an otherwise idle machine,
        2026-12-21), so the paths' 108 transients would cost about 14 min on 2 cores.
      - low
-     - The path runs take reltol 1e-5 and chgtol 1e-16 (udagecheck/procedures/path.py), 3.9 s of
-       ``tran`` a transient in the same trial.
+     - The path runs take reltol 1e-5 and chgtol 1e-16 (udagecheck/engine/procedures/path.py), 3.9 s
+       of ``tran`` a transient in the same trial.
      - ``tests/test_paths.py::test_p2_the_path_step_against_the_tables_step`` (the first vector
        of the carry path to sum[3] at both steps: each net's crossing within 0.1 ps; 0.01 ps on
        2026-12-21).
@@ -649,3 +650,102 @@ The timed paths
        design's 0.1 ns input transition no stage comes near it.
      - open: no test. reports/paths.md gives the shortest stage delay over every vector run
        (37.5 ps, P8 fresh, in the run of commit ce20a80).
+
+The package grouped by domain
+-----------------------------
+
+The package is layered: project.py and profile.py at the ground, then shift/, liberty/, aging/,
+engine/, studies/, findings/, timing/ and reports/, and flow.py and cli.py on top. A module imports
+only from its own layer and those below it. The modules were moved with ``git mv`` and nothing that
+is measured changed: ``make sample`` and the paths run of the moved tree, on the cache of commit
+28e9a34, took 1,138 cache hits and no transient at each corner and 54 cache hits and no transient
+for each variant of the paths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 27 31
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - Y1
+     - A module name in a file's header is hashed or compared. The grid files' ``generator`` names
+       udagecheck/grids.py and each Liberty header records the sha256 of its grid file's raw
+       bytes. The deck template cell.sp names udagecheck.characterize in a comment, and the cache
+       keys keep the templates' comment lines. The derate scripts and the findings page are written
+       again by tests and compared with the committed files. A move that rewrote these names would
+       stale every committed file and cache entry, or fail those tests, while nothing measured
+       changed.
+     - medium
+     - The grid files, the deck templates, the committed Liberty, the derate scripts and the
+       reports keep their bytes, with the module names of the runs that wrote them, until they are
+       written again. The generators name today's modules from now on. The comparisons of the
+       derate scripts and of the findings page set the generator's name aside, as they set the run
+       line aside, and still compare every other line (the libraries named on the generator's line
+       among them). sta/synth.ys and sta/mapped.v name no run, so their first lines name
+       udagecheck/timing/synth.py.
+     - ``tests/test_stale.py::test_the_committed_liberty_holds_todays_inputs`` passes with no
+       rebuild. ``tests/test_derate_scripts.py::test_the_generators_name_is_set_aside_and_the_libraries_are_not``,
+       ``tests/test_findings.py::test_differences_of_a_page_set_its_generators_name_aside``. Run:
+       the cache hits above.
+   * - Y2
+     - opensta.py found OpenSTA's script as ``Path(__file__).parent.parent / "sta" / "paths.tcl"``.
+       In udagecheck/timing/ that names a file that does not exist, so the paths run, the first
+       step of ``make test``, stops. The procedures found their deck templates the same way.
+     - medium
+     - project.py holds ``ROOT``, the checkout's root, and from it ``DECKS`` and ``PATHS_TCL``.
+       opensta.py, characterize.py and the procedures take their files from there, and no other
+       module locates a file from its own position.
+     - The paths run of ``make test`` and ``tests/test_opensta.py``, ``tests/test_paths.py`` and
+       ``tests/test_path_spice.py`` in CI.
+   * - Y3
+     - tests/cases/stale/deck_one_line.patch patched udagecheck/decks/timing.sp, and three of the
+       planted faults patched udagecheck/aging.py and udagecheck/stress.py. After the move
+       ``patch`` finds no file, and the stale-file test and signoff's faults check fail.
+     - medium
+     - Every patch under tests/cases/ names the moved file (udagecheck/engine/decks/timing.sp,
+       udagecheck/aging/aged_netlist.py, udagecheck/aging/stress.py).
+     - ``tests/test_stale.py::test_a_deck_template_one_line_changed`` and signoff's faults check
+       (each of the five faults fails its named arc or test).
+   * - Y4
+     - project.py imported liberty.kit for ``kit()``, so the ground imported a layer above it and
+       the shift model's report depended on Liberty. The import test checked only for circles, so
+       the layers went unchecked.
+     - medium
+     - ``kit()`` moves into udagecheck/liberty/kit.py. The import test holds the order of the
+       layers as a fixed list, fails on an import that runs up it, and fails on a module that lies
+       in no layer.
+     - ``tests/test_library.py::test_no_import_runs_up_the_layers``,
+       ``::test_a_planted_upward_import_fails`` (tests/cases/layers/ground_imports_liberty.patch and
+       engine_imports_timing.patch, each applied to a copy),
+       ``::test_an_import_one_layer_up_is_found_and_one_down_is_not``,
+       ``::test_a_module_outside_every_layer_fails``, ``::test_no_circle_of_imports``.
+   * - Y5
+     - bench.py runs ``-m udagecheck.baseline`` and ``-m udagecheck.step_cost`` as subprocess
+       arguments, and no test or CI step runs them, so a move would land green and ``make bench``
+       would stop.
+     - medium
+     - Every ``-m`` string names the moved module (udagecheck.studies.baseline and the others).
+     - ``tests/test_names.py::test_each_module_name_starts``: every name that follows ``-m`` in
+       the package, the tests, the Makefile, the README and .ci/run starts with ``--help``;
+       ``::test_the_names_include_those_the_bench_runs``, ``::test_a_name_of_no_module_fails``.
+   * - Y6
+     - ``$(wildcard udagecheck/*path*.py)`` named the path modules' sources for reports/paths.md.
+       After the move it matches nothing, and a changed gate would leave the committed report up to
+       date in make's eyes.
+     - low
+     - ``$(wildcard udagecheck/timing/*.py)``.
+     - ``tests/test_names.py::test_every_source_path_and_wildcard_names_a_file`` (every
+       udagecheck/ path and wildcard of the Makefile and the README names a file) and
+       ``::test_a_wildcard_that_matches_nothing_is_named`` (the old pattern).
+   * - Y7
+     - ``from . import aging`` still imports once aging/ is a package, and fails only when flow.py
+       calls ``aging.age_text``.
+     - low
+     - Each importer takes ``aged_netlist`` from the aging package by name, and aging/__init__.py
+       exports nothing. An import check cannot show this, so the whole of pytest, which calls every
+       stage, must pass.
+     - The pytest run of CI (every test that passed on commit 28e9a34 passes, with no bound
+       changed).

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from udagecheck import project
+from udagecheck.liberty import kit as kit_mod
 from udagecheck.engine import characterize as ch
 
 CORNER = "tt_100C_1v80"
@@ -30,7 +31,7 @@ def main() -> int:
     ap.add_argument("--build", required=True)
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args()
-    k = project.kit(CORNER, [CELL])
+    k = kit_mod.kit(CORNER, [CELL])
     setup = ch.setup(CORNER, k, Path(a.build) / "cache")
     setup.build = a.build
     results = ch.run_parts(setup, parts(k), a.jobs, Path(a.build) / "run.log")

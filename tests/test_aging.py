@@ -72,9 +72,10 @@ def test_shifts_must_match_the_pfets():
 def test_the_header_names_the_profile_and_each_shift():
     class Prof:
         path, name, sha256, age, temperature, period = Path("profiles/p.toml"), "p", "ab" * 32, 3.15576e8, 398.15, 1000.0
-    records = [aged_netlist.DeviceShift("X0", "A", "X0", 0.5, 0.044, 0.034), aged_netlist.DeviceShift("X1", "B", "X1", 0.5, 0.03, 0.02)]
+    records = [aged_netlist.DeviceShift("X0", "A", "X0", 0.5, 0.044, 0.034),
+               aged_netlist.DeviceShift("X1", "B", "X1", 0.5, 0.03, 0.02)]
     text = aged_netlist.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.030},
-                          aged_netlist.header_lines("tcell", "fresh.spice", Prof, records, "gate_low"))
+                                 aged_netlist.header_lines("tcell", "fresh.spice", Prof, records, "gate_low"))
     assert aged_netlist.read_profile(text) == ("profiles/p.toml", "gate_low")
     # the profile by its file only: no hash of it, which would change with every edit (X2)
     assert "ab" * 32 not in text

@@ -16,9 +16,9 @@ from liberty.parser import LibertyParser, parse_liberty
 
 from udagecheck import cli, flow, project
 from udagecheck.liberty import cells
-from udagecheck.engine import gridfile
-from udagecheck.engine import characterize as ch
 from udagecheck.liberty import kit as kit_mod
+from udagecheck.engine import characterize as ch
+from udagecheck.engine import gridfile
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_100C_1v80"
@@ -163,7 +163,7 @@ def test_an_output_without_function_beside_one_with(inv_outline):
     (["A", "VGND", "VPB", "VPWR", "Y"], "no port VNB"),
 ])
 def test_netlist_ports(build, ports, why):
-    k = project.kit(CORNER, [HD + "inv_1"])["cells"][HD + "inv_1"]
+    k = kit_mod.kit(CORNER, [HD + "inv_1"])["cells"][HD + "inv_1"]
     assert cells.port_reasons(ports, k) == ([why] if why else [])
 
 
@@ -248,7 +248,7 @@ def test_cut_parse_equals_liberty_parser_filter(tmp_path):
 # --- parts from the kit, one whole cell end to end, merge -------------------------------------
 
 def test_parts_come_from_the_kits_liberty(build):
-    kc = project.kit(CORNER, [E2E_CELL])["cells"][E2E_CELL]
+    kc = kit_mod.kit(CORNER, [E2E_CELL])["cells"][E2E_CELL]
     assert [(p["name"], p["direction"]) for p in kc["pins"]] == [("A", "input"), ("B", "input"), ("X", "output")]
     assert kc["pins"][2]["function"] == "(A&B)"
     netlist = build / "and2_parts.spice"
@@ -290,7 +290,7 @@ def test_end_to_end_writes_the_cells_liberty(e2e, build):
     timings = x.get_groups("timing")
     assert [(str(t["related_pin"]).strip('"'), str(t["timing_sense"]).strip('"')) for t in timings] == \
         [("A", "positive_unate"), ("B", "positive_unate")]
-    kit_timing = project.kit(CORNER, [E2E_CELL])["cells"][E2E_CELL]["pins"][2]["timing"]
+    kit_timing = kit_mod.kit(CORNER, [E2E_CELL])["cells"][E2E_CELL]["pins"][2]["timing"]
     study = gridfile.load(E2E_CELL)
     for t, kt in zip(timings, kit_timing):
         grid = study["groups"][f"X:{kt['related_pin']}:{kt['timing_sense']}"]
@@ -335,7 +335,7 @@ def test_kit_grid_runs_no_study(build, monkeypatch):
     assert not (build / "grids" / "inv_1.json").exists()
     text = (project.BUILD / "liberty" / CORNER / f"{cell}.lib").read_text()
     assert "Grid: the kit's index_1 and index_2 (--kit-grid); no grid study." in text
-    kt = project.kit(CORNER, [cell])["cells"][cell]["pins"][1]["timing"][0]["tables"]["cell_rise"]
+    kt = kit_mod.kit(CORNER, [cell])["cells"][cell]["pins"][1]["timing"][0]["tables"]["cell_rise"]
     table = parse_liberty(text).get_group("cell", cell).get_group("pin", "Y").get_groups("timing")[0].get_group("cell_rise")
     assert list(table.get_array("index_1")[0]) == kt["index_1"] and list(table.get_array("index_2")[0]) == kt["index_2"]
 
@@ -408,7 +408,7 @@ def write_netlist(corner, cell, mark=""):
 
 def grid_doc(corners, miss=0.5):
     """A grids document of one 7 x 7 group: worst probe `miss` times the bar at every corner."""
-    kit = project.kit(CORNER, [INV])["cells"][INV]["pins"][1]["timing"][0]["tables"]["cell_rise"]
+    kit = kit_mod.kit(CORNER, [INV])["cells"][INV]["pins"][1]["timing"][0]["tables"]["cell_rise"]
     worst = {"miss_over_bar": miss, "table": "cell_fall", "input_transition": 1.5, "load": 0.2,
              "ngspice_ns": 0.1, "interpolated_ns": 0.1 - miss * 0.05 * 8 / 9 * 0.1}
     return {"generator": "tests/test_any_cell.py", "run": "a fixture", "corners": list(corners),

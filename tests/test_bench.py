@@ -9,11 +9,11 @@ from types import SimpleNamespace
 import pandas as pd
 import pytest
 
-from udagecheck.studies import baseline, bench, step_cost
 from udagecheck.liberty.arcs import Arc
-from udagecheck.studies.bench import budget_of, grid_section, over_budget, timestep_section
 from udagecheck.engine.characterize import Part
 from udagecheck.engine.procedures.edge import Edge
+from udagecheck.studies import baseline, bench, step_cost
+from udagecheck.studies.bench import budget_of, grid_section, over_budget, timestep_section
 
 # edges 34: widenings ≤ 3, transients ≤ 37 (the small grid below)
 B = {"edges": 34, "transients": 37, "widenings": 3, "loads": 40}

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 from udagecheck import project
-from udagecheck.engine import characterize as ch
+from udagecheck.liberty import kit as kit_mod
 from udagecheck.liberty.arcs import Arc
+from udagecheck.engine import characterize as ch
 from udagecheck.engine.procedures import edge as edge_mod
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -101,7 +102,7 @@ def product_setup(tmp):
     assert shutil.which("ngspice"), "the ngspice binary is not on PATH"
     with pytest.MonkeyPatch.context() as mp:
         mp.chdir(ROOT)
-        kit = project.kit(CORNER)
+        kit = kit_mod.kit(CORNER)
     s = ch.setup(CORNER, kit)
     s.build, s.cache = str(tmp), str(tmp / "cache")
     return kit, s

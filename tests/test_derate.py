@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from udagecheck import cli, project
-from udagecheck.findings.page import derate
+from udagecheck.liberty import kit as kit_mod
+from udagecheck.findings import derate
 
 ROOT = Path(__file__).resolve().parent.parent
 I1, I2 = [0.01, 0.5, 1.5], [0.001, 0.01]
@@ -94,7 +95,7 @@ def test_nor3_4_c_to_y_at_1p5_ns_carries_no_ratio(monkeypatch):
     cell = "sky130_fd_sc_hd__nor3_4"
     fresh = derate.load_library(ROOT / "build/lib/tt_100C_1v80.lib", [cell])[cell]
     aged = derate.load_library(ROOT / "build/lib/tt_100C_1v80_aged.lib", [cell])[cell]
-    kit_cell = project.kit("tt_100C_1v80")["cells"][cell]
+    kit_cell = kit_mod.kit("tt_100C_1v80")["cells"][cell]
     derates, small = derate.cell_derates(cell, kit_cell, fresh, aged)
     c = next(d for d in derates if d.related_pin == "C")
     at_1p5 = [s for s in small if s.related_pin == "C" and s.edge == "fall" and s.slew == 1.5]

@@ -14,7 +14,8 @@ if str(ROOT) not in sys.path:
 
 from tests.golden.test_golden import BAR, T_LEAD, VDD, closed_form_dvth, hand_aged_netlist, hand_deck  # noqa: E402
 from udagecheck import profile as profile_mod, project  # noqa: E402
-from udagecheck.findings.page import derate  # noqa: E402
+from udagecheck.liberty import kit as kit_mod  # noqa: E402
+from udagecheck.findings import derate  # noqa: E402
 
 PROFILE = ROOT / "profiles/automotive_125C_10y.toml"
 RAIL = 0.02 * VDD
@@ -124,7 +125,7 @@ def test_derate_decks(tmp_path, monkeypatch):
     assert shutil.which("ngspice"), "the ngspice binary is not on PATH"
     monkeypatch.chdir(ROOT)
     prof = profile_mod.load(PROFILE)
-    kit = project.kit(project.FRESH, list(CELLS))
+    kit = kit_mod.kit(project.FRESH, list(CELLS))
     cases = pick_cases(kit)
 
     misses, decks, runs = [], [], []

@@ -8,8 +8,9 @@ import pandas as pd
 import pytest
 
 from udagecheck import project
+from udagecheck.liberty import kit as kit_mod
 from udagecheck.aging import aged_netlist
-from udagecheck.findings.page import dominant, page
+from udagecheck.findings import dominant, page
 
 ROOT = Path(__file__).resolve().parent.parent
 NOR3 = "sky130_fd_sc_hd__nor3_4"
@@ -138,10 +139,10 @@ def committed() -> pd.DataFrame:
 def test_committed_report_holds_the_aged_tables_middle_entries():
     """No simulation: each row's delay with every pMOS shifted is the aged library's entry, and the
     one with none shifted the fresh library's, at the middle entry of its group."""
-    from udagecheck.findings.page import derate
+    from udagecheck.findings import derate
     frame = committed()
     cells = [f"sky130_fd_sc_hd__{c}" for c in frame["cell"].unique()]
-    k = project.kit(project.FRESH, cells)
+    k = kit_mod.kit(project.FRESH, cells)
     tables = {corner: derate.load_library(project.BUILD / "lib" / f"{corner}.lib", cells)
               for corner in (project.FRESH, project.AGED)}
     checked = 0

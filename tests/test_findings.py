@@ -10,7 +10,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from udagecheck import project
-from udagecheck.findings.page import derate, page
+from udagecheck.liberty import kit as kit_mod
+from udagecheck.findings import derate, page
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "findings"
@@ -138,7 +139,7 @@ def table(lib: Path, cell: str, related_pin: str, name: str) -> tuple[list, list
 def test_nor3_4_a_to_y_against_a_hand_calculation(monkeypatch):
     monkeypatch.chdir(ROOT)
     fresh_lib, aged_lib = (ROOT / p for p in page.libraries())
-    kit_cell = project.kit(project.FRESH, [NOR3])["cells"][NOR3]
+    kit_cell = kit_mod.kit(project.FRESH, [NOR3])["cells"][NOR3]
     fresh, aged = (derate.load_library(lib, [NOR3])[NOR3] for lib in (fresh_lib, aged_lib))
     d = next(r for r in page.cell_limits(NOR3, kit_cell, fresh, aged, LIMIT) if r.related_pin == "A")
 
@@ -188,7 +189,7 @@ def test_arcs_and_cells_over_the_limit_come_first_by_how_far_over(swap):
 def write_page(tmp_path, cells, derate_csv="reports/derate.csv", dominant_csv=DOMINANT):
     out = tmp_path / "findings.md"
     page.main(["--profile", PROFILE, "--derate", str(derate_csv), "--dominant", str(dominant_csv),
-                   "--out", str(out), *cells])
+               "--out", str(out), *cells])
     return out
 
 
@@ -250,7 +251,7 @@ def test_a_missing_or_garbled_derate_csv_fails_naming_it(tmp_path, monkeypatch, 
 @pytest.mark.parametrize("offset, agrees", [(4e-6, True), (-4e-6, True), (7e-6, False), (-7e-6, False)])
 def test_derate_csv_within_its_rounding_and_just_past(tmp_path, monkeypatch, offset, agrees):
     monkeypatch.chdir(ROOT)
-    kit_cell = project.kit(project.FRESH, [CLKINV])["cells"][CLKINV]
+    kit_cell = kit_mod.kit(project.FRESH, [CLKINV])["cells"][CLKINV]
     fresh, aged = (derate.load_library(lib, [CLKINV])[CLKINV] for lib in page.libraries())
     now = derate.cell_derates(CLKINV, kit_cell, fresh, aged)[0][0].derate
     written = f",{now + offset:.7f},"
@@ -272,7 +273,7 @@ def test_the_limit_is_the_profiles(tmp_path, monkeypatch):
     profile.write_text(text[:block] + text[block:].replace("value  = 0.05", "value  = 0.069", 1))
     out = tmp_path / "findings.md"
     page.main(["--profile", str(profile), "--derate", "reports/derate.csv", "--dominant", str(DOMINANT),
-                   "--out", str(out), NOR3])
+               "--out", str(out), NOR3])
     rows = arc_rows(out)
     print(*rows.values(), sep="\n")
     assert [key[1] for key in rows] == ["C→Y", "A→Y", "B→Y"]
@@ -333,6 +334,18 @@ def test_differences_of_a_page_set_the_run_line_aside(tmp_path):
     found = page.differences(a, b)
     print(found)
     assert "committed 'y', written now 'x'" in found[0] and found[0].endswith("run 'make reports' and commit it")
+
+
+def test_differences_of_a_page_set_its_generators_name_aside(tmp_path):
+    """A page names the module of the run that wrote it (design review Y1); every other line of it counts."""
+    a, b = tmp_path / "a.md", tmp_path / "b.md"
+    a.write_text("# T\n\nThe page is written by udagecheck/findings.py from these files.\n\n| derate.csv |\n")
+    b.write_text("# T\n\nThe page is written by udagecheck/findings/page.py from these files.\n\n| derate.csv |\n")
+    assert page.differences(a, b) == []
+    b.write_text("# T\n\nThe page is written by udagecheck/findings/page.py from these files.\n\n| dominant.csv |\n")
+    found = page.differences(a, b)
+    print(found)
+    assert "committed '| dominant.csv |', written now '| derate.csv |'" in found[0]
 
 
 def test_the_committed_page_is_the_one_the_merged_libraries_and_csvs_give(tmp_path, monkeypatch):

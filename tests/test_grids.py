@@ -8,8 +8,8 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from udagecheck.liberty import arcs as arcs_mod
 from udagecheck import project
+from udagecheck.liberty import arcs as arcs_mod, kit as kit_mod
 from udagecheck.engine import gridfile
 from udagecheck.studies import grids
 
@@ -294,7 +294,7 @@ def test_garbled_inputs_fail():
 
 def test_the_committed_grids_keep_the_kit_points_within_the_limits(monkeypatch):
     monkeypatch.chdir(ROOT)
-    kit = project.kit(project.FRESH)
+    kit = kit_mod.kit(project.FRESH)
     docs = {cell: gridfile.load(cell) for cell in project.CELLS}
     missing = [project.short(c) for c, doc in docs.items() if doc is None]
     old = [project.short(c) for c, doc in docs.items() if doc and not {"netlists", "limits"} <= doc.keys()]

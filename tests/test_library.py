@@ -1,4 +1,5 @@
-"""What the libraries hold: the grid files decide, the pending list names, and no import circle"""
+"""What the libraries hold: the grid files decide, the pending list names; the package's layers and no
+import circle"""
 import ast
 import graphlib
 import json
@@ -12,9 +13,9 @@ from pathlib import Path
 import pytest
 
 from udagecheck import project
+from udagecheck.liberty.kit import cell_blocks
 from udagecheck.engine import gridfile
 from udagecheck.studies import grids
-from udagecheck.liberty.kit import cell_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 PRESENT = "udagecheck:liberty:{cell}/{corner}/present"
@@ -135,7 +136,15 @@ def test_a_garbled_or_missing_grid_file_fails(tmp_path, monkeypatch):
         gridfile.misses(doc, project.AGED)
 
 
-# --- no import circle ---------------------------------------------------------------------------
+# --- the layers of the package and no import circle ---------------------------------------------
+
+# The package's layers in the order data flows, lowest first: a module imports only from its own
+# layer and those below it. The ground holds project.py and profile.py, the top flow.py and cli.py.
+LAYERS = ["ground", "shift", "liberty", "aging", "engine", "studies", "findings", "timing", "reports", "top"]
+GROUND = {"udagecheck", "udagecheck.project", "udagecheck.profile"}
+TOP = {"udagecheck.flow", "udagecheck.cli"}
+LAYER_CASES = ROOT / "tests/cases/layers"
+
 
 def imports(package):
     """{module: the udagecheck modules it imports}, imports inside functions included. `from . import
@@ -157,6 +166,62 @@ def imports(package):
             elif isinstance(node, ast.Import):
                 graph[name] |= {a.name for a in node.names if a.name.startswith("udagecheck")}
     return graph
+
+
+def layer(module: str) -> int:
+    """The index of a module's layer in LAYERS; a module outside every layer fails, naming it."""
+    if module in GROUND:
+        return 0
+    if module in TOP:
+        return LAYERS.index("top")
+    parts = module.split(".")
+    assert len(parts) >= 2 and parts[1] in LAYERS[1:-1], \
+        f"{module} lies in no layer: place it in a subpackage of LAYERS, or name it at the ground or the top"
+    return LAYERS.index(parts[1])
+
+
+def upward(graph: dict) -> list[str]:
+    """Every import that runs up the order of the layers."""
+    return [f"{module} imports {dep}, {LAYERS[layer(dep)]} above {LAYERS[layer(module)]}"
+            for module, deps in sorted(graph.items()) for dep in sorted(deps) if layer(dep) > layer(module)]
+
+
+def test_no_import_runs_up_the_layers():
+    graph = imports(ROOT / "udagecheck")
+    by_layer = {name: sorted(m for m in graph if layer(m) == n) for n, name in enumerate(LAYERS)}
+    print(", ".join(f"{name} {len(mods)}" for name, mods in by_layer.items()))
+    assert all(by_layer.values()), f"an empty layer: {[n for n, mods in by_layer.items() if not mods]}"
+    assert upward(graph) == []
+
+
+def test_an_import_one_layer_up_is_found_and_one_down_is_not():
+    down = {"udagecheck.engine.cache": {"udagecheck.aging.stress"}, "udagecheck.aging.stress": set()}
+    up = {"udagecheck.aging.stress": {"udagecheck.engine.cache"}, "udagecheck.engine.cache": set()}
+    assert upward(down) == []
+    assert upward(up) == ["udagecheck.aging.stress imports udagecheck.engine.cache, engine above aging"]
+    assert upward({"udagecheck.cli": {"udagecheck.flow"}, "udagecheck.flow": {"udagecheck.project"}}) == []
+
+
+def test_a_module_outside_every_layer_fails():
+    with pytest.raises(AssertionError, match="udagecheck.helpers lies in no layer"):
+        upward({"udagecheck.helpers": {"udagecheck.project"}})
+    with pytest.raises(AssertionError, match="udagecheck.plots.histogram lies in no layer"):
+        upward({"udagecheck.reports.fresh": {"udagecheck.plots.histogram"}})
+
+
+@pytest.mark.parametrize("case, says", [
+    ("ground_imports_liberty", "udagecheck.project imports udagecheck.liberty.kit, liberty above ground"),
+    ("engine_imports_timing", "udagecheck.engine.characterize imports udagecheck.timing.design, timing above engine"),
+])
+def test_a_planted_upward_import_fails(tmp_path, case, says):
+    """Each patch, applied to a copy of the package, adds one import that runs up the layers."""
+    shutil.copytree(ROOT / "udagecheck", tmp_path / "udagecheck", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = LAYER_CASES / f"{case}.patch"
+    print(f"patch -p1 < {patch.relative_to(ROOT)}")
+    r = subprocess.run(["patch", "-p1", "--batch", "--no-backup-if-mismatch", "-i", str(patch)], cwd=tmp_path,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert upward(imports(tmp_path / "udagecheck")) == [says]
 
 
 def test_no_circle_of_imports():

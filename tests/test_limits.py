@@ -1,9 +1,9 @@
 """Limits of the characteriser: the rail tolerance, the window widenings, and the pin limits."""
 import pytest
 
+from udagecheck.liberty.arcs import Arc
 from udagecheck.engine import characterize as ch
 from udagecheck.engine import ngspice
-from udagecheck.liberty.arcs import Arc
 from udagecheck.engine.procedures import edge as edge_mod
 
 EDGE = edge_mod.Edge("A", True, (("B", 0),), "Y", False, 0.01, 0.005, 0.1)

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from udagecheck import project
+from udagecheck.liberty import kit as kit_mod
 from udagecheck.engine import characterize as ch, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,7 +19,7 @@ CELL = "sky130_fd_sc_hd__clkinv_8"
 @pytest.fixture
 def kit(monkeypatch):
     monkeypatch.chdir(ROOT)
-    return project.kit(CORNER)
+    return kit_mod.kit(CORNER)
 
 
 def netlist_copy(tmp_path, garble=None):

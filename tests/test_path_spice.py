@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from udagecheck import project
+from udagecheck.liberty import kit as kit_mod
 from udagecheck.engine import ngspice
 from udagecheck.timing import design, opensta, paths, gates
 from udagecheck.timing.sensitise import Path as TimingPath
@@ -59,7 +60,7 @@ def setting(top: str, boundary: paths.Boundary) -> opensta.Setting:
 def hand_delays(folder: Path, boundary: paths.Boundary) -> dict:
     """ps from in to out at the thresholds, both edges in one transient: in on straight ramps
     whose 20-80 % time is the input transition, as the kit's normalized_driver_waveform is."""
-    header = project.kit(project.FRESH)["header"]
+    header = kit_mod.kit(project.FRESH)["header"]
     _kit, process, vdd, temp, _variant = project.CORNERS[project.FRESH]
     share = (header["slew_upper_threshold_pct_rise"] - header["slew_lower_threshold_pct_rise"]) / 100
     ramp = boundary.input_transition_ns * 1e-9 / share

@@ -6,8 +6,8 @@ import pandas as pd
 import pytest
 
 from udagecheck import project
-from udagecheck.timing import design, opensta, gates, paths, synth
 from udagecheck.liberty.kit import cell_blocks
+from udagecheck.timing import design, opensta, gates, paths, synth
 
 ROOT = Path(__file__).resolve().parent.parent
 FRESH_LIB = ROOT / "build/lib" / f"{project.FRESH}.lib"

@@ -13,9 +13,10 @@ from pathlib import Path
 import pytest
 
 from udagecheck import project
+from udagecheck.liberty import kit as kit_mod
 from udagecheck.engine import cache as cache_mod, characterize as ch
-from udagecheck.studies import baseline
 from udagecheck.engine.procedures import timing as timing_mod
+from udagecheck.studies import baseline
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = [sys.executable, str(ROOT / "tests" / "run_small.py")]
@@ -138,7 +139,7 @@ def test_a_cache_entry_cut_short_is_refused(tmp_path):
 # --- one deck after other decks -------------------------------------------------------------------
 
 def one_entry(corner: str, cell: str, cache: Path, build: Path, slew: float, load: float):
-    k = project.kit(FRESH, [cell])
+    k = kit_mod.kit(FRESH, [cell])
     nl = project.netlist(corner, cell).resolve()
     assert nl.is_file(), f"{nl} is missing: make the {corner} netlists first"
     s = dataclasses.replace(ch.setup(corner, k, cache), build=str(build))

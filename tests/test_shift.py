@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from udagecheck import profile
-from udagecheck.cli import main
 from udagecheck.shift import arrhenius, cycles, exponents, interface, law as law_mod, trapping
+from udagecheck.cli import main
 
 PROFILE = "profiles/automotive_125C_10y.toml"
 

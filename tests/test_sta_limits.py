@@ -12,8 +12,9 @@ from pathlib import Path
 import pytest
 
 from udagecheck import project
-from udagecheck.engine import gridfile
+from udagecheck.liberty import kit as kit_mod
 from udagecheck.liberty.kit import cell_blocks
+from udagecheck.engine import gridfile
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "build/lib/tt_100C_1v80.lib"
@@ -26,7 +27,7 @@ def chosen(lib=LIB):
     _name, blocks = cell_blocks(lib.read_text(), str(lib))
     cell = next((c for c in PREFERRED if c in blocks), None)
     assert cell, f"{lib.name} holds none of {', '.join(PREFERRED)}"
-    kit_cell = project.kit(project.FRESH)["cells"][cell]
+    kit_cell = kit_mod.kit(project.FRESH)["cells"][cell]
     out = next(p for p in kit_cell["pins"] if p["direction"] == "output" and p.get("timing"))
     return cell, out["timing"][0]["related_pin"], out["name"], out["timing"][0]["tables"]["cell_rise"]
 

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from udagecheck.engine import characterize as ch
 from udagecheck import flow, project
+from udagecheck.liberty import record, kit as kit_mod
+from udagecheck.engine import characterize as ch
 from udagecheck.engine import gridfile
-from udagecheck.liberty import record
 
 ROOT = Path(__file__).resolve().parent.parent
 FRESH, AGED = project.FRESH, project.AGED
@@ -226,7 +226,7 @@ def test_the_decks_hash_covers_every_edge_the_run_takes(monkeypatch):
     """run_part's edges, as a session that records them without simulating, are first_pass's, in order."""
     monkeypatch.chdir(ROOT)
     cell = f"{HD}nor3_4"
-    k = project.kit(FRESH, [cell])
+    k = kit_mod.kit(FRESH, [cell])
     s = ch.setup(FRESH, k)
     part = ch.grid_parts(FRESH, cell, k["cells"][cell])[0]
     arc, index_1, index_2 = part.arcs[0]

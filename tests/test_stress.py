@@ -5,8 +5,9 @@ from pathlib import Path
 import pytest
 
 from udagecheck import project
-from udagecheck.aging import netlist as nl, stress
 from udagecheck.profile import load
+from udagecheck.liberty import kit as kit_mod
+from udagecheck.aging import netlist as nl, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -20,7 +21,7 @@ def kit():
     assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set: it must name the folder holding sky130A"
     with pytest.MonkeyPatch.context() as mp:
         mp.chdir(ROOT)
-        return project.kit(CORNER)
+        return kit_mod.kit(CORNER)
 
 
 def cell(name):
@@ -111,7 +112,7 @@ def test_fa_1_sum_stage_pmos_on_a_76_199(kit, p, cout, two):
 def records_of(profile):
     with pytest.MonkeyPatch.context() as mp:
         mp.chdir(ROOT)
-        kc = project.kit(CORNER)["cells"]["sky130_fd_sc_hd__clkinv_8"]
+        kc = kit_mod.kit(CORNER)["cells"]["sky130_fd_sc_hd__clkinv_8"]
         return stress.pmos_stress(cell("clkinv_8"), kc, profile)
 
 

@@ -4,8 +4,8 @@ import itertools
 import pandas as pd
 import pytest
 
-from udagecheck.studies import timestep
 from udagecheck.engine.procedures.edge import STEP
+from udagecheck.studies import timestep
 
 CELL = "sky130_fd_sc_hd__nand2_1"
 ARC = "Y:A:negative_unate"

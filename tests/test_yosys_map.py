@@ -10,9 +10,9 @@ from pathlib import Path
 import pytest
 
 from udagecheck import project
-from udagecheck.engine import gridfile
-from udagecheck.liberty import writer
+from udagecheck.liberty import writer, kit as kit_mod
 from udagecheck.liberty.kit import KitLibertyError, cell_blocks
+from udagecheck.engine import gridfile
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt_100C_1v80", "tt_100C_1v80_aged")
@@ -31,9 +31,9 @@ WRITE = f"""
 import sys
 from pathlib import Path
 from udagecheck import project
+from udagecheck.liberty import kit as kit_mod, reader, writer
 from udagecheck.engine import gridfile
-from udagecheck.liberty import reader, writer
-k = project.kit("{FRESH}")
+k = kit_mod.kit("{FRESH}")
 left_out = gridfile.left_out(project.CELLS, "{FRESH}")
 cells = [c for c in project.CELLS if c not in left_out]
 measured = reader.read_cells(project.BUILD / "lib" / "{FRESH}.lib", cells)

@@ -17,7 +17,7 @@ SAMPLE = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__nor3_4", "sky130_fd_sc_
 # corner → (kit Liberty whose header and arcs are read, process, vdd, temp, netlist variant)
 CORNERS = {
     "tt_100C_1v80": ("tt_100C_1v80", "tt", 1.8, 100.0, "fresh"),
-    # aged by NBTI to the mission profile's age (aging.py): signoff's second corner
+    # aged by NBTI to the mission profile's age (aging/aged_netlist.py): signoff's second corner
     "tt_100C_1v80_aged": ("tt_100C_1v80", "tt", 1.8, 100.0, "aged"),
     # the same, aged under stress_condition gate_low_channel_high: the stress-condition study, never merged
     "tt_100C_1v80_aged_channel": ("tt_100C_1v80", "tt", 1.8, 100.0, "aged_channel"),

@@ -19,6 +19,7 @@ from pathlib import Path
 import pytest
 
 from udagecheck import flow, profile as profile_mod, project
+from udagecheck.liberty import kit as kit_mod
 from udagecheck.engine import characterize as ch
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -111,7 +112,7 @@ def test_golden_arcs(tmp_path, monkeypatch):
     assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set: it must name the folder holding sky130A"
     assert shutil.which("ngspice"), "the ngspice binary is not on PATH"
     monkeypatch.chdir(ROOT)
-    kit = project.kit(CORNER)
+    kit = kit_mod.kit(CORNER)
     setup = ch.setup(CORNER, kit, cache=tmp_path / "cache")      # an empty cache: all 8 transients run
     setup.build = str(tmp_path)
     misses, parts, decks, cases = [], [], [], []

@@ -73,7 +73,7 @@ def cell_deck(setup: Setup, part: Part) -> str:
 
 
 def setup(corner: str, k: dict, cache: Path | None = None) -> Setup:
-    """The run's shared settings at a corner, with the kit structure `k` (project.kit)."""
+    """The run's shared settings at a corner, with the kit structure `k` (liberty.kit.kit)."""
     _kc, process, vdd, temp, _variant = project.CORNERS[corner]
     return Setup(corner, process, vdd, temp, str(project.models()), k["header"], build=str(project.BUILD),
                  cache=str(cache or project.BUILD / "cache"))

@@ -221,7 +221,7 @@ def group_key(arc) -> str:
 
 
 def kit_groups(cells: list[str], k: dict) -> dict:
-    """{cell: [Group]} on the kit's grids, from the kit structure `k` (project.kit)."""
+    """{cell: [Group]} on the kit's grids, from the kit structure `k` (liberty.kit.kit)."""
     groups = {}
     for c in cells:
         arcs = pd.Series([group_key(a) for a in arcs_mod.cell_arcs(k["cells"][c])]).value_counts()

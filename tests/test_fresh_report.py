@@ -88,7 +88,7 @@ def test_histogram_counts_a_known_set(tmp_path):
                {"cell": "sky130_fd_sc_hd__clkinv_8", "table": "cell_fall", "rel": rel_b, "small": [1.0]},
                {"cell": "sky130_fd_sc_hd__clkinv_8", "table": "rise_transition", "rel": [0.5], "small": []}]
     d = fresh_mod.histogram(records, ("cell_rise", "cell_fall"), "delays", "tt_100C_1v80",
-                         tmp_path / "h.png", "a run")
+                            tmp_path / "h.png", "a run")
     a, b = d["rel"]["sky130_fd_sc_hd__nor3_4"], d["rel"]["sky130_fd_sc_hd__clkinv_8"]
     assert len(a) == len(fresh_mod.REL_EDGES_PCT) + 1 and sum(a) == 5 and sum(b) == 2
     assert a[0] == 1 and a[1] == 1 and a[-1] == 2      # -40 | [-30, -27.5) | 30 and 75
@@ -170,10 +170,10 @@ def test_fresh_report_end_to_end(tmp_path, monkeypatch):
         "figures": {f"kit_median_error_{corner}_extracted_pct": 9.83}}))
     monkeypatch.setattr(project, "kit_liberty", lambda _c: tmp_path / "kit.lib")
     monkeypatch.setattr(fresh_mod.kit_mod, "read_kit_table_values", lambda *_a: kit_values)
-    monkeypatch.setattr(project, "kit", lambda _c: {"cells": kit_cells})
+    monkeypatch.setattr(fresh_mod.kit_mod, "kit", lambda _c: {"cells": kit_cells})
     monkeypatch.setattr(project, "run_identity", lambda cmd: f"DATE, commit C, '{cmd}'")
     text = fresh_mod.fresh_report(corner, [cell], Path("reports/fresh.md"), "udagecheck fresh-report X",
-                               Path("report.json"))
+                                  Path("report.json"))
     assert text == (tmp_path / "reports/fresh.md").read_text()
     assert "Generator: udagecheck/reports/fresh.py (fresh_report). Run (text and figures): DATE, commit C, " \
            "'udagecheck fresh-report X'." in text

@@ -120,7 +120,7 @@ OpenSTA's timing of a small design on the written libraries is held against the 
 ngspice. sta/design.v holds a 4-bit ripple-carry adder with its carry out buffered, a 4-bit
 equality comparator, a 4-to-1 multiplexer (one-hot enables within each half, the halves selected
 by s) and a zero flag. Yosys maps it with `abc -liberty` onto the merged fresh library
-(sta/synth.ys, written by udagecheck/synth.py with a `-dont_use` of every library cell outside the
+(sta/synth.ys, written by udagecheck/timing/synth.py with a `-dont_use` of every library cell outside the
 eight), and the mapped netlist sta/mapped.v is committed. ABC never picks fa_1, a22oi_2 or buf_1,
 so these are instantiated in sta/design.v, and every one of the eight cells lies on a timed path.
 
@@ -158,7 +158,7 @@ same paths are then simulated at transistor level:
 | (c) | OpenSTA with the fresh library and the derate scripts against (b) | never below (b) by more than 1 % |
 | S2 | OpenSTA's (b) − (a) against SPICE's aged − fresh | within 25 % or 2 ps |
 
-A miss of any gate makes `python -m udagecheck.paths` exit 1 after writing its report, and CI
+A miss of any gate makes `python -m udagecheck.timing.paths` exit 1 after writing its report, and CI
 fails. Gate (a) runs on every path whose cells the fresh library holds. Gates (b), (c) and S2 run on
 the paths whose cells both libraries hold, and a path through a cell left out of the aged library is
 listed under that cell's pending row. [reports/paths.md](reports/paths.md) gives each path's cells,
@@ -302,63 +302,119 @@ same mission under stress_condition gate_low_channel_high (design review R5).
 
 ## Layout
 
-    profiles/                   mission profiles (TOML): age, temperature, period, input probabilities,
-                                stress condition, derate limit, and the shift model's coefficients
-    udagecheck/project.py       the library's cells, the corners, the kit and the build paths
-    udagecheck/profile.py       loads and validates a profile (units, sources, ranges, variants)
-    udagecheck/shift/           trapping.py, interface.py, exponents.py, arrhenius.py (the laws),
-                                cycles.py (a mission's cycles), integrate.py (solve_ivp reference),
-                                proofs.py (the proofs' figures), report.py (reports/shift.md)
-    udagecheck/netlist.py       the extracted subckt: devices, pfet/nfet, fingers grouped
-    udagecheck/stress.py        switch-level evaluation (0/1/X/Z); P(gate low) and duty per pMOS
-    udagecheck/aging.py         the aged netlist with a Vnbti source on each pfet gate
-    udagecheck/derate.py        per-arc derate (ratio at or above 20 ps), reports/derate*.csv
-    udagecheck/dominant.py      each pMOS's share at the middle entry of every timing group, reports/dominant.csv
-    udagecheck/findings.py      the derate limit per arc and reports/findings.md
-    udagecheck/derate_scripts.py  set_timing_derate per cell class, sta/derate/*.tcl
-    udagecheck/design.py        the mapped netlist read by Yosys: logic evaluation and the design's SPICE file
-    udagecheck/sensitise.py     timing paths and their sensitising vectors, by enumeration
-    udagecheck/opensta.py       sta/paths.tcl run and its reports read back
-    udagecheck/synth.py         sta/synth.ys and the mapped netlist sta/mapped.v
-    udagecheck/paths.py         the timed paths: OpenSTA's worst paths, their vectors in ngspice, case analysis
-    udagecheck/path_gates.py    gates (a), (b), (c) and S2
-    udagecheck/path_report.py   reports/paths.md and reports/paths.csv
-    udagecheck/stress_report.py reports/stress.md
-    udagecheck/aged_report.py   reports/aged.md, from signoff's arcs items between grid points
-    udagecheck/ngspice.py       libngspice through ctypes; one ngspice per worker process
-    udagecheck/cache.py         measured points keyed by content (no paths); atomic writes
-    udagecheck/decks/           cell.sp (circuit), timing.sp and pincap.sp (an edge's control lines),
-                                path.sp (a path's control lines on the design)
-    udagecheck/characterize.py  the runner: job parts, the worker pool, the cache, the ngspice session
-    udagecheck/procedures/      one file a measurement: edge.py (one edge from its operating point,
-                                windows, settling), timing.py (a table entry), pincap.py,
-                                shifted.py (a timing edge with chosen pMOS shifts), path.py (one
-                                vector of a timed path on the whole design)
-    udagecheck/grids.py         the grid study (`make grids`); grids/CELL.json, its frozen result
-    udagecheck/gridfile.py      reads the grid files: entries, netlist hashes, the cells they leave out
-    udagecheck/timestep.py      the time-step study (`make timestep`)
-    udagecheck/arcs.py          Liberty functions and side states
-    udagecheck/cells.py         which kit cells are characterised: the refusal rules
-    udagecheck/liberty/         kit.py (the kit's Liberty structure, never its figures), writer.py (our
-                                Liberty), reader.py (our Liberty read back), record.py (the inputs a
-                                per-cell file records)
-    udagecheck/flow.py          the stages in order, as files under build/: netlists, aged netlists
-                                (parse, stress, shift, write), tables, per-cell Liberty, merged library
-    udagecheck/cli.py           the command line, the only importer of flow.py
-    liberty/ci/<corner>/        committed per-cell Liberty of CI's sample, rebuilt at every landing
-    liberty/<corner>/           committed per-cell Liberty of every other cell (generated; the header
-                                names the run and records the sha256 of its inputs)
-    reports/                    bench.md, fresh.md (with fresh_delay_hist.png, fresh_transition_hist.png),
-                                aged.md (with aged_delay_hist.png, aged_slew_hist.png),
-                                derate.csv, derate_small.csv, stress.md, dominant.csv,
-                                findings.md (with findings_derate.png), paths.md and paths.csv,
-                                shift.md (with shift_time.png, shift_loglog.png)
-    signoff/                    udagecheck.toml, the locked limits, pending
-    sta/                        design.v (the timed design), synth.ys and mapped.v (generated by
-                                udagecheck/synth.py and Yosys), paths.tcl (OpenSTA's paths),
-                                limits.tcl (the max_capacitance / max_transition test),
-                                derate/CLASS.tcl and derate/all.tcl (generated derate scripts)
-    tests/                      pytest; tests/golden/ (make check-golden); tests/cases/ (test inputs written
-                                by the project: netlists, Liberty, decks, and faults/*.patch, the planted
-                                faults for signoff's faults check)
-    doc/design_review.rst       the design-review table: failing case, severity, fix, test or run
+The package udagecheck/ is grouped by what each part does, in the order that data flows: the ground
+(project.py and profile.py), then one subpackage a domain, and flow.py and cli.py on top. A module
+imports only from its own layer and the layers below it, so the engine never reaches into the timed
+paths and the ground imports nothing of the package. tests/test_library.py holds that order and
+fails on an import that runs up it or on a circle of imports.
+
+| layer | folder | holds |
+|---|---|---|
+| ground | udagecheck/ | project.py (the library's cells, corners, kit paths and build paths, and `ROOT`, from which the deck templates and OpenSTA's script are found), profile.py (loads and validates a mission profile) |
+| shift | udagecheck/shift/ | the two-component shift model |
+| liberty | udagecheck/liberty/ | the kit's Liberty read, ours written and read back, functions and side states |
+| aging | udagecheck/aging/ | switch-level stress and the aged netlist |
+| engine | udagecheck/engine/ | the characterisation runner: ngspice, the pool, the cache, the grid files, the decks and the measurement procedures |
+| studies | udagecheck/studies/ | the grid study, the time-step study and the bench |
+| findings | udagecheck/findings/ | derates, the dominant pMOS, the findings page and the derate scripts |
+| timing | udagecheck/timing/ | the timed paths: the mapped design in OpenSTA against ngspice |
+| reports | udagecheck/reports/ | the library's reports |
+| top | udagecheck/ | flow.py (the stages in order, as files under build/: netlists, aged netlists, tables, per-cell Liberty, merged library), cli.py (the command line, the only importer of flow.py) |
+
+udagecheck/shift/
+
+| module | role |
+|---|---|
+| trapping.py, interface.py, exponents.py, arrhenius.py | the laws: hole trapping, interface states, the reaction-diffusion exponents, the Arrhenius factor |
+| law.py | a profile's coefficients at its temperature |
+| cycles.py | a mission's stress and recovery cycles |
+| integrate.py | the solve_ivp reference for the exact phases |
+| proofs.py, report.py | the proofs' figures and reports/shift.md |
+
+udagecheck/liberty/
+
+| module | role |
+|---|---|
+| kit.py | the kit's Liberty structure (never its figures) and `kit()`, the structure of the library's cells at a corner |
+| arcs.py | Liberty functions and side states |
+| cells.py | which kit cells are characterised: the refusal rules |
+| writer.py, reader.py | our Liberty written and read back |
+| record.py | the inputs that a per-cell file records |
+
+udagecheck/aging/
+
+| module | role |
+|---|---|
+| netlist.py | the extracted subckt: devices, pfet and nfet, fingers grouped |
+| stress.py | switch-level evaluation (0/1/X/Z), P(gate low) and the duty of each pMOS |
+| aged_netlist.py | the aged netlist with a Vnbti source on each pfet gate |
+
+udagecheck/engine/
+
+| module | role |
+|---|---|
+| characterize.py | the runner: job parts, the worker pool, the cache and the ngspice session |
+| ngspice.py | libngspice through ctypes, one ngspice per worker process |
+| pool.py | the worker pool and its stop on a signal |
+| cache.py | measured points keyed by content (no paths), atomic writes |
+| gridfile.py | reads the grid files: entries, netlist hashes, the cells they leave out |
+| decks/ | cell.sp (the circuit), timing.sp and pincap.sp (an edge's control lines), path.sp (a path's control lines on the design) |
+| procedures/ | one file a measurement: edge.py (one edge from its operating point, windows, settling), timing.py (a table entry), pincap.py, shifted.py (a timing edge with chosen pMOS shifts), path.py (one vector of a timed path on the whole design) |
+
+udagecheck/studies/
+
+| module | role |
+|---|---|
+| grids.py | the grid study (`make grids`), whose frozen result is grids/CELL.json |
+| timestep.py | the time-step study (`make timestep`) |
+| bench.py | reports/bench.md (`make bench`) |
+| baseline.py, step_cost.py | the bench's baseline of one `ngspice -b` a table entry, and the old and the new step alternated |
+
+udagecheck/findings/
+
+| module | role |
+|---|---|
+| derate.py | per-arc derate (a ratio at or above 20 ps), reports/derate.csv and derate_small.csv |
+| dominant.py | each pMOS's share at the middle entry of every timing group, reports/dominant.csv |
+| page.py | the derate limit per arc and reports/findings.md |
+| derate_scripts.py | set_timing_derate per cell class, sta/derate/*.tcl |
+
+udagecheck/timing/
+
+| module | role |
+|---|---|
+| design.py | the mapped netlist: logic evaluation and the design's SPICE file |
+| sensitise.py | timing paths and their sensitising vectors, by enumeration |
+| synth.py | sta/synth.ys and the mapped netlist sta/mapped.v |
+| opensta.py | sta/paths.tcl run and its reports read back |
+| paths.py | the timed paths: OpenSTA's worst paths, their vectors in ngspice, case analysis |
+| gates.py | gates (a), (b), (c) and S2 |
+| report.py | reports/paths.md and reports/paths.csv |
+
+udagecheck/reports/
+
+| module | role |
+|---|---|
+| fresh.py | reports/fresh.md, our fresh tables against the kit's |
+| aged.py | reports/aged.md, from signoff's arcs items between grid points |
+| stress.py | reports/stress.md |
+
+The rest of the repository:
+
+| folder | holds |
+|---|---|
+| profiles/ | mission profiles (TOML): age, temperature, period, input probabilities, stress condition, derate limit and the shift model's coefficients |
+| liberty/ci/CORNER/ | committed per-cell Liberty of CI's sample, rebuilt at every landing |
+| liberty/CORNER/ | committed per-cell Liberty of every other cell (generated; the header names the run and records the sha256 of its inputs) |
+| grids/ | the frozen grid files, one a cell |
+| reports/ | bench.md, fresh.md, aged.md, derate.csv, derate_small.csv, stress.md, dominant.csv, findings.md, paths.md and paths.csv, shift.md, and their plots |
+| signoff/ | udagecheck.toml, the locked limits, pending |
+| sta/ | design.v (the timed design), synth.ys and mapped.v (generated by udagecheck/timing/synth.py and Yosys), paths.tcl (OpenSTA's paths), limits.tcl (the max_capacitance and max_transition test), derate/CLASS.tcl and derate/all.tcl (generated derate scripts) |
+| tests/ | pytest; tests/golden/ (`make check-golden`); tests/cases/ (test inputs written by the project: netlists, Liberty, decks, designs, and the patches of the planted faults, the stale-file test and the import test) |
+| doc/design_review.rst | the design-review table: failing case, severity, fix, test or run |
+
+A generated file names the module that wrote it as it was called at its run. The grid files, the
+committed Liberty, the derate scripts and the reports keep those names until they are written
+again: a grid file's bytes are hashed into every Liberty header, and the tests that write a derate
+script or the findings page again set the generator's name aside, as they do its run line (design
+review Y1). sta/synth.ys and sta/mapped.v name no run, so they name today's module.
