@@ -282,11 +282,12 @@ The revised plan and a trial of timed paths
      - A mux select path whose edge changes nothing was timed as a path (+457 %).
      - high
      - Each net of a path is timed at its last crossing. A vector in which a net crosses before
-       the one ahead of it is dropped, and a path with no vector left is false, listed with its
-       reason and kept out of the gates (udagecheck/timing/paths.py).
+       the one ahead of it has started to move (P3) is dropped, and a path with no vector left is
+       false, listed with its reason and kept out of the gates (udagecheck/timing/paths.py).
      - ``tests/test_path_spice.py::test_t8_select_behind_a_slow_chain_is_false`` (s drives a
        mux2i_1's A0 directly and its S through three buf_1: y crosses 203 ps before the chain's
-       last net fresh and 212 ps aged, so the path is listed as false and judged by no gate) and
+       last net fresh and 212 ps aged, 171 ps and 179 ps before that net starts to move, so the
+       path is listed as false and judged by no gate) and
        ``tests/test_paths.py`` on the committed design (no path false, reports/paths.md).
 
 The grid study
@@ -641,15 +642,30 @@ The timed paths
        of the carry path to sum[3] at both steps: each net's crossing within 0.1 ps; 0.01 ps on
        2026-12-21).
    * - P3
-     - The order check reads a stage with a negative delay as out of order. A slow edge into a
+     - The order check read a stage with a negative delay as out of order. A slow edge into a
        strong driver can cross the driver's output threshold before its own input threshold (the
-       kit's nor3_4 C→Y cell_fall is negative at 1.5 ns), so such a vector would be dropped, and a
-       path with no other vector would be listed as false and left unjudged.
+       kit's nor3_4 C→Y cell_fall is negative at 1.5 ns), so such a vector was dropped, and a path
+       with no other vector was listed as false and left unjudged.
      - medium
-     - None yet. Every net must cross after the one before, as the false-path rule states. At the
-       design's 0.1 ns input transition no stage comes near it.
-     - open: no test. reports/paths.md gives the shortest stage delay over every vector run
-       (37.5 ps, P8 fresh, in the run of commit ce20a80).
+     - A net must cross its threshold after the net ahead of it has started to move, that is,
+       after that net's last crossing of the slew threshold nearest its starting rail (20 % rising,
+       80 % falling, measured by udagecheck/engine/procedures/path.py). A stage's output does not
+       move before its input does, and the cells switch well inside the slew thresholds, so a net
+       that crosses before the net ahead of it has left its rail was driven along another way. A
+       net's last 20 % or 80 % crossing comes before its last 50 % crossing, so every vector that
+       was in order still is. reports/paths.md (run of commit ce20a80) was written with the old
+       check, and no vector of it was out of order. In the case below OpenSTA gives the nor3_4
+       stage +26.7 ps fresh against −30.5 ps in SPICE, and its ageing 29.8 ps against 39.9 ps in
+       SPICE, just past the 25 % of gate S2. The case lies far outside the timed design's loads,
+       and its test judges only the order check.
+     - ``tests/test_path_spice.py::test_p3_a_slow_edge_into_a_strong_driver_is_judged``
+       (tests/cases/paths/negative_stage.v: a buf_1 drives four clkinv_8 and the C input of a
+       nor3_4 whose Y carries only the output load. Y falls 30.5 ps before s rises through 50 %
+       fresh and 81.4 ps aged, 624 ps and 646 ps after s starts to move, and the path is judged,
+       where the old check listed it as false),
+       ``tests/test_paths.py::test_a_stage_may_cross_before_its_input_but_not_before_its_onset``
+       (the onset 0.1 ps before, at and 0.1 ps after the crossing) and
+       ``::test_a_first_stage_before_the_start_port_starts_to_move_is_out_of_order``.
 
 The package grouped by domain
 -----------------------------

@@ -151,6 +151,25 @@ def test_t8_select_behind_a_slow_chain_is_false(tmp_path):
     assert set(mine.variant) == {"fresh", "aged"} and (mine.out_of_order != "").all()
 
 
+# --- P3: a stage whose output crosses before its input ----------------------------------------
+
+def test_p3_a_slow_edge_into_a_strong_driver_is_judged(tmp_path):
+    # buf_1 rises slowly into four clkinv_8 and the C input of nor3_4, whose Y carries only the
+    # output load, so Y falls through its threshold before s rises through its own
+    found = read("negative_stage")
+    path = chain(found, "in", True, [("u1", "A", True), ("u2", "C", False)])
+    table, runs = paths.study(CASES / "negative_stage.v", "negative_stage", libraries(), FAST, tmp_path,
+                              paths={"P3": path})
+    row = table.set_index("path").loc["P3"]
+    mine = runs[runs.path == "P3"]
+    stage = mine.crossings_ps.map(lambda c: float(c.split()[2]) - float(c.split()[1]))
+    print(f"P3: {len(mine)} runs; false: {row.false or 'no'}")
+    print(mine.assign(stage_ps=stage)[["variant", "delay_ps", "stage_ps", "out_of_order", "crossings_ps"]]
+          .to_string(index=False))
+    assert set(mine.variant) == {"fresh", "aged"} and (stage < 0).all()
+    assert row.false == "" and row.judged_a and row.judged_b
+
+
 # --- what must fail ---------------------------------------------------------------------------
 
 def test_a_vector_that_blocks_the_path_fails(tmp_path):

@@ -236,3 +236,25 @@ def test_a_path_without_a_sensitising_vector_is_false_and_runs_nothing(tmp_path)
     print(f"{row.description}: false: {row.false}; {len(runs)} runs")
     assert row.false == "no vector switches every net of the path"
     assert runs.empty and not row.judged_a and not row.judged_b
+
+
+# --- the order check ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("onset_ps, order", [
+    (89.9, ""),
+    (90.0, "out crosses 10.0 ps before s and 0.0 ps before s starts to move"),
+    (90.1, "out crosses 10.0 ps before s and 0.1 ps before s starts to move"),
+])
+def test_a_stage_may_cross_before_its_input_but_not_before_its_onset(onset_ps, order):
+    # s crosses 50 % at 100 ps and out at 90 ps, a negative stage delay
+    times = [0.0, 100e-12, 90e-12]
+    onsets = [-50e-12, onset_ps * 1e-12]
+    found = paths.in_order(times, onsets, ["in", "s", "out"])
+    print(f"onset of s at {onset_ps} ps: {found or 'in order'}")
+    assert found == order
+
+
+def test_a_first_stage_before_the_start_port_starts_to_move_is_out_of_order():
+    found = paths.in_order([0.0, -50.1e-12, 40e-12], [-50e-12, 20e-12], ["in", "s", "out"])
+    print(found)
+    assert found == "s crosses 50.1 ps before in and 0.1 ps before in starts to move"

@@ -67,17 +67,25 @@ def run_variant(args: tuple) -> dict:
     before, t0 = ch.counts(), time.time()
     rows = []
     for name, k, probe, edge in job.items:
-        keep = tuple(f"t_{i}" for i in range(len(probe.nodes) + 1))
-        v = session.edge(path_procedure, probe, edge, keep)
-        rows.append((name, k, [v[n] for n in keep]))
+        times = [f"t_{i}" for i in range(len(probe.nodes) + 1)]
+        onsets = [f"onset_{i}" for i in range(len(probe.nodes))]
+        v = session.edge(path_procedure, probe, edge, tuple(times + onsets))
+        rows.append((name, k, [v[n] for n in times], [v[n] for n in onsets]))
     return {"rows": rows, "stats": ch.part_stats(session, before, t0), "label": job.label}
 
 
-def in_order(times: list[float], nets: list[str]) -> str:
-    """'' when each net crosses after the one before, else the first pair out of order."""
+def in_order(times: list[float], onsets: list[float], nets: list[str]) -> str:
+    """'' when each net crosses its threshold after the net before has started to move, else the
+    first pair out of order.
+
+    A stage may cross before its input does, because a slow edge into a strong driver switches it
+    at the cell's switching point, below the input threshold. Its input starts to move at the slew
+    threshold nearest its starting rail, well short of the cells' switching points, so a net that
+    crosses before then was driven along another way."""
     for k in range(1, len(times)):
-        if not times[k] > times[k - 1]:
-            return f"{nets[k]} crosses {(times[k - 1] - times[k]) * 1e12:.1f} ps before {nets[k - 1]}"
+        if not times[k] > onsets[k - 1]:
+            return (f"{nets[k]} crosses {(times[k - 1] - times[k]) * 1e12:.1f} ps before {nets[k - 1]} "
+                    f"and {(onsets[k - 1] - times[k]) * 1e12:.1f} ps before {nets[k - 1]} starts to move")
     return ""
 
 
@@ -116,13 +124,13 @@ def spice_runs(design: design_mod.Design, paths: dict, path_vectors: dict, varia
 
     rows = []
     for job, res in zip(jobs, results):
-        for name, n, times in res["rows"]:
+        for name, n, times, onsets in res["rows"]:
             path = paths[name]
             vec = path_vectors[name][n]
             nets = [path.start] + [s.out_net for s in path.stages]
             rows.append(dict(path=name, variant=job.part.variant, vector=n,
                              side=", ".join(f"{p}={v}" for p, v in vec.side), count=vec.count,
-                             delay_ps=(times[-1] - times[0]) * 1e12, out_of_order=in_order(times, nets),
+                             delay_ps=(times[-1] - times[0]) * 1e12, out_of_order=in_order(times, onsets, nets),
                              crossings_ps=" ".join(f"{(t - times[0]) * 1e12:.2f}" for t in times)))
     n = sum(r["stats"]["transients"] for r in results)
     print(f"paths: {len(paths)} paths, {sum(len(path_vectors[p]) for p in paths)} vectors, {len(variants)} variants, "

@@ -115,7 +115,8 @@ def write(judged: pd.DataFrame, runs: pd.DataFrame, out_md: Path, out_csv: Path,
         stages = runs.crossings_ps.map(lambda c: pd.Series([float(x) for x in c.split()]).diff().min())
         at = runs.loc[stages.idxmin()]
         lines += ["", f"The shortest stage delay over every vector run is {stages.min():.1f} ps ({at.path}, {at.variant}, "
-                      f"vector {at.vector}). A stage with a negative delay would put its vector out of order."]
+                      f"vector {at.vector}). A stage may have a negative delay, and its vector is out of order only "
+                      "where a net crosses before the net ahead of it starts to move."]
 
     # false and listed paths
     false = judged[judged["false"] != ""]

@@ -3,8 +3,9 @@
 One transient a sensitising vector: every input port of the design is a PWL source, the start port
 ramps along the library's normalized_driver_waveform from the DC steady state of the vector, and
 every output port carries the load that the STA sets. t_0 is the start port's input threshold and
-t_k the last crossing of stage k's output net, so the path delay is t_n − t_0 and the edge travels
-in order where each t_k follows t_(k−1).
+t_k the last crossing of stage k's output net, so the path delay is t_n − t_0. onset_k is the last
+crossing of net k's slew threshold nearest its starting rail (20 % rising, 80 % falling), and the
+edge travels in order where each t_k follows onset_(k−1).
 """
 from __future__ import annotations
 
@@ -44,11 +45,18 @@ def lines(setup, inputs: list[str], outputs: list[str], probe: Probe, edge, scal
             alters.append(f"alter @vin_{p.lower()}[pwl] = [ 0 {v:.6g} 1 {v:.6g} ]")
     alters += [f"alter cload_{o.lower()} = {probe.load * 1e-12:.6e}" for o in outputs]
 
+    # time each stage's output at its threshold, and each stage's input as it leaves its rail
     crossings = []
     for k, (node, rising) in enumerate(zip(probe.nodes, probe.rising), start=1):
         o = "rise" if rising else "fall"
         crossings.append(f"meas tran t_{k} WHEN v({node})={setup.pct(f'output_threshold_pct_{o}'):.6g} "
                          f"{o.upper()}=LAST")
+    stage_inputs = [(edge.pin.lower(), edge.rising)] + list(zip(probe.nodes, probe.rising))[:-1]
+    for k, (node, rising) in enumerate(stage_inputs):
+        o = "rise" if rising else "fall"
+        level = setup.pct("slew_lower_threshold_pct_rise" if rising else "slew_upper_threshold_pct_fall")
+        crossings.append(f"meas tran onset_{k} WHEN v({node})={level:.6g} {o.upper()}=LAST")
+
     i = "rise" if edge.rising else "fall"
     text = DECK.read_text().format(
         path=probe.name, slew=edge.slew, load=probe.load, alters="\n".join(alters),

@@ -141,8 +141,11 @@ same paths are then simulated at transistor level:
   path's cells the same side-pin values before and after the edge form one class, and one
   transient is run for each class.
 - Each net of the path is timed at its last crossing of the output threshold. A vector in which a
-  net crosses before the net ahead of it does not carry the edge along the path, and a path with no
-  such vector is false. False paths are listed with their reason and are not judged.
+  net crosses before the net ahead of it has started to move (its last crossing of the slew
+  threshold nearest its starting rail, 20 % rising and 80 % falling) does not carry the edge along
+  the path, and a path with no such vector is false. False paths are listed with their reason and
+  are not judged. A net may cross before the net ahead of it reaches its own threshold, because a
+  slow edge into a strong driver switches the driver before the edge reaches 50 %.
 - A path's SPICE delay is the slowest of its vectors, because a timing group without `when` holds
   its slowest side state. OpenSTA is asked for exactly that path and edge under
   `set_case_analysis` of the other inputs of the slowest vector, so that its slews come only from
