@@ -673,9 +673,9 @@ The package grouped by domain
 The package is layered: project.py and profile.py at the ground, then shift/, liberty/, aging/,
 engine/, studies/, findings/, timing/ and reports/, and flow.py and cli.py on top. A module imports
 only from its own layer and those below it. The modules were moved with ``git mv`` and nothing that
-is measured changed: ``make sample`` and the paths run of the moved tree, on the cache of commit
-28e9a34, took 1,138 cache hits and no transient at each corner and 54 cache hits and no transient
-for each variant of the paths.
+is measured changed. ``make test`` on commit 1715e8a (2026-12-21), on the build and cache that
+``make test`` on commit 28e9a34 had just made, ran no transient: its sample took 1,138 cache hits at
+each corner and its paths run 54 cache hits for each variant.
 
 .. list-table::
    :header-rows: 1

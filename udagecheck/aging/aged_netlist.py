@@ -117,7 +117,8 @@ def read_devices(text: str, where: str = "netlist") -> list[DeviceShift]:
             except ValueError:
                 raise AgingError(f"{where}: cannot read the figures of {line!r}") from None
     if not out:
-        raise AgingError(f"{where}: no pfet record in the header: not an aged netlist of udagecheck/aging/aged_netlist.py")
+        raise AgingError(f"{where}: no pfet record in the header: not an aged netlist of "
+                         "udagecheck/aging/aged_netlist.py")
     sources = read_shifts(text)
     recorded = {d.device: d.peak for d in out}
     if set(sources) != set(recorded):

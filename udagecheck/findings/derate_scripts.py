@@ -206,7 +206,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
     try:
-        _table, worst = generate(a.cells, a.aged, Path(a.out), "python -m udagecheck.findings.derate_scripts " + " ".join(argv))
+        command = "python -m udagecheck.findings.derate_scripts " + " ".join(argv)
+        _table, worst = generate(a.cells, a.aged, Path(a.out), command)
     except (derate.DerateError, DerateScriptError, gridfile.GridFileError, KitLibertyError) as e:
         print(f"udagecheck.findings.derate_scripts: {e}", file=sys.stderr)
         return 1
