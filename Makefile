@@ -82,7 +82,7 @@ sample: $(NETLISTS) $(AGED_NETLISTS) $(VENV)/.installed
 update-liberty: lib
 	$(UDG) update-liberty
 
-reports: reports/fresh.md reports/aged.md reports/derate.csv reports/stress.md reports/dominant.csv reports/findings.md sta/derate/all.tcl reports/paths.md
+reports: reports/fresh.md reports/aged.md reports/derate.csv reports/stress.md reports/dominant.csv reports/findings.md sta/derate/all.tcl reports/paths.md reports/msm.md
 reports/fresh.md reports/fresh_delay_hist.png reports/fresh_transition_hist.png &: build/lib/$(CORNER).lib udagecheck/reports/fresh.py
 	signoff run $(CONFIG) --only reference --out build/signoff/reference
 	$(UDG) fresh-report --corner $(CORNER) --out reports/fresh.md --signoff-report build/signoff/reference/report.json $(FULL)
@@ -104,6 +104,12 @@ reports/dominant.csv: $(AGED_NETLISTS) udagecheck/findings/dominant.py udagechec
 # The derate limit per arc (design review S3), the derate and the dominant pMOS: the user's page.
 reports/findings.md reports/findings_derate.png &: $(LIBRARIES) $(PROFILE) reports/derate.csv reports/dominant.csv udagecheck/findings/page.py
 	$(PY) -m udagecheck.findings.page --profile $(PROFILE) --derate reports/derate.csv --dominant reports/dominant.csv --out reports/findings.md $(AGED_FULL)
+
+# The MSM cross-check: each distinct pfet's ID(VG), the aged cells' shifts and 5 … 100 mV read back
+# by the quadratic formula of the BTI dissertation, one worker session a device, through the cache.
+MSM_SRC := udagecheck/findings/msm.py udagecheck/engine/procedures/idvg.py udagecheck/engine/decks/idvg.sp
+reports/msm.md reports/msm.png &: $(NETLISTS) $(AGED_NETLISTS) $(MSM_SRC)
+	$(PY) -m udagecheck.findings.msm --out reports/msm.md $(FULL)
 
 # set_timing_derate per cell class, keyed by the arc's input edge as OpenSTA applies it (design review R3).
 sta/derate/all.tcl: $(LIBRARIES) udagecheck/findings/derate_scripts.py

@@ -242,9 +242,16 @@ The revised plan and a trial of timed paths
      - The MSM sweep crashed where eq. (2.6) of "Advanced Characterization of the Bias Temperature
        Instability", sec. 2.1.1, has no real root.
      - medium
-     - A point with no real root will be a listed miss, never a crash (udagecheck/msm.py, not
-       built).
-     - open: a made-up parabola past its vertex gives the listed miss "no real root".
+     - A point with no real root is a listed miss ("no real root"), never a crash, and the sweep
+       goes on (udagecheck/findings/msm.py). The fit covers the shifted operating points (\|VG\|
+       from \|VTH0\| − 0.1 V to \|VTH0\| + 0.05 V), and the one-point test's bound is three
+       times the fit's own rms residual.
+     - ``tests/test_msm.py::test_a_point_past_the_vertex_is_listed_and_the_sweep_goes_on``
+       (2·VG² − 3·VG + 1 with a current under its least value) and
+       ``tests/test_msm.py::test_the_fit_at_40_mv_against_the_direct_current``. Run:
+       reports/msm.md (its run line names the commit). Every point of the three pfet devices has a
+       real root there, because the largest shift (100 mV) stays short of the vertex, which lies
+       124 to 126 mV below \|VTH0\|.
    * - T5
      - The budget's arithmetic did not hold (11,000 transients at 0.3 s on 2 cores is 27.5 min,
        not 17).

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import hashlib
+import math
 import os
 import sys
 import time
@@ -90,22 +91,21 @@ def point_key(identity: str, lines: list[str], version: str) -> str:
 _loaded: tuple | None = None     # (deck path, deck text) this worker's ngspice holds
 
 
-class Session:
-    """A worker's view of one part: its cached edges, and its ngspice loaded on first need.
+class DeckSession:
+    """A worker's deck: its points from the cache, its ngspice loaded on first need.
 
-    ngspice starts only when an edge is missing from the cache, and it loads the models and the
-    cell once per part. Each missing edge then runs by `alter` of the input PWL sources and load
-    capacitors, `tran` and `meas`."""
+    ngspice starts only when a point is missing from the cache, and it loads the deck once. Each
+    missing point then runs by `alter` of the deck's sources and one analysis."""
 
-    def __init__(self, setup: Setup, part: Part):
-        self.setup, self.part = setup, part
+    def __init__(self, setup: Setup, name: str, deck_text: str, files: list[str]):
+        self.setup = setup
         self.cache = cache_mod.Cache(setup.cache)
         self.run_dir = Path(setup.build) / "run" / f"worker-{os.getpid()}"
-        self.deck_text = cell_deck(setup, part)
-        self.identity = cache_mod.deck_identity(self.deck_text, [setup.models, part.netlist])
-        self.deck = self.run_dir / f"{part.cell}.{part.variant}.sp"
+        self.deck_text = deck_text
+        self.identity = cache_mod.deck_identity(deck_text, files)
+        self.deck = self.run_dir / f"{name}.sp"
         self.version = _ngspice_version(self.run_dir)
-        self.widenings = 0
+        self.widenings = 0           # window widenings of its transients
 
     def ngspice(self) -> ngspice.Ngspice:
         global _loaded
@@ -116,6 +116,38 @@ class Session:
             ng.load(self.deck)
             _loaded = (self.deck, self.deck_text)
         return ng
+
+    def vectors(self, lines: list[str], names: list[str]) -> dict:
+        """The vectors `names` after a `dc` or `op` point's control lines, from the cache or from
+        ngspice. The key holds the lines and the names; a value that is not finite fails."""
+        k = cache_mod.key(self.identity, lines, [f"vector {n}" for n in names], self.version)
+        v = self.cache.get(k)
+        if v is None:
+            ng = self.ngspice()
+            for line in lines:
+                if line.startswith("dc ") or line == "op":
+                    ng.dc(line)
+                else:
+                    ng.command(line)
+            v = {n: ng.vector(n) for n in names}
+            bad = [n for n, values in v.items() if not values or not all(math.isfinite(x) for x in values)]
+            if bad:
+                raise ngspice.SpiceError(f"vector {', '.join(bad)} is empty or not finite after "
+                                         f"'{lines[-1]}'", self.deck, ng.log)
+            pool_mod.cached(lambda: self.cache.put(k, v))
+        return v
+
+
+class Session(DeckSession):
+    """A worker's view of one part of a cell: its cell deck and its cached edges.
+
+    Each missing edge runs by `alter` of the input PWL sources and load capacitors, `tran` and
+    `meas`."""
+
+    def __init__(self, setup: Setup, part: Part):
+        super().__init__(setup, f"{part.cell}.{part.variant}", cell_deck(setup, part),
+                         [setup.models, part.netlist])
+        self.part = part
 
     def edge(self, procedure, arc, edge: edge_mod.Edge, keep: tuple) -> dict:
         """One edge of a procedure (timing or pincap), from the cache or from ngspice."""
@@ -172,10 +204,12 @@ def run_part(args: tuple) -> dict:
     return out
 
 
-def part_stats(session: Session, counts_before: tuple[int, int], t0: float) -> dict:
-    """A part's model loads, transients, cache hits and misses, widenings and seconds."""
-    loads1, trans1 = counts()
+def part_stats(session: DeckSession, counts_before: tuple[int, int, int], t0: float) -> dict:
+    """A part's model loads, transients, dc and op analyses, cache hits and misses, widenings and
+    seconds."""
+    loads1, trans1, sweeps1 = counts()
     return {"loads": loads1 - counts_before[0], "transients": trans1 - counts_before[1],
+            "sweeps": sweeps1 - counts_before[2],
             "hits": session.cache.hits, "misses": session.cache.misses, "widenings": session.widenings,
             "seconds": time.time() - t0, "pid": os.getpid()}
 
@@ -223,9 +257,9 @@ def _ngspice_version(run_dir: Path) -> str:
     return _version_cache["v"]
 
 
-def counts() -> tuple[int, int]:
+def counts() -> tuple[int, int, int]:
     ng = ngspice._instance
-    return (ng.loads, ng.transients) if ng else (0, 0)
+    return (ng.loads, ng.transients, ng.sweeps) if ng else (0, 0, 0)
 
 
 # --- a whole cell -----------------------------------------------------------------------------
@@ -370,7 +404,8 @@ def run_parts(setup: Setup, parts: list, workers: int | None = None, log: Path |
                     results[i] = fut.get()   # re-raises a worker's SpiceError here
                     done += 1
                     s = results[i]["stats"]
-                    line = (f"[{done}/{len(parts)}] {parts[i].label}: {s['transients']} transients, "
+                    sweeps = f"{s['sweeps']} dc and op analyses, " if s.get("sweeps") else ""
+                    line = (f"[{done}/{len(parts)}] {parts[i].label}: {s['transients']} transients, {sweeps}"
                             f"{s['widenings']} widenings, {s['loads']} loads, {s['hits']} cache hits, "
                             f"{s['seconds']:.1f} s")
                     print(line, file=sys.stderr, flush=True)

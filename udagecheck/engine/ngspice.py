@@ -69,6 +69,7 @@ class Ngspice:
         self.deck: Path | None = None
         self.loads = 0
         self.transients = 0
+        self.sweeps = 0                  # `dc` and `op` analyses
         self.tran_cpu = 0.0              # process CPU seconds spent in `tran`
         self._lib = ctypes.CDLL(library_path())
         self._cb = (_SendChar(self._on_char), _SendStat(self._on_stat), _ControlledExit(self._on_exit),
@@ -149,6 +150,14 @@ class Ngspice:
         self.command(line)
         self.tran_cpu += time.process_time() - start
         self.transients += 1
+
+    def dc(self, line: str) -> None:
+        """Run a `dc` sweep or an `op` line as written, in a plot of its own."""
+        if not (line.startswith("dc ") or line == "op"):
+            raise SpiceError(f"not a dc or op line: '{line}'", self.deck, self.log)
+        self.command("destroy all")
+        self.command(line)
+        self.sweeps += 1
 
     def meas(self, line: str) -> float:
         """`meas tran NAME ...`: the measured number, or SpiceError if it failed or is not finite."""

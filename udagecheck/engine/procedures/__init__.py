@@ -7,4 +7,6 @@ timing.py  a table entry of an arc: cell_rise, cell_fall, rise_transition, fall_
 pincap.py  rise_capacitance and fall_capacitance of an input pin
 shifted.py a timing edge with chosen pMOS shifts set on the aged netlist (the dominant pMOS)
 path.py    one vector of a timed path on the whole mapped design: each net's crossing
+idvg.py    ID(VG) of one pfet, and its drain current at one gate voltage and shift (the MSM
+           cross-check)
 """

@@ -19,8 +19,9 @@ input transition and load that carry it (entries under 20 ps in
 [reports/derate_small.csv](reports/derate_small.csv)), and the derate under both stress conditions
 in the stress study ([reports/stress.md](reports/stress.md)). A small design mapped onto the library
 is timed by OpenSTA fresh, aged and derated against the same design in ngspice
-([reports/paths.md](reports/paths.md)). Everything not built yet stands by
-name on [signoff/pending](signoff/pending).
+([reports/paths.md](reports/paths.md)). The shifts that the aged netlists apply are read back as
+a measure–stress–measure experiment would read them ([reports/msm.md](reports/msm.md)). Everything
+not built yet stands by name on [signoff/pending](signoff/pending).
 
 ## Findings and derate scripts
 
@@ -175,6 +176,31 @@ the slowest state of A2→Y rise needs at 1 must be 0 for the path to switch, an
 multiplexer therefore takes independent enables, and the select-decoded one stands as a listed
 miss in tests/test_paths.py.
 
+## The measure–stress–measure cross-check
+
+[reports/msm.md](reports/msm.md) converts drain-current shifts back into threshold shifts by the
+method of "Advanced Characterization of the Bias Temperature Instability", sec. 2.1.1. You can use
+it to judge how far a shift that a measure–stress–measure experiment reports can be compared with
+the shifts of the aged netlists. Every distinct pfet (model, w, l) of the eight cells runs in one
+worker session of its own, at the fresh corner, through the cache (`make reports/msm.md`).
+
+| step | how |
+|---|---|
+| ID(VG) | the gate swept from −1.8 to 0 V in 1 mV steps at VD = −0.1 V, source and bulk at 0 V (udagecheck/engine/decks/idvg.sp) |
+| VTH0 | the gate voltage at which the current is I_TH = 100 nA·w/l, linear in log(ID) between points |
+| fit | eq. (2.1)'s parabola by least squares over \|VG\| from \|VTH0\| − 0.1 V to \|VTH0\| + 0.05 V, which holds every shifted operating point |
+| shift | the aged netlists' series gate source (`Vnbti_Xp`), at the aged cells' shifts and at 5 to 100 mV in 5 mV steps |
+| read back | ID at VG = VTH0 (`op`), then eq. (2.6), the root nearest zero |
+| listed | a point that misses the applied shift by more than 5 mV, and a point with no real root |
+
+Gate voltages are the pfet's own signed ones and currents are magnitudes. In that frame the root of
+eq. (2.6) is the shift itself, because the shifted pfet carries at VTH0 what the fresh one carries
+at VTH0 + dVTH. Past the parabola's vertex eq. (2.6) has no real root. Such a point is listed as
+"no real root" and the sweep goes on (design review T4). A listed point is a finding of the method,
+not a failure of the aged tables, because the shift is applied exactly as the aged netlists apply
+it. The page gives each device's fit, its rms residual and its largest miss. A test writes the page
+again from today's decks and compares it with the committed one, its run line aside.
+
 ## Set-up on a fresh machine
 
     make          # venv, install, extract netlists, characterise every cell, write Liberty and reports
@@ -253,7 +279,7 @@ project's sign-off tool (`signoff run signoff/udagecheck.toml`). Only a last lin
     make sample          # CI's sample afresh at both corners, merged with every other cell's committed file
     make update-liberty  # after make: copy the rebuilt per-cell Liberty into liberty/ci/CORNER/ and liberty/CORNER/
     make bench           # reports/bench.md: clean and full-cache runs of both corners on all cores and on 2
-    make reports         # reports/fresh.md, aged.md, derate.csv, stress.md, dominant.csv, findings.md, paths.md; sta/derate/*.tcl
+    make reports         # reports/fresh.md, aged.md, derate.csv, stress.md, dominant.csv, findings.md, paths.md, msm.md; sta/derate/*.tcl
     make sta-limits      # OpenSTA: a load and a slew past max_capacitance / max_transition are reported
     make shift-report    # reports/shift.md and its plots: the shift model's proofs and period table
     make grids           # the grid study: rewrites the frozen fixtures grids/CELL.json (never run by CI)
@@ -319,7 +345,7 @@ fails on an import that runs up it or on a circle of imports.
 | aging | udagecheck/aging/ | switch-level stress and the aged netlist |
 | engine | udagecheck/engine/ | the characterisation runner: ngspice, the pool, the cache, the grid files, the decks and the measurement procedures |
 | studies | udagecheck/studies/ | the grid study, the time-step study and the bench |
-| findings | udagecheck/findings/ | derates, the dominant pMOS, the findings page and the derate scripts |
+| findings | udagecheck/findings/ | derates, the dominant pMOS, the findings page, the derate scripts and the MSM cross-check |
 | timing | udagecheck/timing/ | the timed paths: the mapped design in OpenSTA against ngspice |
 | reports | udagecheck/reports/ | the library's reports |
 | top | udagecheck/ | flow.py (the stages in order, as files under build/: netlists, aged netlists, tables, per-cell Liberty, merged library), cli.py (the command line, the only importer of flow.py) |
@@ -356,13 +382,13 @@ udagecheck/engine/
 
 | module | role |
 |---|---|
-| characterize.py | the runner: job parts, the worker pool, the cache and the ngspice session |
+| characterize.py | the runner: job parts, the worker pool, the cache and the ngspice session of a cell deck or of any other deck |
 | ngspice.py | libngspice through ctypes, one ngspice per worker process |
 | pool.py | the worker pool and its stop on a signal |
 | cache.py | measured points keyed by content (no paths), atomic writes |
 | gridfile.py | reads the grid files: entries, netlist hashes, the cells they leave out |
-| decks/ | cell.sp (the circuit), timing.sp and pincap.sp (an edge's control lines), path.sp (a path's control lines on the design) |
-| procedures/ | one file a measurement: edge.py (one edge from its operating point, windows, settling), timing.py (a table entry), pincap.py, shifted.py (a timing edge with chosen pMOS shifts), path.py (one vector of a timed path on the whole design) |
+| decks/ | cell.sp (the circuit), timing.sp and pincap.sp (an edge's control lines), path.sp (a path's control lines on the design), idvg.sp (one pfet and its series gate source) |
+| procedures/ | one file a measurement: edge.py (one edge from its operating point, windows, settling), timing.py (a table entry), pincap.py, shifted.py (a timing edge with chosen pMOS shifts), path.py (one vector of a timed path on the whole design), idvg.py (a pfet's ID(VG) and its current at one gate voltage and shift) |
 
 udagecheck/studies/
 
@@ -381,6 +407,7 @@ udagecheck/findings/
 | dominant.py | each pMOS's share at the middle entry of every timing group, reports/dominant.csv |
 | page.py | the derate limit per arc and reports/findings.md |
 | derate_scripts.py | set_timing_derate per cell class, sta/derate/*.tcl |
+| msm.py | the MSM cross-check of eq. (2.6), reports/msm.md and its plot |
 
 udagecheck/timing/
 
