@@ -249,7 +249,7 @@ The revised plan and a trial of timed paths
      - ``tests/test_msm.py::test_a_point_past_the_vertex_is_listed_and_the_sweep_goes_on``
        (2·VG² − 3·VG + 1 with a current under its least value) and
        ``tests/test_msm.py::test_the_fit_at_40_mv_against_the_direct_current``. Run:
-       reports/msm.md (its run line names the commit). Every point of the three pfet devices has a
+       reports/msm.md from commit d70d7fdb8f42. Every point of the three pfet devices has a
        real root there, because the largest shift (100 mV) stays short of the vertex, which lies
        124 to 126 mV below \|VTH0\|.
    * - T5
