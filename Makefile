@@ -105,8 +105,8 @@ reports/dominant.csv: $(AGED_NETLISTS) udagecheck/findings/dominant.py udagechec
 reports/findings.md reports/findings_derate.png &: $(LIBRARIES) $(PROFILE) reports/derate.csv reports/dominant.csv udagecheck/findings/page.py
 	$(PY) -m udagecheck.findings.page --profile $(PROFILE) --derate reports/derate.csv --dominant reports/dominant.csv --out reports/findings.md $(AGED_FULL)
 
-# The MSM cross-check: each distinct pfet's ID(VG), the aged cells' shifts and 5 … 100 mV read back
-# by the quadratic formula of the BTI dissertation, one worker session a device, through the cache.
+# The MSM cross-check of "Advanced Characterization of the Bias Temperature Instability", sec. 2.1.1,
+# on every distinct pfet of the cells.
 MSM_SRC := udagecheck/findings/msm.py udagecheck/engine/procedures/idvg.py udagecheck/engine/decks/idvg.sp
 reports/msm.md reports/msm.png &: $(NETLISTS) $(AGED_NETLISTS) $(MSM_SRC)
 	$(PY) -m udagecheck.findings.msm --out reports/msm.md $(FULL)

@@ -244,14 +244,17 @@ The revised plan and a trial of timed paths
      - medium
      - A point with no real root is a listed miss ("no real root"), never a crash, and the sweep
        goes on (udagecheck/findings/msm.py). The fit covers the shifted operating points (\|VG\|
-       from \|VTH0\| − 0.1 V to \|VTH0\| + 0.05 V), and the one-point test's bound is three
-       times the fit's own rms residual.
-     - ``tests/test_msm.py::test_a_point_past_the_vertex_is_listed_and_the_sweep_goes_on``
-       (2·VG² − 3·VG + 1 with a current under its least value) and
+       from \|VTH0\| − 0.1 V to \|VTH0\| + 0.05 V), a shift past that window is listed too, and
+       the one-point test's bound is three times the fit's own rms residual.
+     - ``tests/test_msm.py::test_a_point_past_the_vertex_is_listed_and_the_sweep_goes_on`` (the
+       w=1 l=0.15 device's parabola, least value 173.0 nA, with 120 nA at a 150 mV shift),
+       ``tests/test_msm.py::test_the_sweep_goes_on_past_a_point_with_no_real_root`` (that device
+       in ngspice at 40, 150 and 60 mV: 88.8 nA at 150 mV has no real root, the points beside it
+       read back 39.5 and 58.7 mV) and
        ``tests/test_msm.py::test_the_fit_at_40_mv_against_the_direct_current``. Run:
-       reports/msm.md from commit d70d7fdb8f42. Every point of the three pfet devices has a
-       real root there, because the largest shift (100 mV) stays short of the vertex, which lies
-       124 to 126 mV below \|VTH0\|.
+       reports/msm.md from commit RUNCOMMIT. Every point of its sweep has a real root, because the
+       largest shift (100 mV) stays short of the vertex, which lies 124 to 126 mV below
+       \|VTH0\|.
    * - T5
      - The budget's arithmetic did not hold (11,000 transients at 0.3 s on 2 cores is 27.5 min,
        not 17).

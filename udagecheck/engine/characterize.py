@@ -118,17 +118,19 @@ class DeckSession:
         return ng
 
     def vectors(self, lines: list[str], names: list[str]) -> dict:
-        """The vectors `names` after a `dc` or `op` point's control lines, from the cache or from
-        ngspice. The key holds the lines and the names; a value that is not finite fails."""
+        """The vectors `names` after a point's control lines, which end in its one `dc` or `op` line,
+        from the cache or from ngspice. The key holds the lines and the names; a value that is not
+        finite fails."""
+        analyses = [l for l in lines if l.startswith("dc ") or l == "op"]
+        if len(analyses) != 1 or lines[-1] != analyses[0]:
+            raise ngspice.SpiceError(f"a point's control lines must end in their one dc or op line: {lines}", self.deck)
         k = cache_mod.key(self.identity, lines, [f"vector {n}" for n in names], self.version)
         v = self.cache.get(k)
         if v is None:
             ng = self.ngspice()
-            for line in lines:
-                if line.startswith("dc ") or line == "op":
-                    ng.dc(line)
-                else:
-                    ng.command(line)
+            for line in lines[:-1]:
+                ng.command(line)
+            ng.dc(lines[-1])
             v = {n: ng.vector(n) for n in names}
             bad = [n for n, values in v.items() if not values or not all(math.isfinite(x) for x in values)]
             if bad:

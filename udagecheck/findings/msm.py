@@ -1,15 +1,4 @@
-"""Measure–stress–measure cross-check
-
-The method is that of "Advanced Characterization of the Bias Temperature Instability", sec. 2.1.1:
-the fresh ID(VG) near threshold is fitted by a parabola f (eq. 2.1), the drain current of the
-shifted device is measured at VG = VTH0, and eq. (2.6) turns it back into a threshold shift.
-
-Gate voltages are the pfet's own signed ones and currents the magnitude of its drain current. The
-shifted pfet carries at VTH0 what the fresh one carries at VTH0 + dVTH (its gate sits dVTH above
-the net, as in the aged netlists), so the root r of eq. (2.6), f(VTH0 + r) = ID, is the shift
-itself. Of the two roots the one nearest zero is taken. Past the parabola's vertex eq. (2.6) has no
-real root, and such a point is a listed miss.
-"""
+"""Measure–stress–measure cross-check"""
 from __future__ import annotations
 
 import argparse
@@ -39,6 +28,7 @@ FIT_POINTS = 5                # fewest sweep points the fit may stand on
 SHIFTS = [round(0.005 * k, 3) for k in range(1, 21)]     # V: 5 … 100 mV
 MISS_BOUND = 5e-3             # V: a point missing by more is listed
 NO_ROOT = "no real root"
+OUTSIDE = "past the fit window"
 FROM_CELLS = "aged cells"
 FROM_STEPS = "5 mV steps"
 GENERATOR = "udagecheck/findings/msm.py"
@@ -80,18 +70,15 @@ class Point:
     note: str
 
 
-def sweep_arrays(vg: list[float], current: list[float], where: str) -> tuple[np.ndarray, np.ndarray]:
-    """The sweep as arrays: equal lengths, finite, VG rising, every current positive."""
+def sweep_arrays(vg: list[float], current: np.ndarray, where: str) -> tuple[np.ndarray, np.ndarray]:
+    """The sweep as arrays of equal length with VG rising. Its values are finite (DeckSession.vectors)
+    and its currents positive (idvg.drain_current) before they come here."""
     v, i = np.asarray(vg, dtype=float), np.asarray(current, dtype=float)
     if v.ndim != 1 or v.shape != i.shape or v.size < FIT_POINTS:
         raise MsmError(f"{where}: the ID(VG) sweep holds {v.size} gate voltages and {i.size} currents; "
                        f"it needs {FIT_POINTS} or more of each, as many of one as of the other")
-    if not (np.isfinite(v).all() and np.isfinite(i).all()):
-        raise MsmError(f"{where}: the ID(VG) sweep holds a value that is not finite")
     if not (np.diff(v) > 0).all():
         raise MsmError(f"{where}: the gate voltages of the ID(VG) sweep do not rise")
-    if not (i > 0).all():
-        raise MsmError(f"{where}: the ID(VG) sweep holds a current that is not positive")
     return v, i
 
 
@@ -126,28 +113,35 @@ def fit(vg: np.ndarray, current: np.ndarray, vth0: float, i_th: float, where: st
 
 
 def recover(f: Fit, current: float) -> float | None:
-    """Eq. (2.6): the root nearest zero of f(VTH0 + r) = current, or None where no root is real."""
+    """Eq. (2.6) of "Advanced Characterization of the Bias Temperature Instability", sec. 2.1.1: the
+    root nearest zero of f(VTH0 + r) = current, or None where no root is real.
+
+    In the pfet's own signed gate voltage, with the magnitude of its current, the shifted pfet
+    carries at VTH0 what the fresh one carries at VTH0 + dVTH (its gate sits dVTH above the net, as
+    in the aged netlists). The root r is then the shift itself, positive for NBTI."""
     if f.a == 0:
         raise MsmError("the fitted parabola has no square term, and eq. (2.6) divides by it")
-    disc = f.b * f.b - 4 * f.a * f.c + 4 * f.a * current
-    if disc < 0:
+    discriminant = f.b * f.b - 4 * f.a * f.c + 4 * f.a * current
+    if discriminant < 0:
         return None
-    roots = [(-(2 * f.a * f.vth0 + f.b) + sign * math.sqrt(disc)) / (2 * f.a) for sign in (1, -1)]
+    roots = [(-(2 * f.a * f.vth0 + f.b) + sign * math.sqrt(discriminant)) / (2 * f.a) for sign in (1, -1)]
     return min(roots, key=abs)
 
 
 def judge(device: str, f: Fit, applied: float, current: float, shift_from: str) -> Point:
-    """One shifted point: the recovered shift and its miss, or the listed miss NO_ROOT."""
+    """One shifted point: the recovered shift and its miss, or the listed miss NO_ROOT. A shift past
+    the fit window is read back by extrapolation of the parabola, and is noted OUTSIDE."""
     r = recover(f, current)
     fitted = f.current(f.vth0 + applied) * 1e9
     if r is None:
         return Point(device, shift_from, applied * 1e3, current * 1e9, fitted, math.nan, math.nan, NO_ROOT)
-    return Point(device, shift_from, applied * 1e3, current * 1e9, fitted, r * 1e3, (r - applied) * 1e3, "")
+    note = OUTSIDE if applied > FIT_BELOW else ""
+    return Point(device, shift_from, applied * 1e3, current * 1e9, fitted, r * 1e3, (r - applied) * 1e3, note)
 
 
 def listed(points: pd.DataFrame) -> pd.DataFrame:
-    """The points that miss by more than MISS_BOUND, and those with no real root."""
-    return points[(points["note"] == NO_ROOT) | (points["miss_mv"].abs() > MISS_BOUND * 1e3)]
+    """The points that miss by more than MISS_BOUND, and those with a note."""
+    return points[(points["note"] != "") | (points["miss_mv"].abs() > MISS_BOUND * 1e3)]
 
 
 # --- devices and their runs -------------------------------------------------------------------
@@ -224,13 +218,13 @@ def cross_check(cells: list[str], workers: int | None = None, cache: Path | None
                      cache=str(cache or project.BUILD / "cache"))
     results = ch.run_parts(setup, [DeviceJob(d, sweep) for d in found], workers, job=run_device)
     rows = []
-    for res in results:
-        d, f = res["device"], res["fit"]
+    for result in results:
+        d, f = result["device"], result["fit"]
         rows.append({"device": d.name, "cells": ", ".join(f"{project.short(c)} ({n})" for c, n in found[d].items()),
-                     "vth0_mv": f.vth0 * 1e3, "i_th_na": f.i_th * 1e9, "at_vth0_na": res["at_vth0"] * 1e9,
+                     "vth0_mv": f.vth0 * 1e3, "i_th_na": f.i_th * 1e9, "at_vth0_na": result["at_vth0"] * 1e9,
                      "a": f.a, "b": f.b, "c": f.c, "points": f.points, "rms_na": f.rms * 1e9,
                      "vertex_mv": (f.vertex - f.vth0) * 1e3})
-    points = pd.DataFrame([dataclasses.asdict(p) for res in results for p in res["points"]],
+    points = pd.DataFrame([dataclasses.asdict(p) for result in results for p in result["points"]],
                           columns=[x.name for x in dataclasses.fields(Point)])
     print(f"msm: {len(results)} devices, {sum(r['stats']['sweeps'] for r in results)} dc and op analyses, "
           f"{sum(r['stats']['loads'] for r in results)} model loads, "
@@ -256,32 +250,44 @@ def largest_misses(points: pd.DataFrame) -> pd.DataFrame:
     return pd.DataFrame(rows)
 
 
-def _mv(x: float, digits: int = 3) -> str:
-    return "—" if not math.isfinite(x) else f"{x:.{digits}f}"
+def _mv(x: float) -> str:
+    return "—" if not math.isfinite(x) else f"{x:.3f}"
 
 
 def report(found: pd.DataFrame, points: pd.DataFrame, run: str, figure: str) -> str:
     temp = project.CORNERS[project.FRESH][3]
     worst = largest_misses(points)
     out = listed(points)
+    aged = points[points["shift_from"] == FROM_CELLS]
+    no_root = int((points["note"] == NO_ROOT).sum())
+    outcome = (f"{len(out)} of {len(points)} points are listed, the first at "
+               f"{out['applied_mv'].min():g} mV" if len(out) else f"no point of {len(points)} is listed")
+    rooted = worst.dropna(subset=["largest_miss_mv"])
+    largest = rooted.loc[rooted["largest_miss_mv"].abs().idxmax()] if len(rooted) else None
+    largest_text = (f"The largest miss is {largest['largest_miss_mv']:.3f} mV ({largest['device']} at "
+                    f"{largest['at_mv']:g} mV)" if largest is not None else "No point has a real root")
     lines = [
         "# Measure–stress–measure cross-check", "",
         f"{RUN}{run}.", "",
-        "This page holds the threshold shifts that the aged netlists apply against the shifts that a "
-        "measure–stress–measure experiment would read back from the drain current. The method is that of "
-        "\"Advanced Characterization of the Bias Temperature Instability\", sec. 2.1.1. The fresh ID(VG) "
-        "of a pfet near threshold is fitted by a parabola (eq. 2.1), the drain current of the shifted "
-        "device is measured at VG = VTH0, and eq. (2.6) turns that current back into a shift. The root "
-        "nearest zero is taken. A shift is applied as in the aged netlists, by a DC source in series "
-        "with the gate, so a miss is an error of the quadratic method and not of the aged tables.", "",
+        f"Eq. (2.6) of \"Advanced Characterization of the Bias Temperature Instability\", sec. 2.1.1, reads "
+        f"the shifts of the aged cells ({', '.join(f'{s:.3f}' for s in sorted(aged['applied_mv'].unique()))} mV) "
+        f"back within {aged['miss_mv'].abs().max():.3f} mV on each of the {len(found)} pfet devices of the "
+        f"cells. Over the whole sweep {outcome}. {largest_text}, and "
+        f"{'every point has a real root' if not no_root else f'{no_root} points have no real root'}. "
+        "Because each shift is applied as in the aged netlists, by a DC source in series with the gate, a "
+        "miss is an error of the quadratic method and not of the aged tables.", "",
+        "## Method", "",
         f"Every distinct pfet (model, w, l) of the cells is run in ngspice at the fresh corner "
         f"{project.FRESH} ({temp:g} °C), with |VD| = {idvg.VD:g} V and the source and bulk at 0 V. "
         f"The gate is swept in {idvg.STEP * 1e3:g} mV steps. VTH0 is the gate voltage at which the "
-        f"current is I_TH = {I_TH_PER_SQUARE * 1e9:g} nA·w/l, and the parabola is fitted by least "
-        f"squares over |VG| from |VTH0| − {FIT_BELOW * 1e3:g} mV to |VTH0| + {FIT_ABOVE * 1e3:g} mV, "
-        "which holds every shifted operating point. Each device takes the shifts of the aged cells and "
-        f"{SHIFTS[0] * 1e3:g} to {SHIFTS[-1] * 1e3:g} mV in 5 mV steps. Gate voltages below are the "
-        "pfet's own signed ones, and currents are magnitudes.", "",
+        f"current is I_TH = {I_TH_PER_SQUARE * 1e9:g} nA·w/l, linear in log(ID) between the sweep's "
+        "points. The parabola of eq. (2.1) is fitted by least squares "
+        f"over |VG| from |VTH0| − {FIT_BELOW * 1e3:g} mV to |VTH0| + {FIT_ABOVE * 1e3:g} mV, which "
+        f"holds every shifted operating point up to {FIT_BELOW * 1e3:g} mV. The drain current of the "
+        "shifted device is then taken at VG = VTH0, and eq. (2.6) turns it back into a shift, the root "
+        f"nearest zero. Each device takes the shifts of the aged cells and {SHIFTS[0] * 1e3:g} to "
+        f"{SHIFTS[-1] * 1e3:g} mV in 5 mV steps. Gate voltages are the pfet's own signed ones, and "
+        "currents are magnitudes. In that frame the root of eq. (2.6) is the shift itself.", "",
         "## Devices", "",
         "The vertex is given as its distance from VTH0 toward the off state (in |VG|, below |VTH0|). A "
         "shifted point whose operating point lies past the vertex can have no real root. The direct "
@@ -296,8 +302,9 @@ def report(found: pd.DataFrame, points: pd.DataFrame, run: str, figure: str) -> 
                      f"{r['b']:.6e} | {r['c']:.6e} |")
     lines += ["", "## Misses", "",
               f"A point is listed when the recovered shift misses the applied one by more than "
-              f"{MISS_BOUND * 1e3:g} mV, or when eq. (2.6) has no real root there. A listed point is a "
-              "finding of the method, not a failure of the aged tables.", "",
+              f"{MISS_BOUND * 1e3:g} mV, when eq. (2.6) has no real root there (\"{NO_ROOT}\"), or when the "
+              f"shift lies past the fit window (\"{OUTSIDE}\"). A listed point is a finding of the method, "
+              "not a failure of the aged tables.", "",
               "| device | largest miss, mV | at applied shift, mV | first listed shift, mV | listed points | "
               "no real root |", "|---|---|---|---|---|---|"]
     for _, r in worst.iterrows():

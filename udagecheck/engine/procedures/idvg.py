@@ -1,13 +1,4 @@
-"""ID(VG) of one pfet
-
-The pfet's source and bulk sit at 0 V and its drain at -VD (decks/idvg.sp). The sweep runs its gate
-net from -vdd to 0 V with no shift. A shifted point sets the series gate source Vnbti_Xp to the
-shift, as the aged netlists do, and the gate net to one voltage, and runs `op`. Each point sets
-every source it depends on, so it depends on no earlier point of its session.
-
-Voltages are the pfet's own signed gate voltages, and currents are the magnitude of its drain
-current: the current leaves the drain into Vd's positive node, so i(vd) is positive.
-"""
+"""ID(VG) of one pfet"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -42,6 +33,8 @@ class Device:
 
 
 def deck(setup, device: Device) -> str:
+    """The pfet with its source and bulk at 0 V, its drain at -VD and its gate behind Vnbti_Xp, the
+    series source of the aged netlists."""
     return DECK.read_text().format(model=device.model, w=f"{device.w:g}", l=f"{device.l:g}",
                                    corner=setup.corner, models=setup.models, process=setup.process,
                                    temp=setup.temp, options=OPTIONS, vd=f"{-VD:g}")
@@ -53,12 +46,14 @@ def sweep_lines(vdd: float) -> list[str]:
 
 
 def point_lines(vg: float, dvth: float) -> list[str]:
-    """One operating point: the gate net at vg and the series source at the shift dvth (V)."""
+    """One operating point: the gate net at vg and the series source at the shift dvth (V). It sets
+    every source it depends on, so it depends on no earlier point of its session."""
     return [f"alter vg dc = {vg:.9e}", f"alter vnbti_xp dc = {dvth:.9e}", "op"]
 
 
 def drain_current(values: list[float], where: str) -> np.ndarray:
-    """The pfet's drain current, A, from i(vd); a value that is not positive fails."""
+    """The magnitude of the pfet's drain current, A, from i(vd). The current leaves the drain into
+    Vd's positive node, so a value that is not positive fails."""
     i = np.asarray(values, dtype=float)
     bad = np.flatnonzero(~(i > 0))
     if bad.size:

@@ -181,25 +181,20 @@ miss in tests/test_paths.py.
 [reports/msm.md](reports/msm.md) converts drain-current shifts back into threshold shifts by the
 method of "Advanced Characterization of the Bias Temperature Instability", sec. 2.1.1. You can use
 it to judge how far a shift that a measure–stress–measure experiment reports can be compared with
-the shifts of the aged netlists. Every distinct pfet (model, w, l) of the eight cells runs in one
-worker session of its own, at the fresh corner, through the cache (`make reports/msm.md`).
+the shifts of the aged netlists. Every distinct pfet (model, w, l) of the eight cells is swept in
+ngspice at the fresh corner (udagecheck/engine/decks/idvg.sp), its VTH0 is taken by the
+constant-current criterion, and eq. (2.1)'s parabola is fitted around it. The pfet is then shifted
+by the aged netlists' series gate source, at the aged cells' shifts and in 5 mV steps, and its
+drain current at VTH0 is read back by eq. (2.6). The page gives the settings, each device's fit and
+rms residual, and every point with its miss. Each device runs in one worker session of its own,
+through the cache (`make reports/msm.md`).
 
-| step | how |
-|---|---|
-| ID(VG) | the gate swept from −1.8 to 0 V in 1 mV steps at VD = −0.1 V, source and bulk at 0 V (udagecheck/engine/decks/idvg.sp) |
-| VTH0 | the gate voltage at which the current is I_TH = 100 nA·w/l, linear in log(ID) between points |
-| fit | eq. (2.1)'s parabola by least squares over \|VG\| from \|VTH0\| − 0.1 V to \|VTH0\| + 0.05 V, which holds every shifted operating point |
-| shift | the aged netlists' series gate source (`Vnbti_Xp`), at the aged cells' shifts and at 5 to 100 mV in 5 mV steps |
-| read back | ID at VG = VTH0 (`op`), then eq. (2.6), the root nearest zero |
-| listed | a point that misses the applied shift by more than 5 mV, and a point with no real root |
-
-Gate voltages are the pfet's own signed ones and currents are magnitudes. In that frame the root of
-eq. (2.6) is the shift itself, because the shifted pfet carries at VTH0 what the fresh one carries
-at VTH0 + dVTH. Past the parabola's vertex eq. (2.6) has no real root. Such a point is listed as
-"no real root" and the sweep goes on (design review T4). A listed point is a finding of the method,
-not a failure of the aged tables, because the shift is applied exactly as the aged netlists apply
-it. The page gives each device's fit, its rms residual and its largest miss. A test writes the page
-again from today's decks and compares it with the committed one, its run line aside.
+A point that misses the applied shift by more than 5 mV is listed. Past the parabola's vertex eq.
+(2.6) has no real root, and such a point is listed as "no real root" while the sweep goes on
+(design review T4). A shift past the fit window is listed as well, because it is read back by
+extrapolation. A listed point is a finding of the method, not a failure of the aged tables, because
+the shift is applied exactly as the aged netlists apply it. A test writes the page again from
+today's decks and compares it with the committed one, its run line aside.
 
 ## Set-up on a fresh machine
 
