@@ -252,7 +252,7 @@ The revised plan and a trial of timed paths
        in ngspice at 40, 150 and 60 mV: 88.8 nA at 150 mV has no real root, the points beside it
        read back 39.5 and 58.7 mV) and
        ``tests/test_msm.py::test_the_fit_at_40_mv_against_the_direct_current``. Run:
-       reports/msm.md from commit RUNCOMMIT. Every point of its sweep has a real root, because the
+       reports/msm.md from commit 348d938fe074. Every point of its sweep has a real root, because the
        largest shift (100 mV) stays short of the vertex, which lies 124 to 126 mV below
        \|VTH0\|.
    * - T5

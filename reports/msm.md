@@ -1,10 +1,12 @@
 # Measure–stress–measure cross-check
 
-Run: 2026-12-21 15:00 UTC, commit d70d7fdb8f42, 'python -m udagecheck.findings.msm --out reports/msm.md sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1'.
+Run: 2026-12-21 15:08 UTC, commit 348d938fe074, 'python -m udagecheck.findings.msm --out reports/msm.md sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1'.
 
-This page holds the threshold shifts that the aged netlists apply against the shifts that a measure–stress–measure experiment would read back from the drain current. The method is that of "Advanced Characterization of the Bias Temperature Instability", sec. 2.1.1. The fresh ID(VG) of a pfet near threshold is fitted by a parabola (eq. 2.1), the drain current of the shifted device is measured at VG = VTH0, and eq. (2.6) turns that current back into a shift. The root nearest zero is taken. A shift is applied as in the aged netlists, by a DC source in series with the gate, so a miss is an error of the quadratic method and not of the aged tables.
+Eq. (2.6) of "Advanced Characterization of the Bias Temperature Instability", sec. 2.1.1, reads the shifts of the aged cells (40.229, 44.133 mV) back within 0.703 mV on each of the 3 pfet devices of the cells. Over the whole sweep 3 of 66 points are listed, the first at 100 mV. The largest miss is 9.266 mV (pfet_01v8_hvt w=1 l=0.15 at 100 mV), and every point has a real root. Because each shift is applied as in the aged netlists, by a DC source in series with the gate, a miss is an error of the quadratic method and not of the aged tables.
 
-Every distinct pfet (model, w, l) of the cells is run in ngspice at the fresh corner tt_100C_1v80 (100 °C), with |VD| = 0.1 V and the source and bulk at 0 V. The gate is swept in 1 mV steps. VTH0 is the gate voltage at which the current is I_TH = 100 nA·w/l, and the parabola is fitted by least squares over |VG| from |VTH0| − 100 mV to |VTH0| + 50 mV, which holds every shifted operating point. Each device takes the shifts of the aged cells and 5 to 100 mV in 5 mV steps. Gate voltages below are the pfet's own signed ones, and currents are magnitudes.
+## Method
+
+Every distinct pfet (model, w, l) of the cells is run in ngspice at the fresh corner tt_100C_1v80 (100 °C), with |VD| = 0.1 V and the source and bulk at 0 V. The gate is swept in 1 mV steps. VTH0 is the gate voltage at which the current is I_TH = 100 nA·w/l, linear in log(ID) between the sweep's points. The parabola of eq. (2.1) is fitted by least squares over |VG| from |VTH0| − 100 mV to |VTH0| + 50 mV, which holds every shifted operating point up to 100 mV. The drain current of the shifted device is then taken at VG = VTH0, and eq. (2.6) turns it back into a shift, the root nearest zero. Each device takes the shifts of the aged cells and 5 to 100 mV in 5 mV steps. Gate voltages are the pfet's own signed ones, and currents are magnitudes. In that frame the root of eq. (2.6) is the shift itself.
 
 ## Devices
 
@@ -18,7 +20,7 @@ The vertex is given as its distance from VTH0 toward the off state (in |VG|, bel
 
 ## Misses
 
-A point is listed when the recovered shift misses the applied one by more than 5 mV, or when eq. (2.6) has no real root there. A listed point is a finding of the method, not a failure of the aged tables.
+A point is listed when the recovered shift misses the applied one by more than 5 mV, when eq. (2.6) has no real root there ("no real root"), or when the shift lies past the fit window ("past the fit window"). A listed point is a finding of the method, not a failure of the aged tables.
 
 | device | largest miss, mV | at applied shift, mV | first listed shift, mV | listed points | no real root |
 |---|---|---|---|---|---|
