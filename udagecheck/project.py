@@ -103,3 +103,18 @@ def run_identity(command: str) -> str:
         commit = "no commit"
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return f"{date}, commit {commit}, '{command}'"
+
+
+def differences(committed: Path, old: list[str] | None, new: list[str], source: str, first: int = 1) -> list[str]:
+    """Where the lines of a generated file written now differ from the committed one's, each side
+    with its run line set aside; empty when they agree. `old` is None for a missing committed file,
+    `first` is the line number of the first line compared, `source` what the file is written from."""
+    if old is None:
+        return [f"{committed} is missing: run 'make reports' and commit it"]
+    if new == old:
+        return []
+    changed = [f"line {n}: committed {a!r}, written now {b!r}" for n, (a, b) in enumerate(zip(old, new), first) if a != b]
+    if len(new) != len(old):
+        changed.append(f"{len(old)} committed lines, {len(new)} written now")
+    return [f"{committed} differs from the one written now{source} ({changed[0]}"
+            f"{f'; {len(changed) - 1} more' if len(changed) > 1 else ''}): run 'make reports' and commit it"]

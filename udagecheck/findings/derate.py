@@ -19,6 +19,7 @@ from pathlib import Path
 
 import pandas as pd
 
+from .. import project
 from ..liberty import reader
 from ..liberty.kit import KitLibertyError
 
@@ -183,15 +184,6 @@ def load_library(lib: Path, cells: list[str]) -> dict:
 def differences(written: Path, committed: Path) -> list[str]:
     """Where a CSV written now differs from the committed one, the comment line (its run) aside;
     empty when they agree. A missing committed file is a difference."""
-    if not Path(committed).is_file():
-        return [f"{committed} is missing: run 'make reports' and commit it"]
-    new = Path(written).read_text().splitlines()[1:]
-    old = Path(committed).read_text().splitlines()[1:]
-    if new == old:
-        return []
-    changed = [f"line {n}: committed {a!r}, written now {b!r}"
-               for n, (a, b) in enumerate(zip(old, new), 2) if a != b]
-    if len(new) != len(old):
-        changed.append(f"{len(old)} committed lines, {len(new)} written now")
-    return [f"{committed} differs from the one written now from the merged libraries ({changed[0]}"
-            f"{f'; {len(changed) - 1} more' if len(changed) > 1 else ''}): run 'make reports' and commit it"]
+    old = Path(committed).read_text().splitlines()[1:] if Path(committed).is_file() else None
+    return project.differences(committed, old, Path(written).read_text().splitlines()[1:],
+                               " from the merged libraries", first=2)

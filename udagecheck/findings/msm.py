@@ -363,15 +363,9 @@ def plot(points: pd.DataFrame, path: Path, run: str) -> None:
 def differences(written: str, committed: Path) -> list[str]:
     """Where a page written now differs from the committed one, its run line aside; empty when they
     agree. A missing committed file is a difference."""
-    if not Path(committed).is_file():
-        return [f"{committed} is missing: run 'make reports' and commit it"]
-    new, old = ([line for line in text.splitlines() if not line.startswith(RUN)]
-                for text in (written, Path(committed).read_text()))
-    changed = [f"line {n}: committed {a!r}, written now {b!r}" for n, (a, b) in enumerate(zip(old, new), 1) if a != b]
-    if len(new) != len(old):
-        changed.append(f"{len(old)} committed lines, {len(new)} written now")
-    return [f"{committed} differs from the one written now ({changed[0]}"
-            f"{f'; {len(changed) - 1} more' if len(changed) > 1 else ''}): run 'make reports' and commit it"] if changed else []
+    body = lambda text: [line for line in text.splitlines() if not line.startswith(RUN)]
+    return project.differences(committed, body(Path(committed).read_text()) if Path(committed).is_file() else None,
+                               body(written), " from today's decks")
 
 
 def main(argv: list[str] | None = None) -> int:

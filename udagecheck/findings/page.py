@@ -428,18 +428,10 @@ def differences(written: Path, committed: Path) -> list[str]:
     """Where a page written now differs from the committed one, its run line and its generator's
     name aside (both name the run that wrote it); empty when they agree. A missing committed file is
     a difference."""
-    if not Path(committed).is_file():
-        return [f"{committed} is missing: run 'make reports' and commit it"]
-    new, old = ([WRITTEN_BY if line.startswith(WRITTEN_BY) else line
-                 for line in Path(p).read_text().splitlines() if not line.startswith(RUN)]
-                for p in (written, committed))
-    if new == old:
-        return []
-    changed = [f"line {n}: committed {a!r}, written now {b!r}" for n, (a, b) in enumerate(zip(old, new), 1) if a != b]
-    if len(new) != len(old):
-        changed.append(f"{len(old)} committed lines, {len(new)} written now")
-    return [f"{committed} differs from the one written now from the merged libraries and CSVs ({changed[0]}"
-            f"{f'; {len(changed) - 1} more' if len(changed) > 1 else ''}): run 'make reports' and commit it"]
+    body = lambda p: [WRITTEN_BY if line.startswith(WRITTEN_BY) else line
+                      for line in Path(p).read_text().splitlines() if not line.startswith(RUN)]
+    return project.differences(committed, body(committed) if Path(committed).is_file() else None,
+                               body(written), " from the merged libraries and CSVs")
 
 
 def main(argv: list[str] | None = None) -> int:
