@@ -54,11 +54,16 @@ def test_the_source_follows_a_continued_device_line():
     assert lines[i + 2] == "Vnbti_X1 B__nbti_X1 B DC 3.000000e-02"
 
 
-def test_shifts_must_match_the_pfets():
+def test_shifts_must_match_the_devices():
     with pytest.raises(aged_netlist.AgingError, match="no shift for pfet X1"):
         aged_netlist.age_text(NETLIST, "tcell", {"X0": 0.044}, [])
-    with pytest.raises(aged_netlist.AgingError, match="not pfets"):
+    with pytest.raises(aged_netlist.AgingError, match="not devices of tcell"):
+        aged_netlist.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.03, "X9": 0.01}, [])
+    # PBTI ages every nfet or none
+    with pytest.raises(aged_netlist.AgingError, match="nfet X2 but none for nfet X3: every nfet or none"):
         aged_netlist.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.03, "X2": 0.01}, [])
+    with pytest.raises(aged_netlist.AgingError, match="nfet X3 shift -0.005 V is not a threshold increase"):
+        aged_netlist.age_text(NETLIST, "tcell", {"X0": 0.044, "X1": 0.03, "X2": 0.005, "X3": -0.005}, [])
     with pytest.raises(aged_netlist.AgingError, match="threshold increase"):
         aged_netlist.age_text(NETLIST, "tcell", {"X0": -0.044, "X1": 0.03}, [])
     with pytest.raises(netlist.NetlistError, match="no .subckt nocell"):

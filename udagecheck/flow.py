@@ -264,29 +264,41 @@ def aged_profile(path: Path) -> str:
 
 
 def device_shifts(stresses: list, profile, condition: str | None = None) -> list[aged_netlist.DeviceShift]:
-    """dVth of every pfet device at mission age, from each logical pMOS's stress and its duty under
-    the condition (default: the profile's stress_condition); fingers share it."""
+    """dVth of every device at mission age, from each logical transistor's stress and its duty
+    under the condition (default: the profile's stress_condition): a pMOS by the profile's NBTI
+    law, an nMOS by its PBTI law; fingers share it."""
     cond = condition or profile.stress_condition
-    law = shift_mod.from_profile(profile)
+    laws = {}
     by_duty = {}
     out = []
     for t in stresses:
+        mechanism = aged_netlist.MECHANISM[t.kind]
+        if mechanism not in laws:
+            laws[mechanism] = shift_mod.from_profile(profile, mechanism=mechanism)
         a = t.duty(cond)
-        if a not in by_duty:
-            by_duty[a] = shift_mod.mission(law, a, profile.period, profile.age)
-        r = by_duty[a]
-        out += [aged_netlist.DeviceShift(d, t.gate, t.name, a, r.peak, r.end) for d in t.fingers]
+        if (mechanism, a) not in by_duty:
+            by_duty[mechanism, a] = shift_mod.mission(laws[mechanism], a, profile.period, profile.age)
+        r = by_duty[mechanism, a]
+        out += [aged_netlist.DeviceShift(d, t.gate, t.name, a, r.peak, r.end, t.kind) for d in t.fingers]
     return out
+
+
+def transistor_stress(cell: str, fresh: Path, prof) -> list:
+    """Each logical pMOS's stress, and each logical nMOS's when the profile has PBTI."""
+    kit_cell = kit_mod.kit(project.FRESH, [cell])["cells"][cell]
+    sub = netlist_mod.parse(fresh, cell)
+    stresses = stress.pmos_stress(sub, kit_cell, prof)
+    if prof.pbti:
+        stresses += stress.nmos_stress(sub, kit_cell, prof)
+    return stresses
 
 
 def age_netlist(cell: str, profile_path: str, fresh: Path, out: Path,
                 condition: str | None = None) -> list[aged_netlist.DeviceShift]:
-    """The aged netlist of a cell from its fresh one: the parsed subckt, each pMOS's stress, its
-    shift at mission age, the netlist with a source on each pMOS gate. Returns the shifts."""
+    """The aged netlist of a cell from its fresh one: the parsed subckt, each transistor's stress,
+    its shift at mission age, the netlist with a source on each aged gate. Returns the shifts."""
     prof = profile_mod.load(profile_path)
-    kit_cell = kit_mod.kit(project.FRESH, [cell])["cells"][cell]
-    stresses = stress.pmos_stress(netlist_mod.parse(fresh, cell), kit_cell, prof)
-    records = device_shifts(stresses, prof, condition)
+    records = device_shifts(transistor_stress(cell, fresh, prof), prof, condition)
     aged_netlist.write(cell, fresh, out, prof, records, condition or prof.stress_condition)
     return records
 

@@ -4,6 +4,10 @@ A coefficient is { value, unit, source }, a named choice is { name, source }. A 
 base = "<file beside it>" and holds only the coefficients it changes; each replaces the base's whole
 coefficient. The merged profile is validated like a plain one. Values are kept in SI
 (s, K, V, eV, m, m^-2, 1).
+
+[trapping] and [interface] are NBTI on every pMOS, with [oxide] its gate oxide. [pbti.trapping],
+[pbti.interface] and [pbti.oxide], with the same keys, are PBTI on every nMOS: optional as a whole,
+and a profile with only part of them is refused naming the first missing key.
 """
 from __future__ import annotations
 
@@ -103,9 +107,13 @@ SCHEMA: dict[str, dict[str, tuple]] = {
         "epsrox": ("coef", NONE, _POS),
     },
 }
+# PBTI on nMOS: the same two components and keys as the pMOS parts, and the nMOS's own oxide for
+# its Cox; all present or none.
+PBTI = "pbti"
+PBTI_SCHEMA = {"trapping": SCHEMA["trapping"], "interface": SCHEMA["interface"], "oxide": SCHEMA["oxide"]}
 _PIN_SPEC = ("coef", NONE, _PROB)
 _PIN = re.compile(r"[A-Z][A-Z0-9_]*")
-_TABLES = set(SCHEMA) | {"inputs.pins"}
+_TABLES = set(SCHEMA) | {"inputs.pins", PBTI} | {f"{PBTI}.{t}" for t in PBTI_SCHEMA}
 
 
 @dataclass(frozen=True)
@@ -170,26 +178,40 @@ def _choice(key: str, entry, allowed: tuple[str, ...]) -> tuple[str, str]:
     return name, src
 
 
-def _validate(doc: dict) -> tuple[dict[str, Coefficient], dict[str, tuple[str, str]]]:
-    coefficients, choices = {}, {}
-    for table in doc:
-        if table not in SCHEMA:
-            raise ProfileError(f"{table}: unknown key")
-    for table, keys in SCHEMA.items():
+def _tables(doc: dict, schema: dict, prefix: str, coefficients: dict, choices: dict) -> None:
+    """Every table of `schema` from `doc`, each key validated under its name prefix + table.key."""
+    for table, keys in schema.items():
+        name = f"{prefix}{table}"
         body = doc.get(table)
         if not isinstance(body, dict):
-            raise ProfileError(f"{table}: missing table" if body is None else f"{table}: not a table")
+            raise ProfileError(f"{name}: missing table" if body is None else f"{name}: not a table")
         for k in body:
-            if k not in keys and not (table == "inputs" and k == "pins"):
-                raise ProfileError(f"{table}.{k}: unknown key")
+            if k not in keys and not (name == "inputs" and k == "pins"):
+                raise ProfileError(f"{name}.{k}: unknown key")
         for k, spec in keys.items():
-            key = f"{table}.{k}"
+            key = f"{name}.{k}"
             if k not in body:
                 raise ProfileError(f"{key}: missing key")
             if spec[0] == "choice":
                 choices[key] = _choice(key, body[k], spec[1])
             else:
                 coefficients[key] = _coefficient(key, body[k], spec[1], spec[2])
+
+
+def _validate(doc: dict) -> tuple[dict[str, Coefficient], dict[str, tuple[str, str]]]:
+    coefficients, choices = {}, {}
+    for table in doc:
+        if table not in SCHEMA and table != PBTI:
+            raise ProfileError(f"{table}: unknown key")
+    _tables(doc, SCHEMA, "", coefficients, choices)
+    if PBTI in doc:
+        body = doc[PBTI]
+        if not isinstance(body, dict):
+            raise ProfileError(f"{PBTI}: not a table")
+        for k in body:
+            if k not in PBTI_SCHEMA:
+                raise ProfileError(f"{PBTI}.{k}: unknown key")
+        _tables(body, PBTI_SCHEMA, f"{PBTI}.", coefficients, choices)
     pins = doc["inputs"].get("pins", {})
     if not isinstance(pins, dict):
         raise ProfileError("inputs.pins: not a table")
@@ -233,6 +255,28 @@ def _overlay(base: dict, variant: dict, prefix: str = "") -> dict:
 
 
 @dataclass(frozen=True)
+class Mechanism:
+    """The coefficients of one BTI mechanism's two components, SI: NBTI on pMOS or PBTI on nMOS."""
+    name: str
+    Ntrap0: float
+    tau_c: float
+    tau_e: float
+    exponent: str
+    A_ref: float
+    T_ref: float
+    Ea: float
+    R0: float
+    m: float
+    tau_rec: float
+    toxe: float
+    epsrox: float
+
+
+MECHANISMS = {"nbti": "", "pbti": f"{PBTI}."}     # mechanism → prefix of its tables' keys
+NO_PBTI = "PBTI: none in the profile"
+
+
+@dataclass(frozen=True)
 class Profile:
     path: Path
     name: str
@@ -260,6 +304,32 @@ class Profile:
     epsrox = property(lambda s: s._v("oxide.epsrox"))
     stress_condition = property(lambda s: s.choices["mission.stress_condition"][0])
     exponent = property(lambda s: s.choices["interface.exponent"][0])
+
+    @property
+    def pbti(self) -> bool:
+        """True when the profile ages every nMOS by PBTI ([pbti.trapping] and [pbti.interface])."""
+        return f"{PBTI}.trapping.Ntrap0" in self.coefficients
+
+    def mechanism(self, name: str) -> Mechanism:
+        """The coefficients of 'nbti' (the pMOS tables) or 'pbti' (the nMOS ones); a profile
+        without PBTI has no 'pbti'."""
+        if name not in MECHANISMS:
+            raise ProfileError(f"mechanism {name!r}: one of {', '.join(MECHANISMS)}")
+        if name == "pbti" and not self.pbti:
+            raise ProfileError(f"{self.path}: {NO_PBTI}, so it has no PBTI coefficients")
+        pre = MECHANISMS[name]
+        v = lambda key: self.coefficients[pre + key].value
+        return Mechanism(name, v("trapping.Ntrap0"), v("trapping.tau_c"), v("trapping.tau_e"),
+                         self.choices[pre + "interface.exponent"][0], v("interface.A_ref"),
+                         v("interface.T_ref"), v("interface.Ea"), v("interface.R0"), v("interface.m"),
+                         v("interface.tau_rec"), v("oxide.toxe"), v("oxide.epsrox"))
+
+    def pbti_line(self) -> str:
+        """What the aged library's comment and every report say of PBTI under this profile."""
+        if not self.pbti:
+            return NO_PBTI + "."
+        return (f"PBTI: every nMOS, by the profile's [{PBTI}.trapping], [{PBTI}.interface] and "
+                f"[{PBTI}.oxide] tables.")
 
     def p(self, pin: str) -> float:
         """Probability of the pin being high: its own row, else inputs.default."""

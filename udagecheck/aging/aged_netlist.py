@@ -14,49 +14,69 @@ class AgingError(ValueError):
 
 @dataclass(frozen=True)
 class DeviceShift:
-    """The shift one pfet device takes, and where it came from."""
+    """The shift one device takes, and where it came from: NBTI on a pfet or PBTI on an nfet."""
     device: str
     gate: str
     logical: str                 # the logical transistor (fingers) it belongs to
     duty: float
     peak: float                  # V, handed on (end of the last stress phase)
     end: float                   # V, end of the last recovery phase
+    kind: str = "pfet"
 
 
-def source_name(device: str) -> str:
-    return f"Vnbti_{device}"
+MECHANISM = {"pfet": "nbti", "nfet": "pbti"}
 
 
-def gate_node(gate: str, device: str) -> str:
-    return f"{gate}__nbti_{device}"
+def source_name(device: str, kind: str = "pfet") -> str:
+    return f"V{MECHANISM[kind]}_{device}"
+
+
+def gate_node(gate: str, device: str, kind: str = "pfet") -> str:
+    return f"{gate}__{MECHANISM[kind]}_{device}"
+
+
+def source_line(device: str, gate: str, dvth: float, kind: str = "pfet") -> str:
+    """The source in series with a device's gate, oriented so that its gate moves dVth away from
+    the device's on value: above its net for a pfet, below it for an nfet."""
+    node = gate_node(gate, device, kind)
+    plus, minus = (node, gate) if kind == "pfet" else (gate, node)
+    return f"{source_name(device, kind)} {plus} {minus} DC {dvth:.6e}"
 
 
 def age_text(text: str, cell: str, shifts: dict[str, float], header: list[str], where: str = "netlist") -> str:
-    """The aged netlist text of `cell` from its fresh text; shifts: pfet device name → dVth, V.
+    """The aged netlist text of `cell` from its fresh text; shifts: device name → dVth, V, for
+    every pfet and for every nfet or none.
 
     Each pfet `Xn d g s b model …` becomes `Xn d g__nbti_Xn s b model …` with
     `Vnbti_Xn g__nbti_Xn g DC <dVth>`, so the device's gate sits dVth above its net. This weakens
     the pMOS as a threshold shift of that size does, because the shift enters the device model as
     a flat-band shift ("Universal NBTI Compact Model for Circuit Aging Simulation under Any Stress
-    Conditions", sec. III), here by a source in series with the gate. nMOS and every other element
-    are left as they are.
+    Conditions", sec. III), here by a source in series with the gate. With PBTI each nfet becomes
+    `Xn d g__pbti_Xn s b model …` with `Vpbti_Xn g g__pbti_Xn DC <dVth>`, its gate dVth below its
+    net. Every other element is left as it is, and so is every nfet when no nfet is given.
 
     The devices come from netlist.parse_text, which refuses a garbled or unknown device line with
-    its file and line; each pfet's first line gets its new gate node, and its source follows the
-    device's last continuation line."""
+    its file and line; each aged device's first line gets its new gate node, and its source follows
+    the device's last continuation line."""
     sub = netlist.parse_text(text, where, cell)
-    aged = [d for d in sub.devices if d.kind == "pfet"]
-    if not aged:
+    pfets = {d.name for d in sub.devices if d.kind == "pfet"}
+    nfets = {d.name for d in sub.devices if d.kind == "nfet"}
+    if not pfets:
         raise AgingError(f"{where}: .subckt {cell} has no pfet to age")
-    names = {d.name for d in aged}
-    if names - set(shifts):
-        raise AgingError(f"{where}: no shift for pfet {', '.join(sorted(names - set(shifts)))}")
-    if set(shifts) - names:
-        raise AgingError(f"{where}: shifts given for {sorted(set(shifts) - names)}, which are not pfets of {cell}")
-    value = {d.name: shifts[d.name] for d in aged}
-    for name, dv in value.items():
-        if not dv >= 0:
-            raise AgingError(f"{where}: pfet {name} shift {dv} V is not a threshold increase (dVth >= 0)")
+    if pfets - set(shifts):
+        raise AgingError(f"{where}: no shift for pfet {', '.join(sorted(pfets - set(shifts)))}")
+    if set(shifts) - pfets - nfets:
+        raise AgingError(f"{where}: shifts given for {sorted(set(shifts) - pfets - nfets)}, which are not "
+                         f"devices of {cell}")
+    given = nfets & set(shifts)
+    if given and given != nfets:
+        raise AgingError(f"{where}: shifts given for nfet {', '.join(sorted(given))} but none for nfet "
+                         f"{', '.join(sorted(nfets - given))}: every nfet or none")
+    aged = [d for d in sub.devices if d.name in shifts]
+    for d in aged:
+        if not shifts[d.name] >= 0:
+            raise AgingError(f"{where}: {d.kind} {d.name} shift {shifts[d.name]} V is not a threshold "
+                             f"increase (dVth >= 0)")
     by_line = {d.line: d for d in aged}
     out, pending = [], []
     for n, line in enumerate(text.splitlines(), 1):
@@ -70,25 +90,34 @@ def age_text(text: str, cell: str, shifts: dict[str, float], header: list[str], 
         f = line.split()
         if len(f) < 3 or f[0] != d.name or f[2] != d.g:
             raise AgingError(f"{where}:{n}: the gate of {d.name} is not the third field of its first line")
-        f[2] = gate_node(d.g, d.name)
+        f[2] = gate_node(d.g, d.name, d.kind)
         out.append(" ".join(f))
-        pending = [f"{source_name(d.name)} {f[2]} {d.g} DC {value[d.name]:.6e}"]
+        pending = [source_line(d.name, d.g, shifts[d.name], d.kind)]
     return "\n".join(["* " + h for h in header] + out + pending) + "\n"
+
+
+HEADINGS = {"pfet": "dVth per pfet, V: the shift at the end of the last stress phase (the source's value); "
+                    "the end of the last recovery phase beside it.",
+            "nfet": "dVth per nfet (PBTI), V: the same, each source holding the device's gate below its net."}
 
 
 def header_lines(cell: str, fresh: str, profile, records: list[DeviceShift], condition: str) -> list[str]:
     """The aged netlist's header. It names the profile by its file and holds no hash, date or
     commit of it: the file's content, and with it every cache key of its points, changes only when
     a device's dVth does, so a profile edit that moves no shift (a source, the derate limit) leaves
-    every aged netlist as it was."""
-    lines = [f"{cell}, aged by NBTI: generated by udagecheck/aging/aged_netlist.py from {fresh}; do not edit.",
+    every aged netlist as it was. With no nfet record (a profile without PBTI) it is the header of
+    NBTI alone, line for line."""
+    kinds = [k for k in HEADINGS if any(r.kind == k for r in records)]
+    lines = [f"{cell}, aged by {' and '.join(MECHANISM[k].upper() for k in kinds)}: generated by "
+             f"udagecheck/aging/aged_netlist.py from {fresh}; do not edit.",
              f"Profile {profile.path.as_posix()}, stress_condition {condition}, "
-             f"mission {profile.age:.6g} s at {profile.temperature:.6g} K, period {profile.period:.6g} s.",
-             "dVth per pfet, V: the shift at the end of the last stress phase (the source's value); "
-             "the end of the last recovery phase beside it."]
-    for r in records:
-        lines.append(f"  {r.device} gate {r.gate} (logical {r.logical}) duty {r.duty:.6g}: "
-                     f"dVth {r.peak:.6e} (end of recovery {r.end:.6e})")
+             f"mission {profile.age:.6g} s at {profile.temperature:.6g} K, period {profile.period:.6g} s."]
+    for k in kinds:
+        lines.append(HEADINGS[k])
+        for r in records:
+            if r.kind == k:
+                lines.append(f"  {r.device} gate {r.gate} (logical {r.logical}) duty {r.duty:.6g}: "
+                             f"dVth {r.peak:.6e} (end of recovery {r.end:.6e})")
     return lines
 
 
@@ -105,44 +134,54 @@ _DEVICE = re.compile(r"^\*\s+(\S+) gate (\S+) \(logical (\S+)\) duty (\S+): dVth
 
 
 def read_devices(text: str, where: str = "netlist") -> list[DeviceShift]:
-    """Every pfet's record from an aged netlist's header (header_lines), each held to the value of
-    its Vnbti source."""
+    """Every aged device's record from an aged netlist's header (header_lines), its kind from the
+    heading above it, each held to the value of its source (Vnbti for a pfet, Vpbti for an nfet)."""
     head = text.split(".subckt", 1)[0]
-    out = []
+    out, kind = [], None
     for line in head.splitlines():
+        body = line.lstrip("*").strip()
+        kind = next((k for k, h in HEADINGS.items() if body == h), kind)
         m = _DEVICE.match(line)
         if m:
+            if kind is None:
+                raise AgingError(f"{where}: {line!r} stands under no heading of a device kind")
             try:
-                out.append(DeviceShift(m[1], m[2], m[3], float(m[4]), float(m[5]), float(m[6])))
+                out.append(DeviceShift(m[1], m[2], m[3], float(m[4]), float(m[5]), float(m[6]), kind))
             except ValueError:
                 raise AgingError(f"{where}: cannot read the figures of {line!r}") from None
-    if not out:
+    if not any(d.kind == "pfet" for d in out):
         raise AgingError(f"{where}: no pfet record in the header: not an aged netlist of "
                          "udagecheck/aging/aged_netlist.py")
-    sources = read_shifts(text)
-    recorded = {d.device: d.peak for d in out}
-    if set(sources) != set(recorded):
-        raise AgingError(f"{where}: the header records pfets {sorted(recorded)}, the Vnbti sources age {sorted(sources)}")
-    wrong = [d for d in recorded if abs(recorded[d] - sources[d]) > 1e-6 * max(abs(sources[d]), 1e-9)]
-    if wrong:
-        raise AgingError(f"{where}: the header's dVth of {', '.join(wrong)} differs from its Vnbti source")
+    for k in HEADINGS:
+        sources = read_shifts(text, k)
+        recorded = {d.device: d.peak for d in out if d.kind == k}
+        if set(sources) != set(recorded):
+            raise AgingError(f"{where}: the header records {k}s {sorted(recorded)}, the "
+                             f"{source_name('', k)} sources age {sorted(sources)}")
+        wrong = [d for d in recorded if abs(recorded[d] - sources[d]) > 1e-6 * max(abs(sources[d]), 1e-9)]
+        if wrong:
+            raise AgingError(f"{where}: the header's dVth of {', '.join(wrong)} differs from its "
+                             f"{source_name('', k)} source")
     return out
 
 
-def read_shifts(text: str) -> dict[str, float]:
-    """pfet device → dVth from an aged netlist's Vnbti sources (what a netlist holds, for reports)."""
+def read_shifts(text: str, kind: str = "pfet") -> dict[str, float]:
+    """Device → dVth of one kind from an aged netlist's sources: Vnbti for a pfet (the default),
+    Vpbti for an nfet (what a netlist holds, for reports)."""
+    prefix = source_name("", kind)
     out = {}
     for line in text.splitlines():
         f = line.split()
-        if f and f[0].startswith("Vnbti_"):
+        if f and f[0].startswith(prefix):
             if len(f) != 5 or f[3].upper() != "DC":
-                raise AgingError(f"cannot read {line!r} as 'Vnbti_Xn node gate DC value'")
-            out[f[0].removeprefix("Vnbti_")] = float(f[4])
+                raise AgingError(f"cannot read {line!r} as '{prefix}Xn node node DC value'")
+            out[f[0].removeprefix(prefix)] = float(f[4])
     return out
 
 
 def write(cell: str, fresh: Path, out: Path, profile, records: list[DeviceShift], condition: str) -> None:
-    """The aged netlist of `cell` at `out`, from its fresh netlist `fresh` and the shifts.
+    """The aged netlist of `cell` at `out`, from its fresh netlist `fresh` and the shifts of its
+    pfets and, with PBTI, of its nfets.
 
     Each source holds the shift handed on at mission age (Shift.peak), at the end of the last stress
     phase rather than of the last recovery phase."""

@@ -1,4 +1,4 @@
-"""Switch-level evaluation and pMOS stress"""
+"""Switch-level evaluation, pMOS stress (NBTI) and nMOS stress (PBTI)"""
 from __future__ import annotations
 
 import itertools
@@ -11,6 +11,7 @@ from . import netlist as nl
 
 ONE = ("VPWR", "VPB")
 ZERO = ("VGND", "VNB")
+KIND = {"pfet": "pMOS", "nfet": "nMOS"}
 CONDITIONS = ("gate_low", "gate_low_channel_high")
 _WIRE = "rl"              # element letters that conduct at DC
 _OPEN = "cd"              # element letters that do not
@@ -23,6 +24,7 @@ class StressError(ValueError):
 @dataclass(frozen=True)
 class PmosStress:
     """The stress of one logical pMOS of a cell under the input probabilities given."""
+    kind = "pfet"                # a class attribute, not a field
     name: str
     fingers: tuple          # device names, natural order
     gate: str
@@ -42,6 +44,34 @@ class PmosStress:
             return self.duty_gate_low
         if condition == "gate_low_channel_high":
             return self.duty_gate_low_channel_high
+        raise StressError(f"stress_condition {condition!r}: one of {', '.join(CONDITIONS)}")
+
+
+@dataclass(frozen=True)
+class NmosStress:
+    """The stress of one logical nMOS of a cell under the input probabilities given: the pMOS's
+    senses turned over (PBTI stresses an nMOS while its gate is high)."""
+    kind = "nfet"                # a class attribute, not a field
+    name: str
+    fingers: tuple          # device names, natural order
+    gate: str
+    source: str
+    drain: str
+    w: float
+    l: float
+    model: str
+    p_gate_high: float
+    duty_gate_high: float
+    duty_gate_high_channel_low: float
+    p_gate_high_channel_unknown: float
+
+    def duty(self, condition: str) -> float:
+        """The duty fed to the shift model under the profile's stress_condition, turned over:
+        gate_low gives gate_high, gate_low_channel_high gives gate_high_channel_low."""
+        if condition == "gate_low":
+            return self.duty_gate_high
+        if condition == "gate_low_channel_high":
+            return self.duty_gate_high_channel_low
         raise StressError(f"stress_condition {condition!r}: one of {', '.join(CONDITIONS)}")
 
 
@@ -181,18 +211,18 @@ def _pins(sub: nl.Subckt, kit_cell: dict) -> tuple[list[str], dict]:
 
 
 def truth_table(sub: nl.Subckt, kit_cell: dict) -> list[tuple[tuple, dict]]:
-    """(vector, net values) for every input vector, checked: every pMOS gate at 0 or 1 and every
-    output equal to its Liberty function; else StressError naming each fault and its vector, in
-    one line."""
+    """(vector, net values) for every input vector, checked: every transistor's gate at 0 or 1 and
+    every output equal to its Liberty function; else StressError naming each fault and its vector,
+    in one line."""
     inputs, outputs = _pins(sub, kit_cell)
-    pmos = nl.logical_transistors(sub, "pfet")
+    transistors = [(kind, t) for kind in ("pfet", "nfet") for t in nl.logical_transistors(sub, kind)]
     rows, faults = [], []
     for v in itertools.product((0, 1), repeat=len(inputs)):
         vec = dict(zip(inputs, v))
         values = evaluate(sub, vec)
-        for t in pmos:
+        for kind, t in transistors:
             if values[t.g] not in "01":
-                faults.append(f"pMOS {'/'.join(d.name for d in t.fingers)} gate {t.g} is "
+                faults.append(f"{KIND[kind]} {'/'.join(d.name for d in t.fingers)} gate {t.g} is "
                               f"{values[t.g]} at {_vector_text(inputs, v)}")
         for out, (text, f) in outputs.items():
             want = str(f(vec))
@@ -225,15 +255,16 @@ def _probabilities(sub: nl.Subckt, inputs: list[str], probabilities) -> list[flo
     return [float(p) for p in ps]
 
 
-def _source_drain(sub: nl.Subckt, pair: tuple) -> tuple[str, str]:
-    """(source, drain) of a logical pMOS: the source is the terminal with fewer pfets between it
-    and VPWR, whatever their gates; a tie goes to the natural order of the names."""
-    dist = {n: 0 for n in ONE if n in sub.nets}
+def _source_drain(sub: nl.Subckt, pair: tuple, kind: str = "pfet") -> tuple[str, str]:
+    """(source, drain) of a logical transistor: the source is the terminal with fewer devices of
+    its kind between it and its rail (VPWR for a pfet, VGND for an nfet), whatever their gates; a
+    tie goes to the natural order of the names."""
+    dist = {n: 0 for n in (ONE if kind == "pfet" else ZERO) if n in sub.nets}
     queue = deque(dist)
     while queue:
         n = queue.popleft()
         for dv in sub.devices:
-            if dv.kind == "pfet" and n in (dv.s, dv.d):
+            if dv.kind == kind and n in (dv.s, dv.d):
                 m = dv.d if n == dv.s else dv.s
                 if m not in dist:
                     dist[m] = dist[n] + 1
@@ -265,6 +296,28 @@ def pmos_stress(sub: nl.Subckt, kit_cell: dict, probabilities) -> list[PmosStres
 
     A cell with no pfet gives an empty list (nothing in it ages by NBTI), and its function is still
     checked."""
+    return [PmosStress(*fields) for fields in _stress(sub, kit_cell, probabilities, "pfet")]
+
+
+def nmos_stress(sub: nl.Subckt, kit_cell: dict, probabilities) -> list[NmosStress]:
+    """Per logical nMOS: P(gate high) and the duty under both stress conditions, the senses of
+    pmos_stress turned over. Over the input vectors v:
+        p_gate_high                  = Σ_v P(v)·[gate = 1]
+        duty_gate_high               = p_gate_high
+        duty_gate_high_channel_low   = Σ_v P(v)·[gate = 1 and channel ≠ 1]
+        p_gate_high_channel_unknown  = Σ_v P(v)·[gate = 1 and channel X or Z]
+
+    A channel at 1 means Vgs ≈ 0 and so no PBTI stress (a stacked nMOS whose drain side is at 1:
+    nand2_1's A nMOS is stressed under gate_high_channel_low only while B is 1 too). A channel at X
+    or Z counts as stressed, which is pessimistic, as for the pMOS."""
+    return [NmosStress(*fields) for fields in _stress(sub, kit_cell, probabilities, "nfet")]
+
+
+def _stress(sub: nl.Subckt, kit_cell: dict, probabilities, kind: str) -> list[tuple]:
+    """The fields of each logical transistor of `kind`: its names, terminals and size, then P(gate
+    on), the duty under each condition and the share with the channel unknown. A pfet's gate is on
+    at 0 and an nfet's at 1. An on device whose channel sits at its gate's value has Vgs ≈ 0 and is
+    not stressed under the channel condition; any other channel value, X and Z too, is."""
     rows = truth_table(sub, kit_cell)
     inputs, _outputs = _pins(sub, kit_cell)
     ps = _probabilities(sub, inputs, probabilities)
@@ -274,21 +327,21 @@ def pmos_stress(sub: nl.Subckt, kit_cell: dict, probabilities) -> list[PmosStres
         for bit, p in zip(v, ps):
             w *= p if bit else 1.0 - p
         weights.append(w)
+    on = "0" if kind == "pfet" else "1"
     out = []
-    for t in nl.logical_transistors(sub, "pfet"):
-        low = high = unknown = 0.0
+    for t in nl.logical_transistors(sub, kind):
+        gate_on = stressed = unknown = 0.0
         for (_v, values), w in zip(rows, weights):
-            if values[t.g] != "0":
+            if values[t.g] != on:
                 continue
             a, b = (values[n] for n in t.pair)
             channel = a if a == b else "X"
-            low += w
-            if channel != "0":
-                high += w
+            gate_on += w
+            if channel != on:
+                stressed += w
             if channel in "XZ":
                 unknown += w
-        source, drain = _source_drain(sub, t.pair)
-        out.append(PmosStress(t.name, tuple(d.name for d in t.fingers), t.g, source, drain,
-                              t.w, t.l, t.model, low, low, high, unknown))
+        source, drain = _source_drain(sub, t.pair, kind)
+        out.append((t.name, tuple(d.name for d in t.fingers), t.g, source, drain,
+                    t.w, t.l, t.model, gate_on, gate_on, stressed, unknown))
     return out
-

@@ -1,4 +1,5 @@
-"""One pMOS's shift law at the mission temperature, in SI units, from a mission profile."""
+"""One transistor's shift law at the mission temperature, in SI units, from a mission profile: NBTI
+on a pMOS or PBTI on an nMOS."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -34,16 +35,18 @@ def cox(toxe: float, epsrox: float) -> float:
     return EPSILON_0 * epsrox / toxe
 
 
-def from_profile(profile, temperature: float | None = None) -> Law:
-    """The law of a mission profile (udagecheck.profile.Profile) at its temperature, or another (K)."""
+def from_profile(profile, temperature: float | None = None, mechanism: str = "nbti") -> Law:
+    """The law of a mission profile (udagecheck.profile.Profile) at its temperature, or another (K):
+    NBTI on a pMOS ('nbti') or PBTI on an nMOS ('pbti'), each with Cox from its own oxide table."""
     T = profile.temperature if temperature is None else temperature
+    c = profile.mechanism(mechanism)
     return Law(
-        v_sat=Q * profile.Ntrap0 / cox(profile.toxe, profile.epsrox),
-        tau_c=profile.tau_c,
-        tau_e=profile.tau_e,
-        A=profile.A_ref * arrhenius.factor(profile.Ea, T, profile.T_ref),
-        n=exponents.exponent(profile.exponent),
-        R0=profile.R0,
-        m=profile.m,
-        tau_rec=profile.tau_rec,
+        v_sat=Q * c.Ntrap0 / cox(c.toxe, c.epsrox),
+        tau_c=c.tau_c,
+        tau_e=c.tau_e,
+        A=c.A_ref * arrhenius.factor(c.Ea, T, c.T_ref),
+        n=exponents.exponent(c.exponent),
+        R0=c.R0,
+        m=c.m,
+        tau_rec=c.tau_rec,
     )
