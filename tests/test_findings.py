@@ -1,4 +1,5 @@
-"""Findings page (udagecheck/findings/page.py, design review S3): the derate limit and the dominant pMOS."""
+"""Findings page (udagecheck/findings/page.py, design review S3): the derate limit, the dominant pMOS and the
+largest nMOS."""
 import csv
 import dataclasses
 import io
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "findings"
 DOMINANT = CASES / "dominant.csv"
 PROFILE = "profiles/automotive_125C_10y.toml"
+NO_PBTI = "tests/cases/profiles/no_pbti.toml"
 LIMIT = 0.05
 NOR3 = "sky130_fd_sc_hd__nor3_4"
 I1, I2 = [0.01, 0.5, 1.5], [0.001, 0.01]
@@ -186,9 +188,9 @@ def test_arcs_and_cells_over_the_limit_come_first_by_how_far_over(swap):
 
 # --- the page -----------------------------------------------------------------------------------------
 
-def write_page(tmp_path, cells, derate_csv="reports/derate.csv", dominant_csv=DOMINANT):
+def write_page(tmp_path, cells, derate_csv="reports/derate.csv", dominant_csv=DOMINANT, profile=PROFILE):
     out = tmp_path / "findings.md"
-    page.main(["--profile", PROFILE, "--derate", str(derate_csv), "--dominant", str(dominant_csv),
+    page.main(["--profile", profile, "--derate", str(derate_csv), "--dominant", str(dominant_csv),
                "--out", str(out), *cells])
     return out
 
@@ -196,7 +198,7 @@ def write_page(tmp_path, cells, derate_csv="reports/derate.csv", dominant_csv=DO
 def arc_rows(page: Path) -> dict:
     """{(cell, arc, timing_sense): the row's cells} of the page's arc table."""
     rows = [line.strip("|").split(" | ") for line in page.read_text().splitlines()
-            if line.startswith("| ") and line.count("|") == 12]
+            if line.startswith("| ") and line.count("|") == 14]
     return {(r[0].strip(), r[1], r[2]): [x.strip() for x in r] for r in rows[1:]}
 
 
@@ -204,7 +206,7 @@ def test_the_dominant_pmos_is_the_one_of_the_derate_edge(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     rows = arc_rows(write_page(tmp_path, [NOR3]))
     cases = pd.read_csv(DOMINANT, comment=None, skiprows=1)
-    dominant = cases[cases["dominant"] & (cases["cell"] == "nor3_4")].set_index(["related_pin", "edge"])["pmos"]
+    dominant = cases[cases["dominant"] & (cases["cell"] == "nor3_4")].set_index(["related_pin", "edge"])["transistor"]
     for related in "ABC":
         row = rows[("nor3_4", f"{related}→Y", "negative_unate")]
         print(row)
@@ -212,6 +214,71 @@ def test_the_dominant_pmos_is_the_one_of_the_derate_edge(tmp_path, monkeypatch):
         assert dominant[(related, "rise")] != dominant[(related, "fall")]
         assert row[8].startswith(dominant[(related, "rise")] + " (")
     assert (tmp_path / "findings_derate.png").stat().st_size > 0
+
+
+def test_the_largest_nmos_share_is_the_one_of_the_derate_edge(tmp_path, monkeypatch):
+    """nor3_4's output rise: of the case's nMOS changes, X12's is the largest on every arc (0.18, 0.17
+    and 0.16 ps on A, B and C)."""
+    monkeypatch.chdir(ROOT)
+    out = write_page(tmp_path, [NOR3])
+    rows = arc_rows(out)
+    for related, share in (("A", "0.008"), ("B", "0.008"), ("C", "0.009")):
+        row = rows[("nor3_4", f"{related}→Y", "negative_unate")]
+        print(f"{related}→Y largest nMOS {row[10]}, share {row[11]}")
+        assert row[10] == "X12 (gate C, 4 fingers, 5.337 mV)" and row[11] == share
+    top = out.read_text().split("## Cells over the limit")[0]
+    print(top.splitlines()[-2])
+    assert "NBTI: every pMOS. PBTI: every nMOS, by the profile's [pbti.trapping]" in top
+
+
+def nmos_frame(changes):
+    """One arc's output rise: a pMOS and the nMOS X3, X11, ... with the changes given, in that order."""
+    rows = [("nor3_4", "Y", "A", "negative_unate", "rise", "pMOS", "X0", 10.0)]
+    rows += [("nor3_4", "Y", "A", "negative_unate", "rise", "nMOS", f"X{3 + 8 * n}", c) for n, c in enumerate(changes)]
+    return pd.DataFrame(rows, columns=["cell", "pin", "related_pin", "timing_sense", "edge", "kind", "transistor",
+                                       "change_ps"])
+
+
+@pytest.mark.parametrize("changes, larger", [((0.4, -0.2), "X3"), ((-0.2, 0.4), "X11"), ((0.2, -0.4), "X11"),
+                                             ((0.3, 0.3), "X3")])
+def test_the_largest_nmos_is_picked_in_both_orders(changes, larger):
+    # unequal in both orders, a larger negative change, and equal ones (the first is kept)
+    chosen = page.largest_nmos(nmos_frame(changes))
+    print(f"nMOS changes {changes}: picked {list(chosen['transistor'])}")
+    assert list(chosen["transistor"]) == [larger]
+
+
+def test_an_arc_without_nmos_rows_has_no_largest_nmos():
+    chosen = page.largest_nmos(nmos_frame(()))
+    print(f"no nMOS rows: {len(chosen)} picked")
+    assert chosen.empty
+
+
+def without_pbti(lines, keep_nmos=False):
+    """The case's lines as a profile without PBTI gives them: its PBTI line, and no nMOS rows."""
+    head = lines[0].replace("PBTI: every nMOS, by the profile's [pbti.trapping], [pbti.interface] and [pbti.oxide] "
+                            "tables.", "PBTI: none in the profile.")
+    return [head] + [l for l in lines[1:] if keep_nmos or ",nMOS," not in l]
+
+
+def test_a_profile_without_pbti_gives_no_nmos_on_the_page(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = write_page(tmp_path, [NOR3], dominant_csv=edited(tmp_path, DOMINANT, without_pbti), profile=NO_PBTI)
+    rows = arc_rows(out)
+    for row in rows.values():
+        print(row[8:12])
+        assert row[10:12] == ["none, the profile has no PBTI", "none"]
+    assert "NBTI: every pMOS. PBTI: none in the profile." in out.read_text().split("## Cells over the limit")[0]
+
+
+def test_nmos_rows_under_a_profile_without_pbti_fail(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    path = edited(tmp_path, DOMINANT, lambda ls: without_pbti(ls, keep_nmos=True))
+    with pytest.raises(SystemExit, match="line 6: nMOS X3 has a share, but the profile has no PBTI") as e:
+        write_page(tmp_path, [NOR3], dominant_csv=path, profile=NO_PBTI)
+    print(e.value)
+    with pytest.raises(SystemExit, match="line 1 does not carry the profile's PBTI line 'PBTI: none in the profile'"):
+        write_page(tmp_path, [NOR3], dominant_csv=DOMINANT, profile=NO_PBTI)
 
 
 def edited(tmp_path, source: Path, edit) -> Path:
@@ -300,6 +367,18 @@ def set_field(lines, start, column, value):
     (lambda ls: set_field(ls, "nor3_4,Y,A,negative_unate,rise", "dominant", "False"), "has 0 rows marked dominant"),
     (lambda ls: set_field(ls, "nor3_4,Y,A,negative_unate,rise", "change_ps", "1.0"),
      "X0 is marked dominant, but another pMOS"),
+    (lambda ls: set_field(set_field(ls, "nor3_4,Y,A,negative_unate,rise", "dominant", "False"),
+                          "nor3_4,Y,A,negative_unate,rise,0.282311,0.0236811,\"A 1→0, B=0, C=0\",nMOS,X12", "dominant",
+                          "True"),
+     "line 8: nMOS X12 is marked dominant, but only a pMOS can be"),
+    (lambda ls: [ls[0], ls[1].replace(",kind,", ",")] + [l.replace(",pMOS,", ",").replace(",nMOS,", ",") for l in ls[2:]],
+     "line 2 names the columns"),
+    (lambda ls: set_field(ls, "clkinv_8", "kind", "PMOS"), "kind 'PMOS' is not pMOS or nMOS"),
+    (lambda ls: ls + [next(l for l in ls if l.startswith("clkinv_8,Y,A,negative_unate,rise")
+                           and ",nMOS,X0," in l)], "clkinv_8 A→Y negative_unate rise X0 a second time"),
+    (lambda ls: [ls[0].split(" PBTI: ")[0]] + ls[1:], "line 1 does not carry the profile's PBTI line"),
+    (lambda ls: [l for l in ls if not l.startswith("clkinv_8,Y,A,negative_unate,fall,0.282311,0.093832,A 0→1,nMOS")],
+     "clkinv_8 A→Y negative_unate output fall has no nMOS row, but the profile ages every nMOS by PBTI"),
 ])
 def test_a_missing_or_garbled_dominant_csv_fails_naming_it(tmp_path, monkeypatch, edit, message):
     monkeypatch.chdir(ROOT)

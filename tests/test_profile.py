@@ -146,3 +146,82 @@ def test_parse_unit(text, scale, offset, dims):
 def test_garbled_units(text):
     with pytest.raises(ProfileError):
         parse_unit(text)
+
+
+# --- PBTI ------------------------------------------------------------------------------------
+
+NO_PBTI = Path(__file__).resolve().parent / "cases" / "profiles" / "no_pbti.toml"
+
+
+def test_shipped_profile_has_pbti_and_the_case_profile_none():
+    a, none = load(BASE), load(NO_PBTI)
+    print(f"{a.name}: {a.pbti_line()}; {none.name}: {none.pbti_line()}")
+    assert a.pbti and not none.pbti
+    assert none.pbti_line() == "PBTI: none in the profile."
+    n, p = a.mechanism("nbti"), a.mechanism("pbti")
+    assert (n.Ntrap0, n.A_ref, n.toxe) == (a.Ntrap0, a.A_ref, a.toxe)
+    assert p.Ntrap0 == pytest.approx(1.0e14) and p.A_ref == pytest.approx(5.8e-5)
+    assert p.exponent == "h2_diffusion"
+    with pytest.raises(ProfileError, match="PBTI: none in the profile"):
+        none.mechanism("pbti")
+    with pytest.raises(ProfileError, match="mechanism 'hci'"):
+        a.mechanism("hci")
+    # the variant inherits the base's PBTI tables
+    assert load(P09).mechanism("pbti") == p
+
+
+def test_nmos_oxide_equals_kit():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: it must name the folder holding sky130A"
+    path = Path(os.environ["PDK_ROOT"]) / MODELS_REL
+    block = re.search(r"^\.model nshort_model\.1 nmos\n((?:\+.*\n)+)", path.read_text(), re.M)
+    assert block, "no .model nshort_model.1 nmos block"
+    params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", block.group(1)))
+    p = load(BASE).mechanism("pbti")
+    print(f"nshort_model.1 toxe {params['toxe']}, epsrox {params['epsrox']}")
+    assert p.toxe == pytest.approx(float(params["toxe"]), rel=1e-12)
+    assert p.epsrox == pytest.approx(float(params["epsrox"]), rel=1e-12)
+
+
+def without(text: str, header: str) -> str:
+    """The profile text with one [header] table and its lines removed."""
+    head, found, rest = text.partition(f"[{header}]\n")
+    assert found, header
+    tail = rest.split("\n\n", 1)
+    return head + (tail[1] if len(tail) > 1 else "")
+
+
+@pytest.mark.parametrize("table, key", [
+    ("pbti.trapping.tau_e", "pbti.trapping.tau_e: missing key"),
+    ("pbti.interface.exponent", "pbti.interface.exponent: missing key"),
+    ("pbti.oxide.epsrox", "pbti.oxide.epsrox: missing key"),
+])
+def test_a_partial_pbti_section_is_refused_in_one_line(tmp_path, table, key):
+    path = tmp_path / "partial.toml"
+    path.write_text(without(BASE.read_text(encoding="utf-8"), table), encoding="utf-8")
+    with pytest.raises(ProfileError) as e:
+        load(path)
+    print(f"without [{table}]: {e.value}")
+    assert str(e.value) == key and "\n" not in str(e.value)
+
+
+def test_a_pbti_section_missing_a_whole_table_is_refused(tmp_path):
+    text = BASE.read_text(encoding="utf-8")
+    for key in ("pbti.oxide.toxe", "pbti.oxide.epsrox"):
+        text = without(text, key)
+    path = tmp_path / "partial.toml"
+    path.write_text(text, encoding="utf-8")
+    refused(path, "pbti.oxide: missing table")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('source = "illustrative: the pMOS\'s capture time (trapping.tau_c); replace with your process\'s data"', "",
+     ["pbti.trapping.tau_c: no source"]),
+    ('[pbti.trapping.tau_e]', '[pbti.trapping.tau_x]\nvalue = 1\nunit = "s"\nsource = "x"\n\n[pbti.trapping.tau_e]',
+     ["pbti.trapping.tau_x: unknown key"]),
+    ('[pbti.trapping.Ntrap0]', '[pbti.hci.Ntrap0]\nvalue = 1\nunit = "cm^-2"\nsource = "x"\n\n[pbti.trapping.Ntrap0]',
+     ["pbti.hci: unknown key"]),
+    ('[pbti.interface.A_ref]\nvalue  = 0.058\nunit   = "mV"', '[pbti.interface.A_ref]\nvalue  = 0.058\nunit   = "s"',
+     ["pbti.interface.A_ref", "dimension"]),
+])
+def test_pbti_refusals(tmp_path, old, new, words):
+    refused(edited(tmp_path, old, new), *words)

@@ -302,3 +302,18 @@ def test_cli_refuses_bad_input(tmp_path, capsys):
     assert "no such file" in capsys.readouterr().err
     (tmp_path / "garbled.toml").write_text("[mission\nage = ")
     assert main(["shift", str(tmp_path / "garbled.toml"), "--alpha", "0.5"]) == 1
+
+
+def test_cli_prints_the_pbti_shift_and_refuses_a_profile_without_it(capsys):
+    """The nMOS's law: trapping at saturation q·Ntrap0/Cox with the nMOS's oxide, by hand:
+    1.602176634e-19 C · 1e14 m^-2 · 4.148e-9 m / (8.8541878128e-12 F/m · 3.9) = 1.9246 mV."""
+    assert main(["shift", PROFILE, "--alpha", "1", "--mechanism", "pbti"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert ", PBTI, alpha 1, " in lines[0]
+    hand = 1.602176634e-19 * 1e14 * 4.148e-9 / (8.8541878128e-12 * 3.9)
+    assert f"{hand * 1e3:.3f} mV" == " ".join(lines[2].split()[-6:-4])
+    no_pbti = Path(__file__).parent / "cases" / "profiles" / "no_pbti.toml"
+    assert main(["shift", str(no_pbti), "--alpha", "0.5", "--mechanism", "pbti"]) == 1
+    err = capsys.readouterr().err
+    assert "PBTI: none in the profile" in err and err.count("\n") == 1

@@ -179,3 +179,59 @@ def test_resistor_joins_and_a_source_is_refused():
     assert r.duty("gate_low_channel_high") == pytest.approx(0.75, abs=1e-12)
     with pytest.raises(stress.StressError, match="V0 has no switch-level meaning"):
         stress.pmos_stress(nl.parse_text(text.replace("R0", "V0")), INV, {"A": 0.5})
+
+
+# --- nMOS (PBTI): the pMOS senses turned over ---------------------------------------------------
+
+def nmos(kit, name, p):
+    full = f"sky130_fd_sc_hd__{name}"
+    return {r.name: r for r in stress.nmos_stress(cell(name), kit["cells"][full], p)}
+
+
+@pytest.mark.parametrize("p", [0.5, 0.9])
+def test_clkinv_8_nmos_duty_is_p(kit, p):
+    (r,) = nmos(kit, "clkinv_8", {"A": p}).values()
+    print(f"clkinv_8 nMOS {r.name} at p(A) = {p}: P(gate high) {r.p_gate_high:.4f}")
+    assert (r.gate, r.source, r.drain, len(r.fingers)) == ("A", "VGND", "Y", 8)
+    assert r.p_gate_high == r.duty("gate_low") == pytest.approx(p, abs=1e-12)
+    assert r.duty("gate_low_channel_high") == pytest.approx(p, abs=1e-12)
+
+
+def test_nor3_4_parallel_nmos_each_take_their_own_input(kit):
+    """Each of nor3_4's nMOS runs from Y to VGND, so it is stressed whenever its own input is high,
+    under both conditions, at unequal probabilities."""
+    p = {"A": 0.2, "B": 0.5, "C": 0.7}
+    rows = nmos(kit, "nor3_4", p)
+    for r in rows.values():
+        print(f"nor3_4 nMOS {r.name} gate {r.gate} {r.source}→{r.drain}: duty {r.duty('gate_low'):.4f}")
+        assert {r.source, r.drain} == {"VGND", "Y"}
+        assert r.duty("gate_low") == pytest.approx(p[r.gate], abs=1e-12)
+        assert r.duty("gate_low_channel_high") == pytest.approx(p[r.gate], abs=1e-12)
+    assert sorted(r.gate for r in rows.values()) == ["A", "B", "C"]
+
+
+@pytest.mark.parametrize("pa, pb", [(0.3, 0.8), (0.8, 0.3)])
+def test_stacked_nmos_under_the_channel_condition(kit, pa, pb):
+    """nand2_1's A nMOS sits on top of its B nMOS. With A high and B low its channel is joined to Y,
+    which is 1, so Vgs ≈ 0 and it is not stressed: pA·pB under gate_high_channel_low against pA under
+    gate_high. The B nMOS has its source on VGND: pB under both."""
+    rows = {r.gate: r for r in nmos(kit, "nand2_1", {"A": pa, "B": pb}).values()}
+    for r in rows.values():
+        print(f"nand2_1 nMOS {r.name} gate {r.gate} {r.source}→{r.drain}: gate_high {r.duty('gate_low'):.4f}, "
+              f"gate_high_channel_low {r.duty('gate_low_channel_high'):.4f}")
+    a, b = rows["A"], rows["B"]
+    assert b.source == "VGND" and a.drain == "Y"
+    assert a.duty("gate_low") == pytest.approx(pa, abs=1e-12)
+    assert a.duty("gate_low_channel_high") == pytest.approx(pa * pb, abs=1e-12)
+    assert a.p_gate_high_channel_unknown == 0
+    assert b.duty("gate_low") == b.duty("gate_low_channel_high") == pytest.approx(pb, abs=1e-12)
+
+
+def test_an_nmos_gate_at_x_fails(kit):
+    """An nfet whose gate net is driven by nothing leaves its gate at Z in every vector: refused."""
+    text = (CASES / "tcell.spice").read_text().replace("X3 VGND B Y", "X3 VGND nowhere Y")
+    with pytest.raises(stress.StressError, match="nMOS X3 gate nowhere is Z"):
+        stress.nmos_stress(nl.parse_text(text, "tcell.spice", "tcell"),
+                           {"pins": [{"name": "A", "direction": "input"}, {"name": "B", "direction": "input"},
+                                     {"name": "Y", "direction": "output", "function": "!(A|B)"}]},
+                           {"A": 0.5, "B": 0.5})

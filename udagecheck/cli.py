@@ -42,9 +42,11 @@ def main(argv: list[str] | None = None) -> int:
     r.add_argument("--signoff-report", default="build/signoff/udagecheck/report.json")
     r.add_argument("--figures", default=None, help="folder of the histograms (default: --out's folder)")
     r.add_argument("cells", nargs="+")
-    s = sub.add_parser("shift", help="NBTI shift of one pMOS of duty ALPHA under a mission PROFILE")
+    s = sub.add_parser("shift", help="shift of one transistor of duty ALPHA under a mission PROFILE")
     s.add_argument("profile")
     s.add_argument("--alpha", type=float, required=True, help="stress duty: share of each period under stress")
+    s.add_argument("--mechanism", choices=["nbti", "pbti"], default="nbti",
+                   help="NBTI on a pMOS (default) or PBTI on an nMOS")
     g = sub.add_parser("age", help="aged netlists of CELLS at an aged CORNER under a mission PROFILE")
     g.add_argument("--corner", required=True, choices=sorted(c for c, v in project.CORNERS.items() if v[4] != "fresh"))
     g.add_argument("--profile", required=True)
@@ -57,7 +59,7 @@ def main(argv: list[str] | None = None) -> int:
     d.add_argument("--out", required=True)
     d.add_argument("--small", required=True, help="the entries under 20 ps, aged - fresh in ps")
     d.add_argument("cells", nargs="+")
-    o = sub.add_parser("dominant", help="each pMOS's share of the aged delay change at the middle entry of "
+    o = sub.add_parser("dominant", help="each transistor's share of the aged delay change at the middle entry of "
                        "every timing group of CELLS (reports/dominant.csv)")
     o.add_argument("--out", required=True)
     o.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
@@ -73,7 +75,7 @@ def main(argv: list[str] | None = None) -> int:
     if a.cmd == "dominant":
         return dominant(a.cells, Path(a.out), a.jobs, command)
     if a.cmd == "shift":
-        return shift(a.profile, a.alpha)
+        return shift(a.profile, a.alpha, a.mechanism)
     if a.cmd == "characterize":
         t0 = time.time()
         cells = list(dict.fromkeys((project.SAMPLE if a.sample else []) + a.cells))
@@ -155,7 +157,7 @@ def dominant(cells: list[str], out: Path, jobs: int | None, command: str) -> int
     from .findings import dominant as dominant_mod
     left_out = gridfile.left_out(cells, project.AGED)
     for c, miss in left_out.items():
-        print(f"{c}: no dominant pMOS, left out of the aged library by its grid file: {gridfile.reason(c, miss)}",
+        print(f"{c}: no shares, left out of the aged library by its grid file: {gridfile.reason(c, miss)}",
               file=sys.stderr)
     cells = [c for c in dict.fromkeys(cells) if c not in left_out]
     if not cells:
@@ -172,7 +174,7 @@ def dominant(cells: list[str], out: Path, jobs: int | None, command: str) -> int
     return 0
 
 
-def shift(profile_path: str, alpha: float) -> int:
+def shift(profile_path: str, alpha: float, mechanism: str = "nbti") -> int:
     """Print both components and the total at mission age: end of the last stress phase (the
     shift handed on) and end of the last recovery phase, the mission's age. A mission that is not
     a whole number of periods ends in a partial period, whose length the first line gives."""
@@ -180,14 +182,14 @@ def shift(profile_path: str, alpha: float) -> int:
     from . import shift as shift_mod
     try:
         prof = profile_mod.load(profile_path)
-        r = shift_mod.mission(shift_mod.from_profile(prof), alpha, prof.period, prof.age)
+        r = shift_mod.mission(shift_mod.from_profile(prof, mechanism=mechanism), alpha, prof.period, prof.age)
     except ValueError as e:              # ProfileError is a ValueError too
         print(f"udagecheck shift: {e}", file=sys.stderr)
         return 1
     count = f"{r.cycles} cycle{'' if r.cycles == 1 else 's'}"
     if r.remainder > 0:
         count += f" and a partial period of {r.remainder:.4g} s"
-    print(f"profile {prof.name} (sha256 {prof.sha256[:16]}), alpha {r.alpha:g}, period {r.period:g} s, "
+    print(f"profile {prof.name} (sha256 {prof.sha256[:16]}), {mechanism.upper()}, alpha {r.alpha:g}, period {r.period:g} s, "
           f"{count}, {r.steps} steps")
     print(f"{'at mission age':<46} {'trapping':>10} {'interface':>10} {'total':>10}")
     rows = (("end of stress (handed on)", r.t_peak, r.trapping_peak, r.interface_peak, r.peak),

@@ -5,6 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import profile as profile_mod
 from . import netlist
 
 
@@ -128,6 +129,21 @@ def read_profile(text: str) -> tuple[str, str]:
     if not m:
         raise AgingError("no profile line in the header: not an aged netlist of udagecheck/aging/aged_netlist.py")
     return m.group(1), m.group(2)
+
+
+def ageing(path: str | Path) -> str:
+    """'profile FILE (sha256 …), stress_condition …; NBTI: every pMOS; PBTI: …' of an aged netlist,
+    for report headers: the profile its header names, the sha256 of that file as a record (the
+    netlist holds none), and the profile's line on PBTI."""
+    try:
+        name, condition = read_profile(Path(path).read_text())
+        prof = profile_mod.load(name)
+    except OSError as e:
+        raise AgingError(f"{path}: {e.strerror}") from None
+    except ValueError as e:
+        raise AgingError(f"{path}: {e}") from None
+    return (f"profile {name} (sha256 {prof.sha256}), stress_condition {condition}; NBTI: every pMOS; "
+            + prof.pbti_line().rstrip("."))
 
 
 _DEVICE = re.compile(r"^\*\s+(\S+) gate (\S+) \(logical (\S+)\) duty (\S+): dVth (\S+) \(end of recovery (\S+)\)$")

@@ -1,1 +1,1 @@
-"""Derates, the dominant pMOS, the findings page and the derate scripts"""
+"""Derates, each transistor's share, the findings page, the derate scripts and the MSM cross-check"""

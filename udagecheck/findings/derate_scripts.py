@@ -10,6 +10,7 @@ from pathlib import Path
 import pandas as pd
 
 from .. import project
+from ..aging import aged_netlist
 from ..engine import gridfile
 from ..liberty import kit as kit_mod
 from ..liberty.kit import KitLibertyError
@@ -113,9 +114,10 @@ def write(table: pd.DataFrame, worst: pd.DataFrame, left_out: dict, out: Path, l
     out.mkdir(parents=True, exist_ok=True)
     made = (f"{GENERATED}udagecheck/findings/derate_scripts.py from {libraries[1].as_posix()} over "
             f"{libraries[0].as_posix()}; do not edit.")
+    ageing = f"# Aged under the {aged_netlist.ageing(project.netlist(project.AGED, project.CELLS[0]))}."
     written = []
     for name in worst.index.get_level_values("class").unique():
-        lines = [f"{HEADER}class {name}: NBTI aged over fresh, late cell delay.", made, RUN + run,
+        lines = [f"{HEADER}class {name}: aged over fresh, late cell delay.", made, ageing, RUN + run,
                  "# OpenSTA applies -rise and -fall to the arc's input edge.",
                  f"# Ratios only where the fresh delay is {derate.FLOOR_NS * 1e3:g} ps or more, each D rounded up "
                  "at the fifth decimal."]
@@ -132,7 +134,7 @@ def write(table: pd.DataFrame, worst: pd.DataFrame, left_out: dict, out: Path, l
         written.append(out / f"{name}.tcl")
         written[-1].write_text("\n".join(lines) + "\n")
 
-    lines = [f"{HEADER}every cell class: NBTI aged over fresh, late cell delay.", made, RUN + run]
+    lines = [f"{HEADER}every cell class: aged over fresh, late cell delay.", made, ageing, RUN + run]
     lines += [f"# class {name} left out: {why}" for name, why in sorted(left_out.items())]
     lines += [f"source [file join [file dirname [info script]] {p.name}]" for p in written]
     written.append(out / "all.tcl")

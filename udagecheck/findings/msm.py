@@ -269,6 +269,8 @@ def report(found: pd.DataFrame, points: pd.DataFrame, run: str, figure: str) -> 
     lines = [
         "# Measure–stress–measure cross-check", "",
         f"{RUN}{run}.", "",
+        f"The aged netlists: {aged_netlist.ageing(project.netlist(project.AGED, project.CELLS[0]))}. "
+        "The cross-check reads back the pfet shifts only.", "",
         f"Eq. (2.6) of \"Advanced Characterization of the Bias Temperature Instability\", sec. 2.1.1, reads "
         f"the shifts of the aged cells ({', '.join(f'{s:.3f}' for s in sorted(aged['applied_mv'].unique()))} mV) "
         f"back within {aged['miss_mv'].abs().max():.3f} mV on each of the {len(found)} pfet devices of the "

@@ -32,7 +32,8 @@ SENSES = ("positive_unate", "negative_unate", "non_unate")
 DERATE_COLUMNS = {"cell": str, "pin": str, "related_pin": str, "timing_sense": SENSES, "edge": EDGES,
                   "derate": float, "at_slew_ns": float, "at_load_pf": float, "fresh_ps": float, "aged_ps": float}
 DOMINANT_COLUMNS = {"cell": str, "pin": str, "related_pin": str, "timing_sense": SENSES, "edge": EDGES,
-                    "slew_ns": float, "load_pf": float, "side": str, "pmos": str, "gate": str, "fingers": int,
+                    "slew_ns": float, "load_pf": float, "side": str, "kind": ("pMOS", "nMOS"), "transistor": str,
+                    "gate": str, "fingers": int,
                     "dvth_mv": float, "aged_ps": float, "unshifted_ps": float, "change_ps": float,
                     "full_change_ps": float, "share": float, "dominant": bool}
 # derate.csv rounds the derate to five decimals
@@ -230,47 +231,87 @@ def derate_rows(path: Path, arcs: pd.DataFrame, derates: list[derate.ArcDerate])
                                                                           "derate_load"]]
 
 
-def dominant_rows(path: Path, arcs: pd.DataFrame) -> tuple[str, pd.DataFrame]:
-    """dominant.csv's dominant pMOS of every arc on the output edge that carries its derate."""
+def largest_nmos(table: pd.DataFrame) -> pd.DataFrame:
+    """The nMOS row of every arc and output edge whose shift alone changes the delay most (largest
+    |change_ps|, the first of equal ones in the file's order); none for an arc without nMOS rows."""
+    nmos = table[table["kind"] == "nMOS"]
+    first = nmos["change_ps"].abs().groupby([nmos[c] for c in ARC + ["edge"]], sort=False).idxmax()
+    return nmos.loc[first.to_numpy()]
+
+
+def dominant_rows(path: Path, arcs: pd.DataFrame, prof) -> tuple[str, pd.DataFrame]:
+    """dominant.csv's dominant pMOS and largest nMOS of every arc on the output edge that carries
+    its derate. The file must carry the profile's PBTI line, and it holds nMOS rows exactly when
+    the profile has PBTI."""
     remedy = "run 'make reports' (udagecheck/findings/dominant.py writes it)"
     head, table = read_csv(path, DOMINANT_COLUMNS, remedy)
+    pbti = prof.pbti_line().rstrip(".")
+    if pbti not in head:
+        raise FindingsError(f"{path}: line 1 does not carry the profile's PBTI line '{pbti}': {remedy}")
     table = table[table["cell"].isin(arcs["cell"])]
-    twice = table.duplicated(ARC + ["edge", "pmos"])
+    twice = table.duplicated(ARC + ["edge", "transistor"])
     if twice.any():
         line = twice.idxmax()
         raise FindingsError(f"{path}: line {line}: {_arc_name(table.loc[line])} {table.loc[line, 'edge']} "
-                            f"{table.loc[line, 'pmos']} a second time")
+                            f"{table.loc[line, 'transistor']} a second time")
 
-    # one dominant pMOS per arc and edge, the one of the largest |change_ps|
+    # only a pMOS can be dominant
+    nmos = table["kind"] == "nMOS"
+    wrong_kind = table["dominant"] & nmos
+    if wrong_kind.any():
+        line = wrong_kind.idxmax()
+        raise FindingsError(f"{path}: line {line}: nMOS {table.loc[line, 'transistor']} is marked dominant, but only "
+                            "a pMOS can be")
+
+    # nMOS rows on every arc and edge with PBTI, on none without
     groups = table.groupby(ARC + ["edge"], sort=False)
+    if prof.pbti:
+        bare = ~nmos.groupby([table[c] for c in ARC + ["edge"]], sort=False).transform("any")
+        if bare.any():
+            line = bare.idxmax()
+            raise FindingsError(f"{path}: line {line}: {_arc_name(table.loc[line])} output {table.loc[line, 'edge']} "
+                                f"has no nMOS row, but the profile ages every nMOS by PBTI: {remedy}")
+    elif nmos.any():
+        line = nmos.idxmax()
+        raise FindingsError(f"{path}: line {line}: nMOS {table.loc[line, 'transistor']} has a share, but the profile "
+                            f"has no PBTI: {remedy}")
+
+    # one dominant pMOS per arc and edge, the one of the largest |change_ps| among the pMOS
     count = groups["dominant"].transform("sum")
     if (count != 1).any():
         line = (count != 1).idxmax()
         raise FindingsError(f"{path}: line {line}: {_arc_name(table.loc[line])} output {table.loc[line, 'edge']} "
                             f"has {count[line]} rows marked dominant, not one")
-    largest = groups["change_ps"].transform(lambda s: s.abs().max())
-    wrong = table["dominant"] & (table["change_ps"].abs() < largest)
+    pmos = table[~nmos]
+    largest = pmos.groupby(ARC + ["edge"], sort=False)["change_ps"].transform(lambda s: s.abs().max())
+    wrong = pmos["dominant"] & (pmos["change_ps"].abs() < largest)
     if wrong.any():
         line = wrong.idxmax()
-        raise FindingsError(f"{path}: line {line}: {table.loc[line, 'pmos']} is marked dominant, but another pMOS "
-                            f"of {_arc_name(table.loc[line])} output {table.loc[line, 'edge']} changes the delay more")
+        raise FindingsError(f"{path}: line {line}: {table.loc[line, 'transistor']} is marked dominant, but another "
+                            f"pMOS of {_arc_name(table.loc[line])} output {table.loc[line, 'edge']} changes the delay "
+                            "more")
 
-    dominant = table[table["dominant"]].rename(columns={"edge": "derate_edge"})
-    found = arcs[ARC + ["derate_edge"]].merge(dominant, on=ARC + ["derate_edge"], how="left", indicator=True)
+    # the dominant pMOS and the largest nMOS of the edge that carries the derate
+    keys = ARC + ["derate_edge"]
+    dominant = table[table["dominant"]].rename(columns={"edge": "derate_edge", "transistor": "pmos"})
+    found = arcs[keys].merge(dominant, on=keys, how="left", indicator=True)
     missing = found[found["_merge"] == "left_only"]
     if len(missing):
         r = missing.iloc[0]
         raise FindingsError(f"{path} holds no dominant pMOS of {_arc_name(r)} output {r['derate_edge']}, the edge "
                             f"that carries its derate: {remedy}")
-    return head, dominant[ARC + ["derate_edge", "pmos", "gate", "fingers", "dvth_mv", "side", "slew_ns", "load_pf",
-                                 "share"]]
+    nmos_columns = {"transistor": "nmos", "gate": "nmos_gate", "fingers": "nmos_fingers", "dvth_mv": "nmos_dvth_mv",
+                    "share": "nmos_share"}
+    largest_n = largest_nmos(table).rename(columns={"edge": "derate_edge", **nmos_columns})
+    rows = dominant[keys + ["pmos", "gate", "fingers", "dvth_mv", "side", "slew_ns", "load_pf", "share"]]
+    return head, rows.merge(largest_n[keys + list(nmos_columns.values())], on=keys, how="left")
 
 
 def origin(head: str) -> str:
     """The generator and run a CSV's comment line names."""
     text = head.removeprefix("# Generated by ")
     generator = text.split(";")[0].split(" from ")[0]
-    run = text.rpartition("; run ")[2].split(", '")[0].rstrip(".") if "; run " in text else "not named"
+    run = text.rpartition("; run ")[2].split(", '")[0].split(". ")[0].rstrip(".") if "; run " in text else "not named"
     return f"{generator}, run {run}"
 
 
@@ -280,9 +321,9 @@ def libraries() -> list[Path]:
     return [project.BUILD / "lib" / f"{corner}.lib" for corner in (project.FRESH, project.AGED)]
 
 
-def findings(cells: list[str], limit: float, derate_path: Path, dominant_path: Path) -> dict:
-    """The arcs of `cells` with their limit figures, derates and dominant pMOS, in the page's order,
-    the cells left out of a library, and the comment line of each CSV."""
+def findings(cells: list[str], prof, derate_path: Path, dominant_path: Path) -> dict:
+    """The arcs of `cells` with their limit figures, derates, dominant pMOS and largest nMOS, in the
+    page's order, the cells left out of a library, and the comment line of each CSV."""
     cells = [c if c.startswith(PREFIX) else PREFIX + c for c in dict.fromkeys(cells)]
     k = kit_mod.kit(project.FRESH, cells)
     left_out = {**gridfile.left_out(cells, project.AGED), **gridfile.left_out(cells, project.FRESH)}
@@ -292,12 +333,12 @@ def findings(cells: list[str], limit: float, derate_path: Path, dominant_path: P
     fresh, aged = (derate.load_library(lib, cells) for lib in libraries())
     limits, derates = [], []
     for c in cells:
-        limits += cell_limits(c, k["cells"][c], fresh[c], aged[c], limit)
+        limits += cell_limits(c, k["cells"][c], fresh[c], aged[c], prof.derate_limit)
         derates += derate.cell_derates(c, k["cells"][c], fresh[c], aged[c])[0]
     arcs = limit_frame(limits)
     derate_head, by_derate = derate_rows(derate_path, arcs, derates)
     arcs = arcs.merge(by_derate, on=ARC, how="left")
-    dominant_head, by_dominant = dominant_rows(dominant_path, arcs)
+    dominant_head, by_dominant = dominant_rows(dominant_path, arcs, prof)
     arcs = arcs.merge(by_dominant, on=ARC + ["derate_edge"], how="left")
     return {"arcs": order(arcs), "library_order": arcs, "left_out": left_out,
             "heads": {derate_path: derate_head, dominant_path: dominant_head}}
@@ -329,12 +370,19 @@ def _entry(edge: str, slew: float, load: float) -> str:
     return f"{edge}, {slew:.10g} ns, {load:.10g} pF"
 
 
+def _transistor(name: str, gate: str, fingers: int, dvth_mv: float) -> str:
+    return f"{name} (gate {gate}, {fingers} finger{'' if fingers == 1 else 's'}, {dvth_mv:g} mV)"
+
+
 def _arc_row(r) -> list[str]:
-    fingers = f"{r.fingers} finger{'' if r.fingers == 1 else 's'}"
+    if pd.isna(r.nmos):
+        nmos, nmos_share = "none, the profile has no PBTI", "none"
+    else:
+        nmos, nmos_share = _transistor(r.nmos, r.nmos_gate, int(r.nmos_fingers), r.nmos_dvth_mv), f"{r.nmos_share:.3f}"
     return [r.cell, f"{r.related_pin}→{r.pin}", r.timing_sense, f"yes, by {r.margin:.5f}" if r.over else "no",
             f"{r.figure:.5f}", _entry(r.worst_edge, r.worst_slew, r.worst_load), f"{r.derate:.5f}",
             _entry(r.derate_edge, r.derate_slew, r.derate_load),
-            f"{r.pmos} (gate {r.gate}, {fingers}, {r.dvth_mv:g} mV)", f"{r.share:.3f}",
+            _transistor(r.pmos, r.gate, r.fingers, r.dvth_mv), f"{r.share:.3f}", nmos, nmos_share,
             f"{r.side}, {r.slew_ns:.10g} ns, {r.load_pf:.10g} pF"]
 
 
@@ -354,7 +402,8 @@ def page(found: dict, prof, figure: str, run: str, files: list[tuple[str, str, s
         f"{prof.name}). An arc is over the limit when its delay change over the fresh delay plus the input "
         "transition, (aged − fresh) / (fresh + input transition), exceeds the limit at any entry of its cell_rise "
         "or cell_fall table. This figure is signed and has no floor, so entries with negative or near-zero fresh "
-        "delays count, and an entry that gets faster with age is never over.", ""]
+        "delays count, and an entry that gets faster with age is never over.", "",
+        f"NBTI: every pMOS. {prof.pbti_line()}", ""]
     for c, miss in found["left_out"].items():
         lines += [f"{project.short(c)} is left out of a library by its grid file and has no findings: "
                   f"{gridfile.reason(c, miss)}.", ""]
@@ -379,10 +428,14 @@ def page(found: dict, prof, figure: str, run: str, files: list[tuple[str, str, s
               "The worst figure is given with the entry that sets it. The derate and its entry are read from "
               "the derate CSV. The dominant pMOS is the one whose shift alone changes the delay most on the output "
               "edge that carries the derate. It is measured with the side state and at the entry given, and its "
-              "share is its own delay change over the change with every pMOS shifted. The shares of a cell's pMOS "
-              "need not add up to 1, because the shifts interact.", ""]
+              "share is its own delay change over the change with every transistor of both kinds shifted. The "
+              "largest nMOS is the nMOS whose shift alone changes the delay most on the same output edge, with the "
+              "same side state and entry, and its share is taken the same way. It is none when the profile has no "
+              "PBTI, because the aged netlists then shift no nMOS. The shares of a cell's transistors need not add "
+              "up to 1, because the shifts interact.", ""]
     lines += markdown_table(["cell", "arc", "timing_sense", "over the limit", "worst figure", "entry of the worst figure",
-                     "derate", "entry of the derate", "dominant pMOS", "share", "dominant pMOS measured at"],
+                     "derate", "entry of the derate", "dominant pMOS", "share", "largest nMOS", "nMOS share",
+                     "shares measured at"],
                     [_arc_row(r) for r in arcs.itertuples()])
     lines += ["", f"![Derate per arc, grouped by cell]({figure})", "",
               "The figure shows the derate of every arc, grouped by cell. An arc is labelled by its related pin "
@@ -409,16 +462,18 @@ def write(cells: list[str], profile_path: Path, derate_path: Path, dominant_path
     """The page and its figure beside it (OUT_derate.png); returns the figure's path."""
     try:
         prof = profile_mod.load(profile_path)
-        found = findings(cells, prof.derate_limit, derate_path, dominant_path)
+        found = findings(cells, prof, derate_path, dominant_path)
     except (derate.DerateError, profile_mod.ProfileError, KitLibertyError, gridfile.GridFileError) as e:
         raise FindingsError(str(e)) from None
     figure = out.with_name(f"{out.stem}_derate.png")
     fresh_lib, aged_lib = libraries()
-    files = [(profile_path.as_posix(), f"derate_limit {prof.derate_limit:g}", f"sha256 {prof.sha256[:16]}"),
+    files = [(profile_path.as_posix(), f"derate_limit {prof.derate_limit:g}, {'PBTI' if prof.pbti else 'no PBTI'}",
+              f"sha256 {prof.sha256[:16]}"),
              (fresh_lib.as_posix(), "fresh cell_rise and cell_fall", "merged library"),
              (aged_lib.as_posix(), "aged cell_rise and cell_fall", "merged library"),
              (derate_path.as_posix(), "derate and the entry that carries it", origin(found["heads"][derate_path])),
-             (dominant_path.as_posix(), "dominant pMOS and its share", origin(found["heads"][dominant_path]))]
+             (dominant_path.as_posix(), "each transistor's share, the dominant pMOS and the largest nMOS",
+              origin(found["heads"][dominant_path]))]
     plot(found["library_order"], figure)
     out.write_text(page(found, prof, figure.name, project.run_identity(command), files))
     return figure

@@ -19,6 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import pandas as pd  # noqa: E402
 
 from .. import project  # noqa: E402
+from ..aging import aged_netlist  # noqa: E402
 from . import fresh as fresh_mod  # noqa: E402
 
 GENERATOR = "udagecheck/reports/aged.py"
@@ -228,6 +229,8 @@ def aged_report(signoff_report: Path, out: Path, command: str) -> str:
         *[f"| sha256 of {lib} | {sha} |" for lib, sha in libraries.items()],
         "",
         f"Generator: {GENERATOR}. Run (text and figures): {run}.",
+        "",
+        f"The aged netlists: {aged_netlist.ageing(project.netlist(project.AGED, project.CELLS[0]))}.",
         "",
         "## How the errors are taken",
         "",

@@ -16,18 +16,19 @@ from ..liberty import kit as kit_mod
 CONDITIONS = ("gate_low", "gate_low_channel_high")
 
 
-def pmos_rows(cell: str, prof) -> list[list[str]]:
-    """One row per logical pMOS: P(gate low), the duty and dVth at mission age under each condition.
-    dVth is given at the end of the last stress phase (the aged netlist's value) and at the end of
-    the last recovery phase."""
-    law = shift_mod.from_profile(prof)
-    rows = []
+def transistor_rows(cell: str, prof, kind: str) -> list[list[str]]:
+    """One row per logical transistor of `kind`: P(gate on), the duty and dVth at mission age under
+    each condition, a pMOS by the NBTI law and an nMOS by the PBTI law. dVth is given at the end of
+    the last stress phase (the aged netlist's value) and at the end of the last recovery phase."""
+    law = shift_mod.from_profile(prof, mechanism="nbti" if kind == "pfet" else "pbti")
+    evaluate = stress.pmos_stress if kind == "pfet" else stress.nmos_stress
     kit_cell = kit_mod.kit(project.FRESH, [cell])["cells"][cell]
-    for t in stress.pmos_stress(netlist_mod.parse(project.netlist(project.FRESH, cell), cell), kit_cell, prof):
-        shifts = [shift_mod.mission(law, t.duty(c), prof.period, prof.age) for c in CONDITIONS]
-        rows.append([cell.removeprefix("sky130_fd_sc_hd__"), t.name, str(len(t.fingers)), t.gate,
-                     f"{t.source}→{t.drain}", f"{t.p_gate_low:.4f}", f"{t.duty_gate_low:.4f}",
-                     f"{t.duty_gate_low_channel_high:.4f}"]
+    rows = []
+    for t in evaluate(netlist_mod.parse(project.netlist(project.FRESH, cell), cell), kit_cell, prof):
+        duties = [t.duty(c) for c in CONDITIONS]
+        shifts = [shift_mod.mission(law, a, prof.period, prof.age) for a in duties]
+        rows.append([project.short(cell), t.name, str(len(t.fingers)), t.gate, f"{t.source}→{t.drain}",
+                     f"{duties[0]:.4f}", f"{duties[1]:.4f}"]
                     + [f"{s.peak * 1e3:.2f} / {s.end * 1e3:.2f}" for s in shifts])
     return rows
 
@@ -81,18 +82,30 @@ def main(argv: list[str] | None = None) -> int:
     if prof.stress_condition != "gate_low":
         raise SystemExit(f"{a.profile}: the library's aged corner is built under gate_low; this profile "
                          f"says {prof.stress_condition}")
-    lines = [f"# pMOS stress and shift, and the derate under both stress conditions", "",
+    lines = ["# Transistor stress and shift, and the derate under both stress conditions", "",
              f"Generator: udagecheck/reports/stress.py. Run: {project.run_identity('make stress-report')}.",
              f"Profile {prof.name} (sha256 {prof.sha256[:16]}): every input high with probability "
              f"{prof.p('A'):g}, period {prof.period:g} s, {prof.age / 3.15576e7:g} years at "
-             f"{prof.temperature - 273.15:g} °C.", "",
-             "P(gate low) is the stress probability of each pMOS; the duty under gate_low equals it. Under "
-             "gate_low_channel_high a pMOS is stressed while its gate is low and its channel is at 1; "
-             "a channel left undriven (Z) or at X counts as stressed. dVth: end of the last stress "
-             "phase (the aged netlist's value) / end of the last recovery phase, mV.", ""]
-    rows = [r for c in a.cells for r in pmos_rows(c, prof)]
-    lines += table(["cell", "pMOS", "fingers", "gate", "source→drain", "P(gate low)", "duty gate_low",
-                    "duty gate_low_channel_high", "dVth gate_low", "dVth gate_low_channel_high"], rows)
+             f"{prof.temperature - 273.15:g} °C. NBTI: every pMOS. {prof.pbti_line()}", "",
+             "## pMOS (NBTI)", "",
+             "P(gate low) is the stress probability of each pMOS, and the duty under gate_low equals it. Under "
+             "gate_low_channel_high a pMOS is stressed while its gate is low and its channel is at 1. "
+             "A channel left undriven (Z) or at X counts as stressed. dVth is given at the end of the last "
+             "stress phase (the aged netlist's value) and at the end of the last recovery phase, in mV.", ""]
+    lines += table(["cell", "pMOS", "fingers", "gate", "source→drain", "duty gate_low = P(gate low)",
+                    "duty gate_low_channel_high", "dVth gate_low", "dVth gate_low_channel_high"],
+                   [r for c in a.cells for r in transistor_rows(c, prof, "pfet")])
+    lines += ["", "## nMOS (PBTI)", ""]
+    if prof.pbti:
+        lines += ["An nMOS is stressed while its gate is high, the pMOS's sense turned over, so its duty "
+                  "under gate_low is P(gate high). Under gate_low_channel_high it is stressed while its gate "
+                  "is high and its channel is at 0 (gate_high_channel_low), and a channel at X or Z counts "
+                  "as stressed.", ""]
+        lines += table(["cell", "nMOS", "fingers", "gate", "source→drain", "duty gate_low = P(gate high)",
+                        "duty gate_low_channel_high", "dVth gate_low", "dVth gate_low_channel_high"],
+                       [r for c in a.cells for r in transistor_rows(c, prof, "nfet")])
+    else:
+        lines += [prof.pbti_line() + " No nMOS is aged."]
     lines += ["", "## Study: the derate under each condition (design review R5)", "",
               "The library's aged corner (tt_100C_1v80_aged) is built under gate_low; "
               f"{a.channel_corner} holds the same cells aged under gate_low_channel_high, on the same "

@@ -1,7 +1,8 @@
 # udagecheck
 
-How far does NBTI age the sky130_fd_sc_hd combinational cells by the end of an automotive mission
-(125 °C junction, 10 years), and which cells and arcs should a sign-off stop trusting? udagecheck
+How far does NBTI (and PBTI on the nMOS) age the sky130_fd_sc_hd combinational cells by the end of
+an automotive mission (125 °C junction, 10 years), and which cells and arcs should a sign-off stop
+trusting? udagecheck
 characterises fresh and aged NLDM tables of the cells in ngspice (through libngspice), writes
 Liberty that OpenSTA and Yosys read, and reports derates. The design-review table, with the
 test or run that covers each finding, is [doc/design_review.rst](doc/design_review.rst).
@@ -11,8 +12,8 @@ What is built now: the two-component NBTI shift model with its mission profiles 
 (nor3_4, a22oi_2, mux2i_1, xnor2_1, fa_1, clkinv_8 and the mapping helpers nand2_1 and buf_1) at
 two corners. tt_100C_1v80 is the fresh corner, with its error against the kit's tables in
 [reports/fresh.md](reports/fresh.md). tt_100C_1v80_aged holds the same cells aged under the mission
-profile: each pMOS's stress by switch-level evaluation, its shift at mission age, and the aged
-netlist with a DC source on each pMOS gate. [reports/aged.md](reports/aged.md) gives the error of
+profile: each transistor's stress by switch-level evaluation, its shift at mission age (NBTI on
+every pMOS, PBTI on every nMOS), and the aged netlist with a DC source on each gate. [reports/aged.md](reports/aged.md) gives the error of
 the aged and the fresh tables against signoff's own simulations between grid points. The per-arc
 derate, aged over fresh, is in [reports/derate.csv](reports/derate.csv) with the output edge,
 input transition and load that carry it (entries under 20 ps in
@@ -67,6 +68,32 @@ netlist. A netlist whose evaluated outputs disagree with the cell's Liberty func
 one line that names the vectors. A mission whose age is not a whole number of periods ends in a
 partial period (stress for the lesser of alpha·P and what is left, then recovery), and the shift
 handed on is the larger of the last whole cycle's peak and the partial period's.
+
+### PBTI on the nMOS
+
+A profile with `[pbti.trapping]`, `[pbti.interface]` and `[pbti.oxide]` ages every nMOS as well.
+The three tables take the keys of the pMOS tables, and the shift model is the same two-component
+model with these coefficients and Cox from the nMOS's own oxide. The shipped profile carries them
+with illustrative magnitudes (about 5 mV at 10 years and duty 0.5, against 44 mV on the pMOS),
+because a pMOS under NBTI is the dominant form of BTI and an nMOS under PBTI matters mostly with
+high-κ dielectrics ("Advanced Characterization of the Bias Temperature Instability", sec. 1.2).
+Replace them with your process's data. A profile without the tables ages no nMOS, and its aged
+netlists are those of NBTI alone, line for line. A profile with only part of them is refused in
+one line that names the first missing key.
+
+The stress of an nMOS is that of a pMOS with the senses turned over:
+
+| stress_condition | pMOS stressed while | nMOS stressed while |
+|---|---|---|
+| gate_low (the default) | its gate is 0 | its gate is 1 |
+| gate_low_channel_high | its gate is 0 and its channel is not at 0 | its gate is 1 and its channel is not at 1 |
+
+A channel at X or Z counts as stressed under the second condition. Each nfet `Xn d g s b ...`
+becomes `Xn d g__pbti_Xn s b ...` with `Vpbti_Xn g g__pbti_Xn DC <dVth>`, so its gate sits dVth
+below its net. The aged netlist's header lists dVth per device of both kinds, and the aged
+library's comment and every report name the profile's PBTI, or say "PBTI: none in the profile".
+reports/stress.md gives P(gate high), the duty and dVth of every nMOS beside the pMOS, and
+reports/shift.md gives the nMOS's shift at mission age against its duty.
 
 Each measured edge is its own transient, started from the DC operating point of its starting
 vector, so every node of the cell, a pMOS stack's inner nodes included, starts where the vector
@@ -280,7 +307,7 @@ project's sign-off tool (`signoff run signoff/udagecheck.toml`). Only a last lin
     make grids           # the grid study: rewrites the frozen fixtures grids/CELL.json (never run by CI)
     make timestep        # the time-step study on five netlists' whole grids (reported by make bench)
     make aged            # aged netlists and Liberty of the eight cells at tt_100C_1v80_aged
-    make stress-report   # reports/stress.md: stress and shift per pMOS, derate under both stress conditions
+    make stress-report   # reports/stress.md: stress and shift per pMOS and nMOS, derate under both stress conditions
     make check-golden    # two golden arcs against closed-form shifts and decks of the test's own
 
 Any combinational cell of sky130_fd_sc_hd, not only the eight of the library, can be
@@ -370,7 +397,7 @@ udagecheck/aging/
 | module | role |
 |---|---|
 | netlist.py | the extracted subckt: devices, pfet and nfet, fingers grouped |
-| stress.py | switch-level evaluation (0/1/X/Z), P(gate low) and the duty of each pMOS |
+| stress.py | switch-level evaluation (0/1/X/Z), P(gate low) and the duty of each pMOS, P(gate high) and the duty of each nMOS |
 | aged_netlist.py | the aged netlist with a Vnbti source on each pfet gate |
 
 udagecheck/engine/
