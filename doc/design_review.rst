@@ -101,9 +101,11 @@ The plan
        date or commit. The golden-arc check (tests/golden/) regenerates only its four aged entries,
        beside four decks of its own.
      - ``tests/test_cache.py`` (the key is unchanged when the project is copied and changes with
-       the netlist's content). ``make check-golden`` on an empty cache, which the four [[fault]]
-       entries of signoff/udagecheck.toml run, takes 8 transients, 4 model loads, 16 s on 8 cores
-       and 27 s on 2 cores (``taskset -c 0,1``), runs on commits 68795d1 and 57ed373.
+       the netlist's content). ``make check-golden`` on an empty cache, which five [[fault]]
+       entries of signoff/udagecheck.toml run (four until PBTI), takes 8 transients, 4 model loads,
+       16 s on 8 cores and 27 s on 2 cores (``taskset -c 0,1``), runs on commits 68795d1 and
+       57ed373. With PBTI each of its decks holds both edges, and the check took 64 s on core 0
+       with the grid study on the other cores (not a figure of an idle machine).
    * - R8
      - Grid refinement had no cap and was driven by the gate's own points. The first cap, two
        points per axis, left clkinv_8 A→Y missing 5 % between its points (see the grid study).
@@ -775,3 +777,82 @@ each corner and its paths run 54 cache hits for each variant.
        stage, must pass.
      - The pytest run of CI (every test that passed on commit 28e9a34 passes, with no bound
        changed).
+
+PBTI on the nMOS
+----------------
+
+The profile's ``[pbti.trapping]``, ``[pbti.interface]`` and ``[pbti.oxide]`` tables age every
+nMOS by the same two-component model, stressed while its gate is high. The rows below are the ways
+the part could give a wrong figure, each with what holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 27 31
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - N1
+     - An nMOS counted as stressed while its gate is 0 gets the duty 1 − p instead of p. At the
+       shipped p = 0.5 the two agree, so no figure of the library would show it.
+     - high
+     - The nMOS's stress is the pMOS's with the senses turned over (udagecheck/aging/stress.py
+       ``nmos_stress``).
+     - ``tests/test_stress.py::test_clkinv_8_nmos_duty_is_p`` (p 0.5 and 0.9),
+       ``::test_nor3_4_parallel_nmos_each_take_their_own_input`` (0.2, 0.5, 0.7),
+       ``::test_stacked_nmos_under_the_channel_condition`` (nand2_1's A nMOS pA·pB under
+       gate_high_channel_low, both orders of unequal pA and pB). The planted fault
+       ``nmos_stress_while_low`` (tests/cases/faults/nmos_stress_while_low.patch) is caught by
+       ``make check-golden`` at the p = 0.9 variant.
+   * - N2
+     - The source on an nfet gate, written in the pMOS's orientation, raises the gate and makes
+       the aged nMOS stronger.
+     - high
+     - ``Vpbti_Xn g g__pbti_Xn DC <dVth>`` holds the device's gate dVth below its net
+       (udagecheck/aging/aged_netlist.py ``source_line``).
+     - ``tests/test_aging.py::test_dc_finger_an_aged_nmos_conducts_as_a_fresh_one_at_vgs_less_dvth``
+       (ngspice: the aged nfet's current at VGS = 1.8 V equals a fresh one's at 1.8 V − dVth within
+       1e-6 and is below a fresh one's at 1.8 V),
+       ``::test_every_nfet_gets_a_source_that_lowers_its_gate``.
+   * - N3
+     - A profile with only part of the PBTI tables would age the nMOS with coefficients of another
+       part or of none, and a PBTI coefficient without a source would pass unseen.
+     - medium
+     - The PBTI tables are all present or all absent, every key validated as the pMOS's are, and
+       the first missing key is named in one line (udagecheck/profile.py).
+     - ``tests/test_profile.py::test_a_partial_pbti_section_is_refused_in_one_line``,
+       ``::test_a_pbti_section_missing_a_whole_table_is_refused``, ``::test_pbti_refusals`` (no
+       source, an unknown key, an unknown table, a wrong dimension).
+   * - N4
+     - The nMOS's trapping shift q·Ntrap0/Cox taken with the pMOS's oxide (4.23 nm) instead of
+       the nMOS's (4.148 nm) is 2 % off.
+     - low
+     - ``[pbti.oxide]`` gives the nMOS's toxe and epsrox (the kit's nshort_model).
+     - ``tests/test_profile.py::test_nmos_oxide_equals_kit``,
+       ``tests/test_shift.py::test_cli_prints_the_pbti_shift_and_refuses_a_profile_without_it``
+       (1.925 mV against a hand calculation).
+   * - N5
+     - A profile without PBTI changed the aged netlists of NBTI alone, and with them every cache
+       key, grid file and committed Liberty file, although no shift moved.
+     - medium
+     - Without nfet records the aged netlist's header is that of NBTI alone, line for line.
+     - ``tests/test_aging.py::test_a_profile_without_pbti_gives_the_nbti_only_netlist`` (clkinv_8,
+       nor3_4 and fa_1 against tests/cases/aged/CELL.nbti_only.spice, written at commit 8144884
+       under tests/cases/profiles/no_pbti.toml).
+   * - N6
+     - The golden arcs measured only the rising output, which the nMOS shift hardly moves, so a
+       wrong nMOS shift in the aged tables would pass them.
+     - high
+     - The golden decks age the nMOS from closed forms too and measure cell_fall and
+       fall_transition beside cell_rise and rise_transition.
+     - ``tests/golden/test_golden.py::test_golden_arcs`` (``make check-golden``).
+   * - N7
+     - The aged netlists changed, so the frozen grids were studied on netlists that the aged
+       tables no longer use.
+     - medium
+     - The grid study ran again at both corners on the netlists aged with PBTI, and the aged
+       corner was rebuilt after it.
+     - open: ``make grids`` and ``make update-liberty``, with their runs named in grids/CELL.json
+       and in each Liberty header.
