@@ -300,3 +300,64 @@ def test_settling_just_inside_and_just_past_the_last_widening(tmp_path, share, s
     else:
         with pytest.raises(edge_mod.NotSettled, match="output Y"):
             ch.run_parts(s, [part], workers=1)
+
+
+# --- a transient that stops on a too small time step runs again with tmax halved ---------------
+
+class FakeSpice:
+    """Stops the first `stops` tran lines with ngspice's message, then runs."""
+
+    def __init__(self, stops, message="doAnalyses: TRAN:  Timestep too small; time = 5e-11"):
+        self.stops, self.message, self.lines = stops, message, []
+
+    def tran(self, line):
+        self.lines.append(line)
+        if len(self.lines) <= self.stops:
+            raise edge_mod.ngspice.SpiceError(f"ngspice failed on '{line}': stderr {self.message}")
+
+
+@pytest.mark.parametrize("stops", [0, 1, 2])
+def test_a_stopped_transient_runs_again_with_tmax_halved(stops):
+    ng = FakeSpice(stops)
+    assert edge_mod.run_tran(ng, "tran 8.3333e-14 1.045204e-09 0 4.7968e-12") == stops
+    print(ng.lines)
+    assert ng.lines == ["tran 8.3333e-14 1.045204e-09 0 4.7968e-12", "tran 8.3333e-14 1.045204e-09 0 2.3984e-12",
+                        "tran 8.3333e-14 1.045204e-09 0 1.1992e-12"][:stops + 1]
+
+
+def test_a_transient_past_the_last_halving_or_stopped_otherwise_fails():
+    ng = FakeSpice(edge_mod.HALVINGS + 1)
+    with pytest.raises(edge_mod.ngspice.SpiceError, match="Timestep too small"):
+        edge_mod.run_tran(ng, "tran 1e-13 1e-9 0 4e-12")
+    assert len(ng.lines) == edge_mod.HALVINGS + 1
+    ng = FakeSpice(1, "singular matrix: check node xdut.a")
+    with pytest.raises(edge_mod.ngspice.SpiceError, match="singular matrix"):
+        edge_mod.run_tran(ng, "tran 1e-13 1e-9 0 4e-12")
+    assert len(ng.lines) == 1
+    with pytest.raises(ValueError, match="not a 'tran tstep tstop 0 tmax' line"):
+        edge_mod.halved("tran 1e-13 1e-9", 1)
+
+
+def test_fa_1_aged_with_pbti_b_to_cout_at_0p01_ns_and_7p18_ff_completes(tmp_path):
+    """The edge that stopped the grid study: fa_1 aged under the shipped profile (NBTI and PBTI),
+    B falling with A = 1 and CIN = 0 at 0.01 ns into 7.184033 fF. Its first window does not settle,
+    and the widened one stops at the ramp's first breakpoint unless tmax is halved once."""
+    from udagecheck import flow
+    from udagecheck.engine.procedures import timing as timing_mod
+    cell = "sky130_fd_sc_hd__fa_1"
+    kit, s = product_setup(tmp_path)
+    fresh = extracted(tmp_path, cell)
+    with pytest.MonkeyPatch.context() as mp:
+        mp.chdir(ROOT)
+        flow.age_netlist(cell, "profiles/automotive_125C_10y.toml", fresh, tmp_path / "aged.spice")
+    parts = ch.cell_parts(cell, kit["cells"][cell], str(tmp_path / "aged.spice"), "aged")
+    arc, _i1, i2 = next(e for p in parts for e in p.arcs if e[0].name == "B->COUT:positive_unate:A1CIN0")
+    part = next(p for p in parts if any(e[0] is arc for e in p.arcs))
+    session = ch.Session(s, part)
+    edge = next(e for e in timing_mod.edges(arc, 0.01, 0.007184033, i2[-1]) if not e.rising)
+    v = session.edge(timing_mod, arc, edge, ("delay", "slew"))
+    ch.forget_deck()
+    print(f"fa_1 aged B->COUT fall at 0.01 ns, 7.184 fF: delay {v['delay'] * 1e12:.3f} ps, slew "
+          f"{v['slew'] * 1e12:.3f} ps, {session.widenings} widenings, {session.halvings} tmax halvings")
+    assert session.halvings == 1 and session.widenings == 1
+    assert 0 < v["delay"] < 1e-9 and 0 < v["slew"] < 1e-9

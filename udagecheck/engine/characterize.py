@@ -106,6 +106,7 @@ class DeckSession:
         self.deck = self.run_dir / f"{name}.sp"
         self.version = _ngspice_version(self.run_dir)
         self.widenings = 0           # window widenings of its transients
+        self.halvings = 0            # tmax halvings of transients that stopped
 
     def ngspice(self) -> ngspice.Ngspice:
         global _loaded
@@ -161,6 +162,7 @@ class Session(DeckSession):
             what = f"{p.cell} {arc.name}, {edge.pin} {'rise' if edge.rising else 'fall'} at {edge.slew} ns, {edge.load} pF"
             measured, widened = edge_mod.measure(s, self.ngspice, self.deck, make, edge, what)
             self.widenings += widened
+            self.halvings += measured["halvings"]
             v = {n: measured[n] for n in keep}
             pool_mod.cached(lambda: self.cache.put(k, v))
         return v
@@ -213,7 +215,7 @@ def part_stats(session: DeckSession, counts_before: tuple[int, int, int], t0: fl
     return {"loads": loads1 - counts_before[0], "transients": trans1 - counts_before[1],
             "sweeps": sweeps1 - counts_before[2],
             "hits": session.cache.hits, "misses": session.cache.misses, "widenings": session.widenings,
-            "seconds": time.time() - t0, "pid": os.getpid()}
+            "halvings": session.halvings, "seconds": time.time() - t0, "pid": os.getpid()}
 
 
 def forget_deck() -> None:
@@ -407,8 +409,9 @@ def run_parts(setup: Setup, parts: list, workers: int | None = None, log: Path |
                     done += 1
                     s = results[i]["stats"]
                     sweeps = f"{s['sweeps']} dc and op analyses, " if s.get("sweeps") else ""
+                    halvings = f"{s['halvings']} tmax halvings, " if s.get("halvings") else ""
                     line = (f"[{done}/{len(parts)}] {parts[i].label}: {s['transients']} transients, {sweeps}"
-                            f"{s['widenings']} widenings, {s['loads']} loads, {s['hits']} cache hits, "
+                            f"{s['widenings']} widenings, {halvings}{s['loads']} loads, {s['hits']} cache hits, "
                             f"{s['seconds']:.1f} s")
                     print(line, file=sys.stderr, flush=True)
                     lf.write(line + "\n")

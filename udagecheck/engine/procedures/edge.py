@@ -28,6 +28,7 @@ RAIL_TOLERANCE = 0.02         # share of the supply: "at a rail"
 WIDENINGS = 3                 # window doublings after the first window
 WINDOW_FIXED = 0.2e-9         # s after the ramp, at any load
 WINDOW_PER_LOAD = 6e-9        # s more at the arc's largest characterised load
+HALVINGS = 2                  # tmax halvings of a transient that stops on a too small time step
 
 
 @dataclass(frozen=True)
@@ -132,15 +133,44 @@ def crossings(time: list, v: list, t_from: float, t_to: float, level: float) -> 
     return sum(a != b for a, b in zip(side, side[1:]))
 
 
+def halved(line: str, k: int) -> str:
+    """A `tran tstep tstop 0 tmax` line with tmax divided by 2**k."""
+    f = line.split()
+    if len(f) != 5 or f[0] != "tran":
+        raise ValueError(f"not a 'tran tstep tstop 0 tmax' line: '{line}'")
+    f[4] = f"{float(f[4]) / 2 ** k:.4e}"
+    return " ".join(f)
+
+
+def run_tran(ng, line: str) -> int:
+    """Run a tran line, and again with tmax halved while ngspice stops it on a time step too small,
+    at most HALVINGS times; returns the halvings taken.
+
+    With a fast ramp into a node behind a gate's ageing source, trapezoidal integration can cut its
+    step to nothing at the ramp's first breakpoint once a widened window has doubled tmax (fa_1
+    aged, B->COUT at 0.01 ns and 7.18 fF: tmax 4.8 ps stops, 2.4 ps runs). A finer tmax only
+    comes closer to the converged reference, and the cache key stays that of the line as written,
+    because only a run that stopped is ever run again."""
+    for k in range(HALVINGS + 1):
+        try:
+            ng.tran(halved(line, k) if k else line)
+            return k
+        except ngspice.SpiceError as e:
+            if k == HALVINGS or "timestep too small" not in str(e).lower():
+                raise
+    raise AssertionError("unreachable")
+
+
 def measure(setup, ng_get, deck_path: Path, make_lines, edge: Edge, what: str) -> tuple[dict, int]:
     """Run one edge, widening its window until the output rests at its final rail.
 
     `make_lines(scale)` gives the control lines (alters, tran, v_start, v_end, the measures).
-    Returns the measured values, with the time points of the last transient as `points`, and the
-    number of widenings it took. The output must start at
+    Returns the measured values, with the time points of the last transient as `points` and its
+    tmax halvings as `halvings`, and the number of widenings it took. The output must start at
     the rail its vector gives (else SpiceError: the operating point is not the function's) and
     cross mid-supply exactly once (else SpiceError: a non-monotonic edge)."""
     out_node = edge.out.lower()
+    halvings = 0
     for attempt in range(WIDENINGS + 1):
         lines, t_end = make_lines(2.0 ** attempt)
         ng = ng_get()
@@ -157,7 +187,7 @@ def measure(setup, ng_get, deck_path: Path, make_lines, edge: Edge, what: str) -
                     settled = False
                     break
             elif line.startswith("tran "):
-                ng.tran(line)
+                halvings += run_tran(ng, line)
             else:
                 ng.command(line)
         if settled:
@@ -167,6 +197,7 @@ def measure(setup, ng_get, deck_path: Path, make_lines, edge: Edge, what: str) -
                 raise ngspice.SpiceError(f"{what}: output {edge.out} crosses mid-supply {n} times "
                                          f"(vector {edge.vector()})", deck_path, ng.log)
             values["points"] = len(time)
+            values["halvings"] = halvings
             return values, attempt
     raise NotSettled(f"{what}: not settled: output {edge.out} at {values['v_end']:.4g} V, "
                      f"{RAIL_TOLERANCE:.0%} of the supply from its rail not reached "
