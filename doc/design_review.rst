@@ -856,3 +856,17 @@ the part could give a wrong figure, each with what holds it.
        corner was rebuilt after it.
      - open: ``make grids`` and ``make update-liberty``, with their runs named in grids/CELL.json
        and in each Liberty header.
+   * - N8
+     - The grid study stopped on fa_1 aged with PBTI, B→COUT at 0.01 ns into 7.184 fF. The first
+       window did not settle, and the widened one, with tmax doubled to 4.8 ps, stopped at the
+       ramp's first breakpoint on a time step too small (ngspice: trouble with the branch of
+       ``Vpbti_X27``), while the same transient at 2.4 ps runs.
+     - medium
+     - A transient that ngspice stops on a too small time step runs again with tmax halved, at
+       most twice (udagecheck/engine/procedures/edge.py ``run_tran``), and the halvings are
+       counted in the run log. Only a run that stopped is run again, so no cache key or earlier
+       value moves.
+     - ``tests/test_characterize.py::test_a_stopped_transient_runs_again_with_tmax_halved`` (0, 1
+       and 2 stops), ``::test_a_transient_past_the_last_halving_or_stopped_otherwise_fails``,
+       ``::test_fa_1_aged_with_pbti_b_to_cout_at_0p01_ns_and_7p18_ff_completes`` (399.41 ps, the
+       same as ``ngspice -b`` at tmax 2.4 ps).

@@ -107,6 +107,9 @@ load. The time-step study (`make timestep`, reported in [reports/bench.md](repor
 these settings as the candidate with the fewest time points that runs every edge of the whole
 grids of four cells, and of fa_1's aged netlist, within 0.1 % (delay) and 0.3 % (transition) of a
 converged reference run. A candidate that stops on an edge (ngspice's "timestep too small") fails.
+In a characterisation run a transient that stops this way runs again with tmax halved, at most
+twice, and the run log counts the halvings. A widened window doubles tmax, and with PBTI the aged
+fa_1 stopped at the ramp's first breakpoint of a 0.01 ns edge until tmax was halved once.
 
 Every table is built on a frozen grid, grids/CELL.json, which holds the kit's index_1 and
 index_2 and the points that the grid study added. The study simulates each timing group at the
