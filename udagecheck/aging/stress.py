@@ -22,9 +22,8 @@ class StressError(ValueError):
 
 
 @dataclass(frozen=True)
-class PmosStress:
-    """The stress of one logical pMOS of a cell under the input probabilities given."""
-    kind = "pfet"                # a class attribute, not a field
+class Transistor:
+    """One logical transistor: its fingers, terminals and size."""
     name: str
     fingers: tuple          # device names, natural order
     gate: str
@@ -33,6 +32,19 @@ class PmosStress:
     w: float
     l: float
     model: str
+
+    def _duty(self, condition: str, gate_only: float, with_channel: float) -> float:
+        if condition == "gate_low":
+            return gate_only
+        if condition == "gate_low_channel_high":
+            return with_channel
+        raise StressError(f"stress_condition {condition!r}: one of {', '.join(CONDITIONS)}")
+
+
+@dataclass(frozen=True)
+class PmosStress(Transistor):
+    """The stress of one logical pMOS of a cell under the input probabilities given."""
+    kind = "pfet"                # a class attribute, not a field
     p_gate_low: float
     duty_gate_low: float
     duty_gate_low_channel_high: float
@@ -40,26 +52,14 @@ class PmosStress:
 
     def duty(self, condition: str) -> float:
         """The duty fed to the shift model under the profile's stress_condition."""
-        if condition == "gate_low":
-            return self.duty_gate_low
-        if condition == "gate_low_channel_high":
-            return self.duty_gate_low_channel_high
-        raise StressError(f"stress_condition {condition!r}: one of {', '.join(CONDITIONS)}")
+        return self._duty(condition, self.duty_gate_low, self.duty_gate_low_channel_high)
 
 
 @dataclass(frozen=True)
-class NmosStress:
+class NmosStress(Transistor):
     """The stress of one logical nMOS of a cell under the input probabilities given: the pMOS's
     senses turned over (PBTI stresses an nMOS while its gate is high)."""
     kind = "nfet"                # a class attribute, not a field
-    name: str
-    fingers: tuple          # device names, natural order
-    gate: str
-    source: str
-    drain: str
-    w: float
-    l: float
-    model: str
     p_gate_high: float
     duty_gate_high: float
     duty_gate_high_channel_low: float
@@ -68,11 +68,7 @@ class NmosStress:
     def duty(self, condition: str) -> float:
         """The duty fed to the shift model under the profile's stress_condition, turned over:
         gate_low gives gate_high, gate_low_channel_high gives gate_high_channel_low."""
-        if condition == "gate_low":
-            return self.duty_gate_high
-        if condition == "gate_low_channel_high":
-            return self.duty_gate_high_channel_low
-        raise StressError(f"stress_condition {condition!r}: one of {', '.join(CONDITIONS)}")
+        return self._duty(condition, self.duty_gate_high, self.duty_gate_high_channel_low)
 
 
 def _vector_text(inputs: list[str], v: tuple) -> str:

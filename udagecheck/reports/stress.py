@@ -33,6 +33,13 @@ def transistor_rows(cell: str, prof, kind: str) -> list[list[str]]:
     return rows
 
 
+def transistor_table(cells: list[str], prof, kind: str) -> list[str]:
+    device, gate_on = ("pMOS", "P(gate low)") if kind == "pfet" else ("nMOS", "P(gate high)")
+    return table(["cell", device, "fingers", "gate", "source→drain", f"duty gate_low = {gate_on}",
+                  "duty gate_low_channel_high", "dVth gate_low", "dVth gate_low_channel_high"],
+                 [r for c in cells for r in transistor_rows(c, prof, kind)])
+
+
 def derate_rows(cells: list[str], corners: dict[str, str]) -> list[list[str]]:
     """One row per arc: its derate and edge under each condition's aged corner. The fresh and the
     library's aged tables come from the merged libraries; the other condition's corner is a study
@@ -92,18 +99,14 @@ def main(argv: list[str] | None = None) -> int:
              "gate_low_channel_high a pMOS is stressed while its gate is low and its channel is at 1. "
              "A channel left undriven (Z) or at X counts as stressed. dVth is given at the end of the last "
              "stress phase (the aged netlist's value) and at the end of the last recovery phase, in mV.", ""]
-    lines += table(["cell", "pMOS", "fingers", "gate", "source→drain", "duty gate_low = P(gate low)",
-                    "duty gate_low_channel_high", "dVth gate_low", "dVth gate_low_channel_high"],
-                   [r for c in a.cells for r in transistor_rows(c, prof, "pfet")])
+    lines += transistor_table(a.cells, prof, "pfet")
     lines += ["", "## nMOS (PBTI)", ""]
     if prof.pbti:
         lines += ["An nMOS is stressed while its gate is high, the pMOS's sense turned over, so its duty "
                   "under gate_low is P(gate high). Under gate_low_channel_high it is stressed while its gate "
                   "is high and its channel is at 0 (gate_high_channel_low), and a channel at X or Z counts "
                   "as stressed.", ""]
-        lines += table(["cell", "nMOS", "fingers", "gate", "source→drain", "duty gate_low = P(gate high)",
-                        "duty gate_low_channel_high", "dVth gate_low", "dVth gate_low_channel_high"],
-                       [r for c in a.cells for r in transistor_rows(c, prof, "nfet")])
+        lines += transistor_table(a.cells, prof, "nfet")
     else:
         lines += [prof.pbti_line() + " No nMOS is aged."]
     lines += ["", "## Study: the derate under each condition (design review R5)", "",
