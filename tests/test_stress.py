@@ -235,3 +235,17 @@ def test_an_nmos_gate_at_x_fails(kit):
                            {"pins": [{"name": "A", "direction": "input"}, {"name": "B", "direction": "input"},
                                      {"name": "Y", "direction": "output", "function": "!(A|B)"}]},
                            {"A": 0.5, "B": 0.5})
+
+
+def test_the_stress_report_gives_each_nmos_its_duty_and_pbti_shift(monkeypatch):
+    """clkinv_8's nMOS at p = 0.5: duty 0.5 under both conditions, and the PBTI shift at mission
+    age that `udagecheck shift --mechanism pbti --alpha 0.5` prints (5.337 mV at the end of the last
+    stress phase, 3.412 mV at the end of the last recovery phase)."""
+    from udagecheck.reports import stress as report
+    monkeypatch.chdir(ROOT)
+    prof = load("profiles/automotive_125C_10y.toml")
+    rows = report.transistor_rows("sky130_fd_sc_hd__clkinv_8", prof, "nfet")
+    print(rows)
+    assert rows == [["clkinv_8", "X0", "8", "A", "VGND→Y", "0.5000", "0.5000", "5.34 / 3.41", "5.34 / 3.41"]]
+    head = report.transistor_table(["sky130_fd_sc_hd__clkinv_8"], prof, "nfet")[0]
+    assert "| nMOS |" in head and "P(gate high)" in head
