@@ -28,7 +28,8 @@ not built yet stands by name on [signoff/pending](signoff/pending).
 
 [reports/findings.md](reports/findings.md) is your page for sign-off. For every arc it gives the
 derate and the output edge, input transition and load that carry it, the arc's dominant pMOS with
-its share, and whether the arc is over the profile's `derate_limit`. The cells and arcs over the
+its share, the largest nMOS share beside it, and whether the arc is over the profile's
+`derate_limit`. The cells and arcs over the
 limit come first, sorted by how far over, and a plot of the derate per arc is placed beside the page
 (reports/findings_derate.png). Three rules apply, and each is held by a test:
 
@@ -36,14 +37,14 @@ limit come first, sorted by how far over, and a plot of the derate per arc is pl
 |---|---|---|
 | derate of an arc | the largest aged/fresh over the entries of cell_rise and cell_fall whose fresh delay is at least 20 ps | reports/derate.csv, the derate scripts |
 | limit figure of an arc | the largest (aged − fresh) / (fresh delay + input transition) over every entry of cell_rise and cell_fall, signed, with no floor | over the limit when it exceeds `derate_limit` |
-| share of a pMOS | the delay change with that logical pMOS alone shifted, over the change with every pMOS shifted, at the middle entry of the timing group and its slowest side state | the dominant pMOS (largest change), reports/dominant.csv |
+| share of a transistor | the delay change with that logical transistor alone shifted, over the change with every transistor of both kinds shifted, at the middle entry of the timing group and its slowest side state | the dominant pMOS (the pMOS of the largest change) and the largest nMOS share, reports/dominant.csv |
 
-The shares are measured on the aged netlist. Every `Vnbti_Xn` source is set by `alter` before each
-transient, so a point depends on no earlier point of its session, and the points go through the
-cache like the table entries (`udagecheck dominant`). Note that the shares of a cell need not add
-up to 1, because the shifts interact, and that an output edge which the pMOS do not drive (the
-falling output of an inverting cell) changes by a fraction of a picosecond, so its shares carry
-little weight.
+The shares are measured on the aged netlist. Every `Vnbti_Xn` and `Vpbti_Xn` source is set by
+`alter` before each transient, so a point depends on no earlier point of its session, and the
+points go through the cache like the table entries (`udagecheck dominant`). The dominant pMOS is
+chosen among the pMOS only, as the brief's figure. On a falling output of an inverting cell an
+nMOS often moves the delay more than any pMOS, and its share stands beside the dominant pMOS. Note
+that the shares of a cell need not add up to 1, because the shifts interact.
 
 sta/derate/CLASS.tcl holds `set_timing_derate -late -cell_delay` for each cell class (the kit's
 cell_footprint without the drive), and sta/derate/all.tcl sources every class. Source all.tcl after
@@ -63,8 +64,8 @@ above the floor. A cell left out of either library by its grid file takes its cl
 scripts, and all.tcl names it.
 
 The age stage runs in one line. `udagecheck age` parses the fresh netlist, evaluates every input
-vector at switch level, takes each pMOS's duty and its shift at mission age, and writes the aged
-netlist. A netlist whose evaluated outputs disagree with the cell's Liberty function is refused in
+vector at switch level, takes each transistor's duty and its shift at mission age, and writes the
+aged netlist. A netlist whose evaluated outputs disagree with the cell's Liberty function is refused in
 one line that names the vectors. A mission whose age is not a whole number of periods ends in a
 partial period (stress for the lesser of alpha·P and what is left, then recovery), and the shift
 handed on is the larger of the last whole cycle's peak and the partial period's.
@@ -336,8 +337,9 @@ conb, lpflow_bleeder); pins other than VPWR, VGND, VPB, VNB and the logic pins (
 KAPWR, VPWRIN and LOWLVPWR cells). Of the kit's 428 cells, 314 pass these rules; probe_p_8 and
 probec_p_8 among them stop at `signoff extract`, which does not extract their layouts.
 
-The aged netlists of some cells at the aged corner, each pMOS gate behind `Vnbti_Xn` of its shift
-(the profile's stress_condition, or `--condition`), and the derate of aged over fresh tables:
+The aged netlists of some cells at the aged corner, each pMOS gate behind `Vnbti_Xn` and, with
+PBTI, each nMOS gate behind `Vpbti_Xn` of its shift (the profile's stress_condition, or
+`--condition`), and the derate of aged over fresh tables:
 
     .venv/bin/udagecheck age --corner tt_100C_1v80_aged --profile profiles/automotive_125C_10y.toml sky130_fd_sc_hd__nor3_4
     .venv/bin/udagecheck characterize --corner tt_100C_1v80_aged sky130_fd_sc_hd__nor3_4
@@ -345,9 +347,10 @@ The aged netlists of some cells at the aged corner, each pMOS gate behind `Vnbti
 
 The shift of one pMOS of stress duty A under a mission profile, at mission age, both components
 and the total, at the end of the last stress phase (the value an aged netlist takes) and at the end
-of the last recovery phase:
+of the last recovery phase, and the same for an nMOS under the profile's PBTI:
 
     .venv/bin/udagecheck shift profiles/automotive_125C_10y.toml --alpha 0.5
+    .venv/bin/udagecheck shift profiles/automotive_125C_10y.toml --alpha 0.5 --mechanism pbti
 
 A profile gives every coefficient as `{ value, unit, source }`; magnitudes whose source begins
 "illustrative" are placeholders for the user's process data. profiles/automotive_125C_10y_p09.toml
@@ -370,7 +373,7 @@ fails on an import that runs up it or on a circle of imports.
 | aging | udagecheck/aging/ | switch-level stress and the aged netlist |
 | engine | udagecheck/engine/ | the characterisation runner: ngspice, the pool, the cache, the grid files, the decks and the measurement procedures |
 | studies | udagecheck/studies/ | the grid study, the time-step study and the bench |
-| findings | udagecheck/findings/ | derates, the dominant pMOS, the findings page, the derate scripts and the MSM cross-check |
+| findings | udagecheck/findings/ | derates, each transistor's share, the findings page, the derate scripts and the MSM cross-check |
 | timing | udagecheck/timing/ | the timed paths: the mapped design in OpenSTA against ngspice |
 | reports | udagecheck/reports/ | the library's reports |
 | top | udagecheck/ | flow.py (the stages in order, as files under build/: netlists, aged netlists, tables, per-cell Liberty, merged library), cli.py (the command line, the only importer of flow.py) |
@@ -429,7 +432,7 @@ udagecheck/findings/
 | module | role |
 |---|---|
 | derate.py | per-arc derate (a ratio at or above 20 ps), reports/derate.csv and derate_small.csv |
-| dominant.py | each pMOS's share at the middle entry of every timing group, reports/dominant.csv |
+| dominant.py | each transistor's share at the middle entry of every timing group, reports/dominant.csv |
 | page.py | the derate limit per arc and reports/findings.md |
 | derate_scripts.py | set_timing_derate per cell class, sta/derate/*.tcl |
 | msm.py | the MSM cross-check of eq. (2.6), reports/msm.md and its plot |
