@@ -854,8 +854,11 @@ the part could give a wrong figure, each with what holds it.
      - medium
      - The grid study ran again at both corners on the netlists aged with PBTI, and the aged
        corner was rebuilt after it.
-     - open: ``make grids`` and ``make update-liberty``, with their runs named in grids/CELL.json
-       and in each Liberty header.
+     - Run: ``make grids`` on commit 46f41f9 (grids/CELL.json name it; nor3_4, mux2i_1 and
+       xnor2_1 got other added points, 429 added entries a corner in all), then ``make lib`` and
+       ``make update-liberty`` on commit 7e312ca (each Liberty header names it).
+       ``tests/test_stale.py::test_the_committed_liberty_holds_todays_inputs`` named all eight aged
+       files until then.
    * - N8
      - The grid study stopped on fa_1 aged with PBTI, B→COUT at 0.01 ns into 7.184 fF. The first
        window did not settle, and the widened one, with tmax doubled to 4.8 ps, stopped at the

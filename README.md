@@ -44,7 +44,10 @@ The shares are measured on the aged netlist. Every `Vnbti_Xn` and `Vpbti_Xn` sou
 points go through the cache like the table entries (`udagecheck dominant`). The dominant pMOS is
 chosen among the pMOS only, as the brief's figure. On a falling output of an inverting cell an
 nMOS often moves the delay more than any pMOS, and its share stands beside the dominant pMOS. Note
-that the shares of a cell need not add up to 1, because the shifts interact.
+that the shares of a cell need not add up to 1, because the shifts interact. On an edge where the
+pMOS and the nMOS shifts move the delay in opposite directions the change with every transistor
+shifted can be a fraction of a picosecond, and the shares there run far from 1 and carry little
+weight (a22oi_2 A2→Y fall: 0.63 ps for one nMOS alone against 0.14 ps for all).
 
 sta/derate/CLASS.tcl holds `set_timing_derate -late -cell_delay` for each cell class (the kit's
 cell_footprint without the drive), and sta/derate/all.tcl sources every class. Source all.tcl after

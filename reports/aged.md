@@ -1,6 +1,6 @@
 # Aged tables against signoff's ngspice runs between grid points
 
-Between grid points, the aged tables (tt_100C_1v80_aged) differ from signoff's own ngspice runs by a median of 0.40 % and by 4.13 % at most, over 112 points. The fresh tables (tt_100C_1v80) differ by a median of 0.52 % and by 2.76 % at most, over 112 points. signoff judges each point against its own bound (5 % or 2 ps), and this report adds no judgement of its own.
+Between grid points, the aged tables (tt_100C_1v80_aged) differ from signoff's own ngspice runs by a median of 0.42 % and by 4.01 % at most, over 112 points. The fresh tables (tt_100C_1v80) differ by a median of 0.57 % and by 2.76 % at most, over 112 points. signoff judges each point against its own bound (5 % or 2 ps), and this report adds no judgement of its own.
 
 ## The signoff run
 
@@ -11,11 +11,13 @@ The figures come from the arcs check of this signoff run. The report is written 
 | report | build/signoff/arcs/report.json |
 | signoff version | 1.6c |
 | verdict | PARTIAL |
-| file time | 2026-12-21 06:08 UTC |
-| sha256 of build/lib/tt_100C_1v80.lib | dc084f0900ba0977754c5d8000fad754658d168805eef9c39623785e9dc9d996 |
-| sha256 of build/lib/tt_100C_1v80_aged.lib | 918dc5b31e665460bfe9d663d96b53d8db167e3db8056d263501d55b90a75ba0 |
+| file time | 2026-12-21 17:02 UTC |
+| sha256 of build/lib/tt_100C_1v80.lib | be927440b8c753a481076d70572d75badc05829aacba0d99c8fd66719521de54 |
+| sha256 of build/lib/tt_100C_1v80_aged.lib | 16acd5cb2613051936d3cf8f1a94a741fad47bea3995efcc2894fbcb52157aef |
 
-Generator: udagecheck/aged_report.py. Run (text and figures): 2026-12-21 06:08 UTC, commit 9b61c6e8341c, 'python -m udagecheck.aged_report --signoff-report build/signoff/arcs/report.json --out reports/aged.md'.
+Generator: udagecheck/reports/aged.py. Run (text and figures): 2026-12-21 17:02 UTC, commit 023458d9f400, 'python -m udagecheck.reports.aged --signoff-report build/signoff/arcs/report.json --out reports/aged.md'.
+
+The aged netlists: profile profiles/automotive_125C_10y.toml (sha256 8c13969ad3f6a99e1b3d5adcef234839da78b1de609909b14602bc4ed3060487), stress_condition gate_low; NBTI: every pMOS; PBTI: every nMOS, by the profile's [pbti.trapping], [pbti.interface] and [pbti.oxide] tables.
 
 ## How the errors are taken
 
@@ -28,23 +30,23 @@ Where ngspice gives two values for a point (one per side state), the error is ta
 | figure | tt_100C_1v80 (fresh) | tt_100C_1v80_aged (aged) |
 |---|---|---|
 | between points | 112 | 112 |
-| median abs error, ps | 0.87 | 1.35 |
-| median abs error, % | 0.52 | 0.40 |
-| largest abs error, ps | 12.51 | 13.78 |
-| largest abs error, % | 2.76 | 4.13 |
+| median abs error, ps | 0.93 | 1.41 |
+| median abs error, % | 0.57 | 0.42 |
+| largest abs error, ps | 20.56 | 13.67 |
+| largest abs error, % | 2.76 | 4.01 |
 | item with the largest abs % | `sky130_fd_sc_hd__a22oi_2/tt_100C_1v80/delay/A2-Y/fall/between` | `sky130_fd_sc_hd__mux2i_1/tt_100C_1v80_aged/delay/S-Y~neg/fall/between` |
-| its error, ps | -4.50 | -4.69 |
-| its error, % | -2.76 | -4.13 |
+| its error, ps | -4.50 | -4.76 |
+| its error, % | -2.76 | -4.01 |
 | failed by signoff | 0 | 0 |
 
 Per corner and table kind:
 
 | corner | table | points | median abs ps | median abs % | largest abs ps | largest abs % | item with the largest abs % | its error, ps | its error, % |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_100C_1v80 | delay | 56 | 1.20 | 0.48 | 12.51 | 2.76 | `sky130_fd_sc_hd__a22oi_2/tt_100C_1v80/delay/A2-Y/fall/between` | -4.50 | -2.76 |
-| tt_100C_1v80 | slew | 56 | 0.72 | 0.58 | 4.34 | 1.91 | `sky130_fd_sc_hd__fa_1/tt_100C_1v80/slew/B-SUM~pos/fall/between` | -2.27 | -1.91 |
-| tt_100C_1v80_aged | delay | 56 | 1.99 | 0.55 | 10.89 | 4.13 | `sky130_fd_sc_hd__mux2i_1/tt_100C_1v80_aged/delay/S-Y~neg/fall/between` | -4.69 | -4.13 |
-| tt_100C_1v80_aged | slew | 56 | 0.86 | 0.36 | 13.78 | 2.70 | `sky130_fd_sc_hd__clkinv_8/tt_100C_1v80_aged/slew/A-Y/rise/between` | -2.99 | -2.70 |
+| tt_100C_1v80 | delay | 56 | 1.20 | 0.49 | 20.56 | 2.76 | `sky130_fd_sc_hd__a22oi_2/tt_100C_1v80/delay/A2-Y/fall/between` | -4.50 | -2.76 |
+| tt_100C_1v80 | slew | 56 | 0.75 | 0.59 | 6.00 | 1.91 | `sky130_fd_sc_hd__fa_1/tt_100C_1v80/slew/B-SUM~pos/fall/between` | -2.27 | -1.91 |
+| tt_100C_1v80_aged | delay | 56 | 1.99 | 0.55 | 11.03 | 4.01 | `sky130_fd_sc_hd__mux2i_1/tt_100C_1v80_aged/delay/S-Y~neg/fall/between` | -4.76 | -4.01 |
+| tt_100C_1v80_aged | slew | 56 | 0.89 | 0.37 | 13.67 | 2.56 | `sky130_fd_sc_hd__clkinv_8/tt_100C_1v80_aged/slew/A-Y/rise/between` | -2.84 | -2.56 |
 
 ## Histograms
 

@@ -1,10 +1,10 @@
 # Fresh tables against the kit's at tt_100C_1v80
 
-Generator: udagecheck/report.py (fresh_report). Run (text and figures): 2026-12-21 06:08 UTC, commit 9b61c6e8341c, 'udagecheck fresh-report --corner tt_100C_1v80 --out reports/fresh.md --signoff-report build/signoff/reference/report.json sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1'.
+Generator: udagecheck/reports/fresh.py (fresh_report). Run (text and figures): 2026-12-21 17:01 UTC, commit 023458d9f400, 'udagecheck fresh-report --corner tt_100C_1v80 --out reports/fresh.md --signoff-report build/signoff/reference/report.json sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1'.
 Ours: build/char/tt_100C_1v80/*.json (ngspice on the extracted netlists); kit: sky130_fd_sc_hd__tt_100C_1v80.lib; compared on the kit's index_1 × index_2 points.
 Error = (ours − kit) / kit on entries with |kit| ≥ 20 ps; entries under 20 ps are given in ps.
 
-signoff's figure kit_median_error_tt_100C_1v80_extracted_pct = 5.63 % (bar: at most 10 %, margin 4.37 points), from build/signoff/reference/report.json (signoff 1.6c, verdict PARTIAL, file time 2026-12-21 06:08 UTC; it judged build/lib/tt_100C_1v80.lib, sha256 dc084f0900ba).
+signoff's figure kit_median_error_tt_100C_1v80_extracted_pct = 5.62 % (bar: at most 10 %, margin 4.38 points), from build/signoff/reference/report.json (signoff 1.6c, verdict PARTIAL, file time 2026-12-21 17:01 UTC; it judged build/lib/tt_100C_1v80.lib, sha256 be927440b8c7).
 Over all 5440 entries at or above 20 ps here: median |error| 5.58 %, signed median +2.13 %, largest -106.61 %; 48 entries under 20 ps, largest there +25.66 ps.
 
 ![delays](fresh_delay_hist.png)

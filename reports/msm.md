@@ -1,6 +1,8 @@
 # Measure–stress–measure cross-check
 
-Run: 2026-12-21 15:08 UTC, commit 348d938fe074, 'python -m udagecheck.findings.msm --out reports/msm.md sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1'.
+Run: 2026-12-21 17:07 UTC, commit 023458d9f400, 'python -m udagecheck.findings.msm --out reports/msm.md sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1'.
+
+The aged netlists: profile profiles/automotive_125C_10y.toml (sha256 8c13969ad3f6a99e1b3d5adcef234839da78b1de609909b14602bc4ed3060487), stress_condition gate_low; NBTI: every pMOS; PBTI: every nMOS, by the profile's [pbti.trapping], [pbti.interface] and [pbti.oxide] tables. The cross-check reads back the pfet shifts only.
 
 Eq. (2.6) of "Advanced Characterization of the Bias Temperature Instability", sec. 2.1.1, reads the shifts of the aged cells (40.229, 44.133 mV) back within 0.703 mV on each of the 3 pfet devices of the cells. Over the whole sweep 3 of 66 points are listed, the first at 100 mV. The largest miss is 9.266 mV (pfet_01v8_hvt w=1 l=0.15 at 100 mV), and every point has a real root. Because each shift is applied as in the aged netlists, by a DC source in series with the gate, a miss is an error of the quadratic method and not of the aged tables.
 
