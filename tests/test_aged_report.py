@@ -38,7 +38,9 @@ def signoff(tmp_path, items=None, checks=None, text=None) -> Path:
     for corner in project.LIBRARY_CORNERS:
         lib = tmp_path / "build/lib" / f"{corner}.lib"
         lib.parent.mkdir(parents=True, exist_ok=True)
-        lib.write_bytes(f"library ({corner}) {{ }}\n".encode())
+        ageing = "" if corner == project.FRESH else (" * Aged under the profile p.toml (sha256 ab), stress_condition "
+                                                    "gate_low; NBTI: every pMOS; PBTI: none in the profile.\n")
+        lib.write_bytes(f"/*\n{ageing} */\nlibrary ({corner}) {{ }}\n".encode())
         inputs[f"build/lib/{corner}.lib"] = hashlib.sha256(lib.read_bytes()).hexdigest()
     checks = {"arcs": {"status": "pass", "items": items}} if checks is None else checks
     data = {"version": "1.6c", "verdict": "PARTIAL", "inputs": inputs, "checks": checks}
@@ -151,6 +153,8 @@ def test_report_names_the_run_and_writes_the_figures(here):
     text = Path("reports/aged.md").read_text()
     assert "| report | report.json |" in text and "| signoff version | 1.6c |" in text
     assert "| verdict | PARTIAL |" in text
+    assert ("The aged library: profile p.toml (sha256 ab), stress_condition gate_low; NBTI: every pMOS; "
+            "PBTI: none in the profile.") in text
     for corner in project.LIBRARY_CORNERS:
         sha = hashlib.sha256(Path(f"build/lib/{corner}.lib").read_bytes()).hexdigest()
         assert f"| sha256 of build/lib/{corner}.lib | {sha} |" in text

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from tests.golden.test_golden import BAR, T_LEAD, VDD, closed_form_dvth, hand_aged_netlist, hand_deck  # noqa: E402
+from tests.golden.test_golden import (BAR, MECHANISMS, T_LEAD, VDD, closed_form_dvth,  # noqa: E402
+                                      hand_aged_netlist, hand_deck)
 from udagecheck import profile as profile_mod, project  # noqa: E402
 from udagecheck.liberty import kit as kit_mod  # noqa: E402
 from udagecheck.findings import derate  # noqa: E402
@@ -20,34 +21,41 @@ from udagecheck.findings import derate  # noqa: E402
 PROFILE = ROOT / "profiles/automotive_125C_10y.toml"
 RAIL = 0.02 * VDD
 
-# Logic and pMOS duties of each cell, at one probability p of every input being high. The inner
-# nets are the inverted outputs: a_76_199 is !COUT and a_995_47 is !SUM of fa_1, a_47_47 is
-# !(A & B) of xnor2_1, so their pMOS gates are low while that output is high.
+# Logic and duties of each cell, at one probability p of every input being high: a pMOS is stressed
+# while its gate net is low, an nMOS while it is high. The inner nets are the inverted outputs:
+# a_76_199 is !COUT and a_995_47 is !SUM of fa_1, a_47_47 is !(A & B) of xnor2_1, so their gates
+# are low while that output is high.
+P_COUT = lambda p: p * p * (3 - 2 * p)
+P_SUM = lambda p: 3 * p * (1 - p) ** 2 + p ** 3
 CELLS = {
     "sky130_fd_sc_hd__fa_1": {
         "inputs": ["A", "B", "CIN"],
         "outputs": {"COUT": lambda v: int(v["A"] + v["B"] + v["CIN"] >= 2),
                     "SUM": lambda v: (v["A"] + v["B"] + v["CIN"]) % 2},
-        "duty": lambda p: {"A": 1 - p, "B": 1 - p, "CIN": 1 - p,
-                           "a_76_199": p * p * (3 - 2 * p),
-                           "a_995_47": 3 * p * (1 - p) ** 2 + p ** 3},
+        "duty": lambda p: {"pfet": {"A": 1 - p, "B": 1 - p, "CIN": 1 - p, "a_76_199": P_COUT(p), "a_995_47": P_SUM(p)},
+                           "nfet": {"A": p, "B": p, "CIN": p, "a_76_199": 1 - P_COUT(p), "a_995_47": 1 - P_SUM(p)}},
     },
     "sky130_fd_sc_hd__xnor2_1": {
         "inputs": ["A", "B"],
         "outputs": {"Y": lambda v: int(v["A"] == v["B"])},
-        "duty": lambda p: {"A": 1 - p, "B": 1 - p, "a_47_47": p * p},
+        "duty": lambda p: {"pfet": {"A": 1 - p, "B": 1 - p, "a_47_47": p * p},
+                           "nfet": {"A": p, "B": p, "a_47_47": 1 - p * p}},
     },
 }
 HEADER_GATE = re.compile(r"^\*\s+(\S+) gate (\S+) \(logical \S+\) duty (\S+): dVth (\S+)", re.M)
+HEADINGS = {"pfet": "* dVth per pfet", "nfet": "* dVth per nfet"}
 
 
 # --- the product's side ------------------------------------------------------------------------
 
 def product_gates(aged_netlist: Path) -> dict:
-    """gate net → (duty, dVth V) from the aged netlist's header."""
-    gates = {}
-    for _device, gate, duty, dvth in HEADER_GATE.findall(aged_netlist.read_text()):
-        gates[gate] = (float(duty), float(dvth))
+    """(kind, gate net) → (duty, dVth V) from the aged netlist's header, the kind from the heading
+    each record stands under."""
+    gates, kind = {}, None
+    for line in aged_netlist.read_text().split(".subckt", 1)[0].splitlines():
+        kind = next((k for k, h in HEADINGS.items() if line.startswith(h)), kind)
+        for _device, gate, duty, dvth in HEADER_GATE.findall(line):
+            gates[kind, gate] = (float(duty), float(dvth))
     return gates
 
 
@@ -139,20 +147,23 @@ def test_derate_decks(tmp_path, monkeypatch):
         spec = CELLS[cell]
         p = prof.p(spec["inputs"][0])
         assert all(prof.p(q) == p for q in spec["inputs"]), f"{short}: the closed forms take one p for every input"
-        hand = {g: closed_form_dvth(prof, a) for g, a in spec["duty"](p).items()}
+        duties = spec["duty"](p)
+        hand = {k: {g: closed_form_dvth(prof, prof.mechanism(MECHANISMS[k]), a) for g, a in duties[k].items()}
+                for k in duties}
         aged_netlist = ROOT / project.netlist(project.AGED, cell)
         assert f"Profile {PROFILE.relative_to(ROOT).as_posix()}, " in aged_netlist.read_text(), f"{aged_netlist} is not aged under {prof.name}"
         theirs = product_gates(aged_netlist)
-        assert set(theirs) == set(hand), (f"{short}: the product aged pMOS gates {sorted(theirs)}, "
-                                          f"the closed forms {sorted(hand)}")
-        for g in sorted(hand):
-            print(f"{short}: gate {g} duty {spec['duty'](p)[g]:.4f}, dVth {hand[g] * 1e3:.4f} mV; product "
-                  f"duty {theirs[g][0]:.4f}, dVth {theirs[g][1] * 1e3:.4f} mV")
+        ours = {(k, g) for k in hand for g in hand[k]}
+        assert set(theirs) == ours, (f"{short}: the product aged gates {sorted(theirs)}, "
+                                     f"the closed forms {sorted(ours)}")
+        for k, g in sorted(ours):
+            print(f"{short}: {k} gate {g} duty {duties[k][g]:.4f}, dVth {hand[k][g] * 1e3:.4f} mV; product "
+                  f"duty {theirs[k, g][0]:.4f}, dVth {theirs[k, g][1] * 1e3:.4f} mV")
 
         # age a copy of the fresh netlist
         fresh_netlist = (ROOT / project.netlist(project.FRESH, cell)).resolve()
         own = tmp_path / f"{short}.hand.spice"
-        own.write_text(hand_aged_netlist(fresh_netlist.read_text(), cell, hand))
+        own.write_text(hand_aged_netlist(fresh_netlist.read_text(), hand))
 
         # write one deck per side state and ageing
         out_rising = d.edge == "rise"

@@ -116,7 +116,8 @@ def test_a_left_out_cell_takes_its_class_out_and_all_tcl_says_why(tmp_path, monk
               row("b", "A", "positive_unate", "fall", 1.2, cls="buf"))
     (tmp_path / "nor3.tcl").write_text(derate_scripts.HEADER + "class nor3: an earlier run\n")
     (tmp_path / "mine.tcl").write_text("puts kept\n")
-    derate_scripts.write(t, derate_scripts.class_derates(t), left, tmp_path, [Path("f.lib"), Path("a.lib")], "run x")
+    derate_scripts.write(t, derate_scripts.class_derates(t), left, tmp_path, [Path("f.lib"), Path("a.lib")], "run x",
+                         "profile p.toml")
     text = (tmp_path / "all.tcl").read_text()
     print(text)
     assert "# class nor3 left out: nor3_4 is left out of tt_100C_1v80_aged by its grid file: nor3_4 A->Y" in text
@@ -164,7 +165,7 @@ def test_a_changed_aged_library_fails_naming_the_file(tmp_path, monkeypatch):
     found = derate_scripts.check(project.CELLS, project.AGED, COMMITTED)
     print("\n".join(found))
     assert len(found) == 1 and found[0].startswith(f"{COMMITTED / 'clkinv.tcl'} differs")
-    assert "-fall 1.36" in found[0] and found[0].endswith("run 'make reports' and commit it")
+    assert "-fall 1.33" in found[0] and found[0].endswith("run 'make reports' and commit it")
 
 
 def test_a_missing_extra_or_changed_script_is_a_difference(tmp_path):

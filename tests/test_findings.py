@@ -301,9 +301,9 @@ def replace_row(lines, old, new):
     (None, "derate.csv is missing"),
     (lambda ls: ls[1:], "line 1 is not the comment line"),
     (lambda ls: [ls[0], ls[1].replace("derate", "ratio")] + ls[2:], "line 2 names the columns"),
-    (lambda ls: replace_row(ls, ",1.34961,", ",1.34961x,"), "derate '1.34961x' is not a finite number"),
+    (lambda ls: replace_row(ls, ",1.32031,", ",1.32031x,"), "derate '1.32031x' is not a finite number"),
     (lambda ls: replace_row(ls, ",102.773,", ","), "holds 9 fields, not 10"),
-    (lambda ls: replace_row(ls, ",1.34961,", ",1.2,"), "the merged libraries give 1.34961"),
+    (lambda ls: replace_row(ls, ",1.32031,", ",1.2,"), "the merged libraries give 1.32031"),
     (lambda ls: [l for l in ls if not l.startswith("clkinv_8,")], "holds no row for clkinv_8 A→Y negative_unate"),
 ])
 def test_a_missing_or_garbled_derate_csv_fails_naming_it(tmp_path, monkeypatch, edit, message):
@@ -322,17 +322,17 @@ def test_derate_csv_within_its_rounding_and_just_past(tmp_path, monkeypatch, off
     fresh, aged = (derate.load_library(lib, [CLKINV])[CLKINV] for lib in page.libraries())
     now = derate.cell_derates(CLKINV, kit_cell, fresh, aged)[0][0].derate
     written = f",{now + offset:.7f},"
-    path = edited(tmp_path, ROOT / "reports/derate.csv", lambda ls: replace_row(ls, ",1.34961,", written))
+    path = edited(tmp_path, ROOT / "reports/derate.csv", lambda ls: replace_row(ls, ",1.32031,", written))
     print(f"clkinv_8 derate {now:.7f} from the merged libraries, {now + offset:.7f} in derate.csv")
     if agrees:
         write_page(tmp_path, [CLKINV], derate_csv=path)
     else:
-        with pytest.raises(SystemExit, match="the merged libraries give 1.34961"):
+        with pytest.raises(SystemExit, match="the merged libraries give 1.32031"):
             write_page(tmp_path, [CLKINV], derate_csv=path)
 
 
 def test_the_limit_is_the_profiles(tmp_path, monkeypatch):
-    """nor3_4's worst figures are 0.06792 (A), 0.06851 (B) and 0.06936 (C): a limit of 0.069 leaves C alone over."""
+    """nor3_4's worst figures are 0.06789 (A), 0.06847 (B) and 0.06932 (C): a limit of 0.069 leaves C alone over."""
     monkeypatch.chdir(ROOT)
     text = (ROOT / PROFILE).read_text()
     block = text.index("[mission.derate_limit]")
@@ -344,7 +344,7 @@ def test_the_limit_is_the_profiles(tmp_path, monkeypatch):
     rows = arc_rows(out)
     print(*rows.values(), sep="\n")
     assert [key[1] for key in rows] == ["C→Y", "A→Y", "B→Y"]
-    assert [row[3] for row in rows.values()] == ["yes, by 0.00036", "no", "no"]
+    assert [row[3] for row in rows.values()] == ["yes, by 0.00032", "no", "no"]
     assert "1 of 3 arcs in 1 of 1 cells are over the derate limit of 0.069" in out.read_text()
 
 

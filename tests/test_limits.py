@@ -61,8 +61,8 @@ def test_a_point_that_settles_runs_once(tmp_path):
     values, widened = edge_mod.measure(setup(), lambda: ng, tmp_path / "deck.sp", lambda s: (LINES, 2.0),
                                        EDGE, "point")
     assert (ng.runs, widened) == (1, 0)
-    # points: the time points of the transient (three in the fake waveform)
-    assert values == {"v_start": 1.8, "v_end": 0.0, "delay": 1e-11, "points": 3}
+    # points: the time points of the transient (three in the fake waveform); no tmax halving
+    assert values == {"v_start": 1.8, "v_end": 0.0, "delay": 1e-11, "points": 3, "halvings": 0}
 
 
 def test_an_output_that_does_not_start_at_its_rail_fails_at_once(tmp_path):

@@ -10,9 +10,9 @@ from pathlib import Path
 import pandas as pd
 
 from .. import project
-from ..aging import aged_netlist
 from ..engine import gridfile
 from ..liberty import kit as kit_mod
+from ..liberty import record
 from ..liberty.kit import KitLibertyError
 from . import derate
 
@@ -108,13 +108,13 @@ def _arc(row: pd.Series) -> str:
 
 
 def write(table: pd.DataFrame, worst: pd.DataFrame, left_out: dict, out: Path, libraries: list[Path],
-          run: str) -> list[Path]:
+          run: str, ageing: str) -> list[Path]:
     """CLASS.tcl for every class of `worst` and all.tcl sourcing them; a generated .tcl in `out`
     that is not written again is removed."""
     out.mkdir(parents=True, exist_ok=True)
     made = (f"{GENERATED}udagecheck/findings/derate_scripts.py from {libraries[1].as_posix()} over "
             f"{libraries[0].as_posix()}; do not edit.")
-    ageing = f"# Aged under the {aged_netlist.ageing(project.netlist(project.AGED, project.CELLS[0]))}."
+    ageing = f"# Aged under the {ageing}."
     written = []
     for name in worst.index.get_level_values("class").unique():
         lines = [f"{HEADER}class {name}: aged over fresh, late cell delay.", made, ageing, RUN + run,
@@ -160,7 +160,8 @@ def generate(cells: list[str], aged: str, out: Path, command: str) -> tuple[pd.D
     fresh, aged_tables = (derate.load_library(lib, kept) for lib in libraries)
     table = edge_table(kept, kit, fresh, aged_tables)
     worst = class_derates(table)
-    write(table, worst, left_out, out, libraries, project.run_identity(command))
+    write(table, worst, left_out, out, libraries, project.run_identity(command),
+          record.ageing(libraries[1].read_text(), libraries[1].as_posix()))
     return table, worst
 
 
@@ -210,7 +211,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         command = "python -m udagecheck.findings.derate_scripts " + " ".join(argv)
         _table, worst = generate(a.cells, a.aged, Path(a.out), command)
-    except (derate.DerateError, DerateScriptError, gridfile.GridFileError, KitLibertyError) as e:
+    except (derate.DerateError, DerateScriptError, gridfile.GridFileError, KitLibertyError,
+            record.RecordError) as e:
         print(f"udagecheck.findings.derate_scripts: {e}", file=sys.stderr)
         return 1
     for (name, edge), w in worst.iterrows():

@@ -42,3 +42,15 @@ def read(text: str, where: str) -> dict:
     if missing:
         raise RecordError(f"{where}: its header records no sha256 of its {', '.join(missing)}")
     return found
+
+
+_AGEING = re.compile(r"^ \* Aged under the (.*)\.$", re.M)
+
+
+def ageing(text: str, where: str) -> str:
+    """The 'profile …; NBTI: …; PBTI: …' line of a merged aged library's comment (flow.merge)."""
+    found = _AGEING.findall(text.split("library (", 1)[0])
+    if len(found) != 1:
+        raise RecordError(f"{where}: its comment holds {len(found)} 'Aged under the' lines, not one: "
+                          "not a merged aged library of udagecheck (make lib)")
+    return found[0]

@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import pandas as pd  # noqa: E402
 
 from .. import project  # noqa: E402
-from ..aging import aged_netlist  # noqa: E402
+from ..liberty import record  # noqa: E402
 from . import fresh as fresh_mod  # noqa: E402
 
 GENERATOR = "udagecheck/reports/aged.py"
@@ -179,6 +179,11 @@ def aged_report(signoff_report: Path, out: Path, command: str) -> str:
     # read the signoff run and its points
     data = load(signoff_report)
     libraries = judged_libraries(signoff_report, data)
+    aged_lib = project.BUILD / "lib" / f"{project.AGED}.lib"
+    try:
+        ageing = record.ageing(aged_lib.read_text(), aged_lib.as_posix())
+    except record.RecordError as e:
+        raise SystemExit(str(e)) from None
     frame, others = table_points(signoff_report, data)
     between = frame[frame["point"] == "between"]
     aside = frame["point"].value_counts()
@@ -230,7 +235,7 @@ def aged_report(signoff_report: Path, out: Path, command: str) -> str:
         "",
         f"Generator: {GENERATOR}. Run (text and figures): {run}.",
         "",
-        f"The aged netlists: {aged_netlist.ageing(project.netlist(project.AGED, project.CELLS[0]))}.",
+        f"The aged library: {ageing}.",
         "",
         "## How the errors are taken",
         "",
