@@ -15,9 +15,9 @@ The figures come from the arcs check of this signoff run. The report is written 
 | sha256 of build/lib/tt_100C_1v80.lib | be927440b8c753a481076d70572d75badc05829aacba0d99c8fd66719521de54 |
 | sha256 of build/lib/tt_100C_1v80_aged.lib | 16acd5cb2613051936d3cf8f1a94a741fad47bea3995efcc2894fbcb52157aef |
 
-Generator: udagecheck/reports/aged.py. Run (text and figures): 2026-12-21 17:02 UTC, commit 023458d9f400, 'python -m udagecheck.reports.aged --signoff-report build/signoff/arcs/report.json --out reports/aged.md'.
+Generator: udagecheck/reports/aged.py. Run (text and figures): 2026-12-21 17:28 UTC, commit b97c0f24e6ec, 'python -m udagecheck.reports.aged --signoff-report build/signoff/arcs/report.json --out reports/aged.md'.
 
-The aged netlists: profile profiles/automotive_125C_10y.toml (sha256 8c13969ad3f6a99e1b3d5adcef234839da78b1de609909b14602bc4ed3060487), stress_condition gate_low; NBTI: every pMOS; PBTI: every nMOS, by the profile's [pbti.trapping], [pbti.interface] and [pbti.oxide] tables.
+The aged library: profile profiles/automotive_125C_10y.toml (sha256 8c13969ad3f6a99e1b3d5adcef234839da78b1de609909b14602bc4ed3060487), stress_condition gate_low; NBTI: every pMOS; PBTI: every nMOS, by the profile's [pbti.trapping], [pbti.interface] and [pbti.oxide] tables.
 
 ## How the errors are taken
 
