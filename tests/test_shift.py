@@ -305,7 +305,7 @@ def test_cli_refuses_bad_input(tmp_path, capsys):
 
 
 def test_cli_prints_the_pbti_shift_and_refuses_a_profile_without_it(capsys):
-    """The nMOS's law: trapping at saturation q·Ntrap0/Cox with the nMOS's oxide, by hand:
+    """The nMOS's law: trapping at saturation q·Ntrap0/Cox with the nMOS's oxide, in a hand calculation:
     1.602176634e-19 C · 1e14 m^-2 · 4.148e-9 m / (8.8541878128e-12 F/m · 3.9) = 1.9246 mV."""
     assert main(["shift", PROFILE, "--alpha", "1", "--mechanism", "pbti"]) == 0
     lines = capsys.readouterr().out.splitlines()

@@ -8,12 +8,12 @@
 [mission.age]
 value  = 10
 unit   = "year"
-source = "the brief: an automotive mission of 10 years"
+source = "the specification: an automotive mission of 10 years"
 
 [mission.temperature]
 value  = 125
 unit   = "degC"
-source = "the brief: 125 °C junction"
+source = "the specification: 125 °C junction"
 
 [mission.period]
 value  = 1000
@@ -22,7 +22,7 @@ source = "illustrative: the stress/recovery cycle of \"Universal NBTI Compact Mo
 
 [mission.stress_condition]
 name   = "gate_low"
-source = "the brief: a pMOS is stressed while its gate is low (design review R5 offers gate_low_channel_high)"
+source = "the specification: a pMOS is stressed while its gate is low (design review R5 offers gate_low_channel_high)"
 
 [mission.derate_limit]
 value  = 0.05

@@ -42,7 +42,7 @@ limit come first, sorted by how far over, and a plot of the derate per arc is pl
 The shares are measured on the aged netlist. Every `Vnbti_Xn` and `Vpbti_Xn` source is set by
 `alter` before each transient, so a point depends on no earlier point of its session, and the
 points go through the cache like the table entries (`udagecheck dominant`). The dominant pMOS is
-chosen among the pMOS only, as the brief's figure. On a falling output of an inverting cell an
+chosen among the pMOS only, as it was before PBTI. On a falling output of an inverting cell an
 nMOS often moves the delay more than any pMOS, and its share stands beside the dominant pMOS. Note
 that the shares of a cell need not add up to 1, because the shifts interact. On an edge where the
 pMOS and the nMOS shifts move the delay in opposite directions the change with every transistor
