@@ -295,11 +295,8 @@ def device_shifts(stresses: list, profile, condition: str | None = None) -> list
 def transistor_stress(cell: str, fresh: Path, prof) -> list:
     """Each logical pMOS's stress, and each logical nMOS's when the profile has PBTI."""
     kit_cell = kit_mod.kit(project.FRESH, [cell])["cells"][cell]
-    sub = netlist_mod.parse(fresh, cell)
-    stresses = stress.pmos_stress(sub, kit_cell, prof)
-    if prof.pbti:
-        stresses += stress.nmos_stress(sub, kit_cell, prof)
-    return stresses
+    kinds = ("pfet", "nfet") if prof.pbti else ("pfet",)
+    return stress.transistor_stress(netlist_mod.parse(fresh, cell), kit_cell, prof, kinds)
 
 
 def age_netlist(cell: str, profile_path: str, fresh: Path, out: Path,

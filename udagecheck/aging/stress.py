@@ -292,7 +292,7 @@ def pmos_stress(sub: nl.Subckt, kit_cell: dict, probabilities) -> list[PmosStres
 
     A cell with no pfet gives an empty list (nothing in it ages by NBTI), and its function is still
     checked."""
-    return [PmosStress(*fields) for fields in _stress(sub, kit_cell, probabilities, "pfet")]
+    return transistor_stress(sub, kit_cell, probabilities, ("pfet",))
 
 
 def nmos_stress(sub: nl.Subckt, kit_cell: dict, probabilities) -> list[NmosStress]:
@@ -306,14 +306,12 @@ def nmos_stress(sub: nl.Subckt, kit_cell: dict, probabilities) -> list[NmosStres
     A channel at 1 means Vgs ≈ 0 and so no PBTI stress (a stacked nMOS whose drain side is at 1:
     nand2_1's A nMOS is stressed under gate_high_channel_low only while B is 1 too). A channel at X
     or Z counts as stressed, which is pessimistic, as for the pMOS."""
-    return [NmosStress(*fields) for fields in _stress(sub, kit_cell, probabilities, "nfet")]
+    return transistor_stress(sub, kit_cell, probabilities, ("nfet",))
 
 
-def _stress(sub: nl.Subckt, kit_cell: dict, probabilities, kind: str) -> list[tuple]:
-    """The fields of each logical transistor of `kind`: its names, terminals and size, then P(gate
-    on), the duty under each condition and the share with the channel unknown. A pfet's gate is on
-    at 0 and an nfet's at 1. An on device whose channel sits at its gate's value has Vgs ≈ 0 and is
-    not stressed under the channel condition; any other channel value, X and Z too, is."""
+def transistor_stress(sub: nl.Subckt, kit_cell: dict, probabilities, kinds: tuple) -> list:
+    """The stress of every logical transistor of the kinds given ('pfet', 'nfet'), in that order,
+    from one evaluation of the cell's vectors."""
     rows = truth_table(sub, kit_cell)
     inputs, _outputs = _pins(sub, kit_cell)
     ps = _probabilities(sub, inputs, probabilities)
@@ -323,6 +321,15 @@ def _stress(sub: nl.Subckt, kit_cell: dict, probabilities, kind: str) -> list[tu
         for bit, p in zip(v, ps):
             w *= p if bit else 1.0 - p
         weights.append(w)
+    record = {"pfet": PmosStress, "nfet": NmosStress}
+    return [record[kind](*fields) for kind in kinds for fields in _stress(sub, rows, weights, kind)]
+
+
+def _stress(sub: nl.Subckt, rows: list, weights: list, kind: str) -> list[tuple]:
+    """The fields of each logical transistor of `kind`: its names, terminals and size, then P(gate
+    on), the duty under each condition and the share with the channel unknown. A pfet's gate is on
+    at 0 and an nfet's at 1. An on device whose channel sits at its gate's value has Vgs ≈ 0 and is
+    not stressed under the channel condition; any other channel value, X and Z too, is."""
     on = "0" if kind == "pfet" else "1"
     out = []
     for t in nl.logical_transistors(sub, kind):
