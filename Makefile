@@ -82,7 +82,7 @@ sample: $(NETLISTS) $(AGED_NETLISTS) $(VENV)/.installed
 update-liberty: lib
 	$(UDG) update-liberty
 
-reports: reports/fresh.md reports/aged.md reports/derate.csv reports/stress.md reports/dominant.csv reports/findings.md sta/derate/all.tcl reports/paths.md reports/msm.md
+reports: reports/fresh.md reports/aged.md reports/derate.csv reports/stress.md reports/dominant.csv reports/findings.md sta/derate/all.tcl reports/paths.md reports/loaded.md reports/msm.md
 reports/fresh.md reports/fresh_delay_hist.png reports/fresh_transition_hist.png &: build/lib/$(CORNER).lib udagecheck/reports/fresh.py
 	signoff run $(CONFIG) --only reference --out build/signoff/reference
 	$(UDG) fresh-report --corner $(CORNER) --out reports/fresh.md --signoff-report build/signoff/reference/report.json $(FULL)
@@ -121,12 +121,17 @@ mapped: $(VENV)/.installed build/lib/$(CORNER).lib
 	$(PY) -m udagecheck.timing.synth
 
 # OpenSTA's worst paths with the fresh library, the aged one and the fresh one with the derate
-# scripts, against the whole design in ngspice; exits 1 when a path misses a gate.
+# scripts, against the whole design in ngspice; exits 1 when a path misses a gate. LOADED is the
+# derate scripts' second bench: chains of the eight cells with wire loads, both edges to each end.
 PATHS_SRC := sta/mapped.v sta/paths.tcl sta/derate/all.tcl $(wildcard udagecheck/timing/*.py) udagecheck/engine/procedures/path.py udagecheck/engine/decks/path.sp
+LOADED := --mapped sta/loaded.v --top loaded --wires sta/loaded_wires.tcl --input-transition 0.2 --both-edges
 paths: $(VENV)/.installed $(NETLISTS) $(AGED_NETLISTS)
 	$(PY) -m udagecheck.timing.paths --out build/paths/paths.md
+	$(PY) -m udagecheck.timing.paths $(LOADED) --folder build/paths/loaded --out build/paths/loaded.md
 reports/paths.md reports/paths.csv &: $(LIBRARIES) $(AGED_NETLISTS) $(PATHS_SRC)
 	$(PY) -m udagecheck.timing.paths --out reports/paths.md
+reports/loaded.md reports/loaded.csv &: $(LIBRARIES) $(AGED_NETLISTS) $(PATHS_SRC) sta/loaded.v sta/loaded_wires.tcl
+	$(PY) -m udagecheck.timing.paths $(LOADED) --folder build/paths/loaded --out reports/loaded.md
 
 # Each pMOS's stress and shift, and the derate under both stress conditions (design review R5).
 stress-report: reports/stress.md
@@ -167,6 +172,7 @@ signoff: lib
 # its fifteen slowest tests), then signoff.
 test: sample
 	$(PY) -m udagecheck.timing.paths --out build/paths/paths.md
+	$(PY) -m udagecheck.timing.paths $(LOADED) --folder build/paths/loaded --out build/paths/loaded.md
 	$(PY) -m pytest -q --durations=15
 	signoff run $(CONFIG)
 

@@ -1,7 +1,8 @@
 # OpenSTA: the worst paths of the mapped design, or named paths under case analysis
-# Environment: LIBERTY, VERILOG, TOP, INPUT_TRANSITION (ns), LOAD (pF), DERATE (a set_timing_derate
-# script, or empty), PATHS (how many worst paths), QUERIES (a Tcl file of time_path calls, or empty
-# for the worst paths).
+# Environment: LIBERTY, VERILOG, TOP, INPUT_TRANSITION (ns), LOAD (pF), WIRES (a Tcl file of
+# set_load on nets, or empty), DERATE (a set_timing_derate script, or empty), PATHS (how many worst
+# paths), EDGES (both: the worst rising and the worst falling path to each endpoint), QUERIES (a Tcl
+# file of time_path calls, or empty for the worst paths).
 read_liberty $::env(LIBERTY)
 read_verilog $::env(VERILOG)
 link_design $::env(TOP)
@@ -12,6 +13,9 @@ set_input_delay 0 -clock vclk [all_inputs]
 set_output_delay 0 -clock vclk [all_outputs]
 set_input_transition $::env(INPUT_TRANSITION) [all_inputs]
 set_load $::env(LOAD) [all_outputs]
+if {$::env(WIRES) ne ""} {
+  source $::env(WIRES)
+}
 if {$::env(DERATE) ne ""} {
   source $::env(DERATE)
 }
@@ -48,8 +52,15 @@ proc time_path {name case quiet from_edge from through to_edge to} {
 
 if {$::env(QUERIES) eq ""} {
   puts "WORST PATHS"
-  report_checks -path_delay max -group_path_count $::env(PATHS) -endpoint_path_count 1 \
-    -fields $fields -digits 4 -format full
+  if {$::env(EDGES) eq "both"} {
+    foreach edge {rise fall} {
+      report_checks -path_delay max -${edge}_to [all_outputs] -group_path_count $::env(PATHS) \
+        -endpoint_path_count 1 -fields $fields -digits 4 -format full
+    }
+  } else {
+    report_checks -path_delay max -group_path_count $::env(PATHS) -endpoint_path_count 1 \
+      -fields $fields -digits 4 -format full
+  }
   puts "END WORST PATHS"
 } else {
   source $::env(QUERIES)

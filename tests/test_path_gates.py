@@ -23,7 +23,7 @@ def table(*rows):
 
 def verdict(row, gate):
     judged = verdicts(table(row)).iloc[0]
-    figure = {"a": "err_a", "b": "err_b", "c": "c_over_b", "S2": "ageing_miss_ps"}[gate]
+    figure = {"a": "err_a", "b": "err_b", "c": "err_c", "S2": "ageing_miss_ps"}[gate]
     print(f"gate {gate}: {figure} {judged[figure]:+.4f} → {judged[f'gate_{gate}']}")
     return judged
 
@@ -40,14 +40,16 @@ def test_gate_a(sta_a, result):
 @pytest.mark.parametrize("sta_b, result", [(219.9, "pass"), (220.1, "miss"), (180.1, "pass"), (179.9, "miss")])
 def test_gate_b(sta_b, result):
     # aged SPICE 200 ps, bound 10 %; SPICE ages by 100 ps, so 20 ps of ageing miss is within 25 %
-    row = verdict((100.0, sta_b, sta_b, 100.0, 200.0), "b")
+    row = verdict((100.0, sta_b, 200.0, 100.0, 200.0), "b")
     assert row.gate_b == result and row.gate_a == "pass" and row.gate_S2 == "pass" and row.gate_c == "pass"
 
 
-@pytest.mark.parametrize("sta_c, result", [(199.0 * 0.991, "pass"), (199.0 * 0.989, "miss"), (260.0, "pass")])
+@pytest.mark.parametrize("sta_c, result", [(219.9, "pass"), (220.1, "miss"), (180.1, "pass"), (179.9, "miss")])
 def test_gate_c(sta_c, result):
-    # (b) 199 ps: the derate script may fall 1 % below it, never more; above is pessimism and passes
-    row = verdict((190.0, 199.0, sta_c, 190.0, 199.0), "c")
+    # aged SPICE 200 ps, bound 10 % both ways; (b) sits at 190 ps, so the figure is against SPICE
+    # and not against (b)
+    row = verdict((190.0, 190.0, sta_c, 190.0, 200.0), "c")
+    assert row.err_c == pytest.approx(sta_c / 200.0 - 1)
     assert row.gate_c == result and row.gate_b == "pass"
 
 
@@ -90,18 +92,18 @@ def test_worst_error_in_both_orders(first):
 
 
 @pytest.mark.parametrize("first", [True, False])
-def test_worst_derate_margin_is_the_lowest_in_both_orders(first):
-    # c_over_b of +3 % against -0.5 %: the lowest is the worst although its magnitude is smaller
-    high, low = (200.0, 210.0, 216.3, 200.0, 210.0), (200.0, 210.0, 208.95, 200.0, 210.0)
+def test_worst_derated_error_in_both_orders(first):
+    # err_c of +3 % against -6 %: the larger magnitude is the worst whatever its sign
+    high, low = (200.0, 210.0, 216.3, 200.0, 210.0), (200.0, 210.0, 197.4, 200.0, 210.0)
     judged = errors(table(*([low, high] if first else [high, low])))
-    pick = worst(judged, "c_over_b")
-    print(f"worst c_over_b {pick.path} at {pick.c_over_b:+.2%}")
-    assert pick.path == ("P1" if first else "P2") and pick.c_over_b == pytest.approx(-0.005)
+    pick = worst(judged, "err_c")
+    print(f"worst err_c {pick.path} at {pick.err_c:+.2%}")
+    assert pick.path == ("P1" if first else "P2") and pick.err_c == pytest.approx(-0.06)
 
 
 def test_worst_of_no_judged_path_is_none():
     judged = errors(table(FIVE + ((False, False),)))
-    print(judged[["path", "err_a", "err_b", "c_over_b"]].to_string())
+    print(judged[["path", "err_a", "err_b", "err_c"]].to_string())
     assert worst(judged, "err_b") is None
 
 

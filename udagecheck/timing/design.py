@@ -183,9 +183,10 @@ def subckt_pins(text: str, cell: str, where: str) -> list:
     raise DesignError(f"{where}: no .subckt {cell}")
 
 
-def spice(design: Design, netlists: dict, title: str) -> str:
-    """The design as one SPICE file: a .subckt of the design, then each cell's netlist
-    (`netlists`: cell → file). Holding them in one file lets the cache key by its hash."""
+def spice(design: Design, netlists: dict, title: str, wires: dict | None = None) -> str:
+    """The design as one SPICE file: a .subckt of the design with a capacitor to ground on each net
+    of `wires` (net → pF), then each cell's netlist (`netlists`: cell → file). Holding them in one
+    file lets the cache key by its hash."""
     nets = dict.fromkeys(design.inputs + design.outputs + [n for i in design.instances for n in i.pins.values()])
     nodes = {net: spice_name(net) for net in nets}
     if len(set(nodes.values())) != len(nodes):
@@ -208,6 +209,10 @@ def spice(design: Design, netlists: dict, title: str) -> str:
             raise DesignError(f"{design.top}: {inst.name} leaves pins {missing} of {inst.cell} open")
         pins = [p if p in SUPPLIES else nodes[inst.pins[p]] for p in order]
         lines.append(f"X{spice_name(inst.name)} {' '.join(pins)} {inst.cell}")
+    for net, pf in (wires or {}).items():
+        if net not in nodes:
+            raise DesignError(f"{design.top}: no net {net} for its wire load")
+        lines.append(f"Cwire_{nodes[net]} {nodes[net]} 0 {pf * 1e-12:.6e}")
     lines.append(f".ends {design.top}")
     for c, text in texts.items():
         lines += ["", f"* {c}: {netlists[c]}", text.rstrip()]

@@ -7,14 +7,14 @@ import pandas as pd
 
 LIMIT_FRESH = 0.10            # (a) against fresh SPICE
 LIMIT_AGED = 0.10             # (b) against aged SPICE
-LIMIT_DERATE = 0.01           # (c) below (b) at most
+LIMIT_DERATE = 0.10           # (c) against aged SPICE
 LIMIT_AGEING = 0.25           # (b) − (a) against aged − fresh SPICE, relative
 FLOOR_AGEING_PS = 2.0         # ... or absolute
 
 GATES = {
     "a": ("err_a", "OpenSTA fresh against fresh SPICE", f"within {LIMIT_FRESH:.0%}"),
     "b": ("err_b", "OpenSTA aged against aged SPICE", f"within {LIMIT_AGED:.0%}"),
-    "c": ("c_over_b", "fresh + derate script against OpenSTA aged", f"not below by more than {LIMIT_DERATE:.0%}"),
+    "c": ("err_c", "OpenSTA fresh with the derate scripts against aged SPICE", f"within {LIMIT_DERATE:.0%}"),
     "S2": ("ageing_miss_ps", "OpenSTA (b) − (a) against SPICE aged − fresh",
            f"within {LIMIT_AGEING:.0%} or {FLOOR_AGEING_PS:g} ps"),
 }
@@ -31,8 +31,8 @@ def finite(row: pd.Series, columns: list[str]) -> None:
 
 
 def errors(table: pd.DataFrame) -> pd.DataFrame:
-    """The gates' figures of each path: relative errors, the derate script's margin over (b) and the
-    ageing miss, where the path is judged by that gate."""
+    """The gates' figures of each path where the path is judged by that gate: relative errors, the
+    ageing miss, and beside them the derate scripts' margin over (b)."""
     out = table.copy()
     a, b = out.judged_a.astype(bool), out.judged_b.astype(bool)
     for _i, row in out[a].iterrows():
@@ -41,6 +41,7 @@ def errors(table: pd.DataFrame) -> pd.DataFrame:
         finite(row, ["sta_a_ps", "sta_b_ps", "sta_c_ps", "spice_fresh_ps", "spice_aged_ps"])
     out["err_a"] = ((out.sta_a_ps - out.spice_fresh_ps) / out.spice_fresh_ps).where(a)
     out["err_b"] = ((out.sta_b_ps - out.spice_aged_ps) / out.spice_aged_ps).where(b)
+    out["err_c"] = ((out.sta_c_ps - out.spice_aged_ps) / out.spice_aged_ps).where(b)
     out["c_over_b"] = ((out.sta_c_ps - out.sta_b_ps) / out.sta_b_ps).where(b)
     out["ageing_sta_ps"] = (out.sta_b_ps - out.sta_a_ps).where(b)
     out["ageing_spice_ps"] = (out.spice_aged_ps - out.spice_fresh_ps).where(b)
@@ -52,10 +53,8 @@ def passes(gate: str, value: float, reference: float = math.nan) -> bool:
     """Whether one path's figure meets a gate; `reference` is SPICE's aged − fresh for S2."""
     if not math.isfinite(value):
         raise GateError(f"gate {gate}: {value} is not a number")
-    if gate in ("a", "b"):
-        return abs(value) <= (LIMIT_FRESH if gate == "a" else LIMIT_AGED)
-    if gate == "c":
-        return value >= -LIMIT_DERATE
+    if gate in ("a", "b", "c"):
+        return abs(value) <= {"a": LIMIT_FRESH, "b": LIMIT_AGED, "c": LIMIT_DERATE}[gate]
     if gate == "S2":
         if not math.isfinite(reference):
             raise GateError(f"gate S2: SPICE's ageing {reference} is not a number")
@@ -75,13 +74,11 @@ def verdicts(table: pd.DataFrame) -> pd.DataFrame:
 
 
 def worst(table: pd.DataFrame, column: str) -> pd.Series | None:
-    """The judged path with the largest |figure| (the first of equal ones); for c the lowest."""
+    """The judged path with the largest |figure|, the first of equal ones."""
     values = table[column].dropna()
     if values.empty:
         return None
-    key = values if column == "c_over_b" else values.abs()
-    pick = key.idxmin() if column == "c_over_b" else key.idxmax()
-    return table.loc[pick]
+    return table.loc[values.abs().idxmax()]
 
 
 def misses(judged: pd.DataFrame) -> list[str]:

@@ -36,19 +36,23 @@ class Timed:
 
 @dataclass(frozen=True)
 class Setting:
-    """What OpenSTA reads: the library, the mapped netlist, the boundary and an optional derate script."""
+    """What OpenSTA reads: the library, the mapped netlist, the boundary, and optional wire loads
+    and derate script. `both_edges` asks for the worst rising and the worst falling path to each
+    endpoint."""
     liberty: Path
     verilog: Path
     top: str
     input_transition_ns: float
     load_pf: float
     derate: Path | None = None
+    wires: Path | None = None
+    both_edges: bool = False
 
 
 def run(setting: Setting, folder: Path, queries: str | None = None, paths: int = 10) -> str:
     """OpenSTA's output for sta/paths.tcl: the worst `paths` paths, or the time_path calls of `queries`."""
     folder.mkdir(parents=True, exist_ok=True)
-    for f in (setting.liberty, setting.verilog) + ((setting.derate,) if setting.derate else ()):
+    for f in (setting.liberty, setting.verilog) + tuple(f for f in (setting.derate, setting.wires) if f):
         if not Path(f).is_file():
             raise StaError(f"{f} not found")
     query_file = ""
@@ -58,7 +62,8 @@ def run(setting: Setting, folder: Path, queries: str | None = None, paths: int =
     env = dict(os.environ, LIBERTY=str(Path(setting.liberty).resolve()), VERILOG=str(Path(setting.verilog).resolve()),
                TOP=setting.top, INPUT_TRANSITION=f"{setting.input_transition_ns:g}", LOAD=f"{setting.load_pf:g}",
                DERATE=str(Path(setting.derate).resolve()) if setting.derate else "", PATHS=str(paths),
-               QUERIES=query_file)
+               WIRES=str(Path(setting.wires).resolve()) if setting.wires else "",
+               EDGES="both" if setting.both_edges else "", QUERIES=query_file)
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], capture_output=True, text=True,
                        env=env, cwd=folder)
     out = r.stdout + r.stderr

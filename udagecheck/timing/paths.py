@@ -19,6 +19,7 @@ from ..engine.procedures import path as path_procedure
 from ..liberty import kit as kit_mod
 from . import design as design_mod
 from . import gates, opensta, report, synth
+from . import wires as wires_mod
 from .sensitise import quiet_arcs, vectors
 
 VARIANTS = ("fresh", "aged")
@@ -54,9 +55,9 @@ def node(design: design_mod.Design, net: str) -> str:
     return name if net in design.inputs or net in design.outputs else f"xdut.{name}"
 
 
-def write_netlist(design: design_mod.Design, netlists: dict, out: Path, title: str) -> Path:
+def write_netlist(design: design_mod.Design, netlists: dict, out: Path, title: str, wires: dict | None = None) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(design_mod.spice(design, netlists, title))
+    out.write_text(design_mod.spice(design, netlists, title, wires))
     return out
 
 
@@ -90,9 +91,11 @@ def in_order(times: list[float], onsets: list[float], nets: list[str]) -> str:
 
 
 def spice_runs(design: design_mod.Design, paths: dict, path_vectors: dict, variants: dict, boundary: Boundary,
-               folder: Path, cache: Path | None = None, workers: int | None = None) -> pd.DataFrame:
-    """Every vector of every path in each netlist variant (`variants`: name → {cell: netlist}).
-    One row a vector and variant: its delay and whether the edge travelled in order."""
+               folder: Path, cache: Path | None = None, workers: int | None = None,
+               wires: dict | None = None) -> pd.DataFrame:
+    """Every vector of every path in each netlist variant (`variants`: name → {cell: netlist}), with
+    the wire loads `wires` (net → pF). One row a vector and variant: its delay and whether the edge
+    travelled in order."""
     k = kit_mod.kit(project.FRESH)
     setup = dataclasses.replace(ch.setup(project.FRESH, k, cache), step=path_procedure.STEP)
     inputs = [design_mod.spice_name(p) for p in design.inputs]
@@ -103,7 +106,8 @@ def spice_runs(design: design_mod.Design, paths: dict, path_vectors: dict, varia
     jobs = []
     for variant, netlists in variants.items():
         netlist = write_netlist(design, netlists, folder / variant / f"{design.top}.spice",
-                                f"{design.top} ({variant}), written by udagecheck/timing/design.py from its mapped netlist")
+                                f"{design.top} ({variant}), written by udagecheck/timing/design.py from its mapped netlist",
+                                wires)
         items = []
         for name, path in paths.items():
             nodes = tuple(node(design, s.out_net) for s in path.stages)
@@ -188,18 +192,23 @@ def worst(design: design_mod.Design, settings: dict, folder: Path, count: int) -
 
 def study(mapped: Path, top: str, libraries: Libraries, boundary: Boundary, folder: Path,
           variants: dict | None = None, count: int = 10, paths: dict | None = None,
-          cache: Path | None = None, workers: int | None = None) -> tuple[pd.DataFrame, pd.DataFrame]:
+          cache: Path | None = None, workers: int | None = None, wires: Path | None = None,
+          both_edges: bool = False) -> tuple[pd.DataFrame, pd.DataFrame]:
     """The paths table (one row a path, with its STA and SPICE figures and what judges it) and
     the SPICE runs (one row a vector and variant). `paths` names the paths to time; by default
-    they are the `count` worst of OpenSTA's three settings."""
+    they are the `count` worst of OpenSTA's three settings, and with `both_edges` the worst rising
+    and falling path to each endpoint. `wires` is a Tcl file of wire loads (wires.read)."""
     design = design_mod.read(mapped, top, project.kit_liberty(project.CORNERS[project.FRESH][0]))
+    wire_loads = wires_mod.read(wires, design) if wires else None
     variants = variants or {v: {c: project.netlist(corner, c) for c in design.cells()}
                             for v, corner in zip(VARIANTS, (project.FRESH, project.AGED))}
     settings = {
-        "a": opensta.Setting(libraries.fresh, mapped, top, boundary.input_transition_ns, boundary.load_pf),
-        "b": opensta.Setting(libraries.aged, mapped, top, boundary.input_transition_ns, boundary.load_pf),
+        "a": opensta.Setting(libraries.fresh, mapped, top, boundary.input_transition_ns, boundary.load_pf,
+                             wires=wires, both_edges=both_edges),
+        "b": opensta.Setting(libraries.aged, mapped, top, boundary.input_transition_ns, boundary.load_pf,
+                             wires=wires, both_edges=both_edges),
         "c": opensta.Setting(libraries.fresh, mapped, top, boundary.input_transition_ns, boundary.load_pf,
-                             libraries.derate),
+                             libraries.derate, wires, both_edges),
     }
     in_fresh, in_aged = held(libraries.fresh), held(libraries.aged)
     paths = paths if paths is not None else worst(design, settings, folder, count)
@@ -223,7 +232,8 @@ def study(mapped: Path, top: str, libraries: Libraries, boundary: Boundary, fold
     spice_paths = {v: {r.path: paths[r.path] for r in table.itertuples()
                        if not r.false and not r.left_out_fresh and (v == "fresh" or not r.left_out_aged)}
                    for v in variants}
-    frames = [spice_runs(design, spice_paths[v], path_vectors, {v: variants[v]}, boundary, folder, cache, workers)
+    frames = [spice_runs(design, spice_paths[v], path_vectors, {v: variants[v]}, boundary, folder, cache, workers,
+                         wire_loads)
               for v in variants if spice_paths[v]]
     runs = pd.concat(frames, ignore_index=True) if frames else pd.DataFrame(columns=RUN_COLUMNS)
 
@@ -292,6 +302,10 @@ def main(argv=None) -> int:
     ap.add_argument("--fresh", type=Path, default=project.BUILD / "lib" / f"{project.FRESH}.lib")
     ap.add_argument("--aged", type=Path, default=project.BUILD / "lib" / f"{project.AGED}.lib")
     ap.add_argument("--derate", type=Path, default=Path("sta/derate/all.tcl"))
+    ap.add_argument("--wires", type=Path, default=None, help="a Tcl file of set_load on nets of the design")
+    ap.add_argument("--input-transition", type=float, default=Boundary().input_transition_ns, help="ns, every input")
+    ap.add_argument("--both-edges", action="store_true",
+                    help="the worst rising and the worst falling path to each endpoint")
     ap.add_argument("--paths", type=int, default=10, help="worst paths of each setting, one a endpoint")
     ap.add_argument("--folder", type=Path, default=project.BUILD / "paths")
     ap.add_argument("--out", type=Path, required=True, help="the report (markdown); its table beside it as .csv")
@@ -301,13 +315,14 @@ def main(argv=None) -> int:
     design = design_mod.read(args.mapped, args.top, project.kit_liberty(project.CORNERS[project.FRESH][0]))
     check_cells(design)
     libraries = Libraries(args.fresh, args.aged, args.derate)
-    boundary = Boundary()
-    table, runs = study(args.mapped, args.top, libraries, boundary, args.folder, count=args.paths, workers=args.jobs)
+    boundary = Boundary(input_transition_ns=args.input_transition)
+    table, runs = study(args.mapped, args.top, libraries, boundary, args.folder, count=args.paths, workers=args.jobs,
+                        wires=args.wires, both_edges=args.both_edges)
     judged = gates.verdicts(table)
     cells = pd.Series([i.cell for i in design.instances]).value_counts().sort_index()
     command = "python -m udagecheck.timing.paths " + " ".join(argv if argv is not None else sys.argv[1:])
     report.write(judged, runs, args.out, args.out.with_suffix(".csv"), project.run_identity(command),
-                      boundary, libraries, args.mapped, cells)
+                 boundary, libraries, args.mapped, cells, args.wires, args.both_edges)
     missed = gates.misses(judged)
     for line in missed:
         print(f"paths: {line}", file=sys.stderr)

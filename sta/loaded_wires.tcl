@@ -1,0 +1,17 @@
+# Wire loads of sta/loaded.v, pF; every output port carries the bench's port load as well.
+# Each driver stays within its max_capacitance.
+set_load 0.01 [get_nets n1]
+set_load 0.3 [get_nets n2]
+set_load 0.02 [get_nets n3]
+set_load 0.595 [get_nets y1]
+set_load 0.12 [get_nets n4]
+set_load 0.002 [get_nets n5]
+set_load 0.045 [get_nets y2]
+set_load 0.02 [get_nets n6]
+set_load 0.03 [get_nets n7]
+set_load 0.04 [get_nets n8]
+set_load 0.02 [get_nets y4]
+set_load 0.08 [get_nets y3]
+set_load 0.06 [get_nets n9]
+set_load 0.12 [get_nets n10]
+set_load 0.995 [get_nets y5]

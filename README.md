@@ -193,7 +193,7 @@ same paths are then simulated at transistor level:
 |---|---|---|
 | (a) | OpenSTA with the fresh library against fresh SPICE | within 10 % on every path |
 | (b) | OpenSTA with the aged library against aged SPICE | within 10 % |
-| (c) | OpenSTA with the fresh library and the derate scripts against (b) | never below (b) by more than 1 % |
+| (c) | OpenSTA with the fresh library and the derate scripts against aged SPICE | within 10 % |
 | S2 | OpenSTA's (b) − (a) against SPICE's aged − fresh | within 25 % or 2 ps |
 
 A miss of any gate makes `python -m udagecheck.timing.paths` exit 1 after writing its report, and CI
