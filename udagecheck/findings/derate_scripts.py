@@ -28,7 +28,10 @@ CAUSED_BY = pd.DataFrame([("negative_unate", "fall", "rise"), ("negative_unate",
                           ("non_unate", "rise", "rise"), ("non_unate", "fall", "rise"),
                           ("non_unate", "rise", "fall"), ("non_unate", "fall", "fall")],
                          columns=["timing_sense", "edge", "input_edge"])
-COLUMNS = ["cell", "class", "related_pin", "pin", "timing_sense", "edge", "derate", "slew", "load", "fresh", "aged"]
+COLUMNS = ["cell", "class", "related_pin", "pin", "timing_sense", "edge", "slew", "load", "fresh", "aged", "ratio"]
+ARC = ["cell", "related_pin", "pin", "timing_sense", "edge"]
+KEYS = ["class", "input_edge"]
+ENTRY = ARC + ["slew", "load", "fresh", "aged", "ratio"]
 
 
 class DerateScriptError(ValueError):
@@ -45,36 +48,58 @@ def cell_class(cell: str, kit_cell: dict) -> str:
     return name
 
 
-def edge_table(cells: list[str], kit: dict, fresh: dict, aged: dict) -> pd.DataFrame:
-    """One row an output edge of every timing group: its largest aged/fresh over the entries at or
-    above the floor and that entry, derate NaN where no entry reaches the floor."""
+def measured(table: pd.DataFrame) -> pd.Series:
+    """True where the entry's fresh delay reaches the floor, so that it has a ratio."""
+    return table["fresh"] >= derate.FLOOR_NS
+
+
+def entry_table(cells: list[str], kit: dict, fresh: dict, aged: dict) -> pd.DataFrame:
+    """One row an entry of the cell_rise and cell_fall tables of every timing group, ratio NaN where
+    the fresh delay is under the floor."""
     rows = []
     for cell in cells:
         kit_cell = kit["cells"][cell]
         name = cell_class(cell, kit_cell)
         for pin, timing, f, a in derate.timing_groups(cell, kit_cell, fresh[cell], aged[cell]):
-            best, _small = derate.edge_derates(cell, pin, timing, f, a)
-            for edge, d in best.items():
-                found = (d.derate, d.slew, d.load, d.fresh, d.aged) if d else (float("nan"),) * 5
-                rows.append((cell, name, timing["related_pin"], pin, timing["timing_sense"], edge, *found))
-    return pd.DataFrame(rows, columns=COLUMNS)
+            where = f"{cell} {timing['related_pin']}→{pin} {timing['timing_sense']}"
+            for edge, group in derate.EDGES:
+                index_1, index_2, fresh_values, aged_values = derate.paired_table(f, a, group, where)
+                rows += [(cell, name, timing["related_pin"], pin, timing["timing_sense"], edge, slew, load,
+                          fresh_values[i][j], aged_values[i][j])
+                         for i, slew in enumerate(index_1) for j, load in enumerate(index_2)]
+    table = pd.DataFrame(rows, columns=COLUMNS[:-1])
+    table["ratio"] = (table["aged"] / table["fresh"]).where(measured(table))
+    return table
 
 
 def class_derates(table: pd.DataFrame) -> pd.DataFrame:
-    """Per (class, input edge): the largest derate over the output edges that the input edge causes,
-    with the row that sets it. The first of equal derates is kept."""
+    """Per (class, input edge): D, the summed aged over the summed fresh delay of the entries at or
+    above the floor on the output edges that the input edge causes, their count and arcs, and the
+    entries of the least and of the greatest ratio. The first of equal ratios is kept."""
+    # A path's delay is a sum of stage delays, so a scalar exact for the sum of the class's table
+    # delays keeps the heavy entries, which carry most of a path's delay, close. A light entry at a
+    # slow input transition can then be far off (the spread comment of each script).
     unknown = table[~table["timing_sense"].isin(CAUSED_BY["timing_sense"])]
     if not unknown.empty:
         first = unknown.iloc[0]
         raise DerateScriptError(f"{first['cell']} {first['related_pin']}->{first['pin']}: timing_sense "
                                 f"{first['timing_sense']!r} is none of {', '.join(CAUSED_BY['timing_sense'].unique())}")
 
-    # output edges to the input edges causing them
-    rows = table.merge(CAUSED_BY, on=["timing_sense", "edge"]).dropna(subset=["derate"])
-    worst = rows.loc[rows.groupby(["class", "input_edge"])["derate"].idxmax()].set_index(["class", "input_edge"])
+    # measured entries to the input edges causing them
+    rows = table[measured(table)].merge(CAUSED_BY, on=["timing_sense", "edge"])
+    rows["arc"] = (rows["cell"].map(project.short) + " " + rows["related_pin"] + "->" + rows["pin"] + " "
+                   + rows["timing_sense"] + " output " + rows["edge"])
+    groups = rows.groupby(KEYS)
+
+    # sums, spread and arcs
+    sums = groups[["fresh", "aged"]].sum()
+    least = rows.loc[groups["ratio"].idxmin(), KEYS + ENTRY].set_index(KEYS).add_prefix("least_")
+    greatest = rows.loc[groups["ratio"].idxmax(), KEYS + ENTRY].set_index(KEYS).add_prefix("greatest_")
+    worst = pd.DataFrame({"derate": sums["aged"] / sums["fresh"], "entries": groups.size(),
+                          "arcs": groups["arc"].unique().map(", ".join)}).join([least, greatest])
 
     # every class needs both input edges
-    wanted = pd.MultiIndex.from_product([sorted(table["class"].unique()), INPUT_EDGES], names=["class", "input_edge"])
+    wanted = pd.MultiIndex.from_product([sorted(table["class"].unique()), INPUT_EDGES], names=KEYS)
     missing = wanted.difference(worst.index)
     if len(missing):
         raise DerateScriptError("; ".join(f"class {c}: no output edge caused by an input {e} has a fresh entry "
@@ -89,7 +114,7 @@ def round_up(ratio: float) -> str:
     """The ratio rounded up at the fifth decimal: a late derate never below the measured ratio."""
     # from the shortest decimal of the float, so that 1.3 stays 1.30000 and is not 1.30001 for
     # its binary tail; the written D still reads back as no less than the ratio
-    return f"{Decimal(repr(ratio)).quantize(Decimal('0.00001'), rounding=ROUND_CEILING):.5f}"
+    return f"{Decimal(repr(float(ratio))).quantize(Decimal('0.00001'), rounding=ROUND_CEILING):.5f}"
 
 
 def left_out_classes(cells: list[str], kit: dict, aged: str) -> dict:
@@ -107,6 +132,21 @@ def _arc(row: pd.Series) -> str:
     return f"{project.short(row['cell'])} {row['related_pin']}->{row['pin']} {row['timing_sense']}"
 
 
+def _entry(w: pd.Series, which: str) -> str:
+    """The least_ or greatest_ entry of a class derate: its arc, output edge, input transition and load."""
+    return (f"{project.short(w[which + 'cell'])} {w[which + 'related_pin']}->{w[which + 'pin']} output "
+            f"{w[which + 'edge']} at {w[which + 'slew']:g} ns, {w[which + 'load']:g} pF")
+
+
+def spread(w: pd.Series) -> str:
+    """The comment on one class derate: the entries it sums and how far D is off the extreme ones."""
+    d = float(w["D"])
+    return (f"summed aged over summed fresh delay of {w['entries']} entries ({w['arcs']}); the ratio runs from "
+            f"{w['least_ratio']:.6f} ({_entry(w, 'least_')}) to {w['greatest_ratio']:.6f} "
+            f"({_entry(w, 'greatest_')}), so D is {(d / w['greatest_ratio'] - 1) * 100:+.2f} % to "
+            f"{(d / w['least_ratio'] - 1) * 100:+.2f} % off those entries")
+
+
 def write(table: pd.DataFrame, worst: pd.DataFrame, left_out: dict, out: Path, libraries: list[Path],
           run: str, ageing: str) -> list[Path]:
     """CLASS.tcl for every class of `worst` and all.tcl sourcing them; a generated .tcl in `out`
@@ -119,13 +159,13 @@ def write(table: pd.DataFrame, worst: pd.DataFrame, left_out: dict, out: Path, l
     for name in worst.index.get_level_values("class").unique():
         lines = [f"{HEADER}class {name}: aged over fresh, late cell delay.", made, ageing, RUN + run,
                  "# OpenSTA applies -rise and -fall to the arc's input edge.",
-                 f"# Ratios only where the fresh delay is {derate.FLOOR_NS * 1e3:g} ps or more, each D rounded up "
-                 "at the fifth decimal."]
-        for edge in INPUT_EDGES:
-            w = worst.loc[(name, edge)]
-            lines.append(f"# -{edge} {w['D']}: {_arc(w)}, output {w['edge']} at {w['slew']:g} ns, {w['load']:g} pF "
-                         f"(fresh {w['fresh'] * 1e3:.3f} ps, aged {w['aged'] * 1e3:.3f} ps, ratio {w['derate']:.6f})")
-        for _, row in table[(table["class"] == name) & table["derate"].isna()].iterrows():
+                 "# D is summed aged over summed fresh delay over the entries where the fresh delay is "
+                 f"{derate.FLOOR_NS * 1e3:g} ps or more, rounded up at the fifth decimal."]
+        lines += [f"# -{edge} {worst.loc[(name, edge), 'D']}: {spread(worst.loc[(name, edge)])}"
+                  for edge in INPUT_EDGES]
+        own = table[table["class"] == name]
+        reached = own.assign(reached=measured(own)).groupby(ARC, sort=False)["reached"].any()
+        for _, row in reached[~reached].reset_index().iterrows():
             lines.append(f"# no ratio on {_arc(row)} output {row['edge']}: every fresh entry is under "
                          f"{derate.FLOOR_NS * 1e3:g} ps")
         for cell in table.loc[table["class"] == name, "cell"].unique():
@@ -148,7 +188,7 @@ def write(table: pd.DataFrame, worst: pd.DataFrame, left_out: dict, out: Path, l
 
 
 def generate(cells: list[str], aged: str, out: Path, command: str) -> tuple[pd.DataFrame, pd.DataFrame]:
-    """Write the scripts of `cells` from the merged libraries; returns the edge table and the class
+    """Write the scripts of `cells` from the merged libraries; returns the entry table and the class
     derates."""
     cells = list(dict.fromkeys(cells))
     kit = kit_mod.kit(project.FRESH, cells)
@@ -158,7 +198,7 @@ def generate(cells: list[str], aged: str, out: Path, command: str) -> tuple[pd.D
         raise DerateScriptError("every cell named is in a class left out of a library, no script to write")
     libraries = [project.BUILD / "lib" / f"{corner}.lib" for corner in (project.FRESH, aged)]
     fresh, aged_tables = (derate.load_library(lib, kept) for lib in libraries)
-    table = edge_table(kept, kit, fresh, aged_tables)
+    table = entry_table(kept, kit, fresh, aged_tables)
     worst = class_derates(table)
     write(table, worst, left_out, out, libraries, project.run_identity(command),
           record.ageing(libraries[1].read_text(), libraries[1].as_posix()))
@@ -216,8 +256,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"udagecheck.findings.derate_scripts: {e}", file=sys.stderr)
         return 1
     for (name, edge), w in worst.iterrows():
-        print(f"{name:<8} -{edge:<4} {w['D']}  {_arc(w)}, output {w['edge']} at {w['slew']:g} ns, {w['load']:g} pF",
-              file=sys.stderr)
+        print(f"{name:<8} -{edge:<4} {w['D']}  ratio {w['least_ratio']:.6f} to {w['greatest_ratio']:.6f} over "
+              f"{w['entries']} entries", file=sys.stderr)
     print(f"wrote {len(worst) // 2} class scripts and all.tcl in {a.out}", file=sys.stderr)
     return 0
 
