@@ -678,6 +678,12 @@ The timed paths
        ``tests/test_paths.py::test_a_stage_may_cross_before_its_input_but_not_before_its_onset``
        (the onset 0.1 ps before, at and 0.1 ps after the crossing) and
        ``::test_a_first_stage_before_the_start_port_starts_to_move_is_out_of_order``.
+   * - P4
+     - Each class's D was its largest aged/fresh ratio, set at slow, light entries, so derated
+       paths ran 14 % over aged SPICE.
+     - high
+     - D is summed aged over summed fresh delay.
+     - Gate (c) of reports/paths.md and reports/loaded.md.
 
 The package grouped by domain
 -----------------------------

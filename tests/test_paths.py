@@ -169,6 +169,27 @@ def test_t3_a_path_through_a_cell_left_out_of_the_aged_library_is_listed(worst, 
         assert list(judged.loc[p, ["gate_a", "gate_b", "gate_c", "gate_S2"]]) == ["pass"] * 4
 
 
+@pytest.mark.xfail(strict=True, reason="one scalar per class and input edge: at 1.5 ns and 0.0005 pF clkinv's "
+                   "-fall D of 1.07332 is -18.7 % off the aged/fresh ratio of its output rise (1.320), and its "
+                   "-rise D of 0.99917 is +49.2 % off that of its output fall (0.670), sta/derate/clkinv.tcl")
+@pytest.mark.parametrize("out_rising", [True, False], ids=["output rise", "output fall"])
+def test_a_one_stage_path_at_a_slow_input_and_a_light_load_is_derated_within_10_percent(tmp_path, out_rising):
+    """clkinv_8 alone at the table's slowest input transition into its lightest load."""
+    source = ROOT / "tests/cases/paths/one_clkinv.v"
+    boundary = paths.Boundary(input_transition_ns=1.5, load_pf=0.0005)
+    netlist = design.read(source, "one_clkinv", project.kit_liberty(project.FRESH))
+    setting = opensta.Setting(FRESH_LIB, source, "one_clkinv", boundary.input_transition_ns, boundary.load_pf,
+                              both_edges=True)
+    path = next(t.path for t in opensta.worst_paths(opensta.run(setting, tmp_path / "worst"), netlist)
+                if t.path.end_rising == out_rising)
+    table, _runs = paths.study(source, "one_clkinv", libraries(), boundary, tmp_path / "run", paths={"P": path})
+    row = gates.verdicts(table).iloc[0]
+    print(f"{row.description}: aged SPICE {row.spice_aged_ps:.1f} ps, (b) {row.sta_b_ps:.1f} ps, "
+          f"(c) {row.sta_c_ps:.1f} ps, error (b) {row.err_b:+.2%}, error (c) {row.err_c:+.2%}")
+    assert row.gate_b == "pass"
+    assert row.gate_c == "pass"
+
+
 def test_the_command_fails_when_a_path_misses_a_gate(tmp_path, capsys):
     # the fresh library as (b): OpenSTA sees no ageing while SPICE ages every path
     code = paths.main(["--aged", str(FRESH_LIB), "--folder", str(tmp_path / "run"), "--out", str(tmp_path / "paths.md")])

@@ -31,11 +31,12 @@ derate and the output edge, input transition and load that carry it, the arc's d
 its share, the largest nMOS share beside it, and whether the arc is over the profile's
 `derate_limit`. The cells and arcs over the
 limit come first, sorted by how far over, and a plot of the derate per arc is placed beside the page
-(reports/findings_derate.png). Three rules apply, and each is held by a test:
+(reports/findings_derate.png). Four rules apply, and each is held by a test:
 
 | figure | rule | used for |
 |---|---|---|
-| derate of an arc | the largest aged/fresh over the entries of cell_rise and cell_fall whose fresh delay is at least 20 ps | reports/derate.csv, the derate scripts |
+| derate of an arc | the largest aged/fresh over the entries of cell_rise and cell_fall whose fresh delay is at least 20 ps | reports/derate.csv |
+| D of a derate script | the summed aged delay over the summed fresh delay of the class's entries that the input edge causes and whose fresh delay is at least 20 ps | sta/derate/CLASS.tcl |
 | limit figure of an arc | the largest (aged − fresh) / (fresh delay + input transition) over every entry of cell_rise and cell_fall, signed, with no floor | over the limit when it exceeds `derate_limit` |
 | share of a transistor | the delay change with that logical transistor alone shifted, over the change with every transistor of both kinds shifted, at the middle entry of the timing group and its slowest side state | the dominant pMOS (the pMOS of the largest change) and the largest nMOS share, reports/dominant.csv |
 
@@ -58,13 +59,20 @@ reading the fresh library to time an aged design with the fresh tables:
     source sta/derate/all.tcl
 
 OpenSTA applies `-rise` and `-fall` of a cell derate to the arc's input edge, so D for `-rise` is
-the class's largest derate over the output edges that an input rise causes (the output fall of a
-negative_unate arc, the output rise of a positive_unate arc, both for a non_unate one), and likewise
-for `-fall`. Each D is rounded up at the fifth decimal and its file names the arc, output edge and
-entry that set it. A D below 1 (the `-rise` of the inverting classes clkinv, nor3 and a22oi) is
-written as measured, because their falling outputs are as fast or faster when aged at every entry
-above the floor. A cell left out of either library by its grid file takes its class out of the
-scripts, and all.tcl names it.
+taken over the output edges that an input rise causes (the output fall of a negative_unate arc, the
+output rise of a positive_unate arc, both for a non_unate one), and likewise for `-fall`. D is the
+summed aged delay over the summed fresh delay of those entries, because a path's delay is a sum of
+stage delays and the heavy entries carry most of it. Each D is rounded up at the fifth decimal. A D
+below 1 is written as measured and never raised to 1.
+
+One scalar cannot hold every entry of a table. The aged/fresh ratio of a light entry at a slow input
+transition is far from the ratio of the heavy entries, because there the delay is set by how long
+the input ramp takes to reach the aged switching point. Each script therefore names the least and
+the greatest ratio of its entries and how far D is off each. For clkinv_8 at 1.5 ns and 0.0005 pF
+the derated delay is 18.7 % under the aged delay on the output rise and 49.2 % over it on the
+output fall (36.2 ps aged), and a one-stage path there misses gate (c) below. Paths through loaded
+nets stay within it (reports/paths.md and reports/loaded.md). A cell left out of either library by
+its grid file takes its class out of the scripts, and all.tcl names it.
 
 The age stage runs in one line. `udagecheck age` parses the fresh netlist, evaluates every input
 vector at switch level, takes each transistor's duty and its shift at mission age, and writes the
@@ -160,8 +168,8 @@ eight), and the mapped netlist sta/mapped.v is committed. ABC never picks fa_1, 
 so these are instantiated in sta/design.v, and every one of the eight cells lies on a timed path.
 
     make mapped          # sta/synth.ys and sta/mapped.v from the merged fresh library
-    make paths           # the gates, into build/paths/paths.md (CI runs this)
-    make reports         # reports/paths.md and reports/paths.csv among the others
+    make paths           # the gates on both benches, into build/paths/ (CI runs this)
+    make reports         # reports/paths.md, paths.csv, loaded.md and loaded.csv among the others
 
 sta/paths.tcl reads the mapped netlist with (a) the fresh library, (b) the aged library and (c) the
 fresh library with sta/derate/all.tcl. Every input gets an input transition of 0.1 ns and every
@@ -200,8 +208,22 @@ A miss of any gate makes `python -m udagecheck.timing.paths` exit 1 after writin
 fails. Gate (a) runs on every path whose cells the fresh library holds. Gates (b), (c) and S2 run on
 the paths whose cells both libraries hold, and a path through a cell left out of the aged library is
 listed under that cell's pending row. [reports/paths.md](reports/paths.md) gives each path's cells,
-edges, OpenSTA's four figures, the two SPICE figures, the errors, the derate script's pessimism
-over (b), the spread of the sensitising vectors and the stage-level error of any path that misses.
+edges, OpenSTA's four figures, the two SPICE figures, the errors, the derate scripts' margin over
+(b), the spread of the sensitising vectors and the stage-level error of any path that misses.
+
+The derate scripts get a second bench, because the timed design's nets carry only the pins they
+drive. sta/loaded.v holds four chains of the eight cells, and sta/loaded_wires.tcl sets a wire load
+on their nets with `set_load` (0.002 pF to 0.995 pF, each driver within its max_capacitance). The
+same Tcl file is read into ngspice as capacitors to ground. Every input gets 0.2 ns, and the worst
+rising and the worst falling path to each endpoint are timed under the same gates. The results are
+in [reports/loaded.md](reports/loaded.md).
+
+| chain | cells and wire loads |
+|---|---|
+| y1 | nand2_1 (0.01 pF), clkinv_8 (0.3 pF) into a22oi_2 A2 (0.02 pF), clkinv_8 (0.6 pF with the port) |
+| y2 | buf_1 (0.12 pF), clkinv_8 (0.002 pF), nor3_4 (0.05 pF with the port) |
+| y3, y4 | xnor2_1 (0.02 pF), mux2i_1 A0 (0.03 pF), fa_1 A with COUT (0.04 pF) into buf_1 (0.085 pF) and SUM (0.025 pF) |
+| y5 | nand2_1 (0.06 pF), nor3_4 B (0.12 pF), clkinv_8 (1 pF with the port) |
 
 Note that a table without `when` is pessimistic on a path that cannot take the cell's slowest side
 state. With s[0] and its inverse on one a22oi_2 (a select-decoded multiplexer), the side pin that
@@ -445,6 +467,7 @@ udagecheck/timing/
 | module | role |
 |---|---|
 | design.py | the mapped netlist: logic evaluation and the design's SPICE file |
+| wires.py | a design's wire loads, read from its `set_load` Tcl file |
 | sensitise.py | timing paths and their sensitising vectors, by enumeration |
 | synth.py | sta/synth.ys and the mapped netlist sta/mapped.v |
 | opensta.py | sta/paths.tcl run and its reports read back |
@@ -468,9 +491,9 @@ The rest of the repository:
 | liberty/ci/CORNER/ | committed per-cell Liberty of CI's sample, rebuilt at every landing |
 | liberty/CORNER/ | committed per-cell Liberty of every other cell (generated; the header names the run and records the sha256 of its inputs) |
 | grids/ | the frozen grid files, one a cell |
-| reports/ | bench.md, fresh.md, aged.md, derate.csv, derate_small.csv, stress.md, dominant.csv, findings.md, paths.md and paths.csv, shift.md, and their plots |
+| reports/ | bench.md, fresh.md, aged.md, derate.csv, derate_small.csv, stress.md, dominant.csv, findings.md, paths.md and paths.csv, loaded.md and loaded.csv, shift.md, and their plots |
 | signoff/ | udagecheck.toml, the locked limits, pending |
-| sta/ | design.v (the timed design), synth.ys and mapped.v (generated by udagecheck/timing/synth.py and Yosys), paths.tcl (OpenSTA's paths), limits.tcl (the max_capacitance and max_transition test), derate/CLASS.tcl and derate/all.tcl (generated derate scripts) |
+| sta/ | design.v (the timed design), loaded.v and loaded_wires.tcl (the derate scripts' second bench), synth.ys and mapped.v (generated by udagecheck/timing/synth.py and Yosys), paths.tcl (OpenSTA's paths), limits.tcl (the max_capacitance and max_transition test), derate/CLASS.tcl and derate/all.tcl (generated derate scripts) |
 | tests/ | pytest; tests/golden/ (`make check-golden`); tests/cases/ (test inputs written by the project: netlists, Liberty, decks, designs, and the patches of the planted faults, the stale-file test and the import test) |
 | doc/design_review.rst | the design-review table: failing case, severity, fix, test or run |
 
