@@ -680,7 +680,7 @@ The timed paths
        ``::test_a_first_stage_before_the_start_port_starts_to_move_is_out_of_order``.
    * - P4
      - Each class's D was its largest aged/fresh ratio, set at slow, light entries, so derated
-       paths ran 14 % over aged SPICE.
+       paths ran 14 % over aged SPICE (run of c9304ed).
      - high
      - D is summed aged over summed fresh delay.
      - Gate (c) of reports/paths.md and reports/loaded.md.

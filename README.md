@@ -70,9 +70,10 @@ transition is far from the ratio of the heavy entries, because there the delay i
 the input ramp takes to reach the aged switching point. Each script therefore names the least and
 the greatest ratio of its entries and how far D is off each. For clkinv_8 at 1.5 ns and 0.0005 pF
 the derated delay is 18.7 % under the aged delay on the output rise and 49.2 % over it on the
-output fall (36.2 ps aged), and a one-stage path there misses gate (c) below. Paths through loaded
-nets stay within it (reports/paths.md and reports/loaded.md). A cell left out of either library by
-its grid file takes its class out of the scripts, and all.tcl names it.
+output fall (36.2 ps aged), and a one-stage path there misses gate (c) below (the listed miss of
+tests/test_paths.py, CI's run of commit d068570). Paths through loaded nets stay within it
+(reports/paths.md and reports/loaded.md). A cell left out of either library by its grid file takes
+its class out of the scripts, and all.tcl names it.
 
 The age stage runs in one line. `udagecheck age` parses the fresh netlist, evaluates every input
 vector at switch level, takes each transistor's duty and its shift at mission age, and writes the
